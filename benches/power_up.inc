@@ -1,0 +1,30 @@
+* rails, reference, clock and reset of a power-up, shared by the start-up benches
+
+* timing
+* Reset is released 2 us after VCC starts. t_ready is the later of that release and
+* the end of the VDD33 ramp; the clock stops 45 periods after it, which leaves the
+* search (limit 40 clocks) all it may take and spares the transient the idle clock.
+.param t_rail=1u vcc_delay=0 vdd33_delay=0 iref_on=1 reset_again=0
+.param t_release={vcc_delay+2.03u}
+.param t_ready={max(t_release, vdd33_delay+1n+t_rail)}
+.param t_again={t_release+0.83u}
+.param clock_count={ceil((t_ready+4.5u)/100n)}
+
+* rails, each through 50 mohm of package and grid
+Vvcc vcc_src 0 pwl(0 0 {vcc_delay+1n} 0 {vcc_delay+1n+t_rail} {vdd})
+Rvcc vcc_src vcc 0.05
+Vvdd33 vdd33_src 0 pwl(0 0 {vdd33_delay+1n} 0 {vdd33_delay+1n+t_rail} {vdd33})
+Rvdd33 vdd33_src vdd33 0.05
+
+* IREF, 20 uA from the chip's reference with 100 Mohm of output resistance
+Iiref 0 iref pwl(0 0 {vdd33_delay+1n} 0 {vdd33_delay+1n+t_rail} {20u*iref_on})
+Riref iref 0 100meg
+
+* 10 MHz clock through 50 ohm with 1 ns edges
+Vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n {clock_count})
+Rclk clk_src clk 50
+
+* RST_N, released once; reset_again=1 pulls it low for 100 ns in the middle of the search
+Vrst rst_src 0 pwl(0 0 {t_release} 0 {t_release+1n} {vdd} {t_again} {vdd}
++ {t_again+1n} {vdd*(1-reset_again)} {t_again+100n} {vdd*(1-reset_again)} {t_again+101n} {vdd})
+Rrst rst_src rst_n 50

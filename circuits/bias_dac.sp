@@ -1,0 +1,120 @@
+* 6-bit cascoded current DAC, 20 uA reference copies and BIAS_OK
+.subckt bias_dac iref idac iref_copy isrc isink bias_ok d0 d1 d2 d3 d4 d5 dn0 dn1 dn2 dn3 dn4 dn5 vdd33 vcc gnd
+
+* nmos reference, low-voltage cascode
+* IREF drops about 0.4 V across the rppd so the mains sit at VDS near 0.45 V and the
+* copies comply down to about 0.65 V.
+XMN1 n_ref_mid n_gate gnd gnd sg13_hv_nmos w=20u l=5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; W/L 4 at 20 uA, 100 um2 for 0.5% copy sigma
+XMNC1 n_gate iref n_ref_mid gnd sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; cascode, short and wide for low VDSAT
+XRN iref n_gate gnd rppd w=0.5u l=18u b=1 ; about 19 kohm, sets mains VDS
+
+* iref_copy to R_REF
+XMN2 n_copy_mid n_gate gnd gnd sg13_hv_nmos w=20u l=5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; matches XMN1, own instance
+XMNC2 iref_copy iref n_copy_mid gnd sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; as XMNC1
+
+* isink for the mirror bleed
+XMN3 n_sink_mid n_gate gnd gnd sg13_hv_nmos w=20u l=5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; 1:1
+XMNC3 isink iref n_sink_mid gnd sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; as XMNC1
+
+* pmos reference current
+XMN4 n_pref_mid n_gate gnd gnd sg13_hv_nmos w=20u l=5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; 1:1, cascoded so IDAC does not move with VDD33
+XMNC4 p_casc iref n_pref_mid gnd sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; as XMNC1
+
+* pmos reference, low-voltage cascode
+* 20 uA across this rppd leaves the mains about 0.24 V of VSD, just above VDSAT.
+XRP p_gate p_casc vdd33 rppd w=0.5u l=8u b=1 ; about 8.6 kohm
+XMP1 p_ref_mid p_gate vdd33 vdd33 sg13_hv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; eight DAC units, 20 uA
+XMPC1 p_gate p_casc p_ref_mid vdd33 sg13_hv_pmos w=120u l=0.5u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u ; eight cascode units
+
+* isrc for the mirror cascode bias
+XMP2 p_src_mid p_gate vdd33 vdd33 sg13_hv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; 1:1
+XMPC2 isrc p_casc p_src_mid vdd33 sg13_hv_pmos w=120u l=0.5u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u ; as XMPC1
+
+* DAC fixed part, I0 plus half an LSB (136 units, 340 uA)
+* One unit is 2.5 uA, half an LSB. The fixed part has no switch and so has more headroom
+* than the bits.
+XMPF p_fixed_mid p_gate vdd33 vdd33 sg13_hv_pmos w=680u l=1u ng=136 as=130.7p ad=129.2p ps=742.3u pd=731.7u ; unit 5u/1u, moderate inversion for headroom
+XMPCF idac p_casc p_fixed_mid vdd33 sg13_hv_pmos w=2040u l=0.5u ng=136 as=392.1p ad=387.6p ps=2122u pd=2092u ; unit 15u/0.5u, VDSAT near 0.1 V
+
+* bit 0, 2 units (5 uA)
+XMPB0 p_bit0_mid p_gate vdd33 vdd33 sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; own instance, own mismatch
+XMPCB0 bit0 p_casc p_bit0_mid vdd33 sg13_hv_pmos w=30u l=0.5u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u ; cascode
+XMPS0 idac dn0 bit0 vdd33 sg13_hv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; on with dn low, 8 mV drop
+XMPD0 gnd d0 bit0 vdd33 sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; dump to ground with d low
+
+* bit 1, 4 units (10 uA)
+XMPB1 p_bit1_mid p_gate vdd33 vdd33 sg13_hv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; own instance, own mismatch
+XMPCB1 bit1 p_casc p_bit1_mid vdd33 sg13_hv_pmos w=60u l=0.5u ng=4 as=15.9p ad=11.4p ps=92.12u pd=61.52u ; cascode
+XMPS1 idac dn1 bit1 vdd33 sg13_hv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; on with dn low, 8 mV drop
+XMPD1 gnd d1 bit1 vdd33 sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dump to ground with d low
+
+* bit 2, 8 units (20 uA)
+XMPB2 p_bit2_mid p_gate vdd33 vdd33 sg13_hv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; own instance, own mismatch
+XMPCB2 bit2 p_casc p_bit2_mid vdd33 sg13_hv_pmos w=120u l=0.5u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u ; cascode
+XMPS2 idac dn2 bit2 vdd33 sg13_hv_pmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; on with dn low, 8 mV drop
+XMPD2 gnd d2 bit2 vdd33 sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; dump to ground with d low
+
+* bit 3, 16 units (40 uA)
+XMPB3 p_bit3_mid p_gate vdd33 vdd33 sg13_hv_pmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u ; own instance, own mismatch
+XMPCB3 bit3 p_casc p_bit3_mid vdd33 sg13_hv_pmos w=240u l=0.5u ng=16 as=50.1p ad=45.6p ps=276.7u pd=246.1u ; cascode
+XMPS3 idac dn3 bit3 vdd33 sg13_hv_pmos w=48u l=0.5u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u ; on with dn low, 8 mV drop
+XMPD3 gnd d3 bit3 vdd33 sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; dump to ground with d low
+
+* bit 4, 32 units (80 uA)
+XMPB4 p_bit4_mid p_gate vdd33 vdd33 sg13_hv_pmos w=160u l=1u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u ; own instance, own mismatch
+XMPCB4 bit4 p_casc p_bit4_mid vdd33 sg13_hv_pmos w=480u l=0.5u ng=32 as=95.7p ad=91.2p ps=522.8u pd=492.2u ; cascode
+XMPS4 idac dn4 bit4 vdd33 sg13_hv_pmos w=96u l=0.5u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u ; on with dn low, 8 mV drop
+XMPD4 gnd d4 bit4 vdd33 sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; dump to ground with d low
+
+* bit 5, 64 units (160 uA)
+XMPB5 p_bit5_mid p_gate vdd33 vdd33 sg13_hv_pmos w=320u l=1u ng=64 as=62.3p ad=60.8p ps=354.9u pd=344.3u ; MSB, 320 um2 of gate
+XMPCB5 bit5 p_casc p_bit5_mid vdd33 sg13_hv_pmos w=960u l=0.5u ng=64 as=186.9p ad=182.4p ps=1015u pd=984.3u ; cascode
+XMPS5 idac dn5 bit5 vdd33 sg13_hv_pmos w=192u l=0.5u ng=16 as=40.08p ad=36.48p ps=222.7u pd=198.1u ; on with dn low, 8 mV drop
+XMPD5 gnd d5 bit5 vdd33 sg13_hv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; dump to ground with d low
+
+* headroom comparator
+* BIAS_OK needs VDD33 at least 0.44 V above the idac node itself, so the
+* threshold follows the mirror wherever it sits. The limit is VDD33 less 10 uA in XRH,
+* plus 0.5 uA while the headroom is short for about 20 mV of hysteresis.
+XRH vdd33 limit gnd rppd w=0.5u l=19.6u b=3 ; about 42 kohm, 0.42 V at 10 uA
+XMN6 limit n_gate gnd gnd sg13_hv_nmos w=10u l=5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA
+XMN6H hyst_mid n_gate gnd gnd sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 0.5 uA of hysteresis
+XMNH limit headroom_bad hyst_mid gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; on while the headroom is short
+XMN5 tail n_gate gnd gnd sg13_hv_nmos w=10u l=5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; tail 10 uA, none without IREF
+XMA sense_load idac tail gnd sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; W/L 1 keeps VGS high, and VDS with it, near VDD33
+XMB sense_out limit tail gnd sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches XMA, 3.5 mV sigma
+XMLA sense_load sense_load vdd33 vdd33 sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; mirror load
+XMLB sense_out sense_load vdd33 vdd33 sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; mirror load
+XMG headroom_ok sense_out vdd33 vdd33 sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; second stage, as XMLA so it balances at 5 uA
+XMN7 headroom_ok n_gate gnd gnd sg13_hv_nmos w=5u l=5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 5 uA, pulls low without IREF
+
+* IREF detect
+* The copy pulls iref_low down against 70 kohm from VCC, so it reads low above about
+* 10 uA of IREF (7 to 14 uA over the corners).
+XRD vcc iref_low gnd rppd w=0.5u l=22.3u b=5 ; about 70 kohm
+XMN8 iref_low n_gate gnd gnd sg13_hv_nmos w=20u l=5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; 1:1
+
+* output logic on VCC
+XI1N headroom_bad headroom_ok gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inverter
+XI1P headroom_bad headroom_ok vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; inverter, hv pmos is weak at 1.08 V
+XI2N iref_low_b iref_low gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inverter
+XI2P iref_low_b iref_low vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; inverter, hv pmos is weak at 1.08 V
+XI3N iref_bad iref_low_b gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inverter
+XI3P iref_bad iref_low_b vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; inverter, hv pmos is weak at 1.08 V
+XNORNA ok headroom_bad gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nor2
+XNORNB ok iref_bad gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nor2
+XNORPA nor_mid headroom_bad vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; nor2, series pull-up
+XNORPB ok iref_bad nor_mid vcc sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; nor2, series pull-up
+XI4N ok_b ok gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inverter
+XI4P ok_b ok vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; inverter, hv pmos is weak at 1.08 V
+XI5N bias_ok ok_b gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; inverter
+XI5P bias_ok ok_b vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; inverter, hv pmos is weak at 1.08 V
+
+* wire loads
+Xw1 idac gnd cparasitic c=20f ; to the mirror
+Xw2 iref_copy gnd cparasitic c=10f
+Xw3 isrc gnd cparasitic c=10f
+Xw4 isink gnd cparasitic c=10f
+Xw5 bias_ok gnd cparasitic c=5f ; to cal_sar
+Xw6 iref gnd cparasitic c=10f
+.ends bias_dac

@@ -1,0 +1,32 @@
+* lna_core: the drawn core, four stages with their bias lines, the DC blocks, the replica and the mirror
+
+* Every node where a line of networks.sp lands is a port. The series DC block
+* of network k sits between pk (collector side) and qk (base side).
+.subckt lna_core rfin rfout vb vbs x isrc vrep vref vcc vdd33 gnd
++ q0 b1 bs1 c1 cs1 p1 q1 b2 bs2 c2 cs2 p2 q2 b3 bs3 c3 cs3 p3 q3 b4 bs4 c4 cs4 p4
+
+* stages: the damping parts of each bias line are sized with that stage's networks
+XS1 b1 c1 bs1 cs1 vb vcc gnd lna_stage sb=51.55u rbw=4u rbl=0.78u sc=36.32u rcw=5u rcl=0.73u
+XS2 b2 c2 bs2 cs2 vb vcc gnd lna_stage sb=10.01u rbw=8.5u rbl=0.71u sc=17.46u rcw=6.5u rcl=0.76u
+XS3 b3 c3 bs3 cs3 vb vcc gnd lna_stage sb=44.87u rbw=5u rbl=0.78u sc=28.10u rcw=3u rcl=0.84u
+XS4 b4 c4 bs4 cs4 vb vcc gnd lna_stage sb=11.96u rbw=11u rbl=0.69u sc=44.73u rcw=2u rcl=0.90u
+
+* DC blocks. The input one (56 fF) is part of M0's match, the others (0.9 to
+* 1 pF, about 1 ohm at 140 GHz) only block DC.
+XC0 rfin q0 cap_cmim w=6.08u l=6.08u
+XC1 p1 q1 cap_cmim w=25.52u l=25.52u
+XC2 p2 q2 cap_cmim w=24.09u l=24.09u
+XC3 p3 q3 cap_cmim w=25.31u l=25.31u
+XC4 p4 rfout cap_cmim w=25.28u l=25.28u
+
+* Pad shunts outside the DC blocks. Below the band the DC blocks alone leave mu
+* at 1/|S22|, only 2e-5 above 1 at 10 MHz, and 2k to ground lifts it to 1.05.
+XRin rfin gnd gnd rppd w=1u l=7.47u
+XRout rfout gnd gnd rppd w=1u l=7.47u
+
+* bias: the replica at one tenth of a stage, and the beta-helper mirror that sets VB.
+* The mirror's sense input vbs is a port of its own so that its loop can be opened
+* at the level above, where it joins vb.
+Xrep vb vrep vref vcc gnd replica
+Xmir x vb vbs isrc vdd33 gnd mirror
+.ends lna_core

@@ -1,0 +1,35 @@
+* lna_stage: one common-emitter npn13G2 stage with its base and collector bias lines
+
+* The instance parameters size the parts that damp each bias line, which
+* differ from stage to stage (square cap sides and rppd w and l, in m).
+.subckt lna_stage b c bs cs vb vcc gnd
++ sb=10u rbw=4u rbl=1u sc=10u rcw=4u rcl=1u
+
+* Nx=10 at 5 mA, 0.5 mA per unit, below the model's 3 mA limit
+XQ c b gnd gnd npn13G2 Nx=10
+
+* estimated wiring from the device to the line pads
+Xwb b gnd cparasitic c=5f
+Xwc c gnd cparasitic c=5f
+
+* base line
+* R_B is the same 49.4k unit that the replica uses ten of in series. It drops
+* 237 mV at fast_hot, 340 mV at tt and 433 mV at slow_cold.
+XRb vb bs gnd rppd w=0.5u l=10u b=8
+* short of the base stub, sized with the stub
+XCsb bs gnd cap_cmim w={sb} l={sb}
+* series RC: damps the stub below the band, and its 14 pF with R_B puts the
+* base line's pole at 0.23 MHz (0.28 MHz at fast_hot)
+XRdb bs nrb gnd rppd w={rbw} l={rbl}
+XCdb1 nrb gnd cap_cmim w=68.3u l=68.3u
+XCdb2 nrb gnd cap_cmim w=68.3u l=68.3u
+
+* collector line
+* R_C/10: 49 ohm drops 245 mV at 5 mA, wide for the current
+XRc vcc cs gnd rppd w=20u l=3.5u
+* short of the collector stub, sized with the stub
+XCsc cs gnd cap_cmim w={sc} l={sc}
+* series RC: damps the collector stub below the band
+XRdc cs nrc gnd rppd w={rcw} l={rcl}
+XCdc nrc gnd cap_cmim w=51.6u l=51.6u
+.ends lna_stage

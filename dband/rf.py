@@ -1,0 +1,162 @@
+"""S-parameter, stability and noise measurements for the RF chain."""
+
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+TWO_PORT_ORDER = ("S_1_1", "S_2_1", "S_1_2", "S_2_2")
+
+
+def read_wrdata(path, nports=2, order=None):
+    """Read ngspice wrdata output of complex S vectors into a Network.
+
+    wrdata writes, for each vector, a frequency column followed by the real
+    and imaginary parts. order names the vectors as they were written
+    (S_i_j, one-based); the default is S_1_1 S_2_1 S_1_2 S_2_2.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no S-parameter file at {path}")
+    if order is None:
+        if nports != 2:
+            raise ValueError("give the vector order for more than two ports")
+        order = TWO_PORT_ORDER
+    if len(order) != nports * nports:
+        raise ValueError(f"{len(order)} vectors named for {nports} ports")
+
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 3 * len(order):
+            raise ValueError(f"{path}:{number}: {len(fields)} columns, expected {3 * len(order)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number in {line!r}") from None
+        rows.append(values)
+    if not rows:
+        raise ValueError(f"{path}: no data")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: NaN or infinite value")
+
+    freq = data[:, 0]
+    if np.any(np.diff(freq) <= 0):
+        raise ValueError(f"{path}: frequency does not rise")
+    s = np.zeros((len(freq), nports, nports), complex)
+    for k, name in enumerate(order):
+        columns = data[:, 3 * k:3 * k + 3]
+        if not np.allclose(columns[:, 0], freq, rtol=1e-9, atol=0):
+            raise ValueError(f"{path}: frequency column of {name} differs")
+        i, j = _indices(name, nports)
+        s[:, i, j] = columns[:, 1] + 1j * columns[:, 2]
+    return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="Hz"), s=s, z0=50)
+
+
+def _indices(name, nports):
+    parts = name.split("_")
+    if len(parts) != 3 or parts[0].upper() != "S":
+        raise ValueError(f"not an S vector name: {name}")
+    i, j = int(parts[1]) - 1, int(parts[2]) - 1
+    if not (0 <= i < nports and 0 <= j < nports):
+        raise ValueError(f"{name} is outside a {nports}-port")
+    return i, j
+
+
+def _band(network, f_low, f_high):
+    f = network.f
+    inside = (f >= f_low * (1 - 1e-12)) & (f <= f_high * (1 + 1e-12))
+    if not np.any(inside):
+        raise ValueError(f"no points from {f_low:g} to {f_high:g} Hz")
+    return inside
+
+
+def s21_min_db(network, f_low, f_high):
+    inside = _band(network, f_low, f_high)
+    return float(np.min(20 * np.log10(np.abs(network.s[inside, 1, 0]))))
+
+
+def s11_max_db(network, f_low, f_high):
+    inside = _band(network, f_low, f_high)
+    return float(np.max(20 * np.log10(np.abs(network.s[inside, 0, 0]))))
+
+
+def mu(s):
+    """Edwards-Sinsky stability factor for the load side, on an (n, 2, 2) array."""
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def mu_min(network, f_low, f_high):
+    inside = _band(network, f_low, f_high)
+    return float(np.min(mu(network.s[inside])))
+
+
+def noise_figure_db(input_noise, source_resistance, temperature=T0):
+    """Noise figure from ngspice's input-referred noise density (V/sqrt(Hz)).
+
+    The source resistor must sit at 290 K in the simulation, so that its own
+    noise is the reference 4 k T0 Rs.
+    """
+    input_noise = np.asarray(input_noise, float)
+    if source_resistance <= 0 or np.any(~np.isfinite(input_noise)) or np.any(input_noise <= 0):
+        raise ValueError("noise density and source resistance must be positive")
+    return 10 * np.log10(input_noise ** 2 / (4 * BOLTZMANN * temperature * source_resistance))
+
+
+def loop_encirclements(loop):
+    """Encirclements of 1 by a loop product sampled on rising positive frequencies.
+
+    The negative-frequency half is the conjugate, and the gaps at both ends
+    are closed by straight lines. A pair of right-half-plane zeros of
+    1 - loop (one oscillation) counts as 2. The sampling must be fine
+    enough that the phase of 1 - loop moves less than a quarter turn a step.
+    """
+    z = 1 - np.asarray(loop, complex)
+    closed = np.concatenate([np.conj(z[::-1]), z, np.conj(z[-1:])])
+    if np.any(closed == 0):
+        raise ValueError("loop passes through 1")
+    step = np.diff(np.unwrap(np.angle(closed)))
+    sampled = np.ones(len(step), bool)
+    sampled[[len(z) - 1, 2 * len(z) - 1]] = False
+    if np.max(np.abs(step[sampled])) > np.pi / 2:
+        raise ValueError("loop sampled too coarsely for the encirclement count")
+    return int(-np.round(np.sum(step) / (2 * np.pi)))
+
+
+def reflection(z, z0=50.0):
+    return (z - z0) / (z + z0)
+
+
+def interstage(gamma_left, gamma_right):
+    """Nyquist test of one plane: returns (encirclements of 1, least |1 - loop|).
+
+    The count assumes that each half is stable with 50 ohm at the cut. A half
+    that holds the oscillation itself can read 0, so every plane is tested.
+    """
+    loop = np.asarray(gamma_left, complex) * np.asarray(gamma_right, complex)
+    return loop_encirclements(loop), float(np.min(np.abs(1 - loop)))
+
+
+def worst_plane(results):
+    """The plane with the least distance from 1 among {name: (encirclements, distance)},
+    any plane with an encirclement coming first."""
+    if not results:
+        raise ValueError("no planes")
+    return min(results, key=lambda name: (results[name][0] == 0, results[name][1]))
+
+
+def read_reflections(path):
+    """The two reflection coefficients of a cut plane, as wrdata writes S_3_3 and S_4_4."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 6:
+        raise ValueError(f"{path}: {data.shape[1]} columns, expected 6")
+    if not np.all(np.isfinite(data)) or not np.allclose(data[:, 0], data[:, 3], rtol=1e-9, atol=0):
+        raise ValueError(f"{path}: garbled reflection data")
+    return data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]

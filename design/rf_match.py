@@ -1,0 +1,413 @@
+#!/usr/bin/env python3
+"""Fit the matching networks M0 to M4 to the HBT's own S-parameters and write circuits/networks.sp."""
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from dband import rf  # noqa: E402
+
+NETWORKS = ROOT / "circuits" / "networks.sp"
+W0 = 2 * np.pi * 140e9
+LINE_Q = 15.0
+SECTIONS = 4
+CMIM_SERIES_R = 0.055
+STAGES = 4
+
+# Core values, kept equal to lna_stage.sp and lna_core.sp by hand
+BASE_LINE_R = 49.4e3
+COLLECTOR_LINE_R = 49.0
+BASE_BIG_C = 14.0e-12
+COLLECTOR_BIG_C = 4.0e-12
+PORT_SHUNT_R = 2.0e3
+
+# Corners: HBT and cap sections, temperature, the stages' VCE at 5 mA, and
+# the scale of cap_cmim and rppd values against typical
+CORNERS = {
+    "tt": dict(hbt="hbt_typ", cap="cap_typ", temp=27, vce=0.954, cap_scale=1.0, res_scale=1.0),
+    "slow_cold": dict(hbt="hbt_wcs", cap="cap_wcs", temp=-20, vce=0.81, cap_scale=1.1, res_scale=286 / 260),
+    "fast_hot": dict(hbt="hbt_bcs", cap="cap_bcs", temp=85, vce=1.095, cap_scale=0.9, res_scale=234 / 260),
+}
+
+LINES = ([f"sb{k}" for k in range(1, 5)] + [f"sc{k}" for k in range(1, 5)]
+         + ["l0", "lp1", "lq1", "lp2", "lq2", "lp3", "lq3", "lp4"])
+CAPS = ["C0", "C1", "C2", "C3", "C4"]
+BIAS = ["csb", "rdb", "csc", "rdc"]
+
+HBT_DECK = """* npn13G2 Nx=10 with its wire loads, fed through ideal chokes, at 5 mA
+.lib {pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib {hbt}
+.lib {pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib {cap}
+.temp {temp}
+Vb vbb 0 0.8
+Vc vcc 0 {vce}
+Lb vbb b 1
+Lc vcc c 1
+Cb b pb 1
+Cc c pc 1
+V1 pb 0 dc 0 ac 1 portnum 1 z0 50
+V2 pc 0 dc 0 ac 0 portnum 2 z0 50
+Xwb b 0 cparasitic c=5f
+Xwc c 0 cparasitic c=5f
+Xq c b 0 0 npn13G2 Nx=10
+.control
+dc Vb 0.6 1.1 0.001
+meas dc vbe find v(vbb) when i(Vc)=-5m
+alter Vb dc=$&vbe
+op
+print i(Vc)
+sp dec 40 10Meg 10G
+wrdata hbt_{name}_low.txt S_1_1 S_2_1 S_1_2 S_2_2
+sp lin 581 10G 300G
+wrdata hbt_{name}_high.txt S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+.end
+"""
+
+
+# HBT from ngspice
+
+def characterise(folder, name):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    osdi = f"{pdk}/ihp-sg13g2/libs.tech/ngspice/osdi"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}/psp103.osdi\nosdi {osdi}/r3_cmc.osdi\n")
+    deck = folder / f"hbt_{name}.sp"
+    deck.write_text(HBT_DECK.format(pdk=pdk, name=name, **CORNERS[name]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    current = re.search(r"i\(vc\) = (\S+)", done.stdout)
+    if done.returncode or not current or abs(float(current.group(1)) + 5e-3) > 5e-6:
+        raise RuntimeError(f"HBT characterisation at {name} failed:\n" + done.stdout[-2000:] + done.stderr[-2000:])
+    low = rf.read_wrdata(folder / f"hbt_{name}_low.txt")
+    high = rf.read_wrdata(folder / f"hbt_{name}_high.txt")
+    return np.concatenate([low.f, high.f[1:]]), np.concatenate([low.s, high.s[1:]])
+
+
+# two-port algebra on (n, 2, 2) arrays
+
+def mm(a, b):
+    return np.einsum("fij,fjk->fik", a, b)
+
+
+def series(z):
+    m = np.zeros((len(z), 2, 2), complex)
+    m[:, 0, 0] = m[:, 1, 1] = 1
+    m[:, 0, 1] = z
+    return m
+
+
+def shunt(y):
+    m = np.zeros((len(y), 2, 2), complex)
+    m[:, 0, 0] = m[:, 1, 1] = 1
+    m[:, 1, 0] = y
+    return m
+
+
+def s_to_abcd(s, z0=50.0):
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    m = np.zeros_like(s)
+    m[:, 0, 0] = ((1 + s11) * (1 - s22) + s12 * s21) / (2 * s21)
+    m[:, 0, 1] = z0 * ((1 + s11) * (1 + s22) - s12 * s21) / (2 * s21)
+    m[:, 1, 0] = ((1 - s11) * (1 - s22) - s12 * s21) / (2 * s21 * z0)
+    m[:, 1, 1] = ((1 - s11) * (1 + s22) + s12 * s21) / (2 * s21)
+    return m
+
+
+def abcd_to_s(m, z0=50.0):
+    a, b, c, d = m[:, 0, 0], m[:, 0, 1], m[:, 1, 0], m[:, 1, 1]
+    den = a + b / z0 + c * z0 + d
+    s = np.zeros_like(m)
+    s[:, 0, 0] = (a + b / z0 - c * z0 - d) / den
+    s[:, 0, 1] = 2 * (a * d - b * c) / den
+    s[:, 1, 0] = 2 / den
+    s[:, 1, 1] = (-a + b / z0 - c * z0 + d) / den
+    return s
+
+
+def input_impedance(m, load):
+    return (m[:, 0, 0] * load + m[:, 0, 1]) / (m[:, 1, 0] * load + m[:, 1, 1])
+
+
+def output_impedance(m, source):
+    return (m[:, 1, 1] * source + m[:, 0, 1]) / (m[:, 1, 0] * source + m[:, 0, 0])
+
+
+# elements, as in lines.sp, lna_stage.sp and lna_core.sp
+
+def line(f, z0, deg):
+    w = 2 * np.pi * f
+    inductance = z0 * np.deg2rad(deg) / W0 / SECTIONS
+    capacitance = np.deg2rad(deg) / (W0 * z0) / SECTIONS
+    metal = deg * 1e-3
+    loss = W0 * inductance / (1 / LINE_Q - metal / (W0 * inductance))
+    z = 1 / (1 / (1j * w * inductance) + 1 / loss) + metal
+    half = shunt(1j * w * capacitance / 2)
+    section = mm(mm(half, series(z)), half)
+    m = section
+    for _ in range(SECTIONS - 1):
+        m = mm(m, section)
+    return m
+
+
+def cap(f, c):
+    return CMIM_SERIES_R + 1 / (2j * np.pi * f * c)
+
+
+def bias_node(f, short_c, damping_r, big_c, feed_r):
+    return 1 / (1 / cap(f, short_c) + 1 / (damping_r + cap(f, big_c)) + 1 / feed_r)
+
+
+def elements(p, f, hbt, corner="tt"):
+    n = len(f)
+    c, r = CORNERS[corner]["cap_scale"], CORNERS[corner]["res_scale"]
+    p = {k: v * c if (k in CAPS or k[:3] in ("csb", "csc")) else v * r if k[:3] in ("rdb", "rdc") else v
+         for k, v in p.items()}
+    shunt_r = PORT_SHUNT_R * r
+    out = [("rin", shunt(np.full(n, 1 / shunt_r + 0j))), ("C0", series(cap(f, p["C0"]))),
+           ("l0", line(f, *p["l0"]))]
+    for k in range(1, STAGES + 1):
+        base = bias_node(f, p[f"csb{k}"], p[f"rdb{k}"], BASE_BIG_C * c, BASE_LINE_R * r)
+        collector = bias_node(f, p[f"csc{k}"], p[f"rdc{k}"], COLLECTOR_BIG_C * c, COLLECTOR_LINE_R * r)
+        out.append((f"sb{k}", shunt(1 / input_impedance(line(f, *p[f"sb{k}"]), base))))
+        out.append((f"q{k}", hbt))
+        out.append((f"sc{k}", shunt(1 / input_impedance(line(f, *p[f"sc{k}"]), collector))))
+        out.append((f"lp{k}", line(f, *p[f"lp{k}"])))
+        out.append((f"C{k}", series(cap(f, p[f"C{k}"]))))
+        if k < STAGES:
+            out.append((f"lq{k}", line(f, *p[f"lq{k}"])))
+    out.append(("rout", shunt(np.full(n, 1 / shunt_r + 0j))))
+    return out
+
+
+def chain(p, f, hbt, corner="tt", cuts=False):
+    """S-parameters of the chain and, with cuts, the loop product at every
+    boundary between two elements (50 ohm reference, both ports in 50 ohm)."""
+    parts = elements(p, f, hbt, corner)
+    unit = np.tile(np.eye(2, dtype=complex), (len(f), 1, 1))
+    prefix = [unit]
+    for _, m in parts:
+        prefix.append(mm(prefix[-1], m))
+    s = abcd_to_s(prefix[-1])
+    if not cuts:
+        return s
+    suffix = [unit]
+    for _, m in reversed(parts):
+        suffix.append(mm(m, suffix[-1]))
+    suffix = suffix[::-1]
+    loops = {}
+    for i in range(1, len(parts)):
+        left = rf.reflection(output_impedance(prefix[i], 50.0))
+        right = rf.reflection(input_impedance(suffix[i], 50.0))
+        loops[f"{parts[i - 1][0]}|{parts[i][0]}"] = left * right
+    return s, loops
+
+
+def available_gains(p, f, hbt, corner="tt"):
+    """Available gain from rfin to the output of each stage's network, per stage, in dB."""
+    parts = elements(p, f, hbt, corner)
+    m = np.tile(np.eye(2, dtype=complex), (len(f), 1, 1))
+    gains, last = [], 0.0
+    for name, part in parts:
+        m = mm(m, part)
+        if re.fullmatch(r"C[1-4]", name):
+            s = abcd_to_s(m)
+            g = np.abs(s[:, 1, 0]) ** 2 / (1 - np.abs(s[:, 1, 1]) ** 2)
+            with np.errstate(invalid="ignore"):
+                total = 10 * np.log10(g)
+            gains.append(total - last)
+            last = total
+    return gains
+
+
+# parameter vector
+
+def bounds():
+    names, low, high = [], [], []
+    for n in LINES:
+        names += [n + ".z0", n + ".deg"]
+        low += [30, 5]
+        high += [80, 120]
+    for n in CAPS:
+        names.append(n)
+        low.append(np.log(20e-15))
+        high.append(np.log(1e-12))
+    for k in range(1, STAGES + 1):
+        for n, a, b in (("csb", np.log(50e-15), np.log(5e-12)), ("rdb", 2, 200),
+                        ("csc", np.log(50e-15), np.log(5e-12)), ("rdc", 2, 200)):
+            names.append(f"{n}{k}")
+            low.append(a)
+            high.append(b)
+    return names, np.array(low, float), np.array(high, float)
+
+
+NAMES, LOW, HIGH = bounds()
+
+
+def unpack(x):
+    d = dict(zip(NAMES, x))
+    p = {}
+    for n in LINES:
+        p[n] = (float(d[n + ".z0"]), float(d[n + ".deg"]))
+    for n in NAMES:
+        if n in CAPS or n[:3] in ("csb", "csc"):
+            p[n] = float(np.exp(d[n]))
+        elif n[:3] in ("rdb", "rdc"):
+            p[n] = float(d[n])
+    return p
+
+
+def pack(p):
+    x = []
+    for n in NAMES:
+        if n.endswith(".z0"):
+            x.append(p[n[:-3]][0])
+        elif n.endswith(".deg"):
+            x.append(p[n[:-4]][1])
+        elif n in CAPS or n[:3] in ("csb", "csc"):
+            x.append(np.log(p[n]))
+        else:
+            x.append(p[n])
+    return np.clip(np.array(x, float), LOW + 1e-9, HIGH - 1e-9)
+
+
+# fit
+
+# slow_cold sets the gain, because its HBTs give 2 dB less per stage at 150 GHz.
+# The targets are floors: the fit pushes the band's worst point up at each corner.
+GAIN_CORNER = "slow_cold"
+S11_LIMIT = {"tt": -11.0, "slow_cold": -9.0, "fast_hot": -9.0}
+
+
+def residuals(x, frozen, data, targets):
+    p = unpack(x)
+    p.update(frozen)
+    r = []
+    for corner, (f_band, hbt_band, f_wide, hbt_wide) in data.items():
+        s = chain(p, f_band, hbt_band, corner)
+        s21 = 20 * np.log10(np.abs(s[:, 1, 0]))
+        s11 = 20 * np.log10(np.abs(s[:, 0, 0]))
+        s22 = 20 * np.log10(np.abs(s[:, 1, 1]))
+        target = targets[corner]
+        r.append((2.0 if corner == GAIN_CORNER else 0.5) * np.maximum(target - s21, 0))
+        r += [np.maximum(s11 - S11_LIMIT[corner], 0), 0.5 * np.maximum(s22 - S11_LIMIT[corner] - 1, 0)]
+        s, loops = chain(p, f_wide, hbt_wide, corner, cuts=True)
+        r.append(60 * np.maximum(1.015 - rf.mu(s)[f_wide > 0.5e9], 0))
+        # distance from 1 of each cut's loop: 0.25 out of band, 0.2 near the
+        # band, where a conjugate match alone brings the loop to |S11|^2
+        margin = np.where((f_wide > 100e9) & (f_wide < 170e9), 0.2, 0.25)
+        for loop in loops.values():
+            r.append(20 * np.where(f_wide > 1e9, np.maximum(margin - np.abs(1 - loop), 0), 0))
+    return np.concatenate(r)
+
+
+def fit(p, hbts, targets, evaluations, free_core):
+    data = {}
+    for corner, (f, s_hbt) in hbts.items():
+        hbt = s_to_abcd(s_hbt)
+        band = np.where((f >= 129.9e9) & (f <= 150.1e9))[0][::2]
+        wide = np.unique(np.concatenate([np.where(f < 10e9)[0][::6], np.where(f >= 10e9)[0][::4]]))
+        data[corner] = (f[band], hbt[band], f[wide], hbt[wide])
+    free = np.array([not (n in CAPS or n[:3] in BIAS) or free_core for n in NAMES])
+    frozen = {} if free_core else {n: v for n, v in p.items() if n in CAPS or n[:3] in BIAS}
+    x0 = pack(p)
+
+    def r(xf):
+        x = x0.copy()
+        x[free] = xf
+        return residuals(x, frozen, data, targets)
+
+    result = least_squares(r, x0[free], bounds=(LOW[free], HIGH[free]), max_nfev=evaluations,
+                           diff_step=1e-3, x_scale=(HIGH[free] - LOW[free]) / 10)
+    x = x0.copy()
+    x[free] = result.x
+    q = unpack(x)
+    q.update(frozen)
+    return q
+
+
+# networks.sp
+
+def read_networks(path=NETWORKS):
+    """Line values and the core's caps and bias values recorded in networks.sp."""
+    text = path.read_text()
+    p = {}
+    for name, z0, deg in re.findall(r"^X(\w+) .* (?:line|stub) z0=(\S+) deg=(\S+)", text, re.M):
+        p[name] = (float(z0), float(deg))
+    for name, value in re.findall(r"^\* core (\w+) = (\S+)", text, re.M):
+        p[name] = float(value)
+    return p
+
+
+def write_networks(p, path=NETWORKS):
+    def l(name, a, b, kind="line"):
+        return f"X{name} {a} {b} gnd {kind} z0={p[name][0]:.1f} deg={p[name][1]:.1f}"
+
+    out = ["* generated by design/rf_match.py, do not edit by hand",
+           "* Matching networks M0 to M4 of the RF chain, built from the line models in lines.sp.",
+           "* The values of the core that the fit assumed follow, in F and ohm:"]
+    for n in CAPS + [f"{b}{k}" for k in range(1, STAGES + 1) for b in BIAS]:
+        out.append(f"* core {n} = {p[n]:.4g}")
+    out += ["", ".subckt match0 q0 b1 bs1 gnd", l("l0", "q0", "b1"), l("sb1", "b1", "bs1", "stub"), ".ends match0"]
+    for k in range(1, STAGES):
+        out += ["", f".subckt match{k} c{k} cs{k} p{k} q{k} b{k + 1} bs{k + 1} gnd",
+                l(f"sc{k}", f"c{k}", f"cs{k}", "stub"), l(f"lp{k}", f"c{k}", f"p{k}"),
+                l(f"lq{k}", f"q{k}", f"b{k + 1}"), l(f"sb{k + 1}", f"b{k + 1}", f"bs{k + 1}", "stub"),
+                f".ends match{k}"]
+    out += ["", ".subckt match4 c4 cs4 p4 gnd", l("sc4", "c4", "cs4", "stub"), l("lp4", "c4", "p4"), ".ends match4", ""]
+    path.write_text("\n".join(out))
+
+
+def report(p, hbts):
+    for corner, (f, s_hbt) in hbts.items():
+        hbt = s_to_abcd(s_hbt)
+        s, loops = chain(p, f, hbt, corner, cuts=True)
+        band = (f >= 130e9) & (f <= 150e9)
+        s21 = 20 * np.log10(np.abs(s[band, 1, 0]))
+        at = np.argmin(abs(f - 140e9))
+        gains = available_gains(p, f, hbt, corner)
+        encircling = sum(1 for loop in loops.values() if rf.interstage(loop, np.ones_like(loop))[0])
+        above = f > 1e9
+        distance = min(float(np.min(np.abs(1 - loop[above]))) for loop in loops.values())
+        print(f"{corner}: s21 {s21.min():.2f} to {s21.max():.2f} dB, "
+              f"s11 {20 * np.log10(np.abs(s[band, 0, 0])).max():.1f} dB, mu {rf.mu(s).min():.3f}, "
+              f"stage gains at 140 GHz {', '.join(f'{g[at]:.1f}' for g in gains)} dB, "
+              f"{encircling} of {len(loops)} cuts encircle 1, least distance above 1 GHz {distance:.2f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", required=True, type=Path, help="run folder for the HBT characterisation")
+    parser.add_argument("--start", type=Path, help="JSON start values (default: networks.sp)")
+    parser.add_argument("--evaluations", type=int, default=0, help="fit evaluations, 0 reports only")
+    parser.add_argument("--target", type=float, nargs=3, default=(21.0, 17.5, 21.0),
+                        metavar=("TT", "SLOW_COLD", "FAST_HOT"), help="S21 aimed at, dB")
+    parser.add_argument("--free-core", action="store_true", help="also fit DC caps and bias-line parts")
+    parser.add_argument("--write", action="store_true", help="write circuits/networks.sp")
+    parser.add_argument("--save", type=Path, help="write the values as JSON")
+    args = parser.parse_args()
+
+    hbts = {corner: characterise(args.run.resolve(), corner) for corner in CORNERS}
+    if args.start:
+        p = {k: tuple(v) if isinstance(v, list) else v for k, v in json.loads(args.start.read_text()).items()}
+    else:
+        p = read_networks()
+    if args.evaluations:
+        p = fit(p, hbts, dict(zip(CORNERS, args.target)), args.evaluations, args.free_core)
+    report(p, hbts)
+    if args.save:
+        args.save.write_text(json.dumps(p, indent=1))
+    if args.write:
+        write_networks(p)
+        print(f"wrote {NETWORKS.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,143 @@
+Design notes
+============
+
+Each failure we met while building tonic-dband, with its cause and its fix. A limit
+that is still missed also gets its attempts here: what was tried, the figure and the
+run that gave it.
+
+Signal path
+-----------
+
+Port mu passed while every stage oscillated
+  An early fit of the networks used stub shorts of several picofarads. At about 70 GHz
+  the shorts bypassed the series RC of each bias line, both stubs of a stage looked
+  inductive and Cbc closed a Hartley loop. mu seen from RFIN and RFOUT still passed,
+  because the other stages and the DC blocks make S12 S21 tiny. We now size the shorts
+  together with the RC (150 to 220 fF on stages 2 and 4), fit with every interstage
+  plane in the loop, and the sparam bench cuts the chain at eleven planes and counts
+  encirclements of 1 (project row ``interstage``). With the RC resistors opened in a
+  scratch copy, 7 of 11 planes encircle 1 and mu falls to -0.95, while S21 in band
+  moves by only 0.1 dB.
+
+mu only 2e-5 above 1 at 10 MHz
+  With DC blocks alone nothing at the ports is lossy below the band, so mu there is
+  1/|S22| and rounding could put it under 1. A 2 kohm rppd from each pad to ground,
+  outside the DC blocks, lifts it to 1.05 and costs about 0.1 dB a port.
+
+Noise reference at 317 K
+  ngspice 45 puts a resistor given ``temp=16.85`` at 317 K whatever the circuit's
+  temperature, so the noise figure's reference was wrong. The source resistor now takes
+  ``dtemp`` (16.85 C less the corner's temperature), which gives 290.0 K at -20, 27 and
+  85 C. A one-off check showed that an rppd (OSDI) and the line models' loss resistors
+  make exactly sqrt(4kT Re Z).
+
+S21 at slow_cold under 16 dB
+  See "Missed limits" below.
+
+Bias and calibration
+--------------------
+
+Mirror cascode gate left open
+  The mirror's ``isrc`` port was not wired to the cascode's bias diode. The cascode
+  stayed off, VB rose to 2.1 V and every stage drew 10.9 mA. Found in the first
+  calibration-loop run; the port now feeds the diode.
+
+Mirror loop oscillated
+  With 2.4 pF at node x the mirror's loop crossed over at 34 MHz with -12 degrees of
+  phase margin, past the distributed pole of the replica's 490 kohm base line, and a
+  16% DAC step made VB swing between 0.5 and 2.4 V. 21.6 pF at x puts the crossover near
+  6 MHz with 77 degrees (loop bench at tt) and still settles a trial step to 0.3% in
+  100 ns.
+
+Search ended one LSB low
+  The search keeps the highest code whose replica current is below threshold, so it
+  ended at code 31 with the stages 0.96% low although code 32 was 0.07% high. The half
+  LSB built into IDAC only moves every code by the same amount and cannot centre the
+  search. We raise the threshold itself by half an LSB instead: a 63 ohm rppd
+  (``XRr6``) in series with R_REF. The stages then end within half an LSB on either
+  side of 5 mA, at code 32 and -0.53% at tt.
+
+Comparator offset
+  The first StrongARM (pair 16u/1u, latch 2u/0.5u, tail 4u/0.13u) had about 5 mV of
+  offset sigma, because the long pair gave little gain while integrating and the latch
+  dominated. A wide pair (40u/0.5u), a weak tail (1u/1u) and a larger latch bring it to
+  about 1.7 mV.
+
+Kickback loaded one input more
+  The bias_dac's copy output hangs about 20 fF on VREF alone, which left 1.2 to 2.3 mV of
+  differential kick at the decision and moved the trip 0.1 to 0.15% low. A 20 fF
+  cap_cmim from VREP to ground balances it (trip within 0.07% at every corner).
+
+BIAS_OK threshold
+  A fixed VDD33 threshold would have needed about 2.6% accuracy between 2.45 V plus the
+  DAC's compliance and 3.0 V, which neither rppd nor a threshold voltage gives. BIAS_OK
+  now compares the idac node itself with VDD33 less 0.42 V, so the threshold follows
+  the mirror, and ANDs that with an IREF detector.
+
+Stage current follows emitter area more than planned
+  The plan expects the base-line drop to divide an area error by 1 + D/VT, so a 10%
+  larger emitter should move a stage by about 0.7% at tt. A scratch run with the kit's
+  npn13G2 card instantiated at area 1.1 behind R_B moved it by 2.06% (1.89% without
+  self-heating, 1.67% with R_B doubled). The stages run at a fifth of IKF, where beta
+  still rises as the current density falls, and a base-fed stage follows beta. The
+  base-line drop does not reject this. The bias_mismatch rows carry the effect; see
+  "Missed limits".
+
+Simulation and measurement
+--------------------------
+
+Tone skipped by the time step
+  The start-up transient's 1 ns step stepped straight over the 0.5 ns tone window, and
+  the output read 0. The tone is now one period of a sine in 32 points of a PWL,
+  repeated. Each point is a breakpoint, so the step falls to 0.22 ps in the window and
+  nowhere else.
+
+Calibration library not loaded in command benches
+  signoff fills in ``$ROOT`` in decks, but the command benches include cal_logic.sp
+  from their own decks, where ngspice read the path literally. d_cosim only reported the
+  missing library and ran on with the reset code. The calibration check (CAL_DONE must
+  rise) caught it, and the benches now include a copy with the root filled in.
+
+``alter`` of an HBT's area
+  ngspice's ``alter @q...[area]`` on the kit's VBIC devices gave results that disagree
+  with an instance area given at set-up (the collector current at fixed VBE fell by 1%
+  where it must rise by 10%). We use no such alteration; mismatch runs draw the area as
+  the kit's mismatch library does.
+
+Logic through d_cosim
+  vlnggen names its library after a ``.v`` argument, so with ``.sv`` sources it wrote a
+  hidden ``.so``; the make rule builds in a scratch folder and moves the library out.
+  Verilator zero-initialises flops and saw no reset edge when RST_N is low from time
+  zero, so the code fell to 0 until the first clock; ``--x-initial-edge`` fixes it.
+  d_cosim holds every output low until its first step, so the operating point saw code
+  0; the wrapper sends code[5] out inverted and cal_logic inverts it back, so the
+  operating point sees the reset code 100000. Buffers on every logic input doubled the
+  interface's run time; clock, BIAS_OK and cmp now go through inverters, and only RST_N
+  keeps a buffer so the logic stays in reset while VCC is down.
+
+ngspice traps met on the way
+  ``pi`` is undefined in ``.param`` without a compatibility mode, so lines.sp uses
+  numbers. ``.param ln`` collides with ``ln()``. ``>`` in a control ``let`` is a
+  redirection (use ``gt``). A ``let`` vector is lost when an analysis opens a new plot,
+  so values that cross analyses go through shell variables. A failed ``meas`` at the
+  very end time of a run reads as out of interval, so runs stop 0.1 us after the last
+  read. PWL points at time 0 twice are refused, so ramps start 1 ns in.
+
+Missed limits
+-------------
+
+S21 at slow_cold (row s21, at least 16 dB from 130 to 150 GHz)
+  The HBT's own maximum available gain at 150 GHz is 5.2 dB at hbt_wcs, -20 C and VCE
+  0.81 V, against 7.1 dB at tt, and the Q = 15 lines cost about 5 dB across the five
+  networks.
+
+  Attempt 1: the five networks and the stages' damping parts were fitted together at
+  tt, slow_cold and fast_hot (design/rf_match.py) with the interstage test in the
+  loop. Least S21 at slow_cold is 14.93 dB at 150 GHz (sparam bench, slow_cold,
+  schematic, after calibration), with 19.26 dB at tt and 23.04 dB at fast_hot.
+  Relaxing the stability margin or allowing 20 ohm lines gained 0.02 dB in the design
+  model, and lossless lines would give 19.9 dB.
+
+  Not yet tried: a fifth stage (about +3.5 dB at slow_cold for 6 mW, estimated), a
+  smaller emitter at the same current (Nx = 5 or 6 gives 0.6 to 0.8 dB a stage at 150
+  GHz at wcs on the bare HBT, but breaks the replica's 1:10), and lines of higher Q.

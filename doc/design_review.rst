@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it, each
+working concrete cases through it. The table keeps every failing case they showed, the
+fix, and the test or run that covers it now. Cases 10 and 11 came from a second reading
+of the plan. All runs named here are on the schematic; "not run yet" means what it says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Interstage DC coupling biases stages 2 to 4 by VBE alone, so the kit's 10% area
+       sigma moves a stage by 10% against the 8% row, and the node needs a pass device
+       with 0.1 V of headroom.
+     - breaks bias_mismatch
+     - A series cap_cmim (XC1 to XC3 in lna_core) in every interstage network, absorbed
+       in the series line's match; each base has its own bias line.
+     - Rows bias (met at all three corners) and bias_mismatch (10 samples at tt and at
+       fast_hot). bias_mismatch still misses, 8.27% at tt and 8.71% at fast_hot, for the
+       cause in case 4.
+   * - 2
+     - StrongARM kickback on unequal sources (500 ohm against 12.5 kohm) leaves VREF
+       about 100 mV under VREP at the decision and pins the code at 63.
+     - breaks bias
+     - The replica collector is sensed through an rppd equal to R_REF, both inputs carry
+       1 pF to VCC, and a 20 fF cap on VREP matches the DAC copy's output on VREF.
+     - trip bench with replica.sp's own networks, stepping the replica current by 0.1%
+       through the threshold: 0.063% at tt, 0.030% at slow_cold, 0.008% at fast_hot
+       (project row comparator_trip, within 0.6%).
+   * - 3
+     - Weak avalanche at fast_hot: stages at VCE 1.30 V run about 5% high against a
+       replica at 1.07 V.
+     - breaks bias_mismatch at fast_hot
+     - Each stage's collector is fed through R_C/10 (49 ohm) behind its stub's short, so
+       stages and replica share VCE.
+     - ratio bench (project row stage_ratio, within 1%): worst stage over ten replicas
+       0.53% at tt, 0.70% at slow_cold, 0.24% at fast_hot. The avalanche-free copy as
+       a diagnostic has not been run yet.
+   * - 4
+     - R_B sized at typical beta gives only 139 mV of drop at fast_hot, and the worst of
+       10 samples reaches 8.5%.
+     - breaks bias_mismatch at fast_hot
+     - R_B is one 49.4 kohm rppd unit, 237 mV of drop at fast_hot (433 mV at
+       slow_cold, VB 1.33 V there).
+     - The 10% area step was run in a scratch deck with the kit's npn13G2 card at area
+       1.1: the stage moves by 2.06% at tt, not the 0.7% that 1 + D/VT predicts,
+       because beta rises as the current density falls at a fifth of IKF. This is
+       still open (bias_mismatch, signoff/pending).
+   * - 5
+     - VDD33 coming up 5 us after VCC and RST_N lets the search run with IDAC at zero
+       and end at code 63; a missing IREF gives an arbitrary code.
+     - breaks bias in that order
+     - BIAS_OK (IREF flowing and the DAC output in regulation) must be high for four
+       clocks before the search starts, and the search restarts if it falls. Code 0 or
+       63 raises CAL_FAIL.
+     - make powerup at tt, results in doc/power_up.rst. Not yet at slow_cold and
+       fast_hot; the logic bench cases are not built yet.
+   * - 6
+     - The planned R_C trim has the wrong sign, the avalanche term varies by corner, and
+       the search always ends up to one LSB low.
+     - risks bias_mismatch at tt
+     - No trim. The half LSB in IDAC alone only offsets every code, so the threshold is
+       raised by half an LSB instead (63 ohm in series with R_REF); the search then ends
+       within half an LSB either side.
+     - startup: code 32 and 0.53% at tt, 1.13% at slow_cold, 0.03% at fast_hot. The
+       logic bench's comparison with an ideal search is not built yet.
+   * - 7
+     - Stages 2 to 4 add about 1.3 dB of noise figure, not 0.5 dB.
+     - cosmetic
+     - Budget corrected.
+     - Row nf: 7.45 dB at tt, 7.71 dB at slow_cold, 7.39 dB at fast_hot (sparam).
+   * - 8
+     - A global 0.2 ps step for the 140 GHz tone costs about 10^7 steps a run.
+     - risks CI time
+     - The tone is a repeated PWL whose points are breakpoints only inside its 0.5 ns
+       window.
+     - CI prints each bench's wall time; a start-up run takes about 3 minutes of one
+       core at tt.
+   * - 9
+     - VCE ripple moves the avalanche current (0.6% of stage current at fast_hot for
+       10 mV) wherever the base line has not rolled off.
+     - risks ripple_1v2 at fast_hot
+     - The base line's pole (R_B against 14 pF) sits at 0.23 MHz.
+     - Row ripple_1v2: 0.092% at tt, 0.089% at slow_cold, 0.091% at fast_hot (ripple).
+   * - 10
+     - Port mu can pass while an inner stage oscillates: between stages S12 S21 is
+       almost zero, so mu says nothing of a Hartley loop in Q2 near 60 GHz.
+     - breaks stability
+     - The case held for an early fit (every stage oscillated near 70 GHz while port mu
+       passed). The stub shorts are sized together with the series RC, and the sparam
+       bench cuts the chain at 11 planes (every base, collector and DC block) and
+       counts encirclements of 1 by Gamma_left Gamma_right from 10 MHz to 300 GHz.
+     - Project row interstage: no encirclement at any corner (sparam).
+   * - 11
+     - With RST_N already released, a slow VDD33 ramp can raise BIAS_OK while the DAC
+       still lacks headroom; the search adds codes and holds them, and the stages run
+       about 15% high with CAL_DONE high and CAL_FAIL low.
+     - breaks bias in that order
+     - The case held for a fixed VDD33 threshold. BIAS_OK now compares the idac node
+       itself with VDD33 less 0.42 V, so it rises only with the DAC in regulation.
+     - bias_dac_dc.sp, 1 ms VDD33 ramp with idac held at 2.45 V: BIAS_OK rises at 2.89 V
+       (tt), 2.93 V (slow_cold), 2.85 V (fast_hot), and IDAC four clocks later is within
+       0.04%, 0.004% and 0.14% of its final value. Not yet with the whole circuit.

@@ -1,0 +1,99 @@
+# tonic-dband
+
+tonic-dband is a D-band low-noise amplifier IP in IHP SG13G2 for the receive path of a
+130 to 150 GHz backhaul chip. Four common-emitter npn13G2 stages are matched with series
+lines and shorted shunt stubs, and the stubs also carry each stage's bias. Every bias line
+ends in a series RC to ground, which gives each node real loss below the band and keeps
+the amplifier unconditionally stable from 10 MHz to 300 GHz. At power-up a
+successive-approximation search trims a current DAC until a replica HBT at one tenth of a
+stage draws 0.5 mA, and a beta-helper mirror holds every stage at ten times that.
+
+```
+ VCC 1.2 V --+--------------+--------------+--------------+------------- collector stubs
+             |              |              |              |
+ RFIN -|C|- M0 - Q1 - M1 -|C|- Q2 - M2 -|C|- Q3 - M3 -|C|- Q4 - M4 -|C|- RFOUT
+             |              |              |              |
+             +-- R_B -------+-- R_B -------+-- R_B -------+-- R_B ------- base stubs
+                                     |
+ IREF 20 uA -> bias_dac --IDAC--> mirror (Q_ref, helper) --VB--+-- 10 R_B -- replica (1/10) -- R_C -- VCC
+       |           ^                                                                   |
+       +-- 20 uA copy through R_REF from VCC -- VREF --> comparator <-- VREP ----------+
+                   |                                       |
+             level shifters <-- code[5:0] <-- cal_sar <-- decision      (CLK 10 MHz, RST_N)
+```
+
+M0 to M4 are lumped line models with Q = 15 at 140 GHz, outside the drawn core. |C| is a
+cap_cmim DC block; every interstage network has one, so each base has its own bias line.
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet) after calibration,
+from the run named in its column: the `startup` bench (whole circuit in transient with
+cal_sar in d_cosim, then a 140 GHz tone), the `sparam` bench (its own calibration, then
+`.sp` and `.noise` with the found code), and the `ripple`, `loop`, `trip` and `ratio`
+benches, each run with `signoff sim signoff/tonic_dband.toml BENCH --corner CORNER`.
+
+| Row | Limit | tt | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| Gain at 140 GHz, transient (job) | >= 16 dB | 21.3 dB | 17.3 dB | 24.7 dB | startup |
+| S21, least from 130 to 150 GHz | >= 16 dB | 19.26 dB | **14.93 dB** | 23.04 dB | sparam |
+| S11, greatest from 130 to 150 GHz | <= -7 dB | -14.6 dB | -22.6 dB | -8.5 dB | sparam |
+| Noise figure at 140 GHz | <= 10 dB | 7.45 dB | 7.71 dB | 7.39 dB | sparam |
+| mu, least from 10 MHz to 300 GHz | > 1 | 1.017 | 1.016 | 1.018 | sparam |
+| Interstage encirclements of 1 (11 planes) | 0 | 0 | 0 | 0 | sparam |
+| Stage current error | <= 8 % | 0.53 % | 1.13 % | 0.03 % | startup |
+| Stage current error, 10 mismatch samples | <= 8 % | **8.27 %** | | **8.71 %** | startup |
+| Calibration time | <= 40 clocks | 19 | 19 | 19 | startup |
+| Stage 1 current for 10 mV on VCC | <= 1 % | 0.092 % | 0.089 % | 0.091 % | ripple |
+| Stage 1 current for 10 mV on VDD33 | <= 1 % | 0.183 % | 0.178 % | 0.174 % | ripple |
+| Total power | <= 55 mW | 27.1 mW | 24.3 mW | 29.9 mW | startup |
+| Mirror loop phase margin | >= 45 deg | 77.1 deg | 83.5 deg | 65.6 deg | loop |
+| Comparator trip against balance | within 0.6 % | 0.063 % | 0.030 % | 0.008 % | trip |
+| Stage current over ten replicas, worst | within 1 % | 0.53 % | 0.70 % | 0.24 % | ratio |
+
+Figures in bold miss their limit and stand in `signoff/pending` with their reason; the
+design notes (`doc/design_notes.rst`) record what was tried. The model, the logic's own
+bench, the OpenROAD flow, the layout and the planted faults are not built yet and are
+listed there too.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on this machine (`signoff
+help`). It runs the benches at the corners and mismatch samples of
+`signoff/tonic_dband.limits.toml` and holds each figure to its limit. Its last line is
+the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed is on the pending list.
+
+## Set-up and daily use
+
+On a fresh machine with the kit under `$PDK_ROOT` and ngspice, Verilator and signoff on
+the path, two commands do all the set-up and checking:
+
+    make typ     # calibration, then S21, S11, noise figure and power at typical
+    make test    # pytest, then signoff run on every configuration in signoff/
+
+`.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, scikit-rf,
+matplotlib, pytest) and calls `make test`.
+
+| Target | What it does |
+|---|---|
+| `make typ` | sparam bench at tt: calibration, then S21, S11, noise figure, mu and power |
+| `make corners` | sparam at every corner, then the start-up transient over 10 mismatch samples |
+| `make cal` | start-up transient at tt: final code, stage currents, gain at 140 GHz |
+| `make powerup` | start-up with VDD33 late, VCC late, IREF missing and reset in the search |
+| `make cosim` | builds cal_sar for d_cosim with Verilator (`build/cosim`) |
+| `make test` | pytest and signoff run, then signoff/pending and each bench's wall time |
+| `make layout`, `extract`, `model`, `datasheet` | not built yet |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one SPICE subcircuit a block: lna_stage, replica, mirror, lna_core, lines, networks (generated by `design/rf_match.py`), rf_chain, bias_dac, comparator, level_shifter, tonic_analog and the top level tonic_dband |
+| `rtl/` | cal_sar in SystemVerilog, its d_cosim wrapper, `cal_logic.sp` (its simulation view behind the kit's standard cells) and the Verilator build |
+| `benches/` | ngspice decks and the command benches' drivers |
+| `dband/` | measurement code (S-parameters, mu, noise figure, interstage test, ripple, loop gain) |
+| `design/` | the network fit that writes `circuits/networks.sp` |
+| `signoff/` | the configuration, the copy of the locked limits, and the pending list |
+| `doc/` | design notes, the design review table and the power-up runs |
+| `tests/` | pytest tests, with the inputs we wrote in `tests/cases/` |
