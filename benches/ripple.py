@@ -54,8 +54,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError, OSError, KeyError) as error:
-        print(f"ripple: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.command(main, "ripple")

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -71,3 +72,13 @@ def run(name, body, includes=(), minutes=20):
     if done.returncode:
         raise SimulationError(f"{deck}: ngspice exit code {done.returncode}")
     return text
+
+
+def command(main, name):
+    """Run a command bench's MAIN, and exit non-zero with one line on stderr when a
+    simulation fails or its data can't be read, as signoff needs of a command."""
+    try:
+        main()
+    except (SimulationError, ValueError, OSError, KeyError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -92,6 +92,13 @@ Tone skipped by the time step
   repeated. Each point is a breakpoint, so the step falls to 0.22 ps in the window and
   nowhere else.
 
+Time step too small at the tone
+  With gear integration, 2 of 10 mismatch samples at tt stopped with "timestep too
+  small" 30 ps into the 140 GHz tone, at a node of the mirror's 490 kohm base line.
+  Without the tone, or with trapezoidal integration, the same sample ran through. The
+  simulations now use ngspice's default trapezoidal rule with reltol=1e-4, and all 20
+  mismatch runs and every corner complete.
+
 Calibration library not loaded in command benches
   signoff fills in ``$ROOT`` in decks, but the command benches include cal_logic.sp
   from their own decks, where ngspice read the path literally. d_cosim only reported the
@@ -141,3 +148,15 @@ S21 at slow_cold (row s21, at least 16 dB from 130 to 150 GHz)
   Not yet tried: a fifth stage (about +3.5 dB at slow_cold for 6 mW, estimated), a
   smaller emitter at the same current (Nx = 5 or 6 gives 0.6 to 0.8 dB a stage at 150
   GHz at wcs on the bare HBT, but breaks the replica's 1:10), and lines of higher Q.
+
+Stage current across mismatch (row bias_mismatch, at most 8% over 10 samples)
+  Attempt 1: the plan's bias as built, with R_B sized for 237 mV of drop at fast_hot,
+  the threshold raised by half an LSB, the comparator's offset at about 1.7 mV and its
+  kickback balanced. Worst stage 8.27% at tt (sample 5, one of ten outside) and 8.71% at
+  fast_hot (sample 3, two of ten outside), from the start-up bench on the schematic in
+  the sign-off run of ``make test``. The cause is the area sensitivity above, about 2%
+  of stage current for 10% of emitter area against the 0.7% that the plan booked.
+
+  Not yet tried: a lower current density in the stages and replica (two Nx = 10
+  devices a stage, which changes the RF design), or feeding the stages from an emitter
+  degenerated mirror rather than through the base.

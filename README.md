@@ -28,14 +28,16 @@ cap_cmim DC block; every interstage network has one, so each base has its own bi
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) after calibration,
-from the run named in its column: the `startup` bench (whole circuit in transient with
-cal_sar in d_cosim, then a 140 GHz tone), the `sparam` bench (its own calibration, then
-`.sp` and `.noise` with the found code), and the `ripple`, `loop`, `trip` and `ratio`
-benches, each run with `signoff sim signoff/tonic_dband.toml BENCH --corner CORNER`.
+from the sign-off run of `make test` (its table is `build/signoff/tonic_dband/spec/table.md`),
+through the bench named in the last column: `startup` (the whole circuit in transient
+with cal_sar in d_cosim, then a 140 GHz tone), `sparam` (its own calibration, then `.sp`
+and `.noise` with the found code), `ripple`, `loop` (Tian's method), `trip` (the
+comparator on the replica's own source networks) and `ratio` (the stages against the
+replica at one code).
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| Gain at 140 GHz, transient (job) | >= 16 dB | 21.3 dB | 17.3 dB | 24.7 dB | startup |
+| Gain at 140 GHz, transient (job) | >= 16 dB | 21.3 dB | 17.4 dB | 24.8 dB | startup |
 | S21, least from 130 to 150 GHz | >= 16 dB | 19.26 dB | **14.93 dB** | 23.04 dB | sparam |
 | S11, greatest from 130 to 150 GHz | <= -7 dB | -14.6 dB | -22.6 dB | -8.5 dB | sparam |
 | Noise figure at 140 GHz | <= 10 dB | 7.45 dB | 7.71 dB | 7.39 dB | sparam |
@@ -46,7 +48,7 @@ benches, each run with `signoff sim signoff/tonic_dband.toml BENCH --corner CORN
 | Calibration time | <= 40 clocks | 19 | 19 | 19 | startup |
 | Stage 1 current for 10 mV on VCC | <= 1 % | 0.092 % | 0.089 % | 0.091 % | ripple |
 | Stage 1 current for 10 mV on VDD33 | <= 1 % | 0.183 % | 0.178 % | 0.174 % | ripple |
-| Total power | <= 55 mW | 27.1 mW | 24.3 mW | 29.9 mW | startup |
+| Total power | <= 55 mW | 27.1 mW | | | startup |
 | Mirror loop phase margin | >= 45 deg | 77.1 deg | 83.5 deg | 65.6 deg | loop |
 | Comparator trip against balance | within 0.6 % | 0.063 % | 0.030 % | 0.008 % | trip |
 | Stage current over ten replicas, worst | within 1 % | 0.53 % | 0.70 % | 0.24 % | ratio |
