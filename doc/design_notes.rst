@@ -157,6 +157,5 @@ Stage current across mismatch (row bias_mismatch, at most 8% over 10 samples)
   the sign-off run of ``make test``. The cause is the area sensitivity above, about 2%
   of stage current for 10% of emitter area against the 0.7% that the plan booked.
 
-  Not yet tried: a lower current density in the stages and replica (two Nx = 10
-  devices a stage, which changes the RF design), or feeding the stages from an emitter
-  degenerated mirror rather than through the base.
+  Not yet tried: a lower current density in the stages and the replica (two Nx = 10
+  devices a stage, which changes the RF design).
