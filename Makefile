@@ -5,28 +5,43 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 CORNERS := tt slow_cold fast_hot
 
+# Python packages of the measurement scripts, in a virtual environment of the
+# project's own. Its bin folder goes first on PATH, so the python3 that signoff's
+# command benches and make's own lines start is the one with those packages.
+VENV := build/venv
+SYSTEM_PYTHON := $(shell command -v python3)
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
 include rtl/cosim.mk
 
-.PHONY: all typ corners cal powerup test layout extract model datasheet clean
+.PHONY: all venv typ corners cal powerup test layout extract model datasheet clean
 
-all: cosim
+all: cosim venv
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # S21, S11, noise figure and power at typical, after calibration
-typ: cosim
+typ: cosim venv
 	$(SIM) sparam --corner tt
 
 # the same at every corner, then the start-up transient over a short mismatch run
-corners: cosim
+corners: cosim venv
 	for corner in $(CORNERS); do $(SIM) sparam --corner $$corner || exit 1; done
 	$(SIM) startup --corner tt --samples 10
 
 # start-up transient with cal_sar in d_cosim: final code and stage currents
-cal: cosim
+cal: cosim venv
 	$(SIM) startup --corner tt --samples 0
 
 # power-up order and reset cases, whose results are kept in doc/power_up.rst; each
 # runs on when one before it fails, because a failure is a result here
-powerup: cosim
+powerup: cosim venv
 	-$(SIM) startup --corner tt --samples 0 --at vdd33_delay=5e-6
 	-$(SIM) startup --corner tt --samples 0 --at vcc_delay=5e-6
 	-$(SIM) startup --corner tt --samples 0 --at iref_on=0
@@ -34,7 +49,7 @@ powerup: cosim
 
 # signoff run on every configuration; the pending list and each bench's wall time are
 # printed whatever the verdict, and the verdict decides the exit status
-test: cosim
+test: cosim venv
 	python3 -m pytest -q
 	@echo "--- signoff/pending"; cat signoff/pending
 	status=0; \
