@@ -68,14 +68,16 @@ that failed is on the pending list.
 
 ## Set-up and daily use
 
-On a fresh machine with the kit under `$PDK_ROOT` and ngspice, Verilator and signoff on
-the path, two commands do all the set-up and checking:
+On a fresh machine with the kit under `$PDK_ROOT` and ngspice, Verilator, Magic, Netgen,
+KLayout and signoff on the path, two commands do all the set-up and checking:
 
     make typ     # calibration, then S21, S11, noise figure and power at typical
     make test    # pytest, then signoff run on every configuration in signoff/
 
-`.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, scikit-rf,
-matplotlib, pytest) and calls `make test`.
+Both first build the logic for d_cosim and a Python environment under `build/venv` from
+`requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest), whose `bin` folder make
+puts first on the path, so that signoff's command benches run in it too. `.ci/run`
+checks that the tools are there and calls `make test`.
 
 | Target | What it does |
 |---|---|
