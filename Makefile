@@ -7,6 +7,9 @@ CORNERS := tt slow_cold fast_hot
 
 include rtl/cosim.mk
 
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE := signoff/core.toml
+
 .PHONY: all typ corners cal powerup test layout extract model datasheet clean
 
 all: cosim
@@ -44,7 +47,23 @@ test: cosim
 	done; \
 	exit $$status
 
-layout extract model datasheet:
+# lna_core: the kit's PCells, the Magic build, EXTBlock on Magic's rppd, then DRC and LVS
+layout:
+	mkdir -p build/layout
+	klayout -zz -r layout/pcells.py -rd out=build/layout -rd nx="1 5" -rd rb="0.5 10 8"
+	cd build/layout && rm -f *.mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null >magic.log 2>&1
+	klayout -zz -r layout/extblock.py -rd gds=build/layout/lna_core.gds
+	signoff run $(CORE) --only drc,lvs
+
+# extracted lna_core (capacitance only) in build/extracted/
+extract:
+	signoff extract $(CORE) lna_core
+
+# the layout picture in doc/, from a built layout
+doc/lna_core.png: build/layout/lna_core.gds layout/snapshot.py
+	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@
+
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean: cosim-clean

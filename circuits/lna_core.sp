@@ -1,5 +1,9 @@
 * lna_core: the drawn core, four stages with their bias lines, the DC blocks, the replica and the mirror
 
+.include lna_stage.sp
+.include replica.sp
+.include mirror.sp
+
 * Every node where a line of networks.sp lands is a port. The series DC block
 * of network k sits between pk (collector side) and qk (base side).
 .subckt lna_core rfin rfout vb vbs x isrc vrep vref vcc vdd33 gnd

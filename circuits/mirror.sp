@@ -27,13 +27,12 @@ XRcb rcb gnd gnd rppd w=0.5u l=10u b=8
 XMhlp vdd33 x vb gnd sg13_hv_nmos w=20u l=0.5u ng=4 as=4.08p ad=3.4p ps=24.08u pd=20.4u
 
 * dominant pole of the mirror loop: 22 pF puts the loop's crossover near 7 MHz,
-* below the 10R_B line's own distributed pole
-XCx x gnd cap_cmim w=120u l=120u
+* below the 10R_B line's own distributed pole. Four 60 um plates, because one
+* MIM may not exceed 5625 um2 (MIM.g).
+XCx1 x gnd cap_cmim w=60u l=60u
+XCx2 x gnd cap_cmim w=60u l=60u
+XCx3 x gnd cap_cmim w=60u l=60u
+XCx4 x gnd cap_cmim w=60u l=60u
 
-* wire loads
-XWx x gnd cparasitic c=10f
-XWb vb gnd cparasitic c=10f
-XWr bref gnd cparasitic c=3f
-XWc cref gnd cparasitic c=5f
 
 .ends mirror

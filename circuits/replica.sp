@@ -49,10 +49,5 @@ XRr5 rr4 rr5 gnd rppd w=1u l=9.45u
 XRr6 rr5 vref gnd rppd w=4u l=0.7u
 XCref vref vcc cap_cmim w=25.8u l=25.8u
 
-* wire loads
-XWb brep gnd cparasitic c=3f
-XWc crep gnd cparasitic c=5f
-XWp vrep gnd cparasitic c=5f
-XWr vref gnd cparasitic c=5f
 
 .ends replica

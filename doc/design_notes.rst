@@ -130,6 +130,40 @@ ngspice traps met on the way
   very end time of a run reads as out of interval, so runs stop 0.1 us after the last
   read. PWL points at time 0 twice are refused, so ramps start 1 ns in.
 
+Layout
+------
+
+Magic's npn13G2 refused by the DRC deck
+  Magic's own npn generator gives GDS that the kit's deck refuses. The npn13G2 cells
+  come from the kit's KLayout PCell (layout/pcells.py) and are read into Magic with
+  ``gds readonly true``, which keeps their layers.
+
+Magic's bent rppd refused by the DRC deck
+  The R_B unit is a bent rppd (w 0.5 um, l 10 um, b = 8). Drawn by Magic's generator
+  with ``snake 1``, both of its heads failed Rppd.a, Rppd.b, Rppd.e, Sal.e and pSD.n (27
+  units, 27 errors each rule). The unit now comes from the kit's rppd PCell in
+  layout/pcells.py, read like the npn cells. Magic extracts it with l = 99.44 um against
+  the model's effective length of 95.8 um; whether LVS accepts that is not yet seen,
+  because LVS stops earlier (below).
+
+rppd with no EXTBlock
+  Magic writes its rppd without EXTBlock (111/0), and LVS then finds no resistor there.
+  layout/extblock.py adds EXTBlock over the pSD of each rppd that Magic drew.
+
+One MIM of 120 um is over the area limit
+  XCx of 120 um by 120 um breaks MIM.g (5625 um2 at most). The mirror now has four
+  60 um plates in parallel, in the schematic as well, for the same 21.6 pF.
+
+TopMetal1 enclosure of TopVia1
+  Via stacks with a 2 um TopMetal1 pad failed TV1.d (0.42 um) at 148 places. The pad
+  is now the TopVia1 area plus 1 um.
+
+Open: mirror transistors and a short to the substrate
+  DRC still reports M1.b, M2.b, M2.d, M2.e, V1.b, V1.c and V1.c1 around the straps
+  of XMcas, XMhlp and XMcb, and LVS reports vb, x, isrc and vdd33 shorted to gnd, the
+  substrate's net. In the extracted netlist every terminal of the three hv NMOS and
+  both plates of every XCx sit on that net. The cause is not found yet.
+
 Missed limits
 -------------
 
