@@ -66,11 +66,9 @@ proc stack {x y lo hi} {
     }
 }
 
-# via1 on a 0.3 um source or drain strip, with its metal1 endcaps
+# one Via1 cut on a source or drain strip, whose own Metal1 is its enclosure
 proc contact {x y} {
-    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.35}] [expr {$x + 0.15}] [expr {$y + 0.35}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.35}] [expr {$x + 0.2}] [expr {$y + 0.35}]
+    square via1 $x $y 0.2
 }
 
 proc port_label {name level x1 y1 x2 y2} {
@@ -120,10 +118,7 @@ proc cmim {side} {
 # places an instance with its cell's origin at x y
 proc put {name cell x y} {
     global bbox origin cellof terminal
-    set ll $bbox($cell)
-    box values [on_grid [expr {$x + [lindex $ll 0]}]] [on_grid [expr {$y + [lindex $ll 1]}]] \
-        [on_grid [expr {$x + [lindex $ll 0]}]] [on_grid [expr {$y + [lindex $ll 1]}]]
-    getcell $cell
+    getcell $cell child 0 0 parent [on_grid $x] [on_grid $y]
     identify $name
     set origin($name) [list $x $y]
     set cellof($name) $cell
@@ -194,9 +189,12 @@ set cell_cdc [cmim $c_collector_damp]
 set cell_sense [cmim $c_sense]
 set cell_sense_dummy [cmim $c_sense_dummy]
 set cell_cx [cmim $c_mirror]
-set cell_mcas [generate sg13_hv_nmos {*}$mos_cascode guard 1 conn_gates 1]
-set cell_mcb [generate sg13_hv_nmos {*}$mos_cascode_bias guard 1]
-set cell_mhlp [generate sg13_hv_nmos {*}$mos_helper guard 1 conn_gates 1]
+# The generator's full-length Via1 columns on the strips come within 0.15 um of its
+# own gate bar on Metal2 (M2.b), so the strips are drawn bare and strapped here.
+set mos_options {guard 1 conn_gates 1 viasrc 0 viadrn 0}
+set cell_mcas [generate sg13_hv_nmos {*}$mos_cascode {*}$mos_options]
+set cell_mcb [generate sg13_hv_nmos {*}$mos_cascode_bias {*}$mos_options]
+set cell_mhlp [generate sg13_hv_nmos {*}$mos_helper {*}$mos_options]
 
 # floorplan, in um
 set y_vb_bus -52
@@ -548,24 +546,26 @@ set x_mos [expr {$x_vcc_plates + 20}]
 put Mcas $cell_mcas $x_mos $y_mos
 put Mhlp $cell_mhlp [expr {$x_mos + 16}] $y_mos
 put Mcb $cell_mcb [expr {$x_mos + 28}] $y_mos
-# source and drain straps: even strips on top, odd strips below
-proc straps {name fingers y_top y_bottom} {
-    global origin cellof terminal
+# source and drain straps on Metal2: even strips above the middle, odd strips below
+proc straps {name fingers y_even y_odd} {
     set first [x [at $name D0]]
     set step [expr {[x [at $name S1]] - $first}]
     for {set k 0} {$k <= $fingers} {incr k} {
         set xs [expr {$first + $k * $step}]
-        if {$k % 2 == 0} { contact $xs $y_top } else { contact $xs $y_bottom }
+        if {$k % 2 == 0} { contact $xs $y_even } else { contact $xs $y_odd }
     }
-    set last [expr {$first + $fingers * $step}]
+    set last_even [expr {$first + ($fingers - $fingers % 2) * $step}]
     set last_odd [expr {$first + ($fingers - 1 + $fingers % 2) * $step}]
-    wire 2 $first $y_top [expr {$fingers % 2 == 0 ? $last : $last - $step}] $y_top 0.4
-    wire 2 [expr {$first + $step}] $y_bottom $last_odd $y_bottom 0.4
+    wire 2 $first $y_even $last_even $y_even 0.3
+    wire 2 [expr {$first + $step}] $y_odd $last_odd $y_odd 0.3
 }
 set nf_cas [dict get $mos_cascode nf]
 set nf_hlp [dict get $mos_helper nf]
-straps Mcas $nf_cas [expr {$y_mos + 1.9}] [expr {$y_mos - 1.9}]
-straps Mhlp $nf_hlp [expr {$y_mos + 1.9}] [expr {$y_mos - 1.9}]
+set y_drain [expr {$y_mos + 1}]
+set y_source [expr {$y_mos - 1}]
+straps Mcas $nf_cas $y_drain $y_source
+straps Mhlp $nf_hlp $y_drain $y_source
+
 # guard rings: their metal1 is too narrow for a via, so each is led out below
 foreach name {Mcas Mhlp Mcb} {
     set p [at $name B]
@@ -574,11 +574,6 @@ foreach name {Mcas Mhlp Mcb} {
     stack [x $p] $y_out 1 3
     wire 3 [x $p] $y_out [x $p] $y_ground 0.5
 }
-foreach name {Mcas Mhlp} {
-    set p [at $name G]
-    rect via1 [expr {[x $p] - 0.13}] [expr {[y $p] - 0.1}] [expr {[x $p] + 0.13}] [expr {[y $p] + 0.1}]
-    square metal2 [x $p] [y $p] 0.5
-}
 
 # cascode: drain x, gate isrc, source cref from Qref's collector on metal4
 set p [at Mcas G]
@@ -586,25 +581,30 @@ set xg [x $p]
 wire 2 $xg [y $p] $xg [expr {$y_mos + 8}] 0.5
 port_label isrc 2 [expr {$xg - 0.25}] [expr {$y_mos + 7}] [expr {$xg + 0.25}] [expr {$y_mos + 8}]
 set x_source [expr {$x_mos - 6.5}]
-wire 2 $x_source [expr {$y_mos - 1.9}] [x [at Mcas S1]] [expr {$y_mos - 1.9}] 0.4
-stack $x_source [expr {$y_mos - 1.9}] 2 4
+wire 2 $x_source $y_source [x [at Mcas S1]] $y_source 0.3
+stack $x_source $y_source 2 4
 set xq [lindex $origin(Qref) 0]
-stack $xq $y_collector 2 4
-wire 4 $xq $y_collector $xq 18 0.6
+# Metal3 up from Qref, because the replica's collector crosses on Metal4
+stack $xq $y_collector 2 3
+wire 3 $xq $y_collector $xq 18 0.6
+stack $xq 18 3 4
 wire 4 $xq 18 $x_source 18 0.6
-wire 4 $x_source 18 $x_source [expr {$y_mos - 1.9}] 0.6
+wire 4 $x_source 18 $x_source $y_source 0.6
 
 # bias diode: drain and gate on isrc, source to Rcb on TopMetal2
 set d [at Mcb D]
 set g [at Mcb G]
 set s [at Mcb S]
-contact [x $d] [y $d]
-contact [x $s] [y $s]
-set p [at Mcb G]
-rect via1 [expr {[x $p] - 0.1}] [expr {[y $p] - 0.1}] [expr {[x $p] + 0.1}] [expr {[y $p] + 0.1}]
-rect metal2 [expr {min([x $d], [x $g]) - 0.2}] [y $d] [expr {max([x $d], [x $g]) + 0.2}] [expr {$y_mos + 8.2}]
+# the source leaves sideways, clear of the bottom gate bar and the guard's lead-out
+set x_out [expr {[x $s] + ([x $s] > [x $g] ? 3 : -3)}]
+contact [x $d] [expr {$y_mos + 0.4}]
+contact [x $s] [expr {$y_mos - 0.4}]
+wire 2 [x $d] [expr {$y_mos + 0.4}] [x $d] [expr {$y_mos + 8}] 0.3
+wire 2 [x $g] [y $g] [x $d] [y $g] 0.29
 wire 2 $xg [expr {$y_mos + 8}] [x $d] [expr {$y_mos + 8}] 0.5
-wire 2 [x $s] [y $s] [x $s] [expr {$y_mos - 6}] 0.4
+wire 2 [x $s] [expr {$y_mos - 0.4}] $x_out [expr {$y_mos - 0.4}] 0.3
+wire 2 $x_out [expr {$y_mos - 0.4}] $x_out [expr {$y_mos - 6}] 0.3
+set s [list $x_out [y $s]]
 stack [x $s] [expr {$y_mos - 6}] 2 7
 wire 7 [x $s] [expr {$y_mos - 6}] [x $s] -31 2.5
 set p [at Rcb R1]
@@ -615,16 +615,16 @@ wire 7 [x $p] -31 [x $s] -31 2.5
 # helper: drain vdd33, gate x, source vb down to the vb bus on TopMetal1
 set first [x [at Mhlp D0]]
 set step [expr {[x [at Mhlp S1]] - $first}]
-port_label vdd33 2 $first [expr {$y_mos + 1.7}] [expr {$first + $nf_hlp * $step}] [expr {$y_mos + 2.1}]
+port_label vdd33 2 $first [expr {$y_drain - 0.15}] [expr {$first + $nf_hlp * $step}] [expr {$y_drain + 0.15}]
 set x_vb_drop [expr {$first + $nf_hlp * $step + 1.5}]
-wire 2 [expr {$first + $step}] [expr {$y_mos - 1.9}] $x_vb_drop [expr {$y_mos - 1.9}] 0.4
-stack $x_vb_drop [expr {$y_mos - 1.9}] 2 6
-wire 6 $x_vb_drop [expr {$y_mos - 1.9}] $x_vb_drop $y_vb_bus 2.0
+wire 2 [expr {$first + $step}] $y_source $x_vb_drop $y_source 0.3
+stack $x_vb_drop $y_source 2 6
+wire 6 $x_vb_drop $y_source $x_vb_drop $y_vb_bus 2.0
 stack $x_vb_drop $y_vb_bus 6 7
 set g [at Mhlp G]
 set x_node [expr {$x_mos + 9}]
-wire 2 [x [at Mcas D0]] [expr {$y_mos + 1.9}] $x_node [expr {$y_mos + 1.9}] 0.4
-wire 2 $x_node [expr {$y_mos + 1.9}] $x_node [expr {$y_mos + 6}] 0.5
+wire 2 [x [at Mcas D0]] $y_drain $x_node $y_drain 0.3
+wire 2 $x_node $y_drain $x_node [expr {$y_mos + 6}] 0.5
 wire 2 $x_node [expr {$y_mos + 6}] [x $g] [expr {$y_mos + 6}] 0.5
 wire 2 [x $g] [expr {$y_mos + 6}] [x $g] [y $g] 0.5
 stack $x_node [expr {$y_mos + 6}] 2 7
