@@ -227,7 +227,6 @@ foreach q $order {
     rect via2 [expr {$x1 + 0.1}] -0.6 [expr {$x2 - 0.1}] 0.6
     rect metal3 $x1 0.75 $x2 [expr {$y_ground + 1.5}]
 }
-rect metal3 [expr {$x_row - 10}] [expr {$y_ground - 1.5}] 660 [expr {$y_ground + 1.5}]
 
 # collectors up and bases down on metal1, to metal2 pads
 foreach q $order {
@@ -254,23 +253,24 @@ rect via1 [expr {$x_row - 7.5}] [expr {$y_ground - 0.3}] [expr {$x_row - 2.5}] [
 rect via2 [expr {$x_row - 7.5}] [expr {$y_ground - 0.3}] [expr {$x_row - 2.5}] [expr {$y_ground + 0.3}]
 
 # --- supply trunks on TopMetal1, buses on TopMetal2 below the HBT row
-set y_top 345
+set y_row 62
+set row_pitch 76
+set y_top [expr {$y_row + 3 * $row_pitch + 38}]
 wire 6 $x_vb_trunk $y_vb_bus $x_vb_trunk $y_top 3
 wire 6 $x_vcc_trunk $y_vcc_bus $x_vcc_trunk $y_top 3
 stack $x_vb_trunk $y_vb_bus 6 7
 stack $x_vcc_trunk $y_vcc_bus 6 7
-wire 7 $x_vb_trunk $y_vb_bus 600 $y_vb_bus 3
-wire 7 $x_vcc_trunk $y_vcc_bus 460 $y_vcc_bus 3
 
 # --- stage rows: bias-line resistors, then the short and damping caps
 # Resistor terminals rise to TopMetal1, run vertically there, and join the
 # TopMetal2 tracks that reach the cap plates.
-set x_caps 112
+set x_caps 92
+set x_rows_end 0
 set x_cap_ground [expr {$x_caps - 6}]
 wire 5 $x_cap_ground $y_ground $x_cap_ground $y_top 4
 stack $x_cap_ground $y_ground 3 5
 foreach k {1 2 3 4} {
-    set yc [expr {62 + 80 * ($k - 1)}]
+    set yc [expr {$y_row + $row_pitch * ($k - 1)}]
     set p $stage($k)
     set cell_rdb [rppd [dict get $p rbw] [dict get $p rbl]]
     set cell_rdc [rppd [dict get $p rcw] [dict get $p rcl]]
@@ -293,6 +293,7 @@ foreach k {1 2 3 4} {
         set cap_x($name) $x
         set x [expr {$x + [half $cell] + 4}]
     }
+    set x_rows_end [expr {max($x_rows_end, $x - 4)}]
     # ground: bottom plates joined on Metal5 along the row
     rect metal5 $x_cap_ground [expr {$yc - 1}] [expr {$x - 4}] [expr {$yc + 1}]
 
@@ -363,7 +364,6 @@ foreach k {1 2 3 4} {
 set y_rb -30
 set y_link [expr {$y_rb + 7.5}]
 set y_ground_rail -46
-rect metal3 30 [expr {$y_ground_rail - 1}] 680 [expr {$y_ground_rail + 1}]
 rect metal3 31 $y_ground_rail 33 $y_ground
 set rb_names {Drb0 Rrep1 Rrep2 Rrep3 Rrep4 Rrep5 Rrep6 Rrep7 Rrep8 Rrep9 Rrep10
               Rref1 Rref2 Rref3 Rref4 Rref5 Rref6 Rref7 Rref8 Rref9 Rref10 Rcb Drb1}
@@ -629,37 +629,38 @@ wire 2 $x_node [expr {$y_mos + 6}] [x $g] [expr {$y_mos + 6}] 0.5
 wire 2 [x $g] [expr {$y_mos + 6}] [x $g] [y $g] 0.5
 stack $x_node [expr {$y_mos + 6}] 2 7
 
-# Cx: four plates, tops joined on TopMetal2, bottoms on Metal5 to ground
-set x_cx [expr {$x_mos + 75}]
-set cx_pitch 65
-put Cx1 $cell_cx $x_cx -35
-put Cx2 $cell_cx [expr {$x_cx + $cx_pitch}] -35
-put Cx3 $cell_cx $x_cx 30
-put Cx4 $cell_cx [expr {$x_cx + $cx_pitch}] 30
-foreach name {Cx1 Cx2 Cx3 Cx4} {
-    set p [at $name C1]
+# Cx: four plates in a column beside the stage rows, one to a row; tops joined on
+# TopMetal2, bottoms on a Metal5 strip down to the ground bus
+set x_cx [expr {$x_rows_end + 4 + [half $cell_cx]}]
+foreach k {1 2 3 4} {
+    set yc [expr {$y_row + $row_pitch * ($k - 1)}]
+    put Cx$k $cell_cx $x_cx $yc
+    set p [at Cx$k C1]
     square via6 [x $p] [y $p] 2.4
 }
-wire 7 $x_cx -35 [expr {$x_cx + $cx_pitch}] -35 2.5
-wire 7 $x_cx 30 [expr {$x_cx + $cx_pitch}] 30 2.5
-wire 7 $x_cx -35 $x_cx 30 2.5
+set y_cx_top [expr {$y_row + 3 * $row_pitch}]
+wire 7 $x_cx -1 $x_cx $y_cx_top 2.5
 wire 7 $x_node [expr {$y_mos + 6}] $x_node -1 2.5
 wire 7 $x_node -1 $x_cx -1 2.5
-port_label x 7 [expr {$x_cx - 1.25}] 28.75 [expr {$x_cx + 1.25}] 31.25
-set x_gap [expr {$x_cx + $cx_pitch / 2.0}]
-rect metal5 [expr {$x_gap - 3.5}] -65 [expr {$x_gap + 3.5}] 60
-rect metal5 [expr {$x_cx - 30}] -5 [expr {$x_cx + $cx_pitch + 30}] 0
-stack $x_gap $y_ground 3 5
+port_label x 7 [expr {$x_cx - 1.25}] [expr {$y_cx_top - 1.25}] [expr {$x_cx + 1.25}] [expr {$y_cx_top + 1.25}]
+set x_cx_edge [expr {$x_cx + [half $cell_cx]}]
+rect metal5 [expr {$x_cx_edge - 1}] [expr {$y_ground - 1.5}] [expr {$x_cx_edge + 2}] $y_cx_top
+stack [expr {$x_cx_edge + 0.5}] $y_ground 3 5
 
-# --- DC blocks and the pad shunts
-set x_dc [expr {$x_cx + $cx_pitch + 60}]
-set x_pad [expr {$x_dc + 25}]
-set y_dc {80 112 147 182 217}
+# --- DC blocks and the pad shunts, in a column beside Cx
+set dc_half 0
+foreach side $dc_block { set dc_half [expr {max($dc_half, $side / 2.0 + 0.6)}] }
+set x_dc [expr {$x_cx_edge + 6 + $dc_half}]
+set x_pad [expr {$x_dc + $dc_half + 6}]
 set top_names {rfin p1 p2 p3 p4}
 set bottom_names {q0 q1 q2 q3 rfout}
+set y [expr {$y_row - 20}]
 for {set k 0} {$k < 5} {incr k} {
     set cell [cmim [lindex $dc_block $k]]
-    set yk [lindex $y_dc $k]
+    set y [expr {$y + [half $cell]}]
+    set yk $y
+    lappend y_dc $yk
+    set y [expr {$y + [half $cell] + 12}]
     put XC$k $cell $x_dc $yk
     square via6 $x_dc $yk 2.4
     port_label [lindex $top_names $k] 7 [expr {$x_dc - 1.25}] [expr {$yk - 1.25}] [expr {$x_dc + 1.25}] [expr {$yk + 1.25}]
@@ -687,6 +688,10 @@ wire 3 [expr {[x $p] + 5}] [y $p] [expr {[x $p] + 5}] $y_ground 0.6
 rect metal3 [expr {$x_row - 10}] [expr {$y_ground - 1.5}] [expr {$x_pad + 10}] [expr {$y_ground + 1.5}]
 rect metal3 30 [expr {$y_ground_rail - 1}] [expr {$x_pad + 10}] [expr {$y_ground_rail + 1}]
 rect metal3 [expr {$x_pad + 8}] $y_ground_rail [expr {$x_pad + 10}] $y_ground
+
+# VB and VCC buses on TopMetal2, as far as their last drop
+wire 7 $x_vb_trunk $y_vb_bus [expr {$x_vb_drop + 1.5}] $y_vb_bus 3
+wire 7 $x_vcc_trunk $y_vcc_bus [expr {$x_vcc_plates + 1.5}] $y_vcc_bus 3
 
 # supply and ground labels
 port_label vb 7 [expr {$x_vb_trunk + 10}] [expr {$y_vb_bus - 1.5}] [expr {$x_vb_trunk + 13}] [expr {$y_vb_bus + 1.5}]
