@@ -10,7 +10,7 @@ include rtl/cosim.mk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE := signoff/core.toml
 
-.PHONY: all typ corners cal powerup test layout extract model datasheet clean
+.PHONY: all typ corners cal powerup test gds layout extract model datasheet clean
 
 all: cosim
 
@@ -47,12 +47,16 @@ test: cosim
 	done; \
 	exit $$status
 
-# lna_core: the kit's PCells, the Magic build, EXTBlock on Magic's rppd, then DRC and LVS
-layout:
+# lna_core's GDS: the kit's PCells, the Magic build, then EXTBlock on Magic's rppd
+gds:
 	mkdir -p build/layout
-	klayout -zz -r layout/pcells.py -rd out=build/layout -rd nx="1 5" -rd rb="0.5 10 8"
-	cd build/layout && rm -f *.mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null >magic.log 2>&1
+	klayout -zz -r layout/pcells.py -rd out=build/layout -rd script=layout/lna_core.tcl
+	cd build/layout && rm -f *.mag lna_core.gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null >magic.log 2>&1
+	test -s build/layout/lna_core.gds
 	klayout -zz -r layout/extblock.py -rd gds=build/layout/lna_core.gds
+
+# the GDS, then DRC and LVS through signoff
+layout: gds
 	signoff run $(CORE) --only drc,lvs
 
 # extracted lna_core (capacitance only) in build/extracted/

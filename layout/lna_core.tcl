@@ -1,7 +1,8 @@
 # lna_core: the drawn core, built from the kit's device generators
 # Run from build/layout: magic -dnull -noconsole -rcfile <kit magicrc> lna_core.tcl
 # The npn13G2 cells and the bent R_B unit (rppd_rb.gds) come from layout/pcells.py,
-# because Magic's npn and its bent rppd both fail the kit's DRC deck.
+# because Magic's npn and its bent rppd both fail the kit's DRC deck. pcells.py reads
+# npn_stage, npn_unit and rb_unit from the block below, and writes pcells.tcl.
 
 # device sizes, in um, as in circuits/*.sp
 set npn_stage 5                          ;# XQa and XQb of each stage
@@ -146,6 +147,8 @@ proc half {cell} {
     return [expr {([lindex $bbox($cell) 2] - [lindex $bbox($cell) 0]) / 2.0}]
 }
 proc top {cell} { global bbox; return [lindex $bbox($cell) 3] }
+proc middle_x {cell} { global bbox; return [expr {([lindex $bbox($cell) 0] + [lindex $bbox($cell) 2]) / 2.0}] }
+proc middle_y {cell} { global bbox; return [expr {([lindex $bbox($cell) 1] + [lindex $bbox($cell) 3]) / 2.0}] }
 proc bottom {cell} { global bbox; return [lindex $bbox($cell) 1] }
 
 # from a terminal out along metal2, up to a level, then a vertical jog there;
@@ -162,8 +165,8 @@ drc off
 cellname create lna_core
 load lna_core
 gds readonly true
-gds read npn13g2_x5.gds
-gds read npn13g2_x1.gds
+gds read npn13g2_x$npn_stage.gds
+gds read npn13g2_x$npn_unit.gds
 gds read rppd_rb.gds
 load lna_core
 
@@ -178,8 +181,7 @@ foreach cell [list $stage_npn $unit_npn rppd_rb] {
 load lna_core
 # the kit's bent rppd: its two contacts, lower left and upper right
 set cell_rb rppd_rb
-set terminal(rppd_rb,R1) {0.25 -0.28}
-set terminal(rppd_rb,R2) {5.69 11.56}
+source pcells.tcl
 set cell_unit [rppd [dict get $r_unit w] [dict get $r_unit l]]
 set cell_trim [rppd [dict get $r_trim w] [dict get $r_trim l]]
 set cell_rc [rppd [dict get $r_collector w] [dict get $r_collector l]]
@@ -214,8 +216,8 @@ foreach q $order {
     if {$q eq "rep" || $q eq "ref"} { set cell $unit_npn } else { set cell $stage_npn }
     set x [expr {$x - [lindex $bbox($cell) 0]}]
     put Q$q $cell $x 0
-    set emitter_right($q) [expr {$x + [lindex $bbox($cell) 2] - 2.425}]
-    set emitter_left($q) [expr {$x - 0.925}]
+    set emitter_left($q) [expr {$x + [lindex $emitter($cell) 0]}]
+    set emitter_right($q) [expr {$x + [lindex $emitter($cell) 1]}]
     set x [expr {$x + [lindex $bbox($cell) 2] + $gap}]
 }
 set x_row_end $x
@@ -278,7 +280,7 @@ foreach k {1 2 3 4} {
     set cell_csc [cmim [dict get $p sc]]
 
     set x 22
-    put Rb$k $cell_rb [expr {$x - 2.97}] [expr {$yc - 5.64}]
+    put Rb$k $cell_rb [expr {$x - [middle_x $cell_rb]}] [expr {$yc - [middle_y $cell_rb]}]
     set x [expr {$x + [half $cell_rb] + 6 + [half $cell_rdb]}]
     put Rdb$k $cell_rdb $x $yc
     set x [expr {$x + [half $cell_rdb] + 6 + [half $cell_rc]}]
@@ -369,7 +371,7 @@ set rb_names {Drb0 Rrep1 Rrep2 Rrep3 Rrep4 Rrep5 Rrep6 Rrep7 Rrep8 Rrep9 Rrep10
               Rref1 Rref2 Rref3 Rref4 Rref5 Rref6 Rref7 Rref8 Rref9 Rref10 Rcb Drb1}
 set x [expr {$x_row + [half $cell_rb]}]
 foreach name $rb_names {
-    put $name $cell_rb [expr {$x - 2.97}] [expr {$y_rb - 5.64}]
+    put $name $cell_rb [expr {$x - [middle_x $cell_rb]}] [expr {$y_rb - [middle_y $cell_rb]}]
     set x [expr {$x + 2 * [half $cell_rb] + 2}]
 }
 

@@ -1,7 +1,10 @@
-# Writes the kit's own PCells that lna_core reads into Magic, one GDS each:
-# npn13G2 at each emitter count, and the bent rppd of the R_B unit.
-# Run as: klayout -zz -r layout/pcells.py -rd out=build/layout -rd nx="1 5" -rd rb="0.5 10 8"
+# Writes the kit's own PCells that lna_core reads into Magic, one GDS each: npn13G2
+# at the stage's and the unit's emitter count, and the bent rppd of the R_B unit.
+# Their sizes are read from the device block of layout/lna_core.tcl, and the places
+# that the script needs (emitter strip, resistor contacts) go to pcells.tcl beside them.
+# Run as: klayout -zz -r layout/pcells.py -rd out=build/layout -rd script=layout/lna_core.tcl
 import os
+import re
 import sys
 
 import pya
@@ -11,6 +14,19 @@ sys.path.append(tech)
 sys.path.append(os.path.join(tech, "pycell4klayout-api", "source", "python"))
 
 import sg13g2_pycell_lib  # noqa: E402,F401
+
+
+def sizes(path):
+    found = {}
+    for line in open(path):
+        match = re.match(r"set\s+(npn_stage|npn_unit|rb_unit)\s+(\{[^}]*\}|\S+)", line)
+        if match:
+            found[match.group(1)] = match.group(2).strip("{}").split()
+    missing = {"npn_stage", "npn_unit", "rb_unit"} - set(found)
+    if missing:
+        raise SystemExit(f"pcells.py: {path} does not set {' '.join(sorted(missing))}")
+    rb = dict(zip(found["rb_unit"][0::2], found["rb_unit"][1::2]))
+    return int(found["npn_stage"][0]), int(found["npn_unit"][0]), rb
 
 
 def write(name, device, params):
@@ -23,10 +39,33 @@ def write(name, device, params):
     layout.write(os.path.join(out, f"{name}.gds"))  # noqa: F821
     box = top.dbbox()
     print(f"{name}: {box.width():.3f} x {box.height():.3f} um at {box.left:.3f} {box.bottom:.3f}")
+    return layout, top
 
 
-for count in nx.split():  # noqa: F821
-    write(f"npn13g2_x{count}", "npn13G2", {"Nx": int(count)})
+def shapes(layout, cell, layer):
+    region = pya.Region(cell.begin_shapes_rec(layout.layer(layer, 0))).merged()
+    return [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
 
-width, length, bends = rb.split()  # noqa: F821
-write("rppd_rb", "rppd", {"w": f"{width}u", "l": f"{length}u", "b": int(bends)})
+
+npn_stage, npn_unit, rb = sizes(script)  # noqa: F821
+places = []
+
+# the emitter's Metal2 strip, where the script lands its ground strap
+for count in sorted({npn_stage, npn_unit}):
+    name = f"npn13g2_x{count}"
+    layout, cell = write(name, "npn13G2", {"Nx": count})
+    emitter = shapes(layout, cell, 10)
+    if len(emitter) != 1:
+        raise SystemExit(f"pcells.py: {name} has {len(emitter)} Metal2 shapes, one emitter strip expected")
+    places.append(f"set emitter({name}) {{{emitter[0].left:g} {emitter[0].right:g}}}")
+
+# the two Metal1 contact pads of the bent unit, lower one first
+layout, cell = write("rppd_rb", "rppd", {"w": f"{rb['w']}u", "l": f"{rb['l']}u", "b": int(rb["b"])})
+pads = sorted(shapes(layout, cell, 8), key=lambda box: (box.center().y, box.center().x))
+if len(pads) != 2:
+    raise SystemExit(f"pcells.py: rppd_rb has {len(pads)} Metal1 pads, two expected")
+for end, pad in zip(("R1", "R2"), pads):
+    places.append(f"set terminal(rppd_rb,{end}) {{{pad.center().x:g} {pad.center().y:g}}}")
+
+with open(os.path.join(out, "pcells.tcl"), "w") as handle:  # noqa: F821
+    handle.write("\n".join(places) + "\n")
