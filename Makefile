@@ -47,10 +47,11 @@ test: cosim
 	done; \
 	exit $$status
 
-# lna_core's GDS: the kit's PCells, the Magic build, then EXTBlock on Magic's rppd
+# lna_core's GDS: sizes from circuits/, the kit's PCells, the Magic build, then EXTBlock on Magic's rppd
 gds:
 	mkdir -p build/layout
-	klayout -zz -r layout/pcells.py -rd out=build/layout -rd script=layout/lna_core.tcl
+	python3 layout/sizes.py circuits build/layout/sizes.tcl
+	klayout -zz -r layout/pcells.py -rd out=build/layout -rd sizes=build/layout/sizes.tcl
 	cd build/layout && rm -f *.mag lna_core.gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null >magic.log 2>&1
 	test -s build/layout/lna_core.gds
 	klayout -zz -r layout/extblock.py -rd gds=build/layout/lna_core.gds

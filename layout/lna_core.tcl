@@ -1,31 +1,13 @@
 # lna_core: the drawn core, built from the kit's device generators
 # Run from build/layout: magic -dnull -noconsole -rcfile <kit magicrc> lna_core.tcl
 # The npn13G2 cells and the bent R_B unit (rppd_rb.gds) come from layout/pcells.py,
-# because Magic's npn and its bent rppd both fail the kit's DRC deck. pcells.py reads
-# npn_stage, npn_unit and rb_unit from the block below, and writes pcells.tcl.
+# because Magic's npn and its bent rppd both fail the kit's DRC deck.
 
-# device sizes, in um, as in circuits/*.sp
-set npn_stage 5                          ;# XQa and XQb of each stage
-set npn_unit 1                           ;# replica and Qref
-set rb_unit {w 0.5 l 10 b 8}             ;# R_B, ten in series in the replica and mirror; drawn by pcells.py
-set r_unit {w 1 l 9.45}                  ;# R_C, R_REF and the sense resistor
-set r_trim {w 4 l 0.7}                   ;# XRs6 and XRr6
-set r_collector {w 20 l 3.5}             ;# a stage's R_C/10
-set r_pad {w 1 l 7.47}                   ;# XRin and XRout
-set c_base_damp 68.3                     ;# XCdb1 and XCdb2, each stage
-set c_collector_damp 51.6                ;# XCdc, each stage
-set c_sense 25.8                         ;# XCrep and XCref
-set c_sense_dummy 3.6                    ;# XCdum
-set c_mirror 60                          ;# XCx1 to XCx4
-set dc_block {6.08 25.52 24.09 25.31 25.28}
-set mos_cascode {w 5 l 0.5 nf 10}        ;# XMcas, w per finger
-set mos_cascode_bias {w 2 l 0.5 nf 1}    ;# XMcb
-set mos_helper {w 5 l 0.5 nf 4}          ;# XMhlp
-# per stage: short caps sb and sc (sides), damping rppd of the base and collector lines
-set stage(1) {sb 51.55 rbw 4 rbl 0.78 sc 36.32 rcw 5 rcl 0.73}
-set stage(2) {sb 10.01 rbw 8.5 rbl 0.71 sc 17.46 rcw 6.5 rcl 0.76}
-set stage(3) {sb 44.87 rbw 5 rbl 0.78 sc 28.10 rcw 3 rcl 0.84}
-set stage(4) {sb 11.96 rbw 11 rbl 0.69 sc 44.73 rcw 2 rcl 0.90}
+# Device sizes, in um, from circuits/ through layout/sizes.py: npn_stage and npn_unit,
+# the resistors rb_unit, r_unit, r_trim, r_collector and r_pad as {w l}, the square MIM
+# sides c_base_damp, c_collector_damp, c_sense, c_sense_dummy, c_mirror and dc_block,
+# the hv NMOS as {w per finger, l, nf}, and stage(1) to stage(4) for each stage's own parts.
+source sizes.tcl
 
 # drawing helpers, all in um
 proc on_grid {v} { return [expr {round($v * 200.0) / 200.0}] }

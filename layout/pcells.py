@@ -1,8 +1,8 @@
 # Writes the kit's own PCells that lna_core reads into Magic, one GDS each: npn13G2
 # at the stage's and the unit's emitter count, and the bent rppd of the R_B unit.
-# Their sizes are read from the device block of layout/lna_core.tcl, and the places
-# that the script needs (emitter strip, resistor contacts) go to pcells.tcl beside them.
-# Run as: klayout -zz -r layout/pcells.py -rd out=build/layout -rd script=layout/lna_core.tcl
+# Their sizes come from sizes.tcl (layout/sizes.py), and the places that the Magic
+# script needs (emitter strip, resistor contacts) go to pcells.tcl beside them.
+# Run as: klayout -zz -r layout/pcells.py -rd out=build/layout -rd sizes=build/layout/sizes.tcl
 import os
 import re
 import sys
@@ -16,7 +16,7 @@ sys.path.append(os.path.join(tech, "pycell4klayout-api", "source", "python"))
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 
-def sizes(path):
+def read_sizes(path):
     found = {}
     for line in open(path):
         match = re.match(r"set\s+(npn_stage|npn_unit|rb_unit)\s+(\{[^}]*\}|\S+)", line)
@@ -47,7 +47,7 @@ def shapes(layout, cell, layer):
     return [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
 
 
-npn_stage, npn_unit, rb = sizes(script)  # noqa: F821
+npn_stage, npn_unit, rb = read_sizes(sizes)  # noqa: F821
 places = []
 
 # the emitter's Metal2 strip, where the script lands its ground strap
