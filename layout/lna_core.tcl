@@ -237,8 +237,13 @@ rect via1 [expr {$x_row - 7.5}] [expr {$y_ground - 0.3}] [expr {$x_row - 2.5}] [
 rect via2 [expr {$x_row - 7.5}] [expr {$y_ground - 0.3}] [expr {$x_row - 2.5}] [expr {$y_ground + 0.3}]
 
 # --- supply trunks on TopMetal1, buses on TopMetal2 below the HBT row
+# rows on a pitch of the tallest MIM cell (plate plus 0.6 um of Metal5 each side) and 6.5 um
+set tallest [expr {max($c_base_damp, $c_collector_damp, $c_mirror)}]
+for {set k 1} {$k <= 4} {incr k} {
+    set tallest [expr {max($tallest, [dict get $stage($k) sb], [dict get $stage($k) sc])}]
+}
 set y_row 62
-set row_pitch 76
+set row_pitch [expr {ceil($tallest + 7.7)}]
 set y_top [expr {$y_row + 3 * $row_pitch + 38}]
 wire 6 $x_vb_trunk $y_vb_bus $x_vb_trunk $y_top 3
 wire 6 $x_vcc_trunk $y_vcc_bus $x_vcc_trunk $y_top 3
@@ -346,7 +351,7 @@ foreach k {1 2 3 4} {
 
 # --- R_B row: the replica's and the mirror's ten units, Rcb, a dummy at each end
 set y_rb -30
-set y_link [expr {$y_rb + 7.5}]
+set y_link [expr {$y_rb - [middle_y $cell_rb] + [lindex $terminal(rppd_rb,R2) 1] + 1.58}]
 set y_ground_rail -46
 rect metal3 31 $y_ground_rail 33 $y_ground
 set rb_names {Drb0 Rrep1 Rrep2 Rrep3 Rrep4 Rrep5 Rrep6 Rrep7 Rrep8 Rrep9 Rrep10
