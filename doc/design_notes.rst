@@ -143,8 +143,8 @@ Magic's bent rppd refused by the DRC deck
   with ``snake 1``, both of its heads failed Rppd.a, Rppd.b, Rppd.e, Sal.e and pSD.n (27
   units, 27 errors each rule). The unit now comes from the kit's rppd PCell in
   layout/pcells.py, read like the npn cells. Magic extracts it with l = 99.44 um against
-  the model's effective length of 95.8 um; whether LVS accepts that is not yet seen,
-  because LVS stops earlier (below).
+  the model's effective length of 95.8 um. LVS accepts it, and the extracted netlist
+  carries the schematic's l = 10 um and b = 8.
 
 rppd with no EXTBlock
   Magic writes its rppd without EXTBlock (111/0), and LVS then finds no resistor there.
@@ -158,11 +158,53 @@ TopMetal1 enclosure of TopVia1
   Via stacks with a 2 um TopMetal1 pad failed TV1.d (0.42 um) at 148 places. The pad
   is now the TopVia1 area plus 1 um.
 
-Open: mirror transistors and a short to the substrate
-  DRC still reports M1.b, M2.b, M2.d, M2.e, V1.b, V1.c and V1.c1 around the straps
-  of XMcas, XMhlp and XMcb, and LVS reports vb, x, isrc and vdd33 shorted to gnd, the
-  substrate's net. In the extracted netlist every terminal of the three hv NMOS and
-  both plates of every XCx sit on that net. The cause is not found yet.
+Generated cells placed 0.46 um off their origin
+  LVS found vb, x, isrc and vdd33 on the substrate's net. Magic's ``getcell`` puts the
+  lower left of a generated cell's FIXED_BBOX on the box, while the script placed
+  cells by their whole bounding box. For the hv NMOS the two differ by 0.46 um (the
+  guard ring and ThickGateOx reach outside FIXED_BBOX), so every strap and gate via
+  landed 0.46 um off its strip, and the Metal1 endcaps joined the gates to the guard
+  rings. Extracting the mirror alone, clipped from the GDS with only its Metal1 and
+  lower layers, showed the gate and the guard ring as one net. Cells are now placed
+  with ``getcell CELL child 0 0 parent X Y``.
+
+Two sets of vias on the hv NMOS strips
+  Magic's generator draws by default a Via1 column and a Metal2 strip on every source
+  and drain. The script's Metal2 straps then crossed the other strips' Metal2 and
+  joined vb to vdd33 through the helper, its own Via1 fell on the generator's (V1.a,
+  V1.b), and the generator's Metal2 strips end 0.15 um from its own Metal2 gate bar
+  (M2.b, 22 errors in a device drawn alone). The strips are now drawn bare (viasrc 0,
+  viadrn 0), and the script puts one Via1 on each strip, drains 1 um above the middle
+  and sources 1 um below, each set strapped on Metal2.
+
+pSD too close to the hv gates with one gate bar
+  With the bottom gate contact left out (botc 0), the generator draws the guard ring
+  0.3 um from the gate ends, and the kit's maximal deck refuses that in thick oxide
+  (pSD.j1, 0.4 um, 15 errors). Both gate bars are kept, and the bias diode's source
+  leaves sideways over the guard ring in place of crossing the bottom bar.
+
+Bias diode's source on the guard ring's lead-out
+  Running straight down, the source strap of XMcb crossed the Metal2 pad of the guard
+  ring's lead-out, so rcb sat on gnd and LVS counted 25 rppd against 26 (XRcb shorted
+  and dropped). The sideways exit above mends it too.
+
+Replica and Qref collectors joined on Metal4
+  Once the mirror matched, LVS showed xrep/crep and xmir/cref as one net. Qref's
+  collector rose on Metal4 and crossed the replica's collector route, which runs on
+  Metal4 at y = 14 um. It now rises on Metal3. The planted layout fault puts it back.
+
+Extracted core 2.4 to 2.7 dB below the schematic
+  core_s21 reads 16.51, 12.27 and 20.42 dB at tt, slow_cold and fast_hot on the
+  extracted core against 19.09, 14.64 and 23.11 dB on the schematic (core bench). With
+  every wiring capacitor taken out of signoff's extracted netlist, a scratch ngspice
+  run of the same deck gives the schematic's figure again, so the whole loss is wiring
+  capacitance on the ports where the networks land. At tt, leaving out the capacitance
+  of c1 to c4 (10.5 fF each, the collector leads) gains 1.3 dB, and leaving out that of
+  the DC block nets (9 to 11 fF on q1 to q3 and rfout, the bottom plates, and about
+  5.5 fF on p1 to p4) gains 1.5 dB. The 17 fF on each base helps the match, and leaving
+  it out costs 0.5 dB. A 1.5 um base lead, in place of one as wide as the emitter
+  (9.25 um), halved that capacitance and lost 0.2 dB at tt, so it was not kept. The networks, fitted on the schematic, have to take these
+  capacitances in their next fit.
 
 Missed limits
 -------------
@@ -182,6 +224,12 @@ S21 at slow_cold (row s21, at least 16 dB from 130 to 150 GHz)
   Not yet tried: a fifth stage (about +3.5 dB at slow_cold for 6 mW, estimated), a
   smaller emitter at the same current (Nx = 5 or 6 gives 0.6 to 0.8 dB a stage at 150
   GHz at wcs on the bare HBT, but breaks the replica's 1:10), and lines of higher Q.
+
+S21 of the extracted core at slow_cold (row core_s21, at least 16 dB)
+  12.27 dB at slow_cold against 16.51 dB at tt and 20.42 dB at fast_hot, from the full
+  sign-off run of signoff/core.toml on the extracted core. The schematic gives 14.64 dB
+  there, so the miss is the one above plus the wiring capacitance of the layout. No
+  attempt has been made on this row yet.
 
 Stage current across mismatch (row bias_mismatch, at most 8% over 10 samples)
   Attempt 1: the plan's bias as built, with R_B sized for 237 mV of drop at fast_hot,

@@ -1,12 +1,23 @@
 Layout of lna_core
 ==================
 
-lna_core is built by one Magic script, layout/lna_core.tcl, from the kit's device
-generators. The npn13G2 cells and the bent R_B unit come from the kit's KLayout
-PCells (layout/pcells.py) and are read into Magic with ``gds readonly true``. Every
-device size sits in one block at the top of the script. ``make layout`` builds
-build/layout/lna_core.gds and runs DRC and LVS through signoff, and ``make extract``
-writes the extracted netlist.
+lna_core is drawn by one Magic script, layout/lna_core.tcl, from the kit's device
+generators. The npn13G2 cells and the bent R_B unit come from the kit's KLayout PCells
+(layout/pcells.py) and are read into Magic with ``gds readonly true``. Every device
+size comes from the schematic in circuits/: layout/sizes.py reads lna_core.sp,
+lna_stage.sp, replica.sp and mirror.sp and writes the sizes as Tcl for the script and
+for pcells.py, and it stops the build when devices that the layout draws from one cell
+(the two Cdb of a stage, the R_B units, the R_C, R_REF and sense units) differ in the
+schematic.
+
+=========================  ===============================================================
+Command                    Result
+=========================  ===============================================================
+``make gds``               build/layout/lna_core.gds
+``make layout``            ``make gds``, then DRC and LVS (``signoff run signoff/core.toml --only drc,lvs``)
+``make extract``           build/extracted/lna_core.spice, capacitance only
+``make doc/lna_core.png``  the picture below, from the built GDS
+=========================  ===============================================================
 
 .. image:: lna_core.png
 
@@ -15,20 +26,31 @@ Floorplan
 
 The HBTs sit in one row along the bottom, all in the same orientation, in the order
 Q1a, Q1b, Q2a, Q2b, Qrep, Qref, Q3a, Q3b, Q4a, Q4b, so the replica and Qref are among
-the middle stages. Each stage is two separately drawn Nx = 5 devices. Every emitter
-has its own Metal3 strap down to the ground bus under the row, collectors leave on
-Metal1 upwards to the c1 to c4 pads and bases downwards to b1 to b4.
+the middle stages. Each stage is two separately drawn Nx = 5 devices. Collectors leave
+on Metal1 upwards to the c1 to c4 pads and bases downwards to b1 to b4, both on Metal2.
 
-Above the row each stage's bias lines take one strip: R_B, the damping rppd of the
-base line, R_C/10 and the damping rppd of the collector line on the left, then the
-short and damping caps (Csb, Cdb1, Cdb2, Csc, Cdc). The cap bottom plates join on a
-Metal5 strip and a vertical Metal5 trunk to ground. The resistor ends rise to
-TopMetal1 and the cap plates are reached on TopMetal2. VB and VCC come down the left
-edge on TopMetal1 trunks and run along the bottom on TopMetal2 buses.
+Above the HBT row each stage's bias lines take one row, stage 1 lowest. The rows sit
+on a pitch of the tallest MIM cell plus 6.5 um (76 um now). R_B, the damping rppd of
+the base line, R_C/10 and the damping rppd of the collector line are on the left, then
+the short and damping caps (Csb, Cdb1, Cdb2, Csc, Cdc). The resistor ends rise to
+TopMetal1 and the cap plates are reached on TopMetal2. To the right of the rows the
+four XCx plates of the mirror stand in a column, one a row, with their top plates
+joined on TopMetal2. The DC blocks and the two pad shunts form a last column on the
+far right.
 
 Under the HBT row are the replica's and the mirror's R_B chains, then the R_C, R_REF
-and sense array, the sense caps, the mirror transistors with the four XCx plates, and
-on the far right the DC blocks with the pad shunts.
+and sense array, the two trims, the sense caps and the three hv NMOS of the mirror.
+
+Each emitter has its own Metal3 strap, as wide as the emitter, down to a 3 um Metal3
+ground bus 7.5 um below the row. The bus carries the substrate tie, the guard rings of
+the hv NMOS and the Metal5 trunks that join the cap bottom plates, and a second
+Metal3 rail at y = -46 um closes it at both ends. VB and VCC come down the left edge on
+TopMetal1 trunks, reach each stage row on its own TopMetal2 track, and run along the
+bottom on TopMetal2 buses to the bias parts.
+
+The hv NMOS are Magic's sg13_hv_nmos with a guard ring and their gates joined by a
+contacted bar at each end. Their source and drain strips are drawn bare and strapped
+here on Metal2, drains 1 um above the middle of the strips and sources 1 um below.
 
 Matching
 --------
@@ -36,24 +58,68 @@ Matching
 R_C, R_REF and the sense resistor share one 2.5 kohm unit (w 1 um, l 9.45 um) in a
 row of 17, interdigitated as D C S R C S R C S R C S R C S R D, where D is a shorted
 dummy. The replica's and the mirror's ten R_B each and the cascode bias resistor are
-the stages' R_B unit, in one row with a shorted dummy at each end.
+the stages' R_B unit, in one row with a shorted dummy at each end. The replica and Qref
+are the same Nx = 1 cell, side by side in the HBT row.
+
+Ports
+-----
+
+Every port is labelled on metal in the top cell.
+
+===========================================  ==========
+Ports                                        Layer
+===========================================  ==========
+b1 to b4, c1 to c4, vbs, isrc, vdd33         Metal2
+gnd                                          Metal3
+q0 to q3, rfout (DC block bottom plates)     Metal5
+rfin, p1 to p4 (DC block top plates)         TopMetal2
+bs1 to bs4, cs1 to cs4, vb, vcc, x           TopMetal2
+vrep, vref                                   TopMetal2
+===========================================  ==========
 
 Area
 ----
 
-The bounding box is 279,950 um2 (signoff figure lna_core.area_um2), dominated by the
-damping caps and the four XCx plates. No compaction has been tried.
+The bounding box is 502.5 um by 391.5 um, 196,725 um2 (signoff figure
+lna_core.area_um2), against 279,950 um2 for the first floorplan, where the XCx plates
+and the DC blocks sat in the bottom row. The MIM cells alone take about 79,000 um2,
+of which 75,600 um2 is plate.
 
 Results
 -------
 
-All from ``make layout`` (``signoff run signoff/core.toml --only drc,lvs``) on the
-extracted layout.
+From the full sign-off run ``signoff run signoff/core.toml`` on this layout, whose table
+is build/signoff/core/spec/table.md. core_s21 is simulated on the extracted core
+(capacitance only, 1,442 fF of wiring capacitance in all). The schematic column comes
+from ``signoff sim signoff/core.toml core --schematic`` at each corner.
 
-============  =========================================================  =========
-Check         Result                                                     Status
-============  =========================================================  =========
-DRC           7 rules fail, all around the mirror transistors' straps    fail
-LVS           vb, x, isrc and vdd33 shorted to gnd (substrate net)       fail
-core_s21      not run, because the extraction needs LVS to match         not run
-============  =========================================================  =========
+===================  ===============  ==========  ==========  ==========  ======
+Check                Limit            tt          slow_cold   fast_hot    Status
+===================  ===============  ==========  ==========  ==========  ======
+DRC                  0 errors         0                                   pass
+LVS                  match            match                               pass
+core_s21, extracted  at least 16 dB   16.51 dB    12.27 dB    20.42 dB    fail
+core_s21, schematic                   19.09 dB    14.64 dB    23.11 dB
+Planted fault        caught           caught by LVS                       pass
+===================  ===============  ==========  ==========  ==========  ======
+
+core_s21 misses at slow_cold, where the schematic itself is 1.4 dB short, and
+stands in signoff/pending. The extracted core gives 2.4 to 2.7 dB less than the
+schematic at every corner. All of it is wiring capacitance on the ports that the
+matching networks land on, as the design notes show, so it is a matter for the next
+fit of the networks.
+
+The planted fault (tests/faults/cref_on_metal4.patch) runs Qref's collector up on
+Metal4, across the replica's collector route, and LVS reports xrep/crep and
+xmir/cref as one net.
+
+Changing sizes
+--------------
+
+A size changed in circuits/ reaches the layout with the next ``make gds``. In a scratch
+copy, R_B at l = 12 um, XC1 at 32 um, stage 2's Csb at 40 um, both Cdb at 74 um and
+a helper of six fingers all passed DRC and LVS with no change to the script. The
+script assumes square MIMs, at most 75 um a side (MIM.g), and sense caps of up to
+about 30 um a side. The helper and the cascode bias device are placed 12 um apart,
+which leaves room for a helper of six fingers but not eight, whose VB drop would come
+too close to the bias device's source riser on TopMetal1.

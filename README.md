@@ -55,8 +55,10 @@ replica at one code).
 
 Figures in bold miss their limit and stand in `signoff/pending` with their reason; the
 design notes (`doc/design_notes.rst`) record what was tried. The model, the logic's own
-bench, the OpenROAD flow, the layout and the planted faults are not built yet and are
-listed there too.
+bench, the OpenROAD flow and the planted faults in the circuits and the logic are not
+built yet and are listed there too. The drawn core, lna_core, has its own DRC, LVS and
+extracted S21 in `doc/layout.rst`; the whole circuit above is still simulated from its
+schematic.
 
 ## Sign-off
 
@@ -85,7 +87,10 @@ matplotlib, pytest) and calls `make test`.
 | `make powerup` | start-up with VDD33 late, VCC late, IREF missing and reset in the search |
 | `make cosim` | builds cal_sar for d_cosim with Verilator (`build/cosim`) |
 | `make test` | pytest and signoff run, then signoff/pending and each bench's wall time |
-| `make layout`, `extract`, `model`, `datasheet` | not built yet |
+| `make gds` | builds lna_core's GDS from `layout/lna_core.tcl` (`build/layout/lna_core.gds`) |
+| `make layout` | `make gds`, then DRC and LVS of lna_core through signoff (`doc/layout.rst`) |
+| `make extract` | the extracted lna_core netlist, capacitance only (`build/extracted/lna_core.spice`) |
+| `make model`, `datasheet` | not built yet |
 
 ## Layout of the repository
 
@@ -98,4 +103,5 @@ matplotlib, pytest) and calls `make test`.
 | `design/` | the network fit that writes `circuits/networks.sp` |
 | `signoff/` | the configuration, the copy of the locked limits, and the pending list |
 | `doc/` | design notes, the design review table and the power-up runs |
-| `tests/` | pytest tests, with the inputs we wrote in `tests/cases/` |
+| `layout/` | the Magic script of lna_core, the kit PCells it reads, the EXTBlock fix and the picture's generator |
+| `tests/` | pytest tests, with the inputs we wrote in `tests/cases/`, and the planted faults in `tests/faults/` |
