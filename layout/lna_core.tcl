@@ -161,7 +161,7 @@ foreach cell [list $stage_npn $unit_npn rppd_rb] {
     set bbox($cell) [box values]
 }
 load lna_core
-# the kit's bent rppd: its two contacts, lower left and upper right
+# the kit cells' emitter strips and the bent rppd's two contacts, from pcells.py
 set cell_rb rppd_rb
 source pcells.tcl
 set cell_unit [rppd [dict get $r_unit w] [dict get $r_unit l]]
