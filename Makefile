@@ -14,7 +14,10 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 include rtl/cosim.mk
 
-.PHONY: all venv typ corners cal powerup powerup-ramp crossed test layout extract model datasheet clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE := signoff/core.toml
+
+.PHONY: all venv typ corners cal powerup powerup-ramp crossed test gds layout extract model datasheet clean
 
 all: cosim venv
 
@@ -76,7 +79,7 @@ crossed: cosim venv
 
 # signoff run on every configuration; the pending list and each bench's wall time are
 # printed whatever the verdict, and the verdict decides the exit status
-test: cosim venv
+test: cosim venv gds
 	python3 -m pytest -q
 	@echo "--- signoff/pending"; cat signoff/pending
 	status=0; \
@@ -86,7 +89,28 @@ test: cosim venv
 	done; \
 	exit $$status
 
-layout extract model datasheet:
+# lna_core's GDS: sizes from circuits/, the kit's PCells, the Magic build, then EXTBlock on Magic's rppd
+gds:
+	mkdir -p build/layout
+	python3 layout/sizes.py circuits build/layout/sizes.tcl
+	klayout -zz -r layout/pcells.py -rd out=build/layout -rd sizes=build/layout/sizes.tcl
+	cd build/layout && rm -f *.mag lna_core.gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null >magic.log 2>&1
+	test -s build/layout/lna_core.gds
+	klayout -zz -r layout/extblock.py -rd gds=build/layout/lna_core.gds
+
+# the GDS, then DRC and LVS through signoff
+layout: gds
+	signoff run $(CORE) --only drc,lvs
+
+# extracted lna_core (capacitance only) in build/extracted/
+extract:
+	signoff extract $(CORE) lna_core
+
+# the layout picture in doc/, from a built layout
+doc/lna_core.png: build/layout/lna_core.gds layout/snapshot.py
+	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@
+
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean: cosim-clean
