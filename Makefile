@@ -7,7 +7,7 @@ CORNERS := tt slow_cold fast_hot
 
 include rtl/cosim.mk
 
-.PHONY: all typ corners cal powerup test layout extract model datasheet clean
+.PHONY: all typ corners cal powerup device lineq test layout extract model datasheet clean
 
 all: cosim
 
@@ -31,6 +31,16 @@ powerup: cosim
 	-$(SIM) startup --corner tt --samples 0 --at vcc_delay=5e-6
 	-$(SIM) startup --corner tt --samples 0 --at iref_on=0
 	-$(SIM) startup --corner tt --samples 0 --at reset_again=1
+
+# the stage device alone: fT, fmax, MAG, NFmin and beta against current density,
+# recorded in doc/device.rst
+device:
+	python3 -m dband.device --run build/device
+
+# mu and the interstage test with the lines' Q held at 15 or above up to 300 GHz
+# (line_q=1 in lines.sp), recorded in doc/line_q.rst
+lineq: cosim
+	for corner in $(CORNERS); do $(SIM) sparam --corner $$corner --at line_q=1 --out build/lineq/$$corner || exit 1; done
 
 # signoff run on every configuration; the pending list and each bench's wall time are
 # printed whatever the verdict, and the verdict decides the exit status

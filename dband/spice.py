@@ -58,6 +58,8 @@ def run(name, body, includes=(), minutes=20):
             lines.append(f'.include "{copy}"')
         else:
             lines.append(f'.include "{ROOT / path}"')
+    # the corner's parameters again, so they win over a default that a file sets, as in a deck bench
+    lines += [line for line in Path(setting("HEADER")).read_text().splitlines() if line.lower().startswith(".param")]
     lines += [body.replace("$ROOT", str(ROOT)), ".end", ""]
     deck = where / f"{name}.sp"
     deck.write_text("\n".join(lines))

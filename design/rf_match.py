@@ -19,6 +19,8 @@ from dband import rf  # noqa: E402
 NETWORKS = ROOT / "circuits" / "networks.sp"
 W0 = 2 * np.pi * 140e9
 LINE_Q = 15.0
+# loss model of lines.sp (line_q): 0 loss across each inductor, 1 in series with it
+LINE_MODEL = 0
 SECTIONS = 4
 CMIM_SERIES_R = 0.055
 STAGES = 4
@@ -43,7 +45,7 @@ LINES = ([f"sb{k}" for k in range(1, 5)] + [f"sc{k}" for k in range(1, 5)]
 CAPS = ["C0", "C1", "C2", "C3", "C4"]
 BIAS = ["csb", "rdb", "csc", "rdc"]
 
-HBT_DECK = """* npn13G2 Nx=10 with its wire loads, fed through ideal chokes, at 5 mA
+HBT_DECK = """* the stage device, two npn13G2 Nx=5 with its wire loads, fed through ideal chokes, at 5 mA
 .lib {pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib {hbt}
 .lib {pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib {cap}
 .temp {temp}
@@ -57,7 +59,8 @@ V1 pb 0 dc 0 ac 1 portnum 1 z0 50
 V2 pc 0 dc 0 ac 0 portnum 2 z0 50
 Xwb b 0 cparasitic c=5f
 Xwc c 0 cparasitic c=5f
-Xq c b 0 0 npn13G2 Nx=10
+XQa c b 0 0 npn13G2 Nx=5
+XQb c b 0 0 npn13G2 Nx=5
 .control
 dc Vb 0.6 1.1 0.001
 meas dc vbe find v(vbb) when i(Vc)=-5m
@@ -94,7 +97,12 @@ def characterise(folder, name):
 # two-port algebra on (n, 2, 2) arrays
 
 def mm(a, b):
-    return np.einsum("fij,fjk->fik", a, b)
+    m = np.empty(np.broadcast_shapes(a.shape, b.shape), complex)
+    m[:, 0, 0] = a[:, 0, 0] * b[:, 0, 0] + a[:, 0, 1] * b[:, 1, 0]
+    m[:, 0, 1] = a[:, 0, 0] * b[:, 0, 1] + a[:, 0, 1] * b[:, 1, 1]
+    m[:, 1, 0] = a[:, 1, 0] * b[:, 0, 0] + a[:, 1, 1] * b[:, 1, 0]
+    m[:, 1, 1] = a[:, 1, 0] * b[:, 0, 1] + a[:, 1, 1] * b[:, 1, 1]
+    return m
 
 
 def series(z):
@@ -147,14 +155,17 @@ def line(f, z0, deg):
     inductance = z0 * np.deg2rad(deg) / W0 / SECTIONS
     capacitance = np.deg2rad(deg) / (W0 * z0) / SECTIONS
     metal = deg * 1e-3
-    loss = W0 * inductance / (1 / LINE_Q - metal / (W0 * inductance))
-    z = 1 / (1 / (1j * w * inductance) + 1 / loss) + metal
+    if LINE_MODEL == 1:
+        loss = 2 * (W0 * inductance / LINE_Q - metal)
+        bypass = loss / W0
+        z = 1j * w * (inductance - bypass / 2) + 1 / (1 / loss + 1 / (1j * w * bypass)) + metal
+    else:
+        loss = W0 * inductance / (1 / LINE_Q - metal / (W0 * inductance))
+        z = 1 / (1 / (1j * w * inductance) + 1 / loss) + metal
     half = shunt(1j * w * capacitance / 2)
     section = mm(mm(half, series(z)), half)
-    m = section
-    for _ in range(SECTIONS - 1):
-        m = mm(m, section)
-    return m
+    double = mm(section, section)
+    return mm(double, double)
 
 
 def cap(f, c):
@@ -284,9 +295,21 @@ def pack(p):
 # The targets are floors: the fit pushes the band's worst point up at each corner.
 GAIN_CORNER = "slow_cold"
 S11_LIMIT = {"tt": -11.0, "slow_cold": -9.0, "fast_hot": -9.0}
+S22_LIMIT = -6.0
+
+# gain shape: the peak inside the band, and 100 GHz this far under the band's least
+BELOW_BAND = 100e9
+BELOW_MARGIN_DB = 1.0
 
 
-def residuals(x, frozen, data, targets):
+def shape_residuals(f_band, s21_band, f_wide, s21_wide):
+    outside = (f_wide < 129.9e9) | (f_wide > 150.1e9)
+    below = np.argmin(np.abs(f_wide - BELOW_BAND))
+    return np.concatenate([np.maximum(s21_wide[outside] - s21_band.max(), 0),
+                           [max(s21_wide[below] - s21_band.min() + BELOW_MARGIN_DB, 0)]])
+
+
+def residuals(x, frozen, data, targets, shape=0.0):
     p = unpack(x)
     p.update(frozen)
     r = []
@@ -297,9 +320,11 @@ def residuals(x, frozen, data, targets):
         s22 = 20 * np.log10(np.abs(s[:, 1, 1]))
         target = targets[corner]
         r.append((2.0 if corner == GAIN_CORNER else 0.5) * np.maximum(target - s21, 0))
-        r += [np.maximum(s11 - S11_LIMIT[corner], 0), 0.5 * np.maximum(s22 - S11_LIMIT[corner] - 1, 0)]
+        r += [np.maximum(s11 - S11_LIMIT[corner], 0), 0.5 * np.maximum(s22 - S22_LIMIT, 0)]
         s, loops = chain(p, f_wide, hbt_wide, corner, cuts=True)
         r.append(60 * np.maximum(1.015 - rf.mu(s)[f_wide > 0.5e9], 0))
+        if shape:
+            r.append(shape * shape_residuals(f_band, s21, f_wide, 20 * np.log10(np.abs(s[:, 1, 0]))))
         # distance from 1 of each cut's loop: 0.25 out of band, 0.2 near the
         # band, where a conjugate match alone brings the loop to |S11|^2
         margin = np.where((f_wide > 100e9) & (f_wide < 170e9), 0.2, 0.25)
@@ -308,7 +333,7 @@ def residuals(x, frozen, data, targets):
     return np.concatenate(r)
 
 
-def fit(p, hbts, targets, evaluations, free_core):
+def fit(p, hbts, targets, evaluations, free_core, shape=0.0):
     data = {}
     for corner, (f, s_hbt) in hbts.items():
         hbt = s_to_abcd(s_hbt)
@@ -322,7 +347,7 @@ def fit(p, hbts, targets, evaluations, free_core):
     def r(xf):
         x = x0.copy()
         x[free] = xf
-        return residuals(x, frozen, data, targets)
+        return residuals(x, frozen, data, targets, shape)
 
     result = least_squares(r, x0[free], bounds=(LOW[free], HIGH[free]), max_nfev=evaluations,
                            diff_step=1e-3, x_scale=(HIGH[free] - LOW[free]) / 10)
@@ -376,8 +401,12 @@ def report(p, hbts):
         encircling = sum(1 for loop in loops.values() if rf.interstage(loop, np.ones_like(loop))[0])
         above = f > 1e9
         distance = min(float(np.min(np.abs(1 - loop[above]))) for loop in loops.values())
-        print(f"{corner}: s21 {s21.min():.2f} to {s21.max():.2f} dB, "
-              f"s11 {20 * np.log10(np.abs(s[band, 0, 0])).max():.1f} dB, mu {rf.mu(s).min():.3f}, "
+        whole = 20 * np.log10(np.abs(s[:, 1, 0]))
+        below = np.argmin(abs(f - BELOW_BAND))
+        print(f"{corner}: s21 {s21.min():.2f} to {s21.max():.2f} dB, peak {whole.max():.2f} dB at "
+              f"{f[np.argmax(whole)] / 1e9:.1f} GHz, {whole[below]:.2f} dB at 100 GHz, "
+              f"s11 {20 * np.log10(np.abs(s[band, 0, 0])).max():.1f} dB, "
+              f"s22 {20 * np.log10(np.abs(s[band, 1, 1])).max():.1f} dB, mu {rf.mu(s).min():.3f}, "
               f"stage gains at 140 GHz {', '.join(f'{g[at]:.1f}' for g in gains)} dB, "
               f"{encircling} of {len(loops)} cuts encircle 1, least distance above 1 GHz {distance:.2f}")
 
@@ -390,17 +419,21 @@ def main():
     parser.add_argument("--target", type=float, nargs=3, default=(21.0, 17.5, 21.0),
                         metavar=("TT", "SLOW_COLD", "FAST_HOT"), help="S21 aimed at, dB")
     parser.add_argument("--free-core", action="store_true", help="also fit DC caps and bias-line parts")
+    parser.add_argument("--shape", type=float, default=0.0, help="weight of the gain-shape terms, 0 leaves them out")
+    parser.add_argument("--line-q", type=int, choices=(0, 1), default=0, help="loss model of the lines, as line_q in lines.sp")
     parser.add_argument("--write", action="store_true", help="write circuits/networks.sp")
     parser.add_argument("--save", type=Path, help="write the values as JSON")
     args = parser.parse_args()
 
+    global LINE_MODEL
+    LINE_MODEL = args.line_q
     hbts = {corner: characterise(args.run.resolve(), corner) for corner in CORNERS}
     if args.start:
         p = {k: tuple(v) if isinstance(v, list) else v for k, v in json.loads(args.start.read_text()).items()}
     else:
         p = read_networks()
     if args.evaluations:
-        p = fit(p, hbts, dict(zip(CORNERS, args.target)), args.evaluations, args.free_core)
+        p = fit(p, hbts, dict(zip(CORNERS, args.target)), args.evaluations, args.free_core, args.shape)
     report(p, hbts)
     if args.save:
         args.save.write_text(json.dumps(p, indent=1))
