@@ -74,6 +74,10 @@ def main():
     print(f"s21_min_db = {rf.s21_min_db(band, *BAND):.4f}")
     print(f"s21_140_db = {rf.s21_min_db(band, 140e9, 140e9):.4f}")
     print(f"s11_max_db = {rf.s11_max_db(band, *BAND):.4f}")
+    peak_hz, peak_db = rf.s21_peak(wide, *WIDE)
+    print(f"s21_peak_ghz = {peak_hz / 1e9:.2f}")
+    print(f"s21_peak_db = {peak_db:.4f}")
+    print(f"s21_100_db = {rf.s21_at_db(wide, 100e9):.4f}")
     print(f"mu_min = {min(rf.mu_min(wide, *WIDE), rf.mu_min(band, *BAND)):.5f}")
 
     dtemp = 16.85 - float(spice.setting("TEMP"))

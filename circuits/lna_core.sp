@@ -6,18 +6,18 @@
 + q0 b1 bs1 c1 cs1 p1 q1 b2 bs2 c2 cs2 p2 q2 b3 bs3 c3 cs3 p3 q3 b4 bs4 c4 cs4 p4
 
 * stages: the damping parts of each bias line are sized with that stage's networks
-XS1 b1 c1 bs1 cs1 vb vcc gnd lna_stage sb=51.55u rbw=4u rbl=0.78u sc=36.32u rcw=5u rcl=0.73u
-XS2 b2 c2 bs2 cs2 vb vcc gnd lna_stage sb=10.01u rbw=8.5u rbl=0.71u sc=17.46u rcw=6.5u rcl=0.76u
-XS3 b3 c3 bs3 cs3 vb vcc gnd lna_stage sb=44.87u rbw=5u rbl=0.78u sc=28.10u rcw=3u rcl=0.84u
-XS4 b4 c4 bs4 cs4 vb vcc gnd lna_stage sb=11.96u rbw=11u rbl=0.69u sc=44.73u rcw=2u rcl=0.90u
+XS1 b1 c1 bs1 cs1 vb vcc gnd lna_stage sb=50.61u rbw=4u rbl=1.14u sc=38.63u rcw=5u rcl=0.92u
+XS2 b2 c2 bs2 cs2 vb vcc gnd lna_stage sb=11.70u rbw=9.5u rbl=0.50u sc=16.44u rcw=6.5u rcl=0.65u
+XS3 b3 c3 bs3 cs3 vb vcc gnd lna_stage sb=46.08u rbw=5u rbl=1.15u sc=31.03u rcw=3u rcl=0.94u
+XS4 b4 c4 bs4 cs4 vb vcc gnd lna_stage sb=12.64u rbw=11u rbl=0.53u sc=53.88u rcw=2u rcl=0.93u
 
-* DC blocks. The input one (56 fF) is part of M0's match, the others (0.9 to
+* DC blocks. The input one (39 fF) is part of M0's match, the others (0.9 to
 * 1 pF, about 1 ohm at 140 GHz) only block DC.
-XC0 rfin q0 cap_cmim w=6.08u l=6.08u
-XC1 p1 q1 cap_cmim w=25.52u l=25.52u
-XC2 p2 q2 cap_cmim w=24.09u l=24.09u
-XC3 p3 q3 cap_cmim w=25.31u l=25.31u
-XC4 p4 rfout cap_cmim w=25.28u l=25.28u
+XC0 rfin q0 cap_cmim w=5.04u l=5.04u
+XC1 p1 q1 cap_cmim w=25.75u l=25.75u
+XC2 p2 q2 cap_cmim w=24.79u l=24.79u
+XC3 p3 q3 cap_cmim w=25.55u l=25.55u
+XC4 p4 rfout cap_cmim w=25.35u l=25.35u
 
 * Pad shunts outside the DC blocks. Below the band the DC blocks alone leave mu
 * at 1/|S22|, only 2e-5 above 1 at 10 MHz, and 2k to ground lifts it to 1.05.

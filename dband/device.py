@@ -30,7 +30,9 @@ CORNERS = {
 }
 
 # emitter units of each separately drawn device in parallel
-DEVICES = {"nx10": (10,), "2x_nx5": (5, 5), "nx8": (8,), "nx6": (6,), "nx4": (4,)}
+DEVICES = {"nx10": (10,), "2x_nx5": (5, 5), "nx8": (8,), "2x_nx4": (4, 4), "nx6": (6,), "2x_nx3": (3, 3),
+           "nx4": (4,)}
+LINE_Q = 15.0
 
 # collector current per emitter unit, A, for the density sweeps
 UNIT_CURRENTS = (0.1e-3, 0.2e-3, 0.3e-3, 0.4e-3, 0.5e-3, 0.6e-3, 0.8e-3,
@@ -88,6 +90,12 @@ def mason_u(s):
     return numerator / denominator
 
 
+def rollett_k(s):
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * np.abs(s12 * s21))
+
+
 def max_gain_db(s):
     """Maximum available gain where K > 1, and maximum stable gain where not, in dB.
 
@@ -103,6 +111,35 @@ def max_gain_db(s):
     with np.errstate(divide="ignore"):
         gain = np.where(stable, available, np.abs(s21) / np.where(stable, 1, np.abs(s12)))
     return 10 * np.log10(gain)
+
+
+def conjugate_match(s):
+    """Source and load reflections of the simultaneous conjugate match, where K > 1."""
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    reflections = []
+    for a, b in ((s11, s22), (s22, s11)):
+        big = 1 + np.abs(a) ** 2 - np.abs(b) ** 2 - np.abs(delta) ** 2
+        c = a - delta * np.conj(b)
+        root = big * big - 4 * np.abs(c) ** 2
+        if np.any(root < 0):
+            raise ValueError("no simultaneous conjugate match where K < 1")
+        reflections.append((big - np.sqrt(root)) / (2 * c))
+    return tuple(reflections)
+
+
+def match_q(reflection, z0=50.0):
+    z = z0 * (1 + reflection) / (1 - reflection)
+    return np.abs(z.imag / z.real)
+
+
+def resonated_gain_db(s, line_q):
+    """MAG less the loss of resonating the device's own reactance at both ports
+    with inductors of LINE_Q, 10 log(1 + Q_port / LINE_Q) each. Transformation to
+    the next impedance costs more, so no network of such inductors does better."""
+    source, load = conjugate_match(s)
+    loss = 10 * np.log10(1 + match_q(source) / line_q) + 10 * np.log10(1 + match_q(load) / line_q)
+    return max_gain_db(s) - loss
 
 
 def at(f, values, frequency):
@@ -163,10 +200,16 @@ def read_point(path):
 
 
 def figures(f, s, nfmin_db, ic, ib, units):
-    return dict(ic_ma=ic * 1e3, density=ic * 1e3 / (units * UNIT_AREA_UM2), beta=ic / ib,
-                ft_ghz=ft_hz(f, s) / 1e9, fmax_ghz=fmax_hz(f, s) / 1e9,
-                mag_150_db=float(at(f, max_gain_db(s), F_MAG)),
-                nfmin_140_db=float(noise_figure_290_db(at(f, nfmin_db, F_NOISE))))
+    found = dict(ic_ma=ic * 1e3, density=ic * 1e3 / (units * UNIT_AREA_UM2), beta=ic / ib,
+                 ft_ghz=ft_hz(f, s) / 1e9, fmax_ghz=fmax_hz(f, s) / 1e9,
+                 mag_150_db=float(at(f, max_gain_db(s), F_MAG)),
+                 nfmin_140_db=float(noise_figure_290_db(at(f, nfmin_db, F_NOISE))))
+    point = s[np.argmin(np.abs(f - F_MAG))][None]
+    if rollett_k(point)[0] > 1:
+        source, load = conjugate_match(point)
+        found.update(q_source=float(match_q(source)[0]), q_load=float(match_q(load)[0]),
+                     resonated_150_db=float(resonated_gain_db(point, LINE_Q)[0]))
+    return found
 
 
 # ngspice
@@ -225,8 +268,16 @@ def main():
             density, ft = peak([r["density"] for r in rows], [r["ft_ghz"] for r in rows])
             _, fmax = peak([r["density"] for r in rows], [r["fmax_ghz"] for r in rows])
             print(f"peak fT {ft:.0f} GHz at {density:.2f} mA/um2, peak fmax {fmax:.0f} GHz\n")
-        rows = [run(folder, corner, device, [5e-3])[0] for device in ("nx10", "2x_nx5", "nx8", "nx6")]
-        print(table(f"at 5 mA and {corner}: nx10, 2x_nx5, nx8, nx6", rows) + "\n")
+        print(f"at 5 mA and {corner}: device, MAG 150 GHz, Q of the source and load match, "
+              f"MAG less the loss of resonating both with Q {LINE_Q:g}")
+        for device in ("nx10", "2x_nx5", "nx8", "2x_nx4", "nx6", "2x_nx3"):
+            row = run(folder, corner, device, [5e-3])[0]
+            if "resonated_150_db" in row:
+                print(f"{device:>8} {row['mag_150_db']:6.2f} dB  Q {row['q_source']:.2f} and {row['q_load']:.2f}  "
+                      f"{row['resonated_150_db']:6.2f} dB a stage, {4 * row['resonated_150_db']:6.2f} dB for four")
+            else:
+                print(f"{device:>8} {row['mag_150_db']:6.2f} dB  K < 1, stable gain only")
+        print()
 
     rows = run(folder, "tt", "nx4", [4 * i for i in UNIT_CURRENTS], vce=1.2)
     print(table("nx4 at tt, VCE 1.2 V", rows))

@@ -86,6 +86,22 @@ def s11_max_db(network, f_low, f_high):
     return float(np.max(20 * np.log10(np.abs(network.s[inside, 0, 0]))))
 
 
+def s21_peak(network, f_low, f_high):
+    """Frequency and gain in dB of the greatest S21 from F_LOW to F_HIGH."""
+    inside = _band(network, f_low, f_high)
+    gain = 20 * np.log10(np.abs(network.s[inside, 1, 0]))
+    k = int(np.argmax(gain))
+    return float(network.f[inside][k]), float(gain[k])
+
+
+def s21_at_db(network, frequency):
+    """S21 in dB at FREQUENCY, which must be within 0.1% of a sampled point."""
+    k = int(np.argmin(np.abs(network.f - frequency)))
+    if abs(network.f[k] - frequency) > 1e-3 * frequency:
+        raise ValueError(f"no point near {frequency:g} Hz")
+    return float(20 * np.log10(np.abs(network.s[k, 1, 0])))
+
+
 def mu(s):
     """Edwards-Sinsky stability factor for the load side, on an (n, 2, 2) array."""
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]

@@ -9,8 +9,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-from scipy.optimize import least_squares
+# one BLAS thread, because the cores are shared with the simulations
+for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(name, "1")
+
+import numpy as np  # noqa: E402
+from scipy.optimize import least_squares  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -45,7 +49,7 @@ LINES = ([f"sb{k}" for k in range(1, 5)] + [f"sc{k}" for k in range(1, 5)]
 CAPS = ["C0", "C1", "C2", "C3", "C4"]
 BIAS = ["csb", "rdb", "csc", "rdc"]
 
-HBT_DECK = """* the stage device, two npn13G2 Nx=5 with its wire loads, fed through ideal chokes, at 5 mA
+HBT_DECK = """* the stage device, npn13G2 Nx={units}, with its wire loads, fed through ideal chokes, at 5 mA
 .lib {pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib {hbt}
 .lib {pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib {cap}
 .temp {temp}
@@ -59,8 +63,7 @@ V1 pb 0 dc 0 ac 1 portnum 1 z0 50
 V2 pc 0 dc 0 ac 0 portnum 2 z0 50
 Xwb b 0 cparasitic c=5f
 Xwc c 0 cparasitic c=5f
-XQa c b 0 0 npn13G2 Nx=5
-XQb c b 0 0 npn13G2 Nx=5
+{devices}
 .control
 dc Vb 0.6 1.1 0.001
 meas dc vbe find v(vbb) when i(Vc)=-5m
@@ -78,13 +81,19 @@ wrdata hbt_{name}_high.txt S_1_1 S_2_1 S_1_2 S_2_2
 
 # HBT from ngspice
 
+# emitter units of each separately drawn half of the stage device, as in lna_stage.sp
+DEVICE = (5, 5)
+
+
 def characterise(folder, name):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     osdi = f"{pdk}/ihp-sg13g2/libs.tech/ngspice/osdi"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}/psp103.osdi\nosdi {osdi}/r3_cmc.osdi\n")
     deck = folder / f"hbt_{name}.sp"
-    deck.write_text(HBT_DECK.format(pdk=pdk, name=name, **CORNERS[name]))
+    devices = "\n".join(f"XQ{k} c b 0 0 npn13G2 Nx={nx}" for k, nx in enumerate(DEVICE))
+    deck.write_text(HBT_DECK.format(pdk=pdk, name=name, devices=devices, units=" + ".join(map(str, DEVICE)),
+                                    **CORNERS[name]))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     current = re.search(r"i\(vc\) = (\S+)", done.stdout)
     if done.returncode or not current or abs(float(current.group(1)) + 5e-3) > 5e-6:
@@ -297,7 +306,8 @@ GAIN_CORNER = "slow_cold"
 S11_LIMIT = {"tt": -11.0, "slow_cold": -9.0, "fast_hot": -9.0}
 S22_LIMIT = -6.0
 
-# gain shape: the peak inside the band, and 100 GHz this far under the band's least
+# gain shape: the peak this far inside the band, and 100 GHz this far under the band's least
+PEAK_MARGIN_DB = 0.0
 BELOW_BAND = 100e9
 BELOW_MARGIN_DB = 1.0
 
@@ -305,7 +315,7 @@ BELOW_MARGIN_DB = 1.0
 def shape_residuals(f_band, s21_band, f_wide, s21_wide):
     outside = (f_wide < 129.9e9) | (f_wide > 150.1e9)
     below = np.argmin(np.abs(f_wide - BELOW_BAND))
-    return np.concatenate([np.maximum(s21_wide[outside] - s21_band.max(), 0),
+    return np.concatenate([np.maximum(s21_wide[outside] - s21_band.max() + PEAK_MARGIN_DB, 0),
                            [max(s21_wide[below] - s21_band.min() + BELOW_MARGIN_DB, 0)]])
 
 
@@ -420,13 +430,18 @@ def main():
                         metavar=("TT", "SLOW_COLD", "FAST_HOT"), help="S21 aimed at, dB")
     parser.add_argument("--free-core", action="store_true", help="also fit DC caps and bias-line parts")
     parser.add_argument("--shape", type=float, default=0.0, help="weight of the gain-shape terms, 0 leaves them out")
+    parser.add_argument("--peak-margin", type=float, default=0.0, help="dB by which the peak must clear the gain outside the band")
+    parser.add_argument("--device", type=int, nargs="+", default=[5, 5], metavar="NX",
+                        help="emitter units of each half of the stage device, for comparison only")
     parser.add_argument("--line-q", type=int, choices=(0, 1), default=0, help="loss model of the lines, as line_q in lines.sp")
     parser.add_argument("--write", action="store_true", help="write circuits/networks.sp")
     parser.add_argument("--save", type=Path, help="write the values as JSON")
     args = parser.parse_args()
 
-    global LINE_MODEL
+    global LINE_MODEL, DEVICE, PEAK_MARGIN_DB
     LINE_MODEL = args.line_q
+    PEAK_MARGIN_DB = args.peak_margin
+    DEVICE = tuple(args.device)
     hbts = {corner: characterise(args.run.resolve(), corner) for corner in CORNERS}
     if args.start:
         p = {k: tuple(v) if isinstance(v, list) else v for k, v in json.loads(args.start.read_text()).items()}

@@ -13,7 +13,7 @@ Port mu passed while every stage oscillated
   the shorts bypassed the series RC of each bias line, both stubs of a stage looked
   inductive and Cbc closed a Hartley loop. mu seen from RFIN and RFOUT still passed,
   because the other stages and the DC blocks make S12 S21 tiny. We now size the shorts
-  together with the RC (150 to 220 fF on stages 2 and 4), fit with every interstage
+  together with the RC (210 to 240 fF on stages 2 and 4), fit with every interstage
   plane in the loop, and the sparam bench cuts the chain at eleven planes and counts
   encirclements of 1 (project row ``interstage``). With the RC resistors opened in a
   scratch copy, 7 of 11 planes encircle 1 and mu falls to -0.95, while S21 in band

@@ -77,3 +77,28 @@ def test_potentially_unstable_device_gives_stable_gain():
     # K < 1, so the figure is |S21/S12|
     s = np.array([[[0.9, 0.3], [3.0, 0.9]]], complex)
     assert device.max_gain_db(s)[0] == pytest.approx(10.0)
+
+
+def unilateral(z_in, z_out, s21=2.0):
+    s11, s22 = (z_in - 50) / (z_in + 50), (z_out - 50) / (z_out + 50)
+    return np.array([[[s11, 0], [s21, s22]]], complex)
+
+
+def test_conjugate_match_of_unilateral_device():
+    source, load = device.conjugate_match(unilateral(10 - 20j, 25 - 25j))
+    assert device.match_q(source)[0] == pytest.approx(2.0)
+    assert device.match_q(load)[0] == pytest.approx(1.0)
+    assert 50 * (1 + source[0]) / (1 - source[0]) == pytest.approx(10 + 20j)
+
+
+@pytest.mark.parametrize("z_in, z_out", [(10 - 20j, 25 - 25j), (25 - 25j, 10 - 20j)])
+def test_resonated_gain_takes_both_ports(z_in, z_out):
+    s = unilateral(z_in, z_out)
+    available = 4 / ((1 - abs(s[0, 0, 0]) ** 2) * (1 - abs(s[0, 1, 1]) ** 2))
+    expected = 10 * np.log10(available) - 10 * np.log10(1 + 2 / 15) - 10 * np.log10(1 + 1 / 15)
+    assert device.resonated_gain_db(s, 15.0)[0] == pytest.approx(expected)
+
+
+def test_no_conjugate_match_below_k_of_one():
+    with pytest.raises(ValueError):
+        device.conjugate_match(np.array([[[0.9, 0.3], [3.0, 0.9]]], complex))

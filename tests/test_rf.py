@@ -179,3 +179,23 @@ def test_reflections_with_wrong_columns_fail():
 def test_reflections_missing_file_fails():
     with pytest.raises(OSError):
         rf.read_reflections(CASES / "rf_no_such_file.txt")
+
+
+# gain shape
+
+def test_peak_and_gain_below_band():
+    network = rf.read_wrdata(CASES / "rf_peak_in_band.txt")
+    assert rf.s21_peak(network, 10e6, 300e9) == pytest.approx((140e9, 20 * np.log10(8.0)))
+    assert rf.s21_at_db(network, 100e9) == pytest.approx(20 * np.log10(4.0))
+
+
+@pytest.mark.parametrize("name, frequency", [("rf_tilt_low.txt", 150e9), ("rf_tilt_high.txt", 130e9)])
+def test_peak_either_edge(name, frequency):
+    network = rf.read_wrdata(CASES / name)
+    assert rf.s21_peak(network, 130e9, 150e9) == pytest.approx((frequency, 20 * np.log10(10.0)))
+
+
+def test_gain_at_an_unsampled_frequency_fails():
+    network = rf.read_wrdata(CASES / "rf_peak_in_band.txt")
+    with pytest.raises(ValueError):
+        rf.s21_at_db(network, 120e9)
