@@ -38,7 +38,7 @@ device:
 	python3 -m dband.device --run build/device
 
 # mu and the interstage test with the lines' Q held at 15 or above up to 300 GHz
-# (line_q=1 in lines.sp), recorded in doc/line_q.rst
+# (line_q=1 in lines.sp), recorded in doc/rf_chain.rst
 lineq: cosim
 	for corner in $(CORNERS); do $(SIM) sparam --corner $$corner --at line_q=1 --out build/lineq/$$corner || exit 1; done
 

@@ -222,6 +222,7 @@ def run(folder, corner, device, currents, vce=None):
         setting["vce"] = vce
     parts = DEVICES[device]
     name = f"{device}_{corner}" + ("" if vce is None else f"_{vce:g}v")
+    name += "_sweep" if len(currents) > 1 else f"_{currents[0] * 1e3:g}ma"
     folder.mkdir(parents=True, exist_ok=True)
     devices = "\n".join(f"XQ{k} c b 0 0 npn13G2 Nx={nx}" for k, nx in enumerate(parts))
     finds = "\n".join(f"meas dc vbe{k} find v(vbb) when i(Vc)=-{current:.6g}\nset vbe{k} = $&vbe{k}"

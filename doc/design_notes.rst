@@ -34,6 +34,22 @@ Noise reference at 317 K
 S21 at slow_cold under 16 dB
   See "Missed limits" below.
 
+Split stage device lost 0.8 dB
+  Drawing each stage's device as two separate Nx 5 halves, so that their area draws
+  average, took the first cut's least S21 at slow_cold from 14.93 to 14.15 dB with the
+  same networks (sparam bench, slow_cold, schematic). Each half carries its own fixed
+  share of base-collector and substrate capacitance, which costs 0.2 dB of MAG a
+  stage at slow_cold and 0.34 dB at tt (doc/device.rst). The fit now characterises the
+  same two halves, and the refit recovers 0.1 dB of it.
+
+Gain peaked at 85 GHz
+  The first fit looked only inside the band, and the device's MAG rises by about 6 dB
+  an octave below it, so the gain peaked at 85 GHz (28.6 dB at tt) and fell by 4.4 to
+  5 dB across the band. The fit now also holds S21 outside the band under the band's
+  greatest and S21 at 100 GHz 1 dB under its least. The peak moved to 131.8 GHz at tt
+  and 138.0 GHz at fast_hot, but only to 128.8 GHz at slow_cold, and a lobe about 1 dB
+  under the peak remains near 80 GHz (doc/rf_chain.rst).
+
 Bias and calibration
 --------------------
 
@@ -105,6 +121,25 @@ Calibration library not loaded in command benches
   missing library and ran on with the reset code. The calibration check (CAL_DONE must
   rise) caught it, and the benches now include a copy with the root filled in.
 
+A parameter set with ``--at`` did not reach the lines
+  signoff puts a parameter given with ``--at`` in the corner's header, and the command
+  benches include the header first. lines.sp sets its own default of ``line_q`` later
+  in the deck, and the later ``.param`` wins, so the first held-Q run used the default
+  lines. The command benches now repeat the header's ``.param`` lines after the
+  project's files, as signoff does for a deck bench.
+
+sparam void in a fresh worktree
+  ``signoff sim ... sparam`` in a fresh checkout stopped in its calibration run with
+  "Cannot open shared library" and a failed measure of t_done, because the d_cosim
+  library under build/cosim is built by ``make cosim`` and ``signoff sim`` alone does
+  not build it. The make targets depend on it, and a bench run by hand needs ``make
+  cosim`` first.
+
+Network fit on several cores
+  scipy's least-squares step ran each fit on two cores through the BLAS threads, on a
+  machine whose cores are shared with the simulations. design/rf_match.py now sets
+  one BLAS thread before it imports numpy.
+
 ``alter`` of an HBT's area
   ngspice's ``alter @q...[area]`` on the kit's VBIC devices gave results that disagree
   with an instance area given at set-up (the collector current at fixed VBE fell by 1%
@@ -148,6 +183,43 @@ S21 at slow_cold (row s21, at least 16 dB from 130 to 150 GHz)
   Not yet tried: a fifth stage (about +3.5 dB at slow_cold for 6 mW, estimated), a
   smaller emitter at the same current (Nx = 5 or 6 gives 0.6 to 0.8 dB a stage at 150
   GHz at wcs on the bare HBT, but breaks the replica's 1:10), and lines of higher Q.
+
+  Attempt 2: the stage device drawn as two separate Nx 5 halves (0.5 mA an emitter, as
+  in the replica), and the five networks refitted with every short cap, damping RC and
+  DC block free and with the gain-shape terms added (design/rf_match.py from attempt
+  1's values, ``--free-core --target 18 17.5 18`` with ``--shape`` 1, 3, 10 and 30 in
+  turn). Least S21 at slow_cold is 14.24 dB at 150 GHz (sparam bench, slow_cold,
+  schematic, after calibration), with 18.77 dB at tt and 23.19 dB at fast_hot. The
+  split alone cost 0.78 dB (14.15 dB with attempt 1's networks, same bench), and the
+  refit gave back 0.09 dB.
+
+  Attempt 3: a high-pass interstage. Every collector stub was held to 45 degrees or
+  less, so that it resonates the collector's capacitance instead of choking it as the
+  near quarter-wave stubs of attempts 1 and 2 do, and the three interstage caps were
+  held to 200 fF or less. Fitted from attempt 2's values, least S21 at slow_cold is
+  13.71 dB (sparam bench, slow_cold, schematic, after calibration), 0.53 dB below
+  attempt 2, and in the fit model the slow_cold gain peaked at 86 GHz. The longer
+  lines that the short stubs' match needs lose more than the quarter-wave stubs, so
+  attempt 2 stands.
+
+  The row is out of reach at 0.5 mA an emitter with lines of Q 15. The device bench
+  (doc/device.rst) gives the split device 5.03 dB of MAG at 150 GHz at slow_cold, so
+  four stages with lossless networks would give 20.1 dB. A conjugate match resonates
+  each port's reactance with line inductance, which costs 10 log(1 + Q/15) at that
+  port, with a match Q of 1.46 at the base and 2.15 at the collector of the bare device
+  (1.54 and 2.42 with the 5 fF wire loads). That leaves at most 4.04 dB a stage, 16.2
+  dB for four, before the transformation to 50 ohm and between stages, the wire loads
+  and the bias lines take their share. The fit model, asked for S21 at 150 GHz alone
+  with no match or stability terms, reaches 14.69 dB from attempt 1's values.
+
+  With the networks refitted for another device (fit model, ``design/rf_match.py
+  --device NX``, the terms of attempt 2's first step), one Nx 8 a stage at 5 mA gives
+  16.21 dB at slow_cold, and one Nx 6 gives 17.31 dB, with 20.67 and 22.00 dB at tt and
+  25.08 and 26.06 dB at fast_hot. Drawn as two halves (two Nx 4 or two Nx 3) they lose
+  0.15 and 0.11 dB of MAG a stage (device bench, slow_cold), about 0.6 and 0.4 dB for
+  four stages, so of the two only Nx 6 in halves would clear 16 dB. The fit model
+  agrees with the sparam bench within 0.06 dB at slow_cold (14.30 and 14.24 dB for
+  attempt 2). Nx is set with the bias and the replica's ratio, and is not changed here.
 
 Stage current across mismatch (row bias_mismatch, at most 8% over 10 samples)
   Attempt 1: the plan's bias as built, with R_B sized for 237 mV of drop at fast_hot,

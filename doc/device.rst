@@ -123,3 +123,37 @@ The model's peaks, fT 353 GHz and fmax 456 GHz at 39.7 mA/um2, are within 1% and
 At the stage's VCE of 0.954 V the peaks of the Nx 10 and the two halves are lower
 (fT 347 GHz, fmax 439 and 438 GHz), and at slow_cold they fall to 308 GHz and 370 and
 366 GHz.
+
+At 5 mA
+-------
+
+The same run gives each candidate at 5 mA. Nx 8 and Nx 6 carry it at 9.9 and 13.2
+mA/um2, and "2 x Nx 4" and "2 x Nx 3" are their split forms. The last two columns
+take off the MAG the loss of resonating the device's own reactance at both ports with
+inductors of Q 15, 10 log(1 + Q/15) at each port, where Q is that of the simultaneous
+conjugate match. No network whose inductance comes from lines of Q 15 does better,
+because the transformation to 50 ohm and between stages costs more on top.
+
+slow_cold, 150 GHz:
+
+=========  ====  ========  ======  =============  ================
+Device     K     MAG (dB)  Q base  Q collector    Resonated, four
+                                                  stages (dB)
+=========  ====  ========  ======  =============  ================
+Nx 10      1.15  5.23      1.55    2.26           16.78
+2 x Nx 5   1.18  5.03      1.46    2.15           16.17
+Nx 8       1.17  5.51      1.48    2.14           18.10
+2 x Nx 4   1.19  5.36      1.42    2.07           17.64
+Nx 6       1.19  5.85      1.42    2.03           19.63
+2 x Nx 3   1.20  5.74      1.39    2.00           19.27
+=========  ====  ========  ======  =============  ================
+
+At tt the MAG at 150 GHz is 7.14, 6.80, 7.29, 7.10, 7.55 and 7.45 dB in the same
+order, and at fast_hot, where K is below 1 for all six, the stable gain is 8.32,
+8.33, 8.91, 8.93, 9.62 and 9.64 dB.
+
+For the stage as drawn (two Nx 5) the bound for four stages at slow_cold is 16.2 dB
+before any transformation, wire load or bias line, and the fitted networks reach
+14.24 dB (sparam bench, slow_cold, schematic). The S21 row at slow_cold cannot be met
+at this current density with lines of Q 15, whatever the networks do. The design
+notes ("Missed limits") give the S21 that Nx 8 and Nx 6 would reach.

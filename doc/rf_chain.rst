@@ -1,0 +1,129 @@
+RF chain
+========
+
+The signal path is four common-emitter stages, each two separately drawn npn13G2 of
+Nx = 5 at 5 mA in all, joined by five matching networks M0 to M4. Every network is
+built from the lumped lines of ``circuits/lines.sp`` (Q of 15 at 140 GHz) with a
+shorted shunt stub on each base and collector that also carries the stage's bias.
+Each stub's short is a cap_cmim in the core, with a series RC to ground behind it
+that gives the bias line real loss below the band. The interstage DC blocks are about
+1 pF and only block DC, while the 39 fF input block is part of M0's match.
+
+``design/rf_match.py`` fits the line values, the DC blocks and every stub's short and
+damping RC at tt, slow_cold and fast_hot together, and writes
+``circuits/networks.sp``. It cascades the stage device's own S-parameters from
+ngspice (two Nx 5 with their 5 fF wire loads, 5 mA, each corner's VCE) with two-port
+models of the lines, caps and bias lines. The fit holds mu at 1.015 or more and keeps
+every interstage cut's loop at least 0.2 from 1, and it pushes the least S21 in the
+band up at slow_cold first. The fit model and the sparam bench agree within 0.07 dB
+on S21 at slow_cold (14.30 and 14.24 dB). The lna_core parts (short caps, damping
+rppd, DC blocks) are sized by hand from the values that networks.sp records.
+
+Results
+-------
+
+From the sparam bench on the schematic after calibration, one run a corner
+(``signoff sim signoff/tonic_dband.toml sparam --corner CORNER``):
+
+===========================================  =========  =======  =========  ========
+Figure                                       Limit      tt       slow_cold  fast_hot
+===========================================  =========  =======  =========  ========
+S21, least from 130 to 150 GHz (dB)          >= 16      18.77    **14.24**  23.19
+S21 at 140 GHz (dB)                                     21.18    16.85      25.06
+S11, greatest from 130 to 150 GHz (dB)       <= -7      -13.99   -17.98     -8.43
+Noise figure at 140 GHz (dB)                 <= 10      7.62     7.97       7.48
+mu, least from 10 MHz to 300 GHz             > 1        1.0134   1.0128     1.0126
+Interstage encirclements of 1 (11 planes)    0          0        0          0
+Interstage margin, least abs(1 - loop)                  0.098    0.108      0.088
+Peak of S21 from 10 MHz to 300 GHz (GHz)     130..150   131.8    *128.8*    138.0
+Peak S21 (dB)                                           21.93    18.55      25.01
+S21 at 100 GHz (dB)                          < least    14.75    12.95      16.01
+Power (mW)                                              27.10    24.30      29.88
+===========================================  =========  =======  =========  ========
+
+S21 at slow_cold still misses its limit (see the design notes, "Missed limits"). At
+slow_cold the peak sits 1.2 GHz under the band's lower edge, 0.05 dB above the gain
+at 130 GHz, which is the one place where the shape misses its aim.
+
+Gain shape
+----------
+
+The device's MAG rises by about 6 dB an octave below the band, so networks fitted
+only in the band pass it, and the first cut's gain peaked at 85 GHz (28.6 dB at tt).
+The fit now also pulls S21 anywhere outside 130 to 150 GHz under the band's greatest,
+and S21 at 100 GHz at least 1 dB under the band's least. The band gain is then
+flatter, and the gain far out of band drops:
+
+==============  =======  =========  ========
+S21 (dB)        tt       slow_cold  fast_hot
+==============  =======  =========  ========
+50 GHz          -36.9    -36.7      -38.3
+79 GHz          20.8     18.1       20.7
+100 GHz         14.8     12.9       16.0
+120 GHz         19.5     17.7       19.7
+130 GHz         21.80    18.50      23.19
+140 GHz         21.18    16.85      25.06
+150 GHz         18.77    14.24      23.30
+158 GHz         16.4     11.7       21.0
+200 GHz         1.7      -2.5       6.5
+300 GHz         -30.9    -33.3      -28.1
+==============  =======  =========  ========
+
+These are read from the same runs (``sparam_wide.txt`` and ``sparam_band.txt``),
+at the nearest sampled frequency. S21 spreads over 3.2 dB in the band at tt, 4.3 dB
+at slow_cold and 1.9 dB at fast_hot, against 4.4 to 5 dB in the first cut.
+
+Note that a second lobe remains near 80 GHz, about 1.1 dB under the peak at tt and 0.5 dB
+at slow_cold, so a 3 dB bandwidth taken about the peak still spans 78 to 148 GHz at
+tt. The gain at 100 GHz sits 4 dB under the band's least at tt.
+
+In the fit model the shaping cost 0.07 dB of least S21 at slow_cold (14.37 dB fitted
+without the shape terms, 14.30 dB with them). Pulling the slow_cold peak into the
+band as well (a fit that asks the peak to clear everything outside by 0.3 dB) put
+every peak inside, at 136, 131 and 143 GHz, but cost 0.10 dB at slow_cold (14.20
+dB), 2.3 dB at fast_hot (20.93 dB) and took S11 at fast_hot to -7.9 dB. S21 at
+slow_cold comes first, so that fit was not taken.
+
+Lines with Q held above the band
+--------------------------------
+
+The default line model puts its loss resistor across each section inductor, so its
+Q falls as 1/f above the band (7.6 at 280 GHz). A real line's Q rises there, so the
+stability figures above the band rest on damping that the lines will not give.
+``lines.sp`` has a second loss model for that case, chosen with the parameter
+``line_q`` (0 by default). With ``line_q=1`` each section inductor carries its loss
+resistor in series, bypassed by a small inductor so that DC still sees only the
+metal. Its Q is 15 at 140 GHz and rises on either side (17.8 at 280 GHz and 17.6 at
+70 GHz, from a 10 degree stub in ngspice).
+
+``make lineq`` runs the sparam bench at each corner with ``--at line_q=1``, with the
+transistors at that corner and the lines swapped to the held-Q model (a crossed
+corner). The command benches repeat the corner's parameters after the hierarchy, so
+the ``--at`` value wins over the file's default.
+
+Each pair of columns gives the default lines (the runs of "Results") and the held-Q
+lines (``make lineq``), all on the schematic after calibration. The minima above the
+band are read from the same runs' ``sparam_wide.txt`` and ``plane_*.txt``.
+
+===========================================  ========  ========  =========  =========  ========  ========
+Figure                                       tt        tt held   slow_cold  slow_cold  fast_hot  fast_hot
+                                                                            held                 held
+===========================================  ========  ========  =========  =========  ========  ========
+mu, least from 10 MHz to 300 GHz             1.0134    1.0153    1.0128     1.0145     1.0126    1.0165
+Frequency of that least (GHz)                23.4      21.4      21.9       20.0       74.1      22.9
+mu, least from 150 to 300 GHz                2.27      2.19      2.28       2.22       2.18      2.06
+Interstage encirclements of 1 (11 planes)    0         0         0          0          0         0
+Interstage margin, whole range               0.098     0.098     0.108      0.108      0.088     0.088
+Least abs(1 - loop) above 170 GHz            0.367     0.364     0.388      0.384      0.351     0.345
+S21, least from 130 to 150 GHz (dB)          18.77     19.07     14.24      14.53      23.19     23.32
+===========================================  ========  ========  =========  =========  ========  ========
+
+With the held-Q lines the amplifier stays stable at every corner, with no
+encirclement at any plane. Above the band mu falls by 0.06 to 0.12 and the least
+loop distance by 0.003 to 0.006, which leaves mu above 2 and every loop at least 0.34
+from 1, so nothing needed mending. The least of mu over the whole range rises,
+because the held-Q lines lose more below the band (Q 17.6 at 70 GHz against 30 with
+the default). The interstage margin over the whole range is set at plane b2 at
+10 MHz, where the lines play no part, and does not move. S21 at slow_cold rises by 0.29 dB because the held-Q
+lines have Q above 15 at 150 GHz where the default has 14, so the default stays the
+conservative model for gain.
