@@ -38,10 +38,10 @@ replica at one code).
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
 | Gain at 140 GHz, transient (job) | >= 16 dB | 21.3 dB | 17.4 dB | 24.8 dB | startup |
-| S21, least from 130 to 150 GHz | >= 16 dB | 19.26 dB | **14.93 dB** | 23.04 dB | sparam |
-| S11, greatest from 130 to 150 GHz | <= -7 dB | -14.6 dB | -22.6 dB | -8.5 dB | sparam |
-| Noise figure at 140 GHz | <= 10 dB | 7.45 dB | 7.71 dB | 7.39 dB | sparam |
-| mu, least from 10 MHz to 300 GHz | > 1 | 1.017 | 1.016 | 1.018 | sparam |
+| S21, least from 130 to 150 GHz | >= 16 dB | 18.77 dB | **14.24 dB** | 23.19 dB | sparam |
+| S11, greatest from 130 to 150 GHz | <= -7 dB | -14.0 dB | -18.0 dB | -8.4 dB | sparam |
+| Noise figure at 140 GHz | <= 10 dB | 7.62 dB | 7.97 dB | 7.48 dB | sparam |
+| mu, least from 10 MHz to 300 GHz | > 1 | 1.013 | 1.013 | 1.013 | sparam |
 | Interstage encirclements of 1 (11 planes) | 0 | 0 | 0 | 0 | sparam |
 | Stage current error | <= 8 % | 0.53 % | 1.13 % | 0.03 % | startup |
 | Stage current error, 10 mismatch samples | <= 8 % | **8.27 %** | | **8.71 %** | startup |
@@ -52,6 +52,12 @@ replica at one code).
 | Mirror loop phase margin | >= 45 deg | 77.1 deg | 83.5 deg | 65.6 deg | loop |
 | Comparator trip against balance | within 0.6 % | 0.063 % | 0.030 % | 0.008 % | trip |
 | Stage current over ten replicas, worst | within 1 % | 0.53 % | 0.70 % | 0.24 % | ratio |
+
+The sparam rows come from `signoff sim signoff/tonic_dband.toml sparam` at each corner
+on the stage device drawn as two Nx 5 halves with the refitted networks
+(`doc/rf_chain.rst`); the other rows are from the sign-off run of the first cut, with
+one Nx 10 a stage, and were not run again, except the start-up bench at tt (21.0 dB,
+0.36 %, 19 clocks, 27.1 mW) and the ratio bench at tt (0.36 %) on the halves.
 
 Figures in bold miss their limit and stand in `signoff/pending` with their reason; the
 design notes (`doc/design_notes.rst`) record what was tried. The model, the logic's own
@@ -83,6 +89,8 @@ matplotlib, pytest) and calls `make test`.
 | `make corners` | sparam at every corner, then the start-up transient over 10 mismatch samples |
 | `make cal` | start-up transient at tt: final code, stage currents, gain at 140 GHz |
 | `make powerup` | start-up with VDD33 late, VCC late, IREF missing and reset in the search |
+| `make device` | the stage device alone against current density: fT, fmax, MAG, NFmin, beta (`doc/device.rst`) |
+| `make lineq` | sparam at every corner with the lines' Q held at 15 or above up to 300 GHz (`doc/rf_chain.rst`) |
 | `make cosim` | builds cal_sar for d_cosim with Verilator (`build/cosim`) |
 | `make test` | pytest and signoff run, then signoff/pending and each bench's wall time |
 | `make layout`, `extract`, `model`, `datasheet` | not built yet |
@@ -97,5 +105,5 @@ matplotlib, pytest) and calls `make test`.
 | `dband/` | measurement code (S-parameters, mu, noise figure, interstage test, ripple, loop gain) |
 | `design/` | the network fit that writes `circuits/networks.sp` |
 | `signoff/` | the configuration, the copy of the locked limits, and the pending list |
-| `doc/` | design notes, the design review table and the power-up runs |
+| `doc/` | design notes, the design review table, the power-up runs, the stage device and the RF chain |
 | `tests/` | pytest tests, with the inputs we wrote in `tests/cases/` |
