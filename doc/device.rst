@@ -12,7 +12,7 @@ of the device model, with no wire loads and no bias parts.
 The figures are read as follows:
 
 - fT is 40 GHz times abs(h21) at 40 GHz, and fmax is 40 GHz times the square root of
-  Mason's U there. Both fall at 20 dB a decade at 40 GHz.
+  Mason's U there. Read at 80 GHz instead, both move by 1% at most.
 - MAG is the maximum available gain at 150 GHz, or the maximum stable gain where K
   is below 1 (fast_hot up to 25.4 mA/um2). K at 150 GHz is 1.01 to 1.21 at tt and
   1.15 to 1.32 at slow_cold.
@@ -24,10 +24,10 @@ Against current density
 -----------------------
 
 The tables give the two Nx 5 halves, with one Nx 10 in parentheses where it differs.
-fT, beta and NFmin of the two agree within 1%. The halves lose 4 to 5 GHz of fmax and
-0.2 to 0.35 dB of MAG below 10 mA/um2 at tt and slow_cold, because each half carries
-its own fixed share of base-collector and substrate capacitance (the card scales
-cjcp as Nx to the power 0.8).
+fT, beta and NFmin of the two agree within 1%. The halves lose 4 to 5 GHz of fmax,
+and 0.2 to 0.6 dB of MAG below 10 mA/um2 at tt and slow_cold (0.34 and 0.20 dB at the
+stage's density), because each half carries its own fixed share of base-collector
+and substrate capacitance (the card scales cjcp as Nx to the power 0.8).
 
 tt (27 C, VCE 0.954 V):
 

@@ -15,7 +15,7 @@ damping RC at tt, slow_cold and fast_hot together, and writes
 ngspice (two Nx 5 with their 5 fF wire loads, 5 mA, each corner's VCE) with two-port
 models of the lines, caps and bias lines. The fit holds mu at 1.015 or more and keeps
 every interstage cut's loop at least 0.2 from 1, and it pushes the least S21 in the
-band up at slow_cold first. The fit model and the sparam bench agree within 0.07 dB
+band up at slow_cold first. The fit model and the sparam bench agree within 0.06 dB
 on S21 at slow_cold (14.30 and 14.24 dB). The lna_core parts (short caps, damping
 rppd, DC blocks) are sized by hand from the values that networks.sp records.
 
@@ -35,15 +35,17 @@ Noise figure at 140 GHz (dB)                 <= 10      7.62     7.97       7.48
 mu, least from 10 MHz to 300 GHz             > 1        1.0134   1.0128     1.0126
 Interstage encirclements of 1 (11 planes)    0          0        0          0
 Interstage margin, least abs(1 - loop)                  0.098    0.108      0.088
-Peak of S21 from 10 MHz to 300 GHz (GHz)     130..150   131.8    *128.8*    138.0
+Peak of S21 from 10 MHz to 300 GHz (GHz)     (aim)      131.8    *128.8*    138.0
 Peak S21 (dB)                                           21.93    18.55      25.01
-S21 at 100 GHz (dB)                          < least    14.75    12.95      16.01
+S21 at 100 GHz (dB)                          (aim)      14.75    12.95      16.01
 Power (mW)                                              27.10    24.30      29.88
 ===========================================  =========  =======  =========  ========
 
-S21 at slow_cold still misses its limit (see the design notes, "Missed limits"). At
-slow_cold the peak sits 1.2 GHz under the band's lower edge, 0.05 dB above the gain
-at 130 GHz, which is the one place where the shape misses its aim.
+S21 at slow_cold still misses its limit (see the design notes, "Missed limits"). The
+shape aims at a peak between 130 and 150 GHz and at S21 at 100 GHz under the band's
+least, at every corner. At slow_cold the peak sits 1.2 GHz under the band's lower
+edge, 0.05 dB above the gain at 130 GHz, which is the one place where the shape misses
+its aim.
 
 Gain shape
 ----------
@@ -73,9 +75,9 @@ These are read from the same runs (``sparam_wide.txt`` and ``sparam_band.txt``),
 at the nearest sampled frequency. S21 spreads over 3.2 dB in the band at tt, 4.3 dB
 at slow_cold and 1.9 dB at fast_hot, against 4.4 to 5 dB in the first cut.
 
-Note that a second lobe remains near 80 GHz, about 1.1 dB under the peak at tt and 0.5 dB
-at slow_cold, so a 3 dB bandwidth taken about the peak still spans 78 to 148 GHz at
-tt. The gain at 100 GHz sits 4 dB under the band's least at tt.
+Note that a second lobe remains near 80 GHz, about 1.1 dB under the peak at tt and
+0.5 dB at slow_cold, so a 3 dB bandwidth taken about the peak still spans 78 to 148
+GHz at tt. The gain at 100 GHz sits 4 dB under the band's least at tt.
 
 In the fit model the shaping cost 0.07 dB of least S21 at slow_cold (14.37 dB fitted
 without the shape terms, 14.30 dB with them). Pulling the slow_cold peak into the
