@@ -83,8 +83,12 @@ In the fit model the shaping cost 0.07 dB of least S21 at slow_cold (14.37 dB fi
 without the shape terms, 14.30 dB with them). Pulling the slow_cold peak into the
 band as well (a fit that asks the peak to clear everything outside by 0.3 dB) put
 every peak inside, at 136, 131 and 143 GHz, but cost 0.10 dB at slow_cold (14.20
-dB), 2.3 dB at fast_hot (20.93 dB) and took S11 at fast_hot to -7.9 dB. S21 at
-slow_cold comes first, so that fit was not taken.
+dB), 2.3 dB at fast_hot (20.93 dB) and took S11 at fast_hot to -7.9 dB. A second
+fit from the one taken held everything from 60 to 115 GHz 1 dB under the band's least
+as well. It removed the 80 GHz lobe (the gain under 115 GHz then stays under 16.6 dB
+at tt and 15.4 dB at slow_cold) for 0.08 dB at slow_cold (14.22 dB) and S11 at
+fast_hot of -7.7 dB. S21 at slow_cold comes first, so neither fit was taken. All
+figures in this paragraph are from the fit model.
 
 Lines with Q held above the band
 --------------------------------
