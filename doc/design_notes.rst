@@ -39,7 +39,7 @@ Split stage device lost 0.8 dB
   average, took the first cut's least S21 at slow_cold from 14.93 to 14.15 dB with the
   same networks (sparam bench, slow_cold, schematic). Each half carries its own fixed
   share of base-collector and substrate capacitance, which costs 0.2 dB of MAG a
-  stage at slow_cold and 0.34 dB at tt (doc/device.rst). The fit now characterises the
+  stage at slow_cold and 0.34 dB at tt ("Stage device"). The fit now characterises the
   same two halves, and the refit recovers 0.1 dB of it.
 
 Gain peaked at 85 GHz
@@ -48,7 +48,7 @@ Gain peaked at 85 GHz
   5 dB across the band. The fit now also holds S21 outside the band under the band's
   greatest and S21 at 100 GHz 1 dB under its least. The peak moved to 131.8 GHz at tt
   and 138.0 GHz at fast_hot, but only to 128.8 GHz at slow_cold, and a lobe about 1 dB
-  under the peak remains near 80 GHz (doc/rf_chain.rst).
+  under the peak remains near 80 GHz ("RF chain", Gain shape).
 
 Bias and calibration
 --------------------
@@ -198,13 +198,12 @@ S21 at slow_cold (row s21, at least 16 dB from 130 to 150 GHz)
   near quarter-wave stubs of attempts 1 and 2 do, and the three interstage caps were
   held to 200 fF or less. Fitted from attempt 2's values, least S21 at slow_cold is
   13.71 dB (sparam bench, slow_cold, schematic, after calibration), 0.53 dB below
-  attempt 2, and in the fit model the slow_cold gain peaked at 86 GHz. The longer
-  lines that the short stubs' match needs lose more than the quarter-wave stubs, so
-  attempt 2 stands.
+  attempt 2, and in the fit model the slow_cold gain peaked at 86 GHz. The short
+  stubs' match lost more than the quarter-wave chokes do, so attempt 2 stands.
 
   The row is out of reach at 0.5 mA an emitter with lines of Q 15. The device bench
-  (doc/device.rst) gives the split device 5.03 dB of MAG at 150 GHz at slow_cold, so
-  four stages with lossless networks would give 20.1 dB. A conjugate match resonates
+  ("Stage device", At 5 mA) gives the split device 5.03 dB of MAG at 150 GHz at
+  slow_cold, so four stages with lossless networks would give 20.1 dB. A conjugate match resonates
   each port's reactance with line inductance, which costs 10 log(1 + Q/15) at that
   port, with a match Q of 1.46 at the base and 2.15 at the collector of the bare device
   (1.54 and 2.42 with the 5 fF wire loads). That leaves at most 4.04 dB a stage, 16.2
