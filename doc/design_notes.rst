@@ -124,9 +124,10 @@ Calibration library not loaded in command benches
 A parameter set with ``--at`` did not reach the lines
   signoff puts a parameter given with ``--at`` in the corner's header, and the command
   benches include the header first. lines.sp sets its own default of ``line_q`` later
-  in the deck, and the later ``.param`` wins, so the first held-Q run used the default
-  lines. The command benches now repeat the header's ``.param`` lines after the
-  project's files, as signoff does for a deck bench.
+  in the deck, and in ngspice the later ``.param`` wins (checked in a small scratch
+  deck), so a held-Q run would have used the default lines. The command benches now
+  repeat the header's ``.param`` lines after the project's files, as signoff does for
+  a deck bench.
 
 sparam void in a fresh worktree
   ``signoff sim ... sparam`` in a fresh checkout stopped in its calibration run with
