@@ -17,7 +17,7 @@ include rtl/cosim.mk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE := signoff/core.toml
 
-.PHONY: all venv typ corners cal powerup powerup-ramp crossed test gds layout extract model datasheet clean
+.PHONY: all venv typ corners cal powerup powerup-ramp crossed device lineq test gds layout extract model datasheet clean
 
 all: cosim venv
 
@@ -76,6 +76,16 @@ crossed: cosim venv
 		done ) & \
 	done; wait
 	python3 tools/figures_table.py build/crossed
+
+# the stage device alone: fT, fmax, MAG, NFmin and beta against current density,
+# recorded in doc/device.rst
+device: venv
+	python3 -m dband.device --run build/device
+
+# mu and the interstage test with the lines' Q held at 15 or above up to 300 GHz
+# (line_q=1 in lines.sp), recorded in doc/rf_chain.rst
+lineq: cosim venv
+	for corner in $(CORNERS); do $(SIM) sparam --corner $$corner --at line_q=1 --out build/lineq/$$corner || exit 1; done
 
 # signoff run on every configuration; the pending list and each bench's wall time are
 # printed whatever the verdict, and the verdict decides the exit status
