@@ -2,10 +2,6 @@ tonic_dband bias ratio: each stage's current against ten times the replica's
 
 .include ../circuits/lines.sp
 .include ../circuits/networks.sp
-.include ../circuits/lna_stage.sp
-.include ../circuits/replica.sp
-.include ../circuits/mirror.sp
-.include ../circuits/lna_core.sp
 .include ../circuits/bias_dac.sp
 .include ../circuits/comparator.sp
 .include ../circuits/level_shifter.sp
@@ -34,11 +30,13 @@ Xlcmp cmp_l cmp vcc 0 sg13g2_inv_1
 
 .control
 op
-let replica = @q.xdut.xchain.xcore.xrep.xqrep.qnpn13g2[ic]
-let ratio1 = (@q.xdut.xchain.xcore.xs1.xqa.qnpn13g2[ic] + @q.xdut.xchain.xcore.xs1.xqb.qnpn13g2[ic])/(10*replica)
-let ratio2 = (@q.xdut.xchain.xcore.xs2.xqa.qnpn13g2[ic] + @q.xdut.xchain.xcore.xs2.xqb.qnpn13g2[ic])/(10*replica)
-let ratio3 = (@q.xdut.xchain.xcore.xs3.xqa.qnpn13g2[ic] + @q.xdut.xchain.xcore.xs3.xqb.qnpn13g2[ic])/(10*replica)
-let ratio4 = (@q.xdut.xchain.xcore.xs4.xqa.qnpn13g2[ic] + @q.xdut.xchain.xcore.xs4.xqb.qnpn13g2[ic])/(10*replica)
+* The replica keeps its own name in the extracted core. A stage's two halves do not,
+* so its current is read on its collector stub, its only DC path.
+let replica = @q.xdut.xchain.xcore.xrep_xqrep.qnpn13g2[ic]
+let ratio1 = -i(l.xdut.xchain.xm1.xsc1.xl.l1)/(10*replica)
+let ratio2 = -i(l.xdut.xchain.xm2.xsc2.xl.l1)/(10*replica)
+let ratio3 = -i(l.xdut.xchain.xm3.xsc3.xl.l1)/(10*replica)
+let ratio4 = -i(l.xdut.xchain.xm4.xsc4.xl.l1)/(10*replica)
 let ratio_error_pct = 100*max(max(abs(ratio1 - 1), abs(ratio2 - 1)), max(abs(ratio3 - 1), abs(ratio4 - 1)))
 print ratio1 ratio2 ratio3 ratio4 ratio_error_pct
 .endc

@@ -2,10 +2,6 @@ tonic_dband mirror loop: loop gain of the beta-helper mirror by Tian's method
 
 .include ../circuits/lines.sp
 .include ../circuits/networks.sp
-.include ../circuits/lna_stage.sp
-.include ../circuits/replica.sp
-.include ../circuits/mirror.sp
-.include ../circuits/lna_core.sp
 .include ../circuits/bias_dac.sp
 .include ../circuits/comparator.sp
 .include ../circuits/level_shifter.sp

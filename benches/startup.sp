@@ -2,10 +2,6 @@ tonic_dband start-up: rails from zero, calibration, settled bias, then a 140 GHz
 
 .include ../circuits/lines.sp
 .include ../circuits/networks.sp
-.include ../circuits/lna_stage.sp
-.include ../circuits/replica.sp
-.include ../circuits/mirror.sp
-.include ../circuits/lna_core.sp
 .include ../circuits/bias_dac.sp
 .include ../circuits/comparator.sp
 .include ../circuits/level_shifter.sp
@@ -46,10 +42,10 @@ Rsrc rf_src rfin 50
 Rload rfout 0 50
 
 .save v(rfout) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(cal_fail) i(Vvcc) i(Vvdd33)
-.save @q.xdut.xanalog.xchain.xcore.xs1.xqa.qnpn13g2[ic] @q.xdut.xanalog.xchain.xcore.xs1.xqb.qnpn13g2[ic]
-.save @q.xdut.xanalog.xchain.xcore.xs2.xqa.qnpn13g2[ic] @q.xdut.xanalog.xchain.xcore.xs2.xqb.qnpn13g2[ic]
-.save @q.xdut.xanalog.xchain.xcore.xs3.xqa.qnpn13g2[ic] @q.xdut.xanalog.xchain.xcore.xs3.xqb.qnpn13g2[ic]
-.save @q.xdut.xanalog.xchain.xcore.xs4.xqa.qnpn13g2[ic] @q.xdut.xanalog.xchain.xcore.xs4.xqb.qnpn13g2[ic]
+.save l.xdut.xanalog.xchain.xm1.xsc1.xl.l1#branch
+.save l.xdut.xanalog.xchain.xm2.xsc2.xl.l1#branch
+.save l.xdut.xanalog.xchain.xm3.xsc3.xl.l1#branch
+.save l.xdut.xanalog.xchain.xm4.xsc4.xl.l1#branch
 
 .tran 1n {t_end}
 
@@ -66,18 +62,14 @@ Rload rfout 0 50
 .meas tran cal_fail_level find v(cal_fail) at={t_meas}
 
 * stage currents and power
-.meas tran ic1a find @q.xdut.xanalog.xchain.xcore.xs1.xqa.qnpn13g2[ic] at={t_meas}
-.meas tran ic1b find @q.xdut.xanalog.xchain.xcore.xs1.xqb.qnpn13g2[ic] at={t_meas}
-.meas tran ic1 param='ic1a+ic1b'
-.meas tran ic2a find @q.xdut.xanalog.xchain.xcore.xs2.xqa.qnpn13g2[ic] at={t_meas}
-.meas tran ic2b find @q.xdut.xanalog.xchain.xcore.xs2.xqb.qnpn13g2[ic] at={t_meas}
-.meas tran ic2 param='ic2a+ic2b'
-.meas tran ic3a find @q.xdut.xanalog.xchain.xcore.xs3.xqa.qnpn13g2[ic] at={t_meas}
-.meas tran ic3b find @q.xdut.xanalog.xchain.xcore.xs3.xqb.qnpn13g2[ic] at={t_meas}
-.meas tran ic3 param='ic3a+ic3b'
-.meas tran ic4a find @q.xdut.xanalog.xchain.xcore.xs4.xqa.qnpn13g2[ic] at={t_meas}
-.meas tran ic4b find @q.xdut.xanalog.xchain.xcore.xs4.xqb.qnpn13g2[ic] at={t_meas}
-.meas tran ic4 param='ic4a+ic4b'
+.meas tran stub1 find i(l.xdut.xanalog.xchain.xm1.xsc1.xl.l1) at={t_meas}
+.meas tran ic1 param='-stub1'
+.meas tran stub2 find i(l.xdut.xanalog.xchain.xm2.xsc2.xl.l1) at={t_meas}
+.meas tran ic2 param='-stub2'
+.meas tran stub3 find i(l.xdut.xanalog.xchain.xm3.xsc3.xl.l1) at={t_meas}
+.meas tran ic3 param='-stub3'
+.meas tran stub4 find i(l.xdut.xanalog.xchain.xm4.xsc4.xl.l1) at={t_meas}
+.meas tran ic4 param='-stub4'
 .meas tran ic_error_pct param='20e3*max(max(abs(ic1-5m), abs(ic2-5m)), max(abs(ic3-5m), abs(ic4-5m)))'
 .meas tran i_vcc avg i(Vvcc) from={t_meas-1u} to={t_meas}
 .meas tran i_vdd33 avg i(Vvdd33) from={t_meas-1u} to={t_meas}

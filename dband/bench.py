@@ -6,7 +6,7 @@ import re
 from . import spice
 
 HIERARCHY = [
-    "circuits/lines.sp", "circuits/networks.sp", "circuits/lna_core.sp", "circuits/rf_chain.sp",
+    "circuits/lines.sp", "circuits/networks.sp", "circuits/rf_chain.sp",
     "circuits/tonic_analog.sp", "circuits/tonic_dband.sp", "rtl/cal_logic.sp",
 ]
 
