@@ -44,40 +44,27 @@ cal: cosim venv
 
 # power-up order and reset cases at CORNER (tt unless given), whose results are kept in
 # doc/power_up.rst; each runs on when one before it fails, because a failure is a result
-# here. The last case ramps VDD33 over 1 ms with the whole circuit and takes hours.
+# here, and each has its own run folder, so two corners can run side by side
 CORNER := tt
 POWERUP_CASES := vdd33_delay=5e-6 vcc_delay=5e-6 iref_on=0 reset_again=1
 powerup: cosim venv
-	mkdir -p build/powerup
 	-for case in $(POWERUP_CASES); do \
 		$(SIM) startup --corner $(CORNER) --samples 0 --at $$case \
-			2>&1 | tee build/powerup/$(CORNER).$$case.log; \
+			--out build/powerup/$(CORNER).$${case%%=*}; \
 	done
 
+# VDD33 ramped over 1 ms with the whole circuit, which takes hours of one core
 powerup-ramp: cosim venv
-	mkdir -p build/powerup
 	-$(SIM) startup --corner $(CORNER) --samples 0 --at vdd33_ramp=1e-3 \
-		2>&1 | tee build/powerup/$(CORNER).vdd33_ramp.log
+		--out build/powerup/$(CORNER).vdd33_ramp
 
 # each block's shortest bench at the crossed corners of signoff/crossed/crossed.toml,
-# outside CI; the benches run side by side and each takes the corners in turn, because
-# a bench's run folder is one for all its corners. Results are kept in doc/crossed_corners.rst.
-CROSSED := signoff/crossed/crossed.toml
-CROSSED_CORNERS := slow_cold_high fast_hot_low rc_slow_dev_fast_cold rc_slow_dev_fast_hot \
-	rc_fast_dev_slow_cold rc_fast_dev_slow_hot
-CROSSED_BENCHES := sparam startup ripple loop trip ratio
-crossed: cosim venv
-	rm -rf build/crossed
-	mkdir -p build/crossed
-	for bench in $(CROSSED_BENCHES); do \
-		( for corner in $(CROSSED_CORNERS); do \
-			signoff sim $(CROSSED) $$bench --corner $$corner --samples 0 \
-				> build/crossed/$$bench.$$corner.log 2>&1; \
-		done ) & \
-	done; wait
-	python3 tools/figures_table.py build/crossed
+# outside CI, with the results kept in doc/crossed_corners.rst
+CROSSED_CORNERS := slow_cold_high,fast_hot_low,rc_slow_dev_fast_cold,rc_slow_dev_fast_hot,rc_fast_dev_slow_cold,rc_fast_dev_slow_hot
+crossed: cosim venv gds
+	-signoff sim signoff/crossed/crossed.toml sparam startup ripple loop trip ratio steps \
+		--corner $(CROSSED_CORNERS) --samples 0 -j 6 --out build/crossed 2>&1 | tee build/crossed.log
 
-# the stage device alone: fT, fmax, MAG, NFmin and beta against current density,
 # recorded in doc/device.rst
 device: venv
 	python3 -m dband.device --run build/device
