@@ -35,10 +35,10 @@ Xlcmp cmp_l cmp vcc 0 sg13g2_inv_1
 .control
 op
 let replica = @q.xdut.xchain.xcore.xrep.xqrep.qnpn13g2[ic]
-let ratio1 = @q.xdut.xchain.xcore.xs1.xq.qnpn13g2[ic]/(10*replica)
-let ratio2 = @q.xdut.xchain.xcore.xs2.xq.qnpn13g2[ic]/(10*replica)
-let ratio3 = @q.xdut.xchain.xcore.xs3.xq.qnpn13g2[ic]/(10*replica)
-let ratio4 = @q.xdut.xchain.xcore.xs4.xq.qnpn13g2[ic]/(10*replica)
+let ratio1 = (@q.xdut.xchain.xcore.xs1.xqa.qnpn13g2[ic] + @q.xdut.xchain.xcore.xs1.xqb.qnpn13g2[ic])/(10*replica)
+let ratio2 = (@q.xdut.xchain.xcore.xs2.xqa.qnpn13g2[ic] + @q.xdut.xchain.xcore.xs2.xqb.qnpn13g2[ic])/(10*replica)
+let ratio3 = (@q.xdut.xchain.xcore.xs3.xqa.qnpn13g2[ic] + @q.xdut.xchain.xcore.xs3.xqb.qnpn13g2[ic])/(10*replica)
+let ratio4 = (@q.xdut.xchain.xcore.xs4.xqa.qnpn13g2[ic] + @q.xdut.xchain.xcore.xs4.xqb.qnpn13g2[ic])/(10*replica)
 let ratio_error_pct = 100*max(max(abs(ratio1 - 1), abs(ratio2 - 1)), max(abs(ratio3 - 1), abs(ratio4 - 1)))
 print ratio1 ratio2 ratio3 ratio4 ratio_error_pct
 .endc

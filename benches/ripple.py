@@ -14,15 +14,15 @@ from dband import bench, ripple, spice  # noqa: E402
 # own shunt capacitance and loss resistors carry under a thousandth of it.
 STUB = "l.xdut.xchain.xm1.xsc1.xl.l1#branch"
 SERIES = "l.xdut.xchain.xm1.xlp1.l1#branch"
-DEVICE = "@q.xdut.xchain.xcore.xs1.xq.qnpn13g2[ic]"
+HALVES = ["@q.xdut.xchain.xcore.xs1.xqa.qnpn13g2[ic]", "@q.xdut.xchain.xcore.xs1.xqb.qnpn13g2[ic]"]
 
 RIPPLE = f"""
 Rsrc rfin 0 50
 Rload rfout 0 50
 .control
-save {STUB} {SERIES} {DEVICE}
+save {STUB} {SERIES} {HALVES[0]} {HALVES[1]}
 op
-let ic_dc = {DEVICE}
+let ic_dc = {HALVES[0]} + {HALVES[1]}
 let lines_dc = -({STUB} + {SERIES})
 print ic_dc lines_dc
 alter Vvcc acmag=10m

@@ -46,8 +46,10 @@ Rsrc rf_src rfin 50
 Rload rfout 0 50
 
 .save v(rfout) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(cal_fail) i(Vvcc) i(Vvdd33)
-.save @q.xdut.xanalog.xchain.xcore.xs1.xq.qnpn13g2[ic] @q.xdut.xanalog.xchain.xcore.xs2.xq.qnpn13g2[ic]
-.save @q.xdut.xanalog.xchain.xcore.xs3.xq.qnpn13g2[ic] @q.xdut.xanalog.xchain.xcore.xs4.xq.qnpn13g2[ic]
+.save @q.xdut.xanalog.xchain.xcore.xs1.xqa.qnpn13g2[ic] @q.xdut.xanalog.xchain.xcore.xs1.xqb.qnpn13g2[ic]
+.save @q.xdut.xanalog.xchain.xcore.xs2.xqa.qnpn13g2[ic] @q.xdut.xanalog.xchain.xcore.xs2.xqb.qnpn13g2[ic]
+.save @q.xdut.xanalog.xchain.xcore.xs3.xqa.qnpn13g2[ic] @q.xdut.xanalog.xchain.xcore.xs3.xqb.qnpn13g2[ic]
+.save @q.xdut.xanalog.xchain.xcore.xs4.xqa.qnpn13g2[ic] @q.xdut.xanalog.xchain.xcore.xs4.xqb.qnpn13g2[ic]
 
 .tran 1n {t_end}
 
@@ -60,14 +62,24 @@ Rload rfout 0 50
 .meas tran code_bit3 find v(code3) at={t_meas}
 .meas tran code_bit4 find v(code4) at={t_meas}
 .meas tran code_bit5 find v(code5) at={t_meas}
-.meas tran code param='(code_bit0>vdd/2)+2*(code_bit1>vdd/2)+4*(code_bit2>vdd/2)+8*(code_bit3>vdd/2)+16*(code_bit4>vdd/2)+32*(code_bit5>vdd/2)'
+* The code counts only once CAL_DONE has risen, so a run whose search never ends
+* has no code.
+.meas tran code param='(t_done>0)*((code_bit0>vdd/2)+2*(code_bit1>vdd/2)+4*(code_bit2>vdd/2)+8*(code_bit3>vdd/2)+16*(code_bit4>vdd/2)+32*(code_bit5>vdd/2))'
 .meas tran cal_fail_level find v(cal_fail) at={t_meas}
 
-* stage currents and power
-.meas tran ic1 find @q.xdut.xanalog.xchain.xcore.xs1.xq.qnpn13g2[ic] at={t_meas}
-.meas tran ic2 find @q.xdut.xanalog.xchain.xcore.xs2.xq.qnpn13g2[ic] at={t_meas}
-.meas tran ic3 find @q.xdut.xanalog.xchain.xcore.xs3.xq.qnpn13g2[ic] at={t_meas}
-.meas tran ic4 find @q.xdut.xanalog.xchain.xcore.xs4.xq.qnpn13g2[ic] at={t_meas}
+* stage currents and power, each stage the sum of its two halves
+.meas tran ic1a find @q.xdut.xanalog.xchain.xcore.xs1.xqa.qnpn13g2[ic] at={t_meas}
+.meas tran ic1b find @q.xdut.xanalog.xchain.xcore.xs1.xqb.qnpn13g2[ic] at={t_meas}
+.meas tran ic1 param='ic1a+ic1b'
+.meas tran ic2a find @q.xdut.xanalog.xchain.xcore.xs2.xqa.qnpn13g2[ic] at={t_meas}
+.meas tran ic2b find @q.xdut.xanalog.xchain.xcore.xs2.xqb.qnpn13g2[ic] at={t_meas}
+.meas tran ic2 param='ic2a+ic2b'
+.meas tran ic3a find @q.xdut.xanalog.xchain.xcore.xs3.xqa.qnpn13g2[ic] at={t_meas}
+.meas tran ic3b find @q.xdut.xanalog.xchain.xcore.xs3.xqb.qnpn13g2[ic] at={t_meas}
+.meas tran ic3 param='ic3a+ic3b'
+.meas tran ic4a find @q.xdut.xanalog.xchain.xcore.xs4.xqa.qnpn13g2[ic] at={t_meas}
+.meas tran ic4b find @q.xdut.xanalog.xchain.xcore.xs4.xqb.qnpn13g2[ic] at={t_meas}
+.meas tran ic4 param='ic4a+ic4b'
 .meas tran ic_error_pct param='20e3*max(max(abs(ic1-5m), abs(ic2-5m)), max(abs(ic3-5m), abs(ic4-5m)))'
 .meas tran i_vcc avg i(Vvcc) from={t_meas-1u} to={t_meas}
 .meas tran i_vdd33 avg i(Vvdd33) from={t_meas-1u} to={t_meas}

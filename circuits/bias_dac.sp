@@ -30,47 +30,48 @@ XMPC1 p_gate p_casc p_ref_mid vdd33 sg13_hv_pmos w=120u l=0.5u ng=8 as=27.3p ad=
 XMP2 p_src_mid p_gate vdd33 vdd33 sg13_hv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; 1:1
 XMPC2 isrc p_casc p_src_mid vdd33 sg13_hv_pmos w=120u l=0.5u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u ; as XMPC1
 
-* DAC fixed part, I0 plus half an LSB (136 units, 340 uA)
-* One unit is 2.5 uA, half an LSB. The fixed part has no switch and so has more headroom
-* than the bits.
-XMPF p_fixed_mid p_gate vdd33 vdd33 sg13_hv_pmos w=680u l=1u ng=136 as=130.7p ad=129.2p ps=742.3u pd=731.7u ; unit 5u/1u, moderate inversion for headroom
-XMPCF idac p_casc p_fixed_mid vdd33 sg13_hv_pmos w=2040u l=0.5u ng=136 as=392.1p ad=387.6p ps=2122u pd=2092u ; unit 15u/0.5u, VDSAT near 0.1 V
+* DAC fixed part, 168 units (420 uA)
+* One unit is 2.5 uA, an LSB. Code 32 adds 80 uA for the 500 uA that puts the stages
+* at 5 mA, and the 64 codes span 420 to 577.5 uA, about plus or minus 16%. The fixed part
+* has no switch and so has more headroom than the bits.
+XMPF p_fixed_mid p_gate vdd33 vdd33 sg13_hv_pmos w=840u l=1u ng=168 as=161.1p ad=159.6p ps=914.4u pd=903.8u ; unit 5u/1u, moderate inversion for headroom
+XMPCF idac p_casc p_fixed_mid vdd33 sg13_hv_pmos w=2520u l=0.5u ng=168 as=483.3p ad=478.8p ps=2614u pd=2584u ; unit 15u/0.5u, VDSAT near 0.1 V
 
-* bit 0, 2 units (5 uA)
-XMPB0 p_bit0_mid p_gate vdd33 vdd33 sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; own instance, own mismatch
-XMPCB0 bit0 p_casc p_bit0_mid vdd33 sg13_hv_pmos w=30u l=0.5u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u ; cascode
-XMPS0 idac dn0 bit0 vdd33 sg13_hv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; on with dn low, 8 mV drop
+* bit 0, 1 unit (2.5 uA)
+XMPB0 p_bit0_mid p_gate vdd33 vdd33 sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; own instance, own mismatch
+XMPCB0 bit0 p_casc p_bit0_mid vdd33 sg13_hv_pmos w=15u l=0.5u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u ; cascode
+XMPS0 idac dn0 bit0 vdd33 sg13_hv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; on with dn low, 8 mV drop
 XMPD0 gnd d0 bit0 vdd33 sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; dump to ground with d low
 
-* bit 1, 4 units (10 uA)
-XMPB1 p_bit1_mid p_gate vdd33 vdd33 sg13_hv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; own instance, own mismatch
-XMPCB1 bit1 p_casc p_bit1_mid vdd33 sg13_hv_pmos w=60u l=0.5u ng=4 as=15.9p ad=11.4p ps=92.12u pd=61.52u ; cascode
-XMPS1 idac dn1 bit1 vdd33 sg13_hv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; on with dn low, 8 mV drop
-XMPD1 gnd d1 bit1 vdd33 sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dump to ground with d low
+* bit 1, 2 units (5 uA)
+XMPB1 p_bit1_mid p_gate vdd33 vdd33 sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; own instance, own mismatch
+XMPCB1 bit1 p_casc p_bit1_mid vdd33 sg13_hv_pmos w=30u l=0.5u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u ; cascode
+XMPS1 idac dn1 bit1 vdd33 sg13_hv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; on with dn low, 8 mV drop
+XMPD1 gnd d1 bit1 vdd33 sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; dump to ground with d low
 
-* bit 2, 8 units (20 uA)
-XMPB2 p_bit2_mid p_gate vdd33 vdd33 sg13_hv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; own instance, own mismatch
-XMPCB2 bit2 p_casc p_bit2_mid vdd33 sg13_hv_pmos w=120u l=0.5u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u ; cascode
-XMPS2 idac dn2 bit2 vdd33 sg13_hv_pmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; on with dn low, 8 mV drop
-XMPD2 gnd d2 bit2 vdd33 sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; dump to ground with d low
+* bit 2, 4 units (10 uA)
+XMPB2 p_bit2_mid p_gate vdd33 vdd33 sg13_hv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; own instance, own mismatch
+XMPCB2 bit2 p_casc p_bit2_mid vdd33 sg13_hv_pmos w=60u l=0.5u ng=4 as=15.9p ad=11.4p ps=92.12u pd=61.52u ; cascode
+XMPS2 idac dn2 bit2 vdd33 sg13_hv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; on with dn low, 8 mV drop
+XMPD2 gnd d2 bit2 vdd33 sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dump to ground with d low
 
-* bit 3, 16 units (40 uA)
-XMPB3 p_bit3_mid p_gate vdd33 vdd33 sg13_hv_pmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u ; own instance, own mismatch
-XMPCB3 bit3 p_casc p_bit3_mid vdd33 sg13_hv_pmos w=240u l=0.5u ng=16 as=50.1p ad=45.6p ps=276.7u pd=246.1u ; cascode
-XMPS3 idac dn3 bit3 vdd33 sg13_hv_pmos w=48u l=0.5u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u ; on with dn low, 8 mV drop
-XMPD3 gnd d3 bit3 vdd33 sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; dump to ground with d low
+* bit 3, 8 units (20 uA)
+XMPB3 p_bit3_mid p_gate vdd33 vdd33 sg13_hv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; own instance, own mismatch
+XMPCB3 bit3 p_casc p_bit3_mid vdd33 sg13_hv_pmos w=120u l=0.5u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u ; cascode
+XMPS3 idac dn3 bit3 vdd33 sg13_hv_pmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; on with dn low, 8 mV drop
+XMPD3 gnd d3 bit3 vdd33 sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; dump to ground with d low
 
-* bit 4, 32 units (80 uA)
-XMPB4 p_bit4_mid p_gate vdd33 vdd33 sg13_hv_pmos w=160u l=1u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u ; own instance, own mismatch
-XMPCB4 bit4 p_casc p_bit4_mid vdd33 sg13_hv_pmos w=480u l=0.5u ng=32 as=95.7p ad=91.2p ps=522.8u pd=492.2u ; cascode
-XMPS4 idac dn4 bit4 vdd33 sg13_hv_pmos w=96u l=0.5u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u ; on with dn low, 8 mV drop
-XMPD4 gnd d4 bit4 vdd33 sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; dump to ground with d low
+* bit 4, 16 units (40 uA)
+XMPB4 p_bit4_mid p_gate vdd33 vdd33 sg13_hv_pmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u ; own instance, own mismatch
+XMPCB4 bit4 p_casc p_bit4_mid vdd33 sg13_hv_pmos w=240u l=0.5u ng=16 as=50.1p ad=45.6p ps=276.7u pd=246.1u ; cascode
+XMPS4 idac dn4 bit4 vdd33 sg13_hv_pmos w=48u l=0.5u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u ; on with dn low, 8 mV drop
+XMPD4 gnd d4 bit4 vdd33 sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; dump to ground with d low
 
-* bit 5, 64 units (160 uA)
-XMPB5 p_bit5_mid p_gate vdd33 vdd33 sg13_hv_pmos w=320u l=1u ng=64 as=62.3p ad=60.8p ps=354.9u pd=344.3u ; MSB, 320 um2 of gate
-XMPCB5 bit5 p_casc p_bit5_mid vdd33 sg13_hv_pmos w=960u l=0.5u ng=64 as=186.9p ad=182.4p ps=1015u pd=984.3u ; cascode
-XMPS5 idac dn5 bit5 vdd33 sg13_hv_pmos w=192u l=0.5u ng=16 as=40.08p ad=36.48p ps=222.7u pd=198.1u ; on with dn low, 8 mV drop
-XMPD5 gnd d5 bit5 vdd33 sg13_hv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; dump to ground with d low
+* bit 5, 32 units (80 uA)
+XMPB5 p_bit5_mid p_gate vdd33 vdd33 sg13_hv_pmos w=160u l=1u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u ; MSB, 160 um2 of gate
+XMPCB5 bit5 p_casc p_bit5_mid vdd33 sg13_hv_pmos w=480u l=0.5u ng=32 as=95.7p ad=91.2p ps=522.8u pd=492.2u ; cascode
+XMPS5 idac dn5 bit5 vdd33 sg13_hv_pmos w=96u l=0.5u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u ; on with dn low, 8 mV drop
+XMPD5 gnd d5 bit5 vdd33 sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; dump to ground with d low
 
 * headroom comparator
 * BIAS_OK needs VDD33 at least 0.44 V above the idac node itself, so the

@@ -2,8 +2,8 @@
 .subckt comparator clk inp inn out outb vcc gnd
 
 * input pair and tail
-XM1 int_p inp tail gnd sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; 20 um2, 0.9 mV sigma each, W/L 80 for gain while integrating
-XM2 int_n inn tail gnd sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; matches XM1, own instance
+XM1 int_p inp tail gnd sg13_lv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u ; 40 um2, 0.64 mV sigma each, W/L 160 for gain while integrating
+XM2 int_n inn tail gnd sg13_lv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u ; matches XM1, own instance
 XM0 tail clk gnd gnd sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; tail switch, weak so the pair integrates in moderate inversion
 
 * cross-coupled latch

@@ -5,8 +5,9 @@
 .subckt lna_stage b c bs cs vb vcc gnd
 + sb=10u rbw=4u rbl=1u sc=10u rcw=4u rcl=1u
 
-* Nx=10 at 5 mA, 0.5 mA per unit, below the model's 3 mA limit
-XQ c b gnd gnd npn13G2 Nx=10
+* two separately drawn halves, so their area draws average; 0.5 mA per emitter as in the replica
+XQa c b gnd gnd npn13G2 Nx=5
+XQb c b gnd gnd npn13G2 Nx=5
 
 * estimated wiring from the device to the line pads
 Xwb b gnd cparasitic c=5f

@@ -31,22 +31,24 @@ XRs2 rs1 rs2 gnd rppd w=1u l=9.45u
 XRs3 rs2 rs3 gnd rppd w=1u l=9.45u
 XRs4 rs3 rs4 gnd rppd w=1u l=9.45u
 XRs5 rs4 rs5 gnd rppd w=1u l=9.45u
-XRs6 rs5 vrep gnd rppd w=4u l=0.7u
+XRs6 rs5 vrep gnd rppd w=4u l=1.08u
 XCrep vrep vcc cap_cmim w=25.8u l=25.8u
 * matches the 20 fF that the bias_dac's copy output hangs on VREF, so the
 * comparator's kickback stays common mode
 XCdum vrep gnd cap_cmim w=3.6u l=3.6u
 
 * reference: the bias_dac's 20 uA copy across R_REF gives 250 mV
-* XRr6 (63 ohm, half an LSB of R_REF) raises the threshold by half an LSB. The search
-* keeps the last code below its threshold, so the stages then end within half an LSB
-* of 5 mA on either side.
+* XRr6 (87 ohm, 0.70% of R_REF) raises the threshold by half an LSB (0.25%), by the
+* stages' systematic shortfall against ten replicas (0.33%, the mean of 0.36% at tt,
+* 0.48% at slow_cold and 0.16% at fast_hot from the ratio bench) and by the 20 uA
+* copy's shortfall (0.12% at tt). The search keeps the last code below its threshold,
+* so the stages then end within half an LSB of 5 mA.
 XRr1 vcc rr1 gnd rppd w=1u l=9.45u
 XRr2 rr1 rr2 gnd rppd w=1u l=9.45u
 XRr3 rr2 rr3 gnd rppd w=1u l=9.45u
 XRr4 rr3 rr4 gnd rppd w=1u l=9.45u
 XRr5 rr4 rr5 gnd rppd w=1u l=9.45u
-XRr6 rr5 vref gnd rppd w=4u l=0.7u
+XRr6 rr5 vref gnd rppd w=4u l=1.08u
 XCref vref vcc cap_cmim w=25.8u l=25.8u
 
 * wire loads
