@@ -58,7 +58,9 @@ Rload rfout 0 50
 .meas tran code_bit3 find v(code3) at={t_meas}
 .meas tran code_bit4 find v(code4) at={t_meas}
 .meas tran code_bit5 find v(code5) at={t_meas}
-.meas tran code param='(code_bit0>vdd/2)+2*(code_bit1>vdd/2)+4*(code_bit2>vdd/2)+8*(code_bit3>vdd/2)+16*(code_bit4>vdd/2)+32*(code_bit5>vdd/2)'
+* The code counts only once CAL_DONE has risen, so a run whose search never ends
+* has no code.
+.meas tran code param='(t_done>0)*((code_bit0>vdd/2)+2*(code_bit1>vdd/2)+4*(code_bit2>vdd/2)+8*(code_bit3>vdd/2)+16*(code_bit4>vdd/2)+32*(code_bit5>vdd/2))'
 .meas tran cal_fail_level find v(cal_fail) at={t_meas}
 
 * stage currents and power
