@@ -53,9 +53,9 @@ powerup: cosim venv
 			--out build/powerup/$(CORNER).$${case%%=*}; \
 	done
 
-# VDD33 ramped over 1 ms with the whole circuit, which takes hours of one core
+# VDD33 ramped over 1 ms with the whole circuit, which takes about an hour of one core
 powerup-ramp: cosim venv
-	-$(SIM) startup --corner $(CORNER) --samples 0 --at vdd33_ramp=1e-3 \
+	-$(SIM) startup --corner $(CORNER) --samples 0 --at vdd33_ramp=1e-3 --at t_step=10n \
 		--out build/powerup/$(CORNER).vdd33_ramp
 
 # each block's shortest bench at the crossed corners of signoff/crossed/crossed.toml,
