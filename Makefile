@@ -15,10 +15,19 @@ all: cosim
 typ: cosim
 	$(SIM) sparam --corner tt
 
-# the same at every corner, then the start-up transient over a short mismatch run
+# the same at every corner, then the start-up transient over the rows' 10 mismatch
+# samples, and the mismatch bench over 40 samples at tt and fast_hot with the code
+# spread and the worst stage's statistics (recorded in doc/mismatch_results.rst)
+MISMATCH_SAMPLES := 40
+MISMATCH_OUT := build/signoff/mismatch$(MISMATCH_SAMPLES)
+JOBS ?= 3
+
 corners: cosim
 	for corner in $(CORNERS); do $(SIM) sparam --corner $$corner || exit 1; done
-	$(SIM) startup --corner tt --samples 10
+	$(SIM) startup --corner tt,fast_hot --samples 10 -j $(JOBS) --out build/signoff/startup10
+	for corner in tt fast_hot; do python3 -m dband.mismatch build/signoff/startup10/spec/startup/$${corner}_sample_*/run.log || exit 1; done
+	$(SIM) mismatch --corner tt,fast_hot --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out $(MISMATCH_OUT)
+	for corner in tt fast_hot; do python3 -m dband.mismatch $(MISMATCH_OUT)/spec/mismatch/$${corner}_sample_*/run.log || exit 1; done
 
 # start-up transient with cal_sar in d_cosim: final code and stage currents
 cal: cosim

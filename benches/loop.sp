@@ -13,17 +13,19 @@ tonic_dband mirror loop: loop gain of the beta-helper mirror by Tian's method
 
 .param vdd=1.2 vdd33=3.3
 
-* rails, reference, and the reset code (mid-scale) on the DAC
+* rails, reference, and a code on the DAC, the reset code (mid-scale) unless
+* another is given (--at code=0 or 63 for the ends of the range)
+.param code=32
 Vvcc vcc 0 {vdd}
 Vvdd33 vdd33 0 {vdd33}
 Iiref 0 iref 20u
 Riref iref 0 100meg
-Vcode0 code0 0 0
-Vcode1 code1 0 0
-Vcode2 code2 0 0
-Vcode3 code3 0 0
-Vcode4 code4 0 0
-Vcode5 code5 0 {vdd}
+Vcode0 code0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+Vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vcode2 code2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+Vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+Vcode4 code4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+Vcode5 code5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
 Vcmp_clk cmp_clk 0 0
 
 * the analog top as in tonic_analog, with the mirror's sense input apart from VB
@@ -48,6 +50,10 @@ Iprobe 0 vbs dc 0 ac 0
 
 .control
 op
+let vb_volts = v(vb)
+let helper_gate_volts = v(x)
+let idac_headroom_volts = v(vdd33) - v(x)
+print vb_volts helper_gate_volts idac_headroom_volts
 alter Vprobe acmag=1
 ac dec 20 1k 1g
 alter Vprobe acmag=0
