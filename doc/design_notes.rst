@@ -37,6 +37,46 @@ S21 at slow_cold under 16 dB
 Bias and calibration
 --------------------
 
+What the calibration corrects
+  The stage current is a ratio of IREF. IDAC and the 20 uA copy on R_REF are both
+  mirrored from IREF, R_C and R_REF are counted from one rppd unit, and Q_ref, the
+  replica and the stages run at the same current density behind the same R_B unit.
+  Process, supply and temperature therefore cancel in the ratio, and without mismatch
+  the search ends at mid-scale at every corner (codes 32, 31 and 32 at tt, slow_cold and
+  fast_hot in the first cut, and 33, 32 and 32 now in 0.5% steps). What the search
+  corrects is mismatch: Q_ref's own area draw, the DAC and copy mirrors, R_C against
+  R_REF and the comparator's offset. It cannot correct a stage's own area draw against
+  the replica's, which is what is left in the bias_mismatch figures. The code spread of
+  every mismatch run is kept in ``doc/mismatch_results.rst``, and the DAC's range and
+  LSB are sized from it.
+
+DAC range and LSB
+  The first cut's DAC spanned plus or minus 30% in 1% steps, three times what mismatch
+  needs, and its half-LSB quantisation took 0.5% of the 8% budget. Ten samples at tt
+  spread the code from 28 to 37. The DAC now has a 2.5 uA LSB (0.5% of the 500 uA
+  that sets 5 mA a stage) on a 420 uA fixed part, so codes 0 to 63 span -16.1% to
+  +15.4% (``bias_dac_dc.sp`` at tt: 419.7 uA at code 0, 499.6 uA at code 32, 577.1 uA
+  at code 63, DNL under 1e-4 LSB). Each bit is built from the same 5u/1u unit at 2.5 uA
+  as the reference, so the fixed part grew from 136 to 168 units and the MSB shrank
+  from 64 to 32.
+
+Threshold offset
+  The threshold resistor XRr6 in series with R_REF now carries three offsets: half an
+  LSB (0.25%), the stages' systematic shortfall against ten replicas (0.33%, the mean
+  of 0.36% at tt, 0.48% at slow_cold and 0.16% at fast_hot from the ratio bench with
+  the split stages), and the 20 uA copy's own shortfall (0.12% at tt). With only the
+  first two (73 ohm), the search at tt ended at code 32 with the stages 0.36% low,
+  because the copy's shortfall had moved code 33 just above the threshold. With all
+  three (87 ohm, 0.70% of R_REF) it ends at code 33 and +0.14% (mismatch bench, tt,
+  schematic). XRs6 on the sense side follows it so both comparator inputs keep equal
+  source resistance.
+
+Comparator pair
+  The input pair was doubled in area (80u/0.5u each, 40 um2), which by area scaling
+  brings the offset sigma from about 1.7 mV to about 1.2 mV. The trip bench reads
+  0.100% at tt, 0.060% at slow_cold and 0.051% at fast_hot, against 0.063%, 0.030% and
+  0.008% before.
+
 Mirror cascode gate left open
   The mirror's ``isrc`` port was not wired to the cascode's bias diode. The cascode
   stayed off, VB rose to 2.1 V and every stage drew 10.9 mA. Found in the first
@@ -73,6 +113,52 @@ BIAS_OK threshold
   DAC's compliance and 3.0 V, which neither rppd nor a threshold voltage gives. BIAS_OK
   now compares the idac node itself with VDD33 less 0.42 V, so the threshold follows
   the mirror, and ANDs that with an IREF detector.
+
+Headroom at 3.0 V
+  The loop and hv benches at slow_cold (VDD33 3.0 V) give, at codes 0, 32 and 63:
+
+  ==============================  ======  ======  ======
+  Node or device                  0       32      63
+  ==============================  ======  ======  ======
+  VB                              1.24 V  1.33 V  1.41 V
+  helper gate (idac node)         2.28 V  2.39 V  2.50 V
+  VDD33 less the idac node        0.72 V  0.61 V  0.50 V
+  DAC cascode XMPCF, VDS          0.48 V  0.37 V  0.26 V
+  DAC mains XMPF, VDS             0.24 V  0.24 V  0.24 V
+  mirror cascode XMcas, VDS       1.24 V  1.36 V  1.49 V
+  ==============================  ======  ======  ======
+
+  BIAS_OK trips at 0.42 V, so it stays high at every code with 80 mV to spare at code
+  63. The mismatch runs at tt and fast_hot never came near code 63 (codes 15 to 48);
+  no mismatch run was made at slow_cold. The
+  helper gate at code 63 is 0.1 V above the plan's 2.4 V budget; this is the reason
+  R_B cannot rise with this helper.
+
+Device voltages at 3.6 V
+  The hv bench runs the analog top at fast_hot (VDD33 3.6 V, VCC 1.32 V) at codes 0,
+  32 and 63 and lists the largest VGS, VGD, VDS, VDB and VSB of every sg13_hv device
+  (``signoff sim signoff/tonic_dband.toml hv --corner fast_hot``, schematic). Of the 90
+  hv devices, 35 exceed the model cards' 3.0 V flags and 20 more only the 1.6 V body
+  flags:
+
+  ==========================================  ======  ========================================
+  Devices                                     Worst   Where
+  ==========================================  ======  ========================================
+  level shifters, all 24 devices              3.60 V  VGS, VGD or VDS across the rail
+  DAC dump switches XMPD0 to XMPD5            3.60 V  VGD and VDB with the gate at VDD33
+  BIAS_OK comparator XMN6, XMNH, XMN7         3.59 V  VDS, node near VDD33 over ground
+  BIAS_OK inverter XI1N, XI1P                 3.59 V  VGS, VGD, gate at VDD33 on a VCC inverter
+  bit switches XMPS0 to XMPS5 (largest VSB)   2.12 V  VSB, source 1.5 V below the n-well
+  ==========================================  ======  ========================================
+
+  No device sees more than the 3.6 V rail across any pair of terminals. The hv devices
+  are thick-oxide devices for a 3.3 V supply, and 3.6 V is that supply's upper end, so
+  we judge these voltages acceptable. The model cards' SOA flags (3.0 V for VGS, VGD and
+  VDS, 1.6 V for VDB and VSB) are exceeded by every device that spans the rail, which
+  every 3.3 V level shifter and every PMOS with its drain near ground does, even at
+  3.3 V. The process specification's own table of maximum voltages could not be read on
+  this machine (no PDF text tool), so the judgement rests on its 3.3 V supply rating.
+  Nothing was changed in bias_dac for it.
 
 Stage current follows emitter area more than planned
   The plan expects the base-line drop to divide an area error by 1 + D/VT, so a 10%
@@ -122,6 +208,13 @@ Logic through d_cosim
   interface's run time; clock, BIAS_OK and cmp now go through inverters, and only RST_N
   keeps a buffer so the logic stays in reset while VCC is down.
 
+Mismatch bench stopped in the rail ramp
+  The first mismatch bench held the step under 20 ns. Tt sample 10 stopped with
+  "timestep too small" at 0.38 us, in Q_ref while the rails ramped, where the HBT's
+  self-heating meets near-zero current. The start-up bench (1 ns) ran the same sample
+  through. The mismatch bench now holds the step under 10 ns, which runs that sample to
+  the start-up bench's figure (1.019%) at about the same CPU time.
+
 ngspice traps met on the way
   ``pi`` is undefined in ``.param`` without a compatibility mode, so lines.sp uses
   numbers. ``.param ln`` collides with ``ln()``. ``>`` in a control ``let`` is a
@@ -157,5 +250,36 @@ Stage current across mismatch (row bias_mismatch, at most 8% over 10 samples)
   the sign-off run of ``make test``. The cause is the area sensitivity above, about 2%
   of stage current for 10% of emitter area against the 0.7% that the plan booked.
 
+  Attempt 2: each stage's Nx 10 device split into two separately drawn Nx 5 halves at
+  the same 0.5 mA per emitter, so a stage follows the mean of two area draws (7.1% in
+  place of 10%). The DAC's LSB was halved to 0.5% with the range cut to -16% to +15%,
+  the comparator pair doubled in area, and the threshold offset now also carries the
+  systematic stage-to-replica shortfall and the 20 uA copy's shortfall. R_B was not
+  raised, because at slow_cold with VDD33 at 3.0 V the raise would lift the helper gate
+  above BIAS_OK's threshold and the search would never start. The row is met over its 10
+  samples: worst stage 6.30% at tt (sample 2) and 6.88% at fast_hot (sample 2), from the
+  start-up bench on the schematic (``signoff sim signoff/tonic_dband.toml startup
+  --corner tt,fast_hot --samples 10``). The design aim, mean + 3 sigma inside 7% for
+  margin against the 8% row, is not met: over 40 samples of the mismatch bench the worst
+  stage's error has mean 3.45% and sigma 1.53% at tt, so mean + 3 sigma is 8.03%, and
+  mean 4.03% and sigma 1.75% at fast_hot (9.26%). The worst samples are 6.30% and 6.88%.
+  The replica's single Nx 1 draw is now the largest term, and it is common to the four
+  stages. Runs and codes are in ``doc/mismatch_results.rst``.
+
+  Attempt 3 (scratch copy, not in circuits/): the replica built from four separately
+  drawn Nx 1 devices, each with its own ten-unit base line, their collectors joined on
+  R_C/4 (twenty 2.5 kohm units in parallel), so the replica follows the mean of four
+  area draws at the same 0.5 mA per emitter. It draws 2 mA in place of 0.5 mA (1.8 mW
+  more). Over 20 samples of the mismatch bench (schematic, scratch copy) the worst
+  stage's error has mean 2.61% and sigma 1.43% at tt (mean + 3 sigma 6.89%) and mean
+  2.89% and sigma 1.55% at fast_hot (7.55%), with each stage's own sigma down from 2.48%
+  to 1.83% at tt and from 2.91% to 2.07% at fast_hot. One sample still reaches 7.20% at
+  tt and 7.36% at fast_hot, where stage 4's own halves put it 4.5% below the other
+  three, which sat 2.3% to 3.3% low, so the aim is not met with 20 samples either, and
+  the 10-sample row would have less margin in that draw than the split design has in its
+  own. This changes the architecture (the replica is no longer one tenth of a stage) and
+  must be reviewed before it is built.
+
   Not yet tried: a lower current density in the stages and the replica (two Nx = 10
-  devices a stage, which changes the RF design).
+  devices a stage, which changes the RF design), and a helper that leaves room at 3.0 V
+  for a larger R_B.

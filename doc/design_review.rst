@@ -23,7 +23,8 @@ of the plan. All runs named here are on the schematic; "not run yet" means what 
      - A series cap_cmim (XC1 to XC3 in lna_core) in every interstage network, absorbed
        in the series line's match; each base has its own bias line.
      - Rows bias (met at all three corners) and bias_mismatch (10 samples at tt and at
-       fast_hot). bias_mismatch still misses, 8.27% at tt and 8.71% at fast_hot, for the
+       fast_hot). With the stages split into two Nx 5 halves bias_mismatch is met, 6.30%
+       at tt and 6.88% at fast_hot; the first cut missed it (8.27% and 8.71%) for the
        cause in case 4.
    * - 2
      - StrongARM kickback on unequal sources (500 ohm against 12.5 kohm) leaves VREF
@@ -51,8 +52,9 @@ of the plan. All runs named here are on the schematic; "not run yet" means what 
        slow_cold, VB 1.33 V there).
      - The 10% area step was run in a scratch deck with the kit's npn13G2 card at area
        1.1: the stage moves by 2.06% at tt, not the 0.7% that 1 + D/VT predicts,
-       because beta rises as the current density falls at a fifth of IKF. This is
-       still open (bias_mismatch, signoff/pending).
+       because beta rises as the current density falls at a fifth of IKF. The stages
+       are now two separately drawn halves each, and bias_mismatch is met over its 10
+       samples; its margin is recorded in ``doc/mismatch_results.rst``.
    * - 5
      - VDD33 coming up 5 us after VCC and RST_N lets the search run with IDAC at zero
        and end at code 63; a missing IREF gives an arbitrary code.
@@ -108,3 +110,110 @@ of the plan. All runs named here are on the schematic; "not run yet" means what 
      - bias_dac_dc.sp, 1 ms VDD33 ramp with idac held at 2.45 V: BIAS_OK rises at 2.89 V
        (tt), 2.93 V (slow_cold), 2.85 V (fast_hot), and IDAC four clocks later is within
        0.04%, 0.004% and 0.14% of its final value. Not yet with the whole circuit.
+
+Review of the first cut: bias and calibration
+---------------------------------------------
+
+The first cut was read with its start-up waveforms, S-parameters and a 10-sample
+mismatch run. The rows below are the findings on the bias path; the signal path's rows
+are kept with the signal path's work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The reset code (32) was also the calibrated code at tt, so a search that raised
+       CAL_DONE without moving the code would pass job_typ, job and bias at tt.
+     - risks the meaning of job_typ
+     - The start-up bench prints the final code as a figure, counted only once CAL_DONE
+       has risen (the same run as cal_clocks), and every mismatch run's code spread is
+       recorded.
+     - startup: code 33 at tt and 32 at fast_hot; codes 17 to 41 (tt) and 15 to 43
+       (fast_hot) over the 10 samples of bias_mismatch, in ``doc/mismatch_results.rst``.
+       The logic bench against an ideal search is not built yet.
+   * - 13
+     - Without mismatch the search never moves, because the bias is a ratio of IREF, and
+       the DAC's plus or minus 30% range is three times what mismatch needs.
+     - risks bias_mismatch
+     - The design notes say what the calibration corrects. The DAC now spans -16% to
+       +15% in 0.5% steps.
+     - bias_dac_dc.sp at tt (LSB 2.498 uA); code spreads in
+       ``doc/mismatch_results.rst``.
+   * - 16
+     - Mismatch at tt: worst stage 2.3% to 8.3% over 10 samples, so the 10-sample row
+       passes or fails by luck.
+     - breaks bias_mismatch
+     - Each stage is two separately drawn Nx 5 halves, the LSB is halved, the
+       comparator pair doubled and the threshold offset carries the systematic terms.
+       R_B is not raised (see the review of the split below). The replica's own draw
+       is still the largest term.
+     - bias_mismatch met over the locked 10 samples; the 40-sample mismatch run in
+       ``doc/mismatch_results.rst`` gives its statistics. Still open against the aim of
+       three deviations inside 7%, see "Missed limits" in the design notes.
+   * - 19
+     - At VDD33 = 3.6 V the dump-switch gates see 3.6 V and the model cards' SOA flags
+       (3.0 V) are exceeded, unjudged.
+     - risks reliability
+     - Judged: no hv device sees more than the 3.6 V rail across any pair of terminals
+       (hv bench, fast_hot). Recorded in the design notes.
+     - hv bench at fast_hot, codes 0, 32 and 63
+   * - 20
+     - The mirror loop was checked only at code 32, and the power-up cases only at tt.
+     - risks bias
+     - The loop bench takes a code (``--at code=N``).
+     - loop at codes 0, 32 and 63 at every corner. The power-up cases at slow_cold and
+       fast_hot are not run yet.
+
+Review of the split-stage change
+--------------------------------
+
+The change (two Nx 5 halves a stage, R_B raised 1.6 times, a smaller DAC range and LSB,
+a larger comparator pair) was reviewed before it was built. The split, the DAC and the
+comparator were found sound and are built; the R_B raise is not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - slow_cold, VDD33 3.0 V: with R_B raised 1.6 times VB reaches 1.60 V at
+       mid-scale and the helper gate 2.62 to 2.69 V, above BIAS_OK's 2.58 V threshold,
+       so the search never starts.
+     - breaks bias at slow_cold
+     - R_B stays at 49.4 kohm. Even so the helper gate reaches 2.50 V at code 63 at
+       slow_cold, 0.50 V below VDD33 against BIAS_OK's 0.42 V, so there is no room to
+       raise R_B with this helper.
+     - loop bench at slow_cold, codes 0, 32 and 63, printing the helper gate and
+       VDD33 less the idac node (table "Headroom at 3.0 V" in the design notes)
+   * - S2
+     - The replica is one Nx 1 instance common to all four stages. An error model
+       with the simulated sensitivities puts the worst of four stages at 9.2% at
+       fast_hot (99.87th percentile) even with R_B raised.
+     - breaks bias_mismatch
+     - Not fixed in the circuits: a replica averaged over several separately drawn
+       devices changes the architecture and needs its own review. Tried on a scratch
+       copy as attempt 3 in the design notes.
+     - the 40-sample mismatch runs in ``doc/mismatch_results.rst``
+   * - S3
+     - With R_B raised the mirror loop slows about 1.6 times and a bit may not settle
+       in its clock.
+     - risks bias
+     - Falls away with R_B unchanged.
+     - loop bench at every corner
+   * - S4
+     - The helper's source at 1.6 to 1.7 V at slow_cold puts VSB above the hv model's
+       1.6 V flag.
+     - cosmetic
+     - Falls away with R_B unchanged (VB 1.33 V at slow_cold, code 32).
+     - hv bench

@@ -1,0 +1,138 @@
+Mismatch runs
+=============
+
+Each run below draws the kit's mismatch libraries with fixed seeds (sample k uses
+seed k), calibrates from power-up with cal_sar in d_cosim, and reads every stage's
+collector current 6.5 us after the rails and reset are ready. The figure is the worst of
+the four stages' errors against 5 mA in each sample. All runs are on the schematic.
+
+Two benches are used. ``startup`` is the bench of the locked rows (bias_mismatch takes
+its 10 samples at tt and at fast_hot). ``mismatch`` is the same deck without the 140 GHz
+tone and with the time step held under 10 ns instead of 1 ns, so a sample takes about
+1 minute of one core instead of 3. It still runs the whole circuit on transistors and
+the real search, and its codes and currents match the start-up bench's sample for
+sample (the 10 shared samples at tt and at fast_hot agree to five digits). It leaves out
+the gain figure and nothing else. The fast_hot run below was made with a 20 ns step
+ceiling, before a tt sample stopped with "timestep too small" at that step (see the
+design notes); its 10 samples shared with the start-up bench agree just as well.
+``make corners`` runs both, and ``python3 -m
+dband.mismatch`` prints the statistics below from their logs.
+
+Statistics
+----------
+
+The mean, deviation and worst are those of the worst stage's error over the samples.
+"Mean + 3 sigma" is the figure we aim to keep inside 7%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 8 8 8 14 10 10
+
+   * - Run
+     - Corner
+     - Samples
+     - Mean
+     - Sigma
+     - Worst (sample)
+     - Mean + 3 sigma
+     - Codes
+   * - first cut, startup
+     - tt
+     - 10
+     - 4.63%
+     - 2.02%
+     - 8.27% (5)
+     - 10.68%
+     - 28 to 37
+   * - split, startup
+     - tt
+     - 10
+     - 4.06%
+     - 1.64%
+     - 6.30% (2)
+     - 8.99%
+     - 17 to 41
+   * - split, startup
+     - fast_hot
+     - 10
+     - 4.62%
+     - 1.79%
+     - 6.88% (2)
+     - 9.98%
+     - 15 to 43
+   * - split, mismatch
+     - tt
+     - 40
+     - 3.45%
+     - 1.53%
+     - 6.30% (2)
+     - 8.03%
+     - 17 to 44
+   * - split, mismatch
+     - fast_hot
+     - 40
+     - 4.03%
+     - 1.75%
+     - 6.88% (2)
+     - 9.26%
+     - 15 to 48
+   * - four-device replica (scratch), mismatch
+     - tt
+     - 20
+     - 2.61%
+     - 1.43%
+     - 7.20% (1)
+     - 6.89%
+     - 25 to 41
+   * - four-device replica (scratch), mismatch
+     - fast_hot
+     - 20
+     - 2.89%
+     - 1.55%
+     - 7.36% (1)
+     - 7.55%
+     - 24 to 39
+
+The first cut's codes are in 1% steps and the split design's in 0.5% steps, so their
+spreads are not comparable code for code. The split design also draws its random numbers
+in another order (it has more instances), so sample k of the first cut is not sample k
+of the split design.
+
+Codes
+-----
+
+First cut, startup, tt, 10 samples (samples 1 to 10):
+28 37 31 30 31 35 32 31 28 33.
+
+Split design, startup, tt, 10 samples: 32 32 31 28 32 41 22 17 32 33.
+
+Split design, startup, fast_hot, 10 samples: 31 31 31 27 32 43 19 15 32 33.
+
+Split design, mismatch, tt, 40 samples: 32 32 31 28 32 41 22 17 32 33 28 31 32 30 31 29 41 24 26 28 28 44 21
+39 33 32 28 28 35 31 32 28 24 24 32 31 27 28 29 34.
+
+Split design, mismatch, fast_hot, 40 samples: 31 31 31 27 32 43 19 15 32 33 28 31 31 28
+31 29 41 24 24 27 28 48 19 38 33 30 28 25 35 30 30 27 22 21 32 30 24 25 27 35.
+
+Four-device replica (scratch copy, attempt 3 in the design notes), mismatch, tt, 20
+samples: 32 31 33 31 33 28 35 29 38 25 30 31 41 25 28 37 38 26 31 38.
+
+Four-device replica, mismatch, fast_hot, 20 samples: 33 31 32 31 32 27 33 28 38 24 30
+30 39 24 27 36 37 25 31 38.
+
+Without mismatch the search ends at code 33 at tt and 32 at fast_hot. No sample came
+near either end of the range, and none raised CAL_FAIL.
+
+What the figures show
+---------------------
+
+The worst stage's error is set by two terms. Each stage follows its own two halves'
+area draws (7.1% sigma of area, about 1.4% of current), and all four stages follow the
+replica's single Nx 1 draw (10% of area, about 2% of current). The second term is common
+to the four stages and is now the larger one. A simple error model with these
+sensitivities, the comparator's offset, the copy and R_C to R_REF terms and half an LSB
+of quantisation predicts mean + 3 sigma of 8.0% at tt and 9.2% at fast_hot, as
+measured. With the replica averaged over four separately drawn devices, the same model
+predicts 6.1% at tt and 6.9% at fast_hot, and 20 samples of a scratch copy gave 6.89%
+and 7.55%. The stages' mean error across the samples is -0.9% at tt and -0.8% at
+fast_hot against +0.14% and +0.05% without mismatch; its cause is not traced.

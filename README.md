@@ -28,33 +28,39 @@ cap_cmim DC block; every interstage network has one, so each base has its own bi
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) after calibration,
-from the sign-off run of `make test` (its table is `build/signoff/tonic_dband/spec/table.md`),
-through the bench named in the last column: `startup` (the whole circuit in transient
-with cal_sar in d_cosim, then a 140 GHz tone), `sparam` (its own calibration, then `.sp`
-and `.noise` with the found code), `ripple`, `loop` (Tian's method), `trip` (the
-comparator on the replica's own source networks) and `ratio` (the stages against the
-replica at one code).
+through the bench named in the last column. The sparam rows are from the first cut's
+sign-off run of `make test`, before each stage's HBT was split into two separately drawn
+halves, and have not been run since. Every other row is from `signoff sim` runs of the
+split design, bench by bench and corner by corner. The benches are `startup` (the
+whole circuit in transient with cal_sar in d_cosim, then a 140 GHz tone), `sparam` (its
+own calibration, then `.sp` and `.noise` with the found code), `ripple`, `loop` (Tian's
+method), `trip` (the comparator on the replica's own source networks) and `ratio` (the
+stages against the replica at one code). Two more benches are run by hand: `mismatch`
+(the start-up bench without its tone, for long mismatch runs) and `hv` (the largest
+terminal voltages of every sg13_hv device).
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| Gain at 140 GHz, transient (job) | >= 16 dB | 21.3 dB | 17.4 dB | 24.8 dB | startup |
+| Gain at 140 GHz, transient (job) | >= 16 dB | 21.1 dB | 17.0 dB | 24.6 dB | startup |
 | S21, least from 130 to 150 GHz | >= 16 dB | 19.26 dB | **14.93 dB** | 23.04 dB | sparam |
 | S11, greatest from 130 to 150 GHz | <= -7 dB | -14.6 dB | -22.6 dB | -8.5 dB | sparam |
 | Noise figure at 140 GHz | <= 10 dB | 7.45 dB | 7.71 dB | 7.39 dB | sparam |
 | mu, least from 10 MHz to 300 GHz | > 1 | 1.017 | 1.016 | 1.018 | sparam |
 | Interstage encirclements of 1 (11 planes) | 0 | 0 | 0 | 0 | sparam |
-| Stage current error | <= 8 % | 0.53 % | 1.13 % | 0.03 % | startup |
-| Stage current error, 10 mismatch samples | <= 8 % | **8.27 %** | | **8.71 %** | startup |
+| Stage current error | <= 8 % | 0.14 % | 0.11 % | 0.05 % | startup |
+| Stage current error, 10 mismatch samples | <= 8 % | 6.30 % | | 6.88 % | startup |
 | Calibration time | <= 40 clocks | 19 | 19 | 19 | startup |
-| Stage 1 current for 10 mV on VCC | <= 1 % | 0.092 % | 0.089 % | 0.091 % | ripple |
-| Stage 1 current for 10 mV on VDD33 | <= 1 % | 0.183 % | 0.178 % | 0.174 % | ripple |
-| Total power | <= 55 mW | 27.1 mW | | | startup |
-| Mirror loop phase margin | >= 45 deg | 77.1 deg | 83.5 deg | 65.6 deg | loop |
-| Comparator trip against balance | within 0.6 % | 0.063 % | 0.030 % | 0.008 % | trip |
-| Stage current over ten replicas, worst | within 1 % | 0.53 % | 0.70 % | 0.24 % | ratio |
+| Stage 1 current for 10 mV on VCC | <= 1 % | 0.086 % | 0.083 % | 0.085 % | ripple |
+| Stage 1 current for 10 mV on VDD33 | <= 1 % | 0.175 % | 0.171 % | 0.166 % | ripple |
+| Total power | <= 55 mW | 27.0 mW | | | startup |
+| Mirror loop phase margin, codes 0, 32 and 63 (least) | >= 45 deg | 73.4 deg | 79.4 deg | 62.4 deg | loop |
+| Comparator trip against balance | within 0.6 % | 0.100 % | 0.060 % | 0.051 % | trip |
+| Stage current over ten replicas, worst | within 1 % | 0.36 % | 0.48 % | 0.16 % | ratio |
 
 Figures in bold miss their limit and stand in `signoff/pending` with their reason; the
-design notes (`doc/design_notes.rst`) record what was tried. The model, the logic's own
+design notes (`doc/design_notes.rst`) record what was tried. The mismatch runs, with
+their code spreads and the 40-sample statistics of the mismatch bench, are in
+`doc/mismatch_results.rst`. The model, the logic's own
 bench, the OpenROAD flow, the layout and the planted faults are not built yet and are
 listed there too.
 
@@ -80,7 +86,7 @@ matplotlib, pytest) and calls `make test`.
 | Target | What it does |
 |---|---|
 | `make typ` | sparam bench at tt: calibration, then S21, S11, noise figure, mu and power |
-| `make corners` | sparam at every corner, then the start-up transient over 10 mismatch samples |
+| `make corners` | sparam at every corner, the start-up transient over 10 mismatch samples at tt and fast_hot, and the mismatch bench over 40 samples with its statistics |
 | `make cal` | start-up transient at tt: final code, stage currents, gain at 140 GHz |
 | `make powerup` | start-up with VDD33 late, VCC late, IREF missing and reset in the search |
 | `make cosim` | builds cal_sar for d_cosim with Verilator (`build/cosim`) |
