@@ -44,6 +44,14 @@ The mean, deviation and worst are those of the worst stage's error over the samp
      - 8.27% (5)
      - 10.68%
      - 28 to 37
+   * - first cut, mismatch
+     - fast_hot
+     - 10
+     - 5.63%
+     - 2.15%
+     - 8.71% (3)
+     - 12.09%
+     - 26 to 38
    * - split, startup
      - tt
      - 10
@@ -103,6 +111,9 @@ Codes
 
 First cut, startup, tt, 10 samples (samples 1 to 10):
 28 37 31 30 31 35 32 31 28 33.
+
+First cut, mismatch, fast_hot, 10 samples: 28 38 30 29 31 36 31 30 26 34. Its worst
+sample (8.71%, sample 3) is the start-up bench's figure of the sign-off run.
 
 Split design, startup, tt, 10 samples: 32 32 31 28 32 41 22 17 32 33.
 
