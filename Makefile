@@ -17,7 +17,7 @@ include rtl/cosim.mk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE := signoff/core.toml
 
-.PHONY: all venv typ corners cal powerup powerup-ramp crossed device lineq test gds layout extract model datasheet clean
+.PHONY: all venv typ corners cal powerup powerup-ramp crossed hv device lineq test gds layout extract model datasheet clean
 
 all: cosim venv
 
@@ -36,6 +36,7 @@ typ: cosim venv
 # the same at every corner, then the start-up transient over the rows' 10 mismatch
 # samples, and the mismatch bench over 40 samples at tt and fast_hot with the code
 # spread and the worst stage's statistics (recorded in doc/mismatch_results.rst)
+EXTRA := signoff/extra/tonic_dband_extra.toml
 MISMATCH_SAMPLES := 40
 MISMATCH_OUT := build/signoff/mismatch$(MISMATCH_SAMPLES)
 JOBS ?= 3
@@ -44,7 +45,7 @@ corners: cosim venv gds
 	for corner in $(CORNERS); do $(SIM) sparam --corner $$corner || exit 1; done
 	$(SIM) startup --corner tt,fast_hot --samples 10 -j $(JOBS) --out build/signoff/startup10
 	for corner in tt fast_hot; do python3 -m dband.mismatch build/signoff/startup10/spec/startup/$${corner}_sample_*/run.log || exit 1; done
-	$(SIM) mismatch --corner tt,fast_hot --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out $(MISMATCH_OUT)
+	signoff sim $(EXTRA) mismatch --corner tt,fast_hot --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out $(MISMATCH_OUT)
 	for corner in tt fast_hot; do python3 -m dband.mismatch $(MISMATCH_OUT)/spec/mismatch/$${corner}_sample_*/run.log || exit 1; done
 
 # start-up transient with cal_sar in d_cosim: final code and stage currents
@@ -67,12 +68,16 @@ powerup-ramp: cosim venv
 	-$(SIM) startup --corner $(CORNER) --samples 0 --at vdd33_ramp=1e-3 --at t_step=10n \
 		--out build/powerup/$(CORNER).vdd33_ramp
 
-# each block's shortest bench at the crossed corners of signoff/crossed/crossed.toml,
+# each block's shortest bench at the crossed corners of $(EXTRA),
 # outside CI, with the results kept in doc/crossed_corners.rst
 CROSSED_CORNERS := slow_cold_high,fast_hot_low,rc_slow_dev_fast_cold,rc_slow_dev_fast_hot,rc_fast_dev_slow_cold,rc_fast_dev_slow_hot
 crossed: cosim venv gds
-	-signoff sim signoff/crossed/crossed.toml sparam startup ripple loop trip ratio steps \
+	-signoff sim $(EXTRA) sparam startup ripple loop trip ratio steps \
 		--corner $(CROSSED_CORNERS) --samples 0 -j 6 --out build/crossed 2>&1 | tee build/crossed.log
+
+# largest terminal voltages of the hv MOS at fast_hot, recorded in the design notes
+hv: cosim venv gds
+	signoff sim $(EXTRA) hv --corner fast_hot --out build/hv
 
 # recorded in doc/device.rst
 device: venv

@@ -2,10 +2,6 @@ tonic_dband hv stress: terminal voltages of every sg13_hv MOS at codes 0, 32 and
 
 .include ../circuits/lines.sp
 .include ../circuits/networks.sp
-.include ../circuits/lna_stage.sp
-.include ../circuits/replica.sp
-.include ../circuits/mirror.sp
-.include ../circuits/lna_core.sp
 .include ../circuits/bias_dac.sp
 .include ../circuits/comparator.sp
 .include ../circuits/level_shifter.sp

@@ -2,10 +2,6 @@ tonic_dband mismatch: the start-up bench's power-up, calibration and settled bia
 
 .include ../circuits/lines.sp
 .include ../circuits/networks.sp
-.include ../circuits/lna_stage.sp
-.include ../circuits/replica.sp
-.include ../circuits/mirror.sp
-.include ../circuits/lna_core.sp
 .include ../circuits/bias_dac.sp
 .include ../circuits/comparator.sp
 .include ../circuits/level_shifter.sp
@@ -32,10 +28,10 @@ Rsrc rfin 0 50
 Rload rfout 0 50
 
 .save v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(cal_fail) i(Vvcc) i(Vvdd33)
-.save @q.xdut.xanalog.xchain.xcore.xs1.xqa.qnpn13g2[ic] @q.xdut.xanalog.xchain.xcore.xs1.xqb.qnpn13g2[ic]
-.save @q.xdut.xanalog.xchain.xcore.xs2.xqa.qnpn13g2[ic] @q.xdut.xanalog.xchain.xcore.xs2.xqb.qnpn13g2[ic]
-.save @q.xdut.xanalog.xchain.xcore.xs3.xqa.qnpn13g2[ic] @q.xdut.xanalog.xchain.xcore.xs3.xqb.qnpn13g2[ic]
-.save @q.xdut.xanalog.xchain.xcore.xs4.xqa.qnpn13g2[ic] @q.xdut.xanalog.xchain.xcore.xs4.xqb.qnpn13g2[ic]
+.save l.xdut.xanalog.xchain.xm1.xsc1.xl.l1#branch
+.save l.xdut.xanalog.xchain.xm2.xsc2.xl.l1#branch
+.save l.xdut.xanalog.xchain.xm3.xsc3.xl.l1#branch
+.save l.xdut.xanalog.xchain.xm4.xsc4.xl.l1#branch
 
 .tran 1n {t_meas+0.1u} 0 10n
 
@@ -53,19 +49,15 @@ Rload rfout 0 50
 .meas tran code param='(t_done>0)*((code_bit0>vdd/2)+2*(code_bit1>vdd/2)+4*(code_bit2>vdd/2)+8*(code_bit3>vdd/2)+16*(code_bit4>vdd/2)+32*(code_bit5>vdd/2))'
 .meas tran cal_fail_level find v(cal_fail) at={t_meas}
 
-* stage currents and power, each stage the sum of its two halves
-.meas tran ic1a find @q.xdut.xanalog.xchain.xcore.xs1.xqa.qnpn13g2[ic] at={t_meas}
-.meas tran ic1b find @q.xdut.xanalog.xchain.xcore.xs1.xqb.qnpn13g2[ic] at={t_meas}
-.meas tran ic1 param='ic1a+ic1b'
-.meas tran ic2a find @q.xdut.xanalog.xchain.xcore.xs2.xqa.qnpn13g2[ic] at={t_meas}
-.meas tran ic2b find @q.xdut.xanalog.xchain.xcore.xs2.xqb.qnpn13g2[ic] at={t_meas}
-.meas tran ic2 param='ic2a+ic2b'
-.meas tran ic3a find @q.xdut.xanalog.xchain.xcore.xs3.xqa.qnpn13g2[ic] at={t_meas}
-.meas tran ic3b find @q.xdut.xanalog.xchain.xcore.xs3.xqb.qnpn13g2[ic] at={t_meas}
-.meas tran ic3 param='ic3a+ic3b'
-.meas tran ic4a find @q.xdut.xanalog.xchain.xcore.xs4.xqa.qnpn13g2[ic] at={t_meas}
-.meas tran ic4b find @q.xdut.xanalog.xchain.xcore.xs4.xqb.qnpn13g2[ic] at={t_meas}
-.meas tran ic4 param='ic4a+ic4b'
+* stage currents, on the collector stubs as in the start-up bench, and power
+.meas tran stub1 find i(l.xdut.xanalog.xchain.xm1.xsc1.xl.l1) at={t_meas}
+.meas tran ic1 param='-stub1'
+.meas tran stub2 find i(l.xdut.xanalog.xchain.xm2.xsc2.xl.l1) at={t_meas}
+.meas tran ic2 param='-stub2'
+.meas tran stub3 find i(l.xdut.xanalog.xchain.xm3.xsc3.xl.l1) at={t_meas}
+.meas tran ic3 param='-stub3'
+.meas tran stub4 find i(l.xdut.xanalog.xchain.xm4.xsc4.xl.l1) at={t_meas}
+.meas tran ic4 param='-stub4'
 .meas tran ic_error_pct param='20e3*max(max(abs(ic1-5m), abs(ic2-5m)), max(abs(ic3-5m), abs(ic4-5m)))'
 .meas tran i_vcc avg i(Vvcc) from={t_meas-1u} to={t_meas}
 .meas tran i_vdd33 avg i(Vvdd33) from={t_meas-1u} to={t_meas}
