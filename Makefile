@@ -63,9 +63,9 @@ powerup: cosim venv
 			--out build/powerup/$(CORNER).$${case%%=*}; \
 	done
 
-# VDD33 ramped over 1 ms with the whole circuit, which takes about an hour of one core
-powerup-ramp: cosim venv
-	-$(SIM) startup --corner $(CORNER) --samples 0 --at vdd33_ramp=1e-3 --at t_step=10n \
+# VDD33 ramped over 1 ms with the whole circuit, which takes over an hour of one core
+powerup-ramp: cosim venv gds
+	-signoff sim $(EXTRA) ramp --corner $(CORNER) --samples 0 --at vdd33_ramp=1e-3 --at t_step=10n \
 		--out build/powerup/$(CORNER).vdd33_ramp
 
 # each block's shortest bench at the crossed corners of $(EXTRA),
