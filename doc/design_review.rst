@@ -136,7 +136,11 @@ are kept with the signal path's work.
        recorded.
      - startup: code 33 at tt and 32 at fast_hot; codes 17 to 41 (tt) and 15 to 43
        (fast_hot) over the 10 samples of bias_mismatch, in ``doc/mismatch_results.rst``.
-       The logic bench against an ideal search is not built yet.
+       A start-up run with the d_cosim library absent (a fresh clone without ``make
+       cosim``, ``signoff sim signoff/tonic_dband.toml startup --corner tt``) printed no
+       figure: signoff reported every row of the bench as not measured, with d_cosim's
+       load failure, and exited with status 1. No deck was changed for it. The logic
+       bench against an ideal search is not built yet.
    * - 13
      - Without mismatch the search never moves, because the bias is a ratio of IREF, and
        the DAC's plus or minus 30% range is three times what mismatch needs.
@@ -167,8 +171,10 @@ are kept with the signal path's work.
      - The mirror loop was checked only at code 32, and the power-up cases only at tt.
      - risks bias
      - The loop bench takes a code (``--at code=N``).
-     - loop at codes 0, 32 and 63 at every corner. The power-up cases at slow_cold and
-       fast_hot are not run yet.
+     - loop at codes 0, 32 and 63 at every corner. The power-up cases at tt,
+       slow_cold and fast_hot with the whole circuit and the extracted core are in
+       ``doc/power_up.rst``; VCC late at tt stopped on a time step there and is listed.
+       The 1 ms VDD33 ramp with the whole circuit is recorded in the same page.
 
 Review of the split-stage change
 --------------------------------
