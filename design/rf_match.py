@@ -18,7 +18,7 @@ from scipy.optimize import least_squares  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from dband import rf  # noqa: E402
+from dband import extracted, rf  # noqa: E402
 
 NETWORKS = ROOT / "circuits" / "networks.sp"
 W0 = 2 * np.pi * 140e9
@@ -61,8 +61,7 @@ Cb b pb 1
 Cc c pc 1
 V1 pb 0 dc 0 ac 1 portnum 1 z0 50
 V2 pc 0 dc 0 ac 0 portnum 2 z0 50
-Xwb b 0 cparasitic c=5f
-Xwc c 0 cparasitic c=5f
+{wire_loads}
 {devices}
 .control
 dc Vb 0.6 1.1 0.001
@@ -84,6 +83,27 @@ wrdata hbt_{name}_high.txt S_1_1 S_2_1 S_1_2 S_2_2
 # emitter units of each separately drawn half of the stage device, as in lna_stage.sp
 DEVICE = (5, 5)
 
+# The schematic's estimated wire loads on the stage device. A fit against the drawn
+# core leaves them out and takes every port's extracted capacitance instead.
+WIRE_LOADS = "Xwb b 0 cparasitic c=5f\nXwc c 0 cparasitic c=5f"
+
+# extracted capacitance of each port net of lna_core, in F, or None for the schematic
+PORTS = (["rfin", "rfout", "q0"] + [f"{n}{k}" for k in range(1, STAGES + 1) for n in ("b", "bs", "c", "cs", "p")]
+         + [f"q{k}" for k in range(1, STAGES)])
+DC_PLATES = [("rfin", "q0")] + [(f"p{k}", f"q{k}") for k in range(1, STAGES)] + [(f"p{STAGES}", "rfout")]
+PORT_C = None
+
+
+def port_capacitance(path):
+    """Each port's capacitance to the other nets, and in "C0" to "C4" the coupling
+    between the two plates of each DC block, which adds to the block itself."""
+    shunt = extracted.net_capacitance(path, PORTS, exclude=DC_PLATES)
+    every = extracted.net_capacitance(path, PORTS)
+    c = dict(shunt)
+    for k, (top, bottom) in enumerate(DC_PLATES):
+        c[f"C{k}"] = every[bottom] - shunt[bottom]
+    return c
+
 
 def characterise(folder, name):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -92,8 +112,9 @@ def characterise(folder, name):
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}/psp103.osdi\nosdi {osdi}/r3_cmc.osdi\n")
     deck = folder / f"hbt_{name}.sp"
     devices = "\n".join(f"XQ{k} c b 0 0 npn13G2 Nx={nx}" for k, nx in enumerate(DEVICE))
+    wire_loads = WIRE_LOADS if PORT_C is None else "* wire loads from the extracted core"
     deck.write_text(HBT_DECK.format(pdk=pdk, name=name, devices=devices, units=" + ".join(map(str, DEVICE)),
-                                    **CORNERS[name]))
+                                    wire_loads=wire_loads, **CORNERS[name]))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     current = re.search(r"i\(vc\) = (\S+)", done.stdout)
     if done.returncode or not current or abs(float(current.group(1)) + 5e-3) > 5e-6:
@@ -181,8 +202,20 @@ def cap(f, c):
     return CMIM_SERIES_R + 1 / (2j * np.pi * f * c)
 
 
-def bias_node(f, short_c, damping_r, big_c, feed_r):
-    return 1 / (1 / cap(f, short_c) + 1 / (damping_r + cap(f, big_c)) + 1 / feed_r)
+def bias_node(f, short_c, damping_r, big_c, feed_r, wiring_c=0.0):
+    return 1 / (1 / cap(f, short_c) + 1 / (damping_r + cap(f, big_c)) + 1 / feed_r + 2j * np.pi * f * wiring_c)
+
+
+def wiring(f, net):
+    """Shunt of a port's extracted capacitance (none on the schematic)."""
+    c = 0.0 if PORT_C is None else PORT_C[net]
+    return shunt(2j * np.pi * f * c)
+
+
+def block(f, k, c):
+    """Series DC block k with the coupling between its plates."""
+    extra = 0.0 if PORT_C is None else PORT_C[f"C{k}"]
+    return series(1 / (1 / cap(f, c) + 2j * np.pi * f * extra))
 
 
 def elements(p, f, hbt, corner="tt"):
@@ -191,19 +224,25 @@ def elements(p, f, hbt, corner="tt"):
     p = {k: v * c if (k in CAPS or k[:3] in ("csb", "csc")) else v * r if k[:3] in ("rdb", "rdc") else v
          for k, v in p.items()}
     shunt_r = PORT_SHUNT_R * r
-    out = [("rin", shunt(np.full(n, 1 / shunt_r + 0j))), ("C0", series(cap(f, p["C0"]))),
-           ("l0", line(f, *p["l0"]))]
+    w = (lambda net: 0.0) if PORT_C is None else PORT_C.get
+    out = [("rin", mm(shunt(np.full(n, 1 / shunt_r + 0j)), wiring(f, "rfin"))), ("C0", block(f, 0, p["C0"])),
+           ("wq0", wiring(f, "q0")), ("l0", line(f, *p["l0"]))]
     for k in range(1, STAGES + 1):
-        base = bias_node(f, p[f"csb{k}"], p[f"rdb{k}"], BASE_BIG_C * c, BASE_LINE_R * r)
-        collector = bias_node(f, p[f"csc{k}"], p[f"rdc{k}"], COLLECTOR_BIG_C * c, COLLECTOR_LINE_R * r)
+        base = bias_node(f, p[f"csb{k}"], p[f"rdb{k}"], BASE_BIG_C * c, BASE_LINE_R * r, w(f"bs{k}"))
+        collector = bias_node(f, p[f"csc{k}"], p[f"rdc{k}"], COLLECTOR_BIG_C * c, COLLECTOR_LINE_R * r,
+                              w(f"cs{k}"))
         out.append((f"sb{k}", shunt(1 / input_impedance(line(f, *p[f"sb{k}"]), base))))
+        out.append((f"wb{k}", wiring(f, f"b{k}")))
         out.append((f"q{k}", hbt))
+        out.append((f"wc{k}", wiring(f, f"c{k}")))
         out.append((f"sc{k}", shunt(1 / input_impedance(line(f, *p[f"sc{k}"]), collector))))
         out.append((f"lp{k}", line(f, *p[f"lp{k}"])))
-        out.append((f"C{k}", series(cap(f, p[f"C{k}"]))))
+        out.append((f"wp{k}", wiring(f, f"p{k}")))
+        out.append((f"C{k}", block(f, k, p[f"C{k}"])))
         if k < STAGES:
+            out.append((f"wq{k}", wiring(f, f"q{k}")))
             out.append((f"lq{k}", line(f, *p[f"lq{k}"])))
-    out.append(("rout", shunt(np.full(n, 1 / shunt_r + 0j))))
+    out.append(("rout", mm(wiring(f, "rfout"), shunt(np.full(n, 1 / shunt_r + 0j)))))
     return out
 
 
@@ -433,13 +472,18 @@ def main():
     parser.add_argument("--peak-margin", type=float, default=0.0, help="dB by which the peak must clear the gain outside the band")
     parser.add_argument("--device", type=int, nargs="+", default=[5, 5], metavar="NX",
                         help="emitter units of each half of the stage device, for comparison only")
+    parser.add_argument("--extracted", type=Path,
+                        help="extracted lna_core netlist whose port capacitance the networks must absorb")
     parser.add_argument("--line-q", type=int, choices=(0, 1), default=0, help="loss model of the lines, as line_q in lines.sp")
     parser.add_argument("--write", action="store_true", help="write circuits/networks.sp")
     parser.add_argument("--save", type=Path, help="write the values as JSON")
     args = parser.parse_args()
 
-    global LINE_MODEL, DEVICE, PEAK_MARGIN_DB
+    global LINE_MODEL, DEVICE, PEAK_MARGIN_DB, PORT_C
     LINE_MODEL = args.line_q
+    if args.extracted:
+        PORT_C = port_capacitance(args.extracted)
+        print("extracted port capacitance (fF): " + ", ".join(f"{n} {c * 1e15:.1f}" for n, c in PORT_C.items()))
     PEAK_MARGIN_DB = args.peak_margin
     DEVICE = tuple(args.device)
     hbts = {corner: characterise(args.run.resolve(), corner) for corner in CORNERS}
