@@ -190,6 +190,7 @@ set y_ground -7.5
 set y_base -12
 set y_collector 3.5
 set collector_lead 3.0
+set base_lead 2.0
 
 # --- HBT row: the stages, the replica and Qref alike in orientation
 set gap 3
@@ -214,8 +215,9 @@ foreach q $order {
 }
 
 # collectors up and bases down on metal1, to metal2 pads
-# The collector lead is narrower than the emitter and its pad sits close to the
-# device, because every fF on a collector costs about 0.1 dB.
+# Both leads are narrower than the emitter, and the collector pad sits close to
+# the device, because the wiring capacitance on these ports costs gain. The
+# base pad stays below the ground bus, clear of the emitter straps.
 foreach q $order {
     set x1 $emitter_left($q)
     set x2 $emitter_right($q)
@@ -224,9 +226,10 @@ foreach q $order {
     rect metal1 [expr {$xm - $h}] 1.1 [expr {$xm + $h}] [expr {$y_collector + 0.5}]
     rect via1 [expr {$xm - $h + 0.2}] [expr {$y_collector - 0.3}] [expr {$xm + $h - 0.2}] [expr {$y_collector + 0.3}]
     rect metal2 [expr {$xm - $h}] [expr {$y_collector - 0.5}] [expr {$xm + $h}] [expr {$y_collector + 0.5}]
-    rect metal1 $x1 [expr {$y_base - 0.8}] $x2 -1.1
-    rect via1 [expr {$x1 + 0.2}] [expr {$y_base - 0.6}] [expr {$x2 - 0.2}] [expr {$y_base + 0.6}]
-    rect metal2 $x1 [expr {$y_base - 0.8}] $x2 [expr {$y_base + 0.8}]
+    set h [expr {min($base_lead, $x2 - $x1) / 2.0}]
+    rect metal1 [expr {$xm - $h}] [expr {$y_base - 0.5}] [expr {$xm + $h}] -1.1
+    rect via1 [expr {$xm - $h + 0.2}] [expr {$y_base - 0.3}] [expr {$xm + $h - 0.2}] [expr {$y_base + 0.3}]
+    rect metal2 [expr {$xm - $h}] [expr {$y_base - 0.5}] [expr {$xm + $h}] [expr {$y_base + 0.5}]
 }
 foreach k {1 2 3 4} {
     set x1 $emitter_left(${k}a)
@@ -234,7 +237,7 @@ foreach k {1 2 3 4} {
     set xa [expr {($x1 + $emitter_right(${k}a)) / 2.0}]
     set xb [expr {($emitter_left(${k}b) + $x2) / 2.0}]
     port_label c$k 2 $xa [expr {$y_collector - 0.5}] $xb [expr {$y_collector + 0.5}]
-    port_label b$k 2 $x1 [expr {$y_base - 0.8}] $x2 [expr {$y_base + 0.8}]
+    port_label b$k 2 $xa [expr {$y_base - 0.5}] $xb [expr {$y_base + 0.5}]
 }
 
 # substrate tie under the ground bus
