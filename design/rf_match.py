@@ -429,6 +429,11 @@ def write_networks(p, path=NETWORKS):
            "* The values of the core that the fit assumed follow, in F and ohm:"]
     for n in CAPS + [f"{b}{k}" for k in range(1, STAGES + 1) for b in BIAS]:
         out.append(f"* core {n} = {p[n]:.4g}")
+    if PORT_C is None:
+        out.append("* fitted on the schematic, with 5 fF wire loads on each base and collector")
+    else:
+        out.append("* fitted on the extracted core, whose wiring capacitance on each port, in F, was:")
+        out += [f"* wiring {n} = {c:.3g}" for n, c in PORT_C.items()]
     out += ["", ".subckt match0 q0 b1 bs1 gnd", l("l0", "q0", "b1"), l("sb1", "b1", "bs1", "stub"), ".ends match0"]
     for k in range(1, STAGES):
         out += ["", f".subckt match{k} c{k} cs{k} p{k} q{k} b{k + 1} bs{k + 1} gnd",
