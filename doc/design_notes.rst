@@ -239,8 +239,26 @@ Extracted core 2.4 to 2.7 dB below the schematic
   the DC block nets (9 to 11 fF on q1 to q3 and rfout, the bottom plates, and about
   5.5 fF on p1 to p4) gains 1.5 dB. The 17 fF on each base helps the match, and leaving
   it out costs 0.5 dB. A 1.5 um base lead, in place of one as wide as the emitter
-  (9.25 um), halved that capacitance and lost 0.2 dB at tt, so it was not kept. The networks, fitted on the schematic, have to take these
-  capacitances in their next fit.
+  (9.25 um), halved that capacitance and lost 0.2 dB at tt, so it was not kept.
+
+  The fix has two parts. design/rf_match.py now reads the capacitance of every port
+  net from the extracted netlist (``--extracted``) and puts it into the fit model in
+  place of the schematic's 5 fF wire loads, so the networks absorb it. The layout
+  takes less of it: the collector leads are 3 um wide with their pads 3.5 um above the
+  device, and the base leads 2 um wide, which took each collector from 10.5 to 5.7 fF
+  and each base from 17.4 to 9.1 fF. Once the networks are refitted the narrow base
+  lead gains, where with the schematic's networks it lost: in the fit model, halving
+  the base capacitance and refitting gave 0.15 dB more at tt and slow_cold and 0.23 dB
+  more at fast_hot. With the refitted networks core_s21 reads 18.21, 13.94 and 22.47 dB
+  at tt, slow_cold and fast_hot (full sign-off run of signoff/core.toml, extracted).
+
+Fit model and bench on the extracted core
+  With the port capacitance in the fit model, the model and the sparam bench on the
+  extracted core agree within 0.15 dB on the least S21 at tt with attempt 2's
+  networks (16.91 and 16.76 dB) and within 0.12 dB at every corner with the refitted
+  ones (18.32, 13.99 and 22.55 dB in the model). The rest of the wiring (the plates' coupling to other nets, the bias nodes'
+  coupling to their damping nodes) is taken as capacitance to ground, which errs on
+  the safe side.
 
 Missed limits
 -------------
@@ -297,11 +315,27 @@ S21 at slow_cold (row s21, at least 16 dB from 130 to 150 GHz)
   agrees with the sparam bench within 0.06 dB at slow_cold (14.30 and 14.24 dB for
   attempt 2). Nx is set with the bias and the replica's ratio, and is not changed here.
 
+  Attempt 4: the networks refitted on the extracted core, whose wiring capacitance
+  had cost 2.4 to 2.7 dB. design/rf_match.py took every port's capacitance from the
+  extracted netlist, and the layout's collector and base leads were narrowed (see
+  "Extracted core 2.4 to 2.7 dB below the schematic"). Only the lines were refitted,
+  from attempt 2's values with ``--extracted --target 18 17.5 22 --shape 30``, 150
+  evaluations on the first layout and 120 after each of the two lead changes. Least
+  S21 at slow_cold is 13.88 dB at 150 GHz (sparam bench, slow_cold, extracted
+  lna_core, after calibration), with 18.22 dB at tt and 22.48 dB at fast_hot. In the
+  fit model the first extracted layout took attempt 2 from 14.30 to 12.92 dB at
+  slow_cold, and the refit with the narrow leads brings it back to 13.99 dB. A fit that also freed the short caps, the damping RC and the DC
+  blocks gained only 0.12 dB more at slow_cold in the fit model (13.67 against 13.55
+  dB on the first layout), and was not taken because it would move the core's sizes
+  and so the layout. Turning every DC block over, so that its bottom plate (8 fF)
+  faces the collector side, lost 0.02 dB in the fit model without a refit, and was
+  not drawn.
+
 S21 of the extracted core at slow_cold (row core_s21, at least 16 dB)
-  12.27 dB at slow_cold against 16.51 dB at tt and 20.42 dB at fast_hot, from the full
-  sign-off run of signoff/core.toml on the extracted core. The schematic gives 14.64 dB
-  there, so the miss is the one above plus the wiring capacitance of the layout. No
-  attempt has been made on this row yet.
+  13.94 dB at slow_cold against 18.21 dB at tt and 22.47 dB at fast_hot, from the full
+  sign-off run of signoff/core.toml on the extracted core, with the networks of
+  attempt 4 above. Before that refit it read 12.27, 16.51 and 20.42 dB. The miss is the
+  one above, since the core bench runs the same chain at the nominal bias.
 
 Stage current across mismatch (row bias_mismatch, at most 8% over 10 samples)
   Attempt 1: the plan's bias as built, with R_B sized for 237 mV of drop at fast_hot,

@@ -28,6 +28,12 @@ The HBTs sit in one row along the bottom, all in the same orientation, in the or
 Q1a, Q1b, Q2a, Q2b, Qrep, Qref, Q3a, Q3b, Q4a, Q4b, so the replica and Qref are among
 the middle stages. Each stage is two separately drawn Nx = 5 devices. Collectors leave
 on Metal1 upwards to the c1 to c4 pads and bases downwards to b1 to b4, both on Metal2.
+The leads are narrower than the emitter (3 um for a collector, 2 um for a base, and
+the emitter's own 1.85 um on the replica and Qref), and each collector pad sits 3.5 um
+above its device, because the capacitance of these ports costs gain that the matching
+networks can only partly take back. Each pad is a 1 um Metal2 bar that joins the two
+halves of a stage. The base pads stay below the ground bus, so that the base leads
+cross the emitter straps and the bus only with their own width.
 
 Above the HBT row each stage's bias lines take one row, stage 1 lowest. The rows sit
 on a pitch of the tallest MIM cell plus 6.5 um (76 um now). R_B, the damping rppd of
@@ -80,8 +86,8 @@ vrep, vref                                   TopMetal2
 Area
 ----
 
-The bounding box is 502.5 um by 391.5 um, 196,725 um2 (signoff figure
-lna_core.area_um2), against 279,950 um2 for the first floorplan, where the XCx plates
+The bounding box is 504.1 um by 391.5 um, 197,351 um2 (signoff figure
+lna_core.area_um2 of the full sign-off run), against 279,950 um2 for the first floorplan, where the XCx plates
 and the DC blocks sat in the bottom row. The MIM cells alone take about 79,000 um2,
 of which 75,600 um2 is plate.
 
@@ -90,24 +96,29 @@ Results
 
 From the full sign-off run ``signoff run signoff/core.toml`` on this layout, whose table
 is build/signoff/core/spec/table.md. core_s21 is simulated on the extracted core
-(capacitance only, 1,442 fF of wiring capacitance in all). The schematic column comes
-from ``signoff sim signoff/core.toml core --schematic`` at each corner.
+(capacitance only, 1,397 fF of wiring capacitance in all, signoff figure
+lna_core.wiring_fF) with the networks fitted on that extraction. The schematic row
+comes from ``signoff sim signoff/core.toml core --schematic`` at each corner with the
+same networks, which now expect the layout's port capacitance and so read low on the
+schematic.
 
 ===================  ===============  ==========  ==========  ==========  ======
 Check                Limit            tt          slow_cold   fast_hot    Status
 ===================  ===============  ==========  ==========  ==========  ======
 DRC                  0 errors         0                                   pass
 LVS                  match            match                               pass
-core_s21, extracted  at least 16 dB   16.51 dB    12.27 dB    20.42 dB    fail
-core_s21, schematic                   19.09 dB    14.64 dB    23.11 dB
+core_s21, extracted  at least 16 dB   18.21 dB    13.94 dB    22.47 dB    fail
+core_s21, schematic                   17.86 dB    13.87 dB    18.61 dB
 Planted fault        caught           caught by LVS                       pass
 ===================  ===============  ==========  ==========  ==========  ======
 
-core_s21 misses at slow_cold, where the schematic itself is 1.4 dB short, and
-stands in signoff/pending. The extracted core gives 2.4 to 2.7 dB less than the
-schematic at every corner. All of it is wiring capacitance on the ports that the
-matching networks land on, as the design notes show, so it is a matter for the next
-fit of the networks.
+core_s21 misses at slow_cold and stands in signoff/pending. With the networks
+fitted on the schematic, the first layout's extracted core gave 16.51, 12.27 and
+20.42 dB against 19.09, 14.64 and 23.11 dB on the schematic, all of it wiring
+capacitance on the ports where the networks land. Narrowing the leads took each
+collector from 10.5 to 5.7 fF and each base from 17.4 to 9.1 fF, and the networks
+refitted on the extraction won back 1.7 dB at tt and slow_cold and 2.0 dB at
+fast_hot. The port capacitance is listed in "RF chain".
 
 The planted fault (tests/faults/cref_on_metal4.patch) runs Qref's collector up on
 Metal4, across the replica's collector route, and LVS reports xrep/crep and

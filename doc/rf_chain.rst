@@ -12,40 +12,75 @@ that gives the bias line real loss below the band. The interstage DC blocks are 
 ``design/rf_match.py`` fits the line values, the DC blocks and every stub's short and
 damping RC at tt, slow_cold and fast_hot together, and writes
 ``circuits/networks.sp``. It cascades the stage device's own S-parameters from
-ngspice (two Nx 5 with their 5 fF wire loads, 5 mA, each corner's VCE) with two-port
-models of the lines, caps and bias lines. The fit holds mu at 1.015 or more and keeps
-every interstage cut's loop at least 0.2 from 1, and it pushes the least S21 in the
-band up at slow_cold first. The fit model and the sparam bench agree within 0.06 dB
-on S21 at slow_cold (14.30 and 14.24 dB). The lna_core parts (short caps, damping
-rppd, DC blocks) are sized by hand from the values that networks.sp records.
+ngspice (two Nx 5 at 5 mA, each corner's VCE) with two-port models of the lines, caps
+and bias lines. The fit holds mu at 1.015 or more and keeps every interstage cut's
+loop at least 0.2 from 1, and it pushes the least S21 in the band up at slow_cold
+first. The lna_core parts (short caps, damping rppd, DC blocks) are sized by hand from
+the values that networks.sp records.
+
+The networks are fitted on the drawn core. With ``--extracted
+build/extracted/lna_core.spice`` the fit reads the capacitance of every port net from
+the extracted netlist and places each as a shunt where its net sits in the chain, in
+place of the schematic's 5 fF wire loads on the device. The coupling between the two
+plates of a DC block is added to the block. networks.sp lists the capacitance it was
+fitted with, so a layout change that moves it calls for a new fit:
+
+.. code-block:: sh
+
+   make gds extract
+   python3 design/rf_match.py --run build/fit --extracted build/extracted/lna_core.spice \
+       --evaluations 120 --target 18 17.5 22 --shape 30 --write
+
+The networks now in networks.sp come from attempt 2's in three such steps of the lines
+alone (150, 120 and 120 evaluations), one on each layout as the leads were narrowed.
+The fit model and the sparam bench agree within 0.12 dB on the least S21 at every
+corner.
+
+============  =================================
+Port nets     Wiring capacitance, extracted
+============  =================================
+b1 to b4      9.1 to 9.2 fF
+c1 to c4      5.7 to 5.9 fF
+q1 to q3      7.7 to 8.2 fF (DC block bottom plates)
+rfout         8.9 fF (bottom plate and pad shunt)
+p1 to p4      3.6 to 3.8 fF (DC block top plates)
+rfin, q0      3.7 and 1.1 fF
+bs1 to bs4    16 to 36 fF, beside 0.2 to 3.9 pF shorts
+cs1 to cs4    40 to 54 fF, beside 0.4 to 4.4 pF shorts
+============  =================================
 
 Results
 -------
 
-From the sparam bench on the schematic after calibration, one run a corner
-(``signoff sim signoff/tonic_dband.toml sparam --corner CORNER``):
+From the sparam bench with lna_core extracted (the other blocks as schematic) after
+calibration, one run a corner (``signoff sim signoff/tonic_dband.toml sparam --corner
+CORNER --out build/runs/sp_CORNER``):
 
 ===========================================  =========  =======  =========  ========
 Figure                                       Limit      tt       slow_cold  fast_hot
 ===========================================  =========  =======  =========  ========
-S21, least from 130 to 150 GHz (dB)          >= 16      18.77    **14.24**  23.19
-S21 at 140 GHz (dB)                                     21.18    16.85      25.06
-S11, greatest from 130 to 150 GHz (dB)       <= -7      -13.99   -17.98     -8.43
-Noise figure at 140 GHz (dB)                 <= 10      7.62     7.97       7.48
-mu, least from 10 MHz to 300 GHz             > 1        1.0134   1.0128     1.0126
+S21, least from 130 to 150 GHz (dB)          >= 16      18.22    **13.88**  22.48
+S21 at 140 GHz (dB)                                     20.84    16.53      25.01
+S11, greatest from 130 to 150 GHz (dB)       <= -7      -14.64   -19.37     -8.62
+Noise figure at 140 GHz (dB)                 <= 10      7.63     8.00       7.48
+mu, least from 10 MHz to 300 GHz             > 1        1.0127   1.0121     1.0134
 Interstage encirclements of 1 (11 planes)    0          0        0          0
-Interstage margin, least abs(1 - loop)                  0.098    0.108      0.088
+Interstage margin, least abs(1 - loop)                  0.099    0.108      0.089
 Peak of S21 from 10 MHz to 300 GHz (GHz)     (aim)      131.8    *128.8*    138.0
-Peak S21 (dB)                                           21.93    18.55      25.01
-S21 at 100 GHz (dB)                          (aim)      14.75    12.95      16.01
+Peak S21 (dB)                                           21.91    18.34      25.18
+S21 at 100 GHz (dB)                          (aim)      12.67    11.11      13.49
 Power (mW)                                              27.10    24.30      29.88
 ===========================================  =========  =======  =========  ========
 
 S21 at slow_cold still misses its limit (see the design notes, "Missed limits"). The
 shape aims at a peak between 130 and 150 GHz and at S21 at 100 GHz under the band's
 least, at every corner. At slow_cold the peak sits 1.2 GHz under the band's lower
-edge, 0.05 dB above the gain at 130 GHz, which is the one place where the shape misses
-its aim.
+edge, which is the one place where the shape misses its aim.
+
+The same bench on the schematic with attempt 2's networks, fitted on the schematic,
+gave 18.77, 14.24 and 23.19 dB of least S21, and with the first drawn core extracted
+16.76 dB at tt (``--out build/runs/base_tt``). The refit and the narrower leads win
+back all but 0.55 dB at tt, 0.36 dB at slow_cold and 0.71 dB at fast_hot.
 
 Gain shape
 ----------
@@ -71,8 +106,9 @@ S21 (dB)        tt       slow_cold  fast_hot
 300 GHz         -30.9    -33.3      -28.1
 ==============  =======  =========  ========
 
-These are read from the same runs (``sparam_wide.txt`` and ``sparam_band.txt``),
-at the nearest sampled frequency. S21 spreads over 3.2 dB in the band at tt, 4.3 dB
+These are read from attempt 2's runs on the schematic (``sparam_wide.txt`` and
+``sparam_band.txt``), at the nearest sampled frequency, and were not read again for the
+extracted core. S21 spreads over 3.2 dB in the band at tt, 4.3 dB
 at slow_cold and 1.9 dB at fast_hot, against 4.4 to 5 dB in the first cut.
 
 Note that a second lobe remains near 80 GHz, about 1.1 dB under the peak at tt and
