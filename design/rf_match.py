@@ -382,15 +382,17 @@ def residuals(x, frozen, data, targets, shape=0.0):
     return np.concatenate(r)
 
 
-def fit(p, hbts, targets, evaluations, free_core, shape=0.0):
+def fit(p, hbts, targets, evaluations, free_core, shape=0.0, held=()):
     data = {}
     for corner, (f, s_hbt) in hbts.items():
         hbt = s_to_abcd(s_hbt)
         band = np.where((f >= 129.9e9) & (f <= 150.1e9))[0][::2]
         wide = np.unique(np.concatenate([np.where(f < 10e9)[0][::6], np.where(f >= 10e9)[0][::4]]))
         data[corner] = (f[band], hbt[band], f[wide], hbt[wide])
-    free = np.array([not (n in CAPS or n[:3] in BIAS) or free_core for n in NAMES])
-    frozen = {} if free_core else {n: v for n, v in p.items() if n in CAPS or n[:3] in BIAS}
+    core = [n for n in NAMES if n in CAPS or n[:3] in BIAS]
+    fixed = set(held) | (set() if free_core else set(core))
+    free = np.array([n not in fixed for n in NAMES])
+    frozen = {n: v for n, v in p.items() if n in fixed}
     x0 = pack(p)
 
     def r(xf):
@@ -473,6 +475,8 @@ def main():
     parser.add_argument("--target", type=float, nargs=3, default=(21.0, 17.5, 21.0),
                         metavar=("TT", "SLOW_COLD", "FAST_HOT"), help="S21 aimed at, dB")
     parser.add_argument("--free-core", action="store_true", help="also fit DC caps and bias-line parts")
+    parser.add_argument("--hold", nargs="+", default=[], metavar="NAME",
+                        help="core values to hold with --free-core, such as C1 C2 C3 C4")
     parser.add_argument("--shape", type=float, default=0.0, help="weight of the gain-shape terms, 0 leaves them out")
     parser.add_argument("--peak-margin", type=float, default=0.0, help="dB by which the peak must clear the gain outside the band")
     parser.add_argument("--device", type=int, nargs="+", default=[5, 5], metavar="NX",
@@ -497,7 +501,8 @@ def main():
     else:
         p = read_networks()
     if args.evaluations:
-        p = fit(p, hbts, dict(zip(CORNERS, args.target)), args.evaluations, args.free_core, args.shape)
+        p = fit(p, hbts, dict(zip(CORNERS, args.target)), args.evaluations, args.free_core, args.shape,
+                args.hold)
     report(p, hbts)
     if args.save:
         args.save.write_text(json.dumps(p, indent=1))

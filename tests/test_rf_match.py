@@ -1,0 +1,50 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "design"))
+import rf_match  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_port_capacitance():
+    c = rf_match.port_capacitance(CASES / "extracted_ports.spice")
+    assert c["rfin"] == pytest.approx(1e-15)
+    assert c["q0"] == pytest.approx(3e-15)
+    assert c["p1"] == pytest.approx(8e-15)
+    assert c["q1"] == pytest.approx(24e-15)
+    assert c["rfout"] == pytest.approx(2e-15)
+    assert c["b1"] == pytest.approx(4.25e-15)
+    assert c["c1"] == pytest.approx(6.25e-15)
+    assert c["C0"] == pytest.approx(0.5e-15)
+    assert c["C1"] == pytest.approx(2e-15)
+    assert c["C2"] == pytest.approx(0.0, abs=1e-20)
+    assert c["C4"] == pytest.approx(3e-15)
+
+
+def test_port_capacitance_missing_net():
+    with pytest.raises(ValueError, match="no net"):
+        rf_match.port_capacitance(CASES / "extracted_core.spice")
+
+
+def test_wiring_shunt(monkeypatch):
+    monkeypatch.setattr(rf_match, "PORT_C", {"b1": 1e-12})
+    m = rf_match.wiring(np.array([1e9]), "b1")
+    assert m[0, 1, 0] == pytest.approx(2j * np.pi * 1e-3)
+    assert m[0, 0, 1] == 0
+    monkeypatch.setattr(rf_match, "PORT_C", None)
+    assert rf_match.wiring(np.array([1e9]), "b1")[0, 1, 0] == 0
+
+
+def test_block_coupling(monkeypatch):
+    f = np.array([140e9])
+    monkeypatch.setattr(rf_match, "PORT_C", {"C1": 1e-12})
+    both = rf_match.block(f, 1, 1e-12)[0, 0, 1]
+    monkeypatch.setattr(rf_match, "PORT_C", None)
+    alone = rf_match.block(f, 1, 1e-12)[0, 0, 1]
+    # twice the capacitance, half the reactance
+    assert both.imag == pytest.approx(alone.imag / 2, rel=1e-3)
+    assert alone.imag < 0
