@@ -27,21 +27,21 @@ cap_cmim DC block; every interstage network has one, so each base has its own bi
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) after calibration,
-from the sign-off run of `make test` (its table is `build/signoff/tonic_dband/spec/table.md`),
-through the bench named in the last column: `startup` (the whole circuit in transient
-with cal_sar in d_cosim, then a 140 GHz tone), `sparam` (its own calibration, then `.sp`
-and `.noise` with the found code), `ripple`, `loop` (Tian's method), `trip` (the
-comparator on the replica's own source networks) and `ratio` (the stages against the
-replica at one code).
+Every figure below is taken after calibration, through the bench named in the last
+column: `startup` (the whole circuit in transient with cal_sar in d_cosim, then a 140
+GHz tone), `sparam` (its own calibration, then `.sp` and `.noise` with the found code),
+`ripple`, `loop` (Tian's method), `trip` (the comparator on the replica's own source
+networks) and `ratio` (the stages against the replica at one code). The sparam rows
+come from the extracted core and the others from the schematic, as told below the
+table.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
 | Gain at 140 GHz, transient (job) | >= 16 dB | 21.3 dB | 17.4 dB | 24.8 dB | startup |
-| S21, least from 130 to 150 GHz | >= 16 dB | 18.77 dB | **14.24 dB** | 23.19 dB | sparam |
-| S11, greatest from 130 to 150 GHz | <= -7 dB | -14.0 dB | -18.0 dB | -8.4 dB | sparam |
-| Noise figure at 140 GHz | <= 10 dB | 7.62 dB | 7.97 dB | 7.48 dB | sparam |
-| mu, least from 10 MHz to 300 GHz | > 1 | 1.013 | 1.013 | 1.013 | sparam |
+| S21, least from 130 to 150 GHz | >= 16 dB | 18.22 dB | **13.88 dB** | 22.48 dB | sparam |
+| S11, greatest from 130 to 150 GHz | <= -7 dB | -14.6 dB | -19.4 dB | -8.6 dB | sparam |
+| Noise figure at 140 GHz | <= 10 dB | 7.63 dB | 8.00 dB | 7.48 dB | sparam |
+| mu, least from 10 MHz to 300 GHz | > 1 | 1.013 | 1.012 | 1.013 | sparam |
 | Interstage encirclements of 1 (11 planes) | 0 | 0 | 0 | 0 | sparam |
 | Stage current error | <= 8 % | 0.53 % | 1.13 % | 0.03 % | startup |
 | Stage current error, 10 mismatch samples | <= 8 % | **8.27 %** | | **8.71 %** | startup |
@@ -54,17 +54,21 @@ replica at one code).
 | Stage current over ten replicas, worst | within 1 % | 0.53 % | 0.70 % | 0.24 % | ratio |
 
 The sparam rows come from `signoff sim signoff/tonic_dband.toml sparam` at each corner
-on the stage device drawn as two Nx 5 halves with the refitted networks
-(`doc/rf_chain.rst`); the other rows are from the sign-off run of the first cut, with
-one Nx 10 a stage, and were not run again, except the start-up bench at tt (21.0 dB,
-0.36 %, 19 clocks, 27.1 mW) and the ratio bench at tt (0.36 %) on the halves.
+with lna_core extracted from its layout and the networks fitted on that extraction
+("RF chain", Results). The start-up bench at tt on the same extracted core gives 20.69
+dB of job gain, 0.36 %, 19 clocks and 27.1 mW. The other rows are from the sign-off
+run of `make test` on the first cut (its table is
+`build/signoff/tonic_dband/spec/table.md`), on the schematic with one Nx 10 a stage,
+and were not run again, except the start-up bench at tt (21.0 dB,
+0.36 %, 19 clocks, 27.1 mW) and the ratio bench at tt (0.36 %) on the halves, both on
+the schematic.
 
 Figures in bold miss their limit and stand in `signoff/pending` with their reason; the
 design notes (`doc/design_notes.rst`) record what was tried. The model, the logic's own
 bench, the OpenROAD flow and the planted faults in the circuits and the logic are not
 built yet and are listed there too. The drawn core, lna_core, has its own DRC, LVS and
-extracted S21 in `doc/layout.rst`; the whole circuit above is still simulated from its
-schematic.
+extracted S21 in `doc/layout.rst`. The whole circuit now takes lna_core as extracted
+from its layout, so runs after the first cut's are marked extracted.
 
 ## Sign-off
 
