@@ -324,12 +324,17 @@ S21 at slow_cold (row s21, at least 16 dB from 130 to 150 GHz)
   S21 at slow_cold is 13.88 dB at 150 GHz (sparam bench, slow_cold, extracted
   lna_core, after calibration), with 18.22 dB at tt and 22.48 dB at fast_hot. In the
   fit model the first extracted layout took attempt 2 from 14.30 to 12.92 dB at
-  slow_cold, and the refit with the narrow leads brings it back to 13.99 dB. A fit that also freed the short caps, the damping RC and the DC
-  blocks gained only 0.12 dB more at slow_cold in the fit model (13.67 against 13.55
-  dB on the first layout), and was not taken because it would move the core's sizes
-  and so the layout. Turning every DC block over, so that its bottom plate (8 fF)
-  faces the collector side, lost 0.02 dB in the fit model without a refit, and was
-  not drawn.
+  slow_cold, and the refit with the narrow leads brings it back to 13.99 dB.
+
+  Further fits, all in the fit model, found nothing worth drawing. On the first
+  layout, freeing the short caps, the damping RC and the DC blocks as well gained 0.12
+  dB at slow_cold (13.67 against 13.55 dB). On the final layout, another 150
+  evaluations of the lines gave 14.00 dB against 13.99 dB, and freeing the short caps,
+  the damping RC and the input DC block gave 14.02 dB but moved the slow_cold peak to
+  79 GHz. Halving the interstage DC blocks, and with them the capacitance of their
+  bottom plates, gave 13.99 dB. Turning every DC block over, so that its bottom plate
+  (8 fF) faces the collector side, lost 0.02 dB without a refit. None of these was
+  taken, since each would move the core's sizes and the layout for 0.03 dB at most.
 
 S21 of the extracted core at slow_cold (row core_s21, at least 16 dB)
   13.94 dB at slow_cold against 18.21 dB at tt and 22.47 dB at fast_hot, from the full
