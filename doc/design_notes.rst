@@ -333,8 +333,9 @@ S21 at slow_cold (row s21, at least 16 dB from 130 to 150 GHz)
   the damping RC and the input DC block gave 14.02 dB but moved the slow_cold peak to
   79 GHz. Halving the interstage DC blocks, and with them the capacitance of their
   bottom plates, gave 13.99 dB. Turning every DC block over, so that its bottom plate
-  (8 fF) faces the collector side, lost 0.02 dB without a refit. None of these was
-  taken, since each would move the core's sizes and the layout for 0.03 dB at most.
+  (8 fF) faces the collector side, lost 0.02 dB without a refit. None was taken.
+  On the final layout none gave more than 0.03 dB, and all but the longer line fit
+  would move the core's sizes and so the layout.
 
 S21 of the extracted core at slow_cold (row core_s21, at least 16 dB)
   13.94 dB at slow_cold against 18.21 dB at tt and 22.47 dB at fast_hot, from the full
