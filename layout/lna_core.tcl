@@ -188,8 +188,8 @@ set x_vcc_trunk 10
 set x_row 40
 set y_ground -7.5
 set y_base -12
-set y_collector 3.5
-set collector_lead 3.0
+set y_collector 3.8
+set collector_lead 4.0
 set base_lead 2.0
 
 # --- HBT row: the stages, the replica and Qref alike in orientation
@@ -217,15 +217,17 @@ foreach q $order {
 # collectors up and bases down on metal1, to metal2 pads
 # Both leads are narrower than the emitter, and the collector pad sits close to
 # the device, because the wiring capacitance on these ports costs gain. The
-# base pad stays below the ground bus, clear of the emitter straps.
+# base pad stays below the ground bus, clear of the emitter straps. A collector
+# lead carries 2.5 mA: 4 um of Metal1 and two rows of Via1 keep it under the
+# kit's 1 mA/um and 0.4 mA a cut.
 foreach q $order {
     set x1 $emitter_left($q)
     set x2 $emitter_right($q)
     set xm [expr {($x1 + $x2) / 2.0}]
     set h [expr {min($collector_lead, $x2 - $x1) / 2.0}]
-    rect metal1 [expr {$xm - $h}] 1.1 [expr {$xm + $h}] [expr {$y_collector + 0.5}]
-    rect via1 [expr {$xm - $h + 0.2}] [expr {$y_collector - 0.3}] [expr {$xm + $h - 0.2}] [expr {$y_collector + 0.3}]
-    rect metal2 [expr {$xm - $h}] [expr {$y_collector - 0.5}] [expr {$xm + $h}] [expr {$y_collector + 0.5}]
+    rect metal1 [expr {$xm - $h}] 1.1 [expr {$xm + $h}] [expr {$y_collector + 0.8}]
+    rect via1 [expr {$xm - $h + 0.2}] [expr {$y_collector - 0.6}] [expr {$xm + $h - 0.2}] [expr {$y_collector + 0.6}]
+    rect metal2 [expr {$xm - $h}] [expr {$y_collector - 0.8}] [expr {$xm + $h}] [expr {$y_collector + 0.8}]
     set h [expr {min($base_lead, $x2 - $x1) / 2.0}]
     rect metal1 [expr {$xm - $h}] [expr {$y_base - 0.5}] [expr {$xm + $h}] -1.1
     rect via1 [expr {$xm - $h + 0.2}] [expr {$y_base - 0.3}] [expr {$xm + $h - 0.2}] [expr {$y_base + 0.3}]
