@@ -244,19 +244,27 @@ Extracted core 2.4 to 2.7 dB below the schematic
   The fix has two parts. design/rf_match.py now reads the capacitance of every port
   net from the extracted netlist (``--extracted``) and puts it into the fit model in
   place of the schematic's 5 fF wire loads, so the networks absorb it. The layout
-  takes less of it: the collector leads are 3 um wide with their pads 3.5 um above the
-  device, and the base leads 2 um wide, which took each collector from 10.5 to 5.7 fF
+  takes less of it: the collector leads are 4 um wide with their pads 3.8 um above the
+  device, and the base leads 2 um wide, which took each collector from 10.5 to 6.3 fF
   and each base from 17.4 to 9.1 fF. Once the networks are refitted the narrow base
   lead gains, where with the schematic's networks it lost: in the fit model, halving
   the base capacitance and refitting gave 0.15 dB more at tt and slow_cold and 0.23 dB
-  more at fast_hot. With the refitted networks core_s21 reads 18.21, 13.94 and 22.47 dB
+  more at fast_hot. With the refitted networks core_s21 reads 18.22, 13.94 and 22.47 dB
   at tt, slow_cold and fast_hot (full sign-off run of signoff/core.toml, extracted).
+
+Collector lead over the kit's current density
+  The first narrow collector lead, 3 um of Metal1 with a 0.6 um row of Via1 on its
+  pad, had six cuts for the 2.5 mA of each stage half, where the kit's technology LEF
+  allows 0.4 mA a cut (2.4 mA), and 0.83 mA/um of Metal1 against 1 mA/um. The lead is
+  now 4 um wide with a 1.2 um via area, three rows and 27 cuts a half (10.8 mA), which
+  put 0.6 fF back on each collector (5.7 to 6.3 fF) and cost 0.02 dB in the fit model
+  after a refit.
 
 Fit model and bench on the extracted core
   With the port capacitance in the fit model, the model and the sparam bench on the
   extracted core agree within 0.15 dB on the least S21 at tt with attempt 2's
-  networks (16.91 and 16.76 dB) and within 0.12 dB at every corner with the refitted
-  ones (18.32, 13.99 and 22.55 dB in the model). The rest of the wiring (the plates' coupling to other nets, the bias nodes'
+  networks (16.91 and 16.76 dB) and within 0.11 dB at every corner with the refitted
+  ones (18.32, 13.98 and 22.55 dB in the model). The rest of the wiring (the plates' coupling to other nets, the bias nodes'
   coupling to their damping nodes) is taken as capacitance to ground, which errs on
   the safe side.
 
@@ -320,25 +328,26 @@ S21 at slow_cold (row s21, at least 16 dB from 130 to 150 GHz)
   extracted netlist, and the layout's collector and base leads were narrowed (see
   "Extracted core 2.4 to 2.7 dB below the schematic"). Only the lines were refitted,
   from attempt 2's values with ``--extracted --target 18 17.5 22 --shape 30``, 150
-  evaluations on the first layout and 120 after each of the two lead changes. Least
-  S21 at slow_cold is 13.88 dB at 150 GHz (sparam bench, slow_cold, extracted
+  evaluations on the first layout, then 120 to 150 at a time on each later layout, 660
+  in all. Least
+  S21 at slow_cold is 13.87 dB at 150 GHz (sparam bench, slow_cold, extracted
   lna_core, after calibration), with 18.22 dB at tt and 22.48 dB at fast_hot. In the
   fit model the first extracted layout took attempt 2 from 14.30 to 12.92 dB at
-  slow_cold, and the refit with the narrow leads brings it back to 13.99 dB.
+  slow_cold, and the refit with the narrow leads brings it back to 13.98 dB.
 
   Further fits, all in the fit model, found nothing worth drawing. On the first
   layout, freeing the short caps, the damping RC and the DC blocks as well gained 0.12
-  dB at slow_cold (13.67 against 13.55 dB). On the final layout, another 150
-  evaluations of the lines gave 14.00 dB against 13.99 dB, and freeing the short caps,
+  dB at slow_cold (13.67 against 13.55 dB). On the layout with 3 um collector leads,
+  another 150 evaluations of the lines gave 14.00 dB against 13.99 dB, and freeing the short caps,
   the damping RC and the input DC block gave 14.02 dB but moved the slow_cold peak to
   79 GHz. Halving the interstage DC blocks, and with them the capacitance of their
   bottom plates, gave 13.99 dB. Turning every DC block over, so that its bottom plate
   (8 fF) faces the collector side, lost 0.02 dB without a refit. None was taken.
-  On the final layout none gave more than 0.03 dB, and all but the longer line fit
+  On the later layout none gave more than 0.03 dB, and all but the longer line fit
   would move the core's sizes and so the layout.
 
 S21 of the extracted core at slow_cold (row core_s21, at least 16 dB)
-  13.94 dB at slow_cold against 18.21 dB at tt and 22.47 dB at fast_hot, from the full
+  13.94 dB at slow_cold against 18.22 dB at tt and 22.47 dB at fast_hot, from the full
   sign-off run of signoff/core.toml on the extracted core, with the networks of
   attempt 4 above. Before that refit it read 12.27, 16.51 and 20.42 dB. The miss is the
   one above, since the core bench runs the same chain at the nominal bias.

@@ -28,11 +28,13 @@ The HBTs sit in one row along the bottom, all in the same orientation, in the or
 Q1a, Q1b, Q2a, Q2b, Qrep, Qref, Q3a, Q3b, Q4a, Q4b, so the replica and Qref are among
 the middle stages. Each stage is two separately drawn Nx = 5 devices. Collectors leave
 on Metal1 upwards to the c1 to c4 pads and bases downwards to b1 to b4, both on Metal2.
-The leads are narrower than the emitter (3 um for a collector, 2 um for a base, and
-the emitter's own 1.85 um on the replica and Qref), and each collector pad sits 3.5 um
+The leads are narrower than the emitter (4 um for a collector, 2 um for a base, and
+the emitter's own 1.85 um on the replica and Qref), and each collector pad sits 3.8 um
 above its device, because the capacitance of these ports costs gain that the matching
-networks can only partly take back. Each pad is a 1 um Metal2 bar that joins the two
-halves of a stage. The base pads stay below the ground bus, so that the base leads
+networks can only partly take back. A collector lead carries 2.5 mA, so it has three
+rows of Via1 (27 cuts at 0.4 mA) and 0.63 mA/um of Metal1, against the 1 mA/um of the
+kit's technology LEF. The collector pads are 1.6 um and the base pads 1 um of Metal2,
+each a bar that joins the two halves of a stage. The base pads stay below the ground bus, so that the base leads
 cross the emitter straps and the bus only with their own width.
 
 Above the HBT row each stage's bias lines take one row, stage 1 lowest. The rows sit
@@ -96,7 +98,7 @@ Results
 
 From the full sign-off run ``signoff run signoff/core.toml`` on this layout, whose table
 is build/signoff/core/spec/table.md. core_s21 is simulated on the extracted core
-(capacitance only, 1,397 fF of wiring capacitance in all, signoff figure
+(capacitance only, 1,399 fF of wiring capacitance in all, signoff figure
 lna_core.wiring_fF) with the networks fitted on that extraction. The schematic row
 comes from ``signoff sim signoff/core.toml core --schematic`` at each corner with the
 same networks, which now expect the layout's port capacitance and so read low on the
@@ -107,7 +109,7 @@ Check                Limit            tt          slow_cold   fast_hot    Status
 ===================  ===============  ==========  ==========  ==========  ======
 DRC                  0 errors         0                                   pass
 LVS                  match            match                               pass
-core_s21, extracted  at least 16 dB   18.21 dB    13.94 dB    22.47 dB    fail
+core_s21, extracted  at least 16 dB   18.22 dB    13.94 dB    22.47 dB    fail
 core_s21, schematic                   17.86 dB    13.87 dB    18.61 dB
 Planted fault        caught           caught by LVS                       pass
 ===================  ===============  ==========  ==========  ==========  ======
@@ -116,7 +118,7 @@ core_s21 misses at slow_cold and stands in signoff/pending. With the networks
 fitted on the schematic, the first layout's extracted core gave 16.51, 12.27 and
 20.42 dB against 19.09, 14.64 and 23.11 dB on the schematic, all of it wiring
 capacitance on the ports where the networks land. Narrowing the leads took each
-collector from 10.5 to 5.7 fF and each base from 17.4 to 9.1 fF, and the networks
+collector from 10.5 to 6.3 fF and each base from 17.4 to 9.1 fF, and the networks
 refitted on the extraction won back 1.7 dB at tt and slow_cold and 2.0 dB at
 fast_hot. The port capacitance is listed in "RF chain".
 

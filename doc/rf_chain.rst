@@ -31,16 +31,17 @@ fitted with, so a layout change that moves it calls for a new fit:
    python3 design/rf_match.py --run build/fit --extracted build/extracted/lna_core.spice \
        --evaluations 120 --target 18 17.5 22 --shape 30 --write
 
-The networks now in networks.sp come from attempt 2's in three such steps of the lines
-alone (150, 120 and 120 evaluations), one on each layout as the leads were narrowed.
-The fit model and the sparam bench agree within 0.12 dB on the least S21 at every
-corner.
+The networks now in networks.sp come from attempt 2's in five such steps of the lines
+alone (150, 120, 120, 150 and 120 evaluations), taken on each layout as the leads
+changed.
+The fit model and the sparam bench agree within 0.11 dB on the least S21 at every
+corner (18.32, 13.98 and 22.55 dB in the model).
 
 ============  =================================
 Port nets     Wiring capacitance, extracted
 ============  =================================
 b1 to b4      9.1 to 9.2 fF
-c1 to c4      5.7 to 5.9 fF
+c1 to c4      6.3 to 6.5 fF
 q1 to q3      7.7 to 8.2 fF (DC block bottom plates)
 rfout         8.9 fF (bottom plate and pad shunt)
 p1 to p4      3.6 to 3.8 fF (DC block top plates)
@@ -59,16 +60,16 @@ CORNER --out build/runs/sp_CORNER``):
 ===========================================  =========  =======  =========  ========
 Figure                                       Limit      tt       slow_cold  fast_hot
 ===========================================  =========  =======  =========  ========
-S21, least from 130 to 150 GHz (dB)          >= 16      18.22    **13.88**  22.48
-S21 at 140 GHz (dB)                                     20.84    16.53      25.01
-S11, greatest from 130 to 150 GHz (dB)       <= -7      -14.64   -19.37     -8.62
-Noise figure at 140 GHz (dB)                 <= 10      7.63     8.00       7.48
-mu, least from 10 MHz to 300 GHz             > 1        1.0127   1.0121     1.0134
+S21, least from 130 to 150 GHz (dB)          >= 16      18.22    **13.87**  22.48
+S21 at 140 GHz (dB)                                     20.85    16.54      25.02
+S11, greatest from 130 to 150 GHz (dB)       <= -7      -14.75   -19.04     -8.57
+Noise figure at 140 GHz (dB)                 <= 10      7.61     7.98       7.46
+mu, least from 10 MHz to 300 GHz             > 1        1.0123   1.0117     1.0130
 Interstage encirclements of 1 (11 planes)    0          0        0          0
 Interstage margin, least abs(1 - loop)                  0.099    0.108      0.089
 Peak of S21 from 10 MHz to 300 GHz (GHz)     (aim)      131.8    *128.8*    138.0
-Peak S21 (dB)                                           21.91    18.34      25.18
-S21 at 100 GHz (dB)                          (aim)      12.67    11.11      13.49
+Peak S21 (dB)                                           21.93    18.35      25.20
+S21 at 100 GHz (dB)                          (aim)      12.69    11.11      13.54
 Power (mW)                                              27.10    24.30      29.88
 ===========================================  =========  =======  =========  ========
 
@@ -80,7 +81,7 @@ edge, which is the one place where the shape misses its aim.
 The same bench on the schematic with attempt 2's networks, fitted on the schematic,
 gave 18.77, 14.24 and 23.19 dB of least S21, and with the first drawn core extracted
 16.76 dB at tt (``--out build/runs/base_tt``). The refit and the narrower leads win
-back all but 0.55 dB at tt, 0.36 dB at slow_cold and 0.71 dB at fast_hot.
+back all but 0.55 dB at tt, 0.37 dB at slow_cold and 0.71 dB at fast_hot.
 
 Gain shape
 ----------

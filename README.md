@@ -38,9 +38,9 @@ table.
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
 | Gain at 140 GHz, transient (job) | >= 16 dB | 21.3 dB | 17.4 dB | 24.8 dB | startup |
-| S21, least from 130 to 150 GHz | >= 16 dB | 18.22 dB | **13.88 dB** | 22.48 dB | sparam |
-| S11, greatest from 130 to 150 GHz | <= -7 dB | -14.6 dB | -19.4 dB | -8.6 dB | sparam |
-| Noise figure at 140 GHz | <= 10 dB | 7.63 dB | 8.00 dB | 7.48 dB | sparam |
+| S21, least from 130 to 150 GHz | >= 16 dB | 18.22 dB | **13.87 dB** | 22.48 dB | sparam |
+| S11, greatest from 130 to 150 GHz | <= -7 dB | -14.7 dB | -19.0 dB | -8.6 dB | sparam |
+| Noise figure at 140 GHz | <= 10 dB | 7.61 dB | 7.98 dB | 7.46 dB | sparam |
 | mu, least from 10 MHz to 300 GHz | > 1 | 1.013 | 1.012 | 1.013 | sparam |
 | Interstage encirclements of 1 (11 planes) | 0 | 0 | 0 | 0 | sparam |
 | Stage current error | <= 8 % | 0.53 % | 1.13 % | 0.03 % | startup |
