@@ -110,7 +110,7 @@ Check                Limit            tt          slow_cold   fast_hot    Status
 DRC                  0 errors         0                                   pass
 LVS                  match            match                               pass
 core_s21, extracted  at least 16 dB   18.22 dB    13.94 dB    22.47 dB    fail
-core_s21, schematic                   17.86 dB    13.87 dB    18.61 dB
+core_s21, schematic                   17.75 dB    13.83 dB    18.54 dB
 Planted fault        caught           caught by LVS                       pass
 ===================  ===============  ==========  ==========  ==========  ======
 
