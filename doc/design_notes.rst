@@ -262,11 +262,11 @@ Collector lead over the kit's current density
 
 Fit model and bench on the extracted core
   With the port capacitance in the fit model, the model and the sparam bench on the
-  extracted core agree within 0.15 dB on the least S21 at tt with attempt 2's
-  networks (16.91 and 16.76 dB) and within 0.11 dB at every corner with the refitted
-  ones (18.32, 13.98 and 22.55 dB in the model). The rest of the wiring (the plates' coupling to other nets, the bias nodes'
-  coupling to their damping nodes) is taken as capacitance to ground, which errs on
-  the safe side.
+  extracted core agree within 0.15 dB on the least S21 at tt with attempt 2's networks
+  (16.91 and 16.76 dB) and within 0.11 dB at every corner with the refitted ones
+  (18.32, 13.98 and 22.55 dB in the model). The rest of the wiring (the plates'
+  coupling to other nets, the bias nodes' coupling to their damping nodes) is taken as
+  capacitance to ground, which errs on the safe side.
 
 Missed limits
 -------------
@@ -323,28 +323,28 @@ S21 at slow_cold (row s21, at least 16 dB from 130 to 150 GHz)
   agrees with the sparam bench within 0.06 dB at slow_cold (14.30 and 14.24 dB for
   attempt 2). Nx is set with the bias and the replica's ratio, and is not changed here.
 
-  Attempt 4: the networks refitted on the extracted core, whose wiring capacitance
-  had cost 2.4 to 2.7 dB. design/rf_match.py took every port's capacitance from the
+  Attempt 4: the networks refitted on the extracted core, whose wiring capacitance had
+  cost 2.4 to 2.7 dB. design/rf_match.py took every port's capacitance from the
   extracted netlist, and the layout's collector and base leads were narrowed (see
   "Extracted core 2.4 to 2.7 dB below the schematic"). Only the lines were refitted,
   from attempt 2's values with ``--extracted --target 18 17.5 22 --shape 30``, 150
   evaluations on the first layout, then 120 to 150 at a time on each later layout, 660
-  in all. Least
-  S21 at slow_cold is 13.87 dB at 150 GHz (sparam bench, slow_cold, extracted
-  lna_core, after calibration), with 18.22 dB at tt and 22.48 dB at fast_hot. In the
-  fit model the first extracted layout took attempt 2 from 14.30 to 12.92 dB at
-  slow_cold, and the refit with the narrow leads brings it back to 13.98 dB.
+  in all. Least S21 at slow_cold is 13.87 dB at 150 GHz (sparam bench, slow_cold,
+  extracted lna_core, after calibration), with 18.22 dB at tt and 22.48 dB at
+  fast_hot. In the fit model the first extracted layout took attempt 2 from 14.30 to
+  12.92 dB at slow_cold, and the refit with the narrow leads brings it back to 13.98
+  dB.
 
   Further fits, all in the fit model, found nothing worth drawing. On the first
   layout, freeing the short caps, the damping RC and the DC blocks as well gained 0.12
   dB at slow_cold (13.67 against 13.55 dB). On the layout with 3 um collector leads,
-  another 150 evaluations of the lines gave 14.00 dB against 13.99 dB, and freeing the short caps,
-  the damping RC and the input DC block gave 14.02 dB but moved the slow_cold peak to
-  79 GHz. Halving the interstage DC blocks, and with them the capacitance of their
-  bottom plates, gave 13.99 dB. Turning every DC block over, so that its bottom plate
-  (8 fF) faces the collector side, lost 0.02 dB without a refit. None was taken.
-  On the later layout none gave more than 0.03 dB, and all but the longer line fit
-  would move the core's sizes and so the layout.
+  another 150 evaluations of the lines gave 14.00 dB against 13.99 dB, and freeing the
+  short caps, the damping RC and the input DC block gave 14.02 dB but moved the
+  slow_cold peak to 79 GHz. Halving the interstage DC blocks, and with them the
+  capacitance of their bottom plates, gave 13.99 dB. Turning every DC block over, so
+  that its bottom plate (8 fF) faces the collector side, lost 0.02 dB without a refit.
+  None was taken, since none gave more than 0.03 dB on that layout and all but the
+  longer line fit would move the core's sizes and so the layout.
 
 S21 of the extracted core at slow_cold (row core_s21, at least 16 dB)
   13.94 dB at slow_cold against 18.22 dB at tt and 22.47 dB at fast_hot, from the full
