@@ -55,7 +55,7 @@ table.
 
 The sparam rows come from `signoff sim signoff/tonic_dband.toml sparam` at each corner
 with lna_core extracted from its layout and the networks fitted on that extraction
-("RF chain", Results). The start-up bench at tt on the same extracted core gives 20.69
+("RF chain", Results). The start-up bench at tt on the same extracted core gives 20.70
 dB of job gain, 0.36 %, 19 clocks and 27.1 mW. The other rows are from the sign-off
 run of `make test` on the first cut (its table is
 `build/signoff/tonic_dband/spec/table.md`), on the schematic with one Nx 10 a stage,
