@@ -144,8 +144,8 @@ transistors at that corner and the lines swapped to the held-Q model (a crossed
 corner). The command benches repeat the corner's parameters after the hierarchy, so
 the ``--at`` value wins over the file's default.
 
-Each pair of columns gives the default lines (the runs of "Results") and the held-Q
-lines (``make lineq``), all on the schematic after calibration. The minima above the
+Each pair of columns gives the default lines and the held-Q lines (``make lineq``),
+with attempt 2's networks on the schematic after calibration. The minima above the
 band are read from the same runs' ``sparam_wide.txt`` and ``plane_*.txt``.
 
 ===========================================  ========  ========  =========  =========  ========  ========
@@ -170,3 +170,20 @@ the default). The interstage margin over the whole range is set at plane b2 at
 10 MHz, where the lines play no part, and does not move. S21 at slow_cold rises by 0.29 dB because the held-Q
 lines have Q above 15 at 150 GHz where the default has 14, so the default stays the
 conservative model for gain.
+
+The held-Q runs were repeated with the networks fitted on the extracted core, on the
+extracted core (``signoff sim signoff/tonic_dband.toml sparam --corner CORNER --at
+line_q=1 --out build/runs/lineq_CORNER``, after calibration):
+
+===========================================  ========  =========  ========
+Held-Q lines, extracted                      tt        slow_cold  fast_hot
+===========================================  ========  =========  ========
+mu, least from 10 MHz to 300 GHz             1.0141    1.0133     1.0151
+Interstage encirclements of 1 (11 planes)    0         0          0
+Interstage margin, whole range               0.099     0.108      0.089
+S21, least from 130 to 150 GHz (dB)          18.53     14.17      22.82
+S11, greatest from 130 to 150 GHz (dB)       -14.99    -18.91     -8.63
+===========================================  ========  =========  ========
+
+As on the schematic, the held-Q lines raise mu and S21 a little against the default
+lines (Results) and leave every plane without an encirclement.
