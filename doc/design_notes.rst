@@ -469,6 +469,16 @@ Stage current across mismatch (row bias_mismatch, at most 8% over 10 samples)
   The replica's single Nx 1 draw is now the largest term, and it is common to the four
   stages. Runs and codes are in ``doc/mismatch_results.rst``.
 
+  The same 10 samples on the extracted core draw other values, because the extracted
+  netlist lists the devices in another order and each instance takes the next draw of
+  the seed. There tt sample 2 misses with 13.26% and code 56 (``signoff sim
+  signoff/tonic_dband.toml startup --corner tt,fast_hot --samples 10``, extracted
+  lna_core, before the refit of the networks, which moves no DC current). An operating
+  point of that sample's deck prints the drawn areas: the replica at 0.716 (2.8
+  sigma small), Qref at 1.060 and the eight stage halves at 0.995 to 1.188, so all four
+  stages sit 10% to 13% above the replica's tenfold current. This is the common replica
+  term above at about 3 sigma, not a fault of the layout.
+
   Attempt 3 (scratch copy, not in circuits/): the replica built from four separately
   drawn Nx 1 devices, each with its own ten-unit base line, their collectors joined on
   R_C/4 (twenty 2.5 kohm units in parallel), so the replica follows the mean of four

@@ -176,6 +176,73 @@ are kept with the signal path's work.
        ``doc/power_up.rst``; VCC late at tt stopped on a time step there and is listed.
        The 1 ms VDD33 ramp with the whole circuit is recorded in the same page.
 
+Review of the first cut: signal path and set-up
+-----------------------------------------------
+
+The rows of the same review that concern the gain, the networks, stability and the
+set-up on a fresh machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The gain peaked below the band (28.6 dB at 85 GHz at tt) and fell 4.4 to 5 dB
+       across it, so a 3 dB span about the peak missed 140 GHz.
+     - breaks bw (stretch)
+     - The network fit carries gain-shape terms: S21 outside the band under the
+       band's greatest, and S21 at 100 GHz at least 1 dB under the band's least. The
+       shaping cost 0.07 dB of least S21 at slow_cold in the fit model.
+     - sparam on the extracted core: peak at 131.8 GHz (tt), 128.8 GHz (slow_cold,
+       1.2 GHz under the band) and 138.0 GHz (fast_hot); S21 at 100 GHz 12.69, 11.11
+       and 13.54 dB, under the band's least at every corner (``doc/rf_chain.rst``). A
+       second lobe near 80 GHz stays 1.1 dB under the peak at tt. bw itself waits for
+       the model.
+   * - 15
+     - S21 at slow_cold is 14.93 dB at 150 GHz; current density is the strong lever
+       and the area sensitivity of the bias works against it.
+     - breaks s21 at slow_cold
+     - The device bench (``make device``, ``doc/device.rst``) gives MAG, fT, fmax, NFmin
+       and beta against density at the three corners. Four attempts are recorded in
+       the design notes: the first cut, the split device with refitted networks, a
+       high-pass interstage, and the refit on the extracted core. The analysis there
+       puts 16 dB out of reach at 0.5 mA an emitter with Q 15 lines.
+     - row s21 at every corner on the extracted core: 18.22 / 13.87 / 22.48 dB at tt /
+       slow_cold / fast_hot (sparam); slow_cold stays in signoff/pending with its
+       attempts.
+   * - 17
+     - mu is least at 23 to 28 GHz (1.016 to 1.018), where it is 1/abs(S22), and
+       extraction will move it.
+     - watch
+     - Read again on the extracted core.
+     - sparam on the extracted core: mu 1.0123 / 1.0117 / 1.0130 at tt / slow_cold /
+       fast_hot, with no interstage encirclement.
+   * - 18
+     - The line model's loss resistor across each section inductor makes Q fall as 1/f
+       (7 at 300 GHz), so the stability tests above the band lean on damping a real line
+       lacks.
+     - risks stability
+     - lines.sp takes ``line_q=1``: the loss resistor in series with each section
+       inductor and bypassed, so Q is 15 at 140 GHz and rises on either side (17.8 at
+       280 GHz).
+     - ``make lineq`` on the extracted core: mu 1.0141 / 1.0133 / 1.0151 and no
+       encirclement at tt / slow_cold / fast_hot (``doc/rf_chain.rst``).
+   * - 21
+     - On a fresh clone ``make typ`` stopped with "No module named 'skrf'", because only
+       .ci/run installed requirements.txt.
+     - breaks the README's promise
+     - make builds a virtual environment under build/venv from requirements.txt and
+       puts its bin folder first on PATH; .ci/run checks the tools and calls make test
+       alone.
+     - A fresh clone with an empty HOME ran ``make typ`` to its figures (it built the
+       logic and the environment, then sparam at tt printed s21_min_db 19.26 dB on the
+       first cut's schematic) in 4 minutes.
+
 Review of the split-stage change
 --------------------------------
 

@@ -25,6 +25,15 @@ stage draws 0.5 mA, and a beta-helper mirror holds every stage at ten times that
 M0 to M4 are lumped line models with Q = 15 at 140 GHz, outside the drawn core. |C| is a
 cap_cmim DC block; every interstage network has one, so each base has its own bias line.
 
+The calibration corrects mismatch and nothing else. IDAC, the 20 uA reference copy and
+the replica's current are all ratios of IREF, and R_C and R_REF are the same rppd unit,
+so process, supply and temperature cancel, and without mismatch the search ends at
+mid-scale (code 32, or one code off) at every corner. With mismatch it takes out Q_ref's
+own area draw, the DAC's and the copy's mirrors, R_C against R_REF and the comparator's
+offset; over the 10 samples of the mismatch rows the code ran from 17 to 41 at tt and 15
+to 43 at fast_hot (schematic, ``doc/mismatch_results.rst``). It cannot see a stage's
+area draw against the replica's, which is what the mismatch rows measure.
+
 ## Results
 
 Every figure below is taken after calibration, through the bench named in the last
