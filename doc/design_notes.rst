@@ -471,7 +471,8 @@ Stage current across mismatch (row bias_mismatch, at most 8% over 10 samples)
 
   The same 10 samples on the extracted core draw other values, because the extracted
   netlist lists the devices in another order and each instance takes the next draw of
-  the seed. There tt sample 2 misses with 13.26% and code 56 (``signoff sim
+  the seed. There sample 2 misses with 13.26% and code 56 at tt, and 15.79% and code
+  60 at fast_hot (``signoff sim
   signoff/tonic_dband.toml startup --corner tt,fast_hot --samples 10``, extracted
   lna_core, before the refit of the networks, which moves no DC current). An operating
   point of that sample's deck prints the drawn areas: the replica at 0.716 (2.8
