@@ -1,0 +1,73 @@
+Crossed corners
+===============
+
+The locked corners cross slow process with cold and low rails, and fast process with hot
+and high rails. The specification's ranges also allow the other crossings, so each
+block's shortest bench is run once at six more corners, outside CI. ``make crossed``
+runs them through ``signoff/extra/tonic_dband_extra.toml``, which adds these corners to
+the whole-circuit configuration:
+
+=========================  =======  ===========  =====  ======  ======  =====  ======
+Corner                     MOS      HBT          res    cap     Temp    VCC    VDD33
+=========================  =======  ===========  =====  ======  ======  =====  ======
+slow_cold_high             ss       wcs          wcs    wcs     -20 C   1.32   3.6
+fast_hot_low               ff       bcs          bcs    bcs     85 C    1.08   3.0
+rc_slow_dev_fast_cold      ff       bcs          wcs    wcs     -20 C   1.2    3.3
+rc_slow_dev_fast_hot       ff       bcs          wcs    wcs     85 C    1.2    3.3
+rc_fast_dev_slow_cold      ss       wcs          bcs    bcs     -20 C   1.2    3.3
+rc_fast_dev_slow_hot       ss       wcs          bcs    bcs     85 C    1.2    3.3
+=========================  =======  ===========  =====  ======  ======  =====  ======
+
+Every figure below is from one run of ``make crossed JOBS=3`` (``signoff sim
+signoff/extra/tonic_dband_extra.toml sparam startup ripple loop trip ratio steps
+--corner ... --samples 0``) on the whole circuit with lna_core extracted, after
+calibration. Figures that miss a limit of the specification are in bold.
+
+Signal path
+-----------
+
+===========================  ==========  =========  ==========  ==========  ==========  ==========
+Figure (limit)               slow_cold   fast_hot   rc_slow     rc_slow     rc_fast     rc_fast
+                             _high       _low       dev_fast    dev_fast    dev_slow    dev_slow
+                                                    _cold       _hot        _cold       _hot
+===========================  ==========  =========  ==========  ==========  ==========  ==========
+S21 least, dB (>= 16)        **14.80**   21.65      29.82       22.22       **14.39**   **7.29**
+S21 at 140 GHz, dB           17.39       24.37      33.93       25.04       16.93       9.18
+S21 peak, dB at GHz          18.9 at     24.8 at    **42.3 at   26.3 at     18.4 at     9.9 at
+                             128.8       134.9      79.4**      79.4        128.8       131.8
+S11 greatest, dB (<= -7)     -19.25      -9.13      **-2.16**   -7.88       -16.67      -21.42
+NF at 140 GHz, dB (<= 10)    7.93        7.47       5.77        7.54        7.87        **10.46**
+mu least (> 1)               1.0117      1.0130     **-0.598**  **0.976**   1.0131      1.0132
+Interstage encirclements     0           0          **not       0           0           0
+                                                    decided**
+Job gain at 140 GHz, dB      17.25       24.21      33.62       24.87       16.79       **9.05**
+(>= 16, startup)
+===========================  ==========  =========  ==========  ==========  ==========  ==========
+
+At rc_slow_dev_fast_cold the sparam bench stopped its interstage count, because the
+loop turned too fast between its frequency points to count encirclements, and it
+printed no count. The calibration ended in 19 clocks at code 32 or 33 at every crossed
+corner, and the stages sat within 0.38% of 5 mA.
+
+What failed
+-----------
+
+Three things fail at the crossed corners, and none is mended yet.
+
+- **Stability with fast HBTs and slow passives.** With the HBTs at bcs and the rppd and
+  cap_cmim at wcs, the lobe near 80 GHz that the gain shaping left (see "RF chain",
+  Gain shape) rises to 42 dB at -20 C, mu falls to -0.60 and S11 to -2.2 dB. At 85 C
+  mu is 0.976. The networks were fitted with mu held at the three locked corners only,
+  where the passives move with the devices. Mending it means fitting with these
+  corners in the set (or damping the 80 GHz lobe, which cost 0.08 dB at slow_cold in
+  the fit model), and then running the interstage test there again.
+- **Gain and noise with slow HBTs when hot.** With the HBTs at wcs at 85 C the gain
+  falls to 7.3 dB (9.1 dB at 140 GHz) and the noise figure rises to 10.5 dB. At -20 C
+  the same devices give 14.4 dB, and the locked slow_cold corner 13.9 dB. This is far
+  past what the networks can win back, like row s21 at slow_cold (design notes,
+  "Missed limits").
+- **Gain at slow_cold with the rails high.** 14.80 dB, 0.9 dB above the locked
+  slow_cold corner, for the same cause as row s21 there.
+
+The three stand in signoff/pending under the keys crossed_stability,
+crossed_gain_hot and crossed_gain_cold.
