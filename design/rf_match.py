@@ -42,7 +42,17 @@ CORNERS = {
     "tt": dict(hbt="hbt_typ", cap="cap_typ", temp=27, vce=0.954, cap_scale=1.0, res_scale=1.0),
     "slow_cold": dict(hbt="hbt_wcs", cap="cap_wcs", temp=-20, vce=0.81, cap_scale=1.1, res_scale=286 / 260),
     "fast_hot": dict(hbt="hbt_bcs", cap="cap_bcs", temp=85, vce=1.095, cap_scale=0.9, res_scale=234 / 260),
+    "rc_slow_dev_fast_cold": dict(hbt="hbt_bcs", cap="cap_wcs", temp=-20, vce=0.93, cap_scale=1.1,
+                                  res_scale=286 / 260),
+    "rc_slow_dev_fast_hot": dict(hbt="hbt_bcs", cap="cap_wcs", temp=85, vce=0.93, cap_scale=1.1,
+                                 res_scale=286 / 260),
 }
+
+# Fast HBTs with slow passives only enter the mu and loop terms. Their gain and match
+# have no target of their own, but the bias lines' resonances move against the device
+# there, and the stability has to hold.
+STABILITY_ONLY = ("rc_slow_dev_fast_cold", "rc_slow_dev_fast_hot")
+LOCKED = [corner for corner in CORNERS if corner not in STABILITY_ONLY]
 
 LINES = ([f"sb{k}" for k in range(1, 5)] + [f"sc{k}" for k in range(1, 5)]
          + ["l0", "lp1", "lq1", "lp2", "lq2", "lp3", "lq3", "lp4"])
@@ -345,6 +355,11 @@ GAIN_CORNER = "slow_cold"
 S11_LIMIT = {"tt": -11.0, "slow_cold": -9.0, "fast_hot": -9.0}
 S22_LIMIT = -6.0
 
+# weight of the band gain at tt and fast_hot against slow_cold's 2, and the mu floor
+# at the stability-only corners, which need only clear 1 with the model's error
+GAIN_WEIGHT = 0.5
+MU_CROSSED = 1.015
+
 # gain shape: the peak this far inside the band, and 100 GHz this far under the band's least
 PEAK_MARGIN_DB = 0.0
 BELOW_BAND = 100e9
@@ -363,16 +378,17 @@ def residuals(x, frozen, data, targets, shape=0.0):
     p.update(frozen)
     r = []
     for corner, (f_band, hbt_band, f_wide, hbt_wide) in data.items():
-        s = chain(p, f_band, hbt_band, corner)
-        s21 = 20 * np.log10(np.abs(s[:, 1, 0]))
-        s11 = 20 * np.log10(np.abs(s[:, 0, 0]))
-        s22 = 20 * np.log10(np.abs(s[:, 1, 1]))
-        target = targets[corner]
-        r.append((2.0 if corner == GAIN_CORNER else 0.5) * np.maximum(target - s21, 0))
-        r += [np.maximum(s11 - S11_LIMIT[corner], 0), 0.5 * np.maximum(s22 - S22_LIMIT, 0)]
         s, loops = chain(p, f_wide, hbt_wide, corner, cuts=True)
-        r.append(60 * np.maximum(1.015 - rf.mu(s)[f_wide > 0.5e9], 0))
-        if shape:
+        floor = MU_CROSSED if corner in STABILITY_ONLY else 1.015
+        r.append(60 * np.maximum(floor - rf.mu(s)[f_wide > 0.5e9], 0))
+        if corner not in STABILITY_ONLY:
+            s_band = chain(p, f_band, hbt_band, corner)
+            s21 = 20 * np.log10(np.abs(s_band[:, 1, 0]))
+            s11 = 20 * np.log10(np.abs(s_band[:, 0, 0]))
+            s22 = 20 * np.log10(np.abs(s_band[:, 1, 1]))
+            r.append((2.0 if corner == GAIN_CORNER else GAIN_WEIGHT) * np.maximum(targets[corner] - s21, 0))
+            r += [np.maximum(s11 - S11_LIMIT[corner], 0), 0.5 * np.maximum(s22 - S22_LIMIT, 0)]
+        if shape and corner not in STABILITY_ONLY:
             r.append(shape * shape_residuals(f_band, s21, f_wide, 20 * np.log10(np.abs(s[:, 1, 0]))))
         # distance from 1 of each cut's loop: 0.25 out of band, 0.2 near the
         # band, where a conjugate match alone brings the loop to |S11|^2
@@ -484,11 +500,15 @@ def main():
     parser.add_argument("--extracted", type=Path,
                         help="extracted lna_core netlist whose port capacitance the networks must absorb")
     parser.add_argument("--line-q", type=int, choices=(0, 1), default=0, help="loss model of the lines, as line_q in lines.sp")
+    parser.add_argument("--gain-weight", type=float, default=0.5, help="weight of S21 at tt and fast_hot")
+    parser.add_argument("--mu-crossed", type=float, default=1.015, help="mu floor at the stability-only corners")
     parser.add_argument("--write", action="store_true", help="write circuits/networks.sp")
     parser.add_argument("--save", type=Path, help="write the values as JSON")
     args = parser.parse_args()
 
-    global LINE_MODEL, DEVICE, PEAK_MARGIN_DB, PORT_C
+    global LINE_MODEL, DEVICE, PEAK_MARGIN_DB, PORT_C, GAIN_WEIGHT, MU_CROSSED
+    GAIN_WEIGHT = args.gain_weight
+    MU_CROSSED = args.mu_crossed
     LINE_MODEL = args.line_q
     if args.extracted:
         PORT_C = port_capacitance(args.extracted)
@@ -501,7 +521,7 @@ def main():
     else:
         p = read_networks()
     if args.evaluations:
-        p = fit(p, hbts, dict(zip(CORNERS, args.target)), args.evaluations, args.free_core, args.shape,
+        p = fit(p, hbts, dict(zip(LOCKED, args.target)), args.evaluations, args.free_core, args.shape,
                 args.hold)
     report(p, hbts)
     if args.save:
