@@ -50,6 +50,57 @@ Gain peaked at 85 GHz
   and 138.0 GHz at fast_hot, but only to 128.8 GHz at slow_cold, and a lobe about 1 dB
   under the peak remains near 80 GHz ("RF chain", Gain shape).
 
+Unstable with fast HBTs and slow passives
+  With the HBTs at bcs and rppd and cap_cmim at wcs (rc_slow_dev_fast_cold and
+  rc_slow_dev_fast_hot, "Crossed corners") the 80 GHz lobe rose to 42.3 dB at -20 C,
+  mu fell to -0.598 and S11 to -2.16 dB, and at 85 C mu was 0.976 (sparam bench,
+  extracted, ``--out build/runs/base_rcsf_hot`` for the hot figure). The networks had
+  been fitted with mu held at tt, slow_cold and fast_hot only, where the passives move
+  with the devices, so the bias lines never met a fast device with slow shorts. The fit
+  model now carries both crossed corners, for mu and the interstage loops only, with no
+  gain target or match limit of their own. It reproduces the failure (mu -0.33 with a
+  45.1 dB peak at 78.5 GHz cold, mu 0.980 hot).
+
+  Fix at 85 C: the lines alone refitted with rc_slow_dev_fast_hot in the set, in three
+  steps of 40 evaluations with its mu floor raised from 1.006 to 1.03 and the S21
+  floors at tt and fast_hot set 0.1 to 0.2 dB under the values then fitted. The core's
+  shorts and damping parts are unchanged, so the layout is too. The peak there moved
+  into the band (136.5 GHz in the model). On the extracted core after calibration
+  (sparam bench, ``--out build/runs/stab_CORNER``):
+
+  =======================  ==========  =========  =========  ==========
+  Corner                   S21 least   S11        mu least   Change of
+                           (dB)        (dB)                  S21 (dB)
+  =======================  ==========  =========  =========  ==========
+  tt                       18.13       -14.77     1.0146     -0.09
+  slow_cold                13.86       -19.24     1.0139     -0.02
+  fast_hot                 22.32       -8.67      1.0154     -0.16
+  rc_slow_dev_fast_hot     22.07       -7.90      1.0134
+  =======================  ==========  =========  =========  ==========
+
+  At rc_slow_dev_fast_hot the bench stopped at plane c3, whose operating point did not
+  converge (the mirror's reference HBT, timestep too small), so the run gave no
+  interstage count. The same deck run by hand with ``.options reltol=1e-4`` gave no
+  encirclement at c3, with a least distance of 0.368, but that is not a bench result.
+
+  Not fixed at -20 C. With the fast HBT cold each stage gives about 9 dB at 140 GHz
+  (6.7 dB at fast_hot) and the chain 34 dB, and mu falls under 1 from about 79 to 134
+  GHz. Every fit that held mu there traded away gain at fast_hot, which has the same
+  bcs device (fit model, tt, slow_cold and fast_hot at 18.33, 13.98 and 22.57 dB
+  before):
+
+  - Lines alone, both crossed corners in the set, 30 and then 60 evaluations: mu 0.974
+    cold, S21 17.77, 13.72 and 21.57 dB.
+  - Lines with the stub shorts and damping RC free (DC blocks held), 60 evaluations:
+    mu 0.996 cold, S21 17.98, 13.88 and 21.75 dB.
+  - The same with the cold mu floor at 1.006 and three times the weight on S21 at tt
+    and fast_hot, 60 evaluations from either start: mu 0.983 cold, S21 at fast_hot
+    21.85 dB.
+
+  Each costs 0.7 to 1.0 dB at fast_hot, over twice what the locked corners can give,
+  so none was taken. Holding mu cold calls for damping that tracks the device's gain
+  with temperature, which these networks do not have.
+
 Bias and calibration
 --------------------
 

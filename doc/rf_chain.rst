@@ -15,7 +15,9 @@ damping RC at tt, slow_cold and fast_hot together, and writes
 ngspice (two Nx 5 at 5 mA, each corner's VCE) with two-port models of the lines, caps
 and bias lines. The fit holds mu at 1.015 or more and keeps every interstage cut's
 loop at least 0.2 from 1, and it pushes the least S21 in the band up at slow_cold
-first. The lna_core parts (short caps, damping rppd, DC blocks) are sized by hand from
+first. The crossed corners with fast HBTs and slow passives (rc_slow_dev_fast_cold and
+rc_slow_dev_fast_hot, "Crossed corners") can be added to the mu and loop terms with
+``--crossed``, where they have no gain or match terms of their own. The lna_core parts (short caps, damping rppd, DC blocks) are sized by hand from
 the values that networks.sp records.
 
 The networks are fitted on the drawn core. With ``--extracted
@@ -31,11 +33,14 @@ fitted with, so a layout change that moves it calls for a new fit:
    python3 design/rf_match.py --run build/fit --extracted build/extracted/lna_core.spice \
        --evaluations 120 --target 18 17.5 22 --shape 30 --write
 
-The networks now in networks.sp come from attempt 2's in five such steps of the lines
-alone (150, 120, 120, 150 and 120 evaluations), taken on each layout as the leads
-changed.
-The fit model and the sparam bench agree within 0.11 dB on the least S21 at every
-corner (18.32, 13.98 and 22.55 dB in the model).
+The networks came from attempt 2's in five such steps of the lines alone (150, 120,
+120, 150 and 120 evaluations), taken on each layout as the leads changed. Three more
+steps of the lines alone, 40 evaluations each, then added rc_slow_dev_fast_hot to the
+stability terms (``--crossed rc_slow_dev_fast_hot --shape 30``, with ``--mu-crossed``
+1.006, 1.015 and 1.03 and the targets 18.5 17.5 22.8, 18.5 17.5 22.8 and 18.2 17.5
+22.4), so that mu there clears 1 (design notes, "Unstable with fast HBTs and slow
+passives"). The fit model gives 18.21, 13.91 and 22.42 dB of least S21 for these
+networks, and the sparam bench 18.13, 13.86 and 22.32 dB.
 
 ============  =================================
 Port nets     Wiring capacitance, extracted
@@ -54,23 +59,24 @@ Results
 -------
 
 From the sparam bench with lna_core extracted (the other blocks as schematic) after
-calibration, one run a corner (``signoff sim signoff/tonic_dband.toml sparam --corner
-CORNER --out build/runs/sp_CORNER``):
+calibration, one run a corner with the networks refitted for the crossed corners
+(``signoff sim signoff/extra/tonic_dband_extra.toml sparam --corner CORNER --out
+build/runs/stab_CORNER``):
 
 ===========================================  =========  =======  =========  ========
 Figure                                       Limit      tt       slow_cold  fast_hot
 ===========================================  =========  =======  =========  ========
-S21, least from 130 to 150 GHz (dB)          >= 16      18.22    **13.87**  22.48
-S21 at 140 GHz (dB)                                     20.85    16.54      25.02
-S11, greatest from 130 to 150 GHz (dB)       <= -7      -14.75   -19.04     -8.57
-Noise figure at 140 GHz (dB)                 <= 10      7.61     7.98       7.46
-mu, least from 10 MHz to 300 GHz             > 1        1.0123   1.0117     1.0130
+S21, least from 130 to 150 GHz (dB)          >= 16      18.13    **13.86**  22.32
+S21 at 140 GHz (dB)                                     20.77    16.53      24.83
+S11, greatest from 130 to 150 GHz (dB)       <= -7      -14.77   -19.24     -8.67
+Noise figure at 140 GHz (dB)                 <= 10      7.67     8.03       7.53
+mu, least from 10 MHz to 300 GHz             > 1        1.0146   1.0139     1.0154
 Interstage encirclements of 1 (11 planes)    0          0        0          0
 Interstage margin, least abs(1 - loop)                  0.099    0.108      0.089
 Peak of S21 from 10 MHz to 300 GHz (GHz)     (aim)      131.8    *128.8*    138.0
-Peak S21 (dB)                                           21.93    18.35      25.20
-S21 at 100 GHz (dB)                          (aim)      12.69    11.11      13.54
-Power (mW)                                              27.10    24.30      29.88
+Peak S21 (dB)                                           21.90    18.41      25.01
+S21 at 100 GHz (dB)                          (aim)      12.97    11.45      13.72
+Power (mW)                                              26.96    24.29      29.60
 ===========================================  =========  =======  =========  ========
 
 S21 at slow_cold still misses its limit (see the design notes, "Missed limits"). The
@@ -80,8 +86,11 @@ edge, which is the one place where the shape misses its aim.
 
 The same bench on the schematic with attempt 2's networks, fitted on the schematic,
 gave 18.77, 14.24 and 23.19 dB of least S21, and with the first drawn core extracted
-16.76 dB at tt (``--out build/runs/base_tt``). The refit and the narrower leads win
-back all but 0.55 dB at tt, 0.37 dB at slow_cold and 0.71 dB at fast_hot.
+16.76 dB at tt (``--out build/runs/base_tt``). The refit on the extracted core and the
+narrower leads won back all but 0.55 dB at tt, 0.37 dB at slow_cold and 0.71 dB at
+fast_hot (18.22, 13.87 and 22.48 dB, ``--out build/runs/sp_CORNER``). The refit for
+the crossed corners then cost 0.09, 0.02 and 0.16 dB, and raised mu from 1.0123,
+1.0117 and 1.0130.
 
 Gain shape
 ----------
@@ -186,4 +195,5 @@ S11, greatest from 130 to 150 GHz (dB)       -14.99    -18.91     -8.63
 ===========================================  ========  =========  ========
 
 As on the schematic, the held-Q lines raise mu and S21 a little against the default
-lines (Results) and leave every plane without an encirclement.
+lines and leave every plane without an encirclement. These held-Q runs were taken
+with the networks before the refit for the crossed corners and were not repeated.
