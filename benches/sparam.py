@@ -46,8 +46,11 @@ print inoise_spectrum
 """
 
 # An ideal bias tee at the cut: 1 H carries the DC across it, and 1 F couples each
-# side to its own port, so the operating point is the whole circuit's.
+# side to its own port, so the operating point is the whole circuit's. The tighter
+# reltol and longer first iteration let the operating point converge at plane c3 at
+# rc_slow_dev_fast_hot, where the mirror's reference HBT stalled it.
 PLANE = PORTS + """
+.options reltol=1e-4 itl1=500
 Lbridge left right 1
 Cleft left port_left 1
 V3 port_left 0 dc 0 ac 0 portnum 3 z0 50

@@ -502,7 +502,7 @@ def main():
     parser.add_argument("--line-q", type=int, choices=(0, 1), default=0, help="loss model of the lines, as line_q in lines.sp")
     parser.add_argument("--gain-weight", type=float, default=0.5, help="weight of S21 at tt and fast_hot")
     parser.add_argument("--mu-crossed", type=float, default=1.015, help="mu floor at the stability-only corners")
-    parser.add_argument("--crossed", nargs="*", default=list(STABILITY_ONLY), metavar="CORNER",
+    parser.add_argument("--crossed", nargs="+", default=[], choices=STABILITY_ONLY, metavar="CORNER",
                         help="stability-only corners to fit and report")
     parser.add_argument("--write", action="store_true", help="write circuits/networks.sp")
     parser.add_argument("--save", type=Path, help="write the values as JSON")

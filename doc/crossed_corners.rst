@@ -49,18 +49,49 @@ loop turned too fast between its frequency points to count encirclements, and it
 printed no count. The calibration ended in 19 clocks at code 32 or 33 at every crossed
 corner, and the stages sat within 0.38% of 5 mA.
 
+Fast HBTs with slow passives after the refit
+--------------------------------------------
+
+The networks were then refitted with rc_slow_dev_fast_hot in the fit's mu and
+interstage terms (design notes, "Unstable with fast HBTs and slow passives"). The lines
+changed and the core did not. One sparam run a corner on the whole circuit with
+lna_core extracted, after calibration (``signoff sim
+signoff/extra/tonic_dband_extra.toml sparam --corner CORNER --out
+build/runs/stab_CORNER``, and ``stab2_CORNER`` once the plane decks had their
+convergence options):
+
+===========================  ==============  ==============
+Figure (limit)               rc_slow         rc_slow
+                             dev_fast_cold   dev_fast_hot
+===========================  ==============  ==============
+S21 least, dB (>= 16)        29.70           22.07
+S21 at 140 GHz, dB           33.82           24.88
+S21 peak, dB at GHz          35.97 at 134.9  25.28 at 134.9
+S11 greatest, dB (<= -7)     **-2.54**       -7.90
+NF at 140 GHz, dB (<= 10)    5.82            7.61
+mu least (> 1)               **0.423**       1.0134
+Interstage encirclements     0               0
+===========================  ==============  ==============
+
+At rc_slow_dev_fast_hot the amplifier is now stable, with a least interstage distance
+of 0.107 (``stab2_rc_slow_dev_fast_hot``; the first run, ``stab_``, stopped at plane
+c3 before the plane decks' convergence options were set). At rc_slow_dev_fast_cold
+(``stab_rc_slow_dev_fast_cold``) the 80 GHz lobe is gone and the count is decided,
+but mu stays under 1 and S11 at -2.5 dB. The other four crossed corners were not run
+again with the new networks, and their columns above still hold the first networks'
+figures.
+
 What failed
 -----------
 
-Three things fail at the crossed corners, and none is mended yet.
+Three things fail at the crossed corners, and only the first is mended in part.
 
 - **Stability with fast HBTs and slow passives.** With the HBTs at bcs and the rppd and
   cap_cmim at wcs, the lobe near 80 GHz that the gain shaping left (see "RF chain",
-  Gain shape) rises to 42 dB at -20 C, mu falls to -0.60 and S11 to -2.2 dB. At 85 C
-  mu is 0.976. The networks were fitted with mu held at the three locked corners only,
-  where the passives move with the devices. Mending it means fitting with these
-  corners in the set (or damping the 80 GHz lobe, which cost 0.08 dB at slow_cold in
-  the fit model), and then running the interstage test there again.
+  Gain shape) rose to 42 dB at -20 C, mu fell to -0.60 and S11 to -2.2 dB, and at 85 C
+  mu was 0.976. The refit with the hot corner in the set brings mu there to 1.0134
+  with no interstage encirclement. At -20 C no fit held mu without taking 0.7 dB or
+  more from S21 at fast_hot, so that corner stays unmet (mu 0.423).
 - **Gain and noise with slow HBTs when hot.** With the HBTs at wcs at 85 C the gain
   falls to 7.3 dB (9.1 dB at 140 GHz) and the noise figure rises to 10.5 dB. At -20 C
   the same devices give 14.4 dB, and the locked slow_cold corner 13.9 dB. This is far

@@ -66,26 +66,25 @@ Unstable with fast HBTs and slow passives
   floors at tt and fast_hot set 0.1 to 0.2 dB under the values then fitted. The core's
   shorts and damping parts are unchanged, so the layout is too. The peak there moved
   into the band (136.5 GHz in the model). On the extracted core after calibration
-  (sparam bench, ``--out build/runs/stab_CORNER``):
+  (sparam bench, ``--out build/runs/stab2_CORNER``):
 
-  =======================  ==========  =========  =========  ==========
-  Corner                   S21 least   S11        mu least   Change of
-                           (dB)        (dB)                  S21 (dB)
-  =======================  ==========  =========  =========  ==========
-  tt                       18.13       -14.77     1.0146     -0.09
-  slow_cold                13.86       -19.24     1.0139     -0.02
-  fast_hot                 22.32       -8.67      1.0154     -0.16
-  rc_slow_dev_fast_hot     22.07       -7.90      1.0134
-  =======================  ==========  =========  =========  ==========
+  =======================  ==========  =========  =========  ==========  ==========
+  Corner                   S21 least   S11        mu least   Interstage  Change of
+                           (dB)        (dB)                  (encircle)  S21 (dB)
+  =======================  ==========  =========  =========  ==========  ==========
+  tt                       18.13       -14.77     1.0146     0           -0.09
+  slow_cold                13.86       -19.24     1.0139     0           -0.02
+  fast_hot                 22.32       -8.67      1.0154     0           -0.16
+  rc_slow_dev_fast_hot     22.07       -7.90      1.0134     0
+  =======================  ==========  =========  =========  ==========  ==========
 
-  At rc_slow_dev_fast_hot the bench stopped at plane c3, whose operating point did not
-  converge (the mirror's reference HBT, timestep too small), so the run gave no
-  interstage count. The same deck run by hand with ``.options reltol=1e-4`` gave no
-  encirclement at c3, with a least distance of 0.368, but that is not a bench result.
+  The first run at rc_slow_dev_fast_hot (``stab_``) stopped at plane c3 ("Operating
+  point of plane c3 at rc_slow_dev_fast_hot" below). The locked corners gave the same
+  figures with and without the plane decks' new options.
 
   Not fixed at -20 C. With the fast HBT cold each stage gives about 9 dB at 140 GHz
-  (6.7 dB at fast_hot) and the chain 34 dB, and mu falls under 1 from about 79 to 134
-  GHz. Every fit that held mu there traded away gain at fast_hot, which has the same
+  (6.7 dB at fast_hot) and the chain 34 dB. After the fits below mu still dips under 1
+  between about 79 and 134 GHz in the model. Every fit that held mu there traded away gain at fast_hot, which has the same
   bcs device (fit model, tt, slow_cold and fast_hot at 18.33, 13.98 and 22.57 dB
   before):
 
@@ -94,12 +93,15 @@ Unstable with fast HBTs and slow passives
   - Lines with the stub shorts and damping RC free (DC blocks held), 60 evaluations:
     mu 0.996 cold, S21 17.98, 13.88 and 21.75 dB.
   - The same with the cold mu floor at 1.006 and three times the weight on S21 at tt
-    and fast_hot, 60 evaluations from either start: mu 0.983 cold, S21 at fast_hot
-    21.85 dB.
+    and fast_hot, 60 evaluations from either start: mu 0.983 to 0.986 cold, S21 at
+    fast_hot 21.80 to 21.86 dB.
 
   Each costs 0.7 to 1.0 dB at fast_hot, over twice what the locked corners can give,
-  so none was taken. Holding mu cold calls for damping that tracks the device's gain
-  with temperature, which these networks do not have.
+  so none was taken. With the networks taken for 85 C the cold corner has lost its
+  80 GHz lobe (peak 35.97 dB at 134.9 GHz) and its interstage count is decided (0), but
+  mu is 0.423 and S11 -2.54 dB (sparam bench, extracted, ``--out
+  build/runs/stab_rc_slow_dev_fast_cold``). Holding mu cold calls for damping that
+  tracks the device's gain with temperature, which these networks do not have.
 
 Bias and calibration
 --------------------
@@ -272,6 +274,15 @@ sparam void in a fresh worktree
   library under build/cosim is built by ``make cosim`` and ``signoff sim`` alone does
   not build it. The make targets depend on it, and a bench run by hand needs ``make
   cosim`` first.
+
+Operating point of plane c3 at rc_slow_dev_fast_hot
+  With the networks refitted for the crossed corners, the sparam bench stopped at
+  plane c3 at rc_slow_dev_fast_hot (``--out build/runs/stab_rc_slow_dev_fast_hot``).
+  Gmin and source stepping failed there and the transient operating point ended in
+  "timestep too small" on the mirror's reference HBT, so the run gave no interstage
+  count. Only the lines' metal resistance had moved the DC solution. The plane decks
+  now set ``reltol=1e-4`` and ``itl1=500``, with which the same deck converges and
+  gives no encirclement at c3.
 
 Network fit on several cores
   scipy's least-squares step ran each fit on two cores through the BLAS threads, on a

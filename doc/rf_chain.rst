@@ -16,8 +16,9 @@ ngspice (two Nx 5 at 5 mA, each corner's VCE) with two-port models of the lines,
 and bias lines. The fit holds mu at 1.015 or more and keeps every interstage cut's
 loop at least 0.2 from 1, and it pushes the least S21 in the band up at slow_cold
 first. The crossed corners with fast HBTs and slow passives (rc_slow_dev_fast_cold and
-rc_slow_dev_fast_hot, "Crossed corners") can be added to the mu and loop terms with
-``--crossed``, where they have no gain or match terms of their own. The lna_core parts (short caps, damping rppd, DC blocks) are sized by hand from
+rc_slow_dev_fast_hot, "Crossed corners") are added to the mu and loop terms with
+``--crossed``, where they have no gain or match terms of their own. Without it the
+fit takes the three locked corners alone. The lna_core parts (short caps, damping rppd, DC blocks) are sized by hand from
 the values that networks.sp records.
 
 The networks are fitted on the drawn core. With ``--extracted
@@ -37,9 +38,9 @@ The networks came from attempt 2's in five such steps of the lines alone (150, 1
 120, 150 and 120 evaluations), taken on each layout as the leads changed. Three more
 steps of the lines alone, 40 evaluations each, then added rc_slow_dev_fast_hot to the
 stability terms (``--crossed rc_slow_dev_fast_hot --shape 30``, with ``--mu-crossed``
-1.006, 1.015 and 1.03 and the targets 18.5 17.5 22.8, 18.5 17.5 22.8 and 18.2 17.5
-22.4), so that mu there clears 1 (design notes, "Unstable with fast HBTs and slow
-passives"). The fit model gives 18.21, 13.91 and 22.42 dB of least S21 for these
+1.006, 1.015 and 1.03, ``--gain-weight`` 1.5, 1.0 and 0.5, and the targets 18.5 17.5
+22.8, 18.5 17.5 22.8 and 18.2 17.5 22.4), so that mu there clears 1 (design notes, "Unstable with fast HBTs and slow
+passives"). The fit model gives 18.21, 13.91 and 22.41 dB of least S21 for these
 networks, and the sparam bench 18.13, 13.86 and 22.32 dB.
 
 ============  =================================
@@ -61,7 +62,7 @@ Results
 From the sparam bench with lna_core extracted (the other blocks as schematic) after
 calibration, one run a corner with the networks refitted for the crossed corners
 (``signoff sim signoff/extra/tonic_dband_extra.toml sparam --corner CORNER --out
-build/runs/stab_CORNER``):
+build/runs/stab2_CORNER``):
 
 ===========================================  =========  =======  =========  ========
 Figure                                       Limit      tt       slow_cold  fast_hot
