@@ -105,7 +105,10 @@ checks that the tools are there and calls `make test`.
 | `make typ` | sparam bench at tt: calibration, then S21, S11, noise figure, mu and power |
 | `make corners` | sparam at every corner, the start-up transient over 10 mismatch samples at tt and fast_hot, and the mismatch bench over 40 samples with its statistics |
 | `make cal` | start-up transient at tt: final code, stage currents, gain at 140 GHz |
-| `make powerup` | start-up with VDD33 late, VCC late, IREF missing and reset in the search |
+| `make powerup CORNER=C` | start-up with VDD33 late, VCC late, IREF missing and reset in the search (`doc/power_up.rst`) |
+| `make powerup-ramp CORNER=C` | start-up with VDD33 and IREF ramped over 1 ms, about an hour of one core |
+| `make crossed` | each block's shortest bench at six crossed corners (`doc/crossed_corners.rst`) |
+| `make hv` | largest terminal voltages of every hv MOS at fast_hot, codes 0, 32 and 63 |
 | `make device` | the stage device alone against current density: fT, fmax, MAG, NFmin, beta (`doc/device.rst`) |
 | `make lineq` | sparam at every corner with the lines' Q held at 15 or above up to 300 GHz (`doc/rf_chain.rst`) |
 | `make cosim` | builds cal_sar for d_cosim with Verilator (`build/cosim`) |
@@ -124,7 +127,7 @@ checks that the tools are there and calls `make test`.
 | `benches/` | ngspice decks and the command benches' drivers |
 | `dband/` | measurement code (S-parameters, mu, noise figure, interstage test, ripple, loop gain) |
 | `design/` | the network fit that writes `circuits/networks.sp` |
-| `signoff/` | the configuration, the copy of the locked limits, and the pending list |
-| `doc/` | design notes, the design review table, the power-up runs, the stage device, the RF chain and the layout |
+| `signoff/` | the configurations of the whole circuit and of the drawn core, the copies of the locked limits, the pending list, and in `extra/` the runs outside CI |
+| `doc/` | design notes, the design review table, the power-up runs, the mismatch runs, the crossed corners, the stage device, the RF chain and the layout |
 | `layout/` | the Magic script of lna_core, the kit PCells it reads, the EXTBlock fix and the picture's generator |
 | `tests/` | pytest tests, with the inputs we wrote in `tests/cases/`, and the planted faults in `tests/faults/` |
