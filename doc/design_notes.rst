@@ -306,6 +306,16 @@ Logic through d_cosim
   interface's run time; clock, BIAS_OK and cmp now go through inverters, and only RST_N
   keeps a buffer so the logic stays in reset while VCC is down.
 
+Bias steps bench stopped at slow_cold
+  A bench that stepped the code from 0 to 63 with one operating point a code (replica
+  current against code, project row bias_steps at 0.5 LSB) ran at tt (0.003 LSB) but
+  stopped at slow_cold in the sign-off run: the second operating point failed in the
+  HBTs' self-heating at -20 C, and so did slow_cold_high and rc_slow_dev_fast_hot in
+  make crossed. A DC sweep of one decoded code source ran through at slow_cold but needed
+  gmin stepping at 140 points and read 0.66 LSB, which we did not trust. The bench, its
+  row and the DAC fault it guarded were dropped, and the planted circuit fault is now
+  in the comparator's input pair, caught by the trip bench.
+
 Mismatch bench stopped in the rail ramp
   The first mismatch bench held the step under 20 ns. Tt sample 10 stopped with
   "timestep too small" at 0.38 us, in Q_ref while the rails ramped, where the HBT's
