@@ -114,8 +114,10 @@ core_s21, schematic                   17.75 dB    13.83 dB    18.54 dB
 Planted fault        caught           caught by LVS                       pass
 ===================  ===============  ==========  ==========  ==========  ======
 
-core_s21 misses at slow_cold. The row is not in signoff/pending, so the sign-off run
-of signoff/core.toml ends in FAIL and not OPEN. With the networks
+core_s21 misses at slow_cold, for the same cause as row s21 of the whole circuit, and
+stands in signoff/pending, so the sign-off run of signoff/core.toml ends in OPEN. These
+figures are from the networks before the refit for the crossed corners, which moved the
+whole circuit's least S21 by at most 0.16 dB (``doc/rf_chain.rst``). With the networks
 fitted on the schematic, the first layout's extracted core gave 16.51, 12.27 and
 20.42 dB against 19.09, 14.64 and 23.11 dB on the schematic, all of it wiring
 capacitance on the ports where the networks land. Narrowing the leads took each
