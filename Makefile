@@ -63,7 +63,7 @@ powerup: cosim venv
 			--out build/powerup/$(CORNER).$${case%%=*}; \
 	done
 
-# VDD33 ramped over 1 ms with the whole circuit, which takes over an hour of one core
+# VDD33 ramped over 1 ms with the whole circuit, which takes over two hours of one core
 powerup-ramp: cosim venv gds
 	-signoff sim $(EXTRA) ramp --corner $(CORNER) --samples 0 --at vdd33_ramp=1e-3 --at t_step=10n \
 		--out build/powerup/$(CORNER).vdd33_ramp

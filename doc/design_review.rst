@@ -212,16 +212,18 @@ set-up on a fresh machine.
        the design notes: the first cut, the split device with refitted networks, a
        high-pass interstage, and the refit on the extracted core. The analysis there
        puts 16 dB out of reach at 0.5 mA an emitter with Q 15 lines.
-     - row s21 at every corner on the extracted core: 18.22 / 13.87 / 22.48 dB at tt /
-       slow_cold / fast_hot (sparam); slow_cold stays in signoff/pending with its
-       attempts.
+     - row s21 at every corner on the extracted core: 18.13 / 13.86 / 22.32 dB at tt /
+       slow_cold / fast_hot (sparam, sign-off run of ``make test``); slow_cold stays in
+       signoff/pending with its attempts.
    * - 17
      - mu is least at 23 to 28 GHz (1.016 to 1.018), where it is 1/abs(S22), and
        extraction will move it.
      - watch
      - Read again on the extracted core.
-     - sparam on the extracted core: mu 1.0123 / 1.0117 / 1.0130 at tt / slow_cold /
-       fast_hot, with no interstage encirclement.
+     - sparam on the extracted core: mu 1.0146 / 1.0139 / 1.0154 at tt / slow_cold /
+       fast_hot, with no interstage encirclement (sign-off run of ``make test``). At the
+       crossed corner with fast HBTs and slow passives at -20 C mu is 0.423, listed in
+       ``doc/crossed_corners.rst``.
    * - 18
      - The line model's loss resistor across each section inductor makes Q fall as 1/f
        (7 at 300 GHz), so the stability tests above the band lean on damping a real line

@@ -63,5 +63,13 @@ VDD33 ramped over 1 ms
 ----------------------
 
 ``make powerup-ramp CORNER=C`` ramps VDD33 and IREF over 1 ms with the whole circuit
-(``--at vdd33_ramp=1e-3 --at t_step=10n``), the clock running throughout. The largest
-time step is 10 ns there, so the run takes about an hour of one core.
+(``--at vdd33_ramp=1e-3 --at t_step=10n``), the clock running throughout, with the
+largest time step at 10 ns.
+
+It has no result yet. At slow_cold and fast_hot the run had not finished when signoff
+stopped it, first after 60 minutes (the start-up bench's own time-out) and then after
+120 minutes (the ``ramp`` bench of the configuration outside CI, with four times the
+patience), both with the machine shared with other runs. A 50 us ramp at tt on the
+first cut's schematic ran through in 13 minutes, with CAL_DONE 345 clocks after the
+release of RST_N and the stages ending 0.53% off at code 32, which suggests well over two hours of one core
+for 1 ms. The DAC alone has been ramped over 1 ms (design review, case 11).

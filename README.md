@@ -36,48 +36,46 @@ area draw against the replica's, which is what the mismatch rows measure.
 
 ## Results
 
-Every figure below is taken after calibration, through the bench named in the last
-column: `startup` (the whole circuit in transient with cal_sar in d_cosim, then a 140
-GHz tone), `sparam` (its own calibration, then `.sp` and `.noise` with the found code),
-`ripple`, `loop` (Tian's method), `trip` (the comparator on the replica's own source
-networks) and `ratio` (the stages against the replica at one code). The sparam rows
-come from the extracted core and the others from the schematic, as told below the
-table.
+Every figure below is taken after calibration on the whole circuit with lna_core
+extracted from its layout (capacitance only) and the other blocks as schematic, from the
+sign-off run of `make test` (`signoff run signoff/tonic_dband.toml` and
+`signoff/core.toml`; their tables are `build/signoff/NAME/spec/table.md`, where the
+netlist column reads "schematic" because bias_dac, comparator and level_shifter are not
+drawn). The bench in the last column is `startup` (the whole circuit in transient with
+cal_sar in d_cosim, then a 140 GHz tone), `sparam` (its own calibration, then `.sp` and
+`.noise` with the found code), `core` (the drawn core with its networks and the DAC's
+nominal current), `ripple`, `loop` (Tian's method), `trip` (the comparator on the
+replica's own source networks) or `ratio` (the stages against the replica at one code).
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| Gain at 140 GHz, transient (job) | >= 16 dB | 21.3 dB | 17.4 dB | 24.8 dB | startup |
-| S21, least from 130 to 150 GHz | >= 16 dB | 18.22 dB | **13.87 dB** | 22.48 dB | sparam |
-| S11, greatest from 130 to 150 GHz | <= -7 dB | -14.7 dB | -19.0 dB | -8.6 dB | sparam |
-| Noise figure at 140 GHz | <= 10 dB | 7.61 dB | 7.98 dB | 7.46 dB | sparam |
-| mu, least from 10 MHz to 300 GHz | > 1 | 1.013 | 1.012 | 1.013 | sparam |
+| Gain at 140 GHz, transient (job) | >= 16 dB | 20.62 dB | 16.39 dB | 24.66 dB | startup |
+| S21, least from 130 to 150 GHz | >= 16 dB | 18.13 dB | **13.86 dB** | 22.32 dB | sparam |
+| S21 of the core alone with its networks (core_s21) | >= 16 dB | 18.09 dB | **13.86 dB** | 22.30 dB | core |
+| S11, greatest from 130 to 150 GHz | <= -7 dB | -14.8 dB | -19.2 dB | -8.7 dB | sparam |
+| Noise figure at 140 GHz | <= 10 dB | 7.67 dB | 8.03 dB | 7.53 dB | sparam |
+| mu, least from 10 MHz to 300 GHz | > 1 | 1.0146 | 1.0139 | 1.0154 | sparam |
 | Interstage encirclements of 1 (11 planes) | 0 | 0 | 0 | 0 | sparam |
 | Stage current error | <= 8 % | 0.14 % | 0.11 % | 0.05 % | startup |
-| Stage current error, 10 mismatch samples | <= 8 % | 6.30 % | | 6.88 % | startup |
+| Stage current error, worst of 10 mismatch samples | <= 8 % | **13.26 %** (sample 2) | | **15.79 %** (sample 2) | startup |
+| Final code over the 10 samples | | 30 to 56 | | 30 to 60 | startup |
 | Calibration time | <= 40 clocks | 19 | 19 | 19 | startup |
-| Stage 1 current for 10 mV on VCC | <= 1 % | 0.086 % | 0.083 % | 0.085 % | ripple |
+| Stage 1 current for 10 mV on VCC | <= 1 % | 0.091 % | 0.086 % | 0.093 % | ripple |
 | Stage 1 current for 10 mV on VDD33 | <= 1 % | 0.175 % | 0.171 % | 0.166 % | ripple |
-| Total power | <= 55 mW | 27.0 mW | | | startup |
-| Mirror loop phase margin, codes 0, 32 and 63 (least) | >= 45 deg | 73.4 deg | 79.4 deg | 62.4 deg | loop |
+| Total power | <= 55 mW | 27.0 mW |  |  | startup |
+| Mirror loop phase margin | >= 45 deg | 75.0 deg | 81.8 deg | 62.0 deg | loop |
 | Comparator trip against balance | within 0.6 % | 0.100 % | 0.060 % | 0.051 % | trip |
 | Stage current over ten replicas, worst | within 1 % | 0.36 % | 0.48 % | 0.16 % | ratio |
 
-The sparam rows come from `signoff sim signoff/tonic_dband.toml sparam` at each corner
-with lna_core extracted from its layout and the networks fitted on that extraction
-("RF chain", Results). The start-up bench at tt on the same extracted core gives 20.70
-dB of job gain, 0.36 %, 19 clocks and 27.1 mW. The other rows are from the sign-off
-run of `make test` on the first cut (its table is
-`build/signoff/tonic_dband/spec/table.md`), on the schematic with one Nx 10 a stage,
-and were not run again, except the start-up bench at tt (21.0 dB,
-0.36 %, 19 clocks, 27.1 mW) and the ratio bench at tt (0.36 %) on the halves, both on
-the schematic.
-
 Figures in bold miss their limit and stand in `signoff/pending` with their reason; the
-design notes (`doc/design_notes.rst`) record what was tried. The model, the logic's own
-bench, the OpenROAD flow and the planted faults in the circuits and the logic are not
-built yet and are listed there too. The drawn core, lna_core, has its own DRC, LVS and
-extracted S21 in `doc/layout.rst`. The whole circuit now takes lna_core as extracted
-from its layout, so runs after the first cut's are marked extracted.
+design notes (`doc/design_notes.rst`) record the attempts at each. S21 at slow_cold is
+out of reach at this current density with lines of Q 15 (four attempts). The mismatch
+row misses in one of its ten samples at each corner, where the replica, one Nx 1 device
+common to all four stages, is drawn 28% small; on the schematic the same seeds drew
+other values and the row was met (6.30% and 6.88%, `doc/mismatch_results.rst`). The
+crossed corners (`doc/crossed_corners.rst`) add four misses outside the locked corners,
+also listed there. The model, the logic's own bench and the OpenROAD flow are not built
+yet.
 
 ## Sign-off
 
@@ -106,7 +104,7 @@ checks that the tools are there and calls `make test`.
 | `make corners` | sparam at every corner, the start-up transient over 10 mismatch samples at tt and fast_hot, and the mismatch bench over 40 samples with its statistics |
 | `make cal` | start-up transient at tt: final code, stage currents, gain at 140 GHz |
 | `make powerup CORNER=C` | start-up with VDD33 late, VCC late, IREF missing and reset in the search (`doc/power_up.rst`) |
-| `make powerup-ramp CORNER=C` | start-up with VDD33 and IREF ramped over 1 ms, about an hour of one core |
+| `make powerup-ramp CORNER=C` | start-up with VDD33 and IREF ramped over 1 ms, over two hours of one core |
 | `make crossed` | each block's shortest bench at six crossed corners (`doc/crossed_corners.rst`) |
 | `make hv` | largest terminal voltages of every hv MOS at fast_hot, codes 0, 32 and 63 |
 | `make device` | the stage device alone against current density: fT, fmax, MAG, NFmin, beta (`doc/device.rst`) |
