@@ -40,8 +40,8 @@ UNIT_CURRENTS = (0.1e-3, 0.2e-3, 0.3e-3, 0.4e-3, 0.5e-3, 0.6e-3, 0.8e-3,
 
 VECTORS = ("S_1_1", "S_2_1", "S_1_2", "S_2_2", "NFmin")
 
-DECK = """* {name}: npn13G2 {units} between ideal chokes at {corner}
-.lib {pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib {hbt}
+# the device between ideal chokes, with port 1 on the base and port 2 on the collector
+CHOKED = """.lib {pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib {hbt}
 .temp {temp}
 Vb vbb 0 0.8
 Vc vcc 0 {vce}
@@ -51,7 +51,10 @@ Cb b pb 1
 Cc c pc 1
 V1 pb 0 dc 0 ac 1 portnum 1 z0 50
 V2 pc 0 dc 0 ac 0 portnum 2 z0 50
-{devices}
+"""
+
+DECK = """* {name}: npn13G2 {units} between ideal chokes at {corner}
+""" + CHOKED + """{devices}
 .control
 set num_threads=1
 dc Vb 0.6 1.05 0.0002

@@ -18,7 +18,7 @@ from scipy.optimize import least_squares  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from dband import extracted, rf  # noqa: E402
+from dband import device, extracted, rf  # noqa: E402
 
 NETWORKS = ROOT / "circuits" / "networks.sp"
 W0 = 2 * np.pi * 140e9
@@ -60,18 +60,8 @@ CAPS = ["C0", "C1", "C2", "C3", "C4"]
 BIAS = ["csb", "rdb", "csc", "rdc"]
 
 HBT_DECK = """* the stage device, npn13G2 Nx={units}, with its wire loads, fed through ideal chokes, at 5 mA
-.lib {pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib {hbt}
 .lib {pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib {cap}
-.temp {temp}
-Vb vbb 0 0.8
-Vc vcc 0 {vce}
-Lb vbb b 1
-Lc vcc c 1
-Cb b pb 1
-Cc c pc 1
-V1 pb 0 dc 0 ac 1 portnum 1 z0 50
-V2 pc 0 dc 0 ac 0 portnum 2 z0 50
-{wire_loads}
+""" + device.CHOKED + """{wire_loads}
 {devices}
 .control
 dc Vb 0.6 1.1 0.001
