@@ -9,19 +9,18 @@ FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\w+\)$")
 
 def read_log(text, marker, names):
     """The integer figures NAMES of a testbench's log, and its FAIL lines. Every line
-    must be a figure, a FAIL line or the end marker (then only vvp's $finish line), and
-    each figure must be given once. A log without the marker stopped short."""
+    but vvp's own $finish line must be a figure, a FAIL line or the end marker, which
+    comes last, and each figure must be given once. A log without the marker stopped
+    short."""
     figures = {}
     failures = []
     ended = False
     for number, line in enumerate(text.splitlines(), 1):
         line = line.rstrip()
-        if not line:
+        if not line or FINISH.match(line):
             continue
         if ended:
-            if not FINISH.match(line):
-                raise ValueError(f"line {number} after the end marker: {line!r}")
-            continue
+            raise ValueError(f"line {number} after the end marker: {line!r}")
         if line == marker:
             ended = True
         elif FAILURE.match(line):
