@@ -48,6 +48,15 @@ corners: cosim venv gds
 	signoff sim $(EXTRA) mismatch --corner tt,fast_hot --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out $(MISMATCH_OUT)
 	for corner in tt fast_hot; do python3 -m dband.mismatch $(MISMATCH_OUT)/spec/mismatch/$${corner}_sample_*/run.log || exit 1; done
 
+# cal_sar's self-checking testbench and its reset test, in Icarus
+.PHONY: logic flow
+logic: venv
+	$(SIM) logic
+
+# cal_sar through the stock OpenROAD flow: routing and DRC violations, slack at slow and fast
+flow: venv
+	$(SIM) flow
+
 # start-up transient with cal_sar in d_cosim: final code and stage currents
 cal: cosim venv
 	$(SIM) startup --corner tt --samples 0
