@@ -331,6 +331,25 @@ ngspice traps met on the way
   very end time of a run reads as out of interval, so runs stop 0.1 us after the last
   read. PWL points at time 0 twice are refused, so ramps start 1 ns in.
 
+Icarus read known outputs as unknown
+  Icarus 13 returns 1 from ``$isunknown`` of a concatenation whose bits are all known,
+  so the first run of the logic bench flagged every output on every clock. The
+  testbenches find unknowns by XOR reduction instead (``^{...} === 1'bx``), which
+  Icarus gets right.
+
+Reset on the clock edge counted as a trial
+  With RST_N asserted in the same time step as a rising edge, CMP_CLK rose and fell in
+  zero time, and the logic bench saw a comparison 0 ns after the code had moved back to
+  32. The bench now reads the code 1 ns after CMP_CLK rises and counts no trial whose
+  clock is already low again.
+
+Density markers on the routed logic
+  The platform's KLayout deck (sg13g2_minimal, through the flow's ``make drc``) marks
+  each of its 15 density and coverage rules once on cal_sar's 122 um die, which has no
+  Activ or GatPoly fill. The rules hold for a whole chip after its fill, so the flow
+  bench prints these markers apart and counts every other marker ("Calibration logic",
+  Place and route).
+
 Layout
 ------
 

@@ -63,7 +63,9 @@ of the plan. All runs named here are on the schematic; "not run yet" means what 
        clocks before the search starts, and the search restarts if it falls. Code 0 or
        63 raises CAL_FAIL.
      - make powerup at tt, results in doc/power_up.rst. Not yet at slow_cold and
-       fast_hot; the logic bench cases are not built yet.
+       fast_hot. Logic bench (row logic_bench, no failure): BIAS_OK falling at four
+       points of the search and once after CAL_DONE, short BIAS_OK pulses, the
+       four-clock wait, and CAL_FAIL at both ends of the range and nowhere else.
    * - 6
      - The planned R_C trim has the wrong sign, the avalanche term varies by corner, and
        the search always ends up to one LSB low.
@@ -72,7 +74,8 @@ of the plan. All runs named here are on the schematic; "not run yet" means what 
        raised by half an LSB instead (63 ohm in series with R_REF); the search then ends
        within half an LSB either side.
      - startup: code 32 and 0.53% at tt, 1.13% at slow_cold, 0.03% at fast_hot. The
-       logic bench's comparison with an ideal search is not built yet.
+       logic bench ends every target code from 0 to 63 where an ideal search ends (row
+       logic_bench, no failure).
    * - 7
      - Stages 2 to 4 add about 1.3 dB of noise figure, not 0.5 dB.
      - cosmetic
@@ -140,7 +143,8 @@ are kept with the signal path's work.
        cosim``, ``signoff sim signoff/tonic_dband.toml startup --corner tt``) printed no
        figure: signoff reported every row of the bench as not measured, with d_cosim's
        load failure, and exited with status 1. No deck was changed for it. The logic
-       bench against an ideal search is not built yet.
+       bench holds the final code of every target against an ideal search, and the
+       planted logic fault (CAL_FAIL taken from the last trial code) is caught by it.
    * - 13
      - Without mismatch the search never moves, because the bias is a ratio of IREF, and
        the DAC's plus or minus 30% range is three times what mismatch needs.
