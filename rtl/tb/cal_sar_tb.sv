@@ -49,6 +49,7 @@ module cal_sar_tb;
   int      worst_clocks = 0;
   int      trials = 0;
   realtime code_changed = 0;
+  realtime trial_rose = 0;
   realtime released = 0;
   bit      watching = 1'b0;
 
@@ -64,6 +65,7 @@ module cal_sar_tb;
     realtime rise;
     trials++;
     rise = $realtime;
+    trial_rose = rise;
     #1;
     if (watching && cmp_clk === 1'b1 && rise - code_changed < SETTLE)
       fail($sformatf("comparator clocked %0.1f ns after the code moved to %0d", rise - code_changed, code));
@@ -121,6 +123,8 @@ module cal_sar_tb;
       @(posedge clk);
       clocks++;
     end
+    if (trials < count)
+      fail($sformatf("%0d comparator clocks in %0d clocks, waiting for %0d", trials, SEARCH_TIMEOUT, count));
   endtask
 
   // CAL_DONE counted in clocks from START, as the start-up bench counts it
@@ -228,8 +232,8 @@ module cal_sar_tb;
     rose = $realtime;
     trials = 0;
     wait_trials(1);
-    if (trials == 1 && $realtime - rose < 4 * PERIOD)
-      fail($sformatf("%s: first trial %0.1f ns after BIAS_OK rose, under four clocks", name, $realtime - rose));
+    if (trials > 0 && trial_rose - rose < 4 * PERIOD)
+      fail($sformatf("%s: first trial %0.1f ns after BIAS_OK rose, under four clocks", name, trial_rose - rose));
     wait_done(rose, clocks);
     check_result(name, second, clocks, 1'b0);
   endtask
