@@ -70,6 +70,7 @@ module cal_sar_reset_tb;
     @(negedge clk);
     rst_n = 1'b1;
     bias_ok = '1;
+    cmp = 3'b010;
     repeat (clocks) begin
       cmp = ~cmp;
       @(negedge clk);
