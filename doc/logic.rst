@@ -254,4 +254,6 @@ Planted fault
 ``tests/faults/cal_fail_trial_code.patch`` decides CAL_FAIL from ``code``, which still
 holds the last trial code with bit 0 set, instead of ``code_kept``, the result loaded
 on the same edge. The logic bench finds three failures (targets -3 and 0 end at code 0
-with CAL_FAIL low, target 62 raises it), so row logic_bench catches it.
+with CAL_FAIL low, target 62 raises it), so row logic_bench catches it. The faults
+check (``signoff run signoff/tonic_dband.toml --only faults -j 2 --out build/faults``)
+reported it caught by spec:logic_bench with 3 failures against at most 0.
