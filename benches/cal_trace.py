@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """caltrace bench: the calibration run of the command benches, with the code, CAL_DONE,
-VREP, VREF and stage 1's collector current written out over the whole power-up."""
+the comparator's clock and inputs and stage 1's collector current written out over the
+whole power-up."""
 
 import sys
 from pathlib import Path
@@ -13,10 +14,10 @@ from dband import bench, spice, trace  # noqa: E402
 # the series line ends on a DC block (as in the start-up bench).
 STUB = "l.xdut.xanalog.xchain.xm1.xsc1.xl.l1#branch"
 NODES = ["v(cal_done)", "v(cal_fail)"] + [f"v(code{k})" for k in range(6)] + [
-    "v(xdut.xanalog.vrep)", "v(xdut.xanalog.vref)", STUB]
+    "v(xdut.cmp_clk)", "v(xdut.xanalog.vrep)", "v(xdut.xanalog.vref)", STUB]
 
 TRACE = f"""
-.save v(xdut.xanalog.vrep) v(xdut.xanalog.vref) {STUB}
+.save v(xdut.cmp_clk) v(xdut.xanalog.vrep) v(xdut.xanalog.vref) {STUB}
 .meas tran release param='t_release'
 .control
 run
@@ -40,6 +41,12 @@ def main():
     data = trace.read(spice.folder() / "cal_trace.txt", NODES)
     codes = trace.codes([data[f"v(code{k})"] for k in range(6)], levels["vdd"])
     print(f"code = {codes[-1]}")
+    # the comparator decides on the rising edge of its clock
+    edges, difference = trace.before_rises(data["time"], data["v(xdut.cmp_clk)"],
+                                           data["v(xdut.xanalog.vrep)"] - data["v(xdut.xanalog.vref)"],
+                                           levels["vdd"] / 2, 1e-9)
+    print(f"decisions = {len(edges)}")
+    print(f"last_decision_mv = {difference[-1] * 1e3:.4f}")
     print(f"ic1_end_ma = {-data[STUB][-1] * 1e3:.4f}")
 
 

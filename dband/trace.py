@@ -65,3 +65,18 @@ def first_rise(time, level, threshold):
     k = int(np.argmax(above))
     fraction = (threshold - level[k - 1]) / (level[k] - level[k - 1])
     return float(time[k - 1] + fraction * (time[k] - time[k - 1]))
+
+
+def before_rises(time, clock, values, threshold, lead):
+    """VALUES at LEAD before every rising crossing of THRESHOLD by CLOCK: what a
+    comparator clocked on that edge decides on."""
+    time, clock, values = (np.asarray(array, float) for array in (time, clock, values))
+    if not len(time) == len(clock) == len(values):
+        raise ValueError("time, clock and values differ in length")
+    above = clock > threshold
+    rises = np.flatnonzero(~above[:-1] & above[1:]) + 1
+    if not len(rises):
+        raise ValueError("the clock never rises")
+    edges = time[rises - 1] + (threshold - clock[rises - 1]) / (clock[rises] - clock[rises - 1]) * (
+        time[rises] - time[rises - 1])
+    return edges, np.interp(edges - lead, time, values)

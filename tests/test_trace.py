@@ -50,3 +50,23 @@ def test_missing_trace_fails():
 def test_bad_trace_fails(name):
     with pytest.raises(ValueError):
         trace.read(CASES / name, NAMES)
+
+
+def test_values_before_each_rise():
+    # the clock crosses 0.6 V at 2.5 and 6.5; the values 0.5 earlier are 20 and 60
+    time = np.arange(11.0)
+    clock = np.array([0, 0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2, 0, 0])
+    edges, values = trace.before_rises(time, clock, 10 * time, 0.6, 0.5)
+    assert edges == pytest.approx([2.5, 6.5])
+    assert values == pytest.approx([20.0, 60.0])
+
+
+def test_falling_edges_are_not_decisions():
+    with pytest.raises(ValueError):
+        trace.before_rises(np.arange(5.0), [1.2, 1.2, 0, 0, 0], np.arange(5.0), 0.6, 0.1)
+
+
+@pytest.mark.parametrize("clock, values", [([0, 0, 0], [1, 2, 3]), ([0, 1.2, 0], [1, 2])])
+def test_no_decision_fails(clock, values):
+    with pytest.raises(ValueError):
+        trace.before_rises([0.0, 1.0, 2.0], clock, values, 0.6, 0.1)
