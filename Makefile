@@ -121,7 +121,13 @@ extract:
 doc/lna_core.png: build/layout/lna_core.gds layout/snapshot.py
 	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@
 
-model datasheet:
+# every plot of doc/datasheet.rst from fresh runs, one folder a run under
+# build/datasheet and two runs at a time; it fails while the model's compression plot
+# has no bench to draw from
+datasheet: cosim venv gds
+	python3 tools/datasheet.py --run build/datasheet --doc doc
+
+model:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean: cosim-clean
