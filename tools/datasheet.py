@@ -2,6 +2,7 @@
 """Plots of the datasheet, each drawn from fresh signoff sim runs in build/datasheet."""
 
 import argparse
+import os
 import subprocess
 import sys
 import tomllib
@@ -38,6 +39,16 @@ class DatasheetError(RuntimeError):
 
 # runs
 
+# signoff sim also ends with status 1 when a row misses, which is a result here (S21 at
+# slow_cold), so a run counts as done when its bench printed every figure below; each
+# list ends with the bench's last print, which comes only after all its simulations
+FIGURES = {
+    "sparam": ["code", "s21_min_db", "s11_max_db", "mu_min", "nf_140_db", "interstage_worst_plane_index"],
+    "noise": ["code", "nf_140_db", "nf_band_max_db"],
+    "caltrace": ["vdd", "cal_clocks", "t_release_us", "code", "decisions", "ic1_end_ma"],
+}
+
+
 def runs(corners):
     """Every signoff sim run that the plots need: {name: (config, bench, corner)}."""
     found = {}
@@ -48,29 +59,32 @@ def runs(corners):
     return found
 
 
+def folder(run, name, bench, corner):
+    """Where signoff sim leaves the bench's files and its command.log."""
+    return run / name / "spec" / bench / corner
+
+
 def simulate(run, name, config, bench, corner):
-    out = run / name
     log = run / f"{name}.log"
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out)]
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", os.path.relpath(run / name, ROOT)]
     print(f"datasheet: {' '.join(command)}", flush=True)
     with open(log, "w") as handle:
         done = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
-    if done.returncode:
-        raise DatasheetError(f"{name}: signoff sim ended with exit status {done.returncode} (log {log})")
-    return name
+    return done.returncode
 
 
 def simulate_all(run, corners, jobs):
-    """Run every bench, JOBS at a time. Returns the names of the runs that failed."""
-    failed = []
+    """Run every bench, JOBS at a time, and return the runs whose bench did not print
+    all its figures."""
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {name: pool.submit(simulate, run, name, *what) for name, what in runs(corners).items()}
-        for name, future in futures.items():
-            try:
-                future.result()
-            except DatasheetError as error:
-                print(f"datasheet: {error}", file=sys.stderr)
-                failed.append(name)
+        status = {name: future.result() for name, future in futures.items()}
+    failed = []
+    for name, (_, bench, corner) in runs(corners).items():
+        try:
+            sheet.logged(folder(run, name, bench, corner) / "command.log", FIGURES[bench])
+        except (OSError, ValueError) as error:
+            failed.append(f"run {name} is void (signoff sim status {status[name]}, log {run / name}.log): {error}")
     return failed
 
 
@@ -95,7 +109,7 @@ def shade_band(axis):
 def sparameters(run, corners):
     found = {}
     for corner in corners:
-        where = run / f"sparam_{corner}" / "spec" / "sparam" / corner
+        where = folder(run, f"sparam_{corner}", "sparam", corner)
         wide = rf.read_wrdata(where / "sparam_wide.txt")
         band = rf.read_wrdata(where / "sparam_band.txt")
         found[corner] = sheet.curves(sheet.joined(wide, band))
@@ -187,7 +201,7 @@ def draw_mu(data, doc):
 def draw_noise(run, data, corners, doc):
     figure, axis = plt.subplots(figsize=(6, 3.4))
     for corner in corners:
-        where = run / f"noise_{corner}" / "spec" / "noise" / corner
+        where = folder(run, f"noise_{corner}", "noise", corner)
         frequency, figure_db = noise.read_sweep(where / "noise_sweep.txt")
         at_140 = noise.figure_at(frequency, figure_db, 140e9)
         printed = sheet.logged(where / "command.log", ["nf_140_db"])["nf_140_db"]
@@ -216,7 +230,7 @@ def draw_noise(run, data, corners, doc):
 
 
 def draw_calibration(run, doc):
-    where = run / "caltrace_tt" / "spec" / "caltrace" / "tt"
+    where = folder(run, "caltrace_tt", "caltrace", "tt")
     stub = "l.xdut.xanalog.xchain.xm1.xsc1.xl.l1#branch"
     vrep, vref, clock = "v(xdut.xanalog.vrep)", "v(xdut.xanalog.vref)", "v(xdut.cmp_clk)"
     bits = [f"v(code{k})" for k in range(6)]
@@ -312,9 +326,7 @@ def main(argv=None):
     run.mkdir(parents=True, exist_ok=True)
     doc.mkdir(parents=True, exist_ok=True)
 
-    failed = [] if args.draw else simulate_all(run, corners, args.jobs)
-
-    problems = [f"run {name} failed" for name in failed]
+    problems = [] if args.draw else simulate_all(run, corners, args.jobs)
     try:
         data = sparameters(run, corners)
     except (OSError, ValueError) as error:
