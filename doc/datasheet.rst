@@ -1,0 +1,395 @@
+tonic-dband datasheet
+=====================
+
+tonic-dband is a low-noise amplifier for the receive path of a 130 to 150 GHz
+wireless-backhaul chip in IHP SG13G2. At typical it gives at least 18.1 dB of gain
+across the band with a noise figure of 7.7 dB at 140 GHz, from 27 mW. At slow_cold the
+gain falls to 13.9 dB at 150 GHz, short of the specification's 16 dB (see "Results").
+
+Four common-emitter npn13G2 stages carry the signal, each at 5 mA. They are matched
+with series lines and shorted shunt stubs, and the stubs also carry each stage's bias.
+Every bias line ends in a series RC to ground, which damps each node below the band
+and keeps the amplifier unconditionally stable from 10 MHz to 300 GHz. RFIN and RFOUT
+are AC-coupled inside the IP, and each pad sits at ground through a 2 kohm rppd, so a
+neighbour that is not at 0 V must be AC-coupled too.
+
+The IP sets its own bias. At power-up a successive-approximation search in the
+calibration logic trims a 6-bit current DAC until a replica HBT at one tenth of a
+stage draws 0.5 mA, and a beta-helper mirror then holds every stage at ten times that.
+The code is held in flops, so the 10 MHz clock may stop once CAL_DONE is asserted,
+but the logic then no longer sees BIAS_OK fall. The stage currents
+are ratios of IREF, so the chip's reference sets the bias, and the search takes out
+the mismatch of the bias path.
+
+Ports
+-----
+
+The top level is the subcircuit ``tonic_dband``. The logic pins are 1.2 V CMOS on VCC.
+
+==========  =========  ================================================================
+Port        Direction  Function
+==========  =========  ================================================================
+rfin        input      RF input, 50 ohm, AC-coupled
+rfout       output     RF output, 50 ohm, AC-coupled
+vcc         supply     1.2 V collector rail, shared with the calibration logic
+vdd33       supply     3.3 V analog rail of the bias DAC, mirror and level shifters
+gnd         ground     common ground
+iref        input      20 uA reference current, sourced into the pin
+clk         input      10 MHz calibration clock
+rst_n       input      reset, active low; the search starts after its release
+cal_done    output     high once the search has ended and the code is held
+cal_fail    output     high with cal_done when the search ended at code 0 or 63
+code0 to 5  output     the DAC code found by the search, code0 the least significant bit
+==========  =========  ================================================================
+
+Operating conditions
+--------------------
+
+=================  =================  ===============================================
+Condition          Value              Notes
+=================  =================  ===============================================
+VCC                1.2 V              1.08 to 1.32 V
+VDD33              3.3 V              3.0 to 3.6 V
+Temperature        27 C               -20 to 85 C
+IREF               20 uA              100 Mohm of output resistance in the benches
+CLK                10 MHz             1 ns edges through 50 ohm in the benches
+RST_N              low at power-up    released 2.03 us after VCC starts in the benches
+Source and load    50 ohm
+=================  =================  ===============================================
+
+The corners are tt (typical process, 1.2 V and 3.3 V, 27 C), slow_cold (ss MOS, HBT,
+resistors and MIM caps at wcs, 1.08 V and 3.0 V, -20 C) and fast_hot (ff MOS, all
+else at bcs, 1.32 V and 3.6 V, 85 C).
+
+Results
+-------
+
+Every figure in this table comes from the last sign-off run of ``make test``
+(``signoff run`` on the whole circuit and on the drawn core), with lna_core extracted
+from its layout (capacitance only) and bias_dac, the comparator and the level shifters
+as schematic, after calibration. The bench named in the last column made the figure:
+``startup`` (power-up with cal_sar in d_cosim, then a 140 GHz tone in transient),
+``sparam`` (its own calibration, then ``.sp`` and ``.noise`` with the found code),
+``core`` (the drawn core with its networks at the DAC's nominal current), ``ripple`` and
+``loop``. Figures in bold miss their limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 11 11 11 10 8
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+     - Bench
+   * - Gain at 140 GHz, typical (job_typ)
+     - >= 16 dB
+     - 20.62 dB
+     - 
+     - 
+     - extracted
+     - startup
+   * - Gain at 140 GHz (job)
+     - >= 16 dB
+     - 20.62 dB
+     - 16.39 dB
+     - 24.66 dB
+     - extracted
+     - startup
+   * - S21, least from 130 to 150 GHz (s21)
+     - >= 16 dB
+     - 18.13 dB
+     - **13.86 dB, misses**
+     - 22.32 dB
+     - extracted
+     - sparam
+   * - S21 of the core with its networks (core_s21)
+     - >= 16 dB
+     - 18.09 dB
+     - **13.86 dB, misses**
+     - 22.30 dB
+     - extracted
+     - core
+   * - Noise figure at 140 GHz (nf)
+     - <= 10 dB
+     - 7.67 dB
+     - 8.03 dB
+     - 7.53 dB
+     - extracted
+     - sparam
+   * - S11, greatest from 130 to 150 GHz (s11)
+     - <= -7 dB
+     - -14.8 dB
+     - -19.2 dB
+     - -8.7 dB
+     - extracted
+     - sparam
+   * - mu, least from 10 MHz to 300 GHz (stability)
+     - > 1
+     - 1.0146
+     - 1.0139
+     - 1.0154
+     - extracted
+     - sparam
+   * - Stage current error against 5 mA (bias)
+     - <= 8 %
+     - 0.14 %
+     - 0.11 %
+     - 0.05 %
+     - extracted
+     - startup
+   * - Stage current error, worst of 10 mismatch samples (bias_mismatch)
+     - <= 8 %
+     - **13.26 %, misses** (sample 2)
+     - not in the row
+     - **15.79 %, misses** (sample 2)
+     - extracted
+     - startup
+   * - Calibration time from RST_N (cal_time)
+     - <= 40 clocks
+     - 19
+     - 19
+     - 19
+     - extracted
+     - startup
+   * - Stage 1 current for 10 mV on VCC, 1 to 200 MHz (ripple_1v2)
+     - <= 1 %
+     - 0.091 %
+     - 0.086 %
+     - 0.093 %
+     - extracted
+     - ripple
+   * - Stage 1 current for 10 mV on VDD33, 1 to 200 MHz (ripple_3v3)
+     - <= 1 %
+     - 0.175 %
+     - 0.171 %
+     - 0.166 %
+     - extracted
+     - ripple
+   * - Total power from both rails (power)
+     - <= 55 mW
+     - 27.0 mW
+     - 
+     - 
+     - extracted
+     - startup
+   * - Mirror loop phase margin (mirror_pm)
+     - >= 45 deg
+     - 75.0 deg
+     - 81.8 deg
+     - 62.0 deg
+     - extracted
+     - loop
+   * - Model S21 at 140 GHz against the transistors (model_agree)
+     - <= 1 dB
+     - not built yet
+     - not built yet
+     - not built yet
+     - model
+     - model
+   * - Input 1 dB compression (p1db, stretch)
+     - >= -22 dBm
+     - not built yet
+     - not built yet
+     - not built yet
+     - model
+     - model
+   * - 3 dB bandwidth (bw, stretch)
+     - >= 25 GHz
+     - not built yet
+     - not built yet
+     - not built yet
+     - model
+     - model
+   * - Failures of the logic's self-checking bench (logic_bench)
+     - 0
+     - not built yet
+     - 
+     - 
+     - RTL
+     - logic
+   * - Unknown outputs after reset, Icarus (logic_reset)
+     - 0
+     - not built yet
+     - 
+     - 
+     - RTL
+     - logic
+   * - Routing and DRC violations of the logic (flow_drc)
+     - 0
+     - not built yet
+     - 
+     - 
+     - layout
+     - flow
+   * - Worst setup slack, slow and fast, 5 % derate (slack_setup)
+     - >= 0 ns
+     - not built yet
+     - 
+     - 
+     - layout
+     - flow
+   * - Worst hold slack, slow and fast, 5 % derate (slack_hold)
+     - >= 0 ns
+     - not built yet
+     - 
+     - 
+     - layout
+     - flow
+
+job_typ and power hold at tt alone, bias_mismatch at tt and fast_hot, and the logic and
+flow rows are judged once, with the flow running its own slow and fast corners. The
+source column gives the netlist. Extracted means lna_core from its layout with the
+other blocks as schematic, RTL means cal_sar's SystemVerilog, and layout means cal_sar
+routed by the OpenROAD flow.
+
+Three rows miss. S21 at slow_cold is 2.1 dB short, in the whole circuit and in the core
+alone: at this current density the HBT at wcs and -20 C has too little gain at 150 GHz
+for four stages with lines of Q 15, and four attempts are recorded in the design notes
+("Missed limits"). The mismatch row misses in one of its ten samples at each corner,
+where the replica is drawn 28 % small, which moves all four stages together (see
+"Mismatch" below). All three stand in the pending list, so no release can be cut.
+
+The drawn core also passes its own checks in the same run: DRC with 0 errors and LVS
+with a match. The project adds three rows of its own, judged in the same run:
+
+=============================================  =============  ========  =========  ========  ========
+Row                                            Limit          tt        slow_cold  fast_hot  Bench
+=============================================  =============  ========  =========  ========  ========
+Interstage encirclements of 1, 11 planes       0              0         0          0         sparam
+Comparator trip against balance                within 0.6 %   0.100 %   0.060 %    0.051 %   trip
+Stage current over ten replicas, worst         within 1 %     0.36 %    0.48 %     0.16 %    ratio
+=============================================  =============  ========  =========  ========  ========
+
+Outside the three locked corners the amplifier misses at four crossed corners (fast
+HBTs with slow passives when cold, slow HBTs when hot, and slow_cold with the rails
+high). Those runs and their figures are in "Crossed corners".
+
+Plots
+-----
+
+Every plot below is drawn by ``make datasheet`` from fresh runs of the benches with
+lna_core extracted, one ``signoff sim`` run a corner and bench in its own folder
+under ``build/datasheet``. They are separate runs from the sign-off run, and in the
+last ``make datasheet`` the sparam bench printed the table's S21, S11, noise figure
+and mu at every corner to the digits given there. The S21,
+S11, S22 and mu plots come from the sparam bench (``sparam_wide.txt`` and
+``sparam_band.txt``), the noise figure from the noise bench of the configuration
+outside CI, and the calibration from its caltrace bench.
+
+S21 across the whole sweep and close to the band, with the least in the band marked:
+
+.. image:: s21.png
+
+Input and output match:
+
+.. image:: s11_s22.png
+
+The stability factor mu, whose least sits between 20 and 25 GHz at every corner:
+
+.. image:: mu.png
+
+Noise figure with the source resistor at 290 K. The noise bench calibrates on its own
+and sweeps ``.noise`` in 1 GHz steps, and ``make datasheet`` fails unless its 140 GHz
+point agrees with the sparam bench's ``nf_140_db`` within 0.001 dB at each corner.
+From 130 to 150 GHz the noise figure stays between 7.63 and 8.06 dB at tt, 8.02 and
+8.35 dB at slow_cold, and 7.46 and 8.00 dB at fast_hot:
+
+.. image:: noise_figure.png
+
+Input compression comes from the Verilog-A model, with the transistors' point beside
+it. The model is not built yet, so this plot is missing and ``make datasheet`` ends
+with an error at that step after drawing the others.
+
+Calibration
+-----------
+
+After RST_N is released the logic synchronises reset and BIAS_OK over two clocks,
+waits until BIAS_OK has been high for four clocks, and then decides one bit every two
+clocks from the MSB. It sets the trial code in the first clock and clocks the
+comparator in the second, keeping the bit when VREP is above VREF (the replica draws
+too little). CAL_DONE is asserted 19 clocks after the release of RST_N at every corner,
+and the code is then held until the next reset. BIAS_OK tells the logic that IREF
+flows and that the DAC's output is in regulation. Should it fall, the search starts
+over from mid-scale. A search that ends at code 0 or 63 raises CAL_FAIL with CAL_DONE.
+
+The plot shows the search at tt, from the caltrace bench, which powers up the whole
+circuit with the start-up bench's rails, reset and clock (without its tone) and
+writes out the nodes. Each decision is marked on VREP less VREF with its trial code
+(32, 48, 40, 36, 34 and 33), and the search ends at code 33. The stages settle with
+the base lines' 0.7 us time constant.
+
+.. image:: calibration.png
+
+Without mismatch the search ends at mid-scale at every corner (code 32 or 33), because
+process, supply and temperature cancel in the ratio of the stage current to IREF. The
+DAC spans -16.1 % to +15.4 % of the stage current in steps of 0.5 %.
+
+Power-up
+~~~~~~~~
+
+In the benches VCC and VDD33 ramp together over 1 us, IREF follows VDD33, and RST_N is
+released 2.03 us after VCC starts. The other orders were run with lna_core extracted
+(``make powerup``, see "Power-up runs") before the networks were refitted on the
+extracted core, which moves the gain but not the search:
+
+======================================  =============================================
+Case                                    Result at tt, slow_cold and fast_hot
+======================================  =============================================
+VDD33 5 us late                         the search waits for BIAS_OK, and CAL_DONE
+                                        rises after 54 or 55 clocks at code 31 or 32,
+                                        with the stages within 0.44 %
+VCC 5 us late                           19 clocks at code 32 at slow_cold and
+                                        fast_hot, and **no result at tt**, where
+                                        ngspice stopped at 1.001 us with "timestep
+                                        too small" in the replica HBT
+IREF missing                            BIAS_OK stays low, the search never starts
+                                        and the stages carry 3 nA at most
+RST_N low for 100 ns in the search      the search restarts and ends 29 clocks after
+                                        the first release, at code 32 or 33
+======================================  =============================================
+
+CAL_FAIL stayed low in every case that ran. A 1 ms VDD33 ramp with the whole circuit has no
+result yet, because the run did not finish within two hours.
+
+Mismatch
+~~~~~~~~
+
+The calibration takes out the mismatch of the reference HBT, the DAC and its copy
+mirrors, R_C against R_REF and the comparator's offset. It cannot see a stage's own
+emitter area against the replica's, and that is what is left in the stage currents.
+
+In the sign-off run on the extracted core (10 samples with fixed seeds at tt and at
+fast_hot) the final code ran from 30 to 56 at tt and from 30 to 60 at fast_hot, and
+the worst stage was 13.26 % and 15.79 % off in sample 2. There the replica is drawn
+0.716 of its area (2.8 sigma small) and all four stages sit 10 % to 13 % above ten
+times its current. The same seeds give other draws on the schematic, because the
+extracted netlist lists the devices in another order.
+
+Longer runs on the schematic (``make corners``, "Mismatch runs") give these statistics
+of the worst stage's error:
+
+==========  =======  =====  =====  ============  ==============  ========
+Corner      Samples  Mean   Sigma  Worst         Mean + 3 sigma  Codes
+==========  =======  =====  =====  ============  ==============  ========
+tt          40       3.45%  1.53%  6.30% (2)     8.03%           17 to 44
+fast_hot    40       4.03%  1.75%  6.88% (2)     9.26%           15 to 48
+==========  =======  =====  =====  ============  ==============  ========
+
+In these schematic runs no sample came near either end of the code range, and none
+raised CAL_FAIL. On the extracted core sample 2 ended at code 60 at fast_hot, three
+codes from the top of the range.
+
+Layout
+------
+
+lna_core (the four stages, the replica and the mirror with their MIM caps and rppd
+resistors) is drawn by one Magic script from the kit's device generators and PCells.
+Its bounding box is 504.1 um by 391.5 um, 197,351 um2 (signoff figure
+``lna_core.area_um2`` of the sign-off run). The matching lines and stubs are lumped
+models outside the drawn core. The picture is drawn from the built GDS by ``make
+doc/lna_core.png`` (see "Layout of lna_core").
+
+.. image:: lna_core.png
