@@ -115,7 +115,8 @@ checks that the tools are there and calls `make test`.
 | `make gds` | builds lna_core's GDS from `layout/lna_core.tcl` (`build/layout/lna_core.gds`) |
 | `make layout` | `make gds`, then DRC and LVS of lna_core through signoff (`doc/layout.rst`) |
 | `make extract` | the extracted lna_core netlist, capacitance only (`build/extracted/lna_core.spice`) |
-| `make model`, `datasheet` | not built yet |
+| `make datasheet` | fresh runs under `build/datasheet`, then the plots of `doc/datasheet.rst` (S-parameters, noise figure, mu, calibration, compression) |
+| `make model` | not built yet |
 
 ## Layout of the repository
 
