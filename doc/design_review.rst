@@ -4,7 +4,9 @@ Design review
 The plan was read against the specification by reviewers who had no part in it, each
 working concrete cases through it. The table keeps every failing case they showed, the
 fix, and the test or run that covers it now. Cases 10 and 11 came from a second reading
-of the plan. All runs named here are on the schematic; "not run yet" means what it says.
+of the plan, and cases 12 to 21 from the review of the first cut. The runs named for
+cases 1 to 11 were on the first cut's schematic unless they say otherwise; "not run
+yet" means what it says.
 
 .. list-table::
    :header-rows: 1
@@ -62,8 +64,9 @@ of the plan. All runs named here are on the schematic; "not run yet" means what 
      - BIAS_OK (IREF flowing and the DAC output in regulation) must be high for four
        clocks before the search starts, and the search restarts if it falls. Code 0 or
        63 raises CAL_FAIL.
-     - make powerup at tt, results in doc/power_up.rst. Not yet at slow_cold and
-       fast_hot. Logic bench (row logic_bench, no failure): BIAS_OK falling at four
+     - make powerup at tt, slow_cold and fast_hot with lna_core extracted, results in
+       doc/power_up.rst (VCC late has no result at tt, where ngspice stopped). Logic
+       bench (row logic_bench, no failure): BIAS_OK falling at four
        points of the search and once after CAL_DONE, short BIAS_OK pulses, the
        four-clock wait, and CAL_FAIL at both ends of the range and nowhere else.
    * - 6
@@ -161,7 +164,9 @@ are kept with the signal path's work.
        comparator pair doubled and the threshold offset carries the systematic terms.
        R_B is not raised (see the review of the split below). The replica's own draw
        is still the largest term.
-     - bias_mismatch met over the locked 10 samples; the 40-sample mismatch run in
+     - bias_mismatch over the locked 10 samples: met on the schematic (6.30 % at tt,
+       6.88 % at fast_hot), missed on the extracted core in sample 2 (13.26 % and
+       15.79 %, where the replica is drawn 0.716 of its area); the 40-sample run in
        ``doc/mismatch_results.rst`` gives its statistics. Still open against the aim of
        three deviations inside 7%, see "Missed limits" in the design notes.
    * - 19
