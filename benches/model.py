@@ -38,13 +38,14 @@ ac lin 1 140g 140g
 .endc
 """
 
-# Stage law: stage K's base is driven at its calibrated operating point with a 140 GHz
-# tone of stepped amplitude, and the law is the fundamental of the next stage's base
-# voltage (RFOUT's into 50 ohm for stage 4) against the base amplitude. The interstage
-# network and the next base are real, so the law holds the collector's swing into its
-# load and the next base's own loading. The next stage's collector is held at its
-# operating point, which leaves its Miller capacitance at the low-swing value. VB is
-# held at its calibrated level with the mirror off, and the idle stages are shorted.
+# Stage law: the fundamental of the next stage's base voltage (RFOUT's into 50 ohm for
+# stage 4) against the fundamental of the stage's own base voltage, at 140 GHz and the
+# calibrated bias. The base is driven through its own input network as in the chain,
+# from a current source at the previous collector (from 50 ohm at RFIN for stage 1), so
+# the law holds the base's own nonlinearity under a realistic drive, the collector's
+# swing into its load and the next base's loading. The next stage's collector is held at
+# its operating point, which leaves its Miller capacitance at the low-swing value. VB
+# is held at its calibrated level with the mirror off, and the other stages are off.
 LAW_AMPLITUDES = np.geomspace(5e-3, 0.5, 12)
 LAW_PERIODS = 12
 
@@ -105,16 +106,26 @@ def chain(code):
 
 
 def stage_deck(k, point, pwl):
-    """Stage K on its calibrated bias with its output network and the next base."""
+    """Stage K on its calibrated bias, driven through its input network, with its
+    output network and the next base as load."""
     ports = ["rfin", "rfout", "vb", "0", "0", "0", "vrep", "vref", "vcc", "vdd33", "0", "q0"]
     for j in STAGES:
         ports += [f"b{j}", f"bs{j}", f"c{j}", f"cs{j}", f"p{j}"] + ([f"q{j}"] if j < 4 else [])
     lines = ["Xcore " + " ".join(ports) + " lna_core",
              "Vvcc vcc 0 {vdd}", "Vvdd33 vdd33 0 {vdd33}", f"Vvb vb 0 {point['vb']:.10g}", "Icopy vref 0 20u",
-             f"Venvelope envelope 0 pwl({pwl})",
-             f"Bdrive b{k} 0 v = {point[k]['vb']:.10g} + v(envelope)*sin(2*pi*{model.CENTRE:g}*time)",
-             f"Vsense c{k} collector 0"]
-    used = {f"b{k}", f"c{k}"}
+             f"Venvelope envelope 0 pwl({pwl})", "Vscale scale 0 dc 1"]
+    tone = f"v(envelope)/v(scale)*sin(2*pi*{model.CENTRE:g}*time)"
+    if k == 1:
+        lines += [f"Bdrive drive 0 v = {tone}", "Vac drive source dc 0 ac 1", "Rsource source rfin 50",
+                  "Xm0 q0 b1 bs1 0 match0"]
+        used = {"rfin", "q0"}
+    else:
+        j = k - 1
+        lines += [f"Bdrive 0 c{j} i = {tone}", f"Iac 0 c{j} dc 0 ac 1",
+                  f"Xm{j} c{j} cs{j} p{j} q{j} b{k} bs{k} 0 match{j}"]
+        used = {f"c{j}", f"p{j}", f"q{j}"}
+    lines += [f"Vsense c{k} collector 0"]
+    used |= {f"b{k}", f"c{k}"}
     if k < 4:
         lines += [f"Xm{k} collector cs{k} p{k} q{k} b{k + 1} bs{k + 1} 0 match{k}",
                   f"Vnext c{k + 1} 0 {point[k + 1]['vc']:.10g}"]
@@ -134,8 +145,12 @@ def stage_law(k, point):
     pwl, windows = model.stepped_tone(LAW_AMPLITUDES, model.CENTRE, LAW_PERIODS)
     lines, out = stage_deck(k, point, pwl)
     period = 1 / model.CENTRE
+    # the drive is scaled by the small-signal transfer to the base, so that the
+    # envelope reads as the base amplitude
     lines += [".control", "op", "let ic = -i(Vsense)", "print ic",
-              f"tran {period / 40:.4e} {windows[-1][1]:.12e} 0 {period / 32:.4e}",
+              f"ac lin 1 {model.CENTRE:g} {model.CENTRE:g}", f"let scale = vm(b{k})", "print scale",
+              "alter Vscale dc = $&scale",
+              f"tran {period / 40:.4e} {windows[-1][1] + 2 * period:.12e} 0 {period / 32:.4e}",
               f"wrdata stage{k}.txt v(b{k}) v({out})", ".endc"]
     text = spice.run(f"stage{k}", "\n".join(lines), NETWORKS)
     # the stage must sit where the calibration left it
@@ -206,8 +221,7 @@ def main():
     for k in STAGES:
         law = stage_law(k, point)
         laws.append(law)
-        print(f"stage{k}_vsat_mv = {law['vsat'] * 1e3:.2f}")
-        print(f"stage{k}_p = {law['p']:.3f}")
+        print(f"stage{k}_a1db_mv = {law['a1db'] * 1e3:.2f}")
         print(f"stage{k}_law_rms_db = {law['rms_db']:.3f}")
 
     # fits
@@ -248,7 +262,7 @@ def main():
     pwl, windows = model.stepped_tone(amplitudes, model.CENTRE, SWEEP_PERIODS)
     period = 1 / model.CENTRE
     run_model("model_tran", MODEL_TRAN.format(card=text, osdi=osdi, pwl=pwl, frequency=model.CENTRE,
-                                              step=period / 64, stop=windows[-1][1]))
+                                              step=period / 64, stop=windows[-1][1] + 2 * period))
     data = np.loadtxt(where / "model_sweep.txt", ndmin=2)
     if data.shape[1] != 4:
         raise ValueError(f"model_sweep.txt: {data.shape[1]} columns, expected 4")

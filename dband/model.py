@@ -80,47 +80,69 @@ def stepped_tone(amplitudes, frequency, periods, ramp=2):
 def rapp(x, vsat, p):
     """Rapp's saturating law with unit slope at the origin."""
     x = np.asarray(x, float)
-    return x / (1 + (x * x / vsat ** 2) ** p) ** (0.5 / p)
+    return x / (1 + (np.abs(x) / vsat) ** (2 * p)) ** (0.5 / p)
 
 
-def rapp_fundamental(amplitude, vsat, p, points=256):
-    """Fundamental amplitude of rapp() driven by a sine of AMPLITUDE."""
+def law(x, soft, p_soft, vsat, p):
+    """A stage's law: a soft Rapp law for the gradual compression, then a hard one
+    for the clipping."""
+    return rapp(rapp(x, soft, p_soft), vsat, p)
+
+
+def law_fundamental(amplitude, soft, p_soft, vsat, p, points=256):
+    """Fundamental amplitude of law() driven by a sine of AMPLITUDE."""
     amplitude = np.atleast_1d(np.asarray(amplitude, float))
     phase = (np.arange(points) + 0.5) * 2 * np.pi / points
-    out = rapp(amplitude[:, None] * np.sin(phase), vsat, p)
+    out = law(amplitude[:, None] * np.sin(phase), soft, p_soft, vsat, p)
     return 2 * np.mean(out * np.sin(phase), axis=1)
 
 
 def fit_law(amplitude, output):
-    """Fit gain * rapp(x, vsat, p) to a stage's output fundamental against its
-    input amplitude. The sweep must compress the stage by at least 1 dB."""
+    """Fit gain * law() to a stage's output fundamental against its input amplitude.
+    The sweep must compress the stage by at least 1 dB. Points past 3 dB of
+    compression count a quarter, because a stage's share of the amplifier's 1 dB
+    point lies under it. Returns {gain, soft, p_soft, vsat, p, a1db, rms_db}, where
+    a1db is the input amplitude at 1 dB of compression."""
     amplitude = _rising("amplitude", amplitude)
     output = _finite("output", output, len(amplitude)).astype(float)
-    if len(amplitude) < 5:
-        raise ValueError("a law needs at least five amplitudes")
+    if len(amplitude) < 6:
+        raise ValueError("a law needs at least six amplitudes")
     if np.any(amplitude <= 0) or np.any(output <= 0):
         raise ValueError("amplitudes and outputs must be positive")
     gain_db = 20 * np.log10(output / amplitude)
     if gain_db[-1] > gain_db[0] - 1:
         raise ValueError(f"the stage compresses by only {gain_db[0] - gain_db[-1]:.2f} dB in the sweep")
+    weight = np.where(gain_db >= gain_db[0] - 3, 1.0, 0.25)
 
     def residual(x):
-        gain, vsat, p = np.exp(x)
-        return 20 * np.log10(gain * rapp_fundamental(amplitude, vsat, p) / amplitude) - gain_db
+        gain, *shape = np.exp(x)
+        return weight * (20 * np.log10(gain * law_fundamental(amplitude, *shape) / amplitude) - gain_db)
 
-    # the knee starts where the gain first falls 1 dB
+    gain = np.log(output[0] / amplitude[0])
     knee = amplitude[np.argmax(gain_db < gain_db[0] - 1)]
-    low = [np.log(output[0] / amplitude[0]) - 2, np.log(amplitude[0] / 10), 0.0]
-    high = [np.log(output[0] / amplitude[0]) + 2, np.log(amplitude[-1] * 10), np.log(10)]
+    # p of 0.55 and more keeps the law's slope continuous at zero
+    low = [gain - 2, np.log(amplitude[0]), np.log(0.55), np.log(amplitude[0] / 10), np.log(0.55)]
+    high = [gain + 2, np.log(amplitude[-1] * 1e3), np.log(20), np.log(amplitude[-1] * 10), np.log(20)]
     best = None
-    for p in (1.0, 2.0, 4.0):
-        start = [np.log(output[0] / amplitude[0]), np.log(knee), np.log(p)]
-        found = least_squares(residual, start, bounds=(low, high))
-        if best is None or found.cost < best.cost:
-            best = found
-    gain, vsat, p = np.exp(best.x)
-    return {"gain": float(gain), "vsat": float(vsat), "p": float(p),
-            "rms_db": float(np.sqrt(np.mean(best.fun ** 2)))}
+    for soft in (amplitude[-1], 10 * amplitude[-1]):
+        for p in (2.0, 5.0):
+            start = [gain, np.log(soft), 0.0, np.log(knee), np.log(p)]
+            found = least_squares(residual, start, bounds=(low, high))
+            if best is None or found.cost < best.cost:
+                best = found
+    gain, soft, p_soft, vsat, p = (float(value) for value in np.exp(best.x))
+
+    # 1 dB compression of the fitted law, by bisection on the log of the amplitude
+    def compression(a):
+        return 20 * np.log10(law_fundamental(a, soft, p_soft, vsat, p)[0] / a)
+    low_a, high_a = amplitude[0] / 100, amplitude[-1] * 10
+    if compression(high_a) > -1:
+        raise ValueError("the fitted law never compresses by 1 dB")
+    for _ in range(60):
+        middle = np.sqrt(low_a * high_a)
+        low_a, high_a = (middle, high_a) if compression(middle) > -1 else (low_a, middle)
+    return {"gain": gain, "soft": soft, "p_soft": p_soft, "vsat": vsat, "p": p, "a1db": float(np.sqrt(low_a * high_a)),
+            "rms_db": float(np.sqrt(np.mean((best.fun / weight) ** 2)))}
 
 
 # linear response
@@ -234,9 +256,9 @@ def model_card(fit, port_in, port_out, bases, laws, frequency=CENTRE):
         card[f"q{k}"] = q
     s21 = abs(response(fit, port_in, port_out, frequency))
     card["gm4"] = s21 * abs(Y0 + port_admittance(port_out, frequency)) / (2 * bases[3])
-    for k, law in enumerate(laws, 1):
-        card[f"vsat{k}"] = law["vsat"]
-        card[f"p{k}"] = law["p"]
+    for k, fitted in enumerate(laws, 1):
+        for name in ("soft", "p_soft", "vsat", "p"):
+            card[f"{name}{k}"] = fitted[name]
     return {name: float(value) for name, value in card.items()}
 
 

@@ -36,22 +36,40 @@ module tonic_dband(rfin, rfout, gnd);
     parameter real a_in = 1 from (0:inf);
     parameter real gm4 = 0.1 from (0:inf);
 
-    // stage laws: base amplitude of saturation and sharpness of the knee
+    // stage laws: a soft Rapp law (soft, p_soft) for the gradual compression, then
+    // a hard one (vsat, p) for the clipping, both in volts of base amplitude
+    parameter real soft1 = 1 from (0:inf);
+    parameter real p_soft1 = 1 from [0.55:inf);
     parameter real vsat1 = 0.3 from (0:inf);
-    parameter real p1 = 2 from [1:inf);
+    parameter real p1 = 2 from [0.55:inf);
+    parameter real soft2 = 1 from (0:inf);
+    parameter real p_soft2 = 1 from [0.55:inf);
     parameter real vsat2 = 0.3 from (0:inf);
-    parameter real p2 = 2 from [1:inf);
+    parameter real p2 = 2 from [0.55:inf);
+    parameter real soft3 = 1 from (0:inf);
+    parameter real p_soft3 = 1 from [0.55:inf);
     parameter real vsat3 = 0.3 from (0:inf);
-    parameter real p3 = 2 from [1:inf);
+    parameter real p3 = 2 from [0.55:inf);
+    parameter real soft4 = 1 from (0:inf);
+    parameter real p_soft4 = 1 from [0.55:inf);
     parameter real vsat4 = 0.3 from (0:inf);
-    parameter real p4 = 2 from [1:inf);
+    parameter real p4 = 2 from [0.55:inf);
 
-    // Rapp's law: slope 1 at the origin, flat at vsat beyond the knee
+    // Rapp's law: slope 1 at the origin, flat at vsat beyond the knee. The power of
+    // abs(x) keeps the slope finite at zero for any p above 0.5.
     analog function real saturate;
         input x, vsat, p;
         real x, vsat, p;
         begin
-            saturate = x / pow(1 + pow(x * x / (vsat * vsat), p), 0.5 / p);
+            saturate = x / pow(1 + pow(abs(x) / vsat, 2 * p), 0.5 / p);
+        end
+    endfunction
+
+    analog function real stage;
+        input x, soft, p_soft, vsat, p;
+        real x, soft, p_soft, vsat, p;
+        begin
+            stage = saturate(saturate(x, soft, p_soft), vsat, p);
         end
     endfunction
 
@@ -70,22 +88,22 @@ module tonic_dband(rfin, rfout, gnd);
 
         // stage 1 into the tank at stage 2's base
         I(base2, gnd) <+ V(base2, gnd) + q1 / w1 * ddt(V(base2, gnd)) + q1 * V(flux2, gnd)
-            - a1 * saturate(a_in * V(rfin, gnd), vsat1, p1);
+            - a1 * stage(a_in * V(rfin, gnd), soft1, p_soft1, vsat1, p1);
         I(flux2, gnd) <+ ddt(V(flux2, gnd)) / w1 - V(base2, gnd);
 
         // stage 2 into the tank at stage 3's base
         I(base3, gnd) <+ V(base3, gnd) + q2 / w2 * ddt(V(base3, gnd)) + q2 * V(flux3, gnd)
-            - a2 * saturate(V(base2, gnd), vsat2, p2);
+            - a2 * stage(V(base2, gnd), soft2, p_soft2, vsat2, p2);
         I(flux3, gnd) <+ ddt(V(flux3, gnd)) / w2 - V(base3, gnd);
 
         // stage 3 into the tank at stage 4's base
         I(base4, gnd) <+ V(base4, gnd) + q3 / w3 * ddt(V(base4, gnd)) + q3 * V(flux4, gnd)
-            - a3 * saturate(V(base3, gnd), vsat3, p3);
+            - a3 * stage(V(base3, gnd), soft3, p_soft3, vsat3, p3);
         I(flux4, gnd) <+ ddt(V(flux4, gnd)) / w3 - V(base4, gnd);
 
         // stage 4 into the output port
         I(rfout, gnd) <+ g_out * (V(rfout, gnd) + q_out / w_out * ddt(V(rfout, gnd)) + q_out * V(flux_out, gnd))
-            - gm4 * saturate(V(base4, gnd), vsat4, p4);
+            - gm4 * stage(V(base4, gnd), soft4, p_soft4, vsat4, p4);
         I(flux_out, gnd) <+ ddt(V(flux_out, gnd)) / w_out - V(rfout, gnd);
     end
 endmodule

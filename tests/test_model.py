@@ -59,17 +59,27 @@ def test_stepped_tone_windows_end_each_step():
 
 # stage law
 
-def test_law_fit_recovers_known_law():
-    amplitude, output = load("model_law.txt").T
+@pytest.mark.parametrize("name, gain, a1db", [("model_law.txt", 3.0, 0.162497), ("model_law_soft.txt", 2.0, 0.204909)])
+def test_law_fit_recovers_known_law(name, gain, a1db):
+    amplitude, output = load(name).T
     law = model.fit_law(amplitude, output)
-    assert law["gain"] == pytest.approx(3.0, rel=0.01)
-    assert law["vsat"] == pytest.approx(0.15, rel=0.02)
-    assert law["p"] == pytest.approx(2.5, rel=0.05)
-    assert law["rms_db"] < 0.01
+    assert law["gain"] == pytest.approx(gain, rel=0.01)
+    assert law["a1db"] == pytest.approx(a1db, rel=0.02)
+    assert law["rms_db"] < 0.02
+    shape = [law[key] for key in ("soft", "p_soft", "vsat", "p")]
+    assert law["gain"] * model.law_fundamental(amplitude, *shape) == pytest.approx(output, rel=3e-3)
 
 
 def test_law_fundamental_of_small_drive_is_linear():
-    assert model.rapp_fundamental(1e-4, 0.15, 2.0)[0] == pytest.approx(1e-4, rel=1e-6)
+    assert model.law_fundamental(1e-4, 0.4, 1.0, 0.15, 2.0)[0] == pytest.approx(1e-4, rel=1e-6)
+
+
+def test_law_fundamental_of_hard_clipping():
+    # a sharp Rapp law is nearly a clipper at vsat, whose fundamental for a drive A
+    # above vsat is A (2 / pi) (asin(vsat / A) + (vsat / A) sqrt(1 - (vsat / A)^2))
+    vsat = 0.1
+    clipper = 2 * (2 * vsat) / np.pi * (np.arcsin(0.5) + 0.5 * np.sqrt(0.75))
+    assert model.law_fundamental(2 * vsat, 1e3, 1.0, vsat, 20.0)[0] == pytest.approx(clipper, rel=0.01)
 
 
 def test_law_fit_needs_compression():
@@ -133,7 +143,7 @@ def test_model_card_swings_each_node_as_its_base():
     port_out = {"g": 25e-3, "f0": 170e9, "q": 0.8}
     fit = {"gain": 2.0, "tanks": [(100e9, 3.0), (130e9, 5.0), (165e9, 3.5)]}
     bases = [0.3, 0.5, 1.0, 1.8]
-    laws = [{"vsat": 0.1 * k, "p": k} for k in range(1, 5)]
+    laws = [{"soft": 1.0, "p_soft": 1.0, "vsat": 0.1 * k, "p": k} for k in range(1, 5)]
     card = model.model_card(fit, port_in, port_out, bases, laws)
     # the card's own chain at 140 GHz, as the Verilog-A writes it
     y0 = 1 / 50

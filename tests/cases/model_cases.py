@@ -16,9 +16,8 @@ PORT_OUT = (25e-3, 170e9, 0.8)
 GAIN = 2.0
 TANKS = [(100e9, 3.0), (130e9, 5.0), (165e9, 3.5)]
 
-# stage law: gain * rapp(x, vsat, p)
-LAW = (3.0, 0.15, 2.5)
-
+# stage laws: gain, then the soft and the hard Rapp law (vsat, p) in turn
+LAWS = {"model_law.txt": (3.0, (0.15, 2.5)), "model_law_soft.txt": (2.0, (0.4, 1.0), (0.2, 4.0))}
 
 def admittance(port, f):
     g, f0, q = port
@@ -41,18 +40,32 @@ def response():
                header=HEADER + "model_response.txt with one S21 value lost")
 
 
-def law():
+def rapp(x, vsat, p):
+    return x / (1 + (np.abs(x) / vsat) ** (2 * p)) ** (0.5 / p)
+
+
+def fundamental(amplitude, gain, stages):
     # the fundamental by FFT of the law over one period of a sine
-    gain, vsat, p = LAW
-    amplitude = np.geomspace(5e-3, 0.5, 12)
     phase = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
-    x = amplitude[:, None] * np.sin(phase)
-    out = gain * x / (1 + (x * x / vsat ** 2) ** p) ** (0.5 / p)
-    output = np.abs(np.fft.rfft(out, axis=1)[:, 1]) * 2 / len(phase)
-    np.savetxt(HERE / "model_law.txt", np.column_stack([amplitude, output]), fmt="%.12e",
-               header=HEADER + f"input amplitude (V), output fundamental (V); gain {gain}, vsat {vsat}, p {p}")
-    np.savetxt(HERE / "model_law_linear.txt", np.column_stack([amplitude, gain * amplitude]), fmt="%.12e",
-               header=HEADER + f"a stage that never compresses: gain {gain}")
+    out = np.atleast_1d(amplitude)[:, None] * np.sin(phase)
+    for vsat, p in stages:
+        out = rapp(out, vsat, p)
+    return gain * np.abs(np.fft.rfft(out, axis=1)[:, 1]) * 2 / len(phase)
+
+
+def law():
+    amplitude = np.geomspace(5e-3, 0.5, 12)
+    for name, (gain, *stages) in LAWS.items():
+        # 1 dB compression by bisection
+        low, high = 1e-4, 10.0
+        for _ in range(80):
+            middle = np.sqrt(low * high)
+            low, high = (middle, high) if fundamental(middle, gain, stages)[0] / middle > gain * 10 ** (-1 / 20) else (low, middle)
+        np.savetxt(HERE / name, np.column_stack([amplitude, fundamental(amplitude, gain, stages)]), fmt="%.12e",
+                   header=HEADER + f"input amplitude (V), output fundamental (V); gain {gain}, Rapp laws {stages}, "
+                   f"1 dB compression at {low:.6g} V")
+    np.savetxt(HERE / "model_law_linear.txt", np.column_stack([amplitude, 3.0 * amplitude]), fmt="%.12e",
+               header=HEADER + "a stage that never compresses: gain 3.0")
 
 
 def waveform():
