@@ -4,6 +4,8 @@ CONFIG := signoff/tonic_dband.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 CORNERS := tt slow_cold fast_hot
+comma := ,
+space := $(subst ,, )
 
 # Python packages of the measurement scripts, in a virtual environment of the
 # project's own. Its bin folder goes first on PATH, so the python3 that signoff's
@@ -17,7 +19,7 @@ include rtl/cosim.mk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE := signoff/core.toml
 
-.PHONY: all venv typ corners cal powerup powerup-ramp crossed hv device lineq test gds layout extract model datasheet clean
+.PHONY: all venv typ corners cal powerup powerup-ramp crossed hv device lineq test gds layout extract model compression datasheet clean
 
 all: cosim venv
 
@@ -34,8 +36,9 @@ typ: cosim venv
 	$(SIM) sparam --corner tt
 
 # the same at every corner, then the start-up transient over the rows' 10 mismatch
-# samples, and the mismatch bench over 40 samples at tt and fast_hot with the code
-# spread and the worst stage's statistics (recorded in doc/mismatch_results.rst)
+# samples, the mismatch bench over 40 samples at tt and fast_hot with the code
+# spread and the worst stage's statistics (recorded in doc/mismatch_results.rst),
+# and the model bench at every corner with its Touchstone files in build/touchstone
 EXTRA := signoff/extra/tonic_dband_extra.toml
 MISMATCH_SAMPLES := 40
 MISMATCH_OUT := build/signoff/mismatch$(MISMATCH_SAMPLES)
@@ -47,6 +50,9 @@ corners: cosim venv gds
 	for corner in tt fast_hot; do python3 -m dband.mismatch build/signoff/startup10/spec/startup/$${corner}_sample_*/run.log || exit 1; done
 	signoff sim $(EXTRA) mismatch --corner tt,fast_hot --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out $(MISMATCH_OUT)
 	for corner in tt fast_hot; do python3 -m dband.mismatch $(MISMATCH_OUT)/spec/mismatch/$${corner}_sample_*/run.log || exit 1; done
+	$(SIM) model --corner $(subst $(space),$(comma),$(CORNERS)) --out build/model
+	mkdir -p build/touchstone
+	for corner in $(CORNERS); do cp build/model/spec/model/$$corner/tonic_dband_$$corner.s2p build/touchstone/ || exit 1; done
 
 # start-up transient with cal_sar in d_cosim: final code and stage currents
 cal: cosim venv
@@ -121,7 +127,17 @@ extract:
 doc/lna_core.png: build/layout/lna_core.gds layout/snapshot.py
 	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@
 
-model datasheet:
+# the model fitted and simulated at typical: S21 against the transistors, the 3 dB
+# bandwidth and the input 1 dB compression point (doc/model.rst)
+model: cosim venv gds
+	$(SIM) model --corner tt
+
+# the transistors' own input 1 dB compression point at 140 GHz and typical, outside
+# CI, recorded beside the model's in doc/model.rst
+compression: cosim venv gds
+	signoff sim $(EXTRA) compression --corner tt --out build/compression
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean: cosim-clean
