@@ -17,7 +17,6 @@ from dband import bench, model, rf, spice  # noqa: E402
 VERILOG_A = spice.ROOT / "model/tonic_dband.va"
 NETWORKS = ["circuits/lines.sp", "circuits/networks.sp"]
 STAGES = range(1, 5)
-STUB = "l.xdut.xchain.xm{k}.xsc{k}.xl.l1#branch"
 
 # calibrated chain: operating point, S-parameters and each base's swing at 140 GHz
 CHAIN = """
@@ -31,6 +30,8 @@ print vb_dc
 {dc}
 sp lin 41 130g 150g
 wrdata chain_band.txt S_1_1 S_2_1 S_1_2 S_2_2
+sp lin 381 60g 250g
+wrdata chain_fine.txt S_1_1 S_2_1 S_1_2 S_2_2
 sp dec 100 10meg 300g
 wrdata chain_wide.txt S_1_1 S_2_1 S_1_2 S_2_2
 ac lin 1 140g 140g
@@ -89,10 +90,11 @@ wrdata model_sweep.txt v(source) v(rfout)
 def chain(code):
     """S-parameters of the calibrated chain, each stage's operating point and each
     base's swing at 140 GHz for a volt of source."""
-    dc = "\n".join(f"let vb{k} = v(xdut.xchain.b{k})\nlet vc{k} = v(xdut.xchain.c{k})\nlet ic{k} = -{STUB.format(k=k)}\n"
+    stubs = collector_stubs()
+    dc = "\n".join(f"let vb{k} = v(xdut.xchain.b{k})\nlet vc{k} = v(xdut.xchain.c{k})\nlet ic{k} = -{stubs[k]}\n"
                    f"print vb{k} vc{k} ic{k}" for k in STAGES)
     ac = "\n".join(f"let base{k} = vm(xdut.xchain.b{k})\nprint base{k}" for k in STAGES)
-    stubs = " ".join(STUB.format(k=k) for k in STAGES)
+    stubs = " ".join(stubs.values())
     text = spice.run("chain", bench.static(code) + CHAIN.format(stubs=stubs, dc=dc, ac=ac), bench.HIERARCHY)
     found = spice.values(text)
     point = {"vb": found["vb_dc"]}
@@ -105,9 +107,50 @@ def chain(code):
     return point
 
 
+def chain_networks():
+    """The matching networks as rf_chain wires them, by the node each starts from (q0
+    for the input network, c1 to c4 after each stage): {node: (instance, nodes,
+    subcircuit)}."""
+    networks = {}
+    for line in (spice.ROOT / "circuits/rf_chain.sp").read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower().startswith("x") and words[-1] != "lna_core":
+            networks[words[1]] = (words[0], ["0" if node == "gnd" else node for node in words[1:-1]], words[-1])
+    missing = [node for node in ["q0", "c1", "c2", "c3", "c4"] if node not in networks]
+    if missing:
+        raise spice.SimulationError(f"rf_chain has no network from {', '.join(missing)}")
+    return networks
+
+
+def collector_stubs():
+    """Each stage's probe of its collector current: the first inductor of the stub
+    that the network after the stage hangs on its collector port. At DC the series
+    line ends on a DC block, so the stub carries it all."""
+    subcircuits = {}
+    name = None
+    for line in (spice.ROOT / "circuits/networks.sp").read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            name, subcircuits[words[1]] = words[1], (words[2], [])
+        elif name and words and words[0].lower().startswith("x"):
+            subcircuits[name][1].append(words)
+    probes = {}
+    for k in STAGES:
+        instance, _, network = chain_networks()[f"c{k}"]
+        if network not in subcircuits:
+            raise spice.SimulationError(f"networks.sp has no subcircuit {network}")
+        port, lines = subcircuits[network]
+        stubs = [words[0] for words in lines if words[1] == port and [w for w in words if "=" not in w][-1] == "stub"]
+        if len(stubs) != 1:
+            raise spice.SimulationError(f"{network} has {len(stubs)} stubs on its port {port}")
+        probes[k] = f"l.xdut.xchain.{instance}.{stubs[0]}.xl.l1#branch".lower()
+    return probes
+
+
 def stage_deck(k, point, pwl):
     """Stage K on its calibrated bias, driven through its input network, with its
-    output network and the next base as load."""
+    output network and the next base as load, each network as rf_chain wires it."""
+    networks = chain_networks()
     ports = ["rfin", "rfout", "vb", "0", "0", "0", "vrep", "vref", "vcc", "vdd33", "0", "q0"]
     for j in STAGES:
         ports += [f"b{j}", f"bs{j}", f"c{j}", f"cs{j}", f"p{j}"] + ([f"q{j}"] if j < 4 else [])
@@ -116,25 +159,27 @@ def stage_deck(k, point, pwl):
              f"Venvelope envelope 0 pwl({pwl})", "Vscale scale 0 dc 1"]
     tone = f"v(envelope)/v(scale)*sin(2*pi*{model.CENTRE:g}*time)"
     if k == 1:
-        lines += [f"Bdrive drive 0 v = {tone}", "Vac drive source dc 0 ac 1", "Rsource source rfin 50",
-                  "Xm0 q0 b1 bs1 0 match0"]
-        used = {"rfin", "q0"}
+        lines += [f"Bdrive drive 0 v = {tone}", "Vac drive source dc 0 ac 1", "Rsource source rfin 50"]
+        before = "q0"
     else:
-        j = k - 1
-        lines += [f"Bdrive 0 c{j} i = {tone}", f"Iac 0 c{j} dc 0 ac 1",
-                  f"Xm{j} c{j} cs{j} p{j} q{j} b{k} bs{k} 0 match{j}"]
-        used = {f"c{j}", f"p{j}", f"q{j}"}
-    lines += [f"Vsense c{k} collector 0"]
-    used |= {f"b{k}", f"c{k}"}
+        before = f"c{k - 1}"
+        lines += [f"Bdrive 0 {before} i = {tone}", f"Iac 0 {before} dc 0 ac 1"]
+    _, nodes, name = networks[before]
+    lines += ["Xbefore " + " ".join(nodes) + f" {name}"]
+    _, nodes, name = networks[f"c{k}"]
+    lines += [f"Vsense c{k} collector 0", "Xafter collector " + " ".join(nodes[1:]) + f" {name}"]
+    used = set(networks[before][1]) | set(nodes) | {f"b{k}"} | ({"rfin"} if k == 1 else set())
     if k < 4:
-        lines += [f"Xm{k} collector cs{k} p{k} q{k} b{k + 1} bs{k + 1} 0 match{k}",
-                  f"Vnext c{k + 1} 0 {point[k + 1]['vc']:.10g}"]
-        used |= {f"p{k}", f"q{k}", f"b{k + 1}", f"c{k + 1}"}
         out = f"b{k + 1}"
+        if out not in used:
+            raise spice.SimulationError(f"the network after stage {k} does not reach {out}")
+        lines += [f"Vnext c{k + 1} 0 {point[k + 1]['vc']:.10g}"]
+        used.add(f"c{k + 1}")
     else:
-        lines += ["Xm4 collector cs4 p4 0 match4", "Rload rfout 0 50"]
-        used |= {"p4", "rfout"}
+        # RFOUT is reached through the core's own DC block
+        lines += ["Rload rfout 0 50"]
         out = "rfout"
+        used.add(out)
     idle = ["rfin", "rfout", "q0"] + [f"{node}{j}" for j in STAGES for node in ("b", "c", "p")] + ["q1", "q2", "q3"]
     lines += [f"Ridle_{node} {node} 0 1" for node in idle if node not in used]
     return lines, out
@@ -209,13 +254,17 @@ def main():
     # transistors
     point = chain(code)
     band = rf.read_wrdata(where / "chain_band.txt")
+    fine = rf.read_wrdata(where / "chain_fine.txt")
     wide = rf.read_wrdata(where / "chain_wide.txt")
-    frequency, first = np.unique(np.concatenate([band.f, wide.f]), return_index=True)
+    frequency, first = np.unique(np.concatenate([band.f, fine.f, wide.f]), return_index=True)
     touchstone = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"),
-                              s=np.concatenate([band.s, wide.s])[first], z0=50, name=f"tonic_dband_{corner}")
+                              s=np.concatenate([band.s, fine.s, wide.s])[first], z0=50, name=f"tonic_dband_{corner}")
     touchstone.write_touchstone(filename=f"tonic_dband_{corner}", dir=str(where))
     s21_db = rf.s21_at_db(band, model.CENTRE)
     print(f"s21_140_db = {s21_db:.4f}")
+    span = model.span_3db(fine.f, 20 * np.log10(np.abs(fine.s[:, 1, 0])))
+    print(f"chain_peak_ghz = {span['peak_hz'] / 1e9:.2f}")
+    print(f"chain_bw_ghz = {(span['high'] - span['low']) / 1e9:.3f}")
 
     laws = []
     for k in STAGES:

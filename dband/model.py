@@ -12,6 +12,13 @@ BAND_WEIGHT = 3.0
 TANKS = 3
 
 
+def _solve(residual, start, bounds):
+    found = least_squares(residual, start, bounds=bounds)
+    if not found.success or not np.all(np.isfinite(found.fun)):
+        raise ValueError(f"the fit did not converge: {found.message}")
+    return found
+
+
 def _rising(name, values):
     values = np.asarray(values, float)
     if values.ndim != 1 or len(values) < 2:
@@ -127,7 +134,7 @@ def fit_law(amplitude, output):
     for soft in (amplitude[-1], 10 * amplitude[-1]):
         for p in (2.0, 5.0):
             start = [gain, np.log(soft), 0.0, np.log(knee), np.log(p)]
-            found = least_squares(residual, start, bounds=(low, high))
+            found = _solve(residual, start, (low, high))
             if best is None or found.cost < best.cost:
                 best = found
     gain, soft, p_soft, vsat, p = (float(value) for value in np.exp(best.x))
@@ -188,7 +195,7 @@ def fit_port(frequency, reflection, span=FIT_SPAN):
     high = [np.log(1.0), np.log(400e9), np.log(30)]
     # A tank of g and q reflects exactly as much as one of Y0^2/g and q g/Y0, so both
     # sides of the match are fitted, and the phase of the reflection picks one.
-    found = [least_squares(residual, [np.log(g), np.log(CENTRE), 0.0], bounds=(low, high)) for g in (Y0 / 2, 2 * Y0)]
+    found = [_solve(residual, [np.log(g), np.log(CENTRE), 0.0], (low, high)) for g in (Y0 / 2, 2 * Y0)]
     least = min(fit.cost for fit in found)
 
     def phase_error(fit):
@@ -230,7 +237,7 @@ def fit_response(frequency, s21, port_in, port_out, span=FIT_SPAN, tanks=TANKS):
         start += [np.log(f0), np.log(2.0)]
     low = [-10.0] + [np.log(30e9), np.log(0.3)] * tanks
     high = [10.0] + [np.log(400e9), np.log(30)] * tanks
-    found = least_squares(residual, start, bounds=(low, high))
+    found = _solve(residual, start, (low, high))
     fit = unpack(found.x)
     fit["tanks"] = sorted((float(f0), float(q)) for f0, q in fit["tanks"])
     fit["gain"] = float(fit["gain"])

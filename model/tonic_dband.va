@@ -39,21 +39,21 @@ module tonic_dband(rfin, rfout, gnd);
     // stage laws: a soft Rapp law (soft, p_soft) for the gradual compression, then
     // a hard one (vsat, p) for the clipping, both in volts of base amplitude
     parameter real soft1 = 1 from (0:inf);
-    parameter real p_soft1 = 1 from [0.55:inf);
+    parameter real p_soft1 = 1 from (0.5:inf);
     parameter real vsat1 = 0.3 from (0:inf);
-    parameter real p1 = 2 from [0.55:inf);
+    parameter real p1 = 2 from (0.5:inf);
     parameter real soft2 = 1 from (0:inf);
-    parameter real p_soft2 = 1 from [0.55:inf);
+    parameter real p_soft2 = 1 from (0.5:inf);
     parameter real vsat2 = 0.3 from (0:inf);
-    parameter real p2 = 2 from [0.55:inf);
+    parameter real p2 = 2 from (0.5:inf);
     parameter real soft3 = 1 from (0:inf);
-    parameter real p_soft3 = 1 from [0.55:inf);
+    parameter real p_soft3 = 1 from (0.5:inf);
     parameter real vsat3 = 0.3 from (0:inf);
-    parameter real p3 = 2 from [0.55:inf);
+    parameter real p3 = 2 from (0.5:inf);
     parameter real soft4 = 1 from (0:inf);
-    parameter real p_soft4 = 1 from [0.55:inf);
+    parameter real p_soft4 = 1 from (0.5:inf);
     parameter real vsat4 = 0.3 from (0:inf);
-    parameter real p4 = 2 from [0.55:inf);
+    parameter real p4 = 2 from (0.5:inf);
 
     // Rapp's law: slope 1 at the origin, flat at vsat beyond the knee. The power of
     // abs(x) keeps the slope finite at zero for any p above 0.5.
