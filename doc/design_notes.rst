@@ -433,6 +433,69 @@ Fit model and bench on the extracted core
   coupling to other nets, the bias nodes' coupling to their damping nodes) is taken as
   capacitance to ground, which errs on the safe side.
 
+Model
+-----
+
+Stage law with the base held by a voltage source
+  The first stage laws drove each base directly with an ideal source at its
+  calibrated operating point. The model then read an input 1 dB compression point of
+  -15.18 dBm at tt (model bench, ``--out build/sim-model``, a run since replaced)
+  against -19.43 dBm on the transistors (``make compression``). An ideal source hides
+  the base's own nonlinearity and the harmonic currents that its network must carry,
+  and stages 1, 3 and 4 stayed within 0.4 dB of small signal up to 140 mV of base
+  swing (scratch decks of each stage at tt). Each base is now driven through
+  its own input network from a current source at the previous collector (from 50 ohm
+  at RFIN for stage 1), as in the chain, and the laws compress gradually from about
+  40 mV.
+
+One Rapp law a stage
+  With the new drive a single Rapp law a stage still gave -16.10 dBm (model bench at
+  tt in a scratch run that took the calibration's code 33 from an earlier run). The
+  measured laws, composed directly with the chain's base swings, gave -19.9 dBm, so
+  the laws were right and their form was not: the stages compress gradually and then
+  clip, which one Rapp law cannot follow. Each stage now has a soft Rapp law followed
+  by a hard one, fitted with the points past 3 dB of compression counted a quarter,
+  and the model reads -19.72 dBm.
+
+VB from the mirror's own node
+  Holding the mirror's node x at its calibrated voltage in the stage decks, in place
+  of VB itself, left VB at 1.210 V against 1.183 V, because the DAC's 20 uA bleed on VB
+  was missing, and stage 4 drew 5.33 mA. The transient then stopped with "timestep too
+  small" on the mirror's reference HBT. The decks now hold VB at its calibrated level
+  with the mirror off, and check that the stage draws within 2% of its calibrated
+  current.
+
+Bias tees of 1 H and 1 F in a transient
+  Bias tees of 1 H and 1 F on the idle stages stopped the stage decks with "timestep
+  too small" at the first corner of the tone's envelope, at an idle stage's emitter.
+  At a 0.2 ps step a 1 F capacitor stamps about 1e13 S. The idle stages are now off
+  with their bases and collectors tied to ground, and no deck uses a bias tee.
+
+Compression run stopped at its last point
+  The first run of the transistors' compression bench stopped with "timestep too
+  small" at 5.571 ns, its stop time, where the envelope's last corner fell. Every
+  stepped run now goes on two periods past its last window.
+
+Port fit on the wrong side of the match
+  A tank of g and q reflects exactly as much as one of Y0^2/g and q g/Y0, so a fit of
+  abs(S11) alone can land on either (found by the test case with known tanks). Both
+  are fitted, and the one whose complex S11 lies closer to the transistors' is taken.
+
+Stage decks took the networks by name
+  The stage decks built each network from its name (match2 after stage 2), so a chain
+  that wired the networks otherwise would have reached the S-parameters but not the
+  laws. Found while planting a fault that exchanged M2 and M3. The decks now read
+  each network and its nodes from rf_chain.
+
+Planted fault voided the start-up bench
+  The first circuit fault for the model exchanged networks M2 and M3 in rf_chain. The
+  gain at 140 GHz fell to 13.68, 11.30 and 14.49 dB at tt, slow_cold and fast_hot, but
+  the start-up bench reads each stage's current on its collector stub by instance name
+  (``xm2.xsc2``), which the exchange renames. ngspice stopped on the missing vector and
+  row job gave no value, which the faults check counts as a crash and not as a catch
+  (``signoff run signoff/tonic_dband.toml --only faults``, ``build/faults``). The
+  planted fault now lengthens one line of M2, which leaves every name in place.
+
 Missed limits
 -------------
 
