@@ -30,7 +30,7 @@ print vb_dc
 {dc}
 sp lin 41 130g 150g
 wrdata chain_band.txt S_1_1 S_2_1 S_1_2 S_2_2
-sp lin 381 60g 250g
+sp lin 481 60g 300g
 wrdata chain_fine.txt S_1_1 S_2_1 S_1_2 S_2_2
 sp dec 100 10meg 300g
 wrdata chain_wide.txt S_1_1 S_2_1 S_1_2 S_2_2
@@ -63,7 +63,7 @@ V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 pre_osdi {osdi}
 sp lin 41 130g 150g
 wrdata model_band.txt S_1_1 S_2_1 S_1_2 S_2_2
-sp lin 2001 50g 250g
+sp lin 2501 50g 300g
 wrdata model_fine.txt S_1_1 S_2_1 S_1_2 S_2_2
 sp dec 100 10meg 300g
 wrdata model_wide.txt S_1_1 S_2_1 S_1_2 S_2_2
@@ -304,7 +304,7 @@ def main():
     else:
         # a span that leaves out 140 GHz is no bandwidth of this amplifier
         print(f"model: the 3 dB span about the in-band peak, {span['low'] / 1e9:.2f} to "
-              f"{span['high'] / 1e9:.2f} GHz, leaves out 140 GHz")
+              f"{span['high'] / 1e9:.2f} GHz, leaves out 140 GHz", file=sys.stderr)
         print("bw_3db_ghz = 0")
 
     amplitudes = np.sqrt(8 * model.Z0 * 1e-3 * 10 ** (SWEEP_DBM / 10))

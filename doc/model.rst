@@ -51,7 +51,7 @@ and the other blocks as schematic:
 
 1. Calibration of the whole IP with cal_sar in d_cosim, as in the sparam bench.
 2. The analog top with the found code held static: the operating point, ``.sp`` from
-   10 MHz to 300 GHz (and 60 to 250 GHz and 130 to 150 GHz on finer steps), and
+   10 MHz to 300 GHz (and 60 to 300 GHz and 130 to 150 GHz on finer steps), and
    ``.ac`` at 140 GHz for each stage's base swing for a volt of source.
 3. Each stage's law, in a transient of lna_core with one or two networks. The stage
    is biased as calibrated (VB held at its calibrated level, the mirror off) and
@@ -85,9 +85,9 @@ soft, p_soft, vsat, p (each stage)  that stage's law, fitted by its describing f
 The model's S21 is therefore the fitted curve, and s21_error_db is the fit's error at
 140 GHz. The 3 dB bandwidth is the span about the greatest S21 inside 130 to 150 GHz
 over which S21 stays no more than 3 dB under it, with its edges interpolated on 0.1
-GHz steps of the model; a span that leaves out 140 GHz prints 0. The input 1 dB
-compression point is the available input power at which the gain has fallen 1 dB
-under its value at -40 dBm.
+GHz steps of the model. A span that leaves out 140 GHz prints 0, with a line on stderr
+that gives the span. The input 1 dB compression point is the available input power at
+which the gain has fallen 1 dB under its value at -40 dBm.
 
 Results
 -------
@@ -183,8 +183,8 @@ lost gain. Row job (gain at 140 GHz after calibration, at least 16 dB) catches i
 every corner: the start-up bench on the same copy (``signoff sim
 signoff/tonic_dband.toml startup --corner tt,slow_cold,fast_hot --samples 0 --out
 build/startup-fault``) reads 13.18, 9.21 and 15.76 dB at tt, slow_cold and fast_hot,
-against 20.62, 16.39 and 24.66 dB in the sign-off run that the README records, with every stage current still
-within 0.15% of 5 mA.
+against 20.62, 16.39 and 24.66 dB in the sign-off run that the README records, with
+every stage current still within 0.15% of 5 mA.
 
 Limits of the model
 -------------------
