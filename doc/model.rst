@@ -4,8 +4,8 @@ Behavioural model
 ``model/tonic_dband.va`` models the whole amplifier between RFIN, RFOUT and ground in
 Verilog-A, for OpenVAF and ngspice. It gives S21, S11 and S22 from 10 MHz to 300 GHz
 and compression at any drive, and it runs a power sweep in about a second where the
-transistors take minutes. It holds no number of its own: the model bench
-(``benches/model.py``) simulates the calibrated circuit at a corner, fits every
+transistors take minutes. Every parameter comes from the model bench
+(``benches/model.py``), which simulates the calibrated circuit at a corner, fits every
 parameter to it, compiles the model and simulates it, all in one run. ``make model``
 runs it at tt, and ``make corners`` at every corner, with each corner's calibrated
 transistor S-parameters written to ``build/touchstone/tonic_dband_CORNER.s2p``.
@@ -94,8 +94,10 @@ Results
 
 All figures come from ``signoff sim signoff/tonic_dband.toml model --corner CORNER
 --out build/sim-model`` (``build/sim-model-sc`` at slow_cold and ``build/sim-model-fh``
-at fast_hot). "Extracted" marks a figure of the transistors, with lna_core extracted
-(capacitance only) and the bias blocks as schematic; "model" marks one of the model.
+at fast_hot), and ``make model`` gave the same figures at tt again
+(``build/signoff/tonic_dband.sim.model``). "Extracted" marks a figure of the
+transistors, with lna_core extracted (capacitance only) and the bias blocks as
+schematic, and "model" marks one of the model.
 
 ===========================================  =========  =======  =========  ========
 Figure                                       Source     tt       slow_cold  fast_hot
@@ -124,10 +126,13 @@ The bandwidth at fast_hot misses the specification's stretch figure of 25 GHz, w
 gates nothing, and the transistors' own span (from the chain's S21 on 0.5 GHz steps,
 printed as chain_bw_ghz) misses it there too. The model's spans are 0.5 to 1 GHz
 narrower than the transistors'. The stage laws' 1 dB points are those of the fitted
-laws, at the stage's own base. The model's S11 is fitted on magnitude alone and reads 2 to 3 dB above
-the transistors' greatest in the band (-14.77, -19.24 and -8.67 dB from the sparam
-bench), because a single tank cannot follow the rotation of the real S11 across the
-band.
+laws, at the stage's own base.
+
+The model's S11 is fitted on magnitude alone, and its greatest in the band reads 1.9
+to 2.7 dB above the transistors' (-14.77, -19.24 and -8.67 dB from the sparam bench,
+as the README records), because a single tank cannot follow the rotation of the real
+S11 across the band. At fast_hot the model's -6.77 dB is therefore above the -7 dB
+that row s11 holds the transistors to.
 
 Compression on the transistors
 ------------------------------
@@ -149,8 +154,9 @@ Input 1 dB compression (dBm)                 model      -19.72
 
 The two agree within 0.3 dB. The compression is gradual on the transistors: the gain
 is 0.45 dB down at -23 dBm and 3.05 dB down at -14 dBm, and the output saturates
-near +4.1 dBm. Both sweeps step the power every few hundred picoseconds, so the bias lines
-(0.7 us on the bases) hold their operating point, as they do for a modulated signal.
+near +4.1 dBm. Both sweeps step the power every few hundred picoseconds, so the bias
+lines (0.7 us on the bases) hold their operating point, as they do for a modulated
+signal.
 Under a steady tone the bases would settle to another point over microseconds, which
 neither run covers.
 
@@ -172,12 +178,15 @@ Model against transistors at 140 GHz (dB)               0.054    0.087
 3 dB span (GHz)                              model      120.19   96.84
                                                         to       to
                                                         146.92   148.70
+3 dB bandwidth (GHz)                         extracted  27.77    66.71
 3 dB bandwidth (GHz)                         model      26.73    51.86
 Input 1 dB compression (dBm)                 model      -19.72   -14.81
 ===========================================  =========  =======  ============
 
 The fault costs 7.5 dB of gain at 140 GHz, and the lobe under the band rises to
-within 3 dB of the in-band peak, so the span runs down to 97 GHz. The model follows
+within 3 dB of the in-band peak, so the span runs down to 97 GHz in the model. The
+transistors' span runs lower still, to 82 GHz, into the lobe near 85 GHz that the model
+leaves out. The model follows
 the transistors within 0.1 dB at 140 GHz, and its compression point rises with the
 lost gain. Row job (gain at 140 GHz after calibration, at least 16 dB) catches it at
 every corner: the start-up bench on the same copy (``signoff sim
