@@ -167,7 +167,8 @@ The planted circuit fault (``tests/faults/line_length_decimal.patch``, the line 
 DC block C2 to stage 3's base at 50 degrees in place of 5.0) moves every figure of the
 model. The model bench ran once at tt on a copy of the project with the patch applied
 (``signoff sim signoff/tonic_dband.toml model --corner tt --out
-build/sim-model-fault`` in that copy):
+build/sim-model-fault`` in that copy, whose run folders were then kept in this
+worktree's ``build/``):
 
 ===========================================  =========  =======  ============
 Figure at tt                                 Source     Clean    Under fault
