@@ -168,7 +168,7 @@ DC block C2 to stage 3's base at 50 degrees in place of 5.0) moves every figure 
 model. The model bench ran once at tt on a copy of the project with the patch applied
 (``signoff sim signoff/tonic_dband.toml model --corner tt --out
 build/sim-model-fault`` in that copy, whose run folders were then kept in this
-worktree's ``build/``):
+project's ``build/``):
 
 ===========================================  =========  =======  ============
 Figure at tt                                 Source     Clean    Under fault
