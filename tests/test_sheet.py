@@ -85,3 +85,31 @@ def test_agree_within_tolerance(first, second):
 def test_disagreement_fails(first, second):
     with pytest.raises(ValueError):
         sheet.agree("nf", first, second, 0.001)
+
+
+def test_power_sweep_reads_both_columns(tmp_path):
+    path = tmp_path / "sweep_dbm.txt"
+    path.write_text("# available input power (dBm), output power into 50 ohm (dBm)\n"
+                    "-40 -20\n-30 -10.5\n-20 -2\n")
+    input_dbm, output_dbm = sheet.power_sweep(path)
+    assert list(input_dbm) == [-40, -30, -20]
+    assert list(output_dbm - input_dbm) == pytest.approx([20, 19.5, 18])
+
+
+def test_power_sweep_refuses_a_falling_input(tmp_path):
+    path = tmp_path / "sweep_dbm.txt"
+    path.write_text("-20 -2\n-30 -10.5\n-40 -20\n")
+    with pytest.raises(ValueError):
+        sheet.power_sweep(path)
+
+
+def test_power_sweep_refuses_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        sheet.power_sweep(tmp_path / "none.txt")
+    path = tmp_path / "sweep_dbm.txt"
+    path.write_text("-40 -20 7\n-30 -10.5 7\n-20 -2 7\n")
+    with pytest.raises(ValueError):
+        sheet.power_sweep(path)
+    path.write_text("-40 -20\n-30 nan\n-20 -2\n")
+    with pytest.raises(ValueError):
+        sheet.power_sweep(path)
