@@ -86,8 +86,9 @@ that failed is on the pending list.
 
 ## Set-up and daily use
 
-On a fresh machine with the kit under `$PDK_ROOT` and ngspice, Verilator, Magic, Netgen,
-KLayout and signoff on the path, two commands do all the set-up and checking:
+On a fresh machine with the kit under `$PDK_ROOT`, the stock OpenROAD flow under
+`$FLOW_HOME`, and ngspice, Verilator, Icarus Verilog, OpenVAF, Magic, Netgen, KLayout,
+OpenROAD, Yosys and signoff on the path, two commands do all the set-up and checking:
 
     make typ     # calibration, then S21, S11, noise figure and power at typical
     make test    # pytest, then signoff run on every configuration in signoff/
@@ -100,7 +101,7 @@ checks that the tools are there and calls `make test`.
 | Target | What it does |
 |---|---|
 | `make typ` | sparam bench at tt: calibration, then S21, S11, noise figure, mu and power |
-| `make corners` | sparam at every corner, the start-up transient over 10 mismatch samples at tt and fast_hot, and the mismatch bench over 40 samples with its statistics |
+| `make corners` | sparam at every corner, the start-up transient over 10 mismatch samples at tt and fast_hot, the mismatch bench over 40 samples with its statistics, and the model bench at every corner with a Touchstone file of the calibrated amplifier for each (`build/touchstone/`) |
 | `make cal` | start-up transient at tt: final code, stage currents, gain at 140 GHz |
 | `make powerup CORNER=C` | start-up with VDD33 late, VCC late, IREF missing and reset in the search (`doc/power_up.rst`) |
 | `make powerup-ramp CORNER=C` | start-up with VDD33 and IREF ramped over 1 ms, over two hours of one core |
@@ -116,7 +117,8 @@ checks that the tools are there and calls `make test`.
 | `make layout` | `make gds`, then DRC and LVS of lna_core through signoff (`doc/layout.rst`) |
 | `make extract` | the extracted lna_core netlist, capacitance only (`build/extracted/lna_core.spice`) |
 | `make datasheet` | fresh runs under `build/datasheet`, then the plots of `doc/datasheet.rst` (S-parameters, noise figure, mu, calibration, compression) |
-| `make model` | not built yet |
+| `make model` | the model bench at tt: the Verilog-A model fitted to the calibrated circuit and simulated, printing S21 against the transistors, the 3 dB bandwidth and the input 1 dB compression point (`doc/model.rst`) |
+| `make compression` | the transistors' own input 1 dB compression point at 140 GHz and tt, outside CI (`doc/model.rst`) |
 
 ## Layout of the repository
 
@@ -129,6 +131,7 @@ checks that the tools are there and calls `make test`.
 | `dband/` | measurement code (S-parameters, mu, noise figure, interstage test, ripple, loop gain) |
 | `design/` | the network fit that writes `circuits/networks.sp` |
 | `signoff/` | the configurations of the whole circuit and of the drawn core, the copies of the locked limits, the pending list, and in `extra/` the runs outside CI |
-| `doc/` | design notes, the design review table, the power-up runs, the mismatch runs, the crossed corners, the stage device, the RF chain and the layout |
+| `model/` | the Verilog-A model of the amplifier, built by OpenVAF in the model bench's run folder |
+| `doc/` | the datasheet and its plots, design notes, the design review table, the model, the calibration logic, the power-up runs, the mismatch runs, the crossed corners, the stage device, the RF chain and the layout |
 | `layout/` | the Magic script of lna_core, the kit PCells it reads, the EXTBlock fix and the picture's generator |
 | `tests/` | pytest tests, with the inputs we wrote in `tests/cases/`, and the planted faults in `tests/faults/` |
