@@ -70,8 +70,11 @@ from its layout (capacitance only) and bias_dac, the comparator and the level sh
 as schematic, after calibration. The bench named in the last column made the figure:
 ``startup`` (power-up with cal_sar in d_cosim, then a 140 GHz tone in transient),
 ``sparam`` (its own calibration, then ``.sp`` and ``.noise`` with the found code),
-``core`` (the drawn core with its networks at the DAC's nominal current), ``ripple`` and
-``loop``. Figures in bold miss their limit.
+``core`` (the drawn core with its networks at the DAC's nominal current), ``ripple``,
+``loop``, ``model`` (its own calibration, the calibrated circuit's S-parameters and each
+stage's large-signal law, then the Verilog-A model fitted to them and simulated; see
+"Behavioural model"), ``logic`` (cal_sar's testbench and reset test in Icarus) and
+``flow`` (cal_sar through the stock OpenROAD flow). Figures in bold miss their limit.
 
 .. list-table::
    :header-rows: 1
@@ -184,56 +187,56 @@ as schematic, after calibration. The bench named in the last column made the fig
      - loop
    * - Model S21 at 140 GHz against the transistors (model_agree)
      - <= 1 dB
-     - not built yet
-     - not built yet
-     - not built yet
-     - model
+     - 0.054 dB
+     - 0.032 dB
+     - 0.029 dB
+     - model and extracted
      - model
    * - Input 1 dB compression (p1db, stretch)
      - >= -22 dBm
-     - not built yet
-     - not built yet
-     - not built yet
+     - -19.72 dBm
+     - -17.29 dBm
+     - -19.32 dBm
      - model
      - model
-   * - 3 dB bandwidth (bw, stretch)
+   * - 3 dB bandwidth about the in-band peak (bw, stretch)
      - >= 25 GHz
-     - not built yet
-     - not built yet
-     - not built yet
+     - 26.73 GHz
+     - 30.40 GHz
+     - **24.10 GHz, misses**
      - model
      - model
    * - Failures of the logic's self-checking bench (logic_bench)
      - 0
-     - not built yet
+     - 0
      - 
      - 
      - RTL
      - logic
    * - Unknown outputs after reset, Icarus (logic_reset)
      - 0
-     - not built yet
+     - 0
      - 
      - 
      - RTL
      - logic
    * - Routing and DRC violations of the logic (flow_drc)
      - 0
-     - not built yet
+     - 0
      - 
      - 
      - layout
      - flow
    * - Worst setup slack, slow and fast, 5 % derate (slack_setup)
      - >= 0 ns
-     - not built yet
+     - 77.748 ns
      - 
      - 
      - layout
      - flow
    * - Worst hold slack, slow and fast, 5 % derate (slack_hold)
      - >= 0 ns
-     - not built yet
+     - 0.095 ns
      - 
      - 
      - layout
@@ -242,8 +245,12 @@ as schematic, after calibration. The bench named in the last column made the fig
 job_typ and power hold at tt alone, bias_mismatch at tt and fast_hot, and the logic and
 flow rows are judged once, with the flow running its own slow and fast corners. The
 source column gives the netlist. Extracted means lna_core from its layout with the
-other blocks as schematic, RTL means cal_sar's SystemVerilog, and layout means cal_sar
-routed by the OpenROAD flow.
+other blocks as schematic, RTL means cal_sar's SystemVerilog, layout means cal_sar
+routed by the OpenROAD flow, and model means the Verilog-A model fitted at that corner.
+The flow's DRC count is the router's and the platform's KLayout deck's, without the
+deck's 15 density and coverage rules, which apply to a whole chip after fill (see the
+calibration logic's own document). LVS of the routed logic is not run, because the
+flow's ``make lvs`` fails as installed.
 
 Three rows miss. S21 at slow_cold is 2.1 dB short, in the whole circuit and in the core
 alone: at this current density the HBT at wcs and -20 C has too little gain at 150 GHz
@@ -251,6 +258,8 @@ for four stages with lines of Q 15, and four attempts are recorded in the design
 ("Missed limits"). The mismatch row misses in one of its ten samples at each corner,
 where the replica is drawn 28 % small, which moves all four stages together (see
 "Mismatch" below). All three stand in the pending list, so no release can be cut.
+The bandwidth at fast_hot, a stretch figure that gates nothing, is 0.9 GHz short in
+the model and 0.4 GHz short on the transistors (24.58 GHz).
 
 The drawn core also passes its own checks in the same run: DRC with 0 errors and LVS
 with a match. The project adds three rows of its own, judged in the same run:
@@ -299,9 +308,13 @@ From 130 to 150 GHz the noise figure stays between 7.63 and 8.06 dB at tt, 8.02 
 
 .. image:: noise_figure.png
 
-Input compression comes from the Verilog-A model, with the transistors' point beside
-it. The model is not built yet, so this plot is missing and ``make datasheet`` ends
-with an error at that step after drawing the others.
+Input compression at 140 GHz and tt, from the Verilog-A model (model bench) and from
+the transistors with lna_core extracted (the compression bench of the configuration
+outside CI, which drives the calibrated circuit with a stepped 140 GHz tone). The two
+input 1 dB compression points agree within 0.3 dB (-19.7 dBm in the model, -19.4 dBm
+on the transistors), and the transistors compress faster beyond it:
+
+.. image:: compression.png
 
 Calibration
 -----------

@@ -155,7 +155,9 @@ are kept with the signal path's work.
      - The design notes say what the calibration corrects. The DAC now spans -16% to
        +15% in 0.5% steps.
      - bias_dac_dc.sp at tt (LSB 2.498 uA); code spreads in
-       ``doc/mismatch_results.rst``.
+       ``doc/mismatch_results.rst`` (17 to 44 at tt and 15 to 48 at fast_hot over 40
+       schematic samples, 30 to 56 and 30 to 60 over the 10 extracted samples of the
+       sign-off run). The logic bench moves the code to every target from 0 to 63.
    * - 16
      - Mismatch at tt: worst stage 2.3% to 8.3% over 10 samples, so the 10-sample row
        passes or fails by luck.
@@ -210,8 +212,10 @@ set-up on a fresh machine.
      - sparam on the extracted core: peak at 131.8 GHz (tt), 128.8 GHz (slow_cold,
        1.2 GHz under the band) and 138.0 GHz (fast_hot); S21 at 100 GHz 12.69, 11.11
        and 13.54 dB, under the band's least at every corner (``doc/rf_chain.rst``). A
-       second lobe near 80 GHz stays 1.1 dB under the peak at tt. bw itself waits for
-       the model.
+       second lobe near 80 GHz stays 1.1 dB under the peak at tt. bw from the model
+       bench: 26.73, 30.40 and 24.10 GHz about peaks at 131.9, 130.0 and 136.9 GHz, each
+       span holding 140 GHz; the stretch figure of 25 GHz misses at fast_hot
+       (``doc/model.rst``). The S21 plots from 10 MHz to 300 GHz are in the datasheet.
    * - 15
      - S21 at slow_cold is 14.93 dB at 150 GHz; current density is the strong lever
        and the area sensitivity of the bias works against it.
