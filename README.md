@@ -36,16 +36,21 @@ area draw against the replica's, which is what the mismatch rows measure.
 
 ## Results
 
-Every figure below is taken after calibration on the whole circuit with lna_core
+Every analog figure below is taken after calibration on the whole circuit with lna_core
 extracted from its layout (capacitance only) and the other blocks as schematic, from the
-sign-off run of `make test` (`signoff run signoff/tonic_dband.toml` and
-`signoff/core.toml`; their tables are `build/signoff/NAME/spec/table.md`, where the
-netlist column reads "schematic" because bias_dac, comparator and level_shifter are not
-drawn). The bench in the last column is `startup` (the whole circuit in transient with
-cal_sar in d_cosim, then a 140 GHz tone), `sparam` (its own calibration, then `.sp` and
+release run (`signoff run signoff/tonic_dband.toml --release` and `signoff/core.toml
+--release`; their tables are `build/signoff/NAME/spec/table.md`, where the netlist
+column reads "schematic" because bias_dac, comparator and level_shifter are not drawn).
+`make test` runs the same benches without the release bars and prints the same figures.
+The bench in the last column is `startup` (the whole circuit in transient with cal_sar
+in d_cosim, then a 140 GHz tone), `sparam` (its own calibration, then `.sp` and
 `.noise` with the found code), `core` (the drawn core with its networks and the DAC's
 nominal current), `ripple`, `loop` (Tian's method), `trip` (the comparator on the
-replica's own source networks) or `ratio` (the stages against the replica at one code).
+replica's own source networks), `ratio` (the stages against the replica at one code),
+`model` (its own calibration, then the Verilog-A model fitted to the calibrated
+circuit and simulated; `doc/model.rst`), `logic` (cal_sar's testbench and reset test in
+Icarus) or `flow` (cal_sar through the stock OpenROAD flow; `doc/logic.rst`). The
+datasheet (`doc/datasheet.rst`) has the same rows with their plots.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
@@ -66,6 +71,14 @@ replica's own source networks) or `ratio` (the stages against the replica at one
 | Mirror loop phase margin | >= 45 deg | 75.0 deg | 81.8 deg | 62.0 deg | loop |
 | Comparator trip against balance | within 0.6 % | 0.100 % | 0.060 % | 0.051 % | trip |
 | Stage current over ten replicas, worst | within 1 % | 0.36 % | 0.48 % | 0.16 % | ratio |
+| Model S21 at 140 GHz against the transistors | <= 1 dB | 0.054 dB | 0.032 dB | 0.029 dB | model |
+| Input 1 dB compression, model (stretch) | >= -22 dBm | -19.72 dBm | -17.29 dBm | -19.32 dBm | model |
+| 3 dB bandwidth about the in-band peak, model (stretch) | >= 25 GHz | 26.73 GHz | 30.40 GHz | **24.10 GHz** | model |
+| Failures of the logic's self-checking testbench | 0 | 0 | | | logic |
+| Unknown outputs after reset, Icarus | 0 | 0 | | | logic |
+| Routing and DRC violations of cal_sar after the stock flow | 0 | 0 | | | flow |
+| Worst setup slack, slow and fast Liberty, 5 % derate | >= 0 ns | 77.75 ns | | | flow |
+| Worst hold slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.095 ns | | | flow |
 
 Figures in bold miss their limit and stand in `signoff/pending` with their reason; the
 design notes (`doc/design_notes.rst`) record the attempts at each. S21 at slow_cold is
@@ -74,7 +87,21 @@ row misses in one of its ten samples at each corner, where the replica, one Nx 1
 common to all four stages, is drawn 28% small; on the schematic the same seeds drew
 other values and the row was met (6.30% and 6.88%, `doc/mismatch_results.rst`). The
 crossed corners (`doc/crossed_corners.rst`) add four misses outside the locked corners,
-also listed there. The model is not built yet.
+also listed there. The model's bandwidth at fast_hot misses its stretch figure, which
+gates nothing, and the transistors' own span (24.58 GHz) misses it too.
+
+## Still open at release
+
+The release run ends in `SIGNOFF FAIL` for both configurations, because three rows are
+still missed: s21 and core_s21 at slow_cold, and bias_mismatch in one sample at tt and
+fast_hot. Everything else passed in that run, the drawn core's DRC and LVS and all
+four planted faults among it (the comparator pair, the stub line's length and the logic's
+CAL_FAIL in the whole circuit, the reference cap on the wrong metal in the core). The
+gain at slow_cold is out of reach at the stages' current density with lines of Q 15
+after four recorded attempts, and the mismatch row after three, so both stand in
+`signoff/pending` until the specification's limits on them are settled. The crossed
+corners outside the locked set and the bandwidth's stretch figure are listed there too,
+under keys of the project's own.
 
 ## Sign-off
 
