@@ -95,8 +95,9 @@ gates nothing, and the transistors' own span (24.58 GHz) misses it too.
 The release run ends in `SIGNOFF FAIL` for both configurations, because three rows are
 still missed: s21 and core_s21 at slow_cold, and bias_mismatch in one sample at tt and
 fast_hot. Everything else passed in that run, the drawn core's DRC and LVS and all
-four planted faults among it (the comparator pair, the stub line's length and the logic's
-CAL_FAIL in the whole circuit, the reference cap on the wrong metal in the core). The
+four planted faults among it (the comparator pair, an interstage line's length and
+the logic's CAL_FAIL in the whole circuit, and Qref's collector on the wrong metal in
+the core). The
 gain at slow_cold is out of reach at the stages' current density with lines of Q 15
 after four recorded attempts, and the mismatch row after three, so both stand in
 `signoff/pending` until the specification's limits on them are settled. The crossed
