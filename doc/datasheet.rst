@@ -64,8 +64,9 @@ else at bcs, 1.32 V and 3.6 V, 85 C).
 Results
 -------
 
-Every figure in this table comes from the last sign-off run of ``make test``
-(``signoff run`` on the whole circuit and on the drawn core), with lna_core extracted
+Every figure in this table comes from the release run (``signoff run --release`` on
+the whole circuit and on the drawn core, which prints the same figures as ``make
+test``), with lna_core extracted
 from its layout (capacitance only) and bias_dac, the comparator and the level shifters
 as schematic, after calibration. The bench named in the last column made the figure:
 ``startup`` (power-up with cal_sar in d_cosim, then a 140 GHz tone in transient),
