@@ -135,6 +135,9 @@ Four things fail at the crossed corners, and only the first is mended in part.
 - **Mirror loop with fast HBTs and slow passives, cold.** 36.5 degrees of phase
   margin against 45. The loop's crossover follows the HBTs' transconductance, which is
   highest there, while its dominant pole (22 pF at node x) follows the cap corner.
+  Three attempts with more capacitance or a lead on node x reached 48.9 to 59.5
+  degrees there, but each moved the search at tt by one code, so none was taken
+  (design notes, "Missed limits").
 
 These stand in signoff/pending under the keys crossed_stability, crossed_gain_hot,
 crossed_gain_cold and crossed_mirror_pm.

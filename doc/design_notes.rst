@@ -651,3 +651,35 @@ Stage current across mismatch (row bias_mismatch, at most 8% over 10 samples)
   Not yet tried: a lower current density in the stages and the replica (two Nx = 10
   devices a stage, which changes the RF design), and a helper that leaves room at 3.0 V
   for a larger R_B.
+
+Mirror loop at rc_slow_dev_fast_cold (project row crossed_mirror_pm, at least 45 degrees)
+  36.5 degrees with a crossover at 10.8 MHz, against 62.0 to 81.8 degrees at the locked
+  corners (loop bench, extracted lna_core, ``make crossed``). Above 3 MHz the loop's
+  phase falls faster than one pole gives, through the 10 R_B line to Qref's base and
+  the stages' base lines on VB, so the fix is a lower crossover or a lead. Each attempt
+  below was made on a scratch copy of bias_dac.sp with caps and resistors added on its
+  idac output (the mirror's node x), and judged with ``signoff sim
+  signoff/extra/tonic_dband_extra.toml loop --corner C`` and, for the search, with the
+  start-up bench at tt (``signoff sim signoff/tonic_dband.toml startup --corner tt
+  --samples 0``), all with lna_core extracted.
+
+  Attempt 1: 10.8 pF more (two 60 um cap_cmim plates). 50.6 degrees at 7.9 MHz at the
+  crossed corner, 81.9, 85.4 and 72.8 degrees at tt, slow_cold and fast_hot, and 77.4
+  at rc_slow_dev_fast_hot. But the crossover at tt falls from 5.9 to 3.9 MHz, and the
+  search then ends one code lower at tt: code 32 and 0.36% in place of code 33 and
+  0.14%, because VB has not settled as far within the trial's settle clock. slow_cold
+  kept its code (32, 0.11%).
+
+  Attempt 2: 21.6 pF more (four plates). 59.5 degrees at 6.2 MHz at the crossed corner,
+  84.4, 86.4 and 78.2 degrees at the locked corners (loop bench only), with the
+  crossover at tt down to 3.0 MHz, which slows the search further than attempt 1.
+
+  Attempt 3: the 10.8 pF of attempt 1 behind 1 kohm of rppd, a lead with its zero near
+  15 MHz, so that less of the cap acts at the crossover. 57.4 degrees at 8.5 MHz at the
+  crossed corner and 86.3 degrees at tt, but the search at tt again ends at code 32
+  (0.36%). With 3 kohm the crossed corner gives 48.9 degrees.
+
+  None was taken, because each buys the crossed corner's margin with the search's
+  accuracy at tt, which is a locked corner. The next step is a longer settle time a bit
+  in cal_sar (three clocks a bit give 25 clocks, inside the 40 of row cal_time), after
+  which attempt 3's lead can be taken.
