@@ -671,8 +671,9 @@ Mirror loop at rc_slow_dev_fast_cold (project row crossed_mirror_pm, at least 45
   kept its code (32, 0.11%).
 
   Attempt 2: 21.6 pF more (four plates). 59.5 degrees at 6.2 MHz at the crossed corner,
-  84.4, 86.4 and 78.2 degrees at the locked corners (loop bench only), with the
-  crossover at tt down to 3.0 MHz, which slows the search further than attempt 1.
+  84.4, 86.4 and 78.2 degrees at the locked corners. It was judged on the loop bench
+  alone and not run through the search, since its crossover at tt is lower still
+  (3.0 MHz).
 
   Attempt 3: the 10.8 pF of attempt 1 behind 1 kohm of rppd, a lead with its zero near
   15 MHz, so that less of the cap acts at the crossover. 57.4 degrees at 8.5 MHz at the
