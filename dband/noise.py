@@ -1,7 +1,5 @@
 """Noise figure against frequency, from the wrdata file of a .noise sweep."""
 
-from pathlib import Path
-
 import numpy as np
 
 from . import rf
@@ -11,27 +9,7 @@ SOURCE_RESISTANCE = 50.0
 
 def read_sweep(path, source_resistance=SOURCE_RESISTANCE):
     """Frequencies and noise figures in dB from wrdata of inoise_spectrum (two columns)."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no noise sweep at {path}")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 2:
-            raise ValueError(f"{path}:{number}: {len(fields)} columns, expected 2")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a number in {line!r}") from None
-    if not rows:
-        raise ValueError(f"{path}: no data")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: NaN or infinite value")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: frequency does not rise")
+    data = rf.read_table(path, 2, "noise sweep")
     return data[:, 0], rf.noise_figure_db(data[:, 1], source_resistance)
 
 

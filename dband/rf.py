@@ -10,6 +10,34 @@ T0 = 290.0
 TWO_PORT_ORDER = ("S_1_1", "S_2_1", "S_1_2", "S_2_2")
 
 
+def read_table(path, columns, what="table", comment=None):
+    """A whitespace table of COLUMNS finite numbers a row, whose first column rises,
+    as an array. Blank lines, and lines that start with COMMENT where one is given,
+    are skipped; anything else that does not fit fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no {what} at {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or (comment and line.lstrip().startswith(comment)):
+            continue
+        fields = line.split()
+        if len(fields) != columns:
+            raise ValueError(f"{path}:{number}: {len(fields)} columns, expected {columns}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number in {line!r}") from None
+    if not rows:
+        raise ValueError(f"{path}: no data")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: NaN or infinite value")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: first column does not rise")
+    return data
+
+
 def read_wrdata(path, nports=2, order=None):
     """Read ngspice wrdata output of complex S vectors into a Network.
 
@@ -17,37 +45,15 @@ def read_wrdata(path, nports=2, order=None):
     and imaginary parts. order names the vectors as they were written
     (S_i_j, one-based); the default is S_1_1 S_2_1 S_1_2 S_2_2.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no S-parameter file at {path}")
     if order is None:
         if nports != 2:
             raise ValueError("give the vector order for more than two ports")
         order = TWO_PORT_ORDER
     if len(order) != nports * nports:
         raise ValueError(f"{len(order)} vectors named for {nports} ports")
-
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 3 * len(order):
-            raise ValueError(f"{path}:{number}: {len(fields)} columns, expected {3 * len(order)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a number in {line!r}") from None
-        rows.append(values)
-    if not rows:
-        raise ValueError(f"{path}: no data")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: NaN or infinite value")
+    data = read_table(path, 3 * len(order), "S-parameter file")
 
     freq = data[:, 0]
-    if np.any(np.diff(freq) <= 0):
-        raise ValueError(f"{path}: frequency does not rise")
     s = np.zeros((len(freq), nports, nports), complex)
     for k, name in enumerate(order):
         columns = data[:, 3 * k:3 * k + 3]

@@ -78,12 +78,7 @@ def agree(name, first, second, tolerance):
 
 def power_sweep(path):
     """Available input power and output power in dBm, from a bench's *_dbm.txt."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no power sweep at {path}")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 or len(data) < 3 or not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: expected three or more rows of two finite columns")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: the input power does not rise from row to row")
+    data = rf.read_table(path, 2, "power sweep", comment="#")
+    if len(data) < 3:
+        raise ValueError(f"{path}: {len(data)} rows, expected three or more")
     return data[:, 0], data[:, 1]

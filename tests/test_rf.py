@@ -199,3 +199,21 @@ def test_gain_at_an_unsampled_frequency_fails():
     network = rf.read_wrdata(CASES / "rf_peak_in_band.txt")
     with pytest.raises(ValueError):
         rf.s21_at_db(network, 120e9)
+
+
+def test_read_table_skips_comments_only_when_asked(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("# x y\n1 10\n2 -20\n\n3 30\n")
+    data = rf.read_table(path, 2, comment="#")
+    assert data.tolist() == [[1, 10], [2, -20], [3, 30]]
+    with pytest.raises(ValueError):
+        rf.read_table(path, 2)
+
+
+def test_read_table_refuses_a_falling_first_column_or_a_missing_file(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("2 10\n1 20\n")
+    with pytest.raises(ValueError):
+        rf.read_table(path, 2)
+    with pytest.raises(FileNotFoundError):
+        rf.read_table(tmp_path / "none.txt", 2)
