@@ -34,7 +34,7 @@ def main():
     print(f"code = {code}")
     print(f"cal_clocks = {found['cal_clocks']:g}")
 
-    amplitudes = np.sqrt(8 * model.Z0 * 1e-3 * 10 ** (SWEEP_DBM / 10))
+    amplitudes = model.source_amplitude(SWEEP_DBM)
     pwl, windows = model.stepped_tone(np.concatenate([amplitudes[:1], amplitudes]), model.CENTRE, PERIODS)
     windows = windows[1:]
     period = 1 / model.CENTRE
@@ -42,15 +42,7 @@ def main():
                                                stop=windows[-1][1] + 2 * period)
     spice.run("compression", deck, bench.HIERARCHY, minutes=40)
 
-    data = np.loadtxt(where / "compression.txt", ndmin=2)
-    if data.shape[1] != 4:
-        raise ValueError(f"compression.txt: {data.shape[1]} columns, expected 4")
-    source = np.array([abs(model.fundamental(data[:, 0], data[:, 1], model.CENTRE, *w)) for w in windows])
-    output = np.array([abs(model.fundamental(data[:, 2], data[:, 3], model.CENTRE, *w)) for w in windows])
-    input_dbm = model.available_dbm(source)
-    output_dbm = model.delivered_dbm(output)
-    np.savetxt(where / "compression_dbm.txt", np.column_stack([input_dbm, output_dbm]),
-               header="available input power (dBm), output power into 50 ohm (dBm)", fmt="%.5f")
+    input_dbm, output_dbm = model.power_sweep(where / "compression.txt", windows, where / "compression_dbm.txt")
     print(f"gain_small_db = {output_dbm[0] - input_dbm[0]:.4f}")
     print(f"p1db_in_dbm = {model.compression_point(input_dbm, output_dbm):.3f}")
 

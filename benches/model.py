@@ -307,20 +307,12 @@ def main():
               f"{span['high'] / 1e9:.2f} GHz, leaves out 140 GHz", file=sys.stderr)
         print("bw_3db_ghz = 0")
 
-    amplitudes = np.sqrt(8 * model.Z0 * 1e-3 * 10 ** (SWEEP_DBM / 10))
+    amplitudes = model.source_amplitude(SWEEP_DBM)
     pwl, windows = model.stepped_tone(amplitudes, model.CENTRE, SWEEP_PERIODS)
     period = 1 / model.CENTRE
     run_model("model_tran", MODEL_TRAN.format(card=text, osdi=osdi, pwl=pwl, frequency=model.CENTRE,
                                               step=period / 64, stop=windows[-1][1] + 2 * period))
-    data = np.loadtxt(where / "model_sweep.txt", ndmin=2)
-    if data.shape[1] != 4:
-        raise ValueError(f"model_sweep.txt: {data.shape[1]} columns, expected 4")
-    source = np.array([abs(model.fundamental(data[:, 0], data[:, 1], model.CENTRE, *w)) for w in windows])
-    output = np.array([abs(model.fundamental(data[:, 2], data[:, 3], model.CENTRE, *w)) for w in windows])
-    input_dbm = model.available_dbm(source)
-    output_dbm = model.delivered_dbm(output)
-    np.savetxt(where / "model_sweep_dbm.txt", np.column_stack([input_dbm, output_dbm]),
-               header="available input power (dBm), output power into 50 ohm (dBm)", fmt="%.5f")
+    input_dbm, output_dbm = model.power_sweep(where / "model_sweep.txt", windows, where / "model_sweep_dbm.txt")
     print(f"model_gain_tran_db = {output_dbm[0] - input_dbm[0]:.4f}")
     print(f"p1db_in_dbm = {model.compression_point(input_dbm, output_dbm):.3f}")
 

@@ -323,3 +323,24 @@ def available_dbm(amplitude, resistance=Z0):
 def delivered_dbm(amplitude, resistance=Z0):
     """Power of a sine of peak AMPLITUDE across RESISTANCE, in dBm."""
     return 10 * np.log10(np.asarray(amplitude, float) ** 2 / (2 * resistance) / 1e-3)
+
+
+def source_amplitude(dbm, resistance=Z0):
+    """Peak amplitude of a sine source behind RESISTANCE with DBM of available power."""
+    return np.sqrt(8 * resistance * 1e-3 * 10 ** (np.asarray(dbm, float) / 10))
+
+
+def power_sweep(waveform, windows, table, frequency=CENTRE):
+    """Available input power and output power into 50 ohm, in dBm, in each window of a
+    stepped tone, from wrdata of v(source) and v(rfout). The pair is also written to
+    TABLE for the datasheet."""
+    data = np.loadtxt(waveform, ndmin=2)
+    if data.shape[1] != 4:
+        raise ValueError(f"{waveform}: {data.shape[1]} columns, expected 4")
+    source = np.array([abs(fundamental(data[:, 0], data[:, 1], frequency, *w)) for w in windows])
+    output = np.array([abs(fundamental(data[:, 2], data[:, 3], frequency, *w)) for w in windows])
+    input_dbm = available_dbm(source)
+    output_dbm = delivered_dbm(output)
+    np.savetxt(table, np.column_stack([input_dbm, output_dbm]),
+               header="available input power (dBm), output power into 50 ohm (dBm)", fmt="%.5f")
+    return input_dbm, output_dbm

@@ -239,3 +239,32 @@ def test_power_conversions():
     # 0.2 V peak behind 50 ohm offers 0.1 mW; 1 V peak across 50 ohm is 10 mW
     assert model.available_dbm(0.2) == pytest.approx(-10.0)
     assert model.delivered_dbm(1.0) == pytest.approx(10.0)
+
+
+def test_source_amplitude_inverts_available_power():
+    assert model.source_amplitude(-10.0) == pytest.approx(0.2)
+    assert model.available_dbm(model.source_amplitude([-30.0, 5.0])) == pytest.approx([-30.0, 5.0])
+
+
+def test_power_sweep_reads_each_window(tmp_path):
+    period = 1 / model.CENTRE
+    time = np.arange(20 * 64 + 1) * period / 64
+    first = time < 10 * period
+    source = np.where(first, 0.2, 0.4) * np.sin(2 * np.pi * model.CENTRE * time)
+    output = np.where(first, 1.0, 1.5) * np.sin(2 * np.pi * model.CENTRE * time)
+    waveform = tmp_path / "sweep.txt"
+    np.savetxt(waveform, np.column_stack([time, source, time, output]))
+    windows = [(2 * period, 10 * period), (12 * period, 20 * period)]
+    input_dbm, output_dbm = model.power_sweep(waveform, windows, tmp_path / "sweep_dbm.txt")
+    assert input_dbm == pytest.approx(model.available_dbm([0.2, 0.4]), abs=0.01)
+    assert output_dbm == pytest.approx(model.delivered_dbm([1.0, 1.5]), abs=0.01)
+    assert np.loadtxt(tmp_path / "sweep_dbm.txt") == pytest.approx(np.column_stack([input_dbm, output_dbm]), abs=1e-4)
+
+
+def test_power_sweep_refuses_a_missing_or_garbled_waveform(tmp_path):
+    with pytest.raises(OSError):
+        model.power_sweep(tmp_path / "none.txt", [(0, 1)], tmp_path / "out.txt")
+    waveform = tmp_path / "sweep.txt"
+    waveform.write_text("0 1 0\n1 2 1\n")
+    with pytest.raises(ValueError):
+        model.power_sweep(waveform, [(0, 1)], tmp_path / "out.txt")
