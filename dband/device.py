@@ -29,6 +29,14 @@ CORNERS = {
     "fast_hot": dict(hbt="hbt_bcs", temp=85, vce=1.095),
 }
 
+# crossed corners outside the locked set (make crossed), with the stage's VCE read
+# from the sparam bench's operating point after calibration
+CROSSED = {
+    "slow_cold_high": dict(hbt="hbt_wcs", temp=-20, vce=1.052),
+    "rc_fast_dev_slow_cold": dict(hbt="hbt_wcs", temp=-20, vce=0.978),
+    "rc_fast_dev_slow_hot": dict(hbt="hbt_wcs", temp=85, vce=0.975),
+}
+
 # emitter units of each separately drawn device in parallel
 DEVICES = {"nx10": (10,), "2x_nx5": (5, 5), "nx8": (8,), "2x_nx4": (4, 4), "nx6": (6,), "2x_nx3": (3, 3),
            "nx4": (4,)}
@@ -208,7 +216,8 @@ def figures(f, s, nfmin_db, ic, ib, units):
                  mag_150_db=float(at(f, max_gain_db(s), F_MAG)),
                  nfmin_140_db=float(noise_figure_290_db(at(f, nfmin_db, F_NOISE))))
     point = s[np.argmin(np.abs(f - F_MAG))][None]
-    if rollett_k(point)[0] > 1:
+    found["k_150"] = float(rollett_k(point)[0])
+    if found["k_150"] > 1:
         source, load = conjugate_match(point)
         found.update(q_source=float(match_q(source)[0]), q_load=float(match_q(load)[0]),
                      resonated_150_db=float(resonated_gain_db(point, LINE_Q)[0]))
@@ -217,10 +226,18 @@ def figures(f, s, nfmin_db, ic, ib, units):
 
 # ngspice
 
+def failed(log):
+    """True if an ngspice log reports an error or a failure. A failed dynamic gmin
+    step is not one, because ngspice then goes on to true gmin stepping, whose own
+    failure is reported."""
+    log = re.sub(r"(?im)^warning: dynamic gmin stepping failed$", "", log)
+    return bool(re.search(r"error|failed", log, re.I))
+
+
 def run(folder, corner, device, currents, vce=None):
     """Figures of DEVICE at CORNER at each collector current, one dict a current."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    setting = dict(CORNERS[corner])
+    setting = dict({**CORNERS, **CROSSED}[corner])
     if vce is not None:
         setting["vce"] = vce
     parts = DEVICES[device]
@@ -237,7 +254,7 @@ def run(folder, corner, device, currents, vce=None):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode or re.search(r"error|failed", log, re.I):
+    if done.returncode or failed(log):
         raise RuntimeError(f"{deck}: ngspice failed\n{log[-2000:]}")
     found = {k.lower(): float(v) for k, v in re.findall(r"^(i[cb]\d+) = (\S+)", log, re.M)}
     rows = []
@@ -262,8 +279,23 @@ def table(title, rows):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=Path("build/device"), help="run folder")
+    parser.add_argument("--crossed", action="store_true",
+                        help="only the stage device at 5 mA at the crossed corners")
     args = parser.parse_args()
     folder = args.run.resolve()
+
+    if args.crossed:
+        print(f"2x_nx5 at 5 mA: VCE, fT, fmax, MAG 150 GHz, NFmin 140 GHz, K 150 GHz, Q of the source and "
+              f"load match, MAG less the loss of resonating both with Q {LINE_Q:g}")
+        for corner, setting in CROSSED.items():
+            row = run(folder, corner, "2x_nx5", [5e-3])[0]
+            line = (f"{corner:>22} {setting['vce']:.3f} V  {row['ft_ghz']:4.0f} GHz  {row['fmax_ghz']:4.0f} GHz  "
+                    f"{row['mag_150_db']:5.2f} dB  {row['nfmin_140_db']:5.2f} dB  K {row['k_150']:.2f}")
+            if "resonated_150_db" in row:
+                line += (f"  Q {row['q_source']:.2f} and {row['q_load']:.2f}  {row['resonated_150_db']:5.2f} dB a "
+                         f"stage, {4 * row['resonated_150_db']:5.2f} dB for four")
+            print(line)
+        return
 
     for corner in CORNERS:
         for device in ("nx10", "2x_nx5"):

@@ -157,3 +157,32 @@ before any transformation, wire load or bias line, and the fitted networks reach
 14.24 dB (sparam bench, slow_cold, schematic). The S21 row at slow_cold cannot be met
 at this current density with lines of Q 15, whatever the networks do. The design
 notes ("Missed limits") give the S21 that Nx 8 and Nx 6 would reach.
+
+At the crossed corners
+----------------------
+
+The crossed corners with slow HBTs ("Crossed corners") hold the stage at other
+VCEs, which are read from the sparam bench's operating point after calibration on
+the extracted core (collectors c1 to c4, ``--out build/runs/xg_CORNER``).
+``python3 -m dband.device --run build/device --crossed`` runs the two Nx 5 halves at
+5 mA there, and leaves the locked corners' run above as it is:
+
+=====================  =====  ======  ========  ============  =============  ====  ======  =========
+Corner                 VCE V  fT GHz  fmax GHz  MAG 150 GHz   NFmin 140 GHz  K     Q base  Q coll.
+                                                (dB)          (dB)
+=====================  =====  ======  ========  ============  =============  ====  ======  =========
+slow_cold_high         1.052  237     325       5.31          3.67           1.16  1.57    2.32
+rc_fast_dev_slow_cold  0.978  236     323       5.23          3.66           1.16  1.54    2.27
+rc_fast_dev_slow_hot   0.975  186     261       3.29          4.07           1.37  1.00    1.71
+=====================  =====  ======  ========  ============  =============  ====  ======  =========
+
+K is read at 150 GHz, and the Q columns are those of the simultaneous conjugate
+match there. Resonating both ports with Q 15 leaves 4.25, 4.20 and 2.54 dB a stage,
+so four stages give at most 17.00, 16.78 and 10.17 dB at 150 GHz, against 16.17 dB
+at slow_cold. Read at 140 GHz in the same run, MAG is 6.15, 6.06 and 3.95 dB.
+
+The two cold corners differ from slow_cold only in VCE (1.052 and 0.978 V against
+0.81 V), which buys 0.2 to 0.3 dB of MAG a stage. At rc_fast_dev_slow_hot the
+device has 186 GHz of fT and 261 GHz of fmax against 234 and 315 GHz at slow_cold,
+because the wcs card's longer transit time and 85 C both slow it, and it loses
+1.7 dB of MAG a stage against slow_cold.

@@ -102,3 +102,10 @@ def test_resonated_gain_takes_both_ports(z_in, z_out):
 def test_no_conjugate_match_below_k_of_one():
     with pytest.raises(ValueError):
         device.conjugate_match(np.array([[[0.9, 0.3], [3.0, 0.9]]], complex))
+
+
+def test_failed_dynamic_gmin_step_is_not_a_failure():
+    log = "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+    assert not device.failed(log)
+    assert device.failed(log + "Warning: True gmin stepping failed\n")
+    assert device.failed("Error: no such vector ic0\n")
