@@ -46,13 +46,24 @@ CORNERS = {
                                   res_scale=286 / 260),
     "rc_slow_dev_fast_hot": dict(hbt="hbt_bcs", cap="cap_wcs", temp=85, vce=0.93, cap_scale=1.1,
                                  res_scale=286 / 260),
+    # slow HBTs at crossed corners, with VCE from the sparam bench's operating point
+    "slow_cold_high": dict(hbt="hbt_wcs", cap="cap_wcs", temp=-20, vce=1.052, cap_scale=1.1,
+                           res_scale=286 / 260),
+    "rc_fast_dev_slow_cold": dict(hbt="hbt_wcs", cap="cap_bcs", temp=-20, vce=0.978, cap_scale=0.9,
+                                  res_scale=234 / 260),
+    "rc_fast_dev_slow_hot": dict(hbt="hbt_wcs", cap="cap_bcs", temp=85, vce=0.975, cap_scale=0.9,
+                                 res_scale=234 / 260),
 }
 
 # Fast HBTs with slow passives only enter the mu and loop terms. Their gain and match
 # have no target of their own, but the bias lines' resonances move against the device
 # there, and the stability has to hold.
 STABILITY_ONLY = ("rc_slow_dev_fast_cold", "rc_slow_dev_fast_hot")
-LOCKED = [corner for corner in CORNERS if corner not in STABILITY_ONLY]
+LOCKED = ["tt", "slow_cold", "fast_hot"]
+
+# Slow HBTs at the crossed corners take a gain target only when asked (--crossed-gain),
+# with a match limit like slow_cold's and the same mu floor as the locked corners.
+GAIN_CROSSED = ("slow_cold_high", "rc_fast_dev_slow_cold", "rc_fast_dev_slow_hot")
 
 LINES = ([f"sb{k}" for k in range(1, 5)] + [f"sc{k}" for k in range(1, 5)]
          + ["l0", "lp1", "lq1", "lp2", "lq2", "lp3", "lq3", "lp4"])
@@ -286,6 +297,17 @@ def available_gains(p, f, hbt, corner="tt"):
     return gains
 
 
+def input_gain_db(p, f, hbt, corner):
+    """Available gain of M0 with its port shunt and wiring, from 50 ohm at rfin to the first base, in dB."""
+    m = np.tile(np.eye(2, dtype=complex), (len(f), 1, 1))
+    for name, part in elements(p, f, hbt, corner):
+        if name == "q1":
+            break
+        m = mm(m, part)
+    s = abcd_to_s(m)
+    return 10 * np.log10(np.abs(s[:, 1, 0]) ** 2 / (1 - np.abs(s[:, 1, 1]) ** 2))
+
+
 # parameter vector
 
 def bounds():
@@ -342,13 +364,15 @@ def pack(p):
 # slow_cold sets the gain, because its HBTs give 2 dB less per stage at 150 GHz.
 # The targets are floors: the fit pushes the band's worst point up at each corner.
 GAIN_CORNER = "slow_cold"
-S11_LIMIT = {"tt": -11.0, "slow_cold": -9.0, "fast_hot": -9.0}
+S11_LIMIT = {"tt": -11.0, "slow_cold": -9.0, "fast_hot": -9.0,
+             "slow_cold_high": -9.0, "rc_fast_dev_slow_cold": -9.0, "rc_fast_dev_slow_hot": -9.0}
 S22_LIMIT = -6.0
 
 # weight of the band gain at tt and fast_hot against slow_cold's 2, and the mu floor
 # at the stability-only corners, which need only clear 1 with the model's error
 GAIN_WEIGHT = 0.5
 MU_CROSSED = 1.015
+CROSSED_WEIGHT = 2.0
 
 # gain shape: the peak this far inside the band, and 100 GHz this far under the band's least
 PEAK_MARGIN_DB = 0.0
@@ -376,9 +400,10 @@ def residuals(x, frozen, data, targets, shape=0.0):
             s21 = 20 * np.log10(np.abs(s_band[:, 1, 0]))
             s11 = 20 * np.log10(np.abs(s_band[:, 0, 0]))
             s22 = 20 * np.log10(np.abs(s_band[:, 1, 1]))
-            r.append((2.0 if corner == GAIN_CORNER else GAIN_WEIGHT) * np.maximum(targets[corner] - s21, 0))
+            weight = 2.0 if corner == GAIN_CORNER else CROSSED_WEIGHT if corner in GAIN_CROSSED else GAIN_WEIGHT
+            r.append(weight * np.maximum(targets[corner] - s21, 0))
             r += [np.maximum(s11 - S11_LIMIT[corner], 0), 0.5 * np.maximum(s22 - S22_LIMIT, 0)]
-        if shape and corner not in STABILITY_ONLY:
+        if shape and corner in LOCKED:
             r.append(shape * shape_residuals(f_band, s21, f_wide, 20 * np.log10(np.abs(s[:, 1, 0]))))
         # distance from 1 of each cut's loop: 0.25 out of band, 0.2 near the
         # band, where a conjugate match alone brings the loop to |S11|^2
@@ -471,6 +496,8 @@ def report(p, hbts):
               f"s22 {20 * np.log10(np.abs(s[band, 1, 1])).max():.1f} dB, mu {rf.mu(s).min():.3f}, "
               f"stage gains at 140 GHz {', '.join(f'{g[at]:.1f}' for g in gains)} dB, "
               f"{encircling} of {len(loops)} cuts encircle 1, least distance above 1 GHz {distance:.2f}")
+        if corner in GAIN_CROSSED:
+            print(f"{corner}: M0 available gain at 140 GHz {input_gain_db(p, f, hbt, corner)[at]:.2f} dB")
 
 
 def main():
@@ -494,27 +521,34 @@ def main():
     parser.add_argument("--mu-crossed", type=float, default=1.015, help="mu floor at the stability-only corners")
     parser.add_argument("--crossed", nargs="+", default=[], choices=STABILITY_ONLY, metavar="CORNER",
                         help="stability-only corners to fit and report")
+    parser.add_argument("--crossed-gain", nargs="+", default=[], choices=GAIN_CROSSED, metavar="CORNER",
+                        help="crossed corners with slow HBTs to fit with a gain target of their own, and report")
+    parser.add_argument("--crossed-target", type=float, default=16.0, help="S21 aimed at there, dB")
+    parser.add_argument("--crossed-weight", type=float, default=2.0, help="weight of S21 there")
     parser.add_argument("--write", action="store_true", help="write circuits/networks.sp")
     parser.add_argument("--save", type=Path, help="write the values as JSON")
     args = parser.parse_args()
 
-    global LINE_MODEL, DEVICE, PEAK_MARGIN_DB, PORT_C, GAIN_WEIGHT, MU_CROSSED
+    global LINE_MODEL, DEVICE, PEAK_MARGIN_DB, PORT_C, GAIN_WEIGHT, MU_CROSSED, CROSSED_WEIGHT
     GAIN_WEIGHT = args.gain_weight
     MU_CROSSED = args.mu_crossed
+    CROSSED_WEIGHT = args.crossed_weight
     LINE_MODEL = args.line_q
     if args.extracted:
         PORT_C = port_capacitance(args.extracted)
         print("extracted port capacitance (fF): " + ", ".join(f"{n} {c * 1e15:.1f}" for n, c in PORT_C.items()))
     PEAK_MARGIN_DB = args.peak_margin
     DEVICE = tuple(args.device)
-    hbts = {corner: characterise(args.run.resolve(), corner) for corner in LOCKED + args.crossed}
+    corners = LOCKED + args.crossed + args.crossed_gain
+    hbts = {corner: characterise(args.run.resolve(), corner) for corner in corners}
     if args.start:
         p = {k: tuple(v) if isinstance(v, list) else v for k, v in json.loads(args.start.read_text()).items()}
     else:
         p = read_networks()
     if args.evaluations:
-        p = fit(p, hbts, dict(zip(LOCKED, args.target)), args.evaluations, args.free_core, args.shape,
-                args.hold)
+        targets = dict(zip(LOCKED, args.target))
+        targets.update((corner, args.crossed_target) for corner in args.crossed_gain)
+        p = fit(p, hbts, targets, args.evaluations, args.free_core, args.shape, args.hold)
     report(p, hbts)
     if args.save:
         args.save.write_text(json.dumps(p, indent=1))

@@ -17,8 +17,12 @@ and bias lines. The fit holds mu at 1.015 or more and keeps every interstage cut
 loop at least 0.2 from 1, and it pushes the least S21 in the band up at slow_cold
 first. The crossed corners with fast HBTs and slow passives (rc_slow_dev_fast_cold and
 rc_slow_dev_fast_hot, "Crossed corners") are added to the mu and loop terms with
-``--crossed``, where they have no gain or match terms of their own. Without it the
-fit takes the three locked corners alone. The lna_core parts (short caps, damping rppd, DC blocks) are sized by hand from
+``--crossed``, where they have no gain or match terms of their own. The crossed
+corners with slow HBTs (slow_cold_high, rc_fast_dev_slow_cold and
+rc_fast_dev_slow_hot) can be given a gain target of their own with ``--crossed-gain``
+and ``--crossed-target``, with the match limit of slow_cold, and the report then also
+gives M0's available gain at 140 GHz there. Without these options the fit takes the
+three locked corners alone. The lna_core parts (short caps, damping rppd, DC blocks) are sized by hand from
 the values that networks.sp records.
 
 The networks are fitted on the drawn core. With ``--extracted
