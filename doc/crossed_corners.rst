@@ -18,10 +18,12 @@ rc_fast_dev_slow_cold      ss       wcs          bcs    bcs     -20 C   1.2    3
 rc_fast_dev_slow_hot       ss       wcs          bcs    bcs     85 C    1.2    3.3
 =========================  =======  ===========  =====  ======  ======  =====  ======
 
-Every figure below is from one run of ``make crossed JOBS=3`` (``signoff sim
+The signal and bias path tables are from one run of ``make crossed JOBS=3`` (``signoff sim
 signoff/extra/tonic_dband_extra.toml sparam startup ripple loop trip ratio steps
 --corner ... --samples 0``, before the bias steps bench was dropped) on the whole circuit with lna_core extracted, after
-calibration. Figures that miss a limit of the specification are in bold.
+calibration. Figures that miss a limit of the specification are in bold. These runs
+had the first networks, before the refit for the crossed corners, and the sections
+after the bias path give the later runs with the refitted networks.
 
 Signal path
 -----------
@@ -109,9 +111,41 @@ At rc_slow_dev_fast_hot the amplifier is now stable, with a least interstage dis
 of 0.107 (``stab2_rc_slow_dev_fast_hot``; the first run, ``stab_``, stopped at plane
 c3 before the plane decks' convergence options were set). At rc_slow_dev_fast_cold
 (``stab_rc_slow_dev_fast_cold``) the 80 GHz lobe is gone and the count is decided,
-but mu stays under 1 and S11 at -2.5 dB. The other four crossed corners were not run
-again with the new networks, and their columns above still hold the first networks'
-figures.
+but mu stays under 1 and S11 at -2.5 dB.
+
+Slow HBTs after the refit
+-------------------------
+
+The three crossed corners with the HBTs at wcs were run again with the refitted
+networks, one sparam run a corner on the whole circuit with lna_core extracted,
+after calibration (``signoff sim signoff/extra/tonic_dband_extra.toml sparam
+--corner CORNER --out build/runs/xg_CORNER``). The stage's VCE is read from an
+operating point of each run's own sparam deck (collectors c1 to c4, within 1.5 mV
+of each other):
+
+===========================  ==============  ==============  ==============
+Figure (limit)               slow_cold       rc_fast         rc_fast
+                             _high           dev_slow_cold   dev_slow_hot
+===========================  ==============  ==============  ==============
+S21 least, dB (>= 16)        **14.71**       **14.29**       **7.15**
+S21 at 140 GHz, dB           17.30           16.82           9.04
+S21 peak, dB at GHz          18.86 at 128.8  18.34 at 128.8  9.86 at 128.8
+S21 at 100 GHz, dB           11.67           10.84           3.85
+S11 greatest, dB (<= -7)     -19.57          -16.86          -20.32
+NF at 140 GHz, dB (<= 10)    7.99            7.93            **10.54**
+mu least (> 1)               1.0139          1.0156          1.0156
+Interstage encirclements     0               0               0
+Interstage margin            0.109           0.090           0.094
+Power, mW                    29.58           26.86           27.06
+Code, CAL_DONE in clocks     33, 19          33, 19          33, 19
+Stage VCE, V                 1.052           0.978           0.975
+===========================  ==============  ==============  ==============
+
+The refit moved the least S21 by -0.09, -0.10 and -0.14 dB against the first
+networks, about what it cost at the locked corners. The start-up bench was not run
+again, so the job gain of the table above (9.05 dB at rc_fast_dev_slow_hot) is the
+first networks' figure. Only fast_hot_low still has no run with the refitted
+networks, and its columns above hold the first networks' figures.
 
 What failed
 -----------
@@ -125,11 +159,12 @@ Four things fail at the crossed corners, and only the first is mended in part.
   with no interstage encirclement. At -20 C no fit held mu without taking 0.7 dB or
   more from S21 at fast_hot, so that corner stays unmet (mu 0.423).
 - **Gain and noise with slow HBTs when hot.** With the HBTs at wcs at 85 C the gain
-  falls to 7.3 dB (9.1 dB at 140 GHz) and the noise figure rises to 10.5 dB. At -20 C
-  the same devices give 14.4 dB, and the locked slow_cold corner 13.9 dB. This is far
-  past what the networks can win back, like row s21 at slow_cold (design notes,
-  "Missed limits").
-- **Gain at slow_cold with the rails high.** 14.80 dB, 0.9 dB above the locked
+  falls to 7.15 dB (9.04 dB at 140 GHz) and the noise figure rises to 10.54 dB with
+  the refitted networks. The stage device gives 3.29 dB of MAG at 150 GHz there, so
+  four stages behind lines of Q 15 give at most 10.2 dB ("Stage device", At the
+  crossed corners). At -20 C the same devices give 14.29 dB, and the locked
+  slow_cold corner 13.86 dB (design notes, "Missed limits").
+- **Gain at slow_cold with the rails high.** 14.71 dB, 0.85 dB above the locked
   slow_cold corner, for the same cause as row s21 there.
 
 - **Mirror loop with fast HBTs and slow passives, cold.** 36.5 degrees of phase
