@@ -684,3 +684,127 @@ Mirror loop at rc_slow_dev_fast_cold (project row crossed_mirror_pm, at least 45
   accuracy at tt, which is a locked corner. The next step is a longer settle time a bit
   in cal_sar (three clocks a bit give 25 clocks, inside the 40 of row cal_time), after
   which attempt 3's lead can be taken.
+
+S21 and noise figure at rc_fast_dev_slow_hot (project row crossed_gain_hot, S21 at least 16 dB, noise figure at most 10 dB)
+  With the HBTs at wcs and rppd and cap_cmim at bcs, at 85 C, the least S21 is 7.15 dB
+  and the noise figure at 140 GHz 10.54 dB (sparam bench, extracted lna_core, after
+  calibration, ``--out build/runs/xg_rc_fast_dev_slow_hot``). The first networks gave
+  7.29 and 10.46 dB there, and 9.05 dB of job gain (``make crossed``); the start-up
+  bench was not run again.
+
+  The stage device there (two Nx 5 at 5 mA and the stage's VCE of 0.975 V, device
+  bench with ``--crossed``, run folder ``build/device``, "Stage device") gives 3.29 dB
+  of MAG at 150 GHz with K at 1.37, against 5.03 dB at slow_cold. Even lossless
+  networks would give four stages 13.2 dB. Resonating each port with Q 15 lines at the
+  match's Q (1.00 at the base and 1.71 at the collector) leaves 2.54 dB a stage and
+  10.17 dB for four, 5.8 dB short of the row before any transformation, wire load or
+  bias line. The gain row is out of reach at 0.5 mA an emitter with lines of Q 15.
+
+  The noise figure is not bounded out of reach by the device. NFmin at 140 GHz is 4.07
+  dB (same device run). M0 with its port shunt and wiring has 1.22 dB of available
+  loss at 140 GHz (fit model, today's networks, ``build/fit/xg_base``), which at 85 C
+  is 1.46 dB of noise figure on its own. Behind it the first stage at NFmin gives 5.39
+  dB, and four stages, each at NFmin with the device's MAG at 140 GHz (3.95 dB) as its
+  gain, give 6.77 dB. With the chain's own available gains of 2.0 to 2.7 dB a stage at
+  140 GHz (fit model) that sum is 7.62 dB. We put the other 2.9 dB on the bench down
+  to the first base being matched for gain rather than for noise, and to the noise of
+  the interstage lines' own loss at 85 C, but neither was measured apart. The fit
+  model has no noise terms, so no attempt below aims at the noise figure, and it
+  follows the gain.
+
+  Each attempt is a fit of the networks in the fit model (``design/rf_match.py
+  --extracted build/extracted/lna_core.spice --crossed-gain rc_fast_dev_slow_hot
+  --crossed-target 16``), started from today's networks and written to no netlist.
+  Today's networks give 7.19 dB there in the fit model, with 18.21, 13.91 and 22.41 dB
+  at tt, slow_cold and fast_hot (``--evaluations 0``, ``--run build/fit/xg_base``).
+
+  Attempt 1: the lines alone, with rc_fast_dev_slow_hot as the only gain target
+  (``--target 0 0 0``, no shape terms, 80 evaluations, ``--run build/fit/xg_h1``),
+  which is the most the lines can win there under the fit's match and stability terms.
+  7.46 dB, 0.27 dB more, while slow_cold fell to 13.25 dB, the gain peaked near 70 GHz
+  at tt and slow_cold, and mu at rc_slow_dev_fast_hot fell to 0.820.
+
+  Attempt 2: the lines with the locked corners held near today's figures (``--target
+  18.2 13.9 22.4 --gain-weight 2 --shape 30 --crossed rc_slow_dev_fast_hot
+  --mu-crossed 1.03``, 60 evaluations, ``--run build/fit/xg_h2``). 7.34 dB, with
+  slow_cold down to 13.78 dB and mu at rc_slow_dev_fast_hot at 0.987.
+
+  Attempt 3: attempt 2 with the short caps, the damping RC and the DC blocks free as
+  well (``--free-core``, 60 evaluations, ``--run build/fit/xg_h3``). 7.42 dB, with
+  slow_cold at 13.83 dB, S11 at fast_hot at -7.1 dB and mu at rc_slow_dev_fast_hot at
+  0.999.
+
+  =========  ==========  =====  =========  ========  ===========  ============  ===========
+  Fit        rc_fast     tt     slow_cold  fast_hot  mu least,    S11 greatest  mu at
+             dev_slow                                locked       locked (dB)   rc_slow
+             _hot (dB)   (dB)   (dB)       (dB)      corners                    dev_fast_hot
+  =========  ==========  =====  =========  ========  ===========  ============  ===========
+  today      7.19        18.21  13.91      22.41     1.014        -8.6          1.014
+  1          7.46        17.91  13.25      22.38     1.001        -8.8          0.820
+  2          7.34        18.23  13.78      22.52     1.013        -7.8          0.987
+  3          7.42        18.26  13.83      22.59     1.013        -7.1          0.999
+  =========  ==========  =====  =========  ========  ===========  ============  ===========
+
+  S11 at rc_fast_dev_slow_hot stayed between -16.9 and -19.6 dB, mu there between
+  1.014 and 1.015, and no fit had an interstage cut encircle 1. The networks win at
+  most 0.27 dB of the 8.8 dB missing, and every fit that wins any loses S21 at
+  slow_cold or mu at rc_slow_dev_fast_hot, so none was taken.
+
+S21 at slow_cold_high and rc_fast_dev_slow_cold (project row crossed_gain_cold, at least 16 dB)
+  14.71 dB at slow_cold_high and 14.29 dB at rc_fast_dev_slow_cold (sparam bench,
+  extracted lna_core, after calibration, ``--out build/runs/xg_slow_cold_high`` and
+  ``build/runs/xg_rc_fast_dev_slow_cold``), against 14.80 and 14.39 dB with the first
+  networks (``make crossed``). Both corners have the HBTs at wcs at -20 C, as
+  slow_cold does, and differ from it in the stage's VCE (1.052 and 0.978 V against
+  0.81 V) and in the passives.
+
+  The device bench (``--crossed``, "Stage device") gives 5.31 and 5.23 dB of MAG at
+  150 GHz, with match Q of 1.57 and 2.32, and 1.54 and 2.27. Resonated with Q 15 lines
+  that leaves 4.25 and 4.20 dB a stage, 17.00 and 16.78 dB for four stages, against
+  16.17 dB at slow_cold. The bound clears the row by 1.0 and 0.8 dB, before the
+  transformation to 50 ohm and between stages, the wire loads and the bias lines. At
+  slow_cold these take 2.3 dB (16.17 dB against 13.86 dB on the bench), and at these
+  corners 2.3 and 2.5 dB, so the row would need networks that lose less than half as
+  much as the ones fitted. As with row s21 at slow_cold, we take it to be out of reach
+  at 0.5 mA an emitter with lines of Q 15.
+
+  Each attempt is a fit in the fit model (``design/rf_match.py --extracted
+  build/extracted/lna_core.spice --crossed-gain slow_cold_high rc_fast_dev_slow_cold
+  --crossed-target 16``) from today's networks, written to no netlist. Today's
+  networks give 14.79 and 14.39 dB in the fit model (``--evaluations 0``, ``--run
+  build/fit/xg_base``).
+
+  Attempt 1: the lines alone, with both crossed corners as the only gain targets
+  (``--target 0 0 0``, no shape terms, 80 evaluations, ``--run build/fit/xg_c1``).
+  14.86 and 14.49 dB, 0.07 and 0.10 dB more. Slow_cold rose to 13.96 dB with it, but
+  the peak at tt and at every cold corner moved to 122 to 126 GHz, under the band, and
+  mu at rc_slow_dev_fast_hot fell to 0.975.
+
+  Attempt 2: the lines with the locked corners held near today's figures (``--target
+  18.2 13.9 22.4 --gain-weight 2 --shape 30 --crossed rc_slow_dev_fast_hot
+  --mu-crossed 1.03``, 60 evaluations, ``--run build/fit/xg_c2``). 14.74 and 14.34 dB,
+  0.05 dB less than today, with the mu floor at rc_slow_dev_fast_hot at 1.03, above
+  the 1.014 that today's networks give there. The same terms with the floor at 1.006, started from attempt 1's
+  values (``--run build/fit/xg_c4``), gave 14.80 and 14.42 dB with mu there at 1.001.
+
+  Attempt 3: the short caps, the damping RC and the DC blocks free as well, with the
+  mu floor at rc_slow_dev_fast_hot at 1.006 (``--free-core``, otherwise as attempt 2,
+  60 evaluations, ``--run build/fit/xg_c3``). 14.82 and 14.45 dB, with every locked
+  figure held in the fit model, but only 0.03 and 0.06 dB above today.
+
+  =========  ==========  ==========  =====  =========  ========  ===========  ============  ===========
+  Fit        slow_cold   rc_fast     tt     slow_cold  fast_hot  mu least,    S11 greatest  mu at
+             _high       dev_slow                                locked       locked (dB)   rc_slow
+             (dB)        _cold (dB)  (dB)   (dB)       (dB)      corners                    dev_fast_hot
+  =========  ==========  ==========  =====  =========  ========  ===========  ============  ===========
+  today      14.79       14.39       18.21  13.91      22.41     1.014        -8.6          1.014
+  1          14.86       14.49       18.26  13.96      22.10     1.013        -8.8          0.975
+  2          14.74       14.34       18.16  13.87      22.38     1.016        -8.6          1.016
+  2, from 1  14.80       14.42       18.24  13.91      22.46     1.012        -8.6          1.001
+  3          14.82       14.45       18.25  13.94      22.49     1.013        -8.4          1.013
+  =========  ==========  ==========  =====  =========  ========  ===========  ============  ===========
+
+  S11 at the two crossed corners stayed between -16.4 and -22.9 dB, mu there between
+  1.012 and 1.018, and no fit had an interstage cut encircle 1. The most any fit won
+  is 0.10 dB of the 1.3 and 1.7 dB missing on the bench, and attempt 3 would move the
+  core's parts and so the layout, so none was taken.
