@@ -162,10 +162,11 @@ At the crossed corners
 ----------------------
 
 The crossed corners with slow HBTs ("Crossed corners") hold the stage at other
-VCEs, which are read from the sparam bench's operating point after calibration on
-the extracted core (collectors c1 to c4, ``--out build/runs/xg_CORNER``).
-``python3 -m dband.device --run build/device --crossed`` runs the two Nx 5 halves at
-5 mA there, and leaves the locked corners' run above as it is:
+VCEs. Each is read from an operating point of the deck of one sparam run after
+calibration, with lna_core extracted (collectors c1 to c4, ``--out
+build/runs/xg_CORNER``). ``python3 -m dband.device --run build/device --crossed``
+runs the two Nx 5 halves at 5 mA there, and leaves the locked corners' run above as
+it is:
 
 =====================  =====  ======  ========  ============  =============  ====  ======  =========
 Corner                 VCE V  fT GHz  fmax GHz  MAG 150 GHz   NFmin 140 GHz  K     Q base  Q coll.
@@ -179,10 +180,10 @@ rc_fast_dev_slow_hot   0.975  186     261       3.29          4.07           1.3
 K is read at 150 GHz, and the Q columns are those of the simultaneous conjugate
 match there. Resonating both ports with Q 15 leaves 4.25, 4.20 and 2.54 dB a stage,
 so four stages give at most 17.00, 16.78 and 10.17 dB at 150 GHz, against 16.17 dB
-at slow_cold. Read at 140 GHz in the same run, MAG is 6.15, 6.06 and 3.95 dB.
+at slow_cold. Read at 140 GHz from the same run's S-parameters, MAG is 6.15, 6.06
+and 3.95 dB.
 
-The two cold corners differ from slow_cold only in VCE (1.052 and 0.978 V against
-0.81 V), which buys 0.2 to 0.3 dB of MAG a stage. At rc_fast_dev_slow_hot the
-device has 186 GHz of fT and 261 GHz of fmax against 234 and 315 GHz at slow_cold,
-because the wcs card's longer transit time and 85 C both slow it, and it loses
-1.7 dB of MAG a stage against slow_cold.
+For the device alone the two cold corners differ from slow_cold only in VCE (1.052
+and 0.978 V against 0.81 V), which gives 0.2 to 0.3 dB more MAG a stage. With the
+wcs card at 85 C the device has 186 GHz of fT and 261 GHz of fmax, against 234 and
+315 GHz at slow_cold, and 1.7 dB less MAG a stage.
