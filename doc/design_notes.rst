@@ -350,6 +350,13 @@ Density markers on the routed logic
   bench prints these markers apart and counts every other marker ("Calibration logic",
   Place and route).
 
+Device bench stopped on a gmin step at rc_fast_dev_slow_hot
+  The device bench took every "failed" in ngspice's log for a failed run. With the wcs
+  card at 85 C the operating points after the VBE sweep print "Dynamic gmin stepping
+  failed", and ngspice then converges by true gmin stepping, at 5.000 mA for the VBE
+  found. The bench now lets that one warning pass, and still stops on every other
+  failure, a failed true gmin or source step among them.
+
 Layout
 ------
 
