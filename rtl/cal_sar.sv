@@ -1,7 +1,7 @@
 // Sets the bias DAC code once after reset by a successive-approximation search
 // against the replica comparator. The search starts when reset is released and
-// BIAS_OK has been high for four clocks, and spends two clocks a bit from the
-// MSB: one to settle on the trial code and one with the comparator clocked, the
+// BIAS_OK has been high for four clocks, and spends three clocks a bit from the
+// MSB: two to settle on the trial code and one with the comparator clocked, the
 // bit being kept when cmp is high. It then holds the code with CAL_DONE high,
 // raises CAL_FAIL at either end of the range, and starts over from mid-scale
 // whenever BIAS_OK falls.
@@ -19,6 +19,7 @@ module cal_sar (
 
   localparam logic [5:0] CODE_RESET = 6'b100000;
   localparam logic [2:0] BIAS_WAIT = 3'd4;
+  localparam logic [1:0] SETTLE_CLOCKS = 2'd2;
 
   typedef enum logic [1:0] {
     WAIT,
@@ -50,6 +51,7 @@ module cal_sar (
   // Search
   state_t     state;
   logic [2:0] bias_count;
+  logic [1:0] settle_count;
   logic [2:0] bit_index;
   logic [5:0] code_kept;
 
@@ -62,21 +64,23 @@ module cal_sar (
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      state      <= WAIT;
-      bias_count <= '0;
-      bit_index  <= 3'd5;
-      code       <= CODE_RESET;
-      cal_done   <= 1'b0;
-      cal_fail   <= 1'b0;
-      cmp_clk    <= 1'b0;
+      state        <= WAIT;
+      bias_count   <= '0;
+      settle_count <= '0;
+      bit_index    <= 3'd5;
+      code         <= CODE_RESET;
+      cal_done     <= 1'b0;
+      cal_fail     <= 1'b0;
+      cmp_clk      <= 1'b0;
     end else if (!bias_ready) begin
-      state      <= WAIT;
-      bias_count <= '0;
-      bit_index  <= 3'd5;
-      code       <= CODE_RESET;
-      cal_done   <= 1'b0;
-      cal_fail   <= 1'b0;
-      cmp_clk    <= 1'b0;
+      state        <= WAIT;
+      bias_count   <= '0;
+      settle_count <= '0;
+      bit_index    <= 3'd5;
+      code         <= CODE_RESET;
+      cal_done     <= 1'b0;
+      cal_fail     <= 1'b0;
+      cmp_clk      <= 1'b0;
     end else begin
       case (state)
         WAIT:
@@ -88,10 +92,14 @@ module cal_sar (
             bias_count <= bias_count + 3'd1;
           end
 
-        SETTLE: begin
-          state   <= COMPARE;
-          cmp_clk <= 1'b1;
-        end
+        SETTLE:
+          if (settle_count == SETTLE_CLOCKS - 2'd1) begin
+            state        <= COMPARE;
+            settle_count <= '0;
+            cmp_clk      <= 1'b1;
+          end else begin
+            settle_count <= settle_count + 2'd1;
+          end
 
         COMPARE: begin
           cmp_clk <= 1'b0;

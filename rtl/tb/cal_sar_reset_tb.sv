@@ -117,7 +117,7 @@ module cal_sar_reset_tb;
       phase = i == 0 ? 0ns : i == 1 ? 1ns : i == 2 ? 50ns : 73ns;
       search(10);
       reset_at("mid-search", phase);
-      search(17);
+      search(23);
       reset_at("the last bit", phase);
       search(30);
       reset_at("done", phase);

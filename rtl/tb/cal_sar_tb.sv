@@ -6,7 +6,9 @@ module cal_sar_tb;
   import replica_model::*;
 
   localparam realtime PERIOD = 100ns;
-  localparam realtime SETTLE = 60ns;
+  // The loop takes longer than a clock to settle, so a search that clocks the
+  // comparator one clock after the code moves is caught.
+  localparam realtime SETTLE = 150ns;
   localparam int CAL_CLOCKS_LIMIT = 40;
   localparam int SEARCH_TIMEOUT = 200;
   localparam logic [5:0] CODE_RESET = 6'd32;
