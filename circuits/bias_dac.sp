@@ -111,6 +111,15 @@ XI4P ok_b ok vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XI5N bias_ok ok_b gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; inverter
 XI5P bias_ok ok_b vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; inverter, hv pmos is weak at 1.08 V
 
+* series RC on the mirror's node x
+* With fast HBTs and slow passives the loop crosses over near 10 MHz, past the phase
+* that the 10 R_B line leaves. This RC adds 10.8 pF at low frequency and lets it go
+* near 15 MHz, so the margin there rises from 36 to 57 degrees. 0.7 and 1.35 kohm
+* gave a degree less, and 5.4 pF 48 degrees.
+XRzero idac x_zero gnd rppd w=1u l=3.6u b=0 ; about 1 kohm, zero near 15 MHz
+XCzero1 x_zero gnd cap_cmim w=60u l=60u ; 5.4 pF, one plate under 5625 um2 (MIM.g)
+XCzero2 x_zero gnd cap_cmim w=60u l=60u ; 5.4 pF
+
 * wire loads
 Xw1 idac gnd cparasitic c=20f ; to the mirror
 Xw2 iref_copy gnd cparasitic c=10f

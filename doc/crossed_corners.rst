@@ -47,7 +47,8 @@ Job gain at 140 GHz, dB      17.25       24.21      33.62       24.87       16.7
 At rc_slow_dev_fast_cold the sparam bench stopped its interstage count, because the
 loop turned too fast between its frequency points to count encirclements, and it
 printed no count. The calibration ended in 19 clocks at code 32 or 33 at every crossed
-corner, and the stages sat within 0.38% of 5 mA.
+corner, and the stages sat within 0.38% of 5 mA. That run had one settle clock a bit,
+and cal_sar now takes 25 clocks.
 
 Bias path
 ---------
@@ -55,29 +56,35 @@ Bias path
 From the same run. The mirror loop's figures are at the calibrated code's
 neighbourhood (code 32), as the loop bench runs it.
 
-===========================  ==========  =========  ==========  ==========  ==========  ==========
-Figure (limit)               slow_cold   fast_hot   rc_slow     rc_slow     rc_fast     rc_fast
-                             _high       _low       dev_fast    dev_fast    dev_slow    dev_slow
-                                                    _cold       _hot        _cold       _hot
-===========================  ==========  =========  ==========  ==========  ==========  ==========
-Code, CAL_DONE in clocks     33, 19      32, 19     33, 19      33, 19      33, 19      33, 19
-Stage error, % (<= 8)        0.14        0.09       0.34        0.35        0.38        0.08
-Power, mW                    29.58       24.22      26.95       26.99       26.86       27.06
-Stage over ten replicas,     0.59        0.14       0.16        0.20        0.51        0.39
+===========================  ==========  ==========  ==========  ==========  ==========  ==========
+Figure (limit)               slow_cold   fast_hot    rc_slow     rc_slow     rc_fast     rc_fast
+                             _high       _low        dev_fast    dev_fast    dev_slow    dev_slow
+                                                     _cold       _hot        _cold       _hot
+===========================  ==========  ==========  ==========  ==========  ==========  ==========
+Code, CAL_DONE in clocks     33, 19      32, 19      33, 19      33, 19      33, 19      33, 19
+Stage error, % (<= 8)        0.14        0.09        0.34        0.35        0.38        0.08
+Power, mW                    29.58       24.22       26.95       26.99       26.86       27.06
+Stage over ten replicas,     0.59        0.14        0.16        0.20        0.51        0.39
 % (within 1)
-Comparator trip, %           0.076       0.047      0.134       0.182       -0.034      0.011
+Comparator trip, %           0.076       0.047       0.134       0.182       -0.034      0.011
 (within 0.6)
-Ripple from VCC, % (<= 1)    0.085       0.095      0.097       0.079       0.102       0.086
-Ripple from VDD33, % (<= 1)  0.166       0.172      0.109       0.141       0.201       0.198
-Mirror phase margin, deg     81.5        62.2       **36.5**    68.7        77.2        95.2
+Ripple from VCC, % (<= 1)    0.085       0.095       0.097       0.079       0.102       0.086
+Ripple from VDD33, % (<= 1)  0.166       0.172       0.109       0.141       0.201       0.198
+Mirror phase margin, deg     81.5        62.2        **36.5**    68.7        77.2        95.2
 (>= 45)
-VB and helper gate, V        1.33, 2.38  1.02, 1.85 1.00, 1.83  1.07, 1.90  1.25, 2.29  1.58, 2.73
-===========================  ==========  =========  ==========  ==========  ==========  ==========
+Mirror phase margin with     not run     not run     57.4        82.7        not run     not run
+the RC on node x, deg
+VB and helper gate, V        1.33, 2.38  1.02, 1.85  1.00, 1.83  1.07, 1.90  1.25, 2.29  1.58, 2.73
+===========================  ==========  ==========  ==========  ==========  ==========  ==========
 
 The bias steps bench stopped on its operating point at slow_cold_high and
 rc_slow_dev_fast_hot, which is why it was dropped (design notes). With the HBTs at bcs
 and the passives at wcs at -20 C the mirror loop crosses over at 10.8 MHz with 36.5
-degrees, under the 45 degrees of row mirror_pm. With the HBTs at wcs at 85 C VB rises to
+degrees, under the 45 degrees of row mirror_pm. The series RC since added to node x
+(10.8 pF behind 1 kohm) brings it to 57.4 degrees at 8.4 MHz, and the hot corner to
+82.7 degrees (loop bench, extracted lna_core, ``signoff sim
+signoff/extra/tonic_dband_extra.toml loop --corner C --out
+build/runs/settle_loop_C``). With the HBTs at wcs at 85 C VB rises to
 1.58 V and the helper gate to 2.73 V, which leaves the DAC 0.57 V at VDD33 of 3.3 V.
 BIAS_OK still rose there, and the search ended at code 33.
 
@@ -116,7 +123,8 @@ figures.
 What failed
 -----------
 
-Four things fail at the crossed corners, and only the first is mended in part.
+Four things failed at the crossed corners. The first is mended in part and the last
+in full.
 
 - **Stability with fast HBTs and slow passives.** With the HBTs at bcs and the rppd and
   cap_cmim at wcs, the lobe near 80 GHz that the gain shaping left (see "RF chain",
@@ -133,11 +141,14 @@ Four things fail at the crossed corners, and only the first is mended in part.
   slow_cold corner, for the same cause as row s21 there.
 
 - **Mirror loop with fast HBTs and slow passives, cold.** 36.5 degrees of phase
-  margin against 45. The loop's crossover follows the HBTs' transconductance, which is
-  highest there, while its dominant pole (22 pF at node x) follows the cap corner.
-  Three attempts with more capacitance or a lead on node x reached 48.9 to 59.5
-  degrees there, but each moved the search at tt by one code, so none was taken
-  (design notes, "Missed limits").
+  margin against 45 in ``make crossed``. The loop's crossover follows the HBTs'
+  transconductance, which is highest there, while its dominant pole (22 pF at node x)
+  follows the cap corner. Mended by a series RC on node x (10.8 pF behind 1 kohm of
+  rppd) together with two settle clocks a bit in cal_sar, which keep the search at tt
+  on code 33 with the loop's lower crossover there. The loop bench now gives 57.4
+  degrees at this corner (``build/runs/settle_loop_rc_slow_dev_fast_cold``, extracted
+  lna_core) and at least 77.9 degrees at the locked corners (design notes, "Missed
+  limits", attempt 4).
 
-These stand in signoff/pending under the keys crossed_stability, crossed_gain_hot,
-crossed_gain_cold and crossed_mirror_pm.
+The first three stand in signoff/pending under the keys crossed_stability,
+crossed_gain_hot and crossed_gain_cold.

@@ -656,8 +656,8 @@ Mirror loop at rc_slow_dev_fast_cold (project row crossed_mirror_pm, at least 45
   36.5 degrees with a crossover at 10.8 MHz, against 62.0 to 81.8 degrees at the locked
   corners (loop bench, extracted lna_core, ``make crossed``). Above 3 MHz the loop's
   phase falls faster than one pole gives, through the 10 R_B line to Qref's base and
-  the stages' base lines on VB, so the fix is a lower crossover or a lead. Each attempt
-  below was made on a scratch copy of bias_dac.sp with caps and resistors added on its
+  the stages' base lines on VB, so the fix is a lower crossover or a lead. Attempts 1
+  to 3 were made on a scratch copy of bias_dac.sp with caps and resistors added on its
   idac output (the mirror's node x), and judged with ``signoff sim
   signoff/extra/tonic_dband_extra.toml loop --corner C`` and, for the search, with the
   start-up bench at tt (``signoff sim signoff/tonic_dband.toml startup --corner tt
@@ -680,7 +680,46 @@ Mirror loop at rc_slow_dev_fast_cold (project row crossed_mirror_pm, at least 45
   crossed corner and 86.3 degrees at tt, but the search at tt again ends at code 32
   (0.36%). With 3 kohm the crossed corner gives 48.9 degrees.
 
-  None was taken, because each buys the crossed corner's margin with the search's
-  accuracy at tt, which is a locked corner. The next step is a longer settle time a bit
-  in cal_sar (three clocks a bit give 25 clocks, inside the 40 of row cal_time), after
-  which attempt 3's lead can be taken.
+  None of these was taken, because each buys the crossed corner's margin with the
+  search's accuracy at tt, which is a locked corner.
+
+  Attempt 4, taken: cal_sar gives each bit two settle clocks before the compare clock
+  (three clocks a bit, CAL_DONE 25 clocks after reset release against 40 for row
+  cal_time), and bias_dac.sp carries attempt 3's series RC on its idac output, 10.8 pF
+  (two 60 um cap_cmim plates) behind 1 kohm of rppd (XRzero, XCzero1 and XCzero2). The
+  loop bench (``--corner C --out build/runs/settle_loop_C``, with
+  signoff/tonic_dband.toml for the locked corners and signoff/extra/tonic_dband_extra.toml
+  for the crossed ones, extracted lna_core) gives the margins below. The figures before
+  are from the release run at the locked corners and from ``make crossed`` at the
+  crossed ones.
+
+  ======================  ============  ===============  ============
+  Corner                  Margin, deg   Crossover, MHz   Before, deg
+  ======================  ============  ===============  ============
+  tt                      86.1          3.95             75.0
+  slow_cold               89.0          2.88             81.8
+  fast_hot                77.9          5.89             62.0
+  rc_slow_dev_fast_cold   57.4          8.44             36.5
+  rc_slow_dev_fast_hot    82.7          4.12             68.7
+  ======================  ============  ===============  ============
+
+  At rc_slow_dev_fast_cold the margin is 54.3 degrees at code 0 and 60.9 at code 63
+  (``--at code=N``). On scratch copies at that corner, 0.7 and 1.35 kohm gave 56.7
+  and 56.8 degrees, 1.9 kohm 54.0, and 5.4 pF behind 1 kohm 47.6, so 10.8 pF and 1
+  kohm stand. The start-up bench (``signoff sim signoff/tonic_dband.toml startup
+  --corner C --samples 0 --out build/runs/settle_C``, extracted lna_core) ends the
+  search on the same code as before both changes, with the same stage error:
+
+  ==========  ======  ===============  ============  ==========  ========
+  Corner      Code    Stage error, %   CAL_DONE,     Gain at     Power,
+                                       clocks        140 GHz,    mW
+                                                     dB
+  ==========  ======  ===============  ============  ==========  ========
+  tt          33      0.143            25            20.62       26.96
+  slow_cold   32      0.106            25            16.39       24.29
+  fast_hot    32      0.054            25            24.66       29.60
+  ==========  ======  ===============  ============  ==========  ========
+
+  Row crossed_mirror_pm is met at both crossed corners and the three locked ones, and
+  is off the pending list. The mismatch rows and the other four crossed corners have
+  not been run again with these changes.
