@@ -153,9 +153,9 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - startup
    * - Calibration time from RST_N (cal_time)
      - <= 40 clocks
-     - 19
-     - 19
-     - 19
+     - 25
+     - 25
+     - 25
      - extracted
      - startup
    * - Stage 1 current for 10 mV on VCC, 1 to 200 MHz (ripple_1v2)
@@ -181,9 +181,9 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - startup
    * - Mirror loop phase margin (mirror_pm)
      - >= 45 deg
-     - 75.0 deg
-     - 81.8 deg
-     - 62.0 deg
+     - 86.1 deg
+     - 89.0 deg
+     - 77.9 deg
      - extracted
      - loop
    * - Model S21 at 140 GHz against the transistors (model_agree)
@@ -230,18 +230,26 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - flow
    * - Worst setup slack, slow and fast, 5 % derate (slack_setup)
      - >= 0 ns
-     - 77.748 ns
+     - 77.750 ns
      - 
      - 
      - layout
      - flow
    * - Worst hold slack, slow and fast, 5 % derate (slack_hold)
      - >= 0 ns
-     - 0.095 ns
+     - 0.108 ns
      - 
      - 
      - layout
      - flow
+
+The calibration time, the mirror loop's phase margin and the logic's slack come from
+later runs, after the search got two settle clocks a bit and the mirror's node x a
+series RC (design notes, "Mirror loop at rc_slow_dev_fast_cold"). They are from the start-up
+bench (``signoff sim signoff/tonic_dband.toml startup --corner C --samples 0 --out
+build/runs/settle_C``) and the loop bench (``--out build/runs/settle_loop_C``) with
+lna_core extracted, and from ``make flow``. At each corner the same start-up run gives
+the release run's code, stage current error, gain and power again.
 
 job_typ and power hold at tt alone, bias_mismatch at tt and fast_hot, and the logic and
 flow rows are judged once, with the flow running its own slow and fast corners. The
@@ -321,19 +329,22 @@ Calibration
 -----------
 
 After RST_N is released the logic synchronises reset and BIAS_OK over two clocks,
-waits until BIAS_OK has been high for four clocks, and then decides one bit every two
-clocks from the MSB. It sets the trial code in the first clock and clocks the
-comparator in the second, keeping the bit when VREP is above VREF (the replica draws
-too little). CAL_DONE is asserted 19 clocks after the release of RST_N at every corner,
-and the code is then held until the next reset. BIAS_OK tells the logic that IREF
-flows and that the DAC's output is in regulation. Should it fall, the search starts
-over from mid-scale. A search that ends at code 0 or 63 raises CAL_FAIL with CAL_DONE.
+waits until BIAS_OK has been high for four clocks, and then decides one bit every three
+clocks from the MSB. It sets the trial code, gives the DAC, the mirror and the replica
+two clocks to settle, and clocks the comparator in the third, keeping the bit when VREP
+is above VREF (the replica draws too little). CAL_DONE is asserted 25 clocks after the
+release of RST_N at tt, slow_cold and fast_hot (start-up bench, ``--out
+build/runs/settle_C``), and the code is then held until the next reset. BIAS_OK tells
+the logic that IREF flows and that the DAC's output is in regulation. Should it fall,
+the search starts over from mid-scale. A search that ends at code 0 or 63 raises
+CAL_FAIL with CAL_DONE.
 
 The plot shows the search at tt, from the caltrace bench, which powers up the whole
 circuit with the start-up bench's rails, reset and clock (without its tone) and
 writes out the nodes. Each decision is marked on VREP less VREF with its trial code
 (32, 48, 40, 36, 34 and 33), and the search ends at code 33. The stages settle with
-the base lines' 0.7 us time constant.
+the base lines' 0.7 us time constant. The plot was drawn with one settle clock a bit,
+so its decisions are two clocks apart rather than three.
 
 .. image:: calibration.png
 
@@ -347,7 +358,9 @@ Power-up
 In the benches VCC and VDD33 ramp together over 1 us, IREF follows VDD33, and RST_N is
 released 2.03 us after VCC starts. The other orders were run with lna_core extracted
 (``make powerup``, see "Power-up runs") before the networks were refitted on the
-extracted core, which moves the gain but not the search:
+extracted core, which moves the gain but not the search. They also predate the second
+settle clock a bit, so their clock counts include a search of 19 clocks where it now
+takes 25:
 
 ======================================  =============================================
 Case                                    Result at tt, slow_cold and fast_hot

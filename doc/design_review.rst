@@ -297,8 +297,10 @@ comparator were found sound and are built; the R_B raise is not.
      - With R_B raised the mirror loop slows about 1.6 times and a bit may not settle
        in its clock.
      - risks bias
-     - Falls away with R_B unchanged.
-     - loop bench at every corner
+     - Falls away with R_B unchanged. Each bit now has two settle clocks, which the
+       series RC on node x needs at tt.
+     - loop bench at every corner; start-up bench at tt, slow_cold and fast_hot
+       (``build/runs/settle_C``)
    * - S4
      - The helper's source at 1.6 to 1.7 V at slow_cold puts VSB above the hv model's
        1.6 V flag.

@@ -11,10 +11,11 @@ Sequence
 
 RST_N is asserted asynchronously and released through a two-flop synchroniser, and
 BIAS_OK passes through its own two flops. Once BIAS_OK has been seen high for four
-clocks the search starts from mid-scale (code 32). Each bit takes two clocks, MSB
-first: one in which the DAC and replica settle on the trial code, and one with
-CMP_CLK high, at whose end the comparator's held decision is sampled. The bit is kept
-when cmp is high, which means that the replica still draws less than the threshold.
+clocks the search starts from mid-scale (code 32). Each bit takes three clocks, MSB
+first: two in which the DAC, the mirror and the replica settle on the trial code, and
+one with CMP_CLK high, at whose end the comparator's held decision is sampled. The bit
+is kept when cmp is high, which means that the replica still draws less than the
+threshold.
 After bit 0 the code is held with CAL_DONE high and CMP_CLK stays low. CAL_FAIL rises
 with CAL_DONE when the search ends at code 0 or 63, which the DAC can't correct.
 
@@ -24,9 +25,14 @@ Reset does the same at once.
 
 For example, with the threshold between codes 45 and 46 the trials are 32 (kept),
 48 (dropped), 40 (kept), 44 (kept), 46 (dropped) and 45 (kept), and the search ends at
-45. From the release of RST_N with BIAS_OK already high, CAL_DONE rises on the 19th
-clock: two for the synchroniser, five for the wait and twelve for the six bits. The
+45. From the release of RST_N with BIAS_OK already high, CAL_DONE rises on the 25th
+clock: two for the synchroniser, five for the wait and eighteen for the six bits. The
 specification allows 40.
+
+Each bit first had a single settle clock, 19 clocks in all. The series RC on the
+mirror's node x lowers the loop's crossover at tt, and with one settle clock VB had
+not settled far enough there, so the search ended a code low. With two it ends on
+code 33 again (design notes, "Mirror loop at rc_slow_dev_fast_cold").
 
 .. list-table::
    :header-rows: 1
@@ -66,8 +72,9 @@ Testbench
 ``rtl/tb/cal_sar_tb.sv`` runs cal_sar in Icarus around a behavioural model of its loop
 (``rtl/tb/replica_loop.sv``). The model's DAC gives the replica 500 uA at code 32 and
 2.5 uA a code, with fixed bit-weight errors of up to 0.2 LSB that keep it monotonic. The replica's collector drop across 500 ohm is compared with a threshold
-half an LSB above mid-scale. The code reaches the replica 60 ns after it changes, and
-the comparator decides 15 ns after CMP_CLK rises and holds until the next rise. Its
+half an LSB above mid-scale. The code reaches the replica 150 ns after it changes,
+more than one clock, so a search with one settle clock a bit fails the bench. The
+comparator decides 15 ns after CMP_CLK rises and holds until the next rise. Its
 output is unknown until the first decision. The comparator's offset places the
 threshold, so the code at which the search should end is a parameter of each case.
 
@@ -77,7 +84,7 @@ case checks the final code against it, CAL_FAIL against the two end codes, six
 comparator clocks a search, and the calibration time. Between clock edges the bench
 also checks that no output is unknown, that CAL_FAIL is never high without CAL_DONE,
 that CMP_CLK is low while CAL_DONE is high, and that the comparator is never clocked
-within 60 ns of a code change.
+within 150 ns of a code change.
 
 .. list-table::
    :header-rows: 1
@@ -120,8 +127,9 @@ for the two clocks after its release in which the synchroniser still holds the s
 Results
 -------
 
-From ``signoff sim signoff/tonic_dband.toml logic --out build/sim-logic`` (Icarus 13.0,
-RTL simulation):
+From ``make logic`` (``signoff sim signoff/tonic_dband.toml logic``, run folder
+``build/signoff/tonic_dband.sim.logic``, Icarus 13.0, RTL simulation), with three
+clocks a bit:
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +142,7 @@ RTL simulation):
      - 0 in 76 searches
      - logic_bench, at most 0
    * - cal_clocks, longest calibration time
-     - 19 clocks
+     - 25 clocks
      - checked in the bench against 40
    * - reset_unknown_outputs
      - 0 in 158 samples
@@ -194,8 +202,8 @@ GatPoly fill, and the stock flow places none, so each density rule marks the blo
 once. These markers are printed apart as ``klayout_density_markers`` and are left out
 of the count.
 
-From ``signoff sim signoff/tonic_dband.toml flow --out build/sim-flow`` (flow, routed
-and extracted, 2 min 40 s of wall time on two cores):
+From ``make flow`` (``signoff sim signoff/tonic_dband.toml flow``, run folder
+``build/signoff/tonic_dband.sim.flow``, routed and extracted, with three clocks a bit):
 
 .. list-table::
    :header-rows: 1
@@ -206,13 +214,13 @@ and extracted, 2 min 40 s of wall time on two cores):
      - fast
      - Worst
    * - Setup slack
-     - 77.748 ns
-     - 78.928 ns
-     - 77.748 ns
+     - 77.750 ns
+     - 78.916 ns
+     - 77.750 ns
    * - Hold slack
-     - 0.587 ns
-     - 0.095 ns
-     - 0.095 ns
+     - 0.604 ns
+     - 0.108 ns
+     - 0.108 ns
    * - Router violations
      -
      -
@@ -232,16 +240,16 @@ and extracted, 2 min 40 s of wall time on two cores):
    * - Cells, filler left out
      -
      -
-     - 198
+     - 227
    * - Cell area
      -
      -
-     - 2908 um2
+     - 3373 um2
 
-Synthesis gives 147 cells (22 flip-flops) and 2264 um2. The flow adds buffers on every
-port, a clock tree of 5 buffers and 2 inverters, and 30 hold buffers after the tree.
-The die is 121.88 um square, most of it the power ring's margin. The worst hold path is
-code[3] back to itself at the fast corner, where the 0.25 ns uncertainty also counts.
+Synthesis gives 161 cells (24 flip-flops) and 2560 um2. The flow adds buffers on every
+port, a clock tree of 5 buffers, and 46 hold buffers after the tree. The die is 127.38
+um square, most of it the power ring's margin. The worst hold path is reset_sync[0] to
+reset_sync[1] at the fast corner, where the 0.25 ns uncertainty also counts.
 
 LVS is not run. As installed, the flow's ``make lvs`` does no comparison: the
 platform's configuration leaves ``KLAYOUT_LVS_FILE`` unset, so it writes "LVS not
@@ -256,4 +264,6 @@ holds the last trial code with bit 0 set, instead of ``code_kept``, the result l
 on the same edge. The logic bench finds three failures (targets -3 and 0 end at code 0
 with CAL_FAIL low, target 62 raises it), so row logic_bench catches it. The faults
 check (``signoff run signoff/tonic_dband.toml --only faults -j 2 --out build/faults``)
-reported it caught by spec:logic_bench with 3 failures against at most 0.
+reported it caught by spec:logic_bench with 3 failures against at most 0, with two
+clocks a bit. With three, the patch applied to a copy of the project gives the same 3
+failures in ``signoff sim signoff/tonic_dband.toml logic``.

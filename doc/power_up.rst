@@ -11,7 +11,8 @@ The runs below were made at tt, slow_cold and fast_hot on the whole circuit with
 extracted, at the commit that split the stage devices and halved the DAC's LSB (before the
 networks were refitted on the extracted core, which moves the gain but not the search).
 CAL_DONE is counted in clocks from the first release of RST_N, so a case that delays the
-search counts its wait too.
+search counts its wait too. cal_sar then had one settle clock a bit and took 19 clocks.
+It now has two and takes 25, and these cases have not been run again since.
 
 .. list-table::
    :header-rows: 1

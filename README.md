@@ -64,11 +64,11 @@ datasheet (`doc/datasheet.rst`) has the same rows with their plots.
 | Stage current error | <= 8 % | 0.14 % | 0.11 % | 0.05 % | startup |
 | Stage current error, worst of 10 mismatch samples | <= 8 % | **13.26 %** (sample 2) | | **15.79 %** (sample 2) | startup |
 | Final code over the 10 samples | | 30 to 56 | | 30 to 60 | startup |
-| Calibration time | <= 40 clocks | 19 | 19 | 19 | startup |
+| Calibration time | <= 40 clocks | 25 | 25 | 25 | startup |
 | Stage 1 current for 10 mV on VCC | <= 1 % | 0.091 % | 0.086 % | 0.093 % | ripple |
 | Stage 1 current for 10 mV on VDD33 | <= 1 % | 0.175 % | 0.171 % | 0.166 % | ripple |
 | Total power | <= 55 mW | 27.0 mW |  |  | startup |
-| Mirror loop phase margin | >= 45 deg | 75.0 deg | 81.8 deg | 62.0 deg | loop |
+| Mirror loop phase margin | >= 45 deg | 86.1 deg | 89.0 deg | 77.9 deg | loop |
 | Comparator trip against balance | within 0.6 % | 0.100 % | 0.060 % | 0.051 % | trip |
 | Stage current over ten replicas, worst | within 1 % | 0.36 % | 0.48 % | 0.16 % | ratio |
 | Model S21 at 140 GHz against the transistors | <= 1 dB | 0.054 dB | 0.032 dB | 0.029 dB | model |
@@ -78,7 +78,15 @@ datasheet (`doc/datasheet.rst`) has the same rows with their plots.
 | Unknown outputs after reset, Icarus | 0 | 0 | | | logic |
 | Routing and DRC violations of cal_sar after the stock flow | 0 | 0 | | | flow |
 | Worst setup slack, slow and fast Liberty, 5 % derate | >= 0 ns | 77.75 ns | | | flow |
-| Worst hold slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.095 ns | | | flow |
+| Worst hold slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.108 ns | | | flow |
+
+The calibration time, the mirror loop's phase margin and the logic's slack are from
+later runs, after cal_sar got two settle clocks a bit and the mirror's node x a series
+RC (design notes, attempt 4 under "Mirror loop at rc_slow_dev_fast_cold"). They come
+from `signoff sim signoff/tonic_dband.toml startup --corner C --samples 0 --out
+build/runs/settle_C` and `loop --corner C --out build/runs/settle_loop_C` with
+lna_core extracted, and from `make flow`. The same start-up runs repeat the code, the
+stage current error, the gain and the power of the release run at each corner.
 
 Figures in bold miss their limit and stand in `signoff/pending` with their reason; the
 design notes (`doc/design_notes.rst`) record the attempts at each. S21 at slow_cold is
@@ -86,8 +94,8 @@ out of reach at this current density with lines of Q 15 (four attempts). The mis
 row misses in one of its ten samples at each corner, where the replica, one Nx 1 device
 common to all four stages, is drawn 28% small; on the schematic the same seeds drew
 other values and the row was met (6.30% and 6.88%, `doc/mismatch_results.rst`). The
-crossed corners (`doc/crossed_corners.rst`) add four misses outside the locked corners,
-also listed there. The model's bandwidth at fast_hot misses its stretch figure, which
+crossed corners (`doc/crossed_corners.rst`) add three misses outside the locked
+corners, also listed there. The model's bandwidth at fast_hot misses its stretch figure, which
 gates nothing, and the transistors' own span (24.58 GHz) misses it too.
 
 ## Still open at release
