@@ -720,6 +720,12 @@ Mirror loop at rc_slow_dev_fast_cold (project row crossed_mirror_pm, at least 45
   fast_hot    32      0.054            25            24.66       29.60
   ==========  ======  ===============  ============  ==========  ========
 
+  The RC also moves the supply rejection a little. The ripple bench (``signoff sim
+  signoff/tonic_dband.toml ripple --corner C --out build/runs/settle_ripple_C``,
+  extracted lna_core) gives 0.171, 0.164 and 0.165 % for 10 mV on VDD33 at tt,
+  slow_cold and fast_hot, against 0.175, 0.171 and 0.166 % in the release run, and
+  0.091, 0.086 and 0.093 % for VCC as before.
+
   Row crossed_mirror_pm is met at both crossed corners and the three locked ones, and
   is off the pending list. The mismatch rows and the other four crossed corners have
   not been run again with these changes.
