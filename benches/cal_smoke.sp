@@ -12,20 +12,20 @@ cal_smoke: calibration logic through d_cosim, level shifters and a loop stand-in
 vcc vcc 0 {vdd}
 vdd33 vdd33 0 {vdd33}
 
-* clock, 10 MHz with rising edges at 50 ns + k 100 ns, stopped at 13 us for the missing-clock case
-vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n 130)
+* clock, 10 MHz with rising edges at 50 ns + k 100 ns, stopped at 15.5 us for the missing-clock case
+vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n 155)
 rclk clk_src clk 50
 
 * reset, released 30 ns after a rising edge in each case
 vrst rst_src 0 pwl(0 0 0.53u 0 0.531u {vdd}
-+ 3.0u {vdd} 3.001u 0 3.53u 0 3.531u {vdd}
-+ 6.0u {vdd} 6.001u 0 6.53u 0 6.531u {vdd}
-+ 10.0u {vdd} 10.001u 0 10.53u 0 10.531u {vdd}
-+ 13.2u {vdd} 13.201u 0 13.53u 0 13.531u {vdd})
++ 3.5u {vdd} 3.501u 0 4.03u 0 4.031u {vdd}
++ 7.0u {vdd} 7.001u 0 7.53u 0 7.531u {vdd}
++ 12.0u {vdd} 12.001u 0 12.53u 0 12.531u {vdd}
++ 15.7u {vdd} 15.701u 0 16.03u 0 16.031u {vdd})
 rrst rst_src rst_n 50
 
 * BIAS_OK, dropped for 300 ns in the middle of the third search
-vbias bias_src 0 pwl(0 0 0.2u 0 0.201u {vdd} 7.33u {vdd} 7.331u 0 7.63u 0 7.631u {vdd})
+vbias bias_src 0 pwl(0 0 0.2u 0 0.201u {vdd} 8.33u {vdd} 8.331u 0 8.63u 0 8.631u {vdd})
 rbias bias_src bias_ok 50
 
 * logic
@@ -58,7 +58,7 @@ xload5 dac5 dac5_b 0 dac_switch_load
 * The shifted code is read as a number in LSB and compared with a target that steps
 * per case. The decision reaches cmp through a kit latch that is transparent only
 * while cmp_clk is high, as the comparator's own latch would hold it.
-vtarget target 0 pwl(0 37.5 3u 37.5 3.001u 70 6u 70 6.001u 12.5 10u 12.5 10.001u -3)
+vtarget target 0 pwl(0 37.5 3.5u 37.5 3.501u 70 7u 70 7.001u 12.5 12u 12.5 12.001u -3)
 bcode code_value 0 v=(v(dac0) + 2*v(dac1) + 4*v(dac2) + 8*v(dac3) + 16*v(dac4)
 + + 32*v(dac5)) / v(vdd33)
 bdecide decide 0 v=v(vcc) * 0.5 * (1 + tanh(10 * (v(target) - v(code_value))))
@@ -68,11 +68,11 @@ xlatch cmp decide cmp_clk vcc 0 sg13g2_dlhq_1
 pre_set num_threads=1
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 save vcc clk rst_n bias_ok cal_done cal_fail cmp_clk code_value target
-tran 20n 15u
+tran 20n 17.5u
 
 * one case a window: from its reset to its end
-compose starts values 0 3.0u 6.0u 10.0u 13.2u
-compose ends values 2.95u 5.95u 9.95u 12.95u 14.95u
+compose starts values 0 3.5u 7.0u 12.0u 15.7u
+compose ends values 3.45u 6.95u 11.95u 15.45u 17.45u
 meas tran vdd_level find v(vcc) at=1u
 let half = vdd_level / 2
 let period = 100n
@@ -107,7 +107,7 @@ end
 
 * the third case counted again from the return of BIAS_OK
 meas tran t_bias_back when v(bias_ok)=$&half rise=2
-meas tran t_done_3 when v(cal_done)=$&half rise=1 from=6.0u to=9.95u
+meas tran t_done_3 when v(cal_done)=$&half rise=1 from=7.0u to=11.95u
 let cal_clocks_bias_3 = ceil((t_done_3 - t_bias_back) / period)
 echo cal_clocks_bias_3 = $&cal_clocks_bias_3
 
