@@ -703,8 +703,9 @@ Mirror loop at rc_slow_dev_fast_cold (project row crossed_mirror_pm, at least 45
   rc_slow_dev_fast_hot    82.7          4.12             68.7
   ======================  ============  ===============  ============
 
-  At rc_slow_dev_fast_cold the margin is 54.3 degrees at code 0 and 60.9 at code 63
-  (``--at code=N``). On scratch copies at that corner, 0.7 and 1.35 kohm gave 56.7
+  At the ends of the DAC's range (``--at code=N --out build/runs/settle_loop_C_codeN``)
+  the least margin is 54.3 degrees, at rc_slow_dev_fast_cold and code 0 (60.9 at code
+  63), and 74.0 degrees at the locked corners (fast_hot, code 0). On scratch copies at that corner, 0.7 and 1.35 kohm gave 56.7
   and 56.8 degrees, 1.9 kohm 54.0, and 5.4 pF behind 1 kohm 47.6, so 10.8 pF and 1
   kohm stand. The start-up bench (``signoff sim signoff/tonic_dband.toml startup
   --corner C --samples 0 --out build/runs/settle_C``, extracted lna_core) ends the
