@@ -26,8 +26,8 @@ XRcb rcb gnd gnd rppd w=0.5u l=10u b=8
 * beta helper: source follower from VDD33, wide so its gate stays below 2.4 V at 3.0 V
 XMhlp vdd33 x vb gnd sg13_hv_nmos w=20u l=0.5u ng=4 as=4.08p ad=3.4p ps=24.08u pd=20.4u
 
-* dominant pole of the mirror loop: 22 pF puts the loop's crossover near 7 MHz,
-* below the 10R_B line's own distributed pole. Four 60 um plates, because one
+* dominant pole of the mirror loop: 22 pF, with the series RC on bias_dac's idac
+* output, puts the crossover at 3 to 6 MHz, below the 10R_B line's own distributed pole. Four 60 um plates, because one
 * MIM may not exceed 5625 um2 (MIM.g).
 XCx1 x gnd cap_cmim w=60u l=60u
 XCx2 x gnd cap_cmim w=60u l=60u
