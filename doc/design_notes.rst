@@ -659,6 +659,17 @@ Stage current across mismatch (row bias_mismatch, at most 8% over 10 samples)
   devices a stage, which changes the RF design), and a helper that leaves room at 3.0 V
   for a larger R_B.
 
+Stability at rc_slow_dev_fast_cold (project row crossed_stability, mu above 1)
+  mu 0.423 and S11 -2.54 dB with the HBTs at bcs and rppd and cap_cmim at wcs at -20 C
+  (sparam bench, extracted lna_core, after calibration, ``--out
+  build/runs/stab_rc_slow_dev_fast_cold``). The three attempts are the fits under
+  "Unstable with fast HBTs and slow passives" above, all in the fit model with this
+  corner's mu in the set: the lines alone (mu 0.974), the lines with the stub shorts
+  and damping RC free (0.996), and the same with the mu floor at 1.006 and three times
+  the weight on S21 at tt and fast_hot (0.983 to 0.986). Each lost 0.7 to 1.0 dB of
+  S21 at fast_hot and still left mu under 1, so none was taken. Holding mu here needs
+  damping that follows the device's gain with temperature.
+
 Mirror loop at rc_slow_dev_fast_cold (project row crossed_mirror_pm, at least 45 degrees)
   36.5 degrees with a crossover at 10.8 MHz, against 62.0 to 81.8 degrees at the locked
   corners (loop bench, extracted lna_core, ``make crossed``). Above 3 MHz the loop's
