@@ -344,7 +344,7 @@ circuit with the start-up bench's rails, reset and clock (without its tone) and
 writes out the nodes. Each decision is marked on VREP less VREF with its trial code
 (32, 48, 40, 36, 34 and 33), and the search ends at code 33. The stages settle with
 the base lines' 0.7 us time constant. The decisions are three clocks apart
-(``make datasheet``, caltrace run ``build/datasheet/caltrace_tt``, lna_core
+(caltrace run ``build/datasheet/caltrace_tt`` drawn by tools/datasheet.py, lna_core
 extracted), and CAL_DONE rises 25 clocks after RST_N.
 
 .. image:: calibration.png
