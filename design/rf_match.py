@@ -18,7 +18,7 @@ from scipy.optimize import least_squares  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from dband import device, extracted, rf  # noqa: E402
+from dband import device, extracted, model, rf  # noqa: E402
 
 NETWORKS = ROOT / "circuits" / "networks.sp"
 W0 = 2 * np.pi * 140e9
@@ -356,6 +356,26 @@ BELOW_BAND = 100e9
 BELOW_MARGIN_DB = 1.0
 
 
+# 3 dB span about the in-band peak at every locked corner, as the model bench takes it,
+# in GHz, with its weight per GHz short (None leaves the term out)
+BANDWIDTH_GHZ = None
+BANDWIDTH_WEIGHT = 1.0
+
+
+def span_ghz(f, s21_db):
+    """Width of the 3 dB span about the in-band peak, and its edges, in GHz."""
+    span = model.span_3db(f, s21_db)
+    return (span["high"] - span["low"]) / 1e9, span["low"] / 1e9, span["high"] / 1e9
+
+
+def bandwidth_shortfall(f, s21_db, floor_ghz):
+    """GHz by which the 3 dB span falls short of floor_ghz, plus the GHz by which it
+    leaves out 140 GHz, which the model bench would read as no bandwidth at all."""
+    width, low, high = span_ghz(f, s21_db)
+    centre = model.CENTRE / 1e9
+    return max(floor_ghz - width, 0.0) + max(low - centre, centre - high, 0.0)
+
+
 def shape_residuals(f_band, s21_band, f_wide, s21_wide):
     outside = (f_wide < 129.9e9) | (f_wide > 150.1e9)
     below = np.argmin(np.abs(f_wide - BELOW_BAND))
@@ -380,6 +400,9 @@ def residuals(x, frozen, data, targets, shape=0.0):
             r += [np.maximum(s11 - S11_LIMIT[corner], 0), 0.5 * np.maximum(s22 - S22_LIMIT, 0)]
         if shape and corner not in STABILITY_ONLY:
             r.append(shape * shape_residuals(f_band, s21, f_wide, 20 * np.log10(np.abs(s[:, 1, 0]))))
+        if BANDWIDTH_GHZ is not None and corner not in STABILITY_ONLY:
+            r.append([BANDWIDTH_WEIGHT * bandwidth_shortfall(f_wide, 20 * np.log10(np.abs(s[:, 1, 0])),
+                                                             BANDWIDTH_GHZ)])
         # distance from 1 of each cut's loop: 0.25 out of band, 0.2 near the
         # band, where a conjugate match alone brings the loop to |S11|^2
         margin = np.where((f_wide > 100e9) & (f_wide < 170e9), 0.2, 0.25)
@@ -465,8 +488,10 @@ def report(p, hbts):
         distance = min(float(np.min(np.abs(1 - loop[above]))) for loop in loops.values())
         whole = 20 * np.log10(np.abs(s[:, 1, 0]))
         below = np.argmin(abs(f - BELOW_BAND))
+        width, low, high = span_ghz(f, whole)
         print(f"{corner}: s21 {s21.min():.2f} to {s21.max():.2f} dB, peak {whole.max():.2f} dB at "
               f"{f[np.argmax(whole)] / 1e9:.1f} GHz, {whole[below]:.2f} dB at 100 GHz, "
+              f"3 dB span {width:.2f} GHz ({low:.2f} to {high:.2f}), "
               f"s11 {20 * np.log10(np.abs(s[band, 0, 0])).max():.1f} dB, "
               f"s22 {20 * np.log10(np.abs(s[band, 1, 1])).max():.1f} dB, mu {rf.mu(s).min():.3f}, "
               f"stage gains at 140 GHz {', '.join(f'{g[at]:.1f}' for g in gains)} dB, "
@@ -494,11 +519,16 @@ def main():
     parser.add_argument("--mu-crossed", type=float, default=1.015, help="mu floor at the stability-only corners")
     parser.add_argument("--crossed", nargs="+", default=[], choices=STABILITY_ONLY, metavar="CORNER",
                         help="stability-only corners to fit and report")
+    parser.add_argument("--bandwidth", type=float, metavar="GHZ",
+                        help="floor on the 3 dB span about the in-band peak at every locked corner")
+    parser.add_argument("--bandwidth-weight", type=float, default=1.0, help="weight of the span floor per GHz short")
     parser.add_argument("--write", action="store_true", help="write circuits/networks.sp")
     parser.add_argument("--save", type=Path, help="write the values as JSON")
     args = parser.parse_args()
 
-    global LINE_MODEL, DEVICE, PEAK_MARGIN_DB, PORT_C, GAIN_WEIGHT, MU_CROSSED
+    global LINE_MODEL, DEVICE, PEAK_MARGIN_DB, PORT_C, GAIN_WEIGHT, MU_CROSSED, BANDWIDTH_GHZ, BANDWIDTH_WEIGHT
+    BANDWIDTH_GHZ = args.bandwidth
+    BANDWIDTH_WEIGHT = args.bandwidth_weight
     GAIN_WEIGHT = args.gain_weight
     MU_CROSSED = args.mu_crossed
     LINE_MODEL = args.line_q

@@ -48,3 +48,36 @@ def test_block_coupling(monkeypatch):
     # twice the capacitance, half the reactance
     assert both.imag == pytest.approx(alone.imag / 2, rel=1e-3)
     assert alone.imag < 0
+
+
+# span floor
+
+def parabola(centre, half_width):
+    f = np.linspace(60e9, 300e9, 481)
+    return f, 20 - 3 * ((f - centre) / half_width) ** 2
+
+
+def test_span_ghz():
+    width, low, high = rf_match.span_ghz(*parabola(140e9, 15e9))
+    assert (width, low, high) == pytest.approx((30.0, 125.0, 155.0), abs=0.01)
+
+
+def test_bandwidth_shortfall():
+    f, gain = parabola(140e9, 15e9)
+    assert rf_match.bandwidth_shortfall(f, gain, 40.0) == pytest.approx(10.0, abs=0.01)
+    assert rf_match.bandwidth_shortfall(f, gain, 25.0) == 0
+
+
+def test_bandwidth_shortfall_counts_a_span_without_140_ghz():
+    f, gain = parabola(135e9, 3e9)
+    assert rf_match.bandwidth_shortfall(f, gain, 5.0) == pytest.approx(2.0, abs=0.01)
+
+
+def test_bandwidth_shortfall_refuses_garbled_input():
+    f, gain = parabola(140e9, 15e9)
+    lost = gain.copy()
+    lost[150] = np.nan
+    with pytest.raises(ValueError):
+        rf_match.bandwidth_shortfall(f, lost, 25.0)
+    with pytest.raises(ValueError):
+        rf_match.bandwidth_shortfall(f[::-1], gain, 25.0)
