@@ -684,3 +684,86 @@ Mirror loop at rc_slow_dev_fast_cold (project row crossed_mirror_pm, at least 45
   accuracy at tt, which is a locked corner. The next step is a longer settle time a bit
   in cal_sar (three clocks a bit give 25 clocks, inside the 40 of row cal_time), after
   which attempt 3's lead can be taken.
+
+3 dB bandwidth at fast_hot (stretch row bw, at least 25 GHz)
+  Met at every corner since attempt 2. Before it the release run gave 26.73, 30.40
+  and 24.10 GHz in the model and 27.77, 30.96 and 24.58 GHz on the transistors at tt,
+  slow_cold and fast_hot (model bench, extracted lna_core). The fit model reads the
+  same span on the same 0.5 GHz steps (``span_ghz`` in design/rf_match.py calls
+  ``span_3db`` of dband/model.py) and gave 27.81, 30.80 and 24.39 GHz for those
+  networks.
+
+  The span is narrowest at fast_hot because of the device, not the passives. In the
+  fit model, the release networks with the fast_hot device and the passives at tt
+  give 23.82 GHz, and with the tt device and the passives at fast_hot 28.25 GHz. The
+  bcs HBT at 85 C gives 6.2 to 6.7 dB a stage at 140 GHz against 5.0 to 5.5 dB at tt.
+  From the stage device's S-parameters that the fit simulates (two Nx 5 at 5 mA), its
+  input Q at 140 GHz with 50 ohm on the collector is 0.81 (0.68 at tt, 0.58 at
+  slow_cold) and its Rollett factor K is 0.83 (0.98 and 1.12), so the same networks
+  resonate more sharply around it. The fast device also moves the peak up to 138 GHz,
+  where the tt peak sits at 132 GHz. The span then loses most at
+  its lower edge (126.9 GHz against 119.8 GHz at tt), where at tt and slow_cold the
+  device's gain rising under the band holds S21 up.
+
+  Every attempt refitted the lines alone from the release networks, with the core's
+  short caps, damping parts and DC blocks held, so the layout does not change. Each
+  kept the last fit's terms (``python3 design/rf_match.py --extracted
+  build/extracted/lna_core.spice --crossed rc_slow_dev_fast_hot --shape 30
+  --mu-crossed 1.03 --gain-weight 0.5 --evaluations 120``) and added the floor on the
+  span at tt, slow_cold and fast_hot (``--bandwidth`` in GHz, ``--bandwidth-weight``
+  per GHz short). The run folders are ``build/fit_bw1`` to ``build/fit_bw3``. All
+  figures in this table are from the fit model's report:
+
+  ======================================  ==============  ==============  ==============  ==============
+  Fit model                               Release         Attempt 1       Attempt 2       Attempt 3
+  ======================================  ==============  ==============  ==============  ==============
+  Span floor (GHz), weight                                26, 10          26.5, 30        28, 30
+  S21 floors, tt / slow_cold / fast_hot   18.2 17.5 22.4  18.2 17.5 22.4  18.2 17.5 22.0  18.2 17.5 21.8
+  S21 least, tt (dB)                      18.21           18.19           18.17           18.06
+  S21 least, slow_cold (dB)               13.91           13.94           13.92           13.93
+  S21 least, fast_hot (dB)                22.41           22.33           22.32           22.04
+  3 dB span, tt (GHz)                     27.81           29.36           30.02           31.26
+  3 dB span, slow_cold (GHz)              30.80           32.33           33.31           34.33
+  3 dB span, fast_hot (GHz)               24.39           25.96           26.44           28.00
+  S11 greatest, tt (dB)                   -14.7           -14.3           -14.0           -13.6
+  S11 greatest, slow_cold (dB)            -19.6           -19.8           -20.7           -20.6
+  S11 greatest, fast_hot (dB)             -8.6            -8.7            -8.6            -8.5
+  mu least, tt / slow_cold / fast_hot     1.015 / 1.014   1.014 / 1.013   1.014 / 1.014   1.016 / 1.015
+                                          / 1.016         / 1.015         / 1.015         / 1.017
+  mu least, rc_slow_dev_fast_hot          1.014           1.013           1.014           1.012
+  Cuts whose loop encircles 1             0 of 42         0 of 42         0 of 42         0 of 42
+  ======================================  ==============  ==============  ==============  ==============
+
+  No cut encircles 1 at any of the four corners in any attempt, and the least
+  distance of a loop from 1 above 1 GHz stays at 0.24 to 0.25 at the locked corners
+  and 0.18 to 0.19 at rc_slow_dev_fast_hot. The floor cost nothing at slow_cold, whose
+  least S21 sits at 150 GHz, because the wider span also raises the band's upper
+  edge there. Attempt 1 (its floor weight 10) left 1.0 GHz over the row in the fit
+  model, where the model bench had read 0.3 GHz under the fit model at fast_hot.
+  Attempt 3 bought 1.6 GHz more than attempt 2 for 0.28 dB of least S21 at fast_hot
+  and 0.11 dB at tt that the row does not need. Attempt 2 was taken and written to
+  circuits/networks.sp, which rounds it to 18.17, 13.92 and 22.32 dB and spans of
+  30.07, 33.30 and 26.49 GHz in the fit model.
+
+  On the transistors (extracted lna_core, after calibration in the sparam and model
+  benches), each bench ran at one corner with ``--out build/runs/bw_BENCH_CORNER``.
+  The sparam bench at rc_slow_dev_fast_hot ran from
+  signoff/extra/tonic_dband_extra.toml, the core bench from signoff/core.toml, and the
+  last two rows are both from the model bench:
+
+  =======================================  ==========  ==========  ==========  ====================
+  Attempt 2                                tt          slow_cold   fast_hot    rc_slow_dev_fast_hot
+  =======================================  ==========  ==========  ==========  ====================
+  S21 least (dB), sparam                   18.10       13.87       22.23       22.00
+  S11 greatest (dB), sparam                -13.91      -20.54      -8.43       -7.94
+  mu least, sparam                         1.0144      1.0137      1.0153      1.0137
+  Interstage encirclements, sparam         0           0           0           0
+  Noise figure at 140 GHz (dB), sparam     7.59        7.96        7.46        7.53
+  S21 least (dB), core                     18.06       13.87       22.22
+  3 dB bandwidth of the model (GHz)        29.09       32.82       26.68
+  3 dB bandwidth of the transistors (GHz)  30.04       33.33       26.79
+  =======================================  ==========  ==========  ==========  ====================
+
+  Against the release networks the least S21 moves by -0.03, +0.01 and -0.09 dB at
+  tt, slow_cold and fast_hot, S11 at fast_hot by 0.24 dB (still 1.4 dB inside its
+  limit), and mu at rc_slow_dev_fast_hot from 1.0134 to 1.0137.

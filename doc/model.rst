@@ -93,46 +93,47 @@ Results
 -------
 
 All figures come from ``signoff sim signoff/tonic_dband.toml model --corner CORNER
---out build/sim-model`` (``build/sim-model-sc`` at slow_cold and ``build/sim-model-fh``
-at fast_hot), and ``make model`` gave the same figures at tt again
-(``build/signoff/tonic_dband.sim.model``). "Extracted" marks a figure of the
-transistors, with lna_core extracted (capacitance only) and the bias blocks as
+--out build/runs/bw_model_CORNER``, one corner a run, with the lines refitted for
+bandwidth (design notes, "3 dB bandwidth at fast_hot"). "Extracted" marks a figure of
+the transistors, with lna_core extracted (capacitance only) and the bias blocks as
 schematic, and "model" marks one of the model.
 
 ===========================================  =========  =======  =========  ========
 Figure                                       Source     tt       slow_cold  fast_hot
 ===========================================  =========  =======  =========  ========
 Code found by the calibration                extracted  33       32         32
-S21 at 140 GHz (dB)                          extracted  20.773   16.528     24.825
-S21 at 140 GHz (dB)                          model      20.719   16.496     24.796
-Model against transistors at 140 GHz (dB)    (limit 1)  0.054    0.032      0.029
-Fit error, rms over 100 to 220 GHz (dB)      model      0.207    0.096      0.303
-Peak S21 inside 130 to 150 GHz (GHz)         extracted  132.0    130.0      137.5
-Peak S21 inside 130 to 150 GHz (GHz)         model      131.9    130.0      136.9
-3 dB span (GHz)                              model      120.19   113.92     127.03
+S21 at 140 GHz (dB)                          extracted  20.617   16.463     24.452
+S21 at 140 GHz (dB)                          model      20.569   16.433     24.417
+Model against transistors at 140 GHz (dB)    (limit 1)  0.048    0.030      0.035
+Fit error, rms over 100 to 220 GHz (dB)      model      0.176    0.094      0.287
+Peak S21 inside 130 to 150 GHz (GHz)         extracted  132.0    130.0      138.0
+Peak S21 inside 130 to 150 GHz (GHz)         model      132.0    130.0      137.3
+3 dB span (GHz)                              model      118.89   112.12     126.18
                                                         to       to         to
-                                                        146.92   144.32     151.14
-3 dB bandwidth (GHz)                         extracted  27.77    30.96      24.58
-3 dB bandwidth (GHz)                         model      26.73    30.40      **24.10**
-S11, greatest from 130 to 150 GHz (dB)       model      -12.10   -16.81     -6.77
-Input 1 dB compression (dBm)                 model      -19.72   -17.29     -19.32
-Stage 1 law, 1 dB base amplitude (mV)        model      204.9    149.1      263.5
-Stage 2 law, 1 dB base amplitude (mV)        model      111.1    116.6      98.5
-Stage 3 law, 1 dB base amplitude (mV)        model      210.2    169.0      243.2
-Stage 4 law, 1 dB base amplitude (mV)        model      162.9    132.7      234.1
+                                                        147.98   144.94     152.86
+3 dB bandwidth (GHz)                         extracted  30.04    33.33      26.79
+3 dB bandwidth (GHz)                         model      29.09    32.82      26.68
+S11, greatest from 130 to 150 GHz (dB)       model      -11.88   -19.22     -6.98
+Input 1 dB compression (dBm)                 model      -19.47   -17.20     -18.91
+Stage 1 law, 1 dB base amplitude (mV)        model      203.2    147.6      265.5
+Stage 2 law, 1 dB base amplitude (mV)        model      110.4    117.1      97.7
+Stage 3 law, 1 dB base amplitude (mV)        model      213.7    173.2      246.3
+Stage 4 law, 1 dB base amplitude (mV)        model      164.2    133.5      231.9
 ===========================================  =========  =======  =========  ========
 
-The bandwidth at fast_hot misses the specification's stretch figure of 25 GHz, which
-gates nothing, and the transistors' own span (from the chain's S21 on 0.5 GHz steps,
-printed as chain_bw_ghz) misses it there too. The model's spans are 0.5 to 1 GHz
-narrower than the transistors'. The stage laws' 1 dB points are those of the fitted
-laws, at the stage's own base.
+The bandwidth meets the specification's stretch figure of 25 GHz at every corner. With
+the networks of the release run it read 26.73, 30.40 and 24.10 GHz in the model and
+27.77, 30.96 and 24.58 GHz on the transistors, so it missed at fast_hot
+(``--out build/sim-model``, ``build/sim-model-sc`` and ``build/sim-model-fh``). The
+transistors' own span is taken from the chain's S21 on 0.5 GHz steps and printed as
+chain_bw_ghz. The model's spans are 0.1 to 1.0 GHz narrower than the transistors'. The
+stage laws' 1 dB points are those of the fitted laws, at the stage's own base.
 
-The model's S11 is fitted on magnitude alone, and its greatest in the band reads 1.9
-to 2.7 dB above the transistors' (-14.77, -19.24 and -8.67 dB from the sparam bench,
-as the README records), because a single tank cannot follow the rotation of the real
-S11 across the band. At fast_hot the model's -6.77 dB is therefore above the -7 dB
-that row s11 holds the transistors to.
+The model's S11 is fitted on magnitude alone, and its greatest in the band reads 1.3
+to 2.0 dB above the transistors' (-13.91, -20.54 and -8.43 dB from the sparam bench,
+``--out build/runs/bw_sparam_CORNER``), because a single tank cannot follow the
+rotation of the real S11 across the band. At fast_hot the model's -6.98 dB is
+therefore above the -7 dB that row s11 holds the transistors to.
 
 Compression on the transistors
 ------------------------------
@@ -142,7 +143,8 @@ with the found code held static from 50 ohm with a 140 GHz tone stepped from -30
 -6 dBm of available power, 30 periods a step, and reads the output's fundamental over
 the last 15 periods of each step (``benches/compression.py``, ``signoff sim
 signoff/extra/tonic_dband_extra.toml compression --corner tt --out build/compression``,
-7 minutes of one core):
+7 minutes of one core). This run and the model's figure beside it were taken with the
+networks of the release run, before the refit for bandwidth:
 
 ===========================================  =========  =======
 Figure at tt                                 Source     Value
@@ -166,9 +168,9 @@ Under the planted fault
 The planted circuit fault (``tests/faults/line_length_decimal.patch``, the line from
 DC block C2 to stage 3's base at 50 degrees in place of 5.0) moves every figure of the
 model. The model bench ran once at tt on a copy of the project with the patch applied
-(``signoff sim signoff/tonic_dband.toml model --corner tt --out
-build/sim-model-fault`` in that copy, whose run folders were then kept in this
-project's ``build/``):
+and the networks of the release run, before the refit for bandwidth (``signoff sim
+signoff/tonic_dband.toml model --corner tt --out build/sim-model-fault`` in that copy,
+whose run folders were then kept in this project's ``build/``):
 
 ===========================================  =========  =======  ============
 Figure at tt                                 Source     Clean    Under fault
@@ -199,9 +201,9 @@ every stage current still within 0.15% of 5 mA.
 Limits of the model
 -------------------
 
-- The fit spans 100 to 220 GHz. The lobe near 85 GHz (15.0 dB at tt on the
-  transistors, 2.9 dB in the model) is not modelled, and far outside the span the
-  model falls more slowly than the transistors (-19.3 dB against -29.9 dB at 295 GHz
-  at tt).
+- The fit spans 100 to 220 GHz. The lobe near 85 GHz (16.1 dB at 86.5 GHz at tt on
+  the transistors, 4.7 dB in the model) is not modelled, and far outside the span the
+  model falls more slowly than the transistors (-19.7 dB against -29.3 dB at 295 GHz
+  at tt, ``build/runs/bw_model_tt``).
 - S12 is zero, and the laws carry no phase, so the model has no AM-PM conversion.
 - Each law is taken at 140 GHz only.

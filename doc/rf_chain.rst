@@ -40,8 +40,12 @@ steps of the lines alone, 40 evaluations each, then added rc_slow_dev_fast_hot t
 stability terms (``--crossed rc_slow_dev_fast_hot --shape 30``, with ``--mu-crossed``
 1.006, 1.015 and 1.03, ``--gain-weight`` 1.5, 1.0 and 0.5, and the targets 18.5 17.5
 22.8, 18.5 17.5 22.8 and 18.2 17.5 22.4), so that mu there clears 1 (design notes, "Unstable with fast HBTs and slow
-passives"). The fit model gives 18.21, 13.91 and 22.41 dB of least S21 for these
-networks, and the sparam bench 18.13, 13.86 and 22.32 dB.
+passives"). A last step of the lines alone, 120 evaluations, added a floor on the 3 dB
+span about the in-band peak at the locked corners (``--bandwidth 26.5
+--bandwidth-weight 30`` with the targets 18.2 17.5 22.0, the other terms as before), so
+that the model's bandwidth clears 25 GHz at fast_hot (design notes, "3 dB bandwidth at
+fast_hot"). The fit model gives 18.17, 13.92 and 22.32 dB of least S21 for these
+networks, and the sparam bench 18.10, 13.87 and 22.23 dB.
 
 ============  =================================
 Port nets     Wiring capacitance, extracted
@@ -60,23 +64,23 @@ Results
 -------
 
 From the sparam bench with lna_core extracted (the other blocks as schematic) after
-calibration, one run a corner with the networks refitted for the crossed corners
-(``signoff sim signoff/extra/tonic_dband_extra.toml sparam --corner CORNER --out
-build/runs/stab2_CORNER``):
+calibration, one run a corner with the networks refitted for bandwidth
+(``signoff sim signoff/tonic_dband.toml sparam --corner CORNER --out
+build/runs/bw_sparam_CORNER``):
 
 ===========================================  =========  =======  =========  ========
 Figure                                       Limit      tt       slow_cold  fast_hot
 ===========================================  =========  =======  =========  ========
-S21, least from 130 to 150 GHz (dB)          >= 16      18.13    **13.86**  22.32
-S21 at 140 GHz (dB)                                     20.77    16.53      24.83
-S11, greatest from 130 to 150 GHz (dB)       <= -7      -14.77   -19.24     -8.67
-Noise figure at 140 GHz (dB)                 <= 10      7.67     8.03       7.53
-mu, least from 10 MHz to 300 GHz             > 1        1.0146   1.0139     1.0154
+S21, least from 130 to 150 GHz (dB)          >= 16      18.10    **13.87**  22.23
+S21 at 140 GHz (dB)                                     20.62    16.46      24.45
+S11, greatest from 130 to 150 GHz (dB)       <= -7      -13.91   -20.54     -8.43
+Noise figure at 140 GHz (dB)                 <= 10      7.59     7.96       7.46
+mu, least from 10 MHz to 300 GHz             > 1        1.0144   1.0137     1.0153
 Interstage encirclements of 1 (11 planes)    0          0        0          0
 Interstage margin, least abs(1 - loop)                  0.099    0.108      0.089
 Peak of S21 from 10 MHz to 300 GHz (GHz)     (aim)      131.8    *128.8*    138.0
-Peak S21 (dB)                                           21.90    18.41      25.01
-S21 at 100 GHz (dB)                          (aim)      12.97    11.45      13.72
+Peak S21 (dB)                                           21.59    18.23      24.56
+S21 at 100 GHz (dB)                          (aim)      14.25    12.53      15.27
 Power (mW)                                              26.96    24.29      29.60
 ===========================================  =========  =======  =========  ========
 
@@ -91,7 +95,9 @@ gave 18.77, 14.24 and 23.19 dB of least S21, and with the first drawn core extra
 narrower leads won back all but 0.55 dB at tt, 0.37 dB at slow_cold and 0.71 dB at
 fast_hot (18.22, 13.87 and 22.48 dB, ``--out build/runs/sp_CORNER``). The refit for
 the crossed corners then cost 0.09, 0.02 and 0.16 dB, and raised mu from 1.0123,
-1.0117 and 1.0130.
+1.0117 and 1.0130 (18.13, 13.86 and 22.32 dB, ``--out build/runs/stab2_CORNER``). The
+refit for bandwidth moved the least S21 by -0.03, +0.01 and -0.09 dB, and widened the
+model's 3 dB bandwidth from 26.73, 30.40 and 24.10 GHz to 29.09, 32.82 and 26.68 GHz.
 
 Gain shape
 ----------

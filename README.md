@@ -55,12 +55,12 @@ datasheet (`doc/datasheet.rst`) has the same rows with their plots.
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
 | Gain at 140 GHz, transient (job) | >= 16 dB | 20.62 dB | 16.39 dB | 24.66 dB | startup |
-| S21, least from 130 to 150 GHz | >= 16 dB | 18.13 dB | **13.86 dB** | 22.32 dB | sparam |
-| S21 of the core alone with its networks (core_s21) | >= 16 dB | 18.09 dB | **13.86 dB** | 22.30 dB | core |
-| S11, greatest from 130 to 150 GHz | <= -7 dB | -14.8 dB | -19.2 dB | -8.7 dB | sparam |
-| Noise figure at 140 GHz | <= 10 dB | 7.67 dB | 8.03 dB | 7.53 dB | sparam |
-| mu, least from 10 MHz to 300 GHz | > 1 | 1.0146 | 1.0139 | 1.0154 | sparam |
-| Interstage encirclements of 1 (11 planes) | 0 | 0 | 0 | 0 | sparam |
+| S21, least from 130 to 150 GHz | >= 16 dB | 18.10 dB | **13.87 dB** | 22.23 dB | sparam * |
+| S21 of the core alone with its networks (core_s21) | >= 16 dB | 18.06 dB | **13.87 dB** | 22.22 dB | core * |
+| S11, greatest from 130 to 150 GHz | <= -7 dB | -13.9 dB | -20.5 dB | -8.4 dB | sparam * |
+| Noise figure at 140 GHz | <= 10 dB | 7.59 dB | 7.96 dB | 7.46 dB | sparam * |
+| mu, least from 10 MHz to 300 GHz | > 1 | 1.0144 | 1.0137 | 1.0153 | sparam * |
+| Interstage encirclements of 1 (11 planes) | 0 | 0 | 0 | 0 | sparam * |
 | Stage current error | <= 8 % | 0.14 % | 0.11 % | 0.05 % | startup |
 | Stage current error, worst of 10 mismatch samples | <= 8 % | **13.26 %** (sample 2) | | **15.79 %** (sample 2) | startup |
 | Final code over the 10 samples | | 30 to 56 | | 30 to 60 | startup |
@@ -71,14 +71,19 @@ datasheet (`doc/datasheet.rst`) has the same rows with their plots.
 | Mirror loop phase margin | >= 45 deg | 75.0 deg | 81.8 deg | 62.0 deg | loop |
 | Comparator trip against balance | within 0.6 % | 0.100 % | 0.060 % | 0.051 % | trip |
 | Stage current over ten replicas, worst | within 1 % | 0.36 % | 0.48 % | 0.16 % | ratio |
-| Model S21 at 140 GHz against the transistors | <= 1 dB | 0.054 dB | 0.032 dB | 0.029 dB | model |
-| Input 1 dB compression, model (stretch) | >= -22 dBm | -19.72 dBm | -17.29 dBm | -19.32 dBm | model |
-| 3 dB bandwidth about the in-band peak, model (stretch) | >= 25 GHz | 26.73 GHz | 30.40 GHz | **24.10 GHz** | model |
+| Model S21 at 140 GHz against the transistors | <= 1 dB | 0.048 dB | 0.030 dB | 0.035 dB | model * |
+| Input 1 dB compression, model (stretch) | >= -22 dBm | -19.47 dBm | -17.20 dBm | -18.91 dBm | model * |
+| 3 dB bandwidth about the in-band peak, model (stretch) | >= 25 GHz | 29.09 GHz | 32.82 GHz | 26.68 GHz | model * |
 | Failures of the logic's self-checking testbench | 0 | 0 | | | logic |
 | Unknown outputs after reset, Icarus | 0 | 0 | | | logic |
 | Routing and DRC violations of cal_sar after the stock flow | 0 | 0 | | | flow |
 | Worst setup slack, slow and fast Liberty, 5 % derate | >= 0 ns | 77.75 ns | | | flow |
 | Worst hold slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.095 ns | | | flow |
+
+Rows marked * were run again after the lines were refitted for bandwidth, one bench at
+one corner (`signoff sim signoff/tonic_dband.toml BENCH --corner CORNER --out
+build/runs/bw_BENCH_CORNER`, and `signoff/core.toml` for the core), and give those runs'
+figures. The other rows are from the release run, with the networks before that refit.
 
 Figures in bold miss their limit and stand in `signoff/pending` with their reason; the
 design notes (`doc/design_notes.rst`) record the attempts at each. S21 at slow_cold is
@@ -87,8 +92,9 @@ row misses in one of its ten samples at each corner, where the replica, one Nx 1
 common to all four stages, is drawn 28% small; on the schematic the same seeds drew
 other values and the row was met (6.30% and 6.88%, `doc/mismatch_results.rst`). The
 crossed corners (`doc/crossed_corners.rst`) add four misses outside the locked corners,
-also listed there. The model's bandwidth at fast_hot misses its stretch figure, which
-gates nothing, and the transistors' own span (24.58 GHz) misses it too.
+also listed there. The model's bandwidth, a stretch figure that gates nothing, missed
+at fast_hot in the release run (24.10 GHz, and 24.58 GHz on the transistors), and the
+refit for bandwidth met it at every corner.
 
 ## Still open at release
 
@@ -101,8 +107,8 @@ the core). The
 gain at slow_cold is out of reach at the stages' current density with lines of Q 15
 after four recorded attempts, and the mismatch row after three, so both stand in
 `signoff/pending` until the specification's limits on them are settled. The crossed
-corners outside the locked set and the bandwidth's stretch figure are listed there too,
-under keys of the project's own.
+corners outside the locked set are listed there too, under keys of the project's own.
+The bandwidth's stretch figure, also listed at release, has since been met.
 
 ## Sign-off
 
