@@ -748,8 +748,9 @@ Mirror loop at rc_slow_dev_fast_cold (project row crossed_mirror_pm, at least 45
   On the transistors (extracted lna_core, after calibration in the sparam and model
   benches), each bench ran at one corner with ``--out build/runs/bw_BENCH_CORNER``.
   The sparam bench at rc_slow_dev_fast_hot ran from
-  signoff/extra/tonic_dband_extra.toml, the core bench from signoff/core.toml, and the
-  last two rows are both from the model bench:
+  signoff/extra/tonic_dband_extra.toml, the core bench from signoff/core.toml, the
+  start-up bench (row job) with ``--samples 0``, and the last two rows are both from
+  the model bench:
 
   =======================================  ==========  ==========  ==========  ====================
   Attempt 2                                tt          slow_cold   fast_hot    rc_slow_dev_fast_hot
@@ -760,10 +761,13 @@ Mirror loop at rc_slow_dev_fast_cold (project row crossed_mirror_pm, at least 45
   Interstage encirclements, sparam         0           0           0           0
   Noise figure at 140 GHz (dB), sparam     7.59        7.96        7.46        7.53
   S21 least (dB), core                     18.06       13.87       22.22
+  Gain at 140 GHz, transient (dB), job     20.47       16.32       24.29
   3 dB bandwidth of the model (GHz)        29.09       32.82       26.68
   3 dB bandwidth of the transistors (GHz)  30.04       33.33       26.79
   =======================================  ==========  ==========  ==========  ====================
 
   Against the release networks the least S21 moves by -0.03, +0.01 and -0.09 dB at
   tt, slow_cold and fast_hot, S11 at fast_hot by 0.24 dB (still 1.4 dB inside its
-  limit), and mu at rc_slow_dev_fast_hot from 1.0134 to 1.0137.
+  limit), and mu at rc_slow_dev_fast_hot from 1.0134 to 1.0137. The gain at 140 GHz
+  falls by 0.15, 0.07 and 0.37 dB, because the peak is lower and the band flatter,
+  which leaves row job 0.32 dB over its limit at slow_cold (16.39 dB before).

@@ -142,21 +142,22 @@ Compression on the transistors
 with the found code held static from 50 ohm with a 140 GHz tone stepped from -30 to
 -6 dBm of available power, 30 periods a step, and reads the output's fundamental over
 the last 15 periods of each step (``benches/compression.py``, ``signoff sim
-signoff/extra/tonic_dband_extra.toml compression --corner tt --out build/compression``,
-7 minutes of one core). This run and the model's figure beside it were taken with the
-networks of the release run, before the refit for bandwidth:
+signoff/extra/tonic_dband_extra.toml compression --corner tt --out
+build/runs/bw_compression_tt``, 7 minutes of one core). The model's figure is from
+``build/runs/bw_model_tt``:
 
 ===========================================  =========  =======
 Figure at tt                                 Source     Value
 ===========================================  =========  =======
-Gain at -30 dBm (dB)                         extracted  20.545
-Input 1 dB compression (dBm)                 extracted  -19.43
-Input 1 dB compression (dBm)                 model      -19.72
+Gain at -30 dBm (dB)                         extracted  20.399
+Input 1 dB compression (dBm)                 extracted  -19.40
+Input 1 dB compression (dBm)                 model      -19.47
 ===========================================  =========  =======
 
-The two agree within 0.3 dB. The compression is gradual on the transistors: the gain
-is 0.45 dB down at -23 dBm and 3.05 dB down at -14 dBm, and the output saturates
-near +4.1 dBm. Both sweeps step the power every few hundred picoseconds, so the bias
+The two agree within 0.1 dB. With the networks of the release run they read -19.43
+and -19.72 dBm (``--out build/compression``). The compression is gradual on the
+transistors: the gain is 0.45 dB down at -23 dBm and 2.93 dB down at -14 dBm, and the
+output saturates near +4.1 dBm. Both sweeps step the power every few hundred picoseconds, so the bias
 lines (0.7 us on the bases) hold their operating point, as they do for a modulated
 signal.
 Under a steady tone the bases would settle to another point over microseconds, which
@@ -195,7 +196,7 @@ lost gain. Row job (gain at 140 GHz after calibration, at least 16 dB) catches i
 every corner: the start-up bench on the same copy (``signoff sim
 signoff/tonic_dband.toml startup --corner tt,slow_cold,fast_hot --samples 0 --out
 build/startup-fault``) reads 13.18, 9.21 and 15.76 dB at tt, slow_cold and fast_hot,
-against 20.62, 16.39 and 24.66 dB in the sign-off run that the README records, with
+against 20.62, 16.39 and 24.66 dB in the release run on the same networks, with
 every stage current still within 0.15% of 5 mA.
 
 Limits of the model

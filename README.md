@@ -54,20 +54,20 @@ datasheet (`doc/datasheet.rst`) has the same rows with their plots.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| Gain at 140 GHz, transient (job) | >= 16 dB | 20.62 dB | 16.39 dB | 24.66 dB | startup |
+| Gain at 140 GHz, transient (job) | >= 16 dB | 20.47 dB | 16.32 dB | 24.29 dB | startup * |
 | S21, least from 130 to 150 GHz | >= 16 dB | 18.10 dB | **13.87 dB** | 22.23 dB | sparam * |
 | S21 of the core alone with its networks (core_s21) | >= 16 dB | 18.06 dB | **13.87 dB** | 22.22 dB | core * |
 | S11, greatest from 130 to 150 GHz | <= -7 dB | -13.9 dB | -20.5 dB | -8.4 dB | sparam * |
 | Noise figure at 140 GHz | <= 10 dB | 7.59 dB | 7.96 dB | 7.46 dB | sparam * |
 | mu, least from 10 MHz to 300 GHz | > 1 | 1.0144 | 1.0137 | 1.0153 | sparam * |
 | Interstage encirclements of 1 (11 planes) | 0 | 0 | 0 | 0 | sparam * |
-| Stage current error | <= 8 % | 0.14 % | 0.11 % | 0.05 % | startup |
+| Stage current error | <= 8 % | 0.14 % | 0.11 % | 0.05 % | startup * |
 | Stage current error, worst of 10 mismatch samples | <= 8 % | **13.26 %** (sample 2) | | **15.79 %** (sample 2) | startup |
 | Final code over the 10 samples | | 30 to 56 | | 30 to 60 | startup |
-| Calibration time | <= 40 clocks | 19 | 19 | 19 | startup |
+| Calibration time | <= 40 clocks | 19 | 19 | 19 | startup * |
 | Stage 1 current for 10 mV on VCC | <= 1 % | 0.091 % | 0.086 % | 0.093 % | ripple |
 | Stage 1 current for 10 mV on VDD33 | <= 1 % | 0.175 % | 0.171 % | 0.166 % | ripple |
-| Total power | <= 55 mW | 27.0 mW |  |  | startup |
+| Total power | <= 55 mW | 27.0 mW |  |  | startup * |
 | Mirror loop phase margin | >= 45 deg | 75.0 deg | 81.8 deg | 62.0 deg | loop |
 | Comparator trip against balance | within 0.6 % | 0.100 % | 0.060 % | 0.051 % | trip |
 | Stage current over ten replicas, worst | within 1 % | 0.36 % | 0.48 % | 0.16 % | ratio |
@@ -82,8 +82,9 @@ datasheet (`doc/datasheet.rst`) has the same rows with their plots.
 
 Rows marked * were run again after the lines were refitted for bandwidth, one bench at
 one corner (`signoff sim signoff/tonic_dband.toml BENCH --corner CORNER --out
-build/runs/bw_BENCH_CORNER`, and `signoff/core.toml` for the core), and give those runs'
-figures. The other rows are from the release run, with the networks before that refit.
+build/runs/bw_BENCH_CORNER`, with `--samples 0` for startup and `signoff/core.toml` for
+the core), and give those runs' figures. The other rows are from the release run, with
+the networks before that refit.
 
 Figures in bold miss their limit and stand in `signoff/pending` with their reason; the
 design notes (`doc/design_notes.rst`) record the attempts at each. S21 at slow_cold is
