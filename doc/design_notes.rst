@@ -701,9 +701,9 @@ Mirror loop at rc_slow_dev_fast_cold (project row crossed_mirror_pm, at least 45
   input Q at 140 GHz with 50 ohm on the collector is 0.81 (0.68 at tt, 0.58 at
   slow_cold) and its Rollett factor K is 0.83 (0.98 and 1.12), so the same networks
   resonate more sharply around it. The fast device also moves the peak up to 138 GHz,
-  where the tt peak sits at 132 GHz. The span then loses most at
-  its lower edge (126.9 GHz against 119.8 GHz at tt), where at tt and slow_cold the
-  device's gain rising under the band holds S21 up.
+  where the tt peak sits at 132 GHz. The span then loses most at its lower edge (126.9
+  GHz against 119.8 GHz at tt), where at tt and slow_cold the device's gain rising
+  under the band holds S21 up.
 
   Every attempt refitted the lines alone from the release networks, with the core's
   short caps, damping parts and DC blocks held, so the layout does not change. Each
