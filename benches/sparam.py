@@ -48,9 +48,11 @@ print inoise_spectrum
 # An ideal bias tee at the cut: 1 H carries the DC across it, and 1 F couples each
 # side to its own port, so the operating point is the whole circuit's. The tighter
 # reltol and longer first iteration let the operating point converge at plane c3 at
-# rc_slow_dev_fast_hot, where the mirror's reference HBT stalled it.
+# rc_slow_dev_fast_hot, where the mirror's reference HBT stalled it, and 1 Tohm from
+# every node to ground does the same at plane b2 at slow_cold; it moves no plane's
+# reflections by more than 1e-5.
 PLANE = PORTS + """
-.options reltol=1e-4 itl1=500
+.options reltol=1e-4 itl1=500 rshunt=1e12
 Lbridge left right 1
 Cleft left port_left 1
 V3 port_left 0 dc 0 ac 0 portnum 3 z0 50

@@ -154,6 +154,37 @@ again, so the job gain of the table above (9.05 dB at rc_fast_dev_slow_hot) is t
 first networks' figure. Only fast_hot_low still has no run with the refitted
 networks, and its columns above hold the first networks' figures.
 
+Every crossed corner with today's networks
+------------------------------------------
+
+The lines were refitted once more for the model's bandwidth (design notes, "3 dB
+bandwidth at fast_hot"), and cal_sar now takes three clocks a bit. One sparam run a
+corner on the whole circuit with lna_core extracted, after calibration (``signoff sim
+signoff/extra/tonic_dband_extra.toml sparam --corner CORNER --out
+build/runs/x2_CORNER``), gives the signal path at all six crossed corners. The tables
+above hold the earlier networks' figures.
+
+===========================  ==========  =========  ==========  ==========  ==========  ==========
+Figure (limit)               slow_cold   fast_hot   rc_slow     rc_slow     rc_fast     rc_fast
+                             _high       _low       dev_fast    dev_fast    dev_slow    dev_slow
+                                                    _cold       _hot        _cold       _hot
+===========================  ==========  =========  ==========  ==========  ==========  ==========
+S21 least, dB (>= 16)        **14.70**   21.47      29.68       22.01       **14.29**   **7.12**
+S21 at 140 GHz, dB           17.21       23.94      33.69       24.58       16.73       8.96
+S21 peak, dB at GHz          18.66 at    24.20 at   35.35 at    24.83 at    18.14 at    9.78 at
+                             128.8       134.9      134.9       138.0       128.8       128.8
+S11 greatest, dB (<= -7)     -19.85      -8.95      **-2.99**   -7.94       -17.66      -22.68
+NF at 140 GHz, dB (<= 10)    7.92        7.45       5.73        7.53        7.86        **10.50**
+mu least (> 1)               1.0137      1.0153     **0.529**   1.0137      1.0154      1.0154
+Interstage encirclements     0           0          0           0           0           0
+Interstage margin            0.109       0.089      0.096       0.107       0.090       0.094
+Code, CAL_DONE in clocks     33, 25      33, 25     33, 25      33, 25      33, 25      33, 25
+===========================  ==========  =========  ==========  ==========  ==========  ==========
+
+Against the runs above the least S21 moved by 0 to -0.06 dB, and by -0.18 dB at
+fast_hot_low, whose older figure is from the first networks. The refit took mu at rc_slow_dev_fast_cold from 0.423 to 0.529. The start-up, ripple, trip
+and ratio benches were not run again at the crossed corners.
+
 What failed
 -----------
 
@@ -165,16 +196,16 @@ in full.
   Gain shape) rose to 42 dB at -20 C, mu fell to -0.60 and S11 to -2.2 dB, and at 85 C
   mu was 0.976. The refit with the hot corner in the set brings mu there to 1.0134
   with no interstage encirclement. At -20 C no fit held mu without taking 0.7 dB or
-  more from S21 at fast_hot, so that corner stays unmet (mu 0.423).
+  more from S21 at fast_hot, so that corner stays unmet (mu 0.529 and S11 -2.99 dB
+  with today's networks).
 - **Gain and noise with slow HBTs when hot.** With the HBTs at wcs at 85 C the gain
-  falls to 7.15 dB (9.04 dB at 140 GHz) and the noise figure rises to 10.54 dB with
-  the refitted networks. The stage device gives 3.29 dB of MAG at 150 GHz there, so
+  falls to 7.12 dB (8.96 dB at 140 GHz) and the noise figure rises to 10.50 dB with
+  today's networks. The stage device gives 3.29 dB of MAG at 150 GHz there, so
   four stages behind lines of Q 15 give at most 10.2 dB ("Stage device", At the
   crossed corners). At -20 C the same devices give 14.29 dB, and the locked
-  slow_cold corner 13.86 dB (design notes, "Missed limits").
-- **Gain at slow_cold with the rails high.** 14.71 dB, 0.85 dB above the locked
+  slow_cold corner 13.87 dB (design notes, "Missed limits").
+- **Gain at slow_cold with the rails high.** 14.70 dB, 0.83 dB above the locked
   slow_cold corner, for the same cause as row s21 there.
-
 - **Mirror loop with fast HBTs and slow passives, cold.** 36.5 degrees of phase
   margin against 45 in ``make crossed``. The loop's crossover follows the HBTs'
   transconductance, which is highest there, while its dominant pole (22 pF at node x)

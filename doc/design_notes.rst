@@ -284,6 +284,17 @@ Operating point of plane c3 at rc_slow_dev_fast_hot
   now set ``reltol=1e-4`` and ``itl1=500``, with which the same deck converges and
   gives no encirclement at c3.
 
+Operating point of plane b2 at slow_cold
+  Once the mirror's node x had its series RC and the lines their refit for bandwidth,
+  the sparam bench stopped at plane b2 at slow_cold in the release run (``signoff run
+  signoff/tonic_dband.toml --release``): gmin and source stepping failed, the
+  self-heating network of the mirror's reference HBT received NaN, and the transient
+  operating point ended in "timestep too small". More first iterations (1000) or the
+  default options did not help. The plane decks now also set ``rshunt=1e12``, 1 Tohm
+  from every node to ground, with which the same deck converges in seconds. On plane
+  b1 at slow_cold, which converged before, it moves no reflection by more than
+  5e-6.
+
 Network fit on several cores
   scipy's least-squares step ran each fit on two cores through the BLAS threads, on a
   machine whose cores are shared with the simulations. design/rf_match.py now sets
