@@ -30,8 +30,8 @@ the replica's current are all ratios of IREF, and R_C and R_REF are the same rpp
 so process, supply and temperature cancel, and without mismatch the search ends at
 mid-scale (code 32, or one code off) at every corner. With mismatch it takes out Q_ref's
 own area draw, the DAC's and the copy's mirrors, R_C against R_REF and the comparator's
-offset; over the 10 samples of the mismatch rows the code ran from 17 to 41 at tt and 15
-to 43 at fast_hot (schematic, ``doc/mismatch_results.rst``). It cannot see a stage's
+offset; over the 10 samples of the mismatch rows the code ran from 30 to 54 at tt and 30
+to 56 at fast_hot (release run, lna_core extracted). It cannot see a stage's
 area draw against the replica's, which is what the mismatch rows measure.
 
 ## Results
@@ -54,70 +54,61 @@ datasheet (`doc/datasheet.rst`) has the same rows with their plots.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| Gain at 140 GHz, transient (job) | >= 16 dB | 20.47 dB | 16.32 dB | 24.29 dB | startup * |
-| S21, least from 130 to 150 GHz | >= 16 dB | 18.10 dB | **13.87 dB** | 22.23 dB | sparam * |
-| S21 of the core alone with its networks (core_s21) | >= 16 dB | 18.06 dB | **13.87 dB** | 22.22 dB | core * |
-| S11, greatest from 130 to 150 GHz | <= -7 dB | -13.9 dB | -20.5 dB | -8.4 dB | sparam * |
-| Noise figure at 140 GHz | <= 10 dB | 7.59 dB | 7.96 dB | 7.46 dB | sparam * |
-| mu, least from 10 MHz to 300 GHz | > 1 | 1.0144 | 1.0137 | 1.0153 | sparam * |
-| Interstage encirclements of 1 (11 planes) | 0 | 0 | 0 | 0 | sparam * |
-| Stage current error | <= 8 % | 0.14 % | 0.11 % | 0.05 % | startup * |
-| Stage current error, worst of 10 mismatch samples | <= 8 % | **13.26 %** (sample 2) | | **15.79 %** (sample 2) | startup |
-| Final code over the 10 samples | | 30 to 56 | | 30 to 60 | startup |
+| Gain at 140 GHz, transient (job) | >= 16 dB | 20.47 dB | 16.32 dB | 24.29 dB | startup |
+| S21, least from 130 to 150 GHz | >= 16 dB | 18.10 dB | **13.87 dB** | 22.23 dB | sparam |
+| S21 of the core alone with its networks (core_s21) | >= 16 dB | 18.06 dB | **13.87 dB** | 22.22 dB | core |
+| S11, greatest from 130 to 150 GHz | <= -7 dB | -13.9 dB | -20.5 dB | -8.4 dB | sparam |
+| Noise figure at 140 GHz | <= 10 dB | 7.59 dB | 7.95 dB | 7.46 dB | sparam |
+| mu, least from 10 MHz to 300 GHz | > 1 | 1.0144 | 1.0137 | 1.0153 | sparam |
+| Interstage encirclements of 1 (11 planes) | 0 | 0 | 0 | 0 | sparam |
+| Stage current error | <= 8 % | 0.14 % | 0.11 % | 0.05 % | startup |
+| Stage current error, worst of 10 mismatch samples | <= 8 % | **12.28 %** (sample 2) | | **13.79 %** (sample 2) | startup |
+| Final code over the 10 samples | | 30 to 54 | | 30 to 56 | startup |
 | Calibration time | <= 40 clocks | 25 | 25 | 25 | startup |
 | Stage 1 current for 10 mV on VCC | <= 1 % | 0.091 % | 0.086 % | 0.093 % | ripple |
-| Stage 1 current for 10 mV on VDD33 | <= 1 % | 0.175 % | 0.171 % | 0.166 % | ripple |
+| Stage 1 current for 10 mV on VDD33 | <= 1 % | 0.171 % | 0.155 % | 0.165 % | ripple |
 | Total power | <= 55 mW | 27.0 mW |  |  | startup |
 | Mirror loop phase margin | >= 45 deg | 86.1 deg | 89.0 deg | 77.9 deg | loop |
 | Comparator trip against balance | within 0.6 % | 0.100 % | 0.060 % | 0.051 % | trip |
 | Stage current over ten replicas, worst | within 1 % | 0.36 % | 0.48 % | 0.16 % | ratio |
-| Model S21 at 140 GHz against the transistors | <= 1 dB | 0.048 dB | 0.030 dB | 0.035 dB | model * |
-| Input 1 dB compression, model (stretch) | >= -22 dBm | -19.47 dBm | -17.20 dBm | -18.91 dBm | model * |
-| 3 dB bandwidth about the in-band peak, model (stretch) | >= 25 GHz | 29.09 GHz | 32.82 GHz | 26.68 GHz | model * |
+| Model S21 at 140 GHz against the transistors | <= 1 dB | 0.048 dB | 0.030 dB | 0.035 dB | model |
+| Input 1 dB compression, model (stretch) | >= -22 dBm | -19.47 dBm | -17.20 dBm | -18.91 dBm | model |
+| 3 dB bandwidth about the in-band peak, model (stretch) | >= 25 GHz | 29.09 GHz | 32.82 GHz | 26.68 GHz | model |
 | Failures of the logic's self-checking testbench | 0 | 0 | | | logic |
 | Unknown outputs after reset, Icarus | 0 | 0 | | | logic |
 | Routing and DRC violations of cal_sar after the stock flow | 0 | 0 | | | flow |
 | Worst setup slack, slow and fast Liberty, 5 % derate | >= 0 ns | 77.75 ns | | | flow |
 | Worst hold slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.108 ns | | | flow |
 
-The calibration time, the mirror loop's phase margin and the logic's slack are from
-later runs, after cal_sar got two settle clocks a bit and the mirror's node x a series
-RC (design notes, attempt 4 under "Mirror loop at rc_slow_dev_fast_cold"). They come
-from `signoff sim signoff/tonic_dband.toml startup --corner C --samples 0 --out
-build/runs/settle_C` and `loop --corner C --out build/runs/settle_loop_C` with
-lna_core extracted, and from `make flow`. The same start-up runs repeat the code, the
-stage current error, the gain and the power of the release run at each corner.
-
-Rows marked * were run again after the lines were refitted for bandwidth, one bench at
-one corner (`signoff sim signoff/tonic_dband.toml BENCH --corner CORNER --out
-build/runs/bw_BENCH_CORNER`, with `--samples 0` for startup and `signoff/core.toml` for
-the core), and give those runs' figures. The other rows are from the release run, with
-the networks before that refit.
+In the release run the sparam bench stopped at slow_cold, where the operating point of
+one interstage plane's deck did not converge (design notes, "Operating point of plane
+b2 at slow_cold"). Its slow_cold column comes from a run of the same bench after the
+fix (`signoff sim signoff/tonic_dband.toml sparam --corner slow_cold --out
+build/datasheet/sparam_slow_cold`), which also drew the datasheet's plots. Every other
+figure is the release run's.
 
 Figures in bold miss their limit and stand in `signoff/pending` with their reason; the
 design notes (`doc/design_notes.rst`) record the attempts at each. S21 at slow_cold is
 out of reach at this current density with lines of Q 15 (four attempts). The mismatch
-row misses in one of its ten samples at each corner, where the replica, one Nx 1 device
-common to all four stages, is drawn 28% small; on the schematic the same seeds drew
-other values and the row was met (6.30% and 6.88%, `doc/mismatch_results.rst`). The
-crossed corners (`doc/crossed_corners.rst`) add three misses outside the locked corners,
-also listed there. The model's bandwidth, a stretch figure that gates nothing, missed
-at fast_hot in the release run (24.10 GHz, and 24.58 GHz on the transistors), and the
-refit for bandwidth met it at every corner.
+row misses in sample 2 at each corner. An operating point of that sample on the first
+extracted core showed its replica, one Nx 1 device common to all four stages, drawn 28%
+small (design notes); on the schematic the same seeds drew other values and the row was
+met (6.30% and 6.88%, `doc/mismatch_results.rst`). The
+crossed corners (`doc/crossed_corners.rst`) add three misses outside the locked
+corners, also listed there.
 
 ## Still open at release
 
 The release run ends in `SIGNOFF FAIL` for both configurations, because three rows are
 still missed: s21 and core_s21 at slow_cold, and bias_mismatch in one sample at tt and
-fast_hot. Everything else passed in that run, the drawn core's DRC and LVS and all
-four planted faults among it (the comparator pair, an interstage line's length and
-the logic's CAL_FAIL in the whole circuit, and Qref's collector on the wrong metal in
-the core). The
-gain at slow_cold is out of reach at the stages' current density with lines of Q 15
-after four recorded attempts, and the mismatch row after three, so both stand in
-`signoff/pending` until the specification's limits on them are settled. The crossed
-corners outside the locked set are listed there too, under keys of the project's own.
-The bandwidth's stretch figure, also listed at release, has since been met.
+fast_hot. Everything else that the release run measured passed, the drawn core's DRC
+and LVS and all four planted faults among it (the comparator pair, an interstage
+line's length and the logic's CAL_FAIL in the whole circuit, and Qref's collector on
+the wrong metal in the core). The gain at slow_cold is out of reach at the stages'
+current density with lines of Q 15 after four recorded attempts, and the mismatch row
+after three, so both stand in `signoff/pending` until the specification's limits on
+them are settled. The crossed corners outside the locked set are listed there too,
+under keys of the project's own, each with three recorded attempts.
 
 ## Sign-off
 
