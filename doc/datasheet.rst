@@ -90,51 +90,51 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - Bench
    * - Gain at 140 GHz, typical (job_typ)
      - >= 16 dB
-     - 20.62 dB
+     - 20.47 dB
      - 
      - 
      - extracted
      - startup
    * - Gain at 140 GHz (job)
      - >= 16 dB
-     - 20.62 dB
-     - 16.39 dB
-     - 24.66 dB
+     - 20.47 dB
+     - 16.32 dB
+     - 24.29 dB
      - extracted
      - startup
    * - S21, least from 130 to 150 GHz (s21)
      - >= 16 dB
-     - 18.13 dB
-     - **13.86 dB, misses**
-     - 22.32 dB
+     - 18.10 dB
+     - **13.87 dB, misses**
+     - 22.23 dB
      - extracted
      - sparam
    * - S21 of the core with its networks (core_s21)
      - >= 16 dB
-     - 18.09 dB
-     - **13.86 dB, misses**
-     - 22.30 dB
+     - 18.06 dB
+     - **13.87 dB, misses**
+     - 22.22 dB
      - extracted
      - core
    * - Noise figure at 140 GHz (nf)
      - <= 10 dB
-     - 7.67 dB
-     - 8.03 dB
-     - 7.53 dB
+     - 7.59 dB
+     - 7.95 dB
+     - 7.46 dB
      - extracted
      - sparam
    * - S11, greatest from 130 to 150 GHz (s11)
      - <= -7 dB
-     - -14.8 dB
-     - -19.2 dB
-     - -8.7 dB
+     - -13.9 dB
+     - -20.5 dB
+     - -8.4 dB
      - extracted
      - sparam
    * - mu, least from 10 MHz to 300 GHz (stability)
      - > 1
-     - 1.0146
-     - 1.0139
-     - 1.0154
+     - 1.0144
+     - 1.0137
+     - 1.0153
      - extracted
      - sparam
    * - Stage current error against 5 mA (bias)
@@ -146,9 +146,9 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - startup
    * - Stage current error, worst of 10 mismatch samples (bias_mismatch)
      - <= 8 %
-     - **13.26 %, misses** (sample 2)
+     - **12.28 %, misses** (sample 2)
      - not in the row
-     - **15.79 %, misses** (sample 2)
+     - **13.79 %, misses** (sample 2)
      - extracted
      - startup
    * - Calibration time from RST_N (cal_time)
@@ -167,9 +167,9 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - ripple
    * - Stage 1 current for 10 mV on VDD33, 1 to 200 MHz (ripple_3v3)
      - <= 1 %
-     - 0.175 %
      - 0.171 %
-     - 0.166 %
+     - 0.155 %
+     - 0.165 %
      - extracted
      - ripple
    * - Total power from both rails (power)
@@ -188,23 +188,23 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - loop
    * - Model S21 at 140 GHz against the transistors (model_agree)
      - <= 1 dB
-     - 0.054 dB
-     - 0.032 dB
-     - 0.029 dB
+     - 0.048 dB
+     - 0.030 dB
+     - 0.035 dB
      - model and extracted
      - model
    * - Input 1 dB compression (p1db, stretch)
      - >= -22 dBm
-     - -19.72 dBm
-     - -17.29 dBm
-     - -19.32 dBm
+     - -19.47 dBm
+     - -17.20 dBm
+     - -18.91 dBm
      - model
      - model
    * - 3 dB bandwidth about the in-band peak (bw, stretch)
      - >= 25 GHz
-     - 26.73 GHz
-     - 30.40 GHz
-     - **24.10 GHz, misses**
+     - 29.09 GHz
+     - 32.82 GHz
+     - 26.68 GHz
      - model
      - model
    * - Failures of the logic's self-checking bench (logic_bench)
@@ -243,13 +243,11 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - layout
      - flow
 
-The calibration time, the mirror loop's phase margin and the logic's slack come from
-later runs, after the search got two settle clocks a bit and the mirror's node x a
-series RC (design notes, "Mirror loop at rc_slow_dev_fast_cold"). They are from the start-up
-bench (``signoff sim signoff/tonic_dband.toml startup --corner C --samples 0 --out
-build/runs/settle_C``) and the loop bench (``--out build/runs/settle_loop_C``) with
-lna_core extracted, and from ``make flow``. At each corner the same start-up run gives
-the release run's code, stage current error, gain and power again.
+In the release run the sparam bench stopped at slow_cold, because the operating point
+of one interstage plane's deck did not converge (design notes, "Operating point of
+plane b2 at slow_cold"). Its slow_cold figures come from the run of the same bench
+after the fix that the plots below are drawn from (``build/datasheet/sparam_slow_cold``).
+Every other figure is the release run's.
 
 job_typ and power hold at tt alone, bias_mismatch at tt and fast_hot, and the logic and
 flow rows are judged once, with the flow running its own slow and fast corners. The
@@ -264,11 +262,9 @@ flow's ``make lvs`` fails as installed.
 Three rows miss. S21 at slow_cold is 2.1 dB short, in the whole circuit and in the core
 alone: at this current density the HBT at wcs and -20 C has too little gain at 150 GHz
 for four stages with lines of Q 15, and four attempts are recorded in the design notes
-("Missed limits"). The mismatch row misses in one of its ten samples at each corner,
-where the replica is drawn 28 % small, which moves all four stages together (see
+("Missed limits"). The mismatch row misses in sample 2 at each corner, whose replica
+an operating point showed drawn 28 % small, which moves all four stages together (see
 "Mismatch" below). All three stand in the pending list, so no release can be cut.
-The bandwidth at fast_hot, a stretch figure that gates nothing, is 0.9 GHz short in
-the model and 0.4 GHz short on the transistors (24.58 GHz).
 
 The drawn core also passes its own checks in the same run: DRC with 0 errors and LVS
 with a match. The project adds three rows of its own, judged in the same run:
@@ -282,8 +278,8 @@ Stage current over ten replicas, worst         within 1 %     0.36 %    0.48 %  
 =============================================  =============  ========  =========  ========  ========
 
 Outside the three locked corners the amplifier misses at four crossed corners (fast
-HBTs with slow passives when cold, slow HBTs when hot, and slow_cold with the rails
-high). Those runs and their figures are in "Crossed corners".
+HBTs with slow passives when cold, slow HBTs with fast passives when hot or cold, and
+slow_cold with the rails high). Those runs and their figures are in "Crossed corners".
 
 Plots
 -----
@@ -312,15 +308,15 @@ The stability factor mu, whose least sits between 20 and 25 GHz at every corner:
 Noise figure with the source resistor at 290 K. The noise bench calibrates on its own
 and sweeps ``.noise`` in 1 GHz steps, and ``make datasheet`` fails unless its 140 GHz
 point agrees with the sparam bench's ``nf_140_db`` within 0.001 dB at each corner.
-From 130 to 150 GHz the noise figure stays between 7.63 and 8.06 dB at tt, 8.02 and
-8.35 dB at slow_cold, and 7.46 and 8.00 dB at fast_hot:
+From 130 to 150 GHz the noise figure stays between 7.58 and 7.88 dB at tt, 7.95 and
+8.19 dB at slow_cold, and 7.42 and 7.80 dB at fast_hot:
 
 .. image:: noise_figure.png
 
 Input compression at 140 GHz and tt, from the Verilog-A model (model bench) and from
 the transistors with lna_core extracted (the compression bench of the configuration
 outside CI, which drives the calibrated circuit with a stepped 140 GHz tone). The two
-input 1 dB compression points agree within 0.3 dB (-19.7 dBm in the model, -19.4 dBm
+input 1 dB compression points agree within 0.1 dB (-19.47 dBm in the model, -19.40 dBm
 on the transistors), and the transistors compress faster beyond it:
 
 .. image:: compression.png
@@ -389,10 +385,11 @@ The calibration takes out the mismatch of the reference HBT, the DAC and its cop
 mirrors, R_C against R_REF and the comparator's offset. It cannot see a stage's own
 emitter area against the replica's, and that is what is left in the stage currents.
 
-In the sign-off run on the extracted core (10 samples with fixed seeds at tt and at
-fast_hot) the final code ran from 30 to 56 at tt and from 30 to 60 at fast_hot, and
-the worst stage was 13.26 % and 15.79 % off in sample 2. There the replica is drawn
-0.716 of its area (2.8 sigma small) and all four stages sit 10 % to 13 % above ten
+In the release run on the extracted core (10 samples with fixed seeds at tt and at
+fast_hot) the final code ran from 30 to 54 at tt and from 30 to 56 at fast_hot, and
+the worst stage was 12.28 % and 13.79 % off in sample 2. An operating point of that
+sample on the first extracted core, with one settle clock a bit, showed the replica
+drawn 0.716 of its area (2.8 sigma small) and all four stages 10 % to 13 % above ten
 times its current. The same seeds give other draws on the schematic, because the
 extracted netlist lists the devices in another order.
 
@@ -407,7 +404,7 @@ fast_hot    40       4.03%  1.75%  6.88% (2)     9.26%           15 to 48
 ==========  =======  =====  =====  ============  ==============  ========
 
 In these schematic runs no sample came near either end of the code range, and none
-raised CAL_FAIL. On the extracted core sample 2 ended at code 60 at fast_hot, three
+raised CAL_FAIL. On the extracted core sample 2 ended at code 56 at fast_hot, seven
 codes from the top of the range.
 
 Layout
