@@ -655,9 +655,9 @@ Stage current across mismatch (row bias_mismatch, at most 8% over 10 samples)
   With two settle clocks a bit and the series RC on node x (see "Mirror loop at
   rc_slow_dev_fast_cold") the release run (``signoff run signoff/tonic_dband.toml
   --release``, extracted lna_core) gives 12.28% at tt and 13.79% at fast_hot in the
-  same sample 2, with codes 54 and 56, and 7.69% in sample 4 at fast_hot. The mirror
-  now settles further within each trial, which takes about 1 to 2 points off sample 2,
-  but the common replica term stays.
+  same sample 2, with codes 54 and 56, and 7.69% in sample 4 at fast_hot. We put the
+  1 to 2 points gained in sample 2 down to the mirror settling further within each
+  trial, though the two changes were not run apart. The common replica term stays.
 
   Attempt 3 (scratch copy, not in circuits/): the replica built from four separately
   drawn Nx 1 devices, each with its own ten-unit base line, their collectors joined on
