@@ -209,13 +209,14 @@ set-up on a fresh machine.
      - The network fit carries gain-shape terms: S21 outside the band under the
        band's greatest, and S21 at 100 GHz at least 1 dB under the band's least. The
        shaping cost 0.07 dB of least S21 at slow_cold in the fit model.
-     - sparam on the extracted core: peak at 131.8 GHz (tt), 128.8 GHz (slow_cold,
-       1.2 GHz under the band) and 138.0 GHz (fast_hot); S21 at 100 GHz 12.69, 11.11
-       and 13.54 dB, under the band's least at every corner (``doc/rf_chain.rst``). A
-       second lobe near 80 GHz stays 1.1 dB under the peak at tt. bw from the model
-       bench: 26.73, 30.40 and 24.10 GHz about peaks at 131.9, 130.0 and 136.9 GHz, each
-       span holding 140 GHz; the stretch figure of 25 GHz misses at fast_hot
-       (``doc/model.rst``). The S21 plots from 10 MHz to 300 GHz are in the datasheet.
+     - sparam on the extracted core (datasheet runs, ``build/datasheet/sparam_CORNER``):
+       peak at 131.8 GHz (tt), 128.8 GHz (slow_cold, 1.2 GHz under the band) and 138.0
+       GHz (fast_hot); S21 at 100 GHz 14.25, 12.53 and 15.27 dB, under the band's least
+       at every corner. The lobe near 87 GHz stays 5.5 dB under the peak at tt (7.4 dB
+       at fast_hot). bw from the model
+       bench: 26.73, 30.40 and 24.10 GHz, each span holding 140 GHz, missed the stretch
+       figure of 25 GHz at fast_hot; after the refit with a floor on the span the
+       release run gives 29.09, 32.82 and 26.68 GHz (``doc/model.rst``). The S21 plots from 10 MHz to 300 GHz are in the datasheet.
    * - 15
      - S21 at slow_cold is 14.93 dB at 150 GHz; current density is the strong lever
        and the area sensitivity of the bias works against it.
@@ -225,17 +226,19 @@ set-up on a fresh machine.
        the design notes: the first cut, the split device with refitted networks, a
        high-pass interstage, and the refit on the extracted core. The analysis there
        puts 16 dB out of reach at 0.5 mA an emitter with Q 15 lines.
-     - row s21 at every corner on the extracted core: 18.13 / 13.86 / 22.32 dB at tt /
-       slow_cold / fast_hot (sparam, sign-off run of ``make test``); slow_cold stays in
+     - row s21 at every corner on the extracted core: 18.10 / 13.87 / 22.23 dB at tt /
+       slow_cold / fast_hot (sparam, release run, with slow_cold from the rerun after
+       the plane decks' fix); slow_cold stays in
        signoff/pending with its attempts.
    * - 17
      - mu is least at 23 to 28 GHz (1.016 to 1.018), where it is 1/abs(S22), and
        extraction will move it.
      - watch
      - Read again on the extracted core.
-     - sparam on the extracted core: mu 1.0146 / 1.0139 / 1.0154 at tt / slow_cold /
-       fast_hot, with no interstage encirclement (sign-off run of ``make test``). At the
-       crossed corner with fast HBTs and slow passives at -20 C mu is 0.423, listed in
+     - sparam on the extracted core: mu 1.0144 / 1.0137 / 1.0153 at tt / slow_cold /
+       fast_hot, with no interstage encirclement (release run, slow_cold from the rerun
+       after the plane decks' fix). At the crossed corner with fast HBTs and slow
+       passives at -20 C mu is 0.529, listed in
        ``doc/crossed_corners.rst``.
    * - 18
      - The line model's loss resistor across each section inductor makes Q fall as 1/f
