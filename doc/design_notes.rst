@@ -726,7 +726,7 @@ Mirror loop at rc_slow_dev_fast_cold (project row crossed_mirror_pm, at least 45
   loop bench (``--corner C --out build/runs/settle_loop_C``, with
   signoff/tonic_dband.toml for the locked corners and signoff/extra/tonic_dband_extra.toml
   for the crossed ones, extracted lna_core) gives the margins below. The figures before
-  are from the release run at the locked corners and from ``make crossed`` at the
+  are from the first release run at the locked corners and from ``make crossed`` at the
   crossed ones.
 
   ======================  ============  ===============  ============
@@ -760,7 +760,7 @@ Mirror loop at rc_slow_dev_fast_cold (project row crossed_mirror_pm, at least 45
   The RC also moves the supply rejection a little. The ripple bench (``signoff sim
   signoff/tonic_dband.toml ripple --corner C --out build/runs/settle_ripple_C``,
   extracted lna_core) gives 0.171, 0.164 and 0.165 % for 10 mV on VDD33 at tt,
-  slow_cold and fast_hot, against 0.175, 0.171 and 0.166 % in the release run, and
+  slow_cold and fast_hot, against 0.175, 0.171 and 0.166 % in the first release run, and
   0.091, 0.086 and 0.093 % for VCC as before.
 
   Row crossed_mirror_pm is met at both crossed corners and the three locked ones, and
@@ -891,7 +891,7 @@ S21 at slow_cold_high and rc_fast_dev_slow_cold (project row crossed_gain_cold, 
   core's parts and so the layout, so none was taken.
 
 3 dB bandwidth at fast_hot (stretch row bw, at least 25 GHz)
-  Met at every corner since attempt 2. Before it the release run gave 26.73, 30.40
+  Met at every corner since attempt 2. Before it the first release run gave 26.73, 30.40
   and 24.10 GHz in the model and 27.77, 30.96 and 24.58 GHz on the transistors at tt,
   slow_cold and fast_hot (model bench, extracted lna_core). The fit model reads the
   same span on the same 0.5 GHz steps (``span_ghz`` in design/rf_match.py calls

@@ -122,7 +122,7 @@ Stage 4 law, 1 dB base amplitude (mV)        model      164.2    133.5      231.
 ===========================================  =========  =======  =========  ========
 
 The bandwidth meets the specification's stretch figure of 25 GHz at every corner. With
-the networks of the release run it read 26.73, 30.40 and 24.10 GHz in the model and
+the networks of the first release run it read 26.73, 30.40 and 24.10 GHz in the model and
 27.77, 30.96 and 24.58 GHz on the transistors, so it missed at fast_hot
 (``--out build/sim-model``, ``build/sim-model-sc`` and ``build/sim-model-fh``). The
 transistors' own span is taken from the chain's S21 on 0.5 GHz steps and printed as
@@ -154,7 +154,7 @@ Input 1 dB compression (dBm)                 extracted  -19.40
 Input 1 dB compression (dBm)                 model      -19.47
 ===========================================  =========  =======
 
-The two agree within 0.1 dB. With the networks of the release run they read -19.43
+The two agree within 0.1 dB. With the networks of the first release run they read -19.43
 and -19.72 dBm (``--out build/compression``). The compression is gradual on the
 transistors: the gain is 0.45 dB down at -23 dBm and 2.93 dB down at -14 dBm, and the
 output saturates near +4.1 dBm. Both sweeps step the power every few hundred picoseconds, so the bias
@@ -169,7 +169,7 @@ Under the planted fault
 The planted circuit fault (``tests/faults/line_length_decimal.patch``, the line from
 DC block C2 to stage 3's base at 50 degrees in place of 5.0) moves every figure of the
 model. The model bench ran once at tt on a copy of the project with the patch applied
-and the networks of the release run, before the refit for bandwidth (``signoff sim
+and the networks of the first release run, before the refit for bandwidth (``signoff sim
 signoff/tonic_dband.toml model --corner tt --out build/sim-model-fault`` in that copy,
 whose run folders were then kept in this project's ``build/``):
 
@@ -196,7 +196,7 @@ lost gain. Row job (gain at 140 GHz after calibration, at least 16 dB) catches i
 every corner: the start-up bench on the same copy (``signoff sim
 signoff/tonic_dband.toml startup --corner tt,slow_cold,fast_hot --samples 0 --out
 build/startup-fault``) reads 13.18, 9.21 and 15.76 dB at tt, slow_cold and fast_hot,
-against 20.62, 16.39 and 24.66 dB in the release run on the same networks, with
+against 20.62, 16.39 and 24.66 dB in the first release run on the same networks, with
 every stage current still within 0.15% of 5 mA.
 
 Limits of the model
