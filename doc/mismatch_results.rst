@@ -4,7 +4,8 @@ Mismatch runs
 Each run below draws the kit's mismatch libraries with fixed seeds (sample k uses
 seed k), calibrates from power-up with cal_sar in d_cosim, and reads every stage's
 collector current 6.5 us after the rails and reset are ready. The figure is the worst of
-the four stages' errors against 5 mA in each sample. All runs are on the schematic.
+the four stages' errors against 5 mA in each sample. All runs are on the schematic,
+and were made while cal_sar still took two clocks a bit (19 clocks in all).
 
 Two benches are used. ``startup`` is the bench of the locked rows (bias_mismatch takes
 its 10 samples at tt and at fast_hot). ``mismatch`` is the same deck without the 140 GHz
