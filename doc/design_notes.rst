@@ -680,7 +680,8 @@ Stage current across mismatch (row bias_mismatch, at most 8% over 10 samples)
 Stability at rc_slow_dev_fast_cold (project row crossed_stability, mu above 1)
   mu 0.423 and S11 -2.54 dB with the HBTs at bcs and rppd and cap_cmim at wcs at -20 C
   (sparam bench, extracted lna_core, after calibration, ``--out
-  build/runs/stab_rc_slow_dev_fast_cold``). The three attempts are the fits under
+  build/runs/stab_rc_slow_dev_fast_cold``), and mu 0.529 and S11 -2.99 dB with the lines
+  refitted for bandwidth (``--out build/runs/x2_rc_slow_dev_fast_cold``). The three attempts are the fits under
   "Unstable with fast HBTs and slow passives" above, all in the fit model with this
   corner's mu in the set: the lines alone (mu 0.974), the lines with the stub shorts
   and damping RC free (0.996), and the same with the mu floor at 1.006 and three times
@@ -769,7 +770,9 @@ Mirror loop at rc_slow_dev_fast_cold (project row crossed_mirror_pm, at least 45
 S21 and noise figure at rc_fast_dev_slow_hot (project row crossed_gain_hot, S21 at least 16 dB, noise figure at most 10 dB)
   With the HBTs at wcs and rppd and cap_cmim at bcs, at 85 C, the least S21 is 7.15 dB
   and the noise figure at 140 GHz 10.54 dB (sparam bench, extracted lna_core, after
-  calibration, ``--out build/runs/xg_rc_fast_dev_slow_hot``). The first networks gave
+  calibration, ``--out build/runs/xg_rc_fast_dev_slow_hot``), and 7.12 and 10.50 dB
+  with the lines refitted for bandwidth since (``build/runs/x2_rc_fast_dev_slow_hot``).
+  The first networks gave
   7.29 and 10.46 dB there, and 9.05 dB of job gain (``make crossed``); the start-up
   bench was not run again.
 
@@ -835,7 +838,8 @@ S21 at slow_cold_high and rc_fast_dev_slow_cold (project row crossed_gain_cold, 
   14.71 dB at slow_cold_high and 14.29 dB at rc_fast_dev_slow_cold (sparam bench,
   extracted lna_core, after calibration, ``--out build/runs/xg_slow_cold_high`` and
   ``build/runs/xg_rc_fast_dev_slow_cold``), against 14.80 and 14.39 dB with the first
-  networks (``make crossed``). Both corners have the HBTs at wcs at -20 C, as
+  networks (``make crossed``) and 14.70 and 14.29 dB with the lines refitted for
+  bandwidth since (``build/runs/x2_CORNER``). Both corners have the HBTs at wcs at -20 C, as
   slow_cold does, and differ from it in the stage's VCE (1.052 and 0.978 V against
   0.81 V) and in the passives.
 
