@@ -247,7 +247,8 @@ In the release run the sparam bench stopped at slow_cold, because the operating 
 of one interstage plane's deck did not converge (design notes, "Operating point of
 plane b2 at slow_cold"). Its slow_cold figures come from the run of the same bench
 after the fix that the plots below are drawn from (``build/datasheet/sparam_slow_cold``).
-Every other figure is the release run's.
+Every other figure is the release run's. The sign-off run of ``make test`` on a clean
+clone after the fix (commit 8de1a0c) printed the same figures for every row.
 
 job_typ and power hold at tt alone, bias_mismatch at tt and fast_hot, and the logic and
 flow rows are judged once, with the flow running its own slow and fast corners. The

@@ -85,7 +85,9 @@ one interstage plane's deck did not converge (design notes, "Operating point of 
 b2 at slow_cold"). Its slow_cold column comes from a run of the same bench after the
 fix (`signoff sim signoff/tonic_dband.toml sparam --corner slow_cold --out
 build/datasheet/sparam_slow_cold`), which also drew the datasheet's plots. Every other
-figure is the release run's.
+figure is the release run's. The sign-off run of `make test` on a clean clone after the
+fix (commit 8de1a0c) measured every row and printed the same figures, with 20 of 22
+rows met and all four planted faults caught.
 
 Figures in bold miss their limit and stand in `signoff/pending` with their reason; the
 design notes (`doc/design_notes.rst`) record the attempts at each. S21 at slow_cold is
