@@ -84,9 +84,9 @@ Unstable with fast HBTs and slow passives
 
   Not fixed at -20 C. With the fast HBT cold each stage gives about 9 dB at 140 GHz
   (6.7 dB at fast_hot) and the chain 34 dB. After the fits below mu still dips under 1
-  between about 79 and 134 GHz in the model. Every fit that held mu there traded away gain at fast_hot, which has the same
-  bcs device (fit model, tt, slow_cold and fast_hot at 18.33, 13.98 and 22.57 dB
-  before):
+  between about 79 and 134 GHz in the model. Every fit that held mu there traded away
+  gain at fast_hot, which has the same bcs device (fit model, tt, slow_cold and
+  fast_hot at 18.33, 13.98 and 22.57 dB before):
 
   - Lines alone, both crossed corners in the set, 30 and then 60 evaluations: mu 0.974
     cold, S21 17.77, 13.72 and 21.57 dB.
@@ -571,13 +571,14 @@ S21 at slow_cold (row s21, at least 16 dB from 130 to 150 GHz)
 
   The row is out of reach at 0.5 mA an emitter with lines of Q 15. The device bench
   ("Stage device", At 5 mA) gives the split device 5.03 dB of MAG at 150 GHz at
-  slow_cold, so four stages with lossless networks would give 20.1 dB. A conjugate match resonates
-  each port's reactance with line inductance, which costs 10 log(1 + Q/15) at that
-  port, with a match Q of 1.46 at the base and 2.15 at the collector of the bare device
-  (1.54 and 2.42 with the 5 fF wire loads). That leaves at most 4.04 dB a stage, 16.2
-  dB for four, before the transformation to 50 ohm and between stages, the wire loads
-  and the bias lines take their share. The fit model, asked for S21 at 150 GHz alone
-  with no match or stability terms, reaches 14.69 dB from attempt 1's values.
+  slow_cold, so four stages with lossless networks would give 20.1 dB. A conjugate
+  match resonates each port's reactance with line inductance, which costs 10 log(1 +
+  Q/15) at that port, with a match Q of 1.46 at the base and 2.15 at the collector of
+  the bare device (1.54 and 2.42 with the 5 fF wire loads). That leaves at most 4.04
+  dB a stage, 16.2 dB for four, before the transformation to 50 ohm and between
+  stages, the wire loads and the bias lines take their share. The fit model, asked for
+  S21 at 150 GHz alone with no match or stability terms, reaches 14.69 dB from attempt
+  1's values.
 
   With the networks refitted for another device (fit model, ``design/rf_match.py
   --device NX``, the terms of attempt 2's first step), one Nx 8 a stage at 5 mA gives
@@ -681,9 +682,9 @@ Stability at rc_slow_dev_fast_cold (project row crossed_stability, mu above 1)
   mu 0.423 and S11 -2.54 dB with the HBTs at bcs and rppd and cap_cmim at wcs at -20 C
   (sparam bench, extracted lna_core, after calibration, ``--out
   build/runs/stab_rc_slow_dev_fast_cold``), and mu 0.529 and S11 -2.99 dB with the lines
-  refitted for bandwidth (``--out build/runs/x2_rc_slow_dev_fast_cold``). The three attempts are the fits under
-  "Unstable with fast HBTs and slow passives" above, all in the fit model with this
-  corner's mu in the set: the lines alone (mu 0.974), the lines with the stub shorts
+  refitted for bandwidth (``--out build/runs/x2_rc_slow_dev_fast_cold``). The three
+  attempts are the fits under "Unstable with fast HBTs and slow passives" above, all in
+  the fit model with this corner's mu in the set: the lines alone (mu 0.974), the lines with the stub shorts
   and damping RC free (0.996), and the same with the mu floor at 1.006 and three times
   the weight on S21 at tt and fast_hot (0.983 to 0.986). Each lost 0.7 to 1.0 dB of
   S21 at fast_hot and still left mu under 1, so none was taken. Holding mu here needs
@@ -725,10 +726,10 @@ Mirror loop at rc_slow_dev_fast_cold (project row crossed_mirror_pm, at least 45
   cal_time), and bias_dac.sp carries attempt 3's series RC on its idac output, 10.8 pF
   (two 60 um cap_cmim plates) behind 1 kohm of rppd (XRzero, XCzero1 and XCzero2). The
   loop bench (``--corner C --out build/runs/settle_loop_C``, with
-  signoff/tonic_dband.toml for the locked corners and signoff/extra/tonic_dband_extra.toml
-  for the crossed ones, extracted lna_core) gives the margins below. The figures before
-  are from the first release run at the locked corners and from ``make crossed`` at the
-  crossed ones.
+  signoff/tonic_dband.toml for the locked corners and
+  signoff/extra/tonic_dband_extra.toml for the crossed ones, extracted lna_core) gives
+  the margins below. The figures before are from the first release run at the locked
+  corners and from ``make crossed`` at the crossed ones.
 
   ======================  ============  ===============  ============
   Corner                  Margin, deg   Crossover, MHz   Before, deg
@@ -742,9 +743,9 @@ Mirror loop at rc_slow_dev_fast_cold (project row crossed_mirror_pm, at least 45
 
   At the ends of the DAC's range (``--at code=N --out build/runs/settle_loop_C_codeN``)
   the least margin is 54.3 degrees, at rc_slow_dev_fast_cold and code 0 (60.9 at code
-  63), and 74.0 degrees at the locked corners (fast_hot, code 0). On scratch copies at that corner, 0.7 and 1.35 kohm gave 56.7
-  and 56.8 degrees, 1.9 kohm 54.0, and 5.4 pF behind 1 kohm 47.6, so 10.8 pF and 1
-  kohm stand. The start-up bench (``signoff sim signoff/tonic_dband.toml startup
+  63), and 74.0 degrees at the locked corners (fast_hot, code 0). On scratch copies at
+  that corner, 0.7 and 1.35 kohm gave 56.7 and 56.8 degrees, 1.9 kohm 54.0, and 5.4 pF
+  behind 1 kohm 47.6, so 10.8 pF and 1 kohm stand. The start-up bench (``signoff sim signoff/tonic_dband.toml startup
   --corner C --samples 0 --out build/runs/settle_C``, extracted lna_core) ends the
   search on the same code as before both changes, with the same stage error:
 
@@ -786,21 +787,22 @@ S21 and noise figure at rc_fast_dev_slow_hot (project row crossed_gain_hot, S21 
 
   The noise figure is not bounded out of reach by the device. NFmin at 140 GHz is 4.07
   dB (same device run). M0 with its port shunt and wiring has 1.22 dB of available
-  loss at 140 GHz (fit model, today's networks, ``build/fit/xg_base``), which at 85 C
-  is 1.46 dB of noise figure on its own. Behind it the first stage at NFmin gives 5.39
-  dB, and four stages, each at NFmin with the device's MAG at 140 GHz (3.95 dB) as its
-  gain, give 6.77 dB. With the chain's own available gains of 2.0 to 2.7 dB a stage at
-  140 GHz (fit model) that sum is 7.62 dB. We put the other 2.9 dB on the bench down
-  to the first base being matched for gain rather than for noise, and to the noise of
-  the interstage lines' own loss at 85 C, but neither was measured apart. The fit
-  model has no noise terms, so no attempt below aims at the noise figure, and it
-  follows the gain.
+  loss at 140 GHz (fit model, the networks before the bandwidth refit,
+  ``build/fit/xg_base``), which at 85 C is 1.46 dB of noise figure on its own. Behind
+  it the first stage at NFmin gives 5.39 dB, and four stages, each at NFmin with the
+  device's MAG at 140 GHz (3.95 dB) as its gain, give 6.77 dB. With the chain's own
+  available gains of 2.0 to 2.7 dB a stage at 140 GHz (fit model) that sum is 7.62 dB.
+  We put the other 2.9 dB on the bench down to the first base being matched for gain
+  rather than for noise, and to the noise of the interstage lines' own loss at 85 C,
+  but neither was measured apart. The fit model has no noise terms, so no attempt
+  below aims at the noise figure, and it follows the gain.
 
   Each attempt is a fit of the networks in the fit model (``design/rf_match.py
   --extracted build/extracted/lna_core.spice --crossed-gain rc_fast_dev_slow_hot
-  --crossed-target 16``), started from today's networks and written to no netlist.
-  Today's networks give 7.19 dB there in the fit model, with 18.21, 13.91 and 22.41 dB
-  at tt, slow_cold and fast_hot (``--evaluations 0``, ``--run build/fit/xg_base``).
+  --crossed-target 16``), started from the networks before the bandwidth refit and
+  written to no netlist. Those networks give 7.19 dB there in the fit model, with
+  18.21, 13.91 and 22.41 dB at tt, slow_cold and fast_hot (``--evaluations 0``,
+  ``--run build/fit/xg_base``).
 
   Attempt 1: the lines alone, with rc_fast_dev_slow_hot as the only gain target
   (``--target 0 0 0``, no shape terms, 80 evaluations, ``--run build/fit/xg_h1``),
@@ -808,8 +810,8 @@ S21 and noise figure at rc_fast_dev_slow_hot (project row crossed_gain_hot, S21 
   7.46 dB, 0.27 dB more, while slow_cold fell to 13.25 dB, the gain peaked near 70 GHz
   at tt and slow_cold, and mu at rc_slow_dev_fast_hot fell to 0.820.
 
-  Attempt 2: the lines with the locked corners held near today's figures (``--target
-  18.2 13.9 22.4 --gain-weight 2 --shape 30 --crossed rc_slow_dev_fast_hot
+  Attempt 2: the lines with the locked corners held near those networks' figures
+  (``--target 18.2 13.9 22.4 --gain-weight 2 --shape 30 --crossed rc_slow_dev_fast_hot
   --mu-crossed 1.03``, 60 evaluations, ``--run build/fit/xg_h2``). 7.34 dB, with
   slow_cold down to 13.78 dB and mu at rc_slow_dev_fast_hot at 0.987.
 
@@ -823,7 +825,7 @@ S21 and noise figure at rc_fast_dev_slow_hot (project row crossed_gain_hot, S21 
              dev_slow                                locked       locked (dB)   rc_slow
              _hot (dB)   (dB)   (dB)       (dB)      corners                    dev_fast_hot
   =========  ==========  =====  =========  ========  ===========  ============  ===========
-  today      7.19        18.21  13.91      22.41     1.014        -8.6          1.014
+  before     7.19        18.21  13.91      22.41     1.014        -8.6          1.014
   1          7.46        17.91  13.25      22.38     1.001        -8.8          0.820
   2          7.34        18.23  13.78      22.52     1.013        -7.8          0.987
   3          7.42        18.26  13.83      22.59     1.013        -7.1          0.999
@@ -855,9 +857,9 @@ S21 at slow_cold_high and rc_fast_dev_slow_cold (project row crossed_gain_cold, 
 
   Each attempt is a fit in the fit model (``design/rf_match.py --extracted
   build/extracted/lna_core.spice --crossed-gain slow_cold_high rc_fast_dev_slow_cold
-  --crossed-target 16``) from today's networks, written to no netlist. Today's
-  networks give 14.79 and 14.39 dB in the fit model (``--evaluations 0``, ``--run
-  build/fit/xg_base``).
+  --crossed-target 16``) from the networks before the bandwidth refit, written to no
+  netlist. Those networks give 14.79 and 14.39 dB in the fit model (``--evaluations
+  0``, ``--run build/fit/xg_base``).
 
   Attempt 1: the lines alone, with both crossed corners as the only gain targets
   (``--target 0 0 0``, no shape terms, 80 evaluations, ``--run build/fit/xg_c1``).
@@ -865,24 +867,25 @@ S21 at slow_cold_high and rc_fast_dev_slow_cold (project row crossed_gain_cold, 
   the peak at tt and at every cold corner moved to 122 to 126 GHz, under the band, and
   mu at rc_slow_dev_fast_hot fell to 0.975.
 
-  Attempt 2: the lines with the locked corners held near today's figures (``--target
-  18.2 13.9 22.4 --gain-weight 2 --shape 30 --crossed rc_slow_dev_fast_hot
+  Attempt 2: the lines with the locked corners held near those networks' figures
+  (``--target 18.2 13.9 22.4 --gain-weight 2 --shape 30 --crossed rc_slow_dev_fast_hot
   --mu-crossed 1.03``, 60 evaluations, ``--run build/fit/xg_c2``). 14.74 and 14.34 dB,
-  0.05 dB less than today, with the mu floor at rc_slow_dev_fast_hot at 1.03, above
-  the 1.014 that today's networks give there. The same terms with the floor at 1.006, started from attempt 1's
-  values (``--run build/fit/xg_c4``), gave 14.80 and 14.42 dB with mu there at 1.001.
+  0.05 dB less than those networks, with the mu floor at rc_slow_dev_fast_hot at 1.03,
+  above the 1.014 that the networks before the bandwidth refit give there. The same
+  terms with the floor at 1.006, started from attempt 1's values (``--run
+  build/fit/xg_c4``), gave 14.80 and 14.42 dB with mu there at 1.001.
 
   Attempt 3: the short caps, the damping RC and the DC blocks free as well, with the
   mu floor at rc_slow_dev_fast_hot at 1.006 (``--free-core``, otherwise as attempt 2,
   60 evaluations, ``--run build/fit/xg_c3``). 14.82 and 14.45 dB, with every locked
-  figure held in the fit model, but only 0.03 and 0.06 dB above today.
+  figure held in the fit model, but only 0.03 and 0.06 dB above those networks.
 
   =========  ==========  ==========  =====  =========  ========  ===========  ============  ===========
   Fit        slow_cold   rc_fast     tt     slow_cold  fast_hot  mu least,    S11 greatest  mu at
              _high       dev_slow                                locked       locked (dB)   rc_slow
              (dB)        _cold (dB)  (dB)   (dB)       (dB)      corners                    dev_fast_hot
   =========  ==========  ==========  =====  =========  ========  ===========  ============  ===========
-  today      14.79       14.39       18.21  13.91      22.41     1.014        -8.6          1.014
+  before     14.79       14.39       18.21  13.91      22.41     1.014        -8.6          1.014
   1          14.86       14.49       18.26  13.96      22.10     1.013        -8.8          0.975
   2          14.74       14.34       18.16  13.87      22.38     1.016        -8.6          1.016
   2, from 1  14.80       14.42       18.24  13.91      22.46     1.012        -8.6          1.001
