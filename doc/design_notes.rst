@@ -681,14 +681,15 @@ Stage current across mismatch (row bias_mismatch, at most 8% over 10 samples)
 Stability at rc_slow_dev_fast_cold (project row crossed_stability, mu above 1)
   mu 0.423 and S11 -2.54 dB with the HBTs at bcs and rppd and cap_cmim at wcs at -20 C
   (sparam bench, extracted lna_core, after calibration, ``--out
-  build/runs/stab_rc_slow_dev_fast_cold``), and mu 0.529 and S11 -2.99 dB with the lines
-  refitted for bandwidth (``--out build/runs/x2_rc_slow_dev_fast_cold``). The three
-  attempts are the fits under "Unstable with fast HBTs and slow passives" above, all in
-  the fit model with this corner's mu in the set: the lines alone (mu 0.974), the lines with the stub shorts
-  and damping RC free (0.996), and the same with the mu floor at 1.006 and three times
-  the weight on S21 at tt and fast_hot (0.983 to 0.986). Each lost 0.7 to 1.0 dB of
-  S21 at fast_hot and still left mu under 1, so none was taken. Holding mu here needs
-  damping that follows the device's gain with temperature.
+  build/runs/stab_rc_slow_dev_fast_cold``), and mu 0.529 and S11 -2.99 dB with the
+  lines refitted for bandwidth (``--out build/runs/x2_rc_slow_dev_fast_cold``). The
+  three attempts are the fits under "Unstable with fast HBTs and slow passives" above,
+  all in the fit model with this corner's mu in the set: the lines alone (mu 0.974),
+  the lines with the stub shorts and damping RC free (0.996), and the same with the mu
+  floor at 1.006 and three times the weight on S21 at tt and fast_hot (0.983 to
+  0.986). Each lost 0.7 to 1.0 dB of S21 at fast_hot and still left mu under 1, so
+  none was taken. Holding mu here needs damping that follows the device's gain with
+  temperature.
 
 Mirror loop at rc_slow_dev_fast_cold (project row crossed_mirror_pm, at least 45 degrees)
   36.5 degrees with a crossover at 10.8 MHz, against 62.0 to 81.8 degrees at the locked
@@ -741,11 +742,12 @@ Mirror loop at rc_slow_dev_fast_cold (project row crossed_mirror_pm, at least 45
   rc_slow_dev_fast_hot    82.7          4.12             68.7
   ======================  ============  ===============  ============
 
-  At the ends of the DAC's range (``--at code=N --out build/runs/settle_loop_C_codeN``)
-  the least margin is 54.3 degrees, at rc_slow_dev_fast_cold and code 0 (60.9 at code
-  63), and 74.0 degrees at the locked corners (fast_hot, code 0). On scratch copies at
-  that corner, 0.7 and 1.35 kohm gave 56.7 and 56.8 degrees, 1.9 kohm 54.0, and 5.4 pF
-  behind 1 kohm 47.6, so 10.8 pF and 1 kohm stand. The start-up bench (``signoff sim signoff/tonic_dband.toml startup
+  At the ends of the DAC's range (``--at code=N --out
+  build/runs/settle_loop_C_codeN``) the least margin is 54.3 degrees, at
+  rc_slow_dev_fast_cold and code 0 (60.9 at code 63), and 74.0 degrees at the locked
+  corners (fast_hot, code 0). On scratch copies at that corner, 0.7 and 1.35 kohm gave
+  56.7 and 56.8 degrees, 1.9 kohm 54.0, and 5.4 pF behind 1 kohm 47.6, so 10.8 pF and
+  1 kohm stand. The start-up bench (``signoff sim signoff/tonic_dband.toml startup
   --corner C --samples 0 --out build/runs/settle_C``, extracted lna_core) ends the
   search on the same code as before both changes, with the same stage error:
 
@@ -841,9 +843,9 @@ S21 at slow_cold_high and rc_fast_dev_slow_cold (project row crossed_gain_cold, 
   extracted lna_core, after calibration, ``--out build/runs/xg_slow_cold_high`` and
   ``build/runs/xg_rc_fast_dev_slow_cold``), against 14.80 and 14.39 dB with the first
   networks (``make crossed``) and 14.70 and 14.29 dB with the lines refitted for
-  bandwidth since (``build/runs/x2_CORNER``). Both corners have the HBTs at wcs at -20 C, as
-  slow_cold does, and differ from it in the stage's VCE (1.052 and 0.978 V against
-  0.81 V) and in the passives.
+  bandwidth since (``build/runs/x2_CORNER``). Both corners have the HBTs at wcs at -20
+  C, as slow_cold does, and differ from it in the stage's VCE (1.052 and 0.978 V
+  against 0.81 V) and in the passives.
 
   The device bench (``--crossed``, "Stage device") gives 5.31 and 5.23 dB of MAG at
   150 GHz, with match Q of 1.57 and 2.32, and 1.54 and 2.27. Resonated with Q 15 lines
