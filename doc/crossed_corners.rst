@@ -182,8 +182,36 @@ Code, CAL_DONE in clocks     33, 25      33, 25     33, 25      33, 25      33, 
 ===========================  ==========  =========  ==========  ==========  ==========  ==========
 
 Against the runs above the least S21 moved by 0 to -0.06 dB, and by -0.18 dB at
-fast_hot_low, whose older figure is from the first networks. The refit took mu at rc_slow_dev_fast_cold from 0.423 to 0.529. The start-up, ripple, trip
-and ratio benches were not run again at the crossed corners.
+fast_hot_low, whose older figure is from the first networks. The refit took mu at
+rc_slow_dev_fast_cold from 0.423 to 0.529.
+
+The other benches were run again with the same design in one run (``signoff sim
+signoff/extra/tonic_dband_extra.toml startup ripple loop trip ratio --corner ...
+--samples 0 -j 3 --out build/crossed2``, lna_core extracted):
+
+===========================  ==========  =========  ==========  ==========  ==========  ==========
+Figure (limit)               slow_cold   fast_hot   rc_slow     rc_slow     rc_fast     rc_fast
+                             _high       _low       dev_fast    dev_fast    dev_slow    dev_slow
+                                                    _cold       _hot        _cold       _hot
+===========================  ==========  =========  ==========  ==========  ==========  ==========
+Job gain at 140 GHz, dB      17.07       23.78      33.37       24.41       16.59       **8.83**
+(>= 16, startup)
+Code, CAL_DONE in clocks     33, 25      33, 25     33, 25      33, 25      33, 25      33, 25
+Stage error, % (<= 8)        0.14        0.41       0.34        0.35        0.38        0.08
+Power, mW                    29.58       24.33      26.95       26.99       26.86       27.06
+Stage over ten replicas,     0.59        0.14       0.16        0.20        0.51        0.39
+% (within 1)
+Comparator trip, %           0.076       0.047      0.134       0.182       -0.034      0.011
+(within 0.6)
+Ripple from VCC, % (<= 1)    0.085       0.095      0.097       0.079       0.102       0.086
+Ripple from VDD33, % (<= 1)  0.159       0.171      0.110       0.140       0.195       0.179
+Mirror phase margin, deg     88.9        78.1       57.4        82.7        87.0        94.5
+(>= 45)
+VB and helper gate, V        1.33, 2.38  1.02, 1.85 1.00, 1.83  1.07, 1.90  1.25, 2.29  1.58, 2.73
+===========================  ==========  =========  ==========  ==========  ==========  ==========
+
+Of these only the gain with slow HBTs at 85 C misses. Every calibration ended at code
+33 in 25 clocks.
 
 What failed
 -----------
