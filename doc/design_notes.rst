@@ -774,10 +774,10 @@ S21 and noise figure at rc_fast_dev_slow_hot (project row crossed_gain_hot, S21 
   With the HBTs at wcs and rppd and cap_cmim at bcs, at 85 C, the least S21 is 7.15 dB
   and the noise figure at 140 GHz 10.54 dB (sparam bench, extracted lna_core, after
   calibration, ``--out build/runs/xg_rc_fast_dev_slow_hot``), and 7.12 and 10.50 dB
-  with the lines refitted for bandwidth since (``build/runs/x2_rc_fast_dev_slow_hot``).
-  The first networks gave
-  7.29 and 10.46 dB there, and 9.05 dB of job gain (``make crossed``); the start-up
-  bench was not run again.
+  with the lines refitted for bandwidth since
+  (``build/runs/x2_rc_fast_dev_slow_hot``). The first networks gave 7.29 and 10.46 dB
+  there, and 9.05 dB of job gain (``make crossed``), and today's design gives 8.83 dB
+  of job gain (start-up bench, ``--out build/crossed2``).
 
   The stage device there (two Nx 5 at 5 mA and the stage's VCE of 0.975 V, device
   bench with ``--crossed``, run folder ``build/device``, "Stage device") gives 3.29 dB
