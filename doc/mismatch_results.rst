@@ -4,8 +4,10 @@ Mismatch runs
 Each run below draws the kit's mismatch libraries with fixed seeds (sample k uses
 seed k), calibrates from power-up with cal_sar in d_cosim, and reads every stage's
 collector current 6.5 us after the rails and reset are ready. The figure is the worst of
-the four stages' errors against 5 mA in each sample. All runs are on the schematic,
-and were made while cal_sar still took two clocks a bit (19 clocks in all).
+the four stages' errors against 5 mA in each sample. The first-cut, split and
+four-device runs are on the schematic, and were made while cal_sar still took two
+clocks a bit (19 clocks in all). The extracted runs have lna_core extracted from its
+layout, the lines refitted for bandwidth and three clocks a bit.
 
 Two benches are used. ``startup`` is the bench of the locked rows (bias_mismatch takes
 its 10 samples at tt and at fast_hot). ``mismatch`` is the same deck without the 140 GHz
@@ -101,6 +103,38 @@ The mean, deviation and worst are those of the worst stage's error over the samp
      - 7.36% (1)
      - 7.55%
      - 24 to 39
+   * - extracted, startup (release run)
+     - tt
+     - 10
+     - 4.25%
+     - 3.29%
+     - 12.28% (2)
+     - 14.13%
+     - 30 to 54
+   * - extracted, startup (release run)
+     - fast_hot
+     - 10
+     - 4.94%
+     - 3.63%
+     - 13.79% (2)
+     - 15.82%
+     - 30 to 56
+   * - extracted, mismatch
+     - tt
+     - 40
+     - 3.91%
+     - 2.24%
+     - 12.28% (2)
+     - 10.64%
+     - 15 to 54
+   * - extracted, mismatch
+     - fast_hot
+     - 40
+     - 4.54%
+     - 2.55%
+     - 13.79% (2)
+     - 12.18%
+     - 13 to 56
 
 The first cut's codes are in 1% steps and the split design's in 0.5% steps, so their
 spreads are not comparable code for code. The split design also draws its random numbers
@@ -132,6 +166,18 @@ samples: 32 31 33 31 33 28 35 29 38 25 30 31 41 25 28 37 38 26 31 38.
 Four-device replica, mismatch, fast_hot, 20 samples: 33 31 32 31 32 27 33 28 38 24 30
 30 39 24 27 36 37 25 31 38.
 
+Extracted core, mismatch, tt, 40 samples (``signoff sim
+signoff/extra/tonic_dband_extra.toml mismatch --corner tt,fast_hot --samples 40 -j 4
+--out build/signoff/mismatch40``): 35 54 31 48 40 30 35 34 35 33 44 38 48 28 38 21 29
+37 26 31 32 36 34 26 41 37 34 15 28 30 30 26 33 33 38 25 35 35 30 28. Its first 10
+samples are the release run's start-up samples, code for code.
+
+Extracted core, mismatch, fast_hot, 40 samples: 37 56 30 50 42 30 35 34 35 32 48 39 48
+27 38 20 29 38 25 30 32 35 34 25 43 38 33 13 26 28 29 24 32 32 38 23 35 34 28 26.
+
+On the extracted core one sample of 40 misses 8% at tt (sample 2, 12.28%) and two at
+fast_hot (sample 2, 13.79%, and sample 11, 9.18%).
+
 Without mismatch the search ends at code 33 at tt and 32 at fast_hot. No sample came
 near either end of the range, and none raised CAL_FAIL.
 
@@ -148,3 +194,9 @@ measured. With the replica averaged over four separately drawn devices, the same
 predicts 6.1% at tt and 6.9% at fast_hot, and 20 samples of a scratch copy gave 6.89%
 and 7.55%. The stages' mean error across the samples is -0.9% at tt and -0.8% at
 fast_hot against +0.14% and +0.05% without mismatch; its cause is not traced.
+
+On the extracted core the 40-sample mean + 3 sigma is 10.6% at tt and 12.2% at
+fast_hot. The same seeds draw other values there, because the extracted netlist lists
+the devices in another order, and sample 2, whose replica is drawn about 2.8 sigma
+small, alone raises sigma by about a third. Without it the 39 other samples stay
+within 9.2%. Whether the layout's own wiring adds to the spread was not run apart.
