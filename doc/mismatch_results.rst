@@ -198,5 +198,5 @@ fast_hot against +0.14% and +0.05% without mismatch; its cause is not traced.
 On the extracted core the 40-sample mean + 3 sigma is 10.6% at tt and 12.2% at
 fast_hot. The same seeds draw other values there, because the extracted netlist lists
 the devices in another order, and sample 2, whose replica is drawn about 2.8 sigma
-small, alone raises sigma by about a third. Without it the 39 other samples stay
-within 9.2%. Whether the layout's own wiring adds to the spread was not run apart.
+small, alone raises sigma by about a quarter. Without it mean + 3 sigma is 9.1% at tt
+and 10.6% at fast_hot, and the 39 other samples stay within 7.1% and 9.2%. Whether the layout's own wiring adds to the spread was not run apart.
