@@ -659,6 +659,9 @@ Stage current across mismatch (row bias_mismatch, at most 8% over 10 samples)
   same sample 2, with codes 54 and 56, and 7.69% in sample 4 at fast_hot. We put the
   1 to 2 points gained in sample 2 down to the mirror settling further within each
   trial, though the two changes were not run apart. The common replica term stays.
+  Over 40 samples of the mismatch bench on the extracted core (``--out
+  build/signoff/mismatch40``) mean + 3 sigma is 10.6% at tt and 12.2% at fast_hot, and
+  sample 11 also misses at fast_hot (9.18%).
 
   Attempt 3 (scratch copy, not in circuits/): the replica built from four separately
   drawn Nx 1 devices, each with its own ten-unit base line, their collectors joined on
