@@ -8,11 +8,12 @@ changed each time (``signoff sim signoff/tonic_dband.toml startup --corner C --s
 follows VDD33, and RST_N is released 2.03 us after VCC starts.
 
 The runs below were made at tt, slow_cold and fast_hot on the whole circuit with lna_core
-extracted, at the commit that split the stage devices and halved the DAC's LSB (before the
-networks were refitted on the extracted core, which moves the gain but not the search).
-CAL_DONE is counted in clocks from the first release of RST_N, so a case that delays the
-search counts its wait too. cal_sar then had one settle clock a bit and took 19 clocks.
-It now has two and takes 25, and these cases have not been run again since.
+extracted and today's design (three clocks a bit, the series RC on the mirror's node x
+and the lines refitted for bandwidth), one run a case and corner (``signoff sim
+signoff/tonic_dband.toml startup --corner C --samples 0 --at NAME=VALUE --out
+build/powerup2/C.NAME``). CAL_DONE is counted in clocks from the first release of RST_N,
+so a case that delays the search counts its wait too, and the VDD33 case then misses row
+cal_time by design of the case.
 
 .. list-table::
    :header-rows: 1
@@ -25,40 +26,42 @@ It now has two and takes 25, and these cases have not been run again since.
      - CAL_FAIL
      - What it shows
    * - VDD33 5 us late (``vdd33_delay=5e-6``)
-     - 54 clocks, code 32, 0.36%
-     - 54 clocks, code 32, 0.11%
-     - 55 clocks, code 31, 0.44%
+     - 60 clocks, code 33, 0.14%
+     - 60 clocks, code 32, 0.11%
+     - 61 clocks, code 31, 0.44%
      - low
-     - the search waits for BIAS_OK and then takes its usual 19 clocks
+     - the search waits for BIAS_OK and then takes its usual 25 clocks
    * - VCC 5 us late, VDD33 first (``vcc_delay=5e-6``)
-     - **no result**: time step too small at 1.001 us in the replica HBT
-     - 19 clocks, code 32, 0.11%
-     - 19 clocks, code 32, 0.05%
+     - 25 clocks, code 33, 0.14%
+     - 25 clocks, code 32, 0.11%
+     - 25 clocks, code 32, 0.05%
      - low
      - the logic stays in reset until VCC is up
    * - IREF missing (``iref_on=0``)
-     - never done, stages at 8 pA, 22 nW
-     - never done, stages at 13 pA, 4 nW
-     - never done, stages at 3 nA, 2.6 uW
+     - never done, stages at 9 pA, 24 nW
+     - never done, stages at 15 pA, 4 nW
+     - never done, stages at 0.2 nA, 2.4 uW
      - low
      - BIAS_OK stays low, so the search never starts, and with no DAC current the
        stages carry nothing; the run gives signoff no figure, because its CAL_DONE
        measure finds nothing
    * - RST_N low for 100 ns in the search (``reset_again=1``)
-     - 29 clocks, code 33, 0.14%
-     - 29 clocks, code 32, 0.11%
-     - 29 clocks, code 32, 0.05%
+     - 35 clocks, code 33, 0.14%
+     - 35 clocks, code 32, 0.11%
+     - 35 clocks, code 32, 0.05%
      - low
-     - the search restarts from the top and ends 19 clocks after the second release
+     - the search restarts from the top and ends 25 clocks after the second release
 
 Each entry gives CAL_DONE, the final code and the worst stage's current error against
-5 mA. The normal order at the same commit gives 19 clocks, code 32 and 0.36% at tt.
+5 mA. The normal order gives 25 clocks and codes 33, 32 and 32 with 0.14%, 0.11% and
+0.05% (release run).
 
-At tt with VCC late, ngspice stopped at 1.001 us, where VDD33 has finished its ramp and
-VCC is still at zero: the replica's VBIC model, with self-heating and its collector at
-0 V, drives the step to 1e-21 s. The same case runs through at slow_cold and fast_hot,
-and ran through at tt before the core was drawn (19 clocks, code 32). We list it here as
-a simulation failure and have not mended it.
+An earlier set of these runs, with one settle clock a bit and before the networks were
+refitted on the extracted core, gave the same codes within one and clock counts six
+lower. In it the VCC-late case at tt stopped at 1.001 us, where VDD33 has finished its
+ramp and VCC is still at zero: the replica's VBIC model, with self-heating and its
+collector at 0 V, drove the step to 1e-21 s. With today's design the same case runs
+through. We did not trace which change mended it.
 
 VDD33 ramped over 1 ms
 ----------------------
