@@ -355,24 +355,20 @@ Power-up
 
 In the benches VCC and VDD33 ramp together over 1 us, IREF follows VDD33, and RST_N is
 released 2.03 us after VCC starts. The other orders were run with lna_core extracted
-(``make powerup``, see "Power-up runs") before the networks were refitted on the
-extracted core, which moves the gain but not the search. They also predate the second
-settle clock a bit, so their clock counts include a search of 19 clocks where it now
-takes 25:
+and today's design (``signoff sim ... startup --at NAME=VALUE --out
+build/powerup2/C.NAME``, see "Power-up runs"):
 
 ======================================  =============================================
 Case                                    Result at tt, slow_cold and fast_hot
 ======================================  =============================================
 VDD33 5 us late                         the search waits for BIAS_OK, and CAL_DONE
-                                        rises after 54 or 55 clocks at code 31 or 32,
-                                        with the stages within 0.44 %
-VCC 5 us late                           19 clocks at code 32 at slow_cold and
-                                        fast_hot, and **no result at tt**, where
-                                        ngspice stopped at 1.001 us with "timestep
-                                        too small" in the replica HBT
+                                        rises after 60 or 61 clocks at code 31 to
+                                        33, with the stages within 0.44 %
+VCC 5 us late                           25 clocks at code 32 or 33, the stages within
+                                        0.14 %
 IREF missing                            BIAS_OK stays low, the search never starts
-                                        and the stages carry 3 nA at most
-RST_N low for 100 ns in the search      the search restarts and ends 29 clocks after
+                                        and the stages carry 0.2 nA at most
+RST_N low for 100 ns in the search      the search restarts and ends 35 clocks after
                                         the first release, at code 32 or 33
 ======================================  =============================================
 
