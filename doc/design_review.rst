@@ -64,8 +64,9 @@ yet" means what it says.
      - BIAS_OK (IREF flowing and the DAC output in regulation) must be high for four
        clocks before the search starts, and the search restarts if it falls. Code 0 or
        63 raises CAL_FAIL.
-     - make powerup at tt, slow_cold and fast_hot with lna_core extracted, results in
-       doc/power_up.rst (VCC late has no result at tt, where ngspice stopped). Logic
+     - The power-up cases at tt, slow_cold and fast_hot with lna_core extracted and
+       the 25-clock search, results in doc/power_up.rst (every case ends at code 31 to
+       33 with CAL_FAIL low, and IREF missing leaves the search unstarted). Logic
        bench (row logic_bench, no failure): BIAS_OK falling at four
        points of the search and once after CAL_DONE, short BIAS_OK pulses, the
        four-clock wait, and CAL_FAIL at both ends of the range and nowhere else.
