@@ -37,21 +37,20 @@ COLLECTOR_BIG_C = 4.0e-12
 PORT_SHUNT_R = 2.0e3
 
 # Corners: HBT and cap sections, temperature, the stages' VCE at 5 mA, and
-# the scale of cap_cmim and rppd values against typical
+# the scale of cap_cmim and rppd values against typical. The device bench holds the
+# HBT section, temperature and VCE of every corner that it also runs.
 CORNERS = {
-    "tt": dict(hbt="hbt_typ", cap="cap_typ", temp=27, vce=0.954, cap_scale=1.0, res_scale=1.0),
-    "slow_cold": dict(hbt="hbt_wcs", cap="cap_wcs", temp=-20, vce=0.81, cap_scale=1.1, res_scale=286 / 260),
-    "fast_hot": dict(hbt="hbt_bcs", cap="cap_bcs", temp=85, vce=1.095, cap_scale=0.9, res_scale=234 / 260),
+    "tt": dict(device.CORNERS["tt"], cap="cap_typ", cap_scale=1.0, res_scale=1.0),
+    "slow_cold": dict(device.CORNERS["slow_cold"], cap="cap_wcs", cap_scale=1.1, res_scale=286 / 260),
+    "fast_hot": dict(device.CORNERS["fast_hot"], cap="cap_bcs", cap_scale=0.9, res_scale=234 / 260),
     "rc_slow_dev_fast_cold": dict(hbt="hbt_bcs", cap="cap_wcs", temp=-20, vce=0.93, cap_scale=1.1,
                                   res_scale=286 / 260),
     "rc_slow_dev_fast_hot": dict(hbt="hbt_bcs", cap="cap_wcs", temp=85, vce=0.93, cap_scale=1.1,
                                  res_scale=286 / 260),
-    # slow HBTs at crossed corners, with VCE from the sparam bench's operating point
-    "slow_cold_high": dict(hbt="hbt_wcs", cap="cap_wcs", temp=-20, vce=1.052, cap_scale=1.1,
-                           res_scale=286 / 260),
-    "rc_fast_dev_slow_cold": dict(hbt="hbt_wcs", cap="cap_bcs", temp=-20, vce=0.978, cap_scale=0.9,
+    "slow_cold_high": dict(device.CROSSED["slow_cold_high"], cap="cap_wcs", cap_scale=1.1, res_scale=286 / 260),
+    "rc_fast_dev_slow_cold": dict(device.CROSSED["rc_fast_dev_slow_cold"], cap="cap_bcs", cap_scale=0.9,
                                   res_scale=234 / 260),
-    "rc_fast_dev_slow_hot": dict(hbt="hbt_wcs", cap="cap_bcs", temp=85, vce=0.975, cap_scale=0.9,
+    "rc_fast_dev_slow_hot": dict(device.CROSSED["rc_fast_dev_slow_hot"], cap="cap_bcs", cap_scale=0.9,
                                  res_scale=234 / 260),
 }
 
