@@ -168,9 +168,11 @@ are kept with the signal path's work.
        R_B is not raised (see the review of the split below). The replica's own draw
        is still the largest term.
      - bias_mismatch over the locked 10 samples: met on the schematic (6.30 % at tt,
-       6.88 % at fast_hot), missed on the extracted core in sample 2 (13.26 % and
-       15.79 %, where the replica is drawn 0.716 of its area); the 40-sample run in
-       ``doc/mismatch_results.rst`` gives its statistics. Still open against the aim of
+       6.88 % at fast_hot), missed on the extracted core in sample 2 (12.28 % and
+       13.79 % in the release run, where an earlier operating point showed the
+       replica drawn 0.716 of its area); the 40-sample runs in
+       ``doc/mismatch_results.rst``, on the schematic and on the extracted core
+       (``build/signoff/mismatch40``), give its statistics. Still open against the aim of
        three deviations inside 7%, see "Missed limits" in the design notes.
    * - 19
      - At VDD33 = 3.6 V the dump-switch gates see 3.6 V and the model cards' SOA flags
@@ -183,10 +185,12 @@ are kept with the signal path's work.
      - The mirror loop was checked only at code 32, and the power-up cases only at tt.
      - risks bias
      - The loop bench takes a code (``--at code=N``).
-     - loop at codes 0, 32 and 63 at every corner. The power-up cases at tt,
-       slow_cold and fast_hot with the whole circuit and the extracted core are in
-       ``doc/power_up.rst``; VCC late at tt stopped on a time step there and is listed.
-       The 1 ms VDD33 ramp with the whole circuit is recorded in the same page.
+     - loop at codes 0, 32 and 63 at every locked and crossed corner of the mirror
+       (``build/runs/settle_loop_C_codeN``, least 54.3 degrees, design notes). The
+       power-up cases at tt, slow_cold and fast_hot with the whole circuit and the
+       extracted core (``build/powerup2``) are in ``doc/power_up.rst``, every one
+       running through. The 1 ms VDD33 ramp has no result yet, recorded in the same
+       page.
 
 Review of the first cut: signal path and set-up
 -----------------------------------------------
@@ -214,10 +218,11 @@ set-up on a fresh machine.
        peak at 131.8 GHz (tt), 128.8 GHz (slow_cold, 1.2 GHz under the band) and 138.0
        GHz (fast_hot); S21 at 100 GHz 14.25, 12.53 and 15.27 dB, under the band's least
        at every corner. The lobe near 87 GHz stays 5.5 dB under the peak at tt (7.4 dB
-       at fast_hot). bw from the model
-       bench: 26.73, 30.40 and 24.10 GHz, each span holding 140 GHz, missed the stretch
-       figure of 25 GHz at fast_hot; after the refit with a floor on the span the
-       release run gives 29.09, 32.82 and 26.68 GHz (``doc/model.rst``). The S21 plots from 10 MHz to 300 GHz are in the datasheet.
+       at fast_hot). bw from the model bench: 26.73, 30.40 and 24.10 GHz, each span
+       holding 140 GHz, missed the stretch figure of 25 GHz at fast_hot; after the
+       refit with a floor on the span the release run gives 29.09, 32.82 and 26.68 GHz
+       (``doc/model.rst``). The S21 plots from 10 MHz to 300 GHz are in the
+       datasheet.
    * - 15
      - S21 at slow_cold is 14.93 dB at 150 GHz; current density is the strong lever
        and the area sensitivity of the bias works against it.
@@ -250,7 +255,8 @@ set-up on a fresh machine.
        inductor and bypassed, so Q is 15 at 140 GHz and rises on either side (17.8 at
        280 GHz).
      - ``make lineq`` on the extracted core: mu 1.0141 / 1.0133 / 1.0151 and no
-       encirclement at tt / slow_cold / fast_hot (``doc/rf_chain.rst``).
+       encirclement at tt / slow_cold / fast_hot (``doc/rf_chain.rst``), run before
+       the lines were refitted for bandwidth and not run again since.
    * - 21
      - On a fresh clone ``make typ`` stopped with "No module named 'skrf'", because only
        .ci/run installed requirements.txt.
