@@ -185,8 +185,9 @@ are kept with the signal path's work.
      - The mirror loop was checked only at code 32, and the power-up cases only at tt.
      - risks bias
      - The loop bench takes a code (``--at code=N``).
-     - loop at codes 0, 32 and 63 at every locked and crossed corner of the mirror
-       (``build/runs/settle_loop_C_codeN``, least 54.3 degrees, design notes). The
+     - loop at codes 0, 32 and 63 at the three locked corners and the two crossed
+       corners with fast HBTs and slow passives (``build/runs/settle_loop_C_codeN``,
+       least 54.3 degrees, design notes). The
        power-up cases at tt, slow_cold and fast_hot with the whole circuit and the
        extracted core (``build/powerup2``) are in ``doc/power_up.rst``, every one
        running through. The 1 ms VDD33 ramp has no result yet, recorded in the same
