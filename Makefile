@@ -85,7 +85,7 @@ powerup-ramp: cosim venv gds
 
 # each block's shortest bench at the crossed corners of $(EXTRA),
 # outside CI, with the results kept in doc/crossed_corners.rst
-CROSSED_CORNERS := slow_cold_high,fast_hot_low,rc_slow_dev_fast_cold,rc_slow_dev_fast_hot,rc_fast_dev_slow_cold,rc_fast_dev_slow_hot
+CROSSED_CORNERS := slow_cold_high,fast_hot_low,rc_slow_dev_fast_cold,rc_slow_dev_fast_hot,rc_fast_dev_slow_cold,rc_fast_dev_slow_hot,rc_slow_dev_fast_cold_high,fast_cold_high
 crossed: cosim venv gds
 	-signoff sim $(EXTRA) sparam startup ripple loop trip ratio \
 		--corner $(CROSSED_CORNERS) --samples 0 -j $(JOBS) --out build/crossed 2>&1 | tee build/crossed.log

@@ -35,6 +35,8 @@ CROSSED = {
     "slow_cold_high": dict(hbt="hbt_wcs", temp=-20, vce=1.052),
     "rc_fast_dev_slow_cold": dict(hbt="hbt_wcs", temp=-20, vce=0.978),
     "rc_fast_dev_slow_hot": dict(hbt="hbt_wcs", temp=85, vce=0.975),
+    "rc_slow_dev_fast_cold_high": dict(hbt="hbt_bcs", temp=-20, vce=1.05),
+    "fast_cold_high": dict(hbt="hbt_bcs", temp=-20, vce=1.10),
 }
 
 # emitter units of each separately drawn device in parallel
