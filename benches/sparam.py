@@ -84,6 +84,8 @@ def main():
     print(f"s21_peak_db = {peak_db:.4f}")
     print(f"s21_100_db = {rf.s21_at_db(wide, 100e9):.4f}")
     print(f"mu_min = {min(rf.mu_min(wide, *WIDE), rf.mu_min(band, *BAND)):.5f}")
+    print(f"s11_wide_max_db = {max(rf.reflection_max_db(wide, 1, *WIDE), rf.reflection_max_db(band, 1, *BAND)):.4f}")
+    print(f"s22_wide_max_db = {max(rf.reflection_max_db(wide, 2, *WIDE), rf.reflection_max_db(band, 2, *BAND)):.4f}")
 
     dtemp = 16.85 - float(spice.setting("TEMP"))
     text = spice.run("noise", bench.static(code) + NOISE.format(dtemp=f"{dtemp:.4f}"), bench.HIERARCHY)

@@ -92,6 +92,15 @@ def s11_max_db(network, f_low, f_high):
     return float(np.max(20 * np.log10(np.abs(network.s[inside, 0, 0]))))
 
 
+def reflection_max_db(network, port, f_low, f_high):
+    """Greatest reflection at PORT (1 or 2) from F_LOW to F_HIGH, in dB; above 0 dB
+    the port reflects with gain."""
+    if port not in (1, 2):
+        raise ValueError(f"no port {port} on a two-port")
+    inside = _band(network, f_low, f_high)
+    return float(np.max(20 * np.log10(np.abs(network.s[inside, port - 1, port - 1]))))
+
+
 def s21_peak(network, f_low, f_high):
     """Frequency and gain in dB of the greatest S21 from F_LOW to F_HIGH."""
     inside = _band(network, f_low, f_high)

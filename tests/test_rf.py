@@ -50,6 +50,16 @@ def test_worst_in_band_either_edge(name):
     assert rf.s11_max_db(network, 130e9, 150e9) == pytest.approx(20 * np.log10(0.4))
 
 
+@pytest.mark.parametrize("name", ["rf_output_gain_low.txt", "rf_output_gain_high.txt"])
+def test_reflection_gain_either_end(name):
+    # S22 of 1.1 at one end of the sweep is 0.83 dB of reflection gain; S11 peaks at 0.9
+    network = rf.read_wrdata(CASES / name)
+    assert rf.reflection_max_db(network, 2, 10e6, 300e9) == pytest.approx(0.8279, abs=1e-3)
+    assert rf.reflection_max_db(network, 1, 10e6, 300e9) == pytest.approx(20 * np.log10(0.9))
+    with pytest.raises(ValueError):
+        rf.reflection_max_db(network, 3, 10e6, 300e9)
+
+
 def test_band_edges_are_inclusive():
     network = rf.read_wrdata(CASES / "rf_tilt_low.txt")
     assert rf.s21_min_db(network, 140e9, 150e9) == pytest.approx(20 * np.log10(8.0))
