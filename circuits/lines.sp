@@ -71,3 +71,10 @@ C4 b gnd {cs/2}
 .subckt stub a short gnd z0=50 deg=30 model={line_q}
 Xl a short gnd line z0={z0} deg={deg} model={model}
 .ends stub
+
+* Open stub from a stub's short (cs or bs): a quarter wave at 140 GHz shorts that node
+* in the band, so the series RC beside it damps only below the band. Its far end is
+* left open and carries no DC.
+.subckt open_end a gnd z0=50 deg=90 model={line_q}
+Xl a end gnd line z0={z0} deg={deg} model={model}
+.ends open_end

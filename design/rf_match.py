@@ -52,12 +52,15 @@ CORNERS = {
                                   res_scale=234 / 260),
     "rc_fast_dev_slow_hot": dict(device.CROSSED["rc_fast_dev_slow_hot"], cap="cap_bcs", cap_scale=0.9,
                                  res_scale=234 / 260),
+    "rc_slow_dev_fast_cold_high": dict(device.CROSSED["rc_slow_dev_fast_cold_high"], cap="cap_wcs", cap_scale=1.1,
+                                       res_scale=286 / 260),
+    "fast_cold_high": dict(device.CROSSED["fast_cold_high"], cap="cap_bcs", cap_scale=0.9, res_scale=234 / 260),
 }
 
 # Fast HBTs with slow passives only enter the mu and loop terms. Their gain and match
 # have no target of their own, but the bias lines' resonances move against the device
 # there, and the stability has to hold.
-STABILITY_ONLY = ("rc_slow_dev_fast_cold", "rc_slow_dev_fast_hot")
+STABILITY_ONLY = ("rc_slow_dev_fast_cold", "rc_slow_dev_fast_hot", "rc_slow_dev_fast_cold_high", "fast_cold_high")
 LOCKED = ["tt", "slow_cold", "fast_hot"]
 
 # Slow HBTs at the crossed corners take a gain target only when asked (--crossed-gain),
@@ -66,6 +69,12 @@ GAIN_CROSSED = ("slow_cold_high", "rc_fast_dev_slow_cold", "rc_fast_dev_slow_hot
 
 LINES = ([f"sb{k}" for k in range(1, 5)] + [f"sc{k}" for k in range(1, 5)]
          + ["l0", "lp1", "lq1", "lp2", "lq2", "lp3", "lq3", "lp4"])
+
+# Open stubs at a stub's short end (oc at the collector short csk, ob at the base
+# short bsk), which short that node in the band and leave the series RC there to damp
+# below it. Stage 1's base has none, so its input stays lossless.
+OPEN_STUBS = [f"oc{k}" for k in range(1, 5)] + [f"ob{k}" for k in range(2, 5)]
+OPEN = []
 CAPS = ["C0", "C1", "C2", "C3", "C4"]
 BIAS = ["csb", "rdb", "csc", "rdc"]
 
@@ -212,8 +221,17 @@ def cap(f, c):
     return CMIM_SERIES_R + 1 / (2j * np.pi * f * c)
 
 
-def bias_node(f, short_c, damping_r, big_c, feed_r, wiring_c=0.0):
-    return 1 / (1 / cap(f, short_c) + 1 / (damping_r + cap(f, big_c)) + 1 / feed_r + 2j * np.pi * f * wiring_c)
+def open_stub(f, z0, deg):
+    """Input admittance of a line with its far end open."""
+    m = line(f, z0, deg)
+    return m[:, 1, 0] / m[:, 0, 0]
+
+
+def bias_node(f, short_c, damping_r, big_c, feed_r, wiring_c=0.0, stub=None):
+    y = 1 / cap(f, short_c) + 1 / (damping_r + cap(f, big_c)) + 1 / feed_r + 2j * np.pi * f * wiring_c
+    if stub is not None:
+        y = y + open_stub(f, *stub)
+    return 1 / y
 
 
 def wiring(f, net):
@@ -238,9 +256,10 @@ def elements(p, f, hbt, corner="tt"):
     out = [("rin", mm(shunt(np.full(n, 1 / shunt_r + 0j)), wiring(f, "rfin"))), ("C0", block(f, 0, p["C0"])),
            ("wq0", wiring(f, "q0")), ("l0", line(f, *p["l0"]))]
     for k in range(1, STAGES + 1):
-        base = bias_node(f, p[f"csb{k}"], p[f"rdb{k}"], BASE_BIG_C * c, BASE_LINE_R * r, w(f"bs{k}"))
+        base = bias_node(f, p[f"csb{k}"], p[f"rdb{k}"], BASE_BIG_C * c, BASE_LINE_R * r, w(f"bs{k}"),
+                         p.get(f"ob{k}"))
         collector = bias_node(f, p[f"csc{k}"], p[f"rdc{k}"], COLLECTOR_BIG_C * c, COLLECTOR_LINE_R * r,
-                              w(f"cs{k}"))
+                              w(f"cs{k}"), p.get(f"oc{k}"))
         out.append((f"sb{k}", shunt(1 / input_impedance(line(f, *p[f"sb{k}"]), base))))
         out.append((f"wb{k}", wiring(f, f"b{k}")))
         out.append((f"q{k}", hbt))
@@ -311,7 +330,7 @@ def input_gain_db(p, f, hbt, corner):
 
 def bounds():
     names, low, high = [], [], []
-    for n in LINES:
+    for n in LINES + OPEN:
         names += [n + ".z0", n + ".deg"]
         low += [30, 5]
         high += [80, 120]
@@ -334,7 +353,7 @@ NAMES, LOW, HIGH = bounds()
 def unpack(x):
     d = dict(zip(NAMES, x))
     p = {}
-    for n in LINES:
+    for n in LINES + OPEN:
         p[n] = (float(d[n + ".z0"]), float(d[n + ".deg"]))
     for n in NAMES:
         if n in CAPS or n[:3] in ("csb", "csc"):
@@ -370,6 +389,7 @@ S22_LIMIT = -6.0
 # weight of the band gain at tt and fast_hot against slow_cold's 2, and the mu floor
 # at the stability-only corners, which need only clear 1 with the model's error
 GAIN_WEIGHT = 0.5
+GAIN_CORNER_WEIGHT = 2.0
 MU_CROSSED = 1.015
 CROSSED_WEIGHT = 2.0
 
@@ -378,6 +398,19 @@ PEAK_MARGIN_DB = 0.0
 BELOW_BAND = 100e9
 BELOW_MARGIN_DB = 1.0
 
+
+# Port reflections from 10 MHz to 300 GHz at every fitted corner, in dB, with their
+# weight per dB over (None leaves the term out)
+REFLECTION_DB = None
+REFLECTION_WEIGHT = 30.0
+
+# S21 at 140 GHz at slow_cold, which row job holds with little margin, kept above this
+# floor in dB (None leaves the term out)
+JOB_FLOOR_DB = None
+JOB_WEIGHT = 40.0
+
+# weight of the mu floor at the stability-only corners
+MU_CROSSED_WEIGHT = 60.0
 
 # 3 dB span about the in-band peak at every locked corner, as the model bench takes it,
 # in GHz, with its weight per GHz short (None leaves the term out)
@@ -413,15 +446,23 @@ def residuals(x, frozen, data, targets, shape=0.0):
     for corner, (f_band, hbt_band, f_wide, hbt_wide) in data.items():
         s, loops = chain(p, f_wide, hbt_wide, corner, cuts=True)
         floor = MU_CROSSED if corner in STABILITY_ONLY else 1.015
-        r.append(60 * np.maximum(floor - rf.mu(s)[f_wide > 0.5e9], 0))
+        weight = MU_CROSSED_WEIGHT if corner in STABILITY_ONLY else 60.0
+        r.append(weight * np.maximum(floor - rf.mu(s)[f_wide > 0.5e9], 0))
+        if REFLECTION_DB is not None:
+            for port in (0, 1):
+                reflection = 20 * np.log10(np.abs(s[:, port, port]))
+                r.append(REFLECTION_WEIGHT * np.maximum(reflection - REFLECTION_DB, 0))
         if corner not in STABILITY_ONLY:
             s_band = chain(p, f_band, hbt_band, corner)
             s21 = 20 * np.log10(np.abs(s_band[:, 1, 0]))
             s11 = 20 * np.log10(np.abs(s_band[:, 0, 0]))
             s22 = 20 * np.log10(np.abs(s_band[:, 1, 1]))
-            weight = 2.0 if corner == GAIN_CORNER else CROSSED_WEIGHT if corner in GAIN_CROSSED else GAIN_WEIGHT
+            weight = GAIN_CORNER_WEIGHT if corner == GAIN_CORNER else CROSSED_WEIGHT if corner in GAIN_CROSSED else GAIN_WEIGHT
             r.append(weight * np.maximum(targets[corner] - s21, 0))
             r += [np.maximum(s11 - S11_LIMIT[corner], 0), 0.5 * np.maximum(s22 - S22_LIMIT, 0)]
+            if JOB_FLOOR_DB is not None and corner == GAIN_CORNER:
+                at = np.argmin(np.abs(f_band - 140e9))
+                r.append([JOB_WEIGHT * max(JOB_FLOOR_DB - s21[at], 0)])
         if shape and corner in LOCKED:
             r.append(shape * shape_residuals(f_band, s21, f_wide, 20 * np.log10(np.abs(s[:, 1, 0]))))
         if BANDWIDTH_GHZ is not None and corner in LOCKED:
@@ -468,7 +509,7 @@ def read_networks(path=NETWORKS):
     """Line values and the core's caps and bias values recorded in networks.sp."""
     text = path.read_text()
     p = {}
-    for name, z0, deg in re.findall(r"^X(\w+) .* (?:line|stub) z0=(\S+) deg=(\S+)", text, re.M):
+    for name, z0, deg in re.findall(r"^X(\w+) .* (?:line|stub|open_end) z0=(\S+) deg=(\S+)", text, re.M):
         p[name] = (float(z0), float(deg))
     for name, value in re.findall(r"^\* core (\w+) = (\S+)", text, re.M):
         p[name] = float(value)
@@ -478,6 +519,9 @@ def read_networks(path=NETWORKS):
 def write_networks(p, path=NETWORKS):
     def l(name, a, b, kind="line"):
         return f"X{name} {a} {b} gnd {kind} z0={p[name][0]:.1f} deg={p[name][1]:.1f}"
+
+    def o(name, node):
+        return [f"X{name} {node} gnd open_end z0={p[name][0]:.1f} deg={p[name][1]:.1f}"] if name in p else []
 
     out = ["* generated by design/rf_match.py, do not edit by hand",
            "* Matching networks M0 to M4 of the RF chain, built from the line models in lines.sp.",
@@ -492,10 +536,11 @@ def write_networks(p, path=NETWORKS):
     out += ["", ".subckt match0 q0 b1 bs1 gnd", l("l0", "q0", "b1"), l("sb1", "b1", "bs1", "stub"), ".ends match0"]
     for k in range(1, STAGES):
         out += ["", f".subckt match{k} c{k} cs{k} p{k} q{k} b{k + 1} bs{k + 1} gnd",
-                l(f"sc{k}", f"c{k}", f"cs{k}", "stub"), l(f"lp{k}", f"c{k}", f"p{k}"),
+                l(f"sc{k}", f"c{k}", f"cs{k}", "stub"), *o(f"oc{k}", f"cs{k}"), l(f"lp{k}", f"c{k}", f"p{k}"),
                 l(f"lq{k}", f"q{k}", f"b{k + 1}"), l(f"sb{k + 1}", f"b{k + 1}", f"bs{k + 1}", "stub"),
-                f".ends match{k}"]
-    out += ["", ".subckt match4 c4 cs4 p4 gnd", l("sc4", "c4", "cs4", "stub"), l("lp4", "c4", "p4"), ".ends match4", ""]
+                *o(f"ob{k + 1}", f"bs{k + 1}"), f".ends match{k}"]
+    out += ["", ".subckt match4 c4 cs4 p4 gnd", l("sc4", "c4", "cs4", "stub"), *o("oc4", "cs4"),
+            l("lp4", "c4", "p4"), ".ends match4", ""]
     path.write_text("\n".join(out))
 
 
@@ -517,9 +562,14 @@ def report(p, hbts):
               f"{f[np.argmax(whole)] / 1e9:.1f} GHz, {whole[below]:.2f} dB at 100 GHz, "
               f"3 dB span {width:.2f} GHz ({low:.2f} to {high:.2f}), "
               f"s11 {20 * np.log10(np.abs(s[band, 0, 0])).max():.1f} dB, "
-              f"s22 {20 * np.log10(np.abs(s[band, 1, 1])).max():.1f} dB, mu {rf.mu(s).min():.3f}, "
+              f"s22 {20 * np.log10(np.abs(s[band, 1, 1])).max():.1f} dB, mu {rf.mu(s).min():.3f} at "
+              f"{f[np.argmin(rf.mu(s))] / 1e9:.1f} GHz, S11 and S22 at most "
+              f"{20 * np.log10(np.abs(s[:, 0, 0])).max():.2f} and {20 * np.log10(np.abs(s[:, 1, 1])).max():.2f} dB "
+              f"over the sweep, "
               f"stage gains at 140 GHz {', '.join(f'{g[at]:.1f}' for g in gains)} dB, "
               f"{encircling} of {len(loops)} cuts encircle 1, least distance above 1 GHz {distance:.2f}")
+        if corner == GAIN_CORNER:
+            print(f"{corner}: S21 at 140 GHz {whole[at]:.2f} dB")
         if corner in GAIN_CROSSED:
             print(f"{corner}: M0 available gain at 140 GHz {input_gain_db(p, f, hbt, corner)[at]:.2f} dB")
 
@@ -552,12 +602,27 @@ def main():
     parser.add_argument("--bandwidth", type=float, metavar="GHZ",
                         help="floor on the 3 dB span about the in-band peak at every locked corner")
     parser.add_argument("--bandwidth-weight", type=float, default=1.0, help="weight of the span floor per GHz short")
+    parser.add_argument("--open-stubs", nargs="+", default=[], choices=OPEN_STUBS, metavar="NAME",
+                        help="open stubs at stub shorts to fit (oc1 to oc4 at the collector shorts, ob2 to ob4 "
+                             "at the base shorts); those in networks.sp are always kept")
+    parser.add_argument("--short", type=float, metavar="F",
+                        help="start each new open stub's short cap at this value, with 30 ohm of damping")
+    parser.add_argument("--reflection", type=float, metavar="DB",
+                        help="ceiling on S11 and S22 from 10 MHz to 300 GHz at every fitted corner")
+    parser.add_argument("--job-floor", type=float, metavar="DB", help="hold S21 at 140 GHz at slow_cold above this")
+    parser.add_argument("--mu-crossed-weight", type=float, default=60.0,
+                        help="weight of the mu floor at the stability-only corners")
+    parser.add_argument("--slow-cold-weight", type=float, default=2.0, help="weight of S21 at slow_cold")
     parser.add_argument("--write", action="store_true", help="write circuits/networks.sp")
     parser.add_argument("--save", type=Path, help="write the values as JSON")
     args = parser.parse_args()
 
     global LINE_MODEL, DEVICE, PEAK_MARGIN_DB, PORT_C, GAIN_WEIGHT, MU_CROSSED, CROSSED_WEIGHT
-    global BANDWIDTH_GHZ, BANDWIDTH_WEIGHT
+    global BANDWIDTH_GHZ, BANDWIDTH_WEIGHT, REFLECTION_DB, JOB_FLOOR_DB, MU_CROSSED_WEIGHT, GAIN_CORNER_WEIGHT
+    global OPEN, NAMES, LOW, HIGH
+    REFLECTION_DB = args.reflection
+    MU_CROSSED_WEIGHT = args.mu_crossed_weight
+    GAIN_CORNER_WEIGHT = args.slow_cold_weight
     BANDWIDTH_GHZ = args.bandwidth
     BANDWIDTH_WEIGHT = args.bandwidth_weight
     GAIN_WEIGHT = args.gain_weight
@@ -575,6 +640,15 @@ def main():
         p = {k: tuple(v) if isinstance(v, list) else v for k, v in json.loads(args.start.read_text()).items()}
     else:
         p = read_networks()
+    for name in args.open_stubs:
+        if name not in p:
+            p[name] = (40.0, 90.0)
+            if args.short is not None:
+                p[("csc" if name[1] == "c" else "csb") + name[2]] = args.short
+                p[("rdc" if name[1] == "c" else "rdb") + name[2]] = 30.0
+    OPEN = [n for n in OPEN_STUBS if n in p]
+    NAMES, LOW, HIGH = bounds()
+    JOB_FLOOR_DB = args.job_floor
     if args.evaluations:
         targets = dict(zip(LOCKED, args.target))
         targets.update((corner, args.crossed_target) for corner in args.crossed_gain)

@@ -81,3 +81,24 @@ def test_bandwidth_shortfall_refuses_garbled_input():
         rf_match.bandwidth_shortfall(f, lost, 25.0)
     with pytest.raises(ValueError):
         rf_match.bandwidth_shortfall(f[::-1], gain, 25.0)
+
+
+def test_open_stub_quarter_wave():
+    # a quarter wave at 140 GHz is nearly a short there, and at half the frequency an
+    # open 45 degree line of 40 ohm, whose admittance is +j/40 S
+    y = rf_match.open_stub(np.array([70e9, 140e9]), 40.0, 90.0)
+    assert y[0].imag == pytest.approx(1 / 40, rel=0.05)
+    assert 0 < y[0].real < 0.1 * y[0].imag
+    assert abs(1 / y[1]) < 0.1 * 40
+
+
+def test_open_stub_round_trip(tmp_path, monkeypatch):
+    p = rf_match.read_networks()
+    p["oc2"] = (41.5, 78.3)
+    path = tmp_path / "networks.sp"
+    monkeypatch.setattr(rf_match, "PORT_C", None)
+    rf_match.write_networks(p, path)
+    assert "Xoc2 cs2 gnd open_end z0=41.5 deg=78.3" in path.read_text()
+    back = rf_match.read_networks(path)
+    assert back["oc2"] == (41.5, 78.3)
+    assert "oc1" not in back
