@@ -28,6 +28,11 @@ Rload rfout 0 50
 Xlok ok_l bias_ok vcc 0 sg13g2_inv_1
 Xlcmp cmp_l cmp vcc 0 sg13g2_inv_1
 
+* At slow_cold the operating point needs more than ngspice's 100 Newton iterations a
+* gmin step. With the default every stepping method fails there, and the figure would
+* come from the transient fallback.
+.option itl1=400
+
 .control
 op
 * The replica keeps its own name in the extracted core. A stage's two halves do not,
