@@ -18,6 +18,11 @@ include rtl/cosim.mk
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE := signoff/core.toml
+CORE_GDS := build/layout/lna_core.gds
+
+# A recipe that fails half way, such as extblock.py on a fresh GDS, leaves no target
+# that looks up to date.
+.DELETE_ON_ERROR:
 
 .PHONY: all venv typ corners cal powerup powerup-ramp crossed hv device lineq test gds layout extract model compression datasheet clean
 
@@ -32,7 +37,7 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # S21, S11, noise figure and power at typical, after calibration
-typ: cosim venv
+typ: cosim venv gds
 	$(SIM) sparam --corner tt
 
 # the same at every corner, then the start-up transient over the rows' 10 mismatch
@@ -64,7 +69,7 @@ flow: venv
 	$(SIM) flow
 
 # start-up transient with cal_sar in d_cosim: final code and stage currents
-cal: cosim venv
+cal: cosim venv gds
 	$(SIM) startup --corner tt --samples 0
 
 # power-up order and reset cases at CORNER (tt unless given), whose results are kept in
@@ -72,7 +77,7 @@ cal: cosim venv
 # here, and each has its own run folder, so two corners can run side by side
 CORNER := tt
 POWERUP_CASES := vdd33_delay=5e-6 vcc_delay=5e-6 iref_on=0 reset_again=1
-powerup: cosim venv
+powerup: cosim venv gds
 	-for case in $(POWERUP_CASES); do \
 		$(SIM) startup --corner $(CORNER) --samples 0 --at $$case \
 			--out build/powerup/$(CORNER).$${case%%=*}; \
@@ -100,7 +105,7 @@ device: venv
 
 # mu and the interstage test with the lines' Q held at 15 or above up to 300 GHz
 # (line_q=1 in lines.sp), recorded in doc/rf_chain.rst
-lineq: cosim venv
+lineq: cosim venv gds
 	for corner in $(CORNERS); do $(SIM) sparam --corner $$corner --at line_q=1 --out build/lineq/$$corner || exit 1; done
 
 # signoff run on every configuration; the pending list and each bench's wall time are
@@ -116,24 +121,28 @@ test: cosim venv gds
 	exit $$status
 
 # lna_core's GDS: sizes from circuits/, the kit's PCells, the Magic build, then EXTBlock on Magic's rppd
-gds:
+# The GDS is a file target, so every simulating target can depend on it without
+# rebuilding it under another run's extraction.
+gds: $(CORE_GDS)
+
+$(CORE_GDS): $(filter-out layout/snapshot.py,$(wildcard layout/*)) $(wildcard circuits/*.sp)
 	mkdir -p build/layout
 	python3 layout/sizes.py circuits build/layout/sizes.tcl
 	klayout -zz -r layout/pcells.py -rd out=build/layout -rd sizes=build/layout/sizes.tcl
 	cd build/layout && rm -f *.mag lna_core.gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null >magic.log 2>&1
-	test -s build/layout/lna_core.gds
-	klayout -zz -r layout/extblock.py -rd gds=build/layout/lna_core.gds
+	test -s $@
+	klayout -zz -r layout/extblock.py -rd gds=$@
 
 # the GDS, then DRC and LVS through signoff
 layout: gds
 	signoff run $(CORE) --only drc,lvs
 
 # extracted lna_core (capacitance only) in build/extracted/
-extract:
+extract: gds
 	signoff extract $(CORE) lna_core
 
 # the layout picture in doc/, from a built layout
-doc/lna_core.png: build/layout/lna_core.gds layout/snapshot.py
+doc/lna_core.png: $(CORE_GDS) layout/snapshot.py
 	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@
 
 # the model fitted and simulated at typical: S21 against the transistors, the 3 dB
