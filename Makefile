@@ -85,7 +85,7 @@ powerup: cosim venv gds
 
 # VDD33 ramped over 1 ms with the whole circuit, which takes over two hours of one core
 powerup-ramp: cosim venv gds
-	-signoff sim $(EXTRA) ramp --corner $(CORNER) --samples 0 --at vdd33_ramp=1e-3 --at t_step=10n \
+	-signoff sim $(EXTRA) ramp --corner $(CORNER) --samples 0 --at vdd33_ramp=1e-3 \
 		--out build/powerup/$(CORNER).vdd33_ramp
 
 # each block's shortest bench at the crossed corners of $(EXTRA),

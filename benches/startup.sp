@@ -47,10 +47,14 @@ Rload rfout 0 50
 .save l.xdut.xanalog.xchain.xm3.xsc3.xl.l1#branch
 .save l.xdut.xanalog.xchain.xm4.xsc4.xl.l1#branch
 
-* The largest time step; the slow VDD33 ramp case raises it to 10 ns, where the
-* clock's edges and the tone's points still set the step as breakpoints.
-.param t_step=1n
-.tran {t_step} {t_end}
+* The largest time step. The clock's edges and the tone's points still set the step as
+* breakpoints wherever anything moves, as in the mismatch bench.
+.param t_step=10n
+.tran 1n {t_end} 0 {t_step}
+
+* KLU solves this circuit in about half the time of ngspice's default solver. It is
+* kept out of every bench with .noise, which it breaks.
+.option klu
 
 * calibration
 .meas tran t_done when v(cal_done)={vdd/2} rise=1
