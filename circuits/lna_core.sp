@@ -9,11 +9,13 @@
 .subckt lna_core rfin rfout vb vbs x isrc vrep vref vcc vdd33 gnd
 + q0 b1 bs1 c1 cs1 p1 q1 b2 bs2 c2 cs2 p2 q2 b3 bs3 c3 cs3 p3 q3 b4 bs4 c4 cs4 p4
 
-* stages: the damping parts of each bias line are sized with that stage's networks
-XS1 b1 c1 bs1 cs1 vb vcc gnd lna_stage sb=50.61u rbw=4u rbl=1.14u sc=38.63u rcw=5u rcl=0.92u
-XS2 b2 c2 bs2 cs2 vb vcc gnd lna_stage sb=11.70u rbw=9.5u rbl=0.50u sc=16.44u rcw=6.5u rcl=0.65u
-XS3 b3 c3 bs3 cs3 vb vcc gnd lna_stage sb=46.08u rbw=5u rbl=1.15u sc=31.03u rcw=3u rcl=0.94u
-XS4 b4 c4 bs4 cs4 vb vcc gnd lna_stage sb=12.64u rbw=11u rbl=0.53u sc=53.88u rcw=2u rcl=0.93u
+* stages: the damping parts of each bias line are sized with that stage's networks.
+* The collector shorts (sc) are small, because an open stub of M1 to M4 shorts each
+* cs node in the band and leaves the series RC there to damp below it.
+XS1 b1 c1 bs1 cs1 vb vcc gnd lna_stage sb=46.16u rbw=4u rbl=1.14u sc=8.72u rcw=7.5u rcl=0.53u
+XS2 b2 c2 bs2 cs2 vb vcc gnd lna_stage sb=8.76u rbw=9.5u rbl=0.60u sc=8.18u rcw=6.5u rcl=0.66u
+XS3 b3 c3 bs3 cs3 vb vcc gnd lna_stage sb=41.68u rbw=5u rbl=1.15u sc=9.49u rcw=6.5u rcl=0.54u
+XS4 b4 c4 bs4 cs4 vb vcc gnd lna_stage sb=10.14u rbw=12.5u rbl=0.53u sc=20.39u rcw=4u rcl=0.59u
 
 * DC blocks. The input one (39 fF) is part of M0's match, the others (0.9 to
 * 1 pF, about 1 ohm at 140 GHz) only block DC.

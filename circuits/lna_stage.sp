@@ -24,7 +24,9 @@ XCdb2 nrb gnd cap_cmim w=68.3u l=68.3u
 * collector line
 * R_C/10: 49 ohm drops 245 mV at 5 mA, wide for the current
 XRc vcc cs gnd rppd w=20u l=3.5u
-* short of the collector stub, sized with the stub
+* Short of the collector stub, 0.1 to 0.6 pF. In the band an open quarter-wave stub
+* of the network shorts cs, so below the band the series RC beside it sets the
+* stub's end and damps the stage where it has the most gain (60 to 130 GHz).
 XCsc cs gnd cap_cmim w={sc} l={sc}
 * series RC: damps the collector stub below the band
 XRdc cs nrc gnd rppd w={rcw} l={rcl}
