@@ -229,6 +229,15 @@ Device voltages at 3.6 V
   this machine (no PDF text tool), so the judgement rests on its 3.3 V supply rating.
   Nothing was changed in bias_dac for it.
 
+  Run again with the design of commit c629fd2 (``make hv``, ``signoff sim
+  signoff/extra/tonic_dband_extra.toml hv --corner fast_hot --out build/hv``, lna_core
+  extracted, the other blocks schematic): the listing now has 102 hv devices, because
+  the extracted mirror's MOS are counted finger by finger. 35 exceed the 3.0 V flags
+  and 32 more only the 1.6 V body flags. The largest figure of each kind is 3.60 V, so
+  still no device sees more than the rail across any pair of terminals. The mirror's
+  fingers reach 2.63 V drain to source and 3.60 V from a junction to the body, which is
+  the rail across a junction and so of the same kind as the rows above.
+
 Stage current follows emitter area more than planned
   The plan expects the base-line drop to divide an area error by 1 + D/VT, so a 10%
   larger emitter should move a stage by about 0.7% at tt. A scratch run with the kit's
@@ -294,6 +303,29 @@ Operating point of plane b2 at slow_cold
   from every node to ground, with which the same deck converges in seconds. On plane
   b1 at slow_cold, which converged before, it moves no reflection by more than
   5e-6.
+
+Operating point of the ratio bench at slow_cold
+  At slow_cold the ratio bench's ``op`` failed dynamic gmin, true gmin and source
+  stepping, so ngspice fell back to a transient operating point and row stage_ratio
+  was read from it. Each gmin step needed more than ngspice's default of 100 Newton
+  iterations. With ``.option itl1=400`` dynamic gmin stepping completes at all three
+  corners, and no run log shows a stepping failure or a transient operating point. The
+  worst stage against ten replicas reads 0.363%, 0.478% and 0.161% at tt, slow_cold and
+  fast_hot, as before within 0.0002% (``signoff sim signoff/tonic_dband.toml ratio
+  --corner C --out build/ratio_C``, lna_core extracted).
+
+Run time of the start-up bench
+  The start-up bench spent 126 s in ngspice at tt. Most of it went on 1 ns steps over
+  the 8.5 us of power-up and idle, and about a third on the 0.5 ns tone, where every PWL
+  breakpoint restarts the step at a tenth of the gap. The largest step is now 10 ns, as
+  in the mismatch bench, and the bench uses KLU, which it can because it has no
+  ``.noise``. At tt the CPU time fell from 129 s to 66 s with the same code (33), clocks
+  (25), power (26.964 mW) and gain (20.4685 dB), and a stage error of 0.14271% before
+  and 0.14273% after (``signoff sim signoff/tonic_dband.toml startup --corner tt
+  --samples 0 --out build/su_before`` and ``build/su_after2``, lna_core extracted).
+  Mismatch samples 1 and 2 at fast_hot kept their codes (37 and 56) and errors (5.786%
+  and 13.794%). A SIN source with no breakpoints read an rms of exactly 0, because the
+  steps skipped over its periods, so the PWL tone stays.
 
 Network fit on several cores
   scipy's least-squares step ran each fit on two cores through the BLAS threads, on a

@@ -67,8 +67,8 @@ VDD33 ramped over 1 ms
 ----------------------
 
 ``make powerup-ramp CORNER=C`` ramps VDD33 and IREF over 1 ms with the whole circuit
-(``--at vdd33_ramp=1e-3 --at t_step=10n``), the clock running throughout, with the
-largest time step at 10 ns.
+(``--at vdd33_ramp=1e-3``), the clock running throughout, with the
+start-up bench's largest time step of 10 ns and the KLU solver.
 
 It has no result yet. At slow_cold and fast_hot the run had not finished when signoff
 stopped it, first after 60 minutes (the start-up bench's own time-out) and then after

@@ -129,10 +129,12 @@ OpenROAD, Yosys and signoff on the path, two commands do all the set-up and chec
     make typ     # calibration, then S21, S11, noise figure and power at typical
     make test    # pytest, then signoff run on every configuration in signoff/
 
-Both first build the logic for d_cosim and a Python environment under `build/venv` from
+Both first build the logic for d_cosim, lna_core's GDS and a Python environment under `build/venv` from
 `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest), whose `bin` folder make
 puts first on the path, so that signoff's command benches run in it too. `.ci/run`
-checks that the tools are there and calls `make test`.
+checks that the tools are there and calls `make test`. Every target that simulates builds
+what its configuration names first, so a fresh clone's `make typ` and `make cal` run to
+their figures (`doc/fresh_clone.rst`).
 
 | Target | What it does |
 |---|---|
@@ -149,7 +151,7 @@ checks that the tools are there and calls `make test`.
 | `make logic` | cal_sar's self-checking testbench around a loop model, and its reset test, in Icarus (`doc/logic.rst`) |
 | `make flow` | cal_sar through the stock OpenROAD flow with sg13g2_stdcell: DRC and setup and hold slack at the slow and fast corners |
 | `make test` | pytest and signoff run, then signoff/pending and each bench's wall time |
-| `make gds` | builds lna_core's GDS from `layout/lna_core.tcl` (`build/layout/lna_core.gds`) |
+| `make gds` | builds lna_core's GDS from `layout/lna_core.tcl` (`build/layout/lna_core.gds`) when a layout script or a circuit has changed |
 | `make layout` | `make gds`, then DRC and LVS of lna_core through signoff (`doc/layout.rst`) |
 | `make extract` | the extracted lna_core netlist, capacitance only (`build/extracted/lna_core.spice`) |
 | `make datasheet` | fresh runs under `build/datasheet`, then the plots of `doc/datasheet.rst` (S-parameters, noise figure, mu, calibration, compression) |
