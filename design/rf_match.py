@@ -409,8 +409,10 @@ REFLECTION_WEIGHT = 30.0
 JOB_FLOOR_DB = None
 JOB_WEIGHT = 40.0
 
-# weight of the mu floor at the stability-only corners
+# weight of the mu floor at the stability-only corners, and a ceiling on their S11 in
+# the band (None leaves it out)
 MU_CROSSED_WEIGHT = 60.0
+S11_CROSSED_DB = None
 
 # 3 dB span about the in-band peak at every locked corner, as the model bench takes it,
 # in GHz, with its weight per GHz short (None leaves the term out)
@@ -452,6 +454,9 @@ def residuals(x, frozen, data, targets, shape=0.0):
             for port in (0, 1):
                 reflection = 20 * np.log10(np.abs(s[:, port, port]))
                 r.append(REFLECTION_WEIGHT * np.maximum(reflection - REFLECTION_DB, 0))
+        if corner in STABILITY_ONLY and S11_CROSSED_DB is not None:
+            s_band = chain(p, f_band, hbt_band, corner)
+            r.append(np.maximum(20 * np.log10(np.abs(s_band[:, 0, 0])) - S11_CROSSED_DB, 0))
         if corner not in STABILITY_ONLY:
             s_band = chain(p, f_band, hbt_band, corner)
             s21 = 20 * np.log10(np.abs(s_band[:, 1, 0]))
@@ -612,6 +617,8 @@ def main():
     parser.add_argument("--job-floor", type=float, metavar="DB", help="hold S21 at 140 GHz at slow_cold above this")
     parser.add_argument("--mu-crossed-weight", type=float, default=60.0,
                         help="weight of the mu floor at the stability-only corners")
+    parser.add_argument("--s11-crossed", type=float, metavar="DB",
+                        help="ceiling on S11 from 130 to 150 GHz at the stability-only corners")
     parser.add_argument("--slow-cold-weight", type=float, default=2.0, help="weight of S21 at slow_cold")
     parser.add_argument("--write", action="store_true", help="write circuits/networks.sp")
     parser.add_argument("--save", type=Path, help="write the values as JSON")
@@ -619,8 +626,9 @@ def main():
 
     global LINE_MODEL, DEVICE, PEAK_MARGIN_DB, PORT_C, GAIN_WEIGHT, MU_CROSSED, CROSSED_WEIGHT
     global BANDWIDTH_GHZ, BANDWIDTH_WEIGHT, REFLECTION_DB, JOB_FLOOR_DB, MU_CROSSED_WEIGHT, GAIN_CORNER_WEIGHT
-    global OPEN, NAMES, LOW, HIGH
+    global OPEN, NAMES, LOW, HIGH, S11_CROSSED_DB
     REFLECTION_DB = args.reflection
+    S11_CROSSED_DB = args.s11_crossed
     MU_CROSSED_WEIGHT = args.mu_crossed_weight
     GAIN_CORNER_WEIGHT = args.slow_cold_weight
     BANDWIDTH_GHZ = args.bandwidth

@@ -93,7 +93,7 @@ def test_open_stub_quarter_wave():
 
 
 def test_open_stub_round_trip(tmp_path, monkeypatch):
-    p = rf_match.read_networks()
+    p = {k: v for k, v in rf_match.read_networks().items() if k not in rf_match.OPEN_STUBS}
     p["oc2"] = (41.5, 78.3)
     path = tmp_path / "networks.sp"
     monkeypatch.setattr(rf_match, "PORT_C", None)
