@@ -50,9 +50,12 @@ print inoise_spectrum
 # reltol and longer first iteration let the operating point converge at plane c3 at
 # rc_slow_dev_fast_hot, where the mirror's reference HBT stalled it, and 1 Tohm from
 # every node to ground does the same at plane b2 at slow_cold; it moves no plane's
-# reflections by more than 1e-5.
+# reflections by more than 1e-5. A plane whose operating point still fails is run once
+# more with twice the first iterations and gmin at 1e-11, which plane p2 at
+# slow_cold_high needed.
+PLANE_OPTIONS = ("reltol=1e-4 itl1=500 rshunt=1e12", "reltol=1e-4 itl1=1000 rshunt=1e12 gmin=1e-11")
 PLANE = PORTS + """
-.options reltol=1e-4 itl1=500 rshunt=1e12
+.options {options}
 Lbridge left right 1
 Cleft left port_left 1
 V3 port_left 0 dc 0 ac 0 portnum 3 z0 50
@@ -94,8 +97,15 @@ def main():
 
     results = {}
     for plane in PLANES:
-        deck = bench.split(plane) + bench.static(code, top="tonic_split") + PLANE.format(name=plane)
-        spice.run(f"plane_{plane}", deck, bench.HIERARCHY)
+        for attempt, options in enumerate(PLANE_OPTIONS):
+            deck = bench.split(plane) + bench.static(code, top="tonic_split") + PLANE.format(name=plane, options=options)
+            try:
+                spice.run(f"plane_{plane}", deck, bench.HIERARCHY)
+                break
+            except spice.SimulationError as error:
+                if attempt == len(PLANE_OPTIONS) - 1:
+                    raise
+                print(f"plane {plane}: {error}; run again with {PLANE_OPTIONS[attempt + 1]}", file=sys.stderr)
         gamma_left, gamma_right = rf.read_reflections(where / f"plane_{plane}.txt")
         results[plane] = rf.interstage(gamma_left, gamma_right)
     worst = rf.worst_plane(results)
