@@ -49,11 +49,14 @@ MISMATCH_SAMPLES := 40
 MISMATCH_OUT := build/signoff/mismatch$(MISMATCH_SAMPLES)
 JOBS ?= 3
 
+# signoff sim ends with status 1 when a row misses, which is a result here (s21 at
+# slow_cold, bias_mismatch in one sample), so make goes on past those lines; the
+# mismatch statistics and the Touchstone copies fail when a run left no figures.
 corners: cosim venv gds
-	for corner in $(CORNERS); do $(SIM) sparam --corner $$corner || exit 1; done
-	$(SIM) startup --corner tt,fast_hot --samples 10 -j $(JOBS) --out build/signoff/startup10
+	-$(SIM) sparam --corner $(subst $(space),$(comma),$(CORNERS)) --out build/corners
+	-$(SIM) startup --corner tt,fast_hot --samples 10 -j $(JOBS) --out build/signoff/startup10
 	for corner in tt fast_hot; do python3 -m dband.mismatch build/signoff/startup10/spec/startup/$${corner}_sample_*/run.log || exit 1; done
-	signoff sim $(EXTRA) mismatch --corner tt,fast_hot --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out $(MISMATCH_OUT)
+	-signoff sim $(EXTRA) mismatch --corner tt,fast_hot --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out $(MISMATCH_OUT)
 	for corner in tt fast_hot; do python3 -m dband.mismatch $(MISMATCH_OUT)/spec/mismatch/$${corner}_sample_*/run.log || exit 1; done
 	$(SIM) model --corner $(subst $(space),$(comma),$(CORNERS)) --out build/model
 	mkdir -p build/touchstone
@@ -106,7 +109,7 @@ device: venv
 # mu and the interstage test with the lines' Q held at 15 or above up to 300 GHz
 # (line_q=1 in lines.sp), recorded in doc/rf_chain.rst
 lineq: cosim venv gds
-	for corner in $(CORNERS); do $(SIM) sparam --corner $$corner --at line_q=1 --out build/lineq/$$corner || exit 1; done
+	-$(SIM) sparam --corner $(subst $(space),$(comma),$(CORNERS)) --at line_q=1 --out build/lineq
 
 # signoff run on every configuration; the pending list and each bench's wall time are
 # printed whatever the verdict, and the verdict decides the exit status
