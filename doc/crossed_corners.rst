@@ -3,20 +3,22 @@ Crossed corners
 
 The locked corners cross slow process with cold and low rails, and fast process with hot
 and high rails. The specification's ranges also allow the other crossings, so each
-block's shortest bench is run once at six more corners, outside CI. ``make crossed``
+block's shortest bench is run once at eight more corners, outside CI. ``make crossed``
 runs them through ``signoff/extra/tonic_dband_extra.toml``, which adds these corners to
 the whole-circuit configuration:
 
-=========================  =======  ===========  =====  ======  ======  =====  ======
-Corner                     MOS      HBT          res    cap     Temp    VCC    VDD33
-=========================  =======  ===========  =====  ======  ======  =====  ======
-slow_cold_high             ss       wcs          wcs    wcs     -20 C   1.32   3.6
-fast_hot_low               ff       bcs          bcs    bcs     85 C    1.08   3.0
-rc_slow_dev_fast_cold      ff       bcs          wcs    wcs     -20 C   1.2    3.3
-rc_slow_dev_fast_hot       ff       bcs          wcs    wcs     85 C    1.2    3.3
-rc_fast_dev_slow_cold      ss       wcs          bcs    bcs     -20 C   1.2    3.3
-rc_fast_dev_slow_hot       ss       wcs          bcs    bcs     85 C    1.2    3.3
-=========================  =======  ===========  =====  ======  ======  =====  ======
+===========================  =======  ===========  =====  ======  ======  =====  ======
+Corner                       MOS      HBT          res    cap     Temp    VCC    VDD33
+===========================  =======  ===========  =====  ======  ======  =====  ======
+slow_cold_high               ss       wcs          wcs    wcs     -20 C   1.32   3.6
+fast_hot_low                 ff       bcs          bcs    bcs     85 C    1.08   3.0
+rc_slow_dev_fast_cold        ff       bcs          wcs    wcs     -20 C   1.2    3.3
+rc_slow_dev_fast_hot         ff       bcs          wcs    wcs     85 C    1.2    3.3
+rc_fast_dev_slow_cold        ss       wcs          bcs    bcs     -20 C   1.2    3.3
+rc_fast_dev_slow_hot         ss       wcs          bcs    bcs     85 C    1.2    3.3
+rc_slow_dev_fast_cold_high   ff       bcs          wcs    wcs     -20 C   1.32   3.6
+fast_cold_high               ff       bcs          bcs    bcs     -20 C   1.32   3.6
+===========================  =======  ===========  =====  ======  ======  =====  ======
 
 The signal and bias path tables are from one run of ``make crossed JOBS=3`` (``signoff sim
 signoff/extra/tonic_dband_extra.toml sparam startup ripple loop trip ratio steps
@@ -189,50 +191,111 @@ The other benches were run again with the same design in one run (``signoff sim
 signoff/extra/tonic_dband_extra.toml startup ripple loop trip ratio --corner ...
 --samples 0 -j 3 --out build/crossed2``, lna_core extracted):
 
-===========================  ==========  =========  ==========  ==========  ==========  ==========
-Figure (limit)               slow_cold   fast_hot   rc_slow     rc_slow     rc_fast     rc_fast
-                             _high       _low       dev_fast    dev_fast    dev_slow    dev_slow
-                                                    _cold       _hot        _cold       _hot
-===========================  ==========  =========  ==========  ==========  ==========  ==========
-Job gain at 140 GHz, dB      17.07       23.78      33.37       24.41       16.59       **8.83**
+===========================  ==========  ==========  ==========  ==========  ==========  ==========
+Figure (limit)               slow_cold   fast_hot    rc_slow     rc_slow     rc_fast     rc_fast
+                             _high       _low        dev_fast    dev_fast    dev_slow    dev_slow
+                                                     _cold       _hot        _cold       _hot
+===========================  ==========  ==========  ==========  ==========  ==========  ==========
+Job gain at 140 GHz, dB      17.07       23.78       33.37       24.41       16.59       **8.83**
 (>= 16, startup)
-Code, CAL_DONE in clocks     33, 25      33, 25     33, 25      33, 25      33, 25      33, 25
-Stage error, % (<= 8)        0.14        0.41       0.34        0.35        0.38        0.08
-Power, mW                    29.58       24.33      26.95       26.99       26.86       27.06
-Stage over ten replicas,     0.59        0.14       0.16        0.20        0.51        0.39
+Code, CAL_DONE in clocks     33, 25      33, 25      33, 25      33, 25      33, 25      33, 25
+Stage error, % (<= 8)        0.14        0.41        0.34        0.35        0.38        0.08
+Power, mW                    29.58       24.33       26.95       26.99       26.86       27.06
+Stage over ten replicas,     0.59        0.14        0.16        0.20        0.51        0.39
 % (within 1)
-Comparator trip, %           0.076       0.047      0.134       0.182       -0.034      0.011
+Comparator trip, %           0.076       0.047       0.134       0.182       -0.034      0.011
 (within 0.6)
-Ripple from VCC, % (<= 1)    0.085       0.095      0.097       0.079       0.102       0.086
-Ripple from VDD33, % (<= 1)  0.159       0.171      0.110       0.140       0.195       0.179
-Mirror phase margin, deg     88.9        78.1       57.4        82.7        87.0        94.5
+Ripple from VCC, % (<= 1)    0.085       0.095       0.097       0.079       0.102       0.086
+Ripple from VDD33, % (<= 1)  0.159       0.171       0.110       0.140       0.195       0.179
+Mirror phase margin, deg     88.9        78.1        57.4        82.7        87.0        94.5
 (>= 45)
-VB and helper gate, V        1.33, 2.38  1.02, 1.85 1.00, 1.83  1.07, 1.90  1.25, 2.29  1.58, 2.73
-===========================  ==========  =========  ==========  ==========  ==========  ==========
+VB and helper gate, V        1.33, 2.38  1.02, 1.85  1.00, 1.83  1.07, 1.90  1.25, 2.29  1.58, 2.73
+===========================  ==========  ==========  ==========  ==========  ==========  ==========
 
 Of these only the gain with slow HBTs at 85 C misses. Every calibration ended at code
 33 in 25 clocks.
 
+Every crossing with the open stubs
+----------------------------------
+
+Two more crossings were added for stability: the HBTs at bcs at -20 C with both rails
+high (VCC 1.32 V, VDD33 3.6 V), once with rppd and cap_cmim at wcs
+(rc_slow_dev_fast_cold_high) and once at bcs (fast_cold_high). There the stages' VCE
+and gain are highest. Each collector short is now an open stub of the networks in the
+band, with the series RC beside it damping below the band (design notes, "Stability
+at rc_slow_dev_fast_cold", attempts 7 and 8). The table gives the sparam bench at all
+eleven corners, on the whole circuit with lna_core extracted and after calibration
+(``signoff sim signoff/extra/tonic_dband_extra.toml sparam --corner ... --out
+build/runs/damp_sparam``; slow_cold_high from ``--out build/runs/damp_sparam_sch``
+after the plane decks' second try). "Sweep" is the greatest reflection from 10 MHz to
+300 GHz. Figures that miss a limit of the specification are in bold.
+
+==========================  =========  =======  ==============  ========  =======  =======  =======  =========
+Corner                      S21 least  S21 at   S21 peak,       S11 in    S11,     S22,     mu       NF at
+                            (>= 16)    140 GHz  dB at GHz       band      sweep    sweep    least    140 GHz
+==========================  =========  =======  ==============  ========  =======  =======  =======  =========
+tt                          18.12      20.28    22.72 at 123    -16.87    -0.35    -0.44    1.0516   7.87
+slow_cold                   **13.62**  16.39    19.51 at 120    -19.21    -0.32    -0.40    1.0472   8.23
+fast_hot                    22.03      23.47    25.41 at 126    -12.05    -0.39    -0.48    1.0567   7.72
+slow_cold_high              **14.54**  17.13    19.95 at 120    -19.87    -0.32    -0.40    1.0472   8.19
+fast_hot_low                21.45      22.98    25.11 at 126    -12.24    -0.39    -0.48    1.0567   7.72
+rc_slow_dev_fast_cold       30.86      31.87    35.57 at 123    -7.41     -0.32    -0.40    1.0207   6.08
+rc_slow_dev_fast_hot        22.01      23.47    25.64 at 126    -13.52    -0.32    -0.39    1.0465   7.83
+rc_fast_dev_slow_cold       **14.13**  16.66    19.35 at 120    -18.91    -0.39    -0.49    1.0575   8.10
+rc_fast_dev_slow_hot        **7.14**   9.26     11.24 at 123    -16.68    -0.39    -0.48    1.0567   **10.45**
+rc_slow_dev_fast_cold_high  31.11      32.04    35.63 at 123    -7.50     -0.32    -0.40    1.0025   6.08
+fast_cold_high              30.70      31.73    35.15 at 126    -7.23     -0.39    -0.49    1.0575   5.97
+==========================  =========  =======  ==============  ========  =======  =======  =======  =========
+
+No port reflects with gain at any corner, mu is above 1 everywhere, and no interstage
+plane encircles 1 at any corner. The least mu is 1.0025 at rc_slow_dev_fast_cold_high,
+where the worst crossing's rows in ``signoff/extra/tonic_dband_extra.toml``
+(crossed_stability and crossed_output_reflection) hold it. The gain peaks at 120 to 126
+GHz, below the band. The misses are those of the slow HBTs listed under "What failed".
+
+The bias path at the two new crossings (``signoff sim
+signoff/extra/tonic_dband_extra.toml startup ripple loop trip ratio --corner
+rc_slow_dev_fast_cold_high,fast_cold_high --out build/runs/damp_crossed_bias``,
+attempt 7's networks, whose lines differ from today's only outside the bias path):
+
+===========================  ==============  ==============
+Figure (limit)               rc_slow_dev     fast_cold
+                             _fast_cold      _high
+                             _high
+===========================  ==============  ==============
+Code, CAL_DONE in clocks     33, 25          32, 25
+Stage error, % (<= 8)        0.40            0.29
+Power, mW                    29.64           29.62
+Stage over ten replicas,     0.17            0.06
+% (within 1)
+Comparator trip, %           0.184           -0.003
+(within 0.6)
+Ripple from VCC, % (<= 1)    0.110           0.126
+Ripple from VDD33, % (<= 1)  0.111           0.136
+Mirror phase margin, deg     57.3            50.3
+(>= 45)
+VB and helper gate, V        1.00, 1.82      0.98, 1.80
+===========================  ==============  ==============
+
 What failed
 -----------
 
-Four things failed at the crossed corners. The first is mended in part and the last
-in full.
+Four things failed at the crossed corners. The first and the last are mended.
 
 - **Stability with fast HBTs and slow passives.** With the HBTs at bcs and the rppd and
   cap_cmim at wcs, the lobe near 80 GHz that the gain shaping left (see "RF chain",
   Gain shape) rose to 42 dB at -20 C, mu fell to -0.60 and S11 to -2.2 dB, and at 85 C
-  mu was 0.976. The refit with the hot corner in the set brings mu there to 1.0134
-  with no interstage encirclement. At -20 C no fit held mu without taking 0.7 dB or
-  more from S21 at fast_hot, so that corner stays unmet (mu 0.529 and S11 -2.99 dB
-  with today's networks).
+  mu was 0.976. The refit with the hot corner in the set brought mu there to 1.0134.
+  At -20 C the open stubs at the collector shorts and the refit that came with them
+  (table above) now hold mu at 1.0207, and 1.0025 with both rails high, with no port
+  above -0.31 dB. Before them the corner gave mu 0.529 and S11 -2.99 dB.
 - **Gain and noise with slow HBTs when hot.** With the HBTs at wcs at 85 C the gain
-  falls to 7.12 dB (8.96 dB at 140 GHz) and the noise figure rises to 10.50 dB with
+  falls to 7.14 dB (9.26 dB at 140 GHz) and the noise figure rises to 10.45 dB with
   today's networks. The stage device gives 3.29 dB of MAG at 150 GHz there, so
   four stages behind lines of Q 15 give at most 10.2 dB ("Stage device", At the
-  crossed corners). At -20 C the same devices give 14.29 dB, and the locked
-  slow_cold corner 13.87 dB (design notes, "Missed limits").
-- **Gain at slow_cold with the rails high.** 14.70 dB, 0.83 dB above the locked
+  crossed corners). At -20 C the same devices give 14.13 dB, and the locked
+  slow_cold corner 13.62 dB (design notes, "Missed limits").
+- **Gain at slow_cold with the rails high.** 14.54 dB, 0.92 dB above the locked
   slow_cold corner, for the same cause as row s21 there.
 - **Mirror loop with fast HBTs and slow passives, cold.** 36.5 degrees of phase
   margin against 45 in ``make crossed``. The loop's crossover follows the HBTs'
@@ -244,5 +307,5 @@ in full.
   lna_core) and at least 77.9 degrees at the locked corners (design notes, "Missed
   limits", attempt 4).
 
-The first three stand in signoff/pending under the keys crossed_stability,
-crossed_gain_hot and crossed_gain_cold.
+The second and third stand in signoff/pending under the keys crossed_gain_hot and
+crossed_gain_cold.

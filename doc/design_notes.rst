@@ -21,7 +21,7 @@ Port mu passed while every stage oscillated
 
 mu only 2e-5 above 1 at 10 MHz
   With DC blocks alone nothing at the ports is lossy below the band, so mu there is
-  1/|S22| and rounding could put it under 1. A 2 kohm rppd from each pad to ground,
+  1/abs(S22) and rounding could put it under 1. A 2 kohm rppd from each pad to ground,
   outside the DC blocks, lifts it to 1.05 and costs about 0.1 dB a port.
 
 Noise reference at 317 K
@@ -102,6 +102,19 @@ Unstable with fast HBTs and slow passives
   mu is 0.423 and S11 -2.54 dB (sparam bench, extracted, ``--out
   build/runs/stab_rc_slow_dev_fast_cold``). Holding mu cold calls for damping that
   tracks the device's gain with temperature, which these networks do not have.
+
+  Fixed at -20 C with open stubs at the collector shorts. In the band each collector
+  stub ends on an open line of 39 ohm and 69 to 79 degrees at 140 GHz (Xoc1 to Xoc4 in
+  networks.sp), which shorts cs1 to cs4 there. The collector short caps could then
+  shrink from 1.4 to 4.4 pF to 0.10 to 0.63 pF, so below the band the series RC at cs
+  (28 to 56 ohm) sets the stub's end and damps each stage from about 60 to 130 GHz,
+  where the fast, cold device has the most gain. The first stage's base is untouched.
+  The fit also holds S11 and S22 under -0.3 dB from 10 MHz to 300 GHz and S21 at 140 GHz
+  at slow_cold above 16.42 dB (0.08 dB under the landed networks in the fit model). At
+  the worst crossings the mu dip had moved into the band (mu 0.53 at 134 GHz), where
+  34 dB of gain and -43 dB of reverse transmission make abs(S12 S21) about 0.4, so
+  the fix there is a better input match (S11 from -3 to -6 dB) as much as damping.
+  Figures and runs are under "Missed limits", attempt 7.
 
 Bias and calibration
 --------------------
@@ -326,6 +339,17 @@ Run time of the start-up bench
   Mismatch samples 1 and 2 at fast_hot kept their codes (37 and 56) and errors (5.786%
   and 13.794%). A SIN source with no breakpoints read an rms of exactly 0, because the
   steps skipped over its periods, so the PWL tone stays.
+
+Operating point of plane p2 at slow_cold_high
+  With the networks of attempt 8 ("Stability at rc_slow_dev_fast_cold" under Missed
+  limits) the sparam bench stopped at plane p2 at slow_cold_high: gmin and source
+  stepping failed and the transient operating point ended in "timestep too small" on
+  the mirror's reference HBT, as at plane b2 at slow_cold before. Only the lines' metal
+  resistance had moved the DC solution. Run by hand, the same deck converged with
+  ``itl1=1000`` and ``gmin=1e-11`` beside ``rshunt=1e12``, and also without rshunt or
+  with reltol at 1e-3. A plane whose operating point fails is now run once more with
+  the first of these, and a second failure still stops the bench. Planes that
+  converge at the first try are run exactly as before.
 
 Network fit on several cores
   scipy's least-squares step ran each fit on two cores through the BLAS threads, on a
@@ -725,6 +749,64 @@ Stability at rc_slow_dev_fast_cold (project row crossed_stability, mu above 1)
   0.986). Each lost 0.7 to 1.0 dB of S21 at fast_hot and still left mu under 1, so
   none was taken. Holding mu here needs damping that follows the device's gain with
   temperature.
+
+  Met with attempt 7 below, at all eleven corners that ``make crossed`` and the locked
+  set run. Attempts 4 to 7 were fitted against the extracted core with two more
+  terms, S11 and S22 under -0.3 dB from 10 MHz to 300 GHz at every fitted corner and
+  S21 at 140 GHz at slow_cold held above 16.42 dB, and with the two new crossings
+  (HBTs at bcs, -20 C, VCC 1.32 V, VDD33 3.6 V, passives at wcs and at bcs) in the set.
+  Attempts 4 to 6 ran in a scratch copy of the fit with those terms, before they were
+  added to design/rf_match.py. Fit-model figures are mu at rc_slow_dev_fast_cold,
+  rc_slow_dev_fast_cold_high and fast_cold_high, then S21 at 140 GHz at slow_cold
+  (16.50 dB with the landed networks).
+
+  - Attempt 4, the lines alone with the core held: no port above -0.08 dB, but mu
+    0.631, 0.621 and 0.709, and 16.22 dB, 0.28 dB lost. Not taken.
+  - Attempt 5, the lines with the stub shorts and damping RCs free: mu 0.943, 0.936
+    and 1.012, and 16.41 dB. Not taken, mu under 1.
+  - Attempt 6, an open stub at each collector short, the short caps started at 0.1 pF:
+    mu 0.965, 0.956 and 1.057, and 16.42 dB, with the crossed mu floor weighted 6. The
+    same with open stubs at the bases of stages 2 to 4 as well reached mu 1.016 and
+    1.006 with the weight at 30, no better than without them, so they were left out.
+  - Attempt 7, taken: attempt 6 with the crossed mu floor weighted 30 and then raised
+    to 1.05, because the fit model reads mu about 0.035 high against the bench at these
+    corners. design/rf_match.py ran it in five steps (``--extracted
+    build/extracted/lna_core.spice --target 18.1 13.9 20.0 --shape 0.5 --reflection
+    -0.3 --job-floor 16.42 --slow-cold-weight 4 --crossed rc_slow_dev_fast_cold
+    rc_slow_dev_fast_hot rc_slow_dev_fast_cold_high fast_cold_high``, with
+    ``--free-core --hold C0 C1 C2 C3 C4 --open-stubs oc1 oc2 oc3 oc4 --short 1e-13
+    --mu-crossed-weight 6`` for 100 evaluations, then weight 30 for 80, the lines alone
+    on the redrawn core's extraction for 40, the core free with ``--mu-crossed 1.05``
+    for 60, and the lines alone on the second redraw for 40). Fit model: mu 1.047,
+    1.043 and 1.057, and 16.41 dB.
+
+  Attempt 7 on the extracted core after calibration (sparam bench, ``signoff sim
+  signoff/extra/tonic_dband_extra.toml sparam --corner ... --out
+  build/runs/damp_sparam``): mu 1.038 at rc_slow_dev_fast_cold and 1.021 at
+  rc_slow_dev_fast_cold_high, at least 1.047 at the other nine corners, and no port
+  above -0.317 dB at any of the eleven. It cost 0.08 dB of row job at slow_cold
+  (16.242 dB against 16.324 dB with the same deck, ``--out
+  build/runs/damp_startup_slow_cold``), 0.24 dB of S21 at 150 GHz at slow_cold (13.63
+  against 13.87 dB, rows s21 and core_s21, out of reach) and about 0.22 dB of noise
+  figure. The gain now peaks at 120 to 126 GHz, 4 to 10 GHz below the band, where it
+  peaked at 128 to 138 GHz before. A fit with three times the gain-shape weight kept the
+  peak higher but left mu at 0.895 and 0.882, so the shape was given up for the
+  stability.
+
+  Attempt 7 left S11 from 130 to 150 GHz at -6.06 to -6.21 dB at the three fast, cold
+  crossings, against the specification's -7 dB, which the fit had held at the locked
+  corners only. Attempt 8, the lines alone refitted with ``--s11-crossed -8`` (S11 in
+  the band under -8 dB at the stability-only corners, 60 evaluations from attempt 7),
+  brought them to -7.41, -7.50 and -7.23 dB on the bench with no cost at the locked
+  corners, and is what is built (``--out build/runs/damp_sparam``; slow_cold_high from
+  ``build/runs/damp_sparam_sch``, see "Operating point of plane p2 at
+  slow_cold_high"). mu is now 1.0207 at rc_slow_dev_fast_cold and 1.0025 at
+  rc_slow_dev_fast_cold_high (1.047 and 1.038 in the fit model), at least 1.046 at the
+  other nine corners, and no port is above -0.317 dB at any of the eleven. Row job at
+  slow_cold reads 16.251 dB (``--out build/runs/damp_startup_slow_cold``), 0.07 dB
+  under the landed networks, S21 at 150 GHz at slow_cold 13.62 dB, and the noise figure
+  7.87, 8.23 and 7.72 dB at tt, slow_cold and fast_hot (7.59, 7.95 and 7.46 dB
+  before).
 
 Mirror loop at rc_slow_dev_fast_cold (project row crossed_mirror_pm, at least 45 degrees)
   36.5 degrees with a crossover at 10.8 MHz, against 62.0 to 81.8 degrees at the locked

@@ -4,7 +4,9 @@ Design review
 The plan was read against the specification by reviewers who had no part in it, each
 working concrete cases through it. The table keeps every failing case they showed, the
 fix, and the test or run that covers it now. Cases 10 and 11 came from a second reading
-of the plan, and cases 12 to 21 from the review of the first cut. The runs named for
+of the plan, cases 12 to 21 from the review of the first cut, cases 22 to 28 from
+the review of the corners and the drawn core, and cases 29 to 33 from the review of
+the plan's next part. The runs named for
 cases 1 to 11 were on the first cut's schematic unless they say otherwise; "not run
 yet" means what it says.
 
@@ -318,3 +320,135 @@ comparator were found sound and are built; the R_B raise is not.
      - cosmetic
      - Falls away with R_B unchanged (VB 1.33 V at slow_cold, code 32).
      - hv bench
+
+Review of the corners, the drawn core, the model and the logic
+---------------------------------------------------------------
+
+The landed design was read with lna_core extracted and after calibration: its
+netlists, the layout picture, the pending list with the attempts behind it, the crossed
+corners and the device tables, with the sparam bench rerun at slow_cold and at
+rc_slow_dev_fast_cold and ``make typ`` run on a fresh copy. Case 28 came from the
+sign-off log of the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - A fresh copy's ``make typ`` stopped with "there is no file
+       build/layout/lna_core.gds", because typ did not build the layout that the
+       configuration names. cal, powerup, crossed and model had the same gap.
+     - breaks the README's first command
+     - Every target that simulates depends on the GDS, which is a file target rebuilt
+       when a layout script or a circuit changes. ``make corners`` and ``make lineq``
+       now run past a row that misses (s21 at slow_cold), which stopped them at
+       slow_cold.
+     - ``doc/fresh_clone.rst``: make typ and make cal from fresh clones, run to their
+       figures.
+   * - 23
+     - With the HBTs at bcs and the passives at wcs at -20 C, mu was under 1 from 72 to
+       138 GHz (0.529), S22 above 0 dB from 74 to 83 GHz (+0.77 dB) and S11 -3 dB, so a
+       pad or package reflection near 80 GHz could start an oscillation.
+     - breaks unconditional stability at a crossing
+     - An open quarter-wave stub at each collector short shorts it in the band, so the
+       series RC beside it damps from about 60 to 130 GHz; the core's collector shorts
+       shrank to 0.1 to 0.6 pF and the networks were refitted for mu and for no
+       reflection gain at eleven corners (design notes, attempts 4 to 8).
+     - sparam at all eleven corners, extracted (``doc/crossed_corners.rst``, "Every
+       crossing with the open stubs"): mu at least 1.0025 and no port above -0.31 dB
+       from 10 MHz to 300 GHz. Rows crossed_stability and crossed_output_reflection
+       of ``signoff/extra/tonic_dband_extra.toml`` on the worst crossing.
+   * - 24
+     - Row s21 at slow_cold, 13.87 dB after four attempts, is out of reach at 0.5 mA an
+       emitter with Q 15 lines; cutting the collector drop gave only 0.64 dB.
+     - row out of reach
+     - out_of_reach in the locked limits of s21 and core_s21, with the four attempts.
+       The rows stay measured and printed. The open stubs took 0.25 dB more at 150 GHz
+       (13.62 dB).
+     - s21 and core_s21 at every corner in every CI run.
+   * - 25
+     - Row bias_mismatch misses in sample 2 (12.28% at tt, 13.79% at fast_hot), and a
+       larger base-line degeneration with the headroom found in the helper and the DAC
+       at 3.0 V has not been tried.
+     - breaks bias_mismatch
+     - Not yet built. The fourth attempt comes with the drawn bias path.
+     - Not yet run. bias_mismatch at tt and fast_hot in every CI run.
+   * - 26
+     - The 1 ms VDD33 ramp with the whole circuit had no result, and make lineq and make
+       hv had not been run with the design of the time.
+     - risks bias at power-up and reliability at 3.6 V
+     - Run and recorded.
+     - ``doc/power_up.rst`` (the ramp), ``doc/rf_chain.rst`` (lineq with the open
+       stubs), design notes "Device voltages at 3.6 V" (hv).
+   * - 27
+     - CI took 30 and 32 minutes on a clean clone against its 30-minute aim, the
+       start-up bench alone 999 s.
+     - risks CI
+     - The start-up bench's largest step is 10 ns and it uses KLU: 129 s against 66 s
+       of CPU at tt with the same figures and every sample kept (design notes, "Run
+       time of the start-up bench").
+     - The wall times that make test prints.
+   * - 28
+     - The ratio bench's operating point converged only through ngspice's transient
+       fallback at slow_cold, and row stage_ratio was read from it.
+     - risks stage_ratio
+     - ``.option itl1=400`` in the ratio bench: dynamic gmin stepping completes at
+       every corner.
+     - stage_ratio at every corner, with no stepping failure in its run logs.
+
+Review of the plan's next part
+------------------------------
+
+The plan's next part (stability at every crossing, the bias path drawn, standby) was
+read against the specification, the built netlists, the design notes and the kit's
+npn13G2 card before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - A draft allowed 0.5 dB of S21 at slow_cold for the damping, but row job reads
+       16.32 dB there, 0.32 dB of margin.
+     - breaks row job
+     - At most 0.15 dB at 140 GHz at slow_cold, a floor in every fit
+       (``--job-floor``).
+     - job at every corner: 16.25 dB at slow_cold with the open stubs, 0.07 dB under
+       the same deck before them (``build/runs/damp_startup_slow_cold``).
+   * - 30
+     - A series RC from collector to ground or a parallel RC in a base loads the band
+       nearly as much as 80 GHz, and mu was under 1 into the band.
+     - risks the stability aim and row job
+     - Damping that is reactive in the band: an open quarter-wave stub at each
+       collector short, so the existing series RC damps only below the band.
+     - the crossed sparam runs and job at slow_cold, as for case 23 and 29.
+   * - 31
+     - No corner put the bcs HBT at -20 C with both rails high, where VCE and gain are
+       highest.
+     - risks the stability aim
+     - rc_slow_dev_fast_cold_high and fast_cold_high added to make crossed.
+     - sparam at both (mu 1.0025 and 1.0575), and the bias path's benches at both
+       (``doc/crossed_corners.rst``).
+   * - 32
+     - After calibration the NMOS copy pair reaches every stage one for one and had no
+       matching rule, and a draft redrew the sense caps that lna_core holds.
+     - breaks bias_path's LVS; risks bias and bias_mismatch
+     - Not yet built. bias_path is listed in ``signoff/pending`` as a block not yet
+       drawn.
+     - Not yet run.
+   * - 33
+     - In standby each HBT saturates, outside the card's fitted range, and the header
+       recharge would draw about 100 mA from a rail shared with logic.
+     - risks the isolation row; wake budget misstated
+     - Not yet built. The standby mode comes after the bias path.
+     - Not yet run.

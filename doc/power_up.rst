@@ -70,10 +70,19 @@ VDD33 ramped over 1 ms
 (``--at vdd33_ramp=1e-3``), the clock running throughout, with the
 start-up bench's largest time step of 10 ns and the KLU solver.
 
-It has no result yet. At slow_cold and fast_hot the run had not finished when signoff
+At tt it runs through (``make powerup-ramp CORNER=tt``, design of commit c629fd2,
+before the open stubs, whose lines do not reach the bias path; whole circuit with
+lna_core extracted; 91 minutes of one core with the start-up bench's earlier 1 ns step
+and ``--at t_step=10n``). BIAS_OK rises when VDD33 has reached about 2.3 V, some 690
+us into the ramp, and the search then takes its usual 25 clocks while VDD33 is still
+rising. CAL_DONE rises 6940 clocks after the release of RST_N (695.95 us), at code 33
+with CAL_FAIL low, and the stages end 0.143% off 5 mA with 20.47 dB of gain at 140 GHz
+at the end of the run, the same code and figures as the normal power-up at tt. The
+clock count includes the wait for BIAS_OK, so the case misses row cal_time by design
+of the case, as the VDD33-late case does.
+
+At slow_cold and fast_hot the run had not finished in earlier tries when signoff
 stopped it, first after 60 minutes (the start-up bench's own time-out) and then after
 120 minutes (the ``ramp`` bench of the configuration outside CI, with four times the
-patience), both with the machine shared with other runs. A 50 us ramp at tt on the
-first cut's schematic ran through in 13 minutes, with CAL_DONE 345 clocks after the
-release of RST_N and the stages ending 0.53% off at code 32, which suggests well over two hours of one core
-for 1 ms. The DAC alone has been ramped over 1 ms (design review, case 11).
+patience), both with the machine shared with other runs. They have not been run again.
+The DAC alone has been ramped over 1 ms (design review, case 11).

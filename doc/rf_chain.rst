@@ -147,6 +147,15 @@ at tt and 15.4 dB at slow_cold) for 0.08 dB at slow_cold (14.22 dB) and S11 at
 fast_hot of -7.7 dB. S21 at slow_cold comes first, so neither fit was taken. All
 figures in this paragraph are from the fit model.
 
+The open stubs at the collector shorts, and the refit for stability at every crossing
+that came with them (design notes, "Stability at rc_slow_dev_fast_cold"), moved the
+peak below the band again: 22.72 dB at 123 GHz at tt, 19.51 dB at 120 GHz at
+slow_cold and 25.41 dB at 126 GHz at fast_hot, against a band's least of 18.12, 13.62
+and 22.03 dB (sparam bench, extracted, ``build/runs/damp_sparam``). S21 at 100 GHz
+is 13.53, 12.70 and 13.19 dB. A fit with three times the shape weight kept the peak
+nearer the band but left mu under 0.9 at the fast, cold crossings, so stability came
+first.
+
 Lines with Q held above the band
 --------------------------------
 
@@ -207,4 +216,26 @@ S11, greatest from 130 to 150 GHz (dB)       -14.99    -18.91     -8.63
 
 As on the schematic, the held-Q lines raise mu and S21 a little against the default
 lines and leave every plane without an encirclement. These held-Q runs were taken
-with the networks before the refit for the crossed corners and were not repeated.
+with the networks before the refit for the crossed corners.
+
+``make lineq`` was run again with the open stubs at the collector shorts and the
+networks refitted for every crossing (``signoff sim signoff/tonic_dband.toml sparam
+--corner CORNER --at line_q=1``, ``--out build/lineq/CORNER``, lna_core extracted,
+after calibration). The open stubs are line models too, so they take the held-Q loss
+as well. The default lines' figures are from ``build/runs/damp_sparam``.
+
+===========================================  ========  ========  =========  =========  ========  ========
+Figure                                       tt        tt held   slow_cold  slow_cold  fast_hot  fast_hot
+                                                                            held                 held
+===========================================  ========  ========  =========  =========  ========  ========
+mu, least from 10 MHz to 300 GHz             1.0516    1.0516    1.0472     1.0472     1.0567    1.0567
+Greatest S11 over the sweep (dB)             -0.35     -0.38     -0.32      -0.35      -0.39     -0.41
+Greatest S22 over the sweep (dB)             -0.44     -0.44     -0.40      -0.40      -0.48     -0.48
+Interstage encirclements of 1 (11 planes)    0         0         0          0          0         0
+Interstage margin, whole range               0.098     0.098     0.108      0.108      0.088     0.088
+S21, least from 130 to 150 GHz (dB)          18.12     18.45     13.62      13.93      22.03     22.36
+S11, greatest from 130 to 150 GHz (dB)       -16.87    -16.61    -19.21     -19.05     -12.05    -11.83
+===========================================  ========  ========  =========  =========  ========  ========
+
+The held-Q lines leave mu where the pad shunts set it at 10 MHz, every plane without an
+encirclement and no port with reflection gain, and raise S21 by about 0.3 dB.

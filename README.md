@@ -4,7 +4,10 @@ tonic-dband is a D-band low-noise amplifier IP in IHP SG13G2 for the receive pat
 130 to 150 GHz backhaul chip. Four common-emitter npn13G2 stages are matched with series
 lines and shorted shunt stubs, and the stubs also carry each stage's bias. Every bias line
 ends in a series RC to ground, which gives each node real loss below the band and keeps
-the amplifier unconditionally stable from 10 MHz to 300 GHz. At power-up a
+the amplifier unconditionally stable from 10 MHz to 300 GHz. In the band an open
+quarter-wave stub shorts the end of each collector stub, so the RC there damps up to
+just below the band, where the fast, cold device has the most gain, and mu stays above
+1 at every crossing of process, supply and temperature that we run. At power-up a
 successive-approximation search trims a current DAC until a replica HBT at one tenth of a
 stage draws 0.5 mA, and a beta-helper mirror holds every stage at ten times that.
 
@@ -96,21 +99,24 @@ row misses in sample 2 at each corner. An operating point of that sample on the 
 extracted core showed its replica, one Nx 1 device common to all four stages, drawn 28%
 small (design notes); on the schematic the same seeds drew other values and the row was
 met (6.30% and 6.88%, `doc/mismatch_results.rst`). The
-crossed corners (`doc/crossed_corners.rst`) add three misses outside the locked
-corners, also listed there.
+crossed corners (`doc/crossed_corners.rst`) add two misses outside the locked
+corners, both from the slow HBTs' gain, also listed there; all eleven corners that we run
+are stable, with no port reflecting with gain from 10 MHz to 300 GHz.
 
 ## Still open at release
 
-The release run ends in `SIGNOFF FAIL` for both configurations, because three rows are
-still missed: s21 and core_s21 at slow_cold, and bias_mismatch in one sample at tt and
-fast_hot. Everything else that the release run measured passed, the drawn core's DRC
-and LVS and all four planted faults among it (the comparator pair, an interstage
-line's length and the logic's CAL_FAIL in the whole circuit, and Qref's collector on
-the wrong metal in the core). The gain at slow_cold is out of reach at the stages'
-current density with lines of Q 15 after four recorded attempts, and the mismatch row
-after three, so both stand in `signoff/pending` until the specification's limits on
-them are settled. The crossed corners outside the locked set are listed there too,
-under keys of the project's own, each with three recorded attempts.
+Rows s21 and core_s21 carry `out_of_reach` in the locked limits, with their four
+recorded attempts, so a release run may stand with them. They are still measured and
+printed with their figure (13.62 dB at slow_cold today) and stay in `signoff/pending`,
+because the stages' current density, which the replica's one-tenth ratio fixes, and
+lines of Q 15 leave at most about 16.2 dB for four stages at 150 GHz at slow_cold.
+No other row may stand at a release. bias_mismatch misses in one sample at tt and
+fast_hot after three attempts and has no `out_of_reach`, so `--release` still fails on
+it; its fourth attempt comes with the drawn bias path. The bias path (bias_dac, the
+comparator and the level shifters) is not drawn yet, so its locked row bias_path_cal
+has no configuration, and `signoff/pending` lists it as a block not yet drawn. The
+crossed corners outside the locked set that still miss (the slow HBTs' gain, hot and
+cold) are listed there too, under keys of the project's own.
 
 ## Sign-off
 
@@ -143,7 +149,7 @@ their figures (`doc/fresh_clone.rst`).
 | `make cal` | start-up transient at tt: final code, stage currents, gain at 140 GHz |
 | `make powerup CORNER=C` | start-up with VDD33 late, VCC late, IREF missing and reset in the search (`doc/power_up.rst`) |
 | `make powerup-ramp CORNER=C` | start-up with VDD33 and IREF ramped over 1 ms, over two hours of one core |
-| `make crossed` | each block's shortest bench at six crossed corners (`doc/crossed_corners.rst`) |
+| `make crossed` | each block's shortest bench at eight crossed corners (`doc/crossed_corners.rst`) |
 | `make hv` | largest terminal voltages of every hv MOS at fast_hot, codes 0, 32 and 63 |
 | `make device` | the stage device alone against current density: fT, fmax, MAG, NFmin, beta (`doc/device.rst`) |
 | `make lineq` | sparam at every corner with the lines' Q held at 15 or above up to 300 GHz (`doc/rf_chain.rst`) |
