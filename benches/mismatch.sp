@@ -35,8 +35,6 @@ Rload rfout 0 50
 
 .tran 1n {t_meas+0.1u} 0 10n
 
-* KLU, as in the start-up bench
-.option klu
 
 * calibration
 .meas tran t_done when v(cal_done)={vdd/2} rise=1

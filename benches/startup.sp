@@ -52,10 +52,6 @@ Rload rfout 0 50
 .param t_step=10n
 .tran 1n {t_end} 0 {t_step}
 
-* KLU solves this circuit in about half the time of ngspice's default solver. It is
-* kept out of every bench with .noise, which it breaks.
-.option klu
-
 * calibration
 .meas tran t_done when v(cal_done)={vdd/2} rise=1
 .meas tran cal_clocks param='ceil((t_done-t_release)/100n)'

@@ -331,14 +331,21 @@ Run time of the start-up bench
   The start-up bench spent 126 s in ngspice at tt. Most of it went on 1 ns steps over
   the 8.5 us of power-up and idle, and about a third on the 0.5 ns tone, where every PWL
   breakpoint restarts the step at a tenth of the gap. The largest step is now 10 ns, as
-  in the mismatch bench, and the bench uses KLU, which it can because it has no
-  ``.noise``. At tt the CPU time fell from 129 s to 66 s with the same code (33), clocks
-  (25), power (26.964 mW) and gain (20.4685 dB), and a stage error of 0.14271% before
-  and 0.14273% after (``signoff sim signoff/tonic_dband.toml startup --corner tt
-  --samples 0 --out build/su_before`` and ``build/su_after2``, lna_core extracted).
-  Mismatch samples 1 and 2 at fast_hot kept their codes (37 and 56) and errors (5.786%
-  and 13.794%). A SIN source with no breakpoints read an rms of exactly 0, because the
-  steps skipped over its periods, so the PWL tone stays.
+  in the mismatch bench. With KLU as well the CPU time at tt fell from 129 s to 66 s
+  with the same code (33), clocks (25), power (26.964 mW) and gain (20.4685 dB), and a
+  stage error of 0.14271% before and 0.14273% after (``signoff sim
+  signoff/tonic_dband.toml startup --corner tt --samples 0 --out build/su_before`` and
+  ``build/su_after2``, lna_core extracted), and mismatch samples 1 and 2 at fast_hot
+  kept their codes (37 and 56) and errors (5.786% and 13.794%). But in the next full
+  run (``.ci/run`` on a clean clone) mismatch sample 7 at tt stopped in the rail ramp
+  with "timestep too small" on a stage HBT, and row bias_mismatch lost that sample.
+  Its deck ran through with either change alone: 83 s of ngspice with the 10 ns step
+  and the default solver, 87 s with KLU and the 1 ns step, and 117 s with neither, all
+  with a stage error of 2.320% and 20.237 dB (run by hand from the CI run's
+  ``run.sp``, with another run on the machine). KLU is out of both transient benches
+  again, and the 10 ns step, which the mismatch bench had used without KLU over 40
+  samples at tt and fast_hot, stays. A SIN source with no breakpoints read an rms of
+  exactly 0, because the steps skipped over its periods, so the PWL tone stays.
 
 Operating point of plane p2 at slow_cold_high
   With the networks of attempt 8 ("Stability at rc_slow_dev_fast_cold" under Missed
