@@ -389,9 +389,9 @@ sign-off log of the same run.
      - CI took 30 and 32 minutes on a clean clone against its 30-minute aim, the
        start-up bench alone 999 s.
      - risks CI
-     - The start-up bench's largest step is 10 ns and it uses KLU: 129 s against 66 s
-       of CPU at tt with the same figures and every sample kept (design notes, "Run
-       time of the start-up bench").
+     - The start-up bench's largest step is 10 ns, with the same figures and every
+       sample kept. KLU halved it again but stopped one mismatch sample, so it was
+       taken out (design notes, "Run time of the start-up bench").
      - The wall times that make test prints.
    * - 28
      - The ratio bench's operating point converged only through ngspice's transient
