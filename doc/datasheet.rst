@@ -3,13 +3,16 @@ tonic-dband datasheet
 
 tonic-dband is a low-noise amplifier for the receive path of a 130 to 150 GHz
 wireless-backhaul chip in IHP SG13G2. At typical it gives at least 18.1 dB of gain
-across the band with a noise figure of 7.7 dB at 140 GHz, from 27 mW. At slow_cold the
-gain falls to 13.9 dB at 150 GHz, short of the specification's 16 dB (see "Results").
+across the band with a noise figure of 7.9 dB at 140 GHz, from 27 mW. At slow_cold the
+gain falls to 13.6 dB at 150 GHz, short of the specification's 16 dB (see "Results").
 
 Four common-emitter npn13G2 stages carry the signal, each at 5 mA. They are matched
 with series lines and shorted shunt stubs, and the stubs also carry each stage's bias.
 Every bias line ends in a series RC to ground, which damps each node below the band
-and keeps the amplifier unconditionally stable from 10 MHz to 300 GHz. RFIN and RFOUT
+and keeps the amplifier unconditionally stable from 10 MHz to 300 GHz. In the band an
+open quarter-wave stub shorts the end of each collector stub, so the RC there damps up
+to just below the band, which holds mu above 1 at every crossing of process, supply and
+temperature that was run. RFIN and RFOUT
 are AC-coupled inside the IP, and each pad sits at ground through a 2 kohm rppd, so a
 neighbour that is not at 0 V must be AC-coupled too.
 
@@ -64,9 +67,9 @@ else at bcs, 1.32 V and 3.6 V, 85 C).
 Results
 -------
 
-Every figure in this table comes from the release run (``signoff run --release`` on
-the whole circuit and on the drawn core, which prints the same figures as ``make
-test``), with lna_core extracted
+Every figure in this table comes from ``.ci/run`` on a clean clone at commit e2c88c6
+(``make test``, which runs ``signoff run`` on the whole circuit and on the drawn core),
+with lna_core extracted
 from its layout (capacitance only) and bias_dac, the comparator and the level shifters
 as schematic, after calibration. The bench named in the last column made the figure:
 ``startup`` (power-up with cal_sar in d_cosim, then a 140 GHz tone in transient),
@@ -90,51 +93,51 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - Bench
    * - Gain at 140 GHz, typical (job_typ)
      - >= 16 dB
-     - 20.47 dB
+     - 20.14 dB
      - 
      - 
      - extracted
      - startup
    * - Gain at 140 GHz (job)
      - >= 16 dB
-     - 20.47 dB
-     - 16.32 dB
-     - 24.29 dB
+     - 20.14 dB
+     - 16.25 dB
+     - 23.33 dB
      - extracted
      - startup
    * - S21, least from 130 to 150 GHz (s21)
      - >= 16 dB
-     - 18.10 dB
-     - **13.87 dB, misses**
-     - 22.23 dB
+     - 18.12 dB
+     - **13.62 dB, misses**
+     - 22.03 dB
      - extracted
      - sparam
    * - S21 of the core with its networks (core_s21)
      - >= 16 dB
-     - 18.06 dB
-     - **13.87 dB, misses**
-     - 22.22 dB
+     - 18.08 dB
+     - **13.62 dB, misses**
+     - 22.01 dB
      - extracted
      - core
    * - Noise figure at 140 GHz (nf)
      - <= 10 dB
-     - 7.59 dB
-     - 7.95 dB
-     - 7.46 dB
+     - 7.87 dB
+     - 8.23 dB
+     - 7.72 dB
      - extracted
      - sparam
    * - S11, greatest from 130 to 150 GHz (s11)
      - <= -7 dB
-     - -13.9 dB
-     - -20.5 dB
-     - -8.4 dB
+     - -16.9 dB
+     - -19.2 dB
+     - -12.1 dB
      - extracted
      - sparam
    * - mu, least from 10 MHz to 300 GHz (stability)
      - > 1
-     - 1.0144
-     - 1.0137
-     - 1.0153
+     - 1.0516
+     - 1.0472
+     - 1.0567
      - extracted
      - sparam
    * - Stage current error against 5 mA (bias)
@@ -146,9 +149,9 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - startup
    * - Stage current error, worst of 10 mismatch samples (bias_mismatch)
      - <= 8 %
-     - **12.28 %, misses** (sample 2)
+     - **12.13 %, misses** (sample 2)
      - not in the row
-     - **13.79 %, misses** (sample 2)
+     - **13.64 %, misses** (sample 2)
      - extracted
      - startup
    * - Calibration time from RST_N (cal_time)
@@ -160,16 +163,16 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - startup
    * - Stage 1 current for 10 mV on VCC, 1 to 200 MHz (ripple_1v2)
      - <= 1 %
-     - 0.091 %
-     - 0.086 %
-     - 0.093 %
+     - 0.102 %
+     - 0.099 %
+     - 0.102 %
      - extracted
      - ripple
    * - Stage 1 current for 10 mV on VDD33, 1 to 200 MHz (ripple_3v3)
      - <= 1 %
-     - 0.171 %
-     - 0.155 %
-     - 0.165 %
+     - 0.175 %
+     - 0.167 %
+     - 0.169 %
      - extracted
      - ripple
    * - Total power from both rails (power)
@@ -188,23 +191,23 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - loop
    * - Model S21 at 140 GHz against the transistors (model_agree)
      - <= 1 dB
-     - 0.048 dB
-     - 0.030 dB
-     - 0.035 dB
+     - 0.031 dB
+     - 0.013 dB
+     - 0.016 dB
      - model and extracted
      - model
    * - Input 1 dB compression (p1db, stretch)
      - >= -22 dBm
-     - -19.47 dBm
-     - -17.20 dBm
-     - -18.91 dBm
+     - -19.30 dBm
+     - -17.47 dBm
+     - -18.16 dBm
      - model
      - model
    * - 3 dB bandwidth about the in-band peak (bw, stretch)
      - >= 25 GHz
-     - 29.09 GHz
-     - 32.82 GHz
-     - 26.68 GHz
+     - 35.91 GHz
+     - 38.41 GHz
+     - 32.28 GHz
      - model
      - model
    * - Failures of the logic's self-checking bench (logic_bench)
@@ -243,12 +246,6 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - layout
      - flow
 
-In the release run the sparam bench stopped at slow_cold, because the operating point
-of one interstage plane's deck did not converge (design notes, "Operating point of
-plane b2 at slow_cold"). Its slow_cold figures come from the run of the same bench
-after the fix that the plots below are drawn from (``build/datasheet/sparam_slow_cold``).
-Every other figure is the release run's. The sign-off run of ``make test`` on a clean
-clone after the fix (commit 8de1a0c) printed the same figures for every row.
 
 job_typ and power hold at tt alone, bias_mismatch at tt and fast_hot, and the logic and
 flow rows are judged once, with the flow running its own slow and fast corners. The
@@ -260,12 +257,14 @@ deck's 15 density and coverage rules, which apply to a whole chip after fill (se
 calibration logic's own document). LVS of the routed logic is not run, because the
 flow's ``make lvs`` fails as installed.
 
-Three rows miss. S21 at slow_cold is 2.1 dB short, in the whole circuit and in the core
+Three rows miss. S21 at slow_cold is 2.4 dB short, in the whole circuit and in the core
 alone: at this current density the HBT at wcs and -20 C has too little gain at 150 GHz
 for four stages with lines of Q 15, and four attempts are recorded in the design notes
-("Missed limits"). The mismatch row misses in sample 2 at each corner, whose replica
-an operating point showed drawn 28 % small, which moves all four stages together (see
-"Mismatch" below). All three stand in the pending list, so no release can be cut.
+("Missed limits"). Both rows carry out_of_reach in the locked limits. The mismatch row
+misses in sample 2 at each corner, whose replica an operating point showed drawn 28 %
+small, which moves all four stages together (see "Mismatch" below). All three stand in
+the pending list, and the mismatch row, which has no out_of_reach, keeps a release from
+being cut.
 
 The drawn core also passes its own checks in the same run: DRC with 0 errors and LVS
 with a match. The project adds three rows of its own, judged in the same run:
@@ -278,9 +277,11 @@ Comparator trip against balance                within 0.6 %   0.100 %   0.060 % 
 Stage current over ten replicas, worst         within 1 %     0.36 %    0.48 %     0.16 %    ratio
 =============================================  =============  ========  =========  ========  ========
 
-Outside the three locked corners the amplifier misses at four crossed corners (fast
-HBTs with slow passives when cold, slow HBTs with fast passives when hot or cold, and
-slow_cold with the rails high). Those runs and their figures are in "Crossed corners".
+Outside the three locked corners the amplifier is stable at all eight crossed corners,
+with mu at least 1.0025 and no port reflecting with gain from 10 MHz to 300 GHz. It
+misses gain at three of them (slow HBTs with fast passives when hot or cold, and
+slow_cold with the rails high), and noise figure with slow HBTs when hot. Those runs and
+their figures are in "Crossed corners".
 
 Plots
 -----
@@ -302,22 +303,23 @@ Input and output match:
 
 .. image:: s11_s22.png
 
-The stability factor mu, whose least sits between 20 and 25 GHz at every corner:
+The stability factor mu, whose least sits at 10 MHz at every corner, where the pad shunts
+set it (the legend rounds that to 0.0 GHz), with a second dip near 50 GHz:
 
 .. image:: mu.png
 
 Noise figure with the source resistor at 290 K. The noise bench calibrates on its own
 and sweeps ``.noise`` in 1 GHz steps, and ``make datasheet`` fails unless its 140 GHz
 point agrees with the sparam bench's ``nf_140_db`` within 0.001 dB at each corner.
-From 130 to 150 GHz the noise figure stays between 7.58 and 7.88 dB at tt, 7.95 and
-8.19 dB at slow_cold, and 7.42 and 7.80 dB at fast_hot:
+From 130 to 150 GHz the noise figure stays between 7.85 and 8.17 dB at tt, 8.23 and
+8.45 dB at slow_cold, and 7.67 and 8.09 dB at fast_hot:
 
 .. image:: noise_figure.png
 
 Input compression at 140 GHz and tt, from the Verilog-A model (model bench) and from
 the transistors with lna_core extracted (the compression bench of the configuration
 outside CI, which drives the calibrated circuit with a stepped 140 GHz tone). The two
-input 1 dB compression points agree within 0.1 dB (-19.47 dBm in the model, -19.40 dBm
+input 1 dB compression points agree within 0.2 dB (-19.30 dBm in the model, -19.45 dBm
 on the transistors), and the transistors compress faster beyond it:
 
 .. image:: compression.png
@@ -372,8 +374,9 @@ RST_N low for 100 ns in the search      the search restarts and ends 35 clocks a
                                         the first release, at code 32 or 33
 ======================================  =============================================
 
-CAL_FAIL stayed low in every case that ran. A 1 ms VDD33 ramp with the whole circuit has no
-result yet, because the run did not finish within two hours.
+CAL_FAIL stayed low in every case that ran. With VDD33 and IREF ramped over 1 ms at tt
+the search starts once VDD33 has reached about 2.3 V and ends at code 33 with the
+stages 0.14 % off, as in the normal power-up ("Power-up runs").
 
 Mismatch
 ~~~~~~~~
@@ -382,9 +385,9 @@ The calibration takes out the mismatch of the reference HBT, the DAC and its cop
 mirrors, R_C against R_REF and the comparator's offset. It cannot see a stage's own
 emitter area against the replica's, and that is what is left in the stage currents.
 
-In the release run on the extracted core (10 samples with fixed seeds at tt and at
-fast_hot) the final code ran from 30 to 54 at tt and from 30 to 56 at fast_hot, and
-the worst stage was 12.28 % and 13.79 % off in sample 2. An operating point of that
+In ``.ci/run`` at commit e2c88c6 on the extracted core (10 samples with fixed seeds at
+tt and at fast_hot) the final code ran from 31 to 54 at tt and from 29 to 56 at
+fast_hot, and the worst stage was 12.13 % and 13.64 % off in sample 2. An operating point of that
 sample on the first extracted core, with one settle clock a bit, showed the replica
 drawn 0.716 of its area (2.8 sigma small) and all four stages 10 % to 13 % above ten
 times its current. The same seeds give other draws on the schematic, because the
@@ -400,7 +403,7 @@ tt          40       3.45%  1.53%  6.30% (2)     8.03%           17 to 44
 fast_hot    40       4.03%  1.75%  6.88% (2)     9.26%           15 to 48
 ==========  =======  =====  =====  ============  ==============  ========
 
-On the extracted core 40 samples of the same bench (``--out build/signoff/mismatch40``)
+On the extracted core before the open stubs, 40 samples of the same bench (``--out build/signoff/mismatch40``)
 give mean 3.91% and sigma 2.24% at tt (mean + 3 sigma 10.64%, codes 15 to 54) and mean
 4.54% and sigma 2.55% at fast_hot (12.18%, codes 13 to 56). One sample misses 8% at tt
 and two at fast_hot ("Mismatch runs").
@@ -414,8 +417,9 @@ Layout
 
 lna_core (the four stages, the replica and the mirror with their MIM caps and rppd
 resistors) is drawn by one Magic script from the kit's device generators and PCells.
-Its bounding box is 504.1 um by 391.5 um, 197,351 um2 (signoff figure
-``lna_core.area_um2`` of the sign-off run). The matching lines and stubs are lumped
+Its bounding box is 469.7 um by 391.5 um, 183,899 um2 (signoff figure
+``lna_core.area_um2`` of the sign-off run). The collector short caps shrank from 1.4
+to 4.4 pF to 0.1 to 0.6 pF when the open stubs took over their short in the band. The matching lines and stubs are lumped
 models outside the drawn core. The picture is drawn from the built GDS by ``make
 doc/lna_core.png`` (see "Layout of lna_core").
 

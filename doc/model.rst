@@ -121,6 +121,15 @@ Stage 3 law, 1 dB base amplitude (mV)        model      213.7    173.2      246.
 Stage 4 law, 1 dB base amplitude (mV)        model      164.2    133.5      231.9
 ===========================================  =========  =======  =========  ========
 
+With the open stubs at the collector shorts and the networks refitted for every
+crossing, the model bench in ``.ci/run`` at commit e2c88c6 gave 0.031, 0.013 and 0.016
+dB against the transistors at tt, slow_cold and fast_hot, a 3 dB bandwidth of 35.91,
+38.41 and 32.28 GHz and an input 1 dB compression point of -19.30, -17.47 and -18.16
+dBm. The wider bandwidth comes from the gain peak, which now sits 4 to 10 GHz below the
+band (design notes, "Stability at rc_slow_dev_fast_cold"). The compression bench at tt
+gave -19.45 dBm on the transistors (``--out build/datasheet/compression_tt``). The
+table above is from the networks before the open stubs.
+
 The bandwidth meets the specification's stretch figure of 25 GHz at every corner. With
 the networks of the first release run it read 26.73, 30.40 and 24.10 GHz in the model and
 27.77, 30.96 and 24.58 GHz on the transistors, so it missed at fast_hot

@@ -33,18 +33,18 @@ the replica's current are all ratios of IREF, and R_C and R_REF are the same rpp
 so process, supply and temperature cancel, and without mismatch the search ends at
 mid-scale (code 32, or one code off) at every corner. With mismatch it takes out Q_ref's
 own area draw, the DAC's and the copy's mirrors, R_C against R_REF and the comparator's
-offset; over the 10 samples of the mismatch rows the code ran from 30 to 54 at tt and 30
-to 56 at fast_hot (release run, lna_core extracted). It cannot see a stage's
+offset; over the 10 samples of the mismatch rows the code ran from 31 to 54 at tt and 29
+to 56 at fast_hot (`.ci/run` at commit e2c88c6, lna_core extracted). It cannot see a stage's
 area draw against the replica's, which is what the mismatch rows measure.
 
 ## Results
 
 Every analog figure below is taken after calibration on the whole circuit with lna_core
-extracted from its layout (capacitance only) and the other blocks as schematic, from the
-release run (`signoff run signoff/tonic_dband.toml --release` and `signoff/core.toml
---release`; their tables are `build/signoff/NAME/spec/table.md`, where the netlist
-column reads "schematic" because bias_dac, comparator and level_shifter are not drawn).
-`make test` runs the same benches without the release bars and prints the same figures.
+extracted from its layout (capacitance only) and the other blocks as schematic, from
+`.ci/run` on a clean clone at commit e2c88c6 (`make test`, which runs `signoff run` on
+`signoff/tonic_dband.toml` and `signoff/core.toml`; their tables are
+`build/signoff/NAME/spec/table.md`, where the netlist column reads "schematic" because
+bias_dac, comparator and level_shifter are not drawn).
 The bench in the last column is `startup` (the whole circuit in transient with cal_sar
 in d_cosim, then a 140 GHz tone), `sparam` (its own calibration, then `.sp` and
 `.noise` with the found code), `core` (the drawn core with its networks and the DAC's
@@ -57,40 +57,37 @@ datasheet (`doc/datasheet.rst`) has the same rows with their plots.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| Gain at 140 GHz, transient (job) | >= 16 dB | 20.47 dB | 16.32 dB | 24.29 dB | startup |
-| S21, least from 130 to 150 GHz | >= 16 dB | 18.10 dB | **13.87 dB** | 22.23 dB | sparam |
-| S21 of the core alone with its networks (core_s21) | >= 16 dB | 18.06 dB | **13.87 dB** | 22.22 dB | core |
-| S11, greatest from 130 to 150 GHz | <= -7 dB | -13.9 dB | -20.5 dB | -8.4 dB | sparam |
-| Noise figure at 140 GHz | <= 10 dB | 7.59 dB | 7.95 dB | 7.46 dB | sparam |
-| mu, least from 10 MHz to 300 GHz | > 1 | 1.0144 | 1.0137 | 1.0153 | sparam |
+| Gain at 140 GHz, transient (job) | >= 16 dB | 20.14 dB | 16.25 dB | 23.33 dB | startup |
+| S21, least from 130 to 150 GHz | >= 16 dB | 18.12 dB | **13.62 dB** | 22.03 dB | sparam |
+| S21 of the core alone with its networks (core_s21) | >= 16 dB | 18.08 dB | **13.62 dB** | 22.01 dB | core |
+| S11, greatest from 130 to 150 GHz | <= -7 dB | -16.9 dB | -19.2 dB | -12.1 dB | sparam |
+| Noise figure at 140 GHz | <= 10 dB | 7.87 dB | 8.23 dB | 7.72 dB | sparam |
+| mu, least from 10 MHz to 300 GHz | > 1 | 1.0516 | 1.0472 | 1.0567 | sparam |
 | Interstage encirclements of 1 (11 planes) | 0 | 0 | 0 | 0 | sparam |
 | Stage current error | <= 8 % | 0.14 % | 0.11 % | 0.05 % | startup |
-| Stage current error, worst of 10 mismatch samples | <= 8 % | **12.28 %** (sample 2) | | **13.79 %** (sample 2) | startup |
-| Final code over the 10 samples | | 30 to 54 | | 30 to 56 | startup |
+| Stage current error, worst of 10 mismatch samples | <= 8 % | **12.13 %** (sample 2) | | **13.64 %** (sample 2) | startup |
+| Final code over the 10 samples | | 31 to 54 | | 29 to 56 | startup |
 | Calibration time | <= 40 clocks | 25 | 25 | 25 | startup |
-| Stage 1 current for 10 mV on VCC | <= 1 % | 0.091 % | 0.086 % | 0.093 % | ripple |
-| Stage 1 current for 10 mV on VDD33 | <= 1 % | 0.171 % | 0.155 % | 0.165 % | ripple |
+| Stage 1 current for 10 mV on VCC | <= 1 % | 0.102 % | 0.099 % | 0.102 % | ripple |
+| Stage 1 current for 10 mV on VDD33 | <= 1 % | 0.175 % | 0.167 % | 0.169 % | ripple |
 | Total power | <= 55 mW | 27.0 mW |  |  | startup |
 | Mirror loop phase margin | >= 45 deg | 86.1 deg | 89.0 deg | 77.9 deg | loop |
 | Comparator trip against balance | within 0.6 % | 0.100 % | 0.060 % | 0.051 % | trip |
 | Stage current over ten replicas, worst | within 1 % | 0.36 % | 0.48 % | 0.16 % | ratio |
-| Model S21 at 140 GHz against the transistors | <= 1 dB | 0.048 dB | 0.030 dB | 0.035 dB | model |
-| Input 1 dB compression, model (stretch) | >= -22 dBm | -19.47 dBm | -17.20 dBm | -18.91 dBm | model |
-| 3 dB bandwidth about the in-band peak, model (stretch) | >= 25 GHz | 29.09 GHz | 32.82 GHz | 26.68 GHz | model |
+| Model S21 at 140 GHz against the transistors | <= 1 dB | 0.031 dB | 0.013 dB | 0.016 dB | model |
+| Input 1 dB compression, model (stretch) | >= -22 dBm | -19.30 dBm | -17.47 dBm | -18.16 dBm | model |
+| 3 dB bandwidth about the in-band peak, model (stretch) | >= 25 GHz | 35.91 GHz | 38.41 GHz | 32.28 GHz | model |
 | Failures of the logic's self-checking testbench | 0 | 0 | | | logic |
 | Unknown outputs after reset, Icarus | 0 | 0 | | | logic |
 | Routing and DRC violations of cal_sar after the stock flow | 0 | 0 | | | flow |
 | Worst setup slack, slow and fast Liberty, 5 % derate | >= 0 ns | 77.75 ns | | | flow |
 | Worst hold slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.108 ns | | | flow |
 
-In the release run the sparam bench stopped at slow_cold, where the operating point of
-one interstage plane's deck did not converge (design notes, "Operating point of plane
-b2 at slow_cold"). Its slow_cold column comes from a run of the same bench after the
-fix (`signoff sim signoff/tonic_dband.toml sparam --corner slow_cold --out
-build/datasheet/sparam_slow_cold`), which also drew the datasheet's plots. Every other
-figure is the release run's. The sign-off run of `make test` on a clean clone after the
-fix (commit 8de1a0c) measured every row and printed the same figures, with 20 of 22
-rows met and all four planted faults caught.
+That run measured every row, with 20 of 22 rows of the whole circuit met and all four
+planted faults caught, in 15 minutes on 8 cores (86 minutes of CPU). The open stubs
+at the collector shorts (see above) cost 0.07 dB of gain at 140 GHz and 0.25 dB at
+150 GHz at slow_cold, and about 0.25 dB of noise figure, against the networks before
+them.
 
 Figures in bold miss their limit and stand in `signoff/pending` with their reason; the
 design notes (`doc/design_notes.rst`) record the attempts at each. S21 at slow_cold is
