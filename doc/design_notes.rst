@@ -344,8 +344,13 @@ Run time of the start-up bench
   with a stage error of 2.320% and 20.237 dB (run by hand from the CI run's
   ``run.sp``, with another run on the machine). KLU is out of both transient benches
   again, and the 10 ns step, which the mismatch bench had used without KLU over 40
-  samples at tt and fast_hot, stays. A SIN source with no breakpoints read an rms of
-  exactly 0, because the steps skipped over its periods, so the PWL tone stays.
+  samples at tt and fast_hot, stays. In that run sample 10 at tt ended at code 31,
+  against 33 in the release run with the 1 ns step; run by hand from its ``run.sp`` it
+  gave code 31 and 4.005% with 1, 3 and 10 ns steps alike, so the change comes from the
+  redrawn core, whose extracted netlist lists the devices in another order and so
+  draws other values for the same seed, not from the step. A SIN source with no
+  breakpoints read an rms of exactly 0, because the steps skipped over its periods, so
+  the PWL tone stays.
 
 Operating point of plane p2 at slow_cold_high
   With the networks of attempt 8 ("Stability at rc_slow_dev_fast_cold" under Missed
