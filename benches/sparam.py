@@ -98,7 +98,8 @@ def main():
     results = {}
     for plane in PLANES:
         for attempt, options in enumerate(PLANE_OPTIONS):
-            deck = bench.split(plane) + bench.static(code, top="tonic_split") + PLANE.format(name=plane, options=options)
+            deck = (bench.split(plane) + bench.static(code, top="tonic_split")
+                    + PLANE.format(name=plane, options=options))
             try:
                 spice.run(f"plane_{plane}", deck, bench.HIERARCHY)
                 break

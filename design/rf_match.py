@@ -462,7 +462,8 @@ def residuals(x, frozen, data, targets, shape=0.0):
             s21 = 20 * np.log10(np.abs(s_band[:, 1, 0]))
             s11 = 20 * np.log10(np.abs(s_band[:, 0, 0]))
             s22 = 20 * np.log10(np.abs(s_band[:, 1, 1]))
-            weight = GAIN_CORNER_WEIGHT if corner == GAIN_CORNER else CROSSED_WEIGHT if corner in GAIN_CROSSED else GAIN_WEIGHT
+            weight = (GAIN_CORNER_WEIGHT if corner == GAIN_CORNER
+                      else CROSSED_WEIGHT if corner in GAIN_CROSSED else GAIN_WEIGHT)
             r.append(weight * np.maximum(targets[corner] - s21, 0))
             r += [np.maximum(s11 - S11_LIMIT[corner], 0), 0.5 * np.maximum(s22 - S22_LIMIT, 0)]
             if JOB_FLOOR_DB is not None and corner == GAIN_CORNER:
