@@ -178,6 +178,16 @@ Extracted core, mismatch, fast_hot, 40 samples: 37 56 30 50 42 30 35 34 35 32 48
 On the extracted core one sample of 40 misses 8% at tt (sample 2, 12.28%) and two at
 fast_hot (sample 2, 13.79%, and sample 11, 9.18%).
 
+With the core redrawn for the open stubs at the collector shorts, the same run on a
+fresh clone (``make corners``, commit be2cc0a, ``--out build/signoff/mismatch40``) gave
+codes 35 54 31 48 41 31 36 33 36 31 44 38 48 28 38 24 27 38 28 30 31 38 34 25 43 35 33
+15 28 29 32 25 31 32 38 26 33 32 29 30 at tt and 37 56 29 48 43 31 36 33 35 31 47 38
+49 27 38 22 27 39 27 29 31 37 34 24 44 36 32 14 27 27 32 23 30 31 38 24 33 32 28 28 at
+fast_hot. The redrawn core's netlist lists the devices in another order again, so some
+samples draw other values. Mean, sigma and mean + 3 sigma are 4.12%, 2.24% and 10.83%
+at tt and 4.60%, 2.54% and 12.22% at fast_hot. Sample 2 misses at tt (12.13%), and
+samples 2, 11 and 35 at fast_hot (13.64%, 8.63% and 8.32%).
+
 Without mismatch the search ends at code 33 at tt and 32 at fast_hot. No sample came
 near either end of the range, and none raised CAL_FAIL.
 
