@@ -403,10 +403,11 @@ tt          40       3.45%  1.53%  6.30% (2)     8.03%           17 to 44
 fast_hot    40       4.03%  1.75%  6.88% (2)     9.26%           15 to 48
 ==========  =======  =====  =====  ============  ==============  ========
 
-On the extracted core before the open stubs, 40 samples of the same bench (``--out build/signoff/mismatch40``)
-give mean 3.91% and sigma 2.24% at tt (mean + 3 sigma 10.64%, codes 15 to 54) and mean
-4.54% and sigma 2.55% at fast_hot (12.18%, codes 13 to 56). One sample misses 8% at tt
-and two at fast_hot ("Mismatch runs").
+On the extracted core, 40 samples of the same bench (``make corners`` on a fresh clone
+at commit be2cc0a, ``--out build/signoff/mismatch40``) give mean 4.12% and sigma 2.24%
+at tt (mean + 3 sigma 10.83%, codes 15 to 54) and mean 4.60% and sigma 2.54% at
+fast_hot (12.22%, codes 14 to 56). One sample misses 8% at tt and three at fast_hot
+("Mismatch runs").
 
 In these runs no sample came near either end of the code range, and none raised
 CAL_FAIL. On the extracted core sample 2 ended at code 56 at fast_hot, seven
