@@ -35,7 +35,6 @@ Rload rfout 0 50
 
 .tran 1n {t_meas+0.1u} 0 10n
 
-
 * calibration
 .meas tran t_done when v(cal_done)={vdd/2} rise=1
 .meas tran cal_clocks param='ceil((t_done-t_release)/100n)'

@@ -88,8 +88,7 @@ def s21_min_db(network, f_low, f_high):
 
 
 def s11_max_db(network, f_low, f_high):
-    inside = _band(network, f_low, f_high)
-    return float(np.max(20 * np.log10(np.abs(network.s[inside, 0, 0]))))
+    return reflection_max_db(network, 1, f_low, f_high)
 
 
 def reflection_max_db(network, port, f_low, f_high):

@@ -564,12 +564,13 @@ def report(p, hbts):
         whole = 20 * np.log10(np.abs(s[:, 1, 0]))
         below = np.argmin(abs(f - BELOW_BAND))
         width, low, high = span_ghz(f, whole)
+        mu = rf.mu(s)
         print(f"{corner}: s21 {s21.min():.2f} to {s21.max():.2f} dB, peak {whole.max():.2f} dB at "
               f"{f[np.argmax(whole)] / 1e9:.1f} GHz, {whole[below]:.2f} dB at 100 GHz, "
               f"3 dB span {width:.2f} GHz ({low:.2f} to {high:.2f}), "
               f"s11 {20 * np.log10(np.abs(s[band, 0, 0])).max():.1f} dB, "
-              f"s22 {20 * np.log10(np.abs(s[band, 1, 1])).max():.1f} dB, mu {rf.mu(s).min():.3f} at "
-              f"{f[np.argmin(rf.mu(s))] / 1e9:.1f} GHz, S11 and S22 at most "
+              f"s22 {20 * np.log10(np.abs(s[band, 1, 1])).max():.1f} dB, mu {mu.min():.3f} at "
+              f"{f[np.argmin(mu)] / 1e9:.1f} GHz, S11 and S22 at most "
               f"{20 * np.log10(np.abs(s[:, 0, 0])).max():.2f} and {20 * np.log10(np.abs(s[:, 1, 1])).max():.2f} dB "
               f"over the sweep, "
               f"stage gains at 140 GHz {', '.join(f'{g[at]:.1f}' for g in gains)} dB, "
