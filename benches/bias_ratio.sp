@@ -2,9 +2,7 @@ tonic_dband bias ratio: each stage's current against ten times the replica's
 
 .include ../circuits/lines.sp
 .include ../circuits/networks.sp
-.include ../circuits/bias_dac.sp
-.include ../circuits/comparator.sp
-.include ../circuits/level_shifter.sp
+.include ../circuits/bias_path.sp
 .include ../circuits/rf_chain.sp
 .include ../circuits/tonic_analog.sp
 

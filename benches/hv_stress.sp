@@ -2,9 +2,7 @@ tonic_dband hv stress: terminal voltages of every sg13_hv MOS at codes 0, 32 and
 
 .include ../circuits/lines.sp
 .include ../circuits/networks.sp
-.include ../circuits/bias_dac.sp
-.include ../circuits/comparator.sp
-.include ../circuits/level_shifter.sp
+.include ../circuits/bias_path.sp
 .include ../circuits/rf_chain.sp
 .include ../circuits/tonic_analog.sp
 

@@ -2,9 +2,7 @@ tonic_dband mirror loop: loop gain of the beta-helper mirror by Tian's method
 
 .include ../circuits/lines.sp
 .include ../circuits/networks.sp
-.include ../circuits/bias_dac.sp
-.include ../circuits/comparator.sp
-.include ../circuits/level_shifter.sp
+.include ../circuits/bias_path.sp
 .include ../circuits/rf_chain.sp
 
 .param vdd=1.2 vdd33=3.3
@@ -28,14 +26,8 @@ Vcmp_clk cmp_clk 0 0
 Xchain rfin rfout vb vbs x isrc vrep vref vcc vdd33 0 rf_chain
 Rsrc rfin 0 50
 Rload rfout 0 50
-Xdac iref x vref isrc vb bias_ok d0 d1 d2 d3 d4 d5 dn0 dn1 dn2 dn3 dn4 dn5 vdd33 vcc 0 bias_dac
-Xcmp cmp_clk vrep vref cmp cmp_b vcc 0 comparator
-Xls0 code0 d0 dn0 vcc vdd33 0 level_shifter
-Xls1 code1 d1 dn1 vcc vdd33 0 level_shifter
-Xls2 code2 d2 dn2 vcc vdd33 0 level_shifter
-Xls3 code3 d3 dn3 vcc vdd33 0 level_shifter
-Xls4 code4 d4 dn4 vcc vdd33 0 level_shifter
-Xls5 code5 d5 dn5 vcc vdd33 0 level_shifter
+Xbias iref x vref isrc vb vrep bias_ok cmp cmp_clk code0 code1 code2 code3 code4 code5
++ vcc vdd33 0 bias_path
 Xlok ok_l bias_ok vcc 0 sg13g2_inv_1
 Xlcmp cmp_l cmp vcc 0 sg13g2_inv_1
 

@@ -120,11 +120,4 @@ XRzero idac x_zero gnd rppd w=1u l=3.6u b=0 ; about 1 kohm, zero near 15 MHz
 XCzero1 x_zero gnd cap_cmim w=60u l=60u ; 5.4 pF, one plate under 5625 um2 (MIM.g)
 XCzero2 x_zero gnd cap_cmim w=60u l=60u ; 5.4 pF
 
-* wire loads
-Xw1 idac gnd cparasitic c=20f ; to the mirror
-Xw2 iref_copy gnd cparasitic c=10f
-Xw3 isrc gnd cparasitic c=10f
-Xw4 isink gnd cparasitic c=10f
-Xw5 bias_ok gnd cparasitic c=5f ; to cal_sar
-Xw6 iref gnd cparasitic c=10f
 .ends bias_dac

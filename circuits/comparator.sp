@@ -34,12 +34,4 @@ XNBB outb out gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps
 XPBA qb_mid set vcc vcc sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.7616p ad=0.7616p ps=5.16u pd=5.16u ; nor2, series pull-up
 XPBB outb out qb_mid vcc sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.7616p ad=0.7616p ps=5.16u pd=5.16u ; nor2, series pull-up
 
-* wire loads
-Xw1 inp gnd cparasitic c=5f
-Xw2 inn gnd cparasitic c=5f
-Xw3 lat_p gnd cparasitic c=1f
-Xw4 lat_n gnd cparasitic c=1f
-Xw5 out gnd cparasitic c=3f
-Xw6 outb gnd cparasitic c=3f
-Xw7 clk gnd cparasitic c=3f
 .ends comparator
