@@ -1,9 +1,7 @@
 tonic_dband comparator trip point on the replica's and the reference's own source networks
 
 .include ../circuits/replica.sp
-.include ../circuits/bias_dac.sp
-.include ../circuits/comparator.sp
-.include ../circuits/level_shifter.sp
+.include ../circuits/bias_path.sp
 
 .param vdd=1.2 vdd33=3.3
 
@@ -21,20 +19,15 @@ Vvdd33 vdd33 0 {vdd33}
 Iiref 0 iref 20u
 Riref iref 0 100meg
 
-* bias_dac at the reset code, its outputs held at the mirror's working voltages
+* bias path at the reset code, the DAC's outputs held at the mirror's working voltages
 Vcode0 code0 0 0
 Vcode1 code1 0 0
 Vcode2 code2 0 0
 Vcode3 code3 0 0
 Vcode4 code4 0 0
 Vcode5 code5 0 {vdd}
-Xls0 code0 d0 dn0 vcc vdd33 0 level_shifter
-Xls1 code1 d1 dn1 vcc vdd33 0 level_shifter
-Xls2 code2 d2 dn2 vcc vdd33 0 level_shifter
-Xls3 code3 d3 dn3 vcc vdd33 0 level_shifter
-Xls4 code4 d4 dn4 vcc vdd33 0 level_shifter
-Xls5 code5 d5 dn5 vcc vdd33 0 level_shifter
-Xdac iref idac vref isrc isink bias_ok d0 d1 d2 d3 d4 d5 dn0 dn1 dn2 dn3 dn4 dn5 vdd33 vcc 0 bias_dac
+Xbias iref idac vref isrc isink vrep bias_ok out clk code0 code1 code2 code3 code4 code5
++ vcc vdd33 0 bias_path
 Vidac idac 0 2.2
 Visrc isrc 0 2.0
 Visink isink 0 1.15
@@ -51,11 +44,9 @@ Xrep vb vrep vref vcc 0 replica
 * comparator clock from a flop through the logic's buffer
 Vclk clk_flop 0 pulse(0 {vdd} {start + period/2} 0.2n 0.2n {period/2 - 0.2n} {period})
 Xbuf clk clk_flop vcc 0 sg13g2_buf_2
-Xcmp clk vrep vref out outb vcc 0 comparator
 
-* decision into the search flop, outb loaded alike
-Xload1 out_load out vcc 0 sg13g2_inv_1
-Xload2 outb_load outb vcc 0 sg13g2_inv_1
+* decision into the search flop
+Xload out_load out vcc 0 sg13g2_inv_1
 
 .control
 save v(out) v(vrep) v(vref) v(vcc) v(xrep.crep) @q.xrep.xqrep.qnpn13g2[ic]
