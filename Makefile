@@ -19,6 +19,11 @@ include rtl/cosim.mk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE := signoff/core.toml
 CORE_GDS := build/layout/lna_core.gds
+CORE_CIRCUITS := $(addprefix circuits/,lna_core.sp lna_stage.sp replica.sp mirror.sp)
+BIAS := signoff/bias_path.toml
+BIAS_GDS := build/layout/bias_path.gds
+BIAS_CIRCUITS := $(addprefix circuits/,bias_path.sp bias_dac.sp comparator.sp level_shifter.sp)
+LAYOUT_TOOLS := layout/sizes.py layout/pcells.py layout/extblock.py
 
 # A recipe that fails half way, such as extblock.py on a fresh GDS, leaves no target
 # that looks up to date.
@@ -123,12 +128,13 @@ test: cosim venv gds
 	done; \
 	exit $$status
 
-# lna_core's GDS: sizes from circuits/, the kit's PCells, the Magic build, then EXTBlock on Magic's rppd
-# The GDS is a file target, so every simulating target can depend on it without
-# rebuilding it under another run's extraction.
-gds: $(CORE_GDS)
+# Each GDS: sizes from circuits/, the kit's PCells, the Magic build, then EXTBlock on
+# Magic's rppd. A GDS is a file target, so every simulating target can depend on it
+# without rebuilding it under another run's extraction. bias_path is built in a folder
+# of its own, because both Magic runs write their generated cells as .mag files.
+gds: $(CORE_GDS) $(BIAS_GDS)
 
-$(CORE_GDS): $(filter-out layout/snapshot.py,$(wildcard layout/*)) $(wildcard circuits/*.sp)
+$(CORE_GDS): layout/lna_core.tcl $(LAYOUT_TOOLS) $(CORE_CIRCUITS)
 	mkdir -p build/layout
 	python3 layout/sizes.py circuits build/layout/sizes.tcl
 	klayout -zz -r layout/pcells.py -rd out=build/layout -rd sizes=build/layout/sizes.tcl
@@ -136,17 +142,30 @@ $(CORE_GDS): $(filter-out layout/snapshot.py,$(wildcard layout/*)) $(wildcard ci
 	test -s $@
 	klayout -zz -r layout/extblock.py -rd gds=$@
 
-# the GDS, then DRC and LVS through signoff
-layout: gds
-	signoff run $(CORE) --only drc,lvs
+$(BIAS_GDS): layout/bias_path.tcl $(LAYOUT_TOOLS) $(BIAS_CIRCUITS)
+	mkdir -p build/layout/bias_path
+	python3 layout/sizes.py circuits build/layout/bias_path/sizes.tcl bias_path
+	klayout -zz -r layout/pcells.py -rd out=build/layout/bias_path -rd sizes=build/layout/bias_path/sizes.tcl -rd cell=bias_path
+	cd build/layout/bias_path && rm -f *.mag ../bias_path.gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/bias_path.tcl </dev/null >magic.log 2>&1
+	test -s $@
+	klayout -zz -r layout/extblock.py -rd gds=$@
 
-# extracted lna_core (capacitance only) in build/extracted/
+# the GDS, then DRC and LVS through signoff on both cells; the second runs when the
+# first fails, and the verdict decides the exit status
+layout: gds
+	status=0; for config in $(CORE) $(BIAS); do signoff run $$config --only drc,lvs || status=1; done; exit $$status
+
+# extracted lna_core and bias_path (capacitance only) in build/extracted/
 extract: gds
 	signoff extract $(CORE) lna_core
+	signoff extract $(BIAS) bias_path
 
-# the layout picture in doc/, from a built layout
+# the layout pictures in doc/, from a built layout
 doc/lna_core.png: $(CORE_GDS) layout/snapshot.py
 	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@
+
+doc/bias_path.png: $(BIAS_GDS) layout/snapshot.py
+	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@ -rd size=900
 
 # the model fitted and simulated at typical: S21 against the transistors, the 3 dB
 # bandwidth and the input 1 dB compression point (doc/model.rst)

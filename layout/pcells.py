@@ -1,8 +1,9 @@
-# Writes the kit's own PCells that lna_core reads into Magic, one GDS each: npn13G2
-# at the stage's and the unit's emitter count, and the bent rppd of the R_B unit.
-# Their sizes come from sizes.tcl (layout/sizes.py), and the places that the Magic
-# script needs (emitter strip, resistor contacts) go to pcells.tcl beside them.
-# Run as: klayout -zz -r layout/pcells.py -rd out=build/layout -rd sizes=build/layout/sizes.tcl
+# Writes the kit's own PCells that a layout script reads into Magic, one GDS each. For
+# lna_core these are npn13G2 at the stage's and the unit's emitter count and the bent
+# rppd of the R_B unit; for bias_path (cell=bias_path) every bent rppd. Their sizes come
+# from sizes.tcl (layout/sizes.py), and the places that the Magic script needs (emitter
+# strip, resistor contacts) go to pcells.tcl beside them.
+# Run as: klayout -zz -r layout/pcells.py -rd out=build/layout -rd sizes=build/layout/sizes.tcl [-rd cell=bias_path]
 import os
 import re
 import sys
@@ -46,6 +47,39 @@ def shapes(layout, cell, layer):
     region = pya.Region(cell.begin_shapes_rec(layout.layer(layer, 0))).merged()
     return [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
 
+
+def read_bent(path):
+    """Bent resistors of bias_path: {instance: {w, l, b}} for every res() entry with b > 0."""
+    found = {}
+    for line in open(path):
+        match = re.match(r"set\s+res\((\S+)\)\s+\{([^}]*)\}", line)
+        if match:
+            words = match.group(2).split()
+            entry = dict(zip(words[0::2], words[1::2]))
+            if int(entry["b"]) > 0:
+                found[match.group(1).replace(".", "_")] = entry
+    if not found:
+        raise SystemExit(f"pcells.py: {path} sets no bent resistor")
+    return found
+
+
+def contacts(name, entry):
+    """The bent unit's two Metal1 contact pads, left one first."""
+    layout, cell = write(name, "rppd", {"w": f"{entry['w']}u", "l": f"{entry['l']}u", "b": int(entry["b"])})
+    pads = sorted(shapes(layout, cell, 8), key=lambda box: (box.center().x, box.center().y))
+    if len(pads) != 2:
+        raise SystemExit(f"pcells.py: {name} has {len(pads)} Metal1 pads, two expected")
+    return [f"set terminal({name},{end}) {{{pad.center().x:g} {pad.center().y:g}}}"
+            for end, pad in zip(("R1", "R2"), pads)]
+
+
+if globals().get("cell") == "bias_path":
+    places = []
+    for instance, entry in read_bent(sizes).items():  # noqa: F821
+        places += contacts(f"rppd_{instance}", entry)
+    with open(os.path.join(out, "pcells.tcl"), "w") as handle:  # noqa: F821
+        handle.write("\n".join(places) + "\n")
+    raise SystemExit(0)
 
 npn_stage, npn_unit, rb = read_sizes(sizes)  # noqa: F821
 places = []

@@ -1,11 +1,12 @@
-# lna_core's device sizes, from circuits/ to the Tcl that the layout scripts read
-# Run as: python3 layout/sizes.py circuits build/layout/sizes.tcl
+# Device sizes of a drawn cell, from circuits/ to the Tcl that its layout script reads
+# Run as: python3 layout/sizes.py circuits build/layout/sizes.tcl [lna_core|bias_path]
 import re
 import sys
 from pathlib import Path
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 FILES = ("lna_core.sp", "lna_stage.sp", "replica.sp", "mirror.sp")
+BIAS_FILES = ("bias_path.sp", "bias_dac.sp", "comparator.sp", "level_shifter.sp")
 STAGE_KEYS = ("sb", "rbw", "rbl", "sc", "rcw", "rcl")
 
 
@@ -48,9 +49,9 @@ def read_subcircuits(text):
     return circuits
 
 
-def read(folder):
+def read(folder, files=FILES):
     circuits = {}
-    for name in FILES:
+    for name in files:
         path = Path(folder) / name
         if not path.is_file():
             raise FileNotFoundError(f"{path} is missing")
@@ -144,6 +145,66 @@ def sizes(circuits):
     return found
 
 
+# bias_path: the subcircuits drawn, with the prefix that their instances take in the Tcl
+BIAS_BLOCKS = (("bias_dac", "dac"), ("comparator", "cmp"), ("level_shifter", "ls"))
+COPY_GROUP = ("xmn1", "xmn2", "xmn3", "xmn4")
+COPY_FINGERS = 4
+DAC_BITS = 6
+
+
+
+def unit_of(circuits, subckt, instance, unit, units):
+    """Checks that a bit device is exactly units copies of the unit finger."""
+    found = mos(circuits, subckt, instance)
+    if found["nf"] != units or found["w"] != unit["w"] or found["l"] != unit["l"]:
+        raise ValueError(f"{subckt}: {instance} is not {units} units of {unit['w']}/{unit['l']} um")
+
+
+def bias_sizes(circuits):
+    found = {}
+    for subckt, prefix in BIAS_BLOCKS:
+        if subckt not in circuits:
+            raise KeyError(f"no subcircuit {subckt}")
+        for name, params in circuits[subckt].items():
+            if "ng" in params:
+                found[f"mos({prefix}.{name})"] = mos(circuits, subckt, name)
+            elif "b" in params:
+                entry = resistor(circuits, subckt, name)
+                entry["b"] = int(number(params["b"]))
+                found[f"res({prefix}.{name})"] = entry
+            elif "w" in params:
+                found[f"cap({prefix}.{name})"] = side(circuits, subckt, name)
+
+    # copy group: every device split into COPY_FINGERS fingers, two drain pairs
+    group = {(micro(param(circuits, "bias_dac", name, "w")), micro(param(circuits, "bias_dac", name, "l")))
+             for name in COPY_GROUP}
+    if len(group) != 1:
+        raise ValueError(f"bias_dac: {', '.join(COPY_GROUP)} differ in size, and the layout draws them alike")
+    width, length = group.pop()
+    found["copy_unit"] = {"w": round(width / COPY_FINGERS, 6), "l": length, "nf": COPY_FINGERS}
+
+    # DAC: bit k is 2^k units of XMPB0 and XMPCB0
+    unit = mos(circuits, "bias_dac", "xmpb0")
+    cascode = mos(circuits, "bias_dac", "xmpcb0")
+    if unit["nf"] != 1 or cascode["nf"] != 1:
+        raise ValueError("bias_dac: bit 0 must be one unit finger")
+    for bit in range(1, DAC_BITS):
+        unit_of(circuits, "bias_dac", f"xmpb{bit}", unit, 2 ** bit)
+        unit_of(circuits, "bias_dac", f"xmpcb{bit}", cascode, 2 ** bit)
+    found["dac_unit"] = {"w": unit["w"], "l": unit["l"]}
+    found["dac_cascode"] = {"w": cascode["w"], "l": cascode["l"]}
+
+    # comparator pair, drawn interdigitated from one finger size
+    pair = {tuple(mos(circuits, "comparator", name).values()) for name in ("xm1", "xm2")}
+    if len(pair) != 1:
+        raise ValueError("comparator: xm1 and xm2 differ in size, and the layout interleaves them")
+    pair = mos(circuits, "comparator", "xm1")
+    if pair["nf"] % 2:
+        raise ValueError("comparator: the pair is drawn in drain pairs, so ng must be even")
+    found["pair"] = pair
+    return found
+
+
 def tcl(value):
     if isinstance(value, dict):
         return "{" + " ".join(f"{key} {tcl(item)}" for key, item in value.items()) + "}"
@@ -152,12 +213,16 @@ def tcl(value):
     return f"{value:g}" if isinstance(value, float) else str(value)
 
 
+CELLS = {"lna_core": (FILES, sizes), "bias_path": (BIAS_FILES, bias_sizes)}
+
+
 def write(found, path):
     lines = [f"set {name} {tcl(value)}" for name, value in found.items()]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: python3 layout/sizes.py CIRCUITS_FOLDER OUTPUT.tcl")
-    write(sizes(read(sys.argv[1])), sys.argv[2])
+    if len(sys.argv) not in (3, 4) or sys.argv[3:] and sys.argv[3] not in CELLS:
+        raise SystemExit(f"usage: python3 layout/sizes.py CIRCUITS_FOLDER OUTPUT.tcl [{'|'.join(CELLS)}]")
+    files, find = CELLS[sys.argv[3] if len(sys.argv) == 4 else "lna_core"]
+    write(find(read(sys.argv[1], files)), sys.argv[2])

@@ -1,5 +1,5 @@
-# Generates doc/lna_core.png from build/layout/lna_core.gds.
-# Run as: klayout -zz -r layout/snapshot.py -rd gds=build/layout/lna_core.gds -rd png=doc/lna_core.png
+# Draws a built layout as a PNG for doc/, such as doc/lna_core.png from build/layout/lna_core.gds.
+# Run as: klayout -zz -r layout/snapshot.py -rd gds=build/layout/lna_core.gds -rd png=doc/lna_core.png [-rd size=WIDTH]
 import pya
 
 view = pya.LayoutView()
