@@ -12,7 +12,15 @@ source pcells.tcl
 # drawing helpers, all in um
 proc on_grid {v} { return [expr {round($v * 200.0) / 200.0}] }
 
+# While a row is recorded, shapes and cells are kept in its list and drawn once the
+# row's height is known.
+set recording 0
 proc rect {layer x1 y1 x2 y2} {
+    global recording row
+    if {$recording} {
+        lappend row(ops) [list rect $layer $x1 $y1 $x2 $y2]
+        return
+    }
     box values [on_grid [expr {min($x1, $x2)}]] [on_grid [expr {min($y1, $y2)}]] \
         [on_grid [expr {max($x1, $x2)}]] [on_grid [expr {max($y1, $y2)}]]
     paint $layer
@@ -93,13 +101,17 @@ proc mos_cell {type size {gates 1}} {
 }
 
 proc put {name cell x y} {
-    global origin cellof
+    global origin cellof recording row
     set x [on_grid $x]
     set y [on_grid $y]
-    getcell $cell child 0 0 parent $x $y
-    identify $name
     set origin($name) [list $x $y]
     set cellof($name) $cell
+    if {$recording} {
+        lappend row(ops) [list put $name $cell $x $y]
+        return
+    }
+    getcell $cell child 0 0 parent $x $y
+    identify $name
 }
 
 proc at {name label} {
@@ -139,24 +151,26 @@ proc strips {name nf} {
 # --- rows and channels
 # Devices stand in rows over a Metal1 rail, the row's body net, which the guard rings
 # touch. Every other terminal rises on Metal3 to its net's Metal4 track in the channel
-# above the row. Nets that leave a channel, and the ports, run on Metal5 trunks at the
-# right; the supplies have wide Metal5 trunks at the left.
+# above the row. A net in more than one row, and every port, has a Metal5 trunk that
+# crosses the rows near its taps; the supplies have wide Metal5 trunks at the left.
+# Rows are drawn in their own coordinates, rail at 0.5 um, and stacked at the end.
 set column 1.2
-set track_pitch 1.0
+set track_pitch 1.1
 array set supply_x {gnd -12 vdd33 -9 vcc -6}
 set ports {iref x vref isrc vb vrep bias_ok cmp cmp_clk code0 code1 code2 code3 code4 code5}
-set rows_end 0
-set y_next 0
-set tracks {}
+set rows {}
 
 proc begin_row {rail} {
-    global row y_next
+    global row recording
+    array unset row
     set row(rail) $rail
-    set row(y_rail) [expr {$y_next + 0.5}]
-    set row(y_base) [expr {$row(y_rail) + 1.5}]
+    set row(y_rail) 0.5
+    set row(y_base) 2.0
     set row(cursor) 0
     set row(top) $row(y_base)
     set row(taps) {}
+    set row(ops) {}
+    set recording 1
 }
 
 proc up {net x y} {
@@ -177,27 +191,10 @@ proc connect {net x y} {
 }
 
 proc end_row {} {
-    global row tracks track_pitch y_next rows_end supply_x
-    set y0 [expr {$row(top) + 1.5}]
-    set order {}
-    foreach tap $row(taps) {
-        lassign $tap net x y
-        if {[lsearch -exact $order $net] < 0} { lappend order $net }
-        set y_track [expr {$y0 + [lsearch -exact $order $net] * $track_pitch}]
-        wire 3 $x $y $x $y_track
-        stack $x $y_track 3 4
-        if {![info exists low($net)]} { set low($net) $x; set high($net) $x }
-        set low($net) [expr {min($low($net), $x)}]
-        set high($net) [expr {max($high($net), $x)}]
-    }
-    foreach net $order {
-        lappend tracks [list $net [expr {$y0 + [lsearch -exact $order $net] * $track_pitch}] $low($net) $high($net)]
-    }
-    set rows_end [expr {max($rows_end, $row(cursor))}]
-    set x_rail $supply_x($row(rail))
-    rect metal1 [expr {$x_rail - 1}] [expr {$row(y_rail) - 0.5}] $row(cursor) [expr {$row(y_rail) + 0.5}]
-    stack $x_rail $row(y_rail) 1 5
-    set y_next [expr {$y0 + [llength $order] * $track_pitch + 1.0}]
+    global row rows recording
+    set recording 0
+    lappend rows [array get row]
+    puts "row [llength $rows]: $row(rail), [format %.1f $row(cursor)] um wide"
 }
 
 # body: the guard ring's bottom edge down to the rail on Metal1
@@ -328,7 +325,7 @@ proc dummy {name type size x} {
 
 # a resistor standing in the row, its ends led out on Metal2 to a column either side
 proc resistor {name cell r1 r2} {
-    global row column bbox x_zero_end
+    global row column bbox x_zero_end rows
     set x_left [expr {$row(cursor) + $column}]
     put $name $cell [expr {$x_left + 0.75 - [lindex $bbox($cell) 0]}] [expr {$row(y_base) - [lindex $bbox($cell) 1]}]
     set row(top) [expr {max($row(top), [outer_top $name] + 1.5)}]
@@ -344,9 +341,9 @@ proc resistor {name cell r1 r2} {
         wire 2 [x $p] [y $p] $x_out [y $p]
         if {$net eq "x_zero"} {
             stack $x_out [y $p] 2 6
-            set x_zero_end [list $x_out [y $p]]
+            set x_zero_end [list $x_out [y $p] [llength $rows]]
         } else {
-            up $net $x_out [y $p]
+            connect $net $x_out [y $p]
         }
     }
 }
@@ -366,129 +363,17 @@ foreach name [array names res] {
 }
 load bias_path
 
-# --- resistors; the ends of XRzero's plate side rise to TopMetal1 for the zero caps
-begin_row gnd
+# --- vcc row: the resistors, then the BIAS_OK pull-ups and the lv PMOS
+# The ends of XRzero's plate side rise to TopMetal1 for the zero caps left of the row.
+begin_row vcc
 set cell_rzero [generate rppd w [dict get $res(dac.xrzero) w] l [dict get $res(dac.xrzero) l] bar 0 guard 0]
 resistor XRN rppd_dac_xrn iref n_gate
 resistor XRP rppd_dac_xrp p_gate p_casc
 resistor XRH rppd_dac_xrh vdd33 limit
 resistor XRD rppd_dac_xrd vcc iref_low
 resistor XRzero $cell_rzero x x_zero
-end_row
 
-# --- hv NMOS: the copy group, its cascodes, the BIAS_OK detectors and the pull-downs
-# XMN1 to XMN4 (A to D) are drawn as drain pairs of copy_unit in the order
-# A B C D D C B A, so all four share one centroid and XMN1 sits beside XMN2 twice,
-# with a dummy finger at each end.
-begin_row gnd
-set copy_nets {A n_ref_mid B n_copy_mid C n_sink_mid D n_pref_mid}
-set nets {gnd gnd}
-set gates {0}
-foreach unit {A B C D D C B A} {
-    lappend nets [dict get $copy_nets $unit] gnd
-    lappend gates 1 1
-}
-lappend gates 0
-lappend nets gnd
-set copy_size [dict replace $copy_unit nf [expr {[llength $gates]}]]
-set xs [fingers XMcopy sg13_hv_nmos $copy_size $nets $gates]
-gate_up XMcopy n_gate [lindex $xs [expr {[llength $gates] / 2}]]
-mos XMNC1 sg13_hv_nmos $mos(dac.xmnc1) n_gate iref n_ref_mid
-mos XMNC2 sg13_hv_nmos $mos(dac.xmnc2) vref iref n_copy_mid
-mos XMNC3 sg13_hv_nmos $mos(dac.xmnc3) vb iref n_sink_mid
-mos XMNC4 sg13_hv_nmos $mos(dac.xmnc4) p_casc iref n_pref_mid
-mos XMN8 sg13_hv_nmos $mos(dac.xmn8) iref_low n_gate gnd
-mos XMN6 sg13_hv_nmos $mos(dac.xmn6) limit n_gate gnd
-mos XMN6H sg13_hv_nmos $mos(dac.xmn6h) hyst_mid n_gate gnd
-mos XMNH sg13_hv_nmos $mos(dac.xmnh) limit headroom_bad hyst_mid
-mos XMN5 sg13_hv_nmos $mos(dac.xmn5) sense_tail n_gate gnd
-mos XMA sg13_hv_nmos $mos(dac.xma) sense_load x sense_tail
-mos XMB sg13_hv_nmos $mos(dac.xmb) sense_out limit sense_tail
-mos XMN7 sg13_hv_nmos $mos(dac.xmn7) headroom_ok n_gate gnd
-mos XI1N sg13_hv_nmos $mos(dac.xi1n) headroom_bad headroom_ok gnd
-mos XI2N sg13_hv_nmos $mos(dac.xi2n) iref_low_b iref_low gnd
-mos XI3N sg13_hv_nmos $mos(dac.xi3n) iref_bad iref_low_b gnd
-mos XNORNA sg13_hv_nmos $mos(dac.xnorna) ok headroom_bad gnd
-mos XNORNB sg13_hv_nmos $mos(dac.xnornb) ok iref_bad gnd
-mos XI4N sg13_hv_nmos $mos(dac.xi4n) ok_b ok gnd
-mos XI5N sg13_hv_nmos $mos(dac.xi5n) bias_ok ok_b gnd
-for {set k 0} {$k < 6} {incr k} {
-    mos XPDN$k sg13_hv_nmos $mos(ls.xpdn) dn$k code$k gnd
-    mos XPDP$k sg13_hv_nmos $mos(ls.xpdp) d$k inb$k gnd
-}
-end_row
-
-# --- the DAC's bit units
-# Bit k has 2^k units of dac_unit. Units of one bit come in pairs that share a drain
-# strip, and every pair sits across a vdd33 source strip from its neighbours, so the
-# bits can be spread along the row. Bit 0, a single unit, ends the left half, whose
-# last strip is its drain; the right half starts with bit 1. Each half is mirrored
-# about the middle (bit 5 in every other pair, bit 4 in every fourth), and dummies
-# close the outer ends and the right half's inner end.
-begin_row vdd33
-proc dac_half {name pairs before after} {
-    global dac_unit
-    set nets [concat $before]
-    set gates {}
-    if {[llength $before] == 2} { lappend gates 0 }
-    foreach bit $pairs {
-        lappend nets p_bit${bit}_mid vdd33
-        lappend gates 1 1
-    }
-    foreach net $after {
-        lappend nets $net
-        lappend gates [expr {$net eq "vdd33" ? 0 : 1}]
-    }
-    set size [dict create w [dict get $dac_unit w] l [dict get $dac_unit l] nf [llength $gates]]
-    set xs [fingers $name sg13_hv_pmos $size $nets $gates]
-    gate_up $name p_gate [lindex $xs [expr {2 * ([llength $gates] / 4) + 1}]]
-}
-set dac_order {5 4 5 3 5 4 5 2 5 4 5 3 5 4 5}
-dac_half XMdacl $dac_order {vdd33 vdd33} {p_bit0_mid}
-dac_half XMdacr [concat 1 $dac_order] {vdd33 vdd33} {vdd33}
-for {set k 5} {$k >= 0} {incr k -1} {
-    set size [dict create w [dict get $dac_cascode w] l [dict get $dac_cascode l] nf [expr {1 << $k}]]
-    mos XMPCB$k sg13_hv_pmos $size bit$k p_casc p_bit${k}_mid
-}
-mos XMP1 sg13_hv_pmos $mos(dac.xmp1) p_ref_mid p_gate vdd33
-mos XMPC1 sg13_hv_pmos $mos(dac.xmpc1) p_gate p_casc p_ref_mid
-mos XMP2 sg13_hv_pmos $mos(dac.xmp2) p_src_mid p_gate vdd33
-mos XMPC2 sg13_hv_pmos $mos(dac.xmpc2) isrc p_casc p_src_mid
-end_row
-
-# --- the DAC's fixed part in four devices, which LVS merges
-set parts 4
-if {[dict get $mos(dac.xmpf) nf] % $parts || [dict get $mos(dac.xmpcf) nf] % $parts} {
-    error "bias_path.tcl: the fixed part's finger count does not split in $parts"
-}
-set fixed_size [dict replace $mos(dac.xmpf) nf [expr {[dict get $mos(dac.xmpf) nf] / $parts}]]
-set fixed_cascode [dict replace $mos(dac.xmpcf) nf [expr {[dict get $mos(dac.xmpcf) nf] / $parts}]]
-begin_row vdd33
-for {set k 0} {$k < $parts} {incr k} {
-    mos XMPF$k sg13_hv_pmos $fixed_size p_fixed_mid p_gate vdd33
-}
-end_row
-begin_row vdd33
-for {set k 0} {$k < $parts} {incr k} {
-    mos XMPCF$k sg13_hv_pmos $fixed_cascode x p_casc p_fixed_mid
-}
-
-# --- switches, dumps, the headroom sense loads and the level shifter latches
-for {set k 0} {$k < 6} {incr k} {
-    mos XMPS$k sg13_hv_pmos $mos(dac.xmps$k) x dn$k bit$k
-    mos XMPD$k sg13_hv_pmos $mos(dac.xmpd$k) gnd d$k bit$k
-}
-mos XMLA sg13_hv_pmos $mos(dac.xmla) sense_load sense_load vdd33
-mos XMLB sg13_hv_pmos $mos(dac.xmlb) sense_out sense_load vdd33
-mos XMG sg13_hv_pmos $mos(dac.xmg) headroom_ok sense_out vdd33
-for {set k 0} {$k < 6} {incr k} {
-    mos XLATB$k sg13_hv_pmos $mos(ls.xlatb) dn$k d$k vdd33
-    mos XLAT$k sg13_hv_pmos $mos(ls.xlat) d$k dn$k vdd33
-}
-end_row
-
-# --- BIAS_OK logic pull-ups on vcc
-begin_row vcc
+# BIAS_OK logic pull-ups
 mos XI1P sg13_hv_pmos $mos(dac.xi1p) headroom_bad headroom_ok vcc
 mos XI2P sg13_hv_pmos $mos(dac.xi2p) iref_low_b iref_low vcc
 mos XI3P sg13_hv_pmos $mos(dac.xi3p) iref_bad iref_low_b vcc
@@ -496,9 +381,27 @@ mos XNORPA sg13_hv_pmos $mos(dac.xnorpa) nor_mid headroom_bad vcc
 mos XNORPB sg13_hv_pmos $mos(dac.xnorpb) ok iref_bad nor_mid
 mos XI4P sg13_hv_pmos $mos(dac.xi4p) ok_b ok vcc
 mos XI5P sg13_hv_pmos $mos(dac.xi5p) bias_ok ok_b vcc
+
+# comparator latch, resets and gates, and the shifters' input inverters
+mos XM5 sg13_lv_pmos $mos(cmp.xm5) lat_p lat_n vcc
+mos XM6 sg13_lv_pmos $mos(cmp.xm6) lat_n lat_p vcc
+mos XM7 sg13_lv_pmos $mos(cmp.xm7) lat_p cmp_clk vcc
+mos XM8 sg13_lv_pmos $mos(cmp.xm8) lat_n cmp_clk vcc
+mos XM9 sg13_lv_pmos $mos(cmp.xm9) int_p cmp_clk vcc
+mos XM10 sg13_lv_pmos $mos(cmp.xm10) int_n cmp_clk vcc
+mos XISP sg13_lv_pmos $mos(cmp.xisp) set lat_p vcc
+mos XIRP sg13_lv_pmos $mos(cmp.xirp) reset lat_n vcc
+mos XPQA sg13_lv_pmos $mos(cmp.xpqa) q_mid reset vcc
+mos XPQB sg13_lv_pmos $mos(cmp.xpqb) cmp cmp_b q_mid
+mos XPBA sg13_lv_pmos $mos(cmp.xpba) qb_mid set vcc
+mos XPBB sg13_lv_pmos $mos(cmp.xpbb) cmp_b cmp qb_mid
+for {set k 0} {$k < 6} {incr k} {
+    mos XINVP$k sg13_lv_pmos $mos(ls.xinvp) inb$k code$k vcc
+}
 end_row
 
-# --- lv NMOS: the comparator's pair, latch and gates, and the shifters' input inverters
+# --- gnd row: the comparator's pair, latch and gates, the shifters' input inverters,
+# then the hv BIAS_OK logic and pull-downs
 # XM1 (A) and XM2 (B) are drain pairs in the order A B B A repeated, on common tail
 # strips. A dummy finger beside a tail strip would keep a terminal on the tail, so the
 # dummies are two-finger devices of their own at both ends, shorted to gnd.
@@ -574,58 +477,239 @@ mos XNBB sg13_lv_nmos $mos(cmp.xnbb) cmp_b cmp gnd
 for {set k 0} {$k < 6} {incr k} {
     mos XINVN$k sg13_lv_nmos $mos(ls.xinvn) inb$k code$k gnd
 }
-end_row
 
-# --- lv PMOS on vcc
-begin_row vcc
-mos XM5 sg13_lv_pmos $mos(cmp.xm5) lat_p lat_n vcc
-mos XM6 sg13_lv_pmos $mos(cmp.xm6) lat_n lat_p vcc
-mos XM7 sg13_lv_pmos $mos(cmp.xm7) lat_p cmp_clk vcc
-mos XM8 sg13_lv_pmos $mos(cmp.xm8) lat_n cmp_clk vcc
-mos XM9 sg13_lv_pmos $mos(cmp.xm9) int_p cmp_clk vcc
-mos XM10 sg13_lv_pmos $mos(cmp.xm10) int_n cmp_clk vcc
-mos XISP sg13_lv_pmos $mos(cmp.xisp) set lat_p vcc
-mos XIRP sg13_lv_pmos $mos(cmp.xirp) reset lat_n vcc
-mos XPQA sg13_lv_pmos $mos(cmp.xpqa) q_mid reset vcc
-mos XPQB sg13_lv_pmos $mos(cmp.xpqb) cmp cmp_b q_mid
-mos XPBA sg13_lv_pmos $mos(cmp.xpba) qb_mid set vcc
-mos XPBB sg13_lv_pmos $mos(cmp.xpbb) cmp_b cmp qb_mid
+# BIAS_OK logic and the shifters' pull-downs, hv
+mos XI1N sg13_hv_nmos $mos(dac.xi1n) headroom_bad headroom_ok gnd
+mos XI2N sg13_hv_nmos $mos(dac.xi2n) iref_low_b iref_low gnd
+mos XI3N sg13_hv_nmos $mos(dac.xi3n) iref_bad iref_low_b gnd
+mos XNORNA sg13_hv_nmos $mos(dac.xnorna) ok headroom_bad gnd
+mos XNORNB sg13_hv_nmos $mos(dac.xnornb) ok iref_bad gnd
+mos XI4N sg13_hv_nmos $mos(dac.xi4n) ok_b ok gnd
+mos XI5N sg13_hv_nmos $mos(dac.xi5n) bias_ok ok_b gnd
 for {set k 0} {$k < 6} {incr k} {
-    mos XINVP$k sg13_lv_pmos $mos(ls.xinvp) inb$k code$k vcc
+    mos XPDN$k sg13_hv_nmos $mos(ls.xpdn) dn$k code$k gnd
+    mos XPDP$k sg13_hv_nmos $mos(ls.xpdp) d$k inb$k gnd
 }
 end_row
-set y_top $y_next
 
-# --- tracks and trunks
-# A net on more than one track, or a port, gets its own Metal5 trunk right of the rows.
-foreach track $tracks {
-    lassign $track net
-    if {[info exists supply_x($net)]} { continue }
-    incr uses($net)
+# --- hv NMOS: the copy group, its cascodes and the BIAS_OK detectors
+# XMN1 to XMN4 (A to D) are drawn as drain pairs of copy_unit in the order
+# A B C D D C B A, so all four share one centroid and XMN1 sits beside XMN2 twice,
+# with a dummy finger at each end.
+begin_row gnd
+set copy_nets {A n_ref_mid B n_copy_mid C n_sink_mid D n_pref_mid}
+set nets {gnd gnd}
+set gates {0}
+foreach unit {A B C D D C B A} {
+    lappend nets [dict get $copy_nets $unit] gnd
+    lappend gates 1 1
 }
-set x_trunk [expr {$rows_end + 3}]
-foreach track $tracks {
-    lassign $track net
-    if {[info exists trunk($net)] || [info exists supply_x($net)]} { continue }
-    if {$uses($net) > 1 || [lsearch -exact $ports $net] >= 0} {
-        set trunk($net) $x_trunk
-        set x_trunk [expr {$x_trunk + $column}]
+lappend gates 0
+lappend nets gnd
+set copy_size [dict replace $copy_unit nf [expr {[llength $gates]}]]
+set xs [fingers XMcopy sg13_hv_nmos $copy_size $nets $gates]
+gate_up XMcopy n_gate [lindex $xs [expr {[llength $gates] / 2}]]
+mos XMNC1 sg13_hv_nmos $mos(dac.xmnc1) n_gate iref n_ref_mid
+mos XMNC2 sg13_hv_nmos $mos(dac.xmnc2) vref iref n_copy_mid
+mos XMNC3 sg13_hv_nmos $mos(dac.xmnc3) vb iref n_sink_mid
+mos XMNC4 sg13_hv_nmos $mos(dac.xmnc4) p_casc iref n_pref_mid
+mos XMN8 sg13_hv_nmos $mos(dac.xmn8) iref_low n_gate gnd
+mos XMN6 sg13_hv_nmos $mos(dac.xmn6) limit n_gate gnd
+mos XMN6H sg13_hv_nmos $mos(dac.xmn6h) hyst_mid n_gate gnd
+mos XMNH sg13_hv_nmos $mos(dac.xmnh) limit headroom_bad hyst_mid
+mos XMN5 sg13_hv_nmos $mos(dac.xmn5) sense_tail n_gate gnd
+mos XMA sg13_hv_nmos $mos(dac.xma) sense_load x sense_tail
+mos XMB sg13_hv_nmos $mos(dac.xmb) sense_out limit sense_tail
+mos XMN7 sg13_hv_nmos $mos(dac.xmn7) headroom_ok n_gate gnd
+end_row
+
+# --- the DAC's bit units
+# Bit k has 2^k units of dac_unit. Units of one bit come in pairs that share a drain
+# strip, and every pair sits across a vdd33 source strip from its neighbours, so the
+# bits can be spread along the row. Bit 0, a single unit, ends the left half, whose
+# last strip is its drain; the right half starts with bit 1. Each half is mirrored
+# about the middle (bit 5 in every other pair, bit 4 in every fourth), and dummies
+# close the outer ends and the right half's inner end.
+begin_row vdd33
+proc dac_half {name pairs before after} {
+    global dac_unit
+    set nets [concat $before]
+    set gates {}
+    if {[llength $before] == 2} { lappend gates 0 }
+    foreach bit $pairs {
+        lappend nets p_bit${bit}_mid vdd33
+        lappend gates 1 1
     }
-}
-foreach track $tracks {
-    lassign $track net y low high
-    if {[info exists supply_x($net)]} {
-        set low $supply_x($net)
-        stack $low $y 4 5
-    } elseif {[info exists trunk($net)]} {
-        set high $trunk($net)
-        stack $high $y 4 5
-        lappend trunk_y($net) $y
-    } elseif {$low == $high} {
-        error "bias_path.tcl: $net has one tap only"
+    foreach net $after {
+        lappend nets $net
+        lappend gates [expr {$net eq "vdd33" ? 0 : 1}]
     }
-    wire 4 $low $y $high $y 0.4
+    set size [dict create w [dict get $dac_unit w] l [dict get $dac_unit l] nf [llength $gates]]
+    set xs [fingers $name sg13_hv_pmos $size $nets $gates]
+    gate_up $name p_gate [lindex $xs [expr {2 * ([llength $gates] / 4) + 1}]]
 }
+set dac_order {5 4 5 3 5 4 5 2 5 4 5 3 5 4 5}
+dac_half XMdacl $dac_order {vdd33 vdd33} {p_bit0_mid}
+dac_half XMdacr [concat 1 $dac_order] {vdd33 vdd33} {vdd33}
+for {set k 5} {$k >= 0} {incr k -1} {
+    set size [dict create w [dict get $dac_cascode w] l [dict get $dac_cascode l] nf [expr {1 << $k}]]
+    mos XMPCB$k sg13_hv_pmos $size bit$k p_casc p_bit${k}_mid
+}
+mos XMP1 sg13_hv_pmos $mos(dac.xmp1) p_ref_mid p_gate vdd33
+mos XMPC1 sg13_hv_pmos $mos(dac.xmpc1) p_gate p_casc p_ref_mid
+mos XMP2 sg13_hv_pmos $mos(dac.xmp2) p_src_mid p_gate vdd33
+mos XMPC2 sg13_hv_pmos $mos(dac.xmpc2) isrc p_casc p_src_mid
+
+# level shifter latches
+for {set k 0} {$k < 6} {incr k} {
+    mos XLATB$k sg13_hv_pmos $mos(ls.xlatb) dn$k d$k vdd33
+    mos XLAT$k sg13_hv_pmos $mos(ls.xlat) d$k dn$k vdd33
+}
+end_row
+
+# --- the DAC's fixed part in four devices, which LVS merges
+set parts 4
+if {[dict get $mos(dac.xmpf) nf] % $parts || [dict get $mos(dac.xmpcf) nf] % $parts} {
+    error "bias_path.tcl: the fixed part's finger count does not split in $parts"
+}
+set fixed_size [dict replace $mos(dac.xmpf) nf [expr {[dict get $mos(dac.xmpf) nf] / $parts}]]
+set fixed_cascode [dict replace $mos(dac.xmpcf) nf [expr {[dict get $mos(dac.xmpcf) nf] / $parts}]]
+begin_row vdd33
+for {set k 0} {$k < $parts} {incr k} {
+    mos XMPF$k sg13_hv_pmos $fixed_size p_fixed_mid p_gate vdd33
+}
+end_row
+
+# --- the fixed part's cascodes
+begin_row vdd33
+for {set k 0} {$k < $parts} {incr k} {
+    mos XMPCF$k sg13_hv_pmos $fixed_cascode x p_casc p_fixed_mid
+}
+
+# switches, dumps and the headroom sense loads
+for {set k 0} {$k < 6} {incr k} {
+    mos XMPS$k sg13_hv_pmos $mos(dac.xmps$k) x dn$k bit$k
+    mos XMPD$k sg13_hv_pmos $mos(dac.xmpd$k) gnd d$k bit$k
+}
+mos XMLA sg13_hv_pmos $mos(dac.xmla) sense_load sense_load vdd33
+mos XMLB sg13_hv_pmos $mos(dac.xmlb) sense_out sense_load vdd33
+mos XMG sg13_hv_pmos $mos(dac.xmg) headroom_ok sense_out vdd33
+end_row
+# --- trunks
+set rows_seen {}
+# Each trunk takes the free slot on the column pitch nearest the middle of its taps.
+# The slots over XRzero's TopMetal1 stack stay free of them.
+foreach data $rows {
+    array set one $data
+    foreach tap $one(taps) {
+        lassign $tap net x
+        if {[info exists supply_x($net)]} { continue }
+        lappend tap_x($net) $x
+        set in_row($net,[llength $rows_seen]) 1
+    }
+    lappend rows_seen 1
+}
+foreach net [lsort [array names tap_x]] {
+    set count [llength [array names in_row $net,*]]
+    if {$count < 2 && [lsearch -exact $ports $net] < 0} { continue }
+    set xs [lsort -real $tap_x($net)]
+    set want [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $column)}]
+    for {set step 0} {1} {incr step} {
+        set slot [expr {$want + ($step % 2 ? -($step + 1) / 2 : $step / 2)}]
+        set x_slot [expr {$slot * $column + 0.6}]
+        if {$slot >= 0 && ![info exists taken($slot)] && abs($x_slot - [x $x_zero_end]) > 2.5} { break }
+    }
+    set taken($slot) $net
+    set trunk($net) $x_slot
+}
+
+# --- tracks: each row's nets packed on as few tracks as their spans allow
+set y_row 0
+set row_index 0
+foreach data $rows {
+    array unset row
+    array set row $data
+    array unset low
+    array unset high
+    foreach tap $row(taps) {
+        lassign $tap net x
+        if {![info exists low($net)]} { set low($net) $x; set high($net) $x }
+        set low($net) [expr {min($low($net), $x)}]
+        set high($net) [expr {max($high($net), $x)}]
+    }
+    set spans {}
+    foreach net [array names low] {
+        if {[info exists supply_x($net)]} {
+            set low($net) $supply_x($net)
+        } elseif {[info exists trunk($net)]} {
+            set low($net) [expr {min($low($net), $trunk($net))}]
+            set high($net) [expr {max($high($net), $trunk($net))}]
+        } elseif {$low($net) == $high($net)} {
+            error "bias_path.tcl: $net has one tap only"
+        }
+        lappend spans [list $net $low($net) $high($net)]
+    }
+    set ends {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net lo hi
+        set k 0
+        while {$k < [llength $ends] && [lindex $ends $k] + 1.3 > $lo} { incr k }
+        if {$k == [llength $ends]} { lappend ends $hi } else { lset ends $k $hi }
+        set track($net) $k
+    }
+
+    # the row's shapes and cells, shifted into place
+    foreach op $row(ops) {
+        switch [lindex $op 0] {
+            rect {
+                lassign $op kind layer x1 y1 x2 y2
+                rect $layer $x1 [expr {$y1 + $y_row}] $x2 [expr {$y2 + $y_row}]
+            }
+            put {
+                lassign $op kind name cell x y
+                put $name $cell $x [expr {$y + $y_row}]
+            }
+        }
+    }
+    set y0 [expr {$y_row + $row(top) + 1.5}]
+    foreach tap $row(taps) {
+        lassign $tap net x y
+        set y_track [expr {$y0 + $track($net) * $track_pitch}]
+        wire 3 $x [expr {$y + $y_row}] $x $y_track
+        stack $x $y_track 3 4
+    }
+    array unset pads
+    foreach tap $row(taps) {
+        lappend pads([lindex $tap 0]) [lindex $tap 1]
+    }
+    foreach net [array names low] {
+        set y_track [expr {$y0 + $track($net) * $track_pitch}]
+        wire 4 $low($net) $y_track $high($net) $y_track 0.4
+        if {[info exists supply_x($net)]} {
+            stack $supply_x($net) $y_track 4 5
+        } elseif {[info exists trunk($net)]} {
+            stack $trunk($net) $y_track 4 5
+            lappend trunk_y($net) $y_track
+            lappend pads($net) $trunk($net)
+        }
+        # pads of one net closer than a column leave a notch between them
+        set xs [lsort -real $pads($net)]
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            if {$b - $a < $column} { rect metal4 $a [expr {$y_track - 0.4}] $b [expr {$y_track + 0.4}] }
+        }
+    }
+    set y_rail [expr {$y_row + $row(y_rail)}]
+    set x_rail $supply_x($row(rail))
+    rect metal1 [expr {$x_rail - 1}] [expr {$y_rail - 0.5}] $row(cursor) [expr {$y_rail + 0.5}]
+    stack $x_rail $y_rail 1 5
+    if {[lindex $x_zero_end 2] == $row_index} {
+        set x_zero_end [list [x $x_zero_end] [expr {[y $x_zero_end] + $y_row}]]
+    }
+    set y_row [expr {$y0 + [llength $ends] * $track_pitch + 1.0}]
+    incr row_index
+}
+set y_top $y_row
+
 foreach net [array names trunk] {
     set ys [lsort -real $trunk_y($net)]
     set y_high [expr {[lindex $ys end] + 1.5}]
