@@ -1,6 +1,6 @@
 import pytest
 
-from layout.sizes import number, read, sizes, tcl, write
+from layout.sizes import BIAS_FILES, bias_sizes, number, read, sizes, tcl, write
 
 STAGE = """\
 .subckt lna_stage b c bs cs vb vcc gnd
@@ -130,3 +130,88 @@ def test_missing_instance_fails(circuits):
     (folder / "lna_core.sp").write_text(text)
     with pytest.raises(KeyError):
         sizes(read(folder))
+
+
+def bias_dac(bit3_fingers=8, xmn2_length="5u"):
+    lines = [".subckt bias_dac iref idac vdd33 vcc gnd"]
+    for k in range(1, 5):
+        length = xmn2_length if k == 2 else "5u"
+        lines.append(f"XMN{k} m{k} n_gate gnd gnd sg13_hv_nmos w=20u l={length} ng=2 ; copy")
+    lines.append("XRN iref n_gate gnd rppd w=0.5u l=18u b=1")
+    for k in range(6):
+        fingers = bit3_fingers if k == 3 else 2 ** k
+        lines.append(f"XMPB{k} m{k} p_gate vdd33 vdd33 sg13_hv_pmos w={5 * fingers}u l=1u ng={fingers}")
+        lines.append(f"XMPCB{k} b{k} p_casc m{k} vdd33 sg13_hv_pmos w={15 * fingers}u l=0.5u ng={fingers}")
+    lines += ["XMPF f p_gate vdd33 vdd33 sg13_hv_pmos w=840u l=1u ng=168",
+              "XRzero idac x_zero gnd rppd w=1u l=3.6u b=0",
+              "XCzero1 x_zero gnd cap_cmim w=60u l=60u", ".ends bias_dac"]
+    return "\n".join(lines) + "\n"
+
+
+COMPARATOR = """\
+.subckt comparator clk inp inn out outb vcc gnd
+XM1 int_p inp tail gnd sg13_lv_nmos w=80u l=0.5u ng=16
+XM2 int_n inn tail gnd sg13_lv_nmos w=80u
++ l=0.5u ng={xm2_fingers}
+.ends comparator
+"""
+
+SHIFTER = """\
+.subckt level_shifter in out outb vcc vdd33 gnd
+xinvn inb in gnd gnd sg13_lv_nmos w=0.74u l=0.13u ng=1
+.ends level_shifter
+"""
+
+
+@pytest.fixture
+def bias_circuits(tmp_path):
+    def make(bit3_fingers=8, xmn2_length="5u", xm2_fingers=16):
+        (tmp_path / "bias_path.sp").write_text(".subckt bias_path a b\n.ends bias_path\n")
+        (tmp_path / "bias_dac.sp").write_text(bias_dac(bit3_fingers, xmn2_length))
+        (tmp_path / "comparator.sp").write_text(COMPARATOR.format(xm2_fingers=xm2_fingers))
+        (tmp_path / "level_shifter.sp").write_text(SHIFTER)
+        return tmp_path
+    return make
+
+
+def test_known_bias_sizes(bias_circuits):
+    found = bias_sizes(read(bias_circuits(), BIAS_FILES))
+    # 20 um of XMN1 in four fingers for two drain pairs
+    assert found["copy_unit"] == {"w": 5, "l": 5, "nf": 4}
+    assert found["dac_unit"] == {"w": 5, "l": 1}
+    assert found["dac_cascode"] == {"w": 15, "l": 0.5}
+    assert found["pair"] == {"w": 5, "l": 0.5, "nf": 16}
+    assert found["mos(dac.xmpf)"] == {"w": 5, "l": 1, "nf": 168}
+    assert found["res(dac.xrn)"] == {"w": 0.5, "l": 18, "b": 1}
+    assert found["cap(dac.xczero1)"] == 60
+    assert found["mos(ls.xinvn)"] == {"w": 0.74, "l": 0.13, "nf": 1}
+    assert tcl(found["res(dac.xrzero)"]) == "{w 1 l 3.6 b 0}"
+
+
+def test_bit_off_its_binary_weight_fails(bias_circuits):
+    with pytest.raises(ValueError):
+        bias_sizes(read(bias_circuits(bit3_fingers=7), BIAS_FILES))
+
+
+def test_unequal_copy_group_fails(bias_circuits):
+    with pytest.raises(ValueError):
+        bias_sizes(read(bias_circuits(xmn2_length="4u"), BIAS_FILES))
+
+
+def test_unequal_comparator_pair_fails(bias_circuits):
+    with pytest.raises(ValueError):
+        bias_sizes(read(bias_circuits(xm2_fingers=8), BIAS_FILES))
+
+
+def test_missing_bias_file_fails(bias_circuits):
+    folder = bias_circuits()
+    (folder / "comparator.sp").unlink()
+    with pytest.raises(FileNotFoundError):
+        read(folder, BIAS_FILES)
+
+
+def test_missing_subcircuit_fails(bias_circuits):
+    folder = bias_circuits()
+    (folder / "level_shifter.sp").write_text("* emptied\n")
+    with pytest.raises(KeyError):
+        bias_sizes(read(folder, BIAS_FILES))
