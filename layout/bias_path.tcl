@@ -139,7 +139,6 @@ proc outer_top {name} {
 
 # source and drain strips of a placed MOS, left to right
 proc strips {name nf} {
-    global terminal cellof
     if {$nf == 1} { return [list [x [at $name D]] [x [at $name S]]] }
     set first [x [at $name D0]]
     set pitch [expr {[x [at $name S1]] - $first}]
@@ -415,7 +414,6 @@ set pair_size [dict replace $pair nf [expr {2 * $pair_fingers}]]
 set dummy_size [dict replace $pair nf 2]
 set x_int_p [expr {$row(cursor) + $column}]
 set x_inn [expr {$x_int_p + $column}]
-set cell_dummy [mos_cell sg13_lv_nmos $dummy_size]
 set cell_pair [mos_cell sg13_lv_nmos $pair_size 0]
 dummy XMDL sg13_lv_nmos $dummy_size [expr {$x_inn + 0.7}]
 set x_pair [expr {[edge XMDL right] + 1.0}]
@@ -523,6 +521,15 @@ mos XMB sg13_hv_nmos $mos(dac.xmb) sense_out limit sense_tail
 mos XMN7 sg13_hv_nmos $mos(dac.xmn7) headroom_ok n_gate gnd
 end_row
 
+# level shifter latches, two in each vdd33 row
+proc latches {first last} {
+    global mos
+    for {set k $first} {$k <= $last} {incr k} {
+        mos XLATB$k sg13_hv_pmos $mos(ls.xlatb) dn$k d$k vdd33
+        mos XLAT$k sg13_hv_pmos $mos(ls.xlat) d$k dn$k vdd33
+    }
+}
+
 # --- the DAC's bit units
 # Bit k has 2^k units of dac_unit. Units of one bit come in pairs that share a drain
 # strip, and every pair sits across a vdd33 source strip from its neighbours, so the
@@ -559,12 +566,7 @@ mos XMP1 sg13_hv_pmos $mos(dac.xmp1) p_ref_mid p_gate vdd33
 mos XMPC1 sg13_hv_pmos $mos(dac.xmpc1) p_gate p_casc p_ref_mid
 mos XMP2 sg13_hv_pmos $mos(dac.xmp2) p_src_mid p_gate vdd33
 mos XMPC2 sg13_hv_pmos $mos(dac.xmpc2) isrc p_casc p_src_mid
-
-# level shifter latches
-for {set k 0} {$k < 6} {incr k} {
-    mos XLATB$k sg13_hv_pmos $mos(ls.xlatb) dn$k d$k vdd33
-    mos XLAT$k sg13_hv_pmos $mos(ls.xlat) d$k dn$k vdd33
-}
+latches 0 1
 end_row
 
 # --- the DAC's fixed part in four devices, which LVS merges
@@ -578,6 +580,7 @@ begin_row vdd33
 for {set k 0} {$k < $parts} {incr k} {
     mos XMPF$k sg13_hv_pmos $fixed_size p_fixed_mid p_gate vdd33
 }
+latches 2 3
 end_row
 
 # --- the fixed part's cascodes
@@ -594,11 +597,12 @@ for {set k 0} {$k < 6} {incr k} {
 mos XMLA sg13_hv_pmos $mos(dac.xmla) sense_load sense_load vdd33
 mos XMLB sg13_hv_pmos $mos(dac.xmlb) sense_out sense_load vdd33
 mos XMG sg13_hv_pmos $mos(dac.xmg) headroom_ok sense_out vdd33
+latches 4 5
 end_row
 # --- trunks
-set rows_seen {}
 # Each trunk takes the free slot on the column pitch nearest the middle of its taps.
 # The slots over XRzero's TopMetal1 stack stay free of them.
+set rows_seen {}
 foreach data $rows {
     array set one $data
     foreach tap $one(taps) {
