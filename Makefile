@@ -165,7 +165,7 @@ doc/lna_core.png: $(CORE_GDS) layout/snapshot.py
 	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@
 
 doc/bias_path.png: $(BIAS_GDS) layout/snapshot.py
-	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@ -rd size=900
+	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@ -rd size=900 -rd height=500
 
 # the model fitted and simulated at typical: S21 against the transistors, the 3 dB
 # bandwidth and the input 1 dB compression point (doc/model.rst)

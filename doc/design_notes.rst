@@ -538,6 +538,48 @@ Fit model and bench on the extracted core
   coupling to other nets, the bias nodes' coupling to their damping nodes) is taken as
   capacitance to ground, which errs on the safe side.
 
+Comparator dummies beside the tail
+  A dummy finger in the input pair's diffusion shares a strip with its neighbour, and
+  every outer strip of the pair is the tail, so the dummy kept a terminal on the tail
+  and could not be shorted to gnd for LVS to drop it. The dummies are two-finger
+  devices of their own, their guard rings 1 um from the pair's, with their strips,
+  gates and ring joined on Metal1. The copy group and the DAC array keep their dummies in
+  the diffusion, because their outer strips are the rail.
+
+Bit 0 of the DAC alone in a shared diffusion
+  Units that share a drain strip must belong to one bit, so a bit of one unit can only
+  sit where its drain strip is the last strip of the diffusion. Bit 0 ends the left
+  half of the array, at the middle of the row, and the right half is a device of its
+  own.
+
+One-finger gate pads under Metal2's least area
+  The generator's bottom gate pad of a one-finger device, and every gate pad of a
+  device drawn with ``conn_gates 0``, is under 0.144 um2 of Metal2 (M2.d, 76 and then
+  32 errors). Those pads are widened to 0.6 um or 0.4 um squares.
+
+Dummy gate tied on Metal1 beside the guard ring
+  Joining a dummy's top gate pad to the outer strip on Metal1, in the copy group, left
+  the widened pad 0.185 um from the guard ring over more than 1 um (M1.e asks 0.22 um,
+  two errors). The dummy's pad now drops on Metal2 to the rail strap between its two
+  rail strips.
+
+Via pads on the channel tracks
+  At a track pitch of 1.0 um, the 0.8 um via pads of two nets on neighbouring tracks
+  came 0.2 um apart (M4.b), and a trunk via within a column of a tap of its own net
+  left a 0.045 um notch. The pitch is now 1.1 um, and the pads of one net closer than
+  a column are joined.
+
+Bent rppd contacts 0.68 um apart
+  The kit's rppd PCell with an odd b puts both contacts at the same end, 0.68 um apart
+  at w = 0.5 um, where the 0.5 um Metal2 pads drawn on the R_B unit would leave
+  0.18 um against M2.b's 0.21 um. The pads are 0.4 um wide and each contact leaves on
+  Metal2 to its own side.
+
+Two Magic runs in one build folder
+  The lna_core recipe deletes every .mag file in build/layout before Magic runs, and
+  both scripts write their generated cells there. bias_path is built in
+  build/layout/bias_path, and only its GDS is written beside lna_core's.
+
 Model
 -----
 

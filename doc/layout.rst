@@ -139,3 +139,126 @@ script assumes square MIMs, at most 75 um a side (MIM.g), and sense caps of up t
 about 30 um a side. The helper and the cascode bias device are placed 12 um apart,
 which leaves room for a helper of six fingers but not eight, whose VB drop would come
 too close to the bias device's source riser on TopMetal1.
+
+Layout of bias_path
+===================
+
+bias_path (bias_dac, the comparator and the six level shifters) is drawn by a second
+Magic script, layout/bias_path.tcl, from the same device generators. layout/sizes.py
+reads bias_path.sp, bias_dac.sp, comparator.sp and level_shifter.sp when it is given
+the cell name (``python3 layout/sizes.py circuits OUT bias_path``), and it stops the
+build when XMN1 to XMN4 differ, when a bit of the DAC is not 2^k units of XMPB0 and
+XMPCB0, or when XM1 and XM2 differ. The four bent rppd (XRN, XRP, XRH and XRD) come
+from the kit's PCell through layout/pcells.py (``-rd cell=bias_path``), and XRzero
+from Magic's generator. The same make targets build and check both cells.
+
+============================  ============================================================
+Command                       Result
+============================  ============================================================
+``make gds``                  build/layout/bias_path.gds, beside lna_core's
+``make layout``               DRC and LVS of both cells
+``make extract``              build/extracted/bias_path.spice, capacitance only
+``make doc/bias_path.png``    the picture below, from the built GDS
+============================  ============================================================
+
+.. image:: bias_path.png
+
+Floorplan
+---------
+
+The devices stand in six rows, each over a 1 um Metal1 rail of its body net that the
+guard rings touch. From the bottom they are a vcc row (the five resistors, the hv
+pull-ups of the BIAS_OK logic, the comparator's PMOS and the shifters' input PMOS), a
+gnd row (the comparator's pair and NMOS, the shifters' input NMOS, then the hv BIAS_OK
+logic and the pull-downs), a gnd row with the copy group, its cascodes and the BIAS_OK
+detectors, and three vdd33 rows: the bit array with the bit cascodes and the
+references, the fixed part as four devices of 42 fingers, and the fixed part's
+cascodes with the switches, the dumps and the sense loads. The level shifter latches
+are shared among the three vdd33 rows.
+
+Every device has its own guard ring, and a PMOS its own NWell. As in lna_core the
+source and drain strips are drawn bare and strapped on Metal2, drains to a column left
+of the device and sources to one right of it. A terminal on the row's rail drops to
+the rail on Metal2. Every other terminal rises on Metal3 to its net's Metal4 track in
+the channel above the row, where tracks are 1.1 um apart and nets whose spans do not
+overlap share a track. A net in more than one row, and every port, has a 0.4 um Metal5
+trunk at the free 1.2 um slot nearest the middle of its taps. The supplies have 2 um
+Metal5 trunks at the left edge (gnd, vdd33 and vcc from the left). The two zero caps
+stand left of them, with their bottom plates joined to the gnd trunk on Metal5 and
+their top plates to XRzero on TopMetal1.
+
+Matching
+--------
+
+XMN1 to XMN4 (A to D) are each drawn as four fingers of 5 um by 5 um, two drain pairs
+on shared gnd source strips, in the order A B C D D C B A. All four share one
+centroid, and XMN1 stands beside XMN2 in both halves. A dummy finger closes each end,
+its gate dropped on Metal2 to the gnd strap. The schematic's two fingers of 10 um
+become four of 5 um, and LVS compares the total width. The cascodes XMNC1 to XMNC4
+stand beside the group.
+
+The bit units of the DAC (5 um by 1 um) are one row of fingers in two devices. Units
+of a bit come in drain pairs on vdd33 source strips. From the outer end inwards the
+left half holds the bits 5 4 5 3 5 4 5 2 5 4 5 3 5 4 5 and then bit 0, whose drain is
+the last strip, and the right half holds bit 1 and then the same sequence outwards.
+Counted from the strips, bits 2 to 5 have their centroids at the middle of the
+array, and bit 0 sits 3.9 um left of it and bit 1 3.2 um right of it.
+Dummy fingers with their gates on vdd33 close the outer ends and the right half's
+inner end. Each bit's cascode is one device beside the array, because the cascode's
+mismatch reaches the bit current only through the main device's output conductance.
+
+XM1 (A) and XM2 (B) are 16 drain pairs of 5 um by 0.5 um fingers on common tail
+strips, in the order A B B A repeated, so their centroids coincide. A's gates are
+joined on a Metal3 bar over the top gate pads and B's on one over the bottom pads. A
+dummy finger in the pair's diffusion would keep a terminal on the tail, so the
+dummies are two-finger devices of their own at both ends, shorted to gnd.
+
+Ports
+-----
+
+Every port is labelled on Metal5 in the top cell.
+
+============================================================  ===============================
+Ports                                                         Where
+============================================================  ===============================
+iref, x, vref, isrc, vb, vrep, bias_ok, cmp, cmp_clk,         top end of the net's trunk
+code0 to code5
+gnd, vdd33, vcc                                               2 um trunks at the left edge
+============================================================  ===============================
+
+Area and results
+----------------
+
+The bounding box is 347.9 um by 208.8 um, 72,658 um2 (signoff figure
+bias_path.area_um2), of which the two zero caps take 7,490 um2. From
+``signoff run signoff/bias_path.toml --only drc,lvs,pex`` on a fresh ``make gds``:
+
+===============================  ===========================  ======
+Check                            Result                       Status
+===============================  ===========================  ======
+DRC                              0 errors                     pass
+LVS                              match                        pass
+pex (bias_path.wiring_fF)        3,260 fF                     pass
+Planted fault, by hand           caught by LVS                pass
+===============================  ===========================  ======
+
+The extracted netlist (``make extract``) gives the comparator inputs the wiring
+capacitance below. vref also carries the copy from XMNC2 in the copy row, so it is
+the longer net. These figures, with the route between the two cells, are the ones
+that XCdum in lna_core is to be resized from.
+
+======  ==========  ===========  ======================  ========
+Net     to gnd      to vcc       to the other nets       total
+======  ==========  ===========  ======================  ========
+vref    17.8 fF     0.01 fF      27.2 fF                 45.0 fF
+vrep    11.4 fF     0.00 fF      7.4 fF                  18.8 fF
+======  ==========  ===========  ======================  ========
+
+The planted fault (tests/faults/copy_pair_on_xmn2.patch) puts the copy group's last
+drain pair on XMN2's drain, and LVS reports XMN1 at 10 um and XMN2 at 30 um of width
+against 20 um each.
+
+A size changed in circuits/ reaches bias_path with the next ``make gds``. In a scratch
+copy, XRN at l = 20 um, XMN1 to XMN4 at 24 um by 4 um, the bit units and the fixed part
+at l = 1.2 um, the comparator pair at l = 0.6 um and the latches at l = 2.5 um all
+passed DRC and LVS with no change to the script.

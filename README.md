@@ -154,9 +154,9 @@ their figures (`doc/fresh_clone.rst`).
 | `make logic` | cal_sar's self-checking testbench around a loop model, and its reset test, in Icarus (`doc/logic.rst`) |
 | `make flow` | cal_sar through the stock OpenROAD flow with sg13g2_stdcell: DRC and setup and hold slack at the slow and fast corners |
 | `make test` | pytest and signoff run, then signoff/pending and each bench's wall time |
-| `make gds` | builds lna_core's GDS from `layout/lna_core.tcl` (`build/layout/lna_core.gds`) when a layout script or a circuit has changed |
-| `make layout` | `make gds`, then DRC and LVS of lna_core through signoff (`doc/layout.rst`) |
-| `make extract` | the extracted lna_core netlist, capacitance only (`build/extracted/lna_core.spice`) |
+| `make gds` | builds lna_core's GDS from `layout/lna_core.tcl` (`build/layout/lna_core.gds`) and bias_path's from `layout/bias_path.tcl` (`build/layout/bias_path.gds`), each when its script, the layout tools or its own circuits have changed |
+| `make layout` | `make gds`, then DRC and LVS of lna_core and bias_path through signoff (`doc/layout.rst`) |
+| `make extract` | the extracted lna_core and bias_path netlists, capacitance only (`build/extracted/`) |
 | `make datasheet` | fresh runs under `build/datasheet`, then the plots of `doc/datasheet.rst` (S-parameters, noise figure, mu, calibration, compression) |
 | `make model` | the model bench at tt: the Verilog-A model fitted to the calibrated circuit and simulated, printing S21 against the transistors, the 3 dB bandwidth and the input 1 dB compression point (`doc/model.rst`) |
 | `make compression` | the transistors' own input 1 dB compression point at 140 GHz and tt, outside CI (`doc/model.rst`) |
@@ -174,5 +174,5 @@ their figures (`doc/fresh_clone.rst`).
 | `signoff/` | the configurations of the whole circuit and of the drawn core, the copies of the locked limits, the pending list, and in `extra/` the runs outside CI |
 | `model/` | the Verilog-A model of the amplifier, built by OpenVAF in the model bench's run folder |
 | `doc/` | the datasheet and its plots, design notes, the design review table, the model, the calibration logic, the power-up runs, the mismatch runs, the crossed corners, the stage device, the RF chain and the layout |
-| `layout/` | the Magic script of lna_core, the kit PCells it reads, the EXTBlock fix and the picture's generator |
+| `layout/` | the Magic scripts of lna_core and bias_path, the size reader, the kit PCells they read, the EXTBlock fix and the pictures' generator |
 | `tests/` | pytest tests, with the inputs we wrote in `tests/cases/`, and the planted faults in `tests/faults/` |
