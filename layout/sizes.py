@@ -152,7 +152,6 @@ COPY_FINGERS = 4
 DAC_BITS = 6
 
 
-
 def unit_of(circuits, subckt, instance, unit, units):
     """Checks that a bit device is exactly units copies of the unit finger."""
     found = mos(circuits, subckt, instance)
