@@ -182,7 +182,10 @@ of the device and sources to one right of it. A terminal on the row's rail drops
 the rail on Metal2. Every other terminal rises on Metal3 to its net's Metal4 track in
 the channel above the row, where tracks are 1.1 um apart and nets whose spans do not
 overlap share a track. A net in more than one row, and every port, has a 0.4 um Metal5
-trunk at the free 1.2 um slot nearest the middle of its taps. The supplies have 2 um
+trunk at the free 1.2 um slot nearest the middle of its taps. The DAC's output x
+carries up to 0.58 mA, so it takes two tracks' room for a 1.2 um track, a 1.2 um
+trunk and four cuts a level where they join, as do the rails at their supply trunks,
+which keeps every wire under 1 mA/um and every cut under 0.4 mA. The supplies have 2 um
 Metal5 trunks at the left edge (gnd, vdd33 and vcc from the left). The two zero caps
 stand left of them, with their bottom plates joined to the gnd trunk on Metal5 and
 their top plates to XRzero on TopMetal1.
@@ -229,7 +232,7 @@ gnd, vdd33, vcc                                               2 um trunks at the
 Area and results
 ----------------
 
-The bounding box is 347.9 um by 208.8 um, 72,658 um2 (signoff figure
+The bounding box is 347.9 um by 209.9 um, 73,041 um2 (signoff figure
 bias_path.area_um2), of which the two zero caps take 7,490 um2. From
 ``signoff run signoff/bias_path.toml --only drc,lvs,pex`` on a fresh ``make gds``:
 
@@ -238,7 +241,7 @@ Check                            Result                       Status
 ===============================  ===========================  ======
 DRC                              0 errors                     pass
 LVS                              match                        pass
-pex (bias_path.wiring_fF)        3,260 fF                     pass
+pex (bias_path.wiring_fF)        3,266 fF                     pass
 Planted fault, by hand           caught by LVS                pass
 ===============================  ===========================  ======
 

@@ -55,6 +55,12 @@ proc stack {x y lo hi} {
     }
 }
 
+# the same with 1 um vias, four cuts a level, where a rail or the DAC's output joins its trunk
+proc stack_wide {x y lo hi} {
+    for {set level $lo} {$level <= $hi} {incr level} { square metal$level $x $y 1.4 }
+    for {set level $lo} {$level < $hi} {incr level} { square via$level $x $y 1.0 }
+}
+
 # one Via1 cut on a source or drain strip, whose own Metal1 is its enclosure
 proc contact {x y} { square via1 $x $y 0.2 }
 
@@ -158,6 +164,10 @@ set track_pitch 1.1
 array set supply_x {gnd -12 vdd33 -9 vcc -6}
 set ports {iref x vref isrc vb vrep bias_ok cmp cmp_clk code0 code1 code2 code3 code4 code5}
 set rows {}
+
+# The DAC's output carries up to 0.58 mA, more than a 0.4 um wire or one cut takes at
+# the kit's 1 mA/um and 0.4 mA a cut, so it runs on two tracks' room and a 1.2 um trunk.
+set wide_nets {x}
 
 proc begin_row {rail} {
     global row recording
@@ -618,12 +628,17 @@ foreach net [lsort [array names tap_x]] {
     if {$count < 2 && [lsearch -exact $ports $net] < 0} { continue }
     set xs [lsort -real $tap_x($net)]
     set want [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $column)}]
+    set room [expr {[lsearch -exact $wide_nets $net] >= 0 ? 1 : 0}]
     for {set step 0} {1} {incr step} {
         set slot [expr {$want + ($step % 2 ? -($step + 1) / 2 : $step / 2)}]
         set x_slot [expr {$slot * $column + 0.6}]
-        if {$slot >= 0 && ![info exists taken($slot)] && abs($x_slot - [x $x_zero_end]) > 2.5} { break }
+        set free [expr {$slot - $room >= 0 && abs($x_slot - [x $x_zero_end]) > 2.5 + $room}]
+        for {set k [expr {$slot - $room}]} {$k <= $slot + $room} {incr k} {
+            if {[info exists taken($k)]} { set free 0 }
+        }
+        if {$free} { break }
     }
-    set taken($slot) $net
+    for {set k [expr {$slot - $room}]} {$k <= $slot + $room} {incr k} { set taken($k) $net }
     set trunk($net) $x_slot
 }
 
@@ -656,10 +671,21 @@ foreach data $rows {
     set ends {}
     foreach span [lsort -real -index 1 $spans] {
         lassign $span net lo hi
+        set room [expr {[lsearch -exact $wide_nets $net] >= 0 ? 2 : 1}]
         set k 0
-        while {$k < [llength $ends] && [lindex $ends $k] + 1.3 > $lo} { incr k }
-        if {$k == [llength $ends]} { lappend ends $hi } else { lset ends $k $hi }
-        set track($net) $k
+        while {1} {
+            set free 1
+            for {set j $k} {$j < $k + $room} {incr j} {
+                if {$j < [llength $ends] && [lindex $ends $j] + 1.3 > $lo} { set free 0 }
+            }
+            if {$free} { break }
+            incr k
+        }
+        for {set j $k} {$j < $k + $room} {incr j} {
+            while {[llength $ends] <= $j} { lappend ends -1e9 }
+            lset ends $j $hi
+        }
+        set track($net) [expr {$k + ($room - 1) / 2.0}]
     }
 
     # the row's shapes and cells, shifted into place
@@ -688,9 +714,14 @@ foreach data $rows {
     }
     foreach net [array names low] {
         set y_track [expr {$y0 + $track($net) * $track_pitch}]
-        wire 4 $low($net) $y_track $high($net) $y_track 0.4
+        set wide [expr {[lsearch -exact $wide_nets $net] >= 0}]
+        wire 4 $low($net) $y_track $high($net) $y_track [expr {$wide ? 1.2 : 0.4}]
         if {[info exists supply_x($net)]} {
             stack $supply_x($net) $y_track 4 5
+        } elseif {$wide} {
+            stack_wide $trunk($net) $y_track 4 5
+            lappend trunk_y($net) $y_track
+            lappend pads($net) $trunk($net)
         } elseif {[info exists trunk($net)]} {
             stack $trunk($net) $y_track 4 5
             lappend trunk_y($net) $y_track
@@ -705,7 +736,7 @@ foreach data $rows {
     set y_rail [expr {$y_row + $row(y_rail)}]
     set x_rail $supply_x($row(rail))
     rect metal1 [expr {$x_rail - 1}] [expr {$y_rail - 0.5}] $row(cursor) [expr {$y_rail + 0.5}]
-    stack $x_rail $y_rail 1 5
+    stack_wide $x_rail $y_rail 1 5
     if {[lindex $x_zero_end 2] == $row_index} {
         set x_zero_end [list [x $x_zero_end] [expr {[y $x_zero_end] + $y_row}]]
     }
@@ -717,9 +748,10 @@ set y_top $y_row
 foreach net [array names trunk] {
     set ys [lsort -real $trunk_y($net)]
     set y_high [expr {[lindex $ys end] + 1.5}]
-    wire 5 $trunk($net) [lindex $ys 0] $trunk($net) $y_high 0.4
+    set half [expr {[lsearch -exact $wide_nets $net] >= 0 ? 0.6 : 0.2}]
+    wire 5 $trunk($net) [lindex $ys 0] $trunk($net) $y_high [expr {2 * $half}]
     if {[lsearch -exact $ports $net] >= 0} {
-        port_label $net 5 [expr {$trunk($net) - 0.2}] [expr {$y_high - 0.8}] [expr {$trunk($net) + 0.2}] $y_high
+        port_label $net 5 [expr {$trunk($net) - $half}] [expr {$y_high - 0.8}] [expr {$trunk($net) + $half}] $y_high
     }
 }
 foreach net {gnd vdd33 vcc} {
