@@ -23,6 +23,7 @@ CORE_CIRCUITS := $(addprefix circuits/,lna_core.sp lna_stage.sp replica.sp mirro
 BIAS := signoff/bias_path.toml
 BIAS_GDS := build/layout/bias_path.gds
 BIAS_CIRCUITS := $(addprefix circuits/,bias_path.sp bias_dac.sp comparator.sp level_shifter.sp)
+BIAS_NETLIST := build/extracted/bias_path.merged.spice
 LAYOUT_TOOLS := layout/sizes.py layout/pcells.py layout/extblock.py
 
 # A recipe that fails half way, such as extblock.py on a fresh GDS, leaves no target
@@ -132,7 +133,9 @@ test: cosim venv gds
 # Magic's rppd. A GDS is a file target, so every simulating target can depend on it
 # without rebuilding it under another run's extraction. bias_path is built in a folder
 # of its own, because both Magic runs write their generated cells as .mag files.
-gds: $(CORE_GDS) $(BIAS_GDS)
+# The bias path is simulated from its extraction with the parallel MOS fingers merged
+# (layout/fingers.py), which both configurations name, so gds makes that too.
+gds: $(CORE_GDS) $(BIAS_GDS) $(BIAS_NETLIST)
 
 $(CORE_GDS): layout/lna_core.tcl $(LAYOUT_TOOLS) $(CORE_CIRCUITS)
 	mkdir -p build/layout
@@ -150,15 +153,18 @@ $(BIAS_GDS): layout/bias_path.tcl $(LAYOUT_TOOLS) $(BIAS_CIRCUITS)
 	test -s $@
 	klayout -zz -r layout/extblock.py -rd gds=$@
 
+$(BIAS_NETLIST): $(BIAS_GDS) layout/fingers.py
+	signoff extract signoff/extra/bias_path_layout.toml bias_path
+	python3 layout/fingers.py build/extracted/bias_path.spice $@
+
 # the GDS, then DRC and LVS through signoff on both cells; the second runs when the
 # first fails, and the verdict decides the exit status
 layout: gds
 	status=0; for config in $(CORE) $(BIAS); do signoff run $$config --only drc,lvs || status=1; done; exit $$status
 
-# extracted lna_core and bias_path (capacitance only) in build/extracted/
+# extracted lna_core (capacitance only) in build/extracted/; the bias path's comes with gds
 extract: gds
 	signoff extract $(CORE) lna_core
-	signoff extract $(BIAS) bias_path
 
 # the layout pictures in doc/, from a built layout
 doc/lna_core.png: $(CORE_GDS) layout/snapshot.py
