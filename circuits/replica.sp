@@ -33,9 +33,11 @@ XRs4 rs3 rs4 gnd rppd w=1u l=9.45u
 XRs5 rs4 rs5 gnd rppd w=1u l=9.45u
 XRs6 rs5 vrep gnd rppd w=4u l=1.08u
 XCrep vrep vcc cap_cmim w=25.8u l=25.8u
-* matches the 20 fF that the bias_dac's copy output hangs on VREF, so the
-* comparator's kickback stays common mode
-XCdum vrep gnd cap_cmim w=3.6u l=3.6u
+* Kickback balance. On the drawn bias path the comparator's own nodes couple about
+* 8.5 fF of wiring into VREF and 2.7 fF into VREP, which outweighs VREF's extra
+* 26 fF to ground, so the dummy on VREP shrank from 19 to 6 fF. The trip bench then
+* reads 0.09, 0.25 and -0.06 % at tt, slow_cold and fast_hot (0.19, 0.25, 0.04 % before).
+XCdum vrep gnd cap_cmim w=2u l=2u
 
 * reference: the bias_dac's 20 uA copy across R_REF gives 250 mV
 * XRr6 (87 ohm, 0.70% of R_REF) raises the threshold by half an LSB (0.25%), by the
