@@ -21,63 +21,68 @@ XMN4 n_pref_mid n_gate gnd gnd sg13_hv_nmos w=20u l=5u ng=2 as=6.8p ad=3.8p ps=4
 XMNC4 p_casc iref n_pref_mid gnd sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; as XMNC1
 
 * pmos reference, low-voltage cascode
-* 20 uA across this rppd leaves the mains about 0.24 V of VSD, just above VDSAT.
-XRP p_gate p_casc vdd33 rppd w=0.5u l=8u b=1 ; about 8.6 kohm
-XMP1 p_ref_mid p_gate vdd33 vdd33 sg13_hv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; eight DAC units, 20 uA
-XMPC1 p_gate p_casc p_ref_mid vdd33 sg13_hv_pmos w=120u l=0.5u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u ; eight cascode units
+* The wide mains and cascodes run near weak inversion. 20 uA across this rppd then
+* leaves the mains about 0.19 V of VSD, 50 mV above VDSAT at fast_hot, and the DAC
+* complies down to 0.32 V at fast_hot and 0.28 V at slow_cold.
+XRP p_gate p_casc vdd33 rppd w=0.5u l=7u b=1 ; about 7.6 kohm
+XMP1 p_ref_mid p_gate vdd33 vdd33 sg13_hv_pmos w=160u l=1u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u ; eight DAC units, 20 uA
+XMPC1 p_gate p_casc p_ref_mid vdd33 sg13_hv_pmos w=480u l=0.5u ng=8 as=109.2p ad=91.2p ps=603.6u pd=483u ; eight cascode units
 
 * isrc for the mirror cascode bias
-XMP2 p_src_mid p_gate vdd33 vdd33 sg13_hv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; 1:1
-XMPC2 isrc p_casc p_src_mid vdd33 sg13_hv_pmos w=120u l=0.5u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u ; as XMPC1
+XMP2 p_src_mid p_gate vdd33 vdd33 sg13_hv_pmos w=160u l=1u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u ; 1:1
+XMPC2 isrc p_casc p_src_mid vdd33 sg13_hv_pmos w=480u l=0.5u ng=8 as=109.2p ad=91.2p ps=603.6u pd=483u ; as XMPC1
 
 * DAC fixed part, 168 units (420 uA)
-* One unit is 2.5 uA, an LSB. Code 32 adds 80 uA for the 500 uA that puts the stages
+* One unit is 2.5 uA, an LSB, from a 20u/1u main and a 60u/0.5u cascode. Code 32
+* adds 80 uA for the 500 uA that puts the stages
 * at 5 mA, and the 64 codes span 420 to 577.5 uA, about plus or minus 16%. The fixed part
 * has no switch and so has more headroom than the bits.
-XMPF p_fixed_mid p_gate vdd33 vdd33 sg13_hv_pmos w=840u l=1u ng=168 as=161.1p ad=159.6p ps=914.4u pd=903.8u ; unit 5u/1u, moderate inversion for headroom
-XMPCF idac p_casc p_fixed_mid vdd33 sg13_hv_pmos w=2520u l=0.5u ng=168 as=483.3p ad=478.8p ps=2614u pd=2584u ; unit 15u/0.5u, VDSAT near 0.1 V
+XMPF p_fixed_mid p_gate vdd33 vdd33 sg13_hv_pmos w=3360u l=1u ng=168 as=644.4p ad=638.4p ps=3464u pd=3424u ; unit 20u/1u, weak inversion for headroom
+XMPCF idac p_casc p_fixed_mid vdd33 sg13_hv_pmos w=10080u l=0.5u ng=168 as=1933p ad=1915p ps=10260u pd=10140u ; unit 60u/0.5u, VDSAT near 0.09 V
 
 * bit 0, 1 unit (2.5 uA)
-XMPB0 p_bit0_mid p_gate vdd33 vdd33 sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; own instance, own mismatch
-XMPCB0 bit0 p_casc p_bit0_mid vdd33 sg13_hv_pmos w=15u l=0.5u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u ; cascode
+XMPB0 p_bit0_mid p_gate vdd33 vdd33 sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; own instance, own mismatch
+XMPCB0 bit0 p_casc p_bit0_mid vdd33 sg13_hv_pmos w=60u l=0.5u ng=1 as=20.4p ad=20.4p ps=120.7u pd=120.7u ; cascode
 XMPS0 idac dn0 bit0 vdd33 sg13_hv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; on with dn low, 8 mV drop
 XMPD0 gnd d0 bit0 vdd33 sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; dump to ground with d low
 
 * bit 1, 2 units (5 uA)
-XMPB1 p_bit1_mid p_gate vdd33 vdd33 sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; own instance, own mismatch
-XMPCB1 bit1 p_casc p_bit1_mid vdd33 sg13_hv_pmos w=30u l=0.5u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u ; cascode
+XMPB1 p_bit1_mid p_gate vdd33 vdd33 sg13_hv_pmos w=40u l=1u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; own instance, own mismatch
+XMPCB1 bit1 p_casc p_bit1_mid vdd33 sg13_hv_pmos w=120u l=0.5u ng=2 as=40.8p ad=22.8p ps=241.4u pd=120.8u ; cascode
 XMPS1 idac dn1 bit1 vdd33 sg13_hv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; on with dn low, 8 mV drop
 XMPD1 gnd d1 bit1 vdd33 sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; dump to ground with d low
 
 * bit 2, 4 units (10 uA)
-XMPB2 p_bit2_mid p_gate vdd33 vdd33 sg13_hv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; own instance, own mismatch
-XMPCB2 bit2 p_casc p_bit2_mid vdd33 sg13_hv_pmos w=60u l=0.5u ng=4 as=15.9p ad=11.4p ps=92.12u pd=61.52u ; cascode
+XMPB2 p_bit2_mid p_gate vdd33 vdd33 sg13_hv_pmos w=80u l=1u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u ; own instance, own mismatch
+XMPCB2 bit2 p_casc p_bit2_mid vdd33 sg13_hv_pmos w=240u l=0.5u ng=4 as=63.6p ad=45.6p ps=362.1u pd=241.5u ; cascode
 XMPS2 idac dn2 bit2 vdd33 sg13_hv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; on with dn low, 8 mV drop
 XMPD2 gnd d2 bit2 vdd33 sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dump to ground with d low
 
 * bit 3, 8 units (20 uA)
-XMPB3 p_bit3_mid p_gate vdd33 vdd33 sg13_hv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; own instance, own mismatch
-XMPCB3 bit3 p_casc p_bit3_mid vdd33 sg13_hv_pmos w=120u l=0.5u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u ; cascode
+XMPB3 p_bit3_mid p_gate vdd33 vdd33 sg13_hv_pmos w=160u l=1u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163u ; own instance, own mismatch
+XMPCB3 bit3 p_casc p_bit3_mid vdd33 sg13_hv_pmos w=480u l=0.5u ng=8 as=109.2p ad=91.2p ps=603.6u pd=483u ; cascode
 XMPS3 idac dn3 bit3 vdd33 sg13_hv_pmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; on with dn low, 8 mV drop
 XMPD3 gnd d3 bit3 vdd33 sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; dump to ground with d low
 
 * bit 4, 16 units (40 uA)
-XMPB4 p_bit4_mid p_gate vdd33 vdd33 sg13_hv_pmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u ; own instance, own mismatch
-XMPCB4 bit4 p_casc p_bit4_mid vdd33 sg13_hv_pmos w=240u l=0.5u ng=16 as=50.1p ad=45.6p ps=276.7u pd=246.1u ; cascode
+XMPB4 p_bit4_mid p_gate vdd33 vdd33 sg13_hv_pmos w=320u l=1u ng=16 as=66.8p ad=60.8p ps=366.7u pd=326.1u ; own instance, own mismatch
+XMPCB4 bit4 p_casc p_bit4_mid vdd33 sg13_hv_pmos w=960u l=0.5u ng=16 as=200.4p ad=182.4p ps=1087u pd=966.1u ; cascode
 XMPS4 idac dn4 bit4 vdd33 sg13_hv_pmos w=48u l=0.5u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u ; on with dn low, 8 mV drop
 XMPD4 gnd d4 bit4 vdd33 sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; dump to ground with d low
 
 * bit 5, 32 units (80 uA)
-XMPB5 p_bit5_mid p_gate vdd33 vdd33 sg13_hv_pmos w=160u l=1u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u ; MSB, 160 um2 of gate
-XMPCB5 bit5 p_casc p_bit5_mid vdd33 sg13_hv_pmos w=480u l=0.5u ng=32 as=95.7p ad=91.2p ps=522.8u pd=492.2u ; cascode
+XMPB5 p_bit5_mid p_gate vdd33 vdd33 sg13_hv_pmos w=640u l=1u ng=32 as=127.6p ad=121.6p ps=692.8u pd=652.2u ; MSB, 640 um2 of gate
+XMPCB5 bit5 p_casc p_bit5_mid vdd33 sg13_hv_pmos w=1920u l=0.5u ng=32 as=382.8p ad=364.8p ps=2053u pd=1932u ; cascode
 XMPS5 idac dn5 bit5 vdd33 sg13_hv_pmos w=96u l=0.5u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u ; on with dn low, 8 mV drop
 XMPD5 gnd d5 bit5 vdd33 sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; dump to ground with d low
 
 * headroom comparator
-* BIAS_OK needs VDD33 at least 0.44 V above the idac node itself, so the
+* BIAS_OK needs VDD33 at least 0.37 V above the idac node itself, so the
 * threshold follows the mirror wherever it sits. The limit is VDD33 less 10 uA in XRH,
 * plus 0.5 uA while the headroom is short for about 20 mV of hysteresis.
-XRH vdd33 limit gnd rppd w=0.5u l=19.6u b=3 ; about 42 kohm, 0.42 V at 10 uA
+* XRH follows rppd. The limit is 0.34 V at fast_hot, just above the DAC's 0.32 V
+* compliance there, and 0.40 V at slow_cold.
+XRH vdd33 limit gnd rppd w=0.5u l=17u b=3 ; about 36 kohm, 0.37 V at 10 uA
 XMN6 limit n_gate gnd gnd sg13_hv_nmos w=10u l=5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA
 XMN6H hyst_mid n_gate gnd gnd sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 0.5 uA of hysteresis
 XMNH limit headroom_bad hyst_mid gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; on while the headroom is short
@@ -112,12 +117,12 @@ XI5N bias_ok ok_b gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.6
 XI5P bias_ok ok_b vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; inverter, hv pmos is weak at 1.08 V
 
 * series RC on the mirror's node x
-* With fast HBTs and slow passives the loop crosses over near 10 MHz, past the phase
-* that the 10 R_B line leaves. This RC adds 10.8 pF at low frequency and lets it go
-* near 15 MHz, so the margin there rises from 36 to 57 degrees. 0.7 and 1.35 kohm
-* gave a degree less, and 5.4 pF 48 degrees.
-XRzero idac x_zero gnd rppd w=1u l=3.6u b=0 ; about 1 kohm, zero near 15 MHz
-XCzero1 x_zero gnd cap_cmim w=60u l=60u ; 5.4 pF, one plate under 5625 um2 (MIM.g)
-XCzero2 x_zero gnd cap_cmim w=60u l=60u ; 5.4 pF
+* With fast HBTs the loop crosses over near 10 MHz, past the phase that the 10 R_B
+* line leaves, and that line's delay grows with the square of the R_B unit's length.
+* This RC adds 16.4 pF at low frequency and lets it go near 10 MHz, which holds
+* fast_cold_high and rc_slow_dev_fast_cold above 45 degrees with the 55.7k unit.
+XRzero idac x_zero gnd rppd w=1u l=3.6u b=0 ; about 1 kohm, zero near 10 MHz
+XCzero1 x_zero gnd cap_cmim w=74u l=74u ; 8.2 pF, one plate under 5625 um2 (MIM.g)
+XCzero2 x_zero gnd cap_cmim w=74u l=74u ; 8.2 pF
 
 .ends bias_dac

@@ -10,13 +10,15 @@ XQa c b gnd gnd npn13G2 Nx=5
 XQb c b gnd gnd npn13G2 Nx=5
 
 * base line
-* R_B is the same 49.4k unit that the replica uses ten of in series. It drops
-* 237 mV at fast_hot, 340 mV at tt and 433 mV at slow_cold.
-XRb vb bs gnd rppd w=0.5u l=10u b=8
+* R_B is the same 55.7k unit that the replica uses ten of in series. It drops
+* 269 mV at fast_hot, 385 mV at tt and 494 mV at slow_cold. A longer unit would
+* take BIAS_OK low at code 63 with slow HBTs at 85 C, and it costs the mirror loop
+* phase with fast HBTs (see bias_dac.sp).
+XRb vb bs gnd rppd w=0.5u l=11.5u b=8
 * short of the base stub, sized with the stub
 XCsb bs gnd cap_cmim w={sb} l={sb}
 * series RC: damps the stub below the band, and its 14 pF with R_B puts the
-* base line's pole at 0.23 MHz (0.28 MHz at fast_hot)
+* base line's pole at 0.20 MHz (0.25 MHz at fast_hot)
 XRdb bs nrb gnd rppd w={rbw} l={rbl}
 XCdb1 nrb gnd cap_cmim w=68.3u l=68.3u
 XCdb2 nrb gnd cap_cmim w=68.3u l=68.3u
