@@ -31,6 +31,10 @@ Xbias iref x vref isrc vb vrep bias_ok cmp cmp_clk code0 code1 code2 code3 code4
 Xlok ok_l bias_ok vcc 0 sg13g2_inv_1
 Xlcmp cmp_l cmp vcc 0 sg13g2_inv_1
 
+* At rc_slow_dev_fast_hot and code 32 the operating point failed every stepping method
+* and then the transient fallback. A start near the typical VB and node x finds it.
+.nodeset v(vb)=1.2 v(x)=2.1
+
 * Tian's probe between VB and the sense input: the voltage source's + side and
 * the injected current are both on vbs
 Vprobe vbs vb dc 0 ac 0
