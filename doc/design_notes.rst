@@ -193,28 +193,56 @@ Kickback loaded one input more
 BIAS_OK threshold
   A fixed VDD33 threshold would have needed about 2.6% accuracy between 2.45 V plus the
   DAC's compliance and 3.0 V, which neither rppd nor a threshold voltage gives. BIAS_OK
-  now compares the idac node itself with VDD33 less 0.42 V, so the threshold follows
-  the mirror, and ANDs that with an IREF detector.
+  now compares the idac node itself with VDD33 less 10 uA in XRH, so the threshold
+  follows the mirror, and ANDs that with an IREF detector. XRH is rppd, so the limit
+  moves with the resistor corner: 0.34 V at fast_hot, 0.37 V at tt and 0.40 V at
+  slow_cold (0.39, 0.42 and 0.46 V before the DAC was widened, see below). It must sit
+  above the DAC's compliance at every corner, and fast_hot, where the compliance is
+  highest and the resistor lowest, sets it.
 
 Headroom at 3.0 V
-  The loop and hv benches at slow_cold (VDD33 3.0 V) give, at codes 0, 32 and 63:
+  The helper's gate is the idac node, so VB, the helper's VGS and the DAC's compliance
+  must all fit under VDD33 at 3.0 V. Two changes made room there. The helper
+  (XMhlp) is now 120u/0.45u in twelve fingers, near weak inversion at the shortest hv
+  length, where its threshold is rolled off. Its gate sits about 0.12 V lower for the
+  same VB. The DAC's mains and cascodes are four times as wide (units of 20u/1u and
+  60u/0.5u) and XRP is 7.6 kohm in place of 8.6 kohm, so the mains keep 0.19 V of VSD
+  (50 mV above VDSAT at fast_hot) and the DAC complies down to 0.32 V at fast_hot and
+  0.28 V at slow_cold, against 0.38 and 0.34 V before. That let BIAS_OK's limit come
+  down by 60 mV (XRH from 41 to 36 kohm).
 
-  ==============================  ======  ======  ======
-  Node or device                  0       32      63
-  ==============================  ======  ======  ======
-  VB                              1.24 V  1.33 V  1.41 V
-  helper gate (idac node)         2.28 V  2.39 V  2.50 V
-  VDD33 less the idac node        0.72 V  0.61 V  0.50 V
-  DAC cascode XMPCF, VDS          0.48 V  0.37 V  0.26 V
-  DAC mains XMPF, VDS             0.24 V  0.24 V  0.24 V
-  mirror cascode XMcas, VDS       1.24 V  1.36 V  1.49 V
-  ==============================  ======  ======  ======
+  The loop bench at slow_cold (VDD33 3.0 V, extracted lna_core, ``signoff sim
+  signoff/tonic_dband.toml loop --corner slow_cold --at code=N``), with the limit and
+  the device voltages read from an operating point of the same deck, gives:
 
-  BIAS_OK trips at 0.42 V, so it stays high at every code with 80 mV to spare at code
-  63. The mismatch runs at tt and fast_hot never came near code 63 (codes 15 to 48);
-  no mismatch run was made at slow_cold. The
-  helper gate at code 63 is 0.1 V above the plan's 2.4 V budget; this is the reason
-  R_B cannot rise with this helper.
+  ==============================  ======  ======  ======  ===========
+  Node or device                  0       32      63      63, before
+  ==============================  ======  ======  ======  ===========
+  VB                              1.29 V  1.39 V  1.48 V  1.41 V
+  helper gate (idac node)         2.22 V  2.34 V  2.46 V  2.50 V
+  VDD33 less the idac node        0.78 V  0.66 V  0.54 V  0.50 V
+  BIAS_OK limit                   0.40 V  0.40 V  0.40 V  0.46 V
+  spare                           0.38 V  0.26 V  0.14 V  0.04 V
+  DAC cascode XMPCF, VDS          0.59 V  0.47 V  0.35 V  0.26 V
+  DAC mains XMPF, VDS             0.19 V  0.19 V  0.19 V  0.24 V
+  mirror cascode XMcas, VDS       1.10 V  1.23 V  1.36 V  1.49 V
+  ==============================  ======  ======  ======  ===========
+
+  The runs are ``build/runs/b_loop_sc`` and, before the change,
+  ``build/runs/base_loop_sc_c0``, ``_c32`` and ``_c63``. Before the change the limit at
+  slow_cold was 0.46 V and not the typical 0.42 V, so BIAS_OK had only 37 mV to spare
+  at code 63. The longer R_B unit of attempt 4 under "Stage current across mismatch"
+  took part of the room, and slow_cold no longer sets its length. Two crossed corners
+  do (``signoff/extra/tonic_dband_extra.toml``):
+
+  - rc_fast_dev_slow_hot (slow HBTs at 85 C, VDD33 3.3 V), where beta is lowest and VB
+    reaches 1.86 V at code 63. BIAS_OK has 87 mV to spare there
+    (``build/runs/b_loop_key``). Before the change it was already low at code 63 there
+    (idac node 0.38 V below VDD33 against a limit of 0.40 V with its hysteresis, commit
+    a22487e, ``build/base/build/runs/base_loop_x``), so a sample whose search reached
+    code 63 would have started it again.
+  - fast_cold_high, where the mirror loop's phase margin falls as R_B grows (see
+    "Mirror loop at rc_slow_dev_fast_cold").
 
 Device voltages at 3.6 V
   The hv bench runs the analog top at fast_hot (VDD33 3.6 V, VCC 1.32 V) at codes 0,
@@ -259,6 +287,21 @@ Stage current follows emitter area more than planned
   still rises as the current density falls, and a base-fed stage follows beta. The
   base-line drop does not reject this. The bias_mismatch rows carry the effect; see
   "Missed limits".
+
+  The same scratch run, with the two Nx 5 halves held at 5 mA and VB fixed, gives these
+  sensitivities for a 10% area step, in percent of stage current (units read at tt
+  from an operating point, so the 10 um unit reads 48.8 k and not the 49.4 k quoted
+  elsewhere). The replica behind ten units follows its own area within 0.03% of a
+  stage.
+
+  ====================  ======  ========
+  R_B unit              tt      fast_hot
+  ====================  ======  ========
+  48.8 k (l 10 um)      2.05    2.30
+  55.7 k (l 11.5 um)    1.96    2.19
+  62.5 k (l 13 um)      1.89    2.10
+  94.5 k (l 20 um)      1.69    1.86
+  ====================  ======  ========
 
 Simulation and measurement
 --------------------------
@@ -326,6 +369,15 @@ Operating point of the ratio bench at slow_cold
   worst stage against ten replicas reads 0.363%, 0.478% and 0.161% at tt, slow_cold and
   fast_hot, as before within 0.0002% (``signoff sim signoff/tonic_dband.toml ratio
   --corner C --out build/ratio_C``, lna_core extracted).
+
+Operating point of the loop bench at rc_slow_dev_fast_hot
+  With the design of attempt 4 (see "Stage current across mismatch") the loop bench's
+  ``op`` at rc_slow_dev_fast_hot and code 32 failed every stepping method, and the
+  transient fallback stopped with "timestep too small" in Qref, so the run gave no
+  figure. ``.option itl1=400`` did not help. ``.nodeset v(vb)=1.2 v(x)=2.1``, near the
+  typical operating point, lets dynamic gmin stepping complete there, and every other
+  point of the 33 (eleven corners, codes 0, 32 and 63) reads the same figure as
+  without it (``build/runs/b_loop_all`` against ``build/runs/c_loop_all``).
 
 Run time of the start-up bench
   The start-up bench spent 126 s in ngspice at tt. Most of it went on 1 ns steps over
@@ -745,9 +797,116 @@ Stage current across mismatch (row bias_mismatch, at most 8% over 10 samples)
   own. This changes the architecture (the replica is no longer one tenth of a stage) and
   must be reviewed before it is built.
 
+  Attempt 4: room at 3.0 V in the helper and the DAC, spent on a longer R_B unit (see
+  "Headroom at 3.0 V"). The helper is 120u/0.45u, the DAC's mains and cascodes are four
+  times as wide, XRP and XRH are shorter, and BIAS_OK's limit is 0.40 V at slow_cold in
+  place of 0.46 V. The unit went from l 10 um to l 11.5 um (b 8), 48.8 to 55.7 kohm at
+  tt, in the stages, the replica and Qref together, with Qref's cascode diode XMcb at
+  8u in place of 2u so that Qref's collector stays near 1 V. The base-line drop is
+  385 mV at tt, 494 mV at slow_cold and 269 mV at fast_hot. The unit still fits the
+  layout script's floorplan (``make gds`` and ``make layout`` pass).
+
+  Two crossed corners set the length, and slow_cold, with 0.14 V to spare at code 63, no
+  longer does. A 62.5 k unit (l 13 um, scratch build) took BIAS_OK low at code 63 at
+  rc_fast_dev_slow_hot (idac node 0.27 V below VDD33 against a limit of 0.34 V) and
+  cut the mirror loop's margin at fast_cold_high to 40.0 degrees (see "Mirror loop at
+  rc_slow_dev_fast_cold", ``build/runs/a4_loop_all``). With 55.7 k, BIAS_OK has 87 mV
+  to spare at code 63 at rc_fast_dev_slow_hot, and a 16.4 pF series RC on the idac node
+  (XCzero1 and XCzero2 at 74 um) keeps every corner at 50.8 degrees or more.
+
+  What the change moves, lna_core extracted unless stated:
+
+  ==============================  ==========================  =========================
+  Figure                          Before (commit a22487e)     Attempt 4
+  ==============================  ==========================  =========================
+  area sensitivity, tt            2.05% per 10%               1.96% per 10%
+  area sensitivity, fast_hot      2.30% per 10%               2.19% per 10%
+  stage_ratio, tt, sc, fh         0.36, 0.48, 0.16%           0.39, 0.50, 0.20%
+  code and error, no mismatch     tt 33, +0.14%               tt 32, -0.29%
+                                                              slow_cold 32, +0.31%
+                                                              fast_hot 32, +0.03%
+  least mirror loop margin        47.6 deg (fast_cold_high,   50.8 deg (fast_cold_high)
+                                  four corners run)
+  ripple, 10 mV on VDD33          0.175% tt, 0.169% fh        0.347% tt, 0.352% fh
+  ripple, 10 mV on VCC            0.102% tt, 0.102% fh        0.101% tt, 0.101% fh
+  ==============================  ==========================  =========================
+
+  The runs are ``build/runs/b_ratio_C``, ``b_nom_tt`` and ``b_nom_scfh`` (mismatch bench,
+  ``--samples 0``), ``c_loop_all`` and ``b_ripple_tt`` and ``_fh``, and for the design
+  before, a copy of commit a22487e run with the same commands
+  (``build/base/build/runs/base_ratio_C``, ``base_nom_tt``, ``base_loop_x`` and
+  ``base_ripple``). The sensitivities are those of "Stage current follows emitter area
+  more than planned". XRr6 and XRs6 are 92 ohm (l 1.15 um) for the new mean shortfall
+  of 0.36%. Without mismatch the search now ends at code 32 at tt, and the stages end
+  0.04% outside half an LSB there. Whether the comparator's offset or the lower
+  crossover refused code 33 was not traced. The helper at the shortest length lets
+  VDD33 move VB more, and ripple on VDD33 doubles, well inside the 1% rows. The
+  bias_path bench at slow_cold (``signoff sim
+  signoff/bias_path.toml bias_path --corner slow_cold --schematic --out
+  build/runs/b_bias_path_sc``) raises BIAS_OK, ends the search in 25 clocks at code 32
+  and reads 0.31%. The base lines' pole moves from 0.23 to 0.20 MHz, and scratch copies
+  of that deck and of tt sample 7 of the run below (code 22) read every stage current
+  again 3 us after t_meas within 0.0001%, so t_meas stays.
+
+  Mismatch, 10 and 40 samples of the mismatch bench (``signoff sim
+  signoff/extra/tonic_dband_extra.toml mismatch --corner tt,fast_hot --samples N``):
+
+  ===============================  ========  =======  ======  ======  ============  ========
+  Run                              Corner    Samples  Mean    Sigma   Worst         Mean +
+                                                                      (sample,      3 sigma
+                                                                      code)
+  ===============================  ========  =======  ======  ======  ============  ========
+  before, extracted                tt        10       4.55%   3.11%   12.13% (2,    13.89%
+                                                                      54)
+  before, extracted                fast_hot  10       5.19%   3.33%   13.64% (2,    15.17%
+                                                                      56)
+  attempt 4, extracted             tt        10       3.23%   1.26%   5.47% (5,     7.02%
+                                                                      35)
+  attempt 4, extracted             fast_hot  10       3.82%   1.61%   7.06% (5,     8.66%
+                                                                      37)
+  attempt 4, extracted             tt        40       3.32%   1.33%   6.77% (27,    7.31%
+                                                                      32)
+  attempt 4, extracted             fast_hot  40       3.85%   1.55%   7.20% (36,    8.51%
+                                                                      19)
+  before, schematic                tt        10       4.42%   1.63%   6.77% (2,     9.30%
+                                                                      28)
+  attempt 4, schematic             tt        10       3.97%   1.52%   6.51% (2,     8.53%
+                                                                      28)
+  before, schematic                fast_hot  10       5.06%   1.69%   7.49% (2,     10.14%
+                                                                      27)
+  attempt 4, schematic             fast_hot  10       4.86%   1.57%   6.80% (2,     9.58%
+                                                                      28)
+  ===============================  ========  =======  ======  ======  ============  ========
+
+  The runs are ``build/base/build/runs/base_mis10`` and ``base_mis10_sch`` (before) and
+  ``build/bsnap/build/runs/b_mis40``, ``b_mis10_sch`` and ``b_mis10_sch_fh`` (attempt
+  4, copies of commit b6e517d). The 10-sample rows of attempt 4 on the extracted core are
+  the first 10 samples of its 40. The extracted rows before and after do not compare
+  sample for sample. The helper is drawn in twelve fingers in place of four, and each
+  finger is an instance of its own in the extracted netlist, so every device after it
+  takes another draw of the seed. Sample 2, which missed before with its replica drawn
+  at 0.716, draws the replica at 1.050 now (operating point of each deck). The schematic
+  lists the same instances before and after and draws the same values, so its rows are
+  the fair comparison, and they show what the lever bought: 4 to 10% off the mean and
+  7% off the sigma of the worst stage's error, 0.6 to 0.8 points off mean + 3 sigma,
+  and 0.3 to 0.7 points off the worst sample. On the extracted core the 10-sample row
+  is met with these draws (5.47% at tt and 7.06% at
+  fast_hot), and over 40 samples mean + 3 sigma is 7.3% at tt and 8.5% at fast_hot
+  against 10.8% and 12.2% with the old draws, which is mostly the draws. The design aim
+  of mean + 3 sigma inside 7% is not met at either corner.
+
+  What is left is the replica's single Nx 1 draw, common to the four stages, at about 2%
+  of current for 10% of area, and each stage's own two halves at about 1.4%. R_B moves
+  both by the same small factor, far less than 1/(1 + D/VT) predicts, and the headroom,
+  the crossed corners and the mirror loop's phase cap the unit near today's length.
+  Doubling it would take 17% off the sensitivity (1.69% at tt) at the cost of VB rising
+  0.4 V at slow_cold, more than this helper and DAC leave under 3.0 V, and of a loop
+  delay four times as long. The replica averaged over four separately drawn devices
+  (attempt 3) acts on the common term itself and bought more than R_B can. A 10-sample
+  row at this spread passes or fails with the draws.
+
   Not yet tried: a lower current density in the stages and the replica (two Nx = 10
-  devices a stage, which changes the RF design), and a helper that leaves room at 3.0 V
-  for a larger R_B.
+  devices a stage, which changes the RF design).
 
 Stability at rc_slow_dev_fast_cold (project row crossed_stability, mu above 1)
   mu 0.423 and S11 -2.54 dB with the HBTs at bcs and rppd and cap_cmim at wcs at -20 C
@@ -899,6 +1058,35 @@ Mirror loop at rc_slow_dev_fast_cold (project row crossed_mirror_pm, at least 45
   Row crossed_mirror_pm is met at both crossed corners and the three locked ones, and
   is off the pending list. The mismatch rows and the other four crossed corners have
   not been run again with these changes.
+
+  The longer R_B unit of attempt 4 under "Stage current across mismatch" costs phase,
+  because the 10 R_B line's delay grows with the square of the unit's length. With the
+  62.5 k unit (l 13 um) and the 10.8 pF RC, fast_cold_high fell to 40.0 degrees at code 0
+  and 43.0 at code 32 (``build/runs/a4_loop_all``), against 47.6 and 50.3 before
+  (``build/base/build/runs/base_loop_x``, commit a22487e). The helper's new size
+  alone costs about 2 degrees there and the DAC's none (schematic scratch copies).
+  XCzero1 and XCzero2 are now 74 um plates (16.4 pF behind the same 1 kohm), which
+  with the 55.7 k unit gives, at codes 0, 32 and 63 (loop bench, extracted lna_core,
+  ``--out build/runs/c_loop_all``):
+
+  ===========================  =====  =====  =====
+  Corner                       0      32     63
+  ===========================  =====  =====  =====
+  tt                           89.2   95.5   103.1
+  slow_cold                    95.0   101.8  109.2
+  fast_hot                     78.2   82.7   87.9
+  slow_cold_high               94.9   101.7  109.0
+  fast_hot_low                 78.3   82.9   88.3
+  rc_slow_dev_fast_cold        58.1   61.1   64.5
+  rc_slow_dev_fast_hot         84.5   89.6   95.7
+  rc_fast_dev_slow_cold        90.6   97.6   106.2
+  rc_fast_dev_slow_hot         106.0  111.4  112.7
+  rc_slow_dev_fast_cold_high   58.0   61.0   64.3
+  fast_cold_high               50.8   53.4   56.4
+  ===========================  =====  =====  =====
+
+  The least margin is 50.8 degrees, at fast_cold_high and code 0. The crossover at tt
+  falls from 3.95 to 3.2 MHz.
 S21 and noise figure at rc_fast_dev_slow_hot (project row crossed_gain_hot, S21 at least 16 dB, noise figure at most 10 dB)
   With the HBTs at wcs and rppd and cap_cmim at bcs, at 85 C, the least S21 is 7.15 dB
   and the noise figure at 140 GHz 10.54 dB (sparam bench, extracted lna_core, after

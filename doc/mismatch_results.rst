@@ -188,6 +188,18 @@ samples draw other values. Mean, sigma and mean + 3 sigma are 4.12%, 2.24% and 1
 at tt and 4.60%, 2.54% and 12.22% at fast_hot. Sample 2 misses at tt (12.13%), and
 samples 2, 11 and 35 at fast_hot (13.64%, 8.63% and 8.32%).
 
+With the helper and DAC headroom and the 55.7 k R_B unit (attempt 4 in the design
+notes), the extracted core's netlist lists the helper's twelve fingers as instances of
+their own, so the seeds draw other values again. Extracted core, mismatch, tt, 40
+samples (``--out build/runs/b_mis40``): 25 33 28 25 35 41 22 35 30 33 39 31 30 25 24 48
+35 28 32 32 32 38 37 40 32 32 32 28 28 28 33 25 35 23 25 22 35 24 15 32. Fast_hot: 25 34
+25 24 37 44 21 35 27 33 39 30 31 24 24 48 35 26 32 31 32 37 38 40 32 31 33 28 27 28 34
+24 35 20 24 19 35 22 12 31. Mean, sigma and mean + 3 sigma are 3.32%, 1.33% and 7.31%
+at tt and 3.85%, 1.55% and 8.51% at fast_hot, and no sample misses 8%. The schematic
+draws the same values before and after the change. There, 10 samples at tt give codes
+28 28 37 29 31 41 20 22 28 35 before and 30 28 35 30 31 41 21 22 30 35 after, and at
+fast_hot 28 27 37 28 30 44 18 19 28 35 before and 28 28 36 28 30 44 19 19 28 35 after.
+
 Without mismatch the search ends at code 33 at tt and 32 at fast_hot. No sample came
 near either end of the range, and none raised CAL_FAIL.
 
