@@ -111,7 +111,7 @@ DRC                  0 errors         0                                   pass
 LVS                  match            match                               pass
 core_s21, extracted  at least 16 dB   18.22 dB    13.94 dB    22.47 dB    fail
 core_s21, schematic                   17.75 dB    13.83 dB    18.54 dB
-Planted fault        caught           caught by LVS                       pass
+Planted fault        caught           by LVS                              pass
 ===================  ===============  ==========  ==========  ==========  ======
 
 core_s21 misses at slow_cold, for the same cause as row s21 of the whole circuit, and
@@ -136,9 +136,9 @@ A size changed in circuits/ reaches the layout with the next ``make gds``. In a 
 copy, R_B at l = 12 um, XC1 at 32 um, stage 2's Csb at 40 um, both Cdb at 74 um and
 a helper of six fingers all passed DRC and LVS with no change to the script. The
 script assumes square MIMs, at most 75 um a side (MIM.g), and sense caps of up to
-about 30 um a side. The helper and the cascode bias device are placed 12 um apart,
-which leaves room for a helper of six fingers but not eight, whose VB drop would come
-too close to the bias device's source riser on TopMetal1.
+about 30 um a side. The helper is now twelve fingers of 10 um, and the floorplan
+takes up to fourteen. Sixteen fingers short x to vdd33 in the drawing.
+source riser.
 
 Layout of bias_path
 ===================
@@ -155,9 +155,9 @@ from Magic's generator. The same make targets build and check both cells.
 ============================  ============================================================
 Command                       Result
 ============================  ============================================================
-``make gds``                  build/layout/bias_path.gds, beside lna_core's
+``make gds``                  build/layout/bias_path.gds beside lna_core's, and the
+                              merged netlist build/extracted/bias_path.merged.spice
 ``make layout``               DRC and LVS of both cells
-``make extract``              build/extracted/bias_path.spice, capacitance only
 ``make doc/bias_path.png``    the picture below, from the built GDS
 ============================  ============================================================
 
@@ -200,7 +200,7 @@ its gate dropped on Metal2 to the gnd strap. The schematic's two fingers of 10 u
 become four of 5 um, and LVS compares the total width. The cascodes XMNC1 to XMNC4
 stand beside the group.
 
-The bit units of the DAC (5 um by 1 um) are one row of fingers in two devices. Units
+The bit units of the DAC (20 um by 1 um) are one row of fingers in two devices. Units
 of a bit come in drain pairs on vdd33 source strips. From the outer end inwards the
 left half holds the bits 5 4 5 3 5 4 5 2 5 4 5 3 5 4 5 and then bit 0, whose drain is
 the last strip, and the right half holds bit 1 and then the same sequence outwards.
@@ -232,34 +232,62 @@ gnd, vdd33, vcc                                               2 um trunks at the
 Area and results
 ----------------
 
-The bounding box is 347.9 um by 209.9 um, 73,041 um2 (signoff figure
-bias_path.area_um2), of which the two zero caps take 7,490 um2. From
-``signoff run signoff/bias_path.toml --only drc,lvs,pex`` on a fresh ``make gds``:
+The bounding box is 361.9 um by 314.9 um, 113,981 um2 (signoff figure
+bias_path.area_um2), of which the two zero caps take 11,000 um2. The DAC's units are
+20 um by 1 um and their cascodes 60 um by 0.5 um, four times the first cut's widths,
+which leaves the DAC room at 3.0 V (design notes, "Headroom at 3.0 V"). From
+``signoff run signoff/bias_path.toml`` on a fresh ``make gds`` (commit 36984a3):
 
-===============================  ===========================  ======
-Check                            Result                       Status
-===============================  ===========================  ======
-DRC                              0 errors                     pass
-LVS                              match                        pass
-pex (bias_path.wiring_fF)        3,266 fF                     pass
-Planted fault, by hand           caught by LVS                pass
-===============================  ===========================  ======
+=================================  ===========================  ======
+Check                              Result                       Status
+=================================  ===========================  ======
+DRC                                0 errors                     pass
+LVS                                match                        pass
+pex (bias_path.wiring_fF)          5,889 fF                     pass
+bias_path_cal (tt, sc, fh)         worst 0.29 %                 pass
+Planted faults (two)               both caught by LVS           pass
+=================================  ===========================  ======
 
-The extracted netlist (``make extract``) gives the comparator inputs the wiring
-capacitance below. vref also carries the copy from XMNC2 in the copy row, so it is
-the longer net. These figures, with the route between the two cells, are the ones
-that XCdum in lna_core is to be resized from.
+Magic extracts every gate finger as a device of its own, some 670 MOS against about
+100 in the schematic, and a start-up transient on that netlist ran eight times longer
+than on the schematic (4 us of it took 521 s against 64 s). make therefore merges the
+parallel fingers of the extraction into one device with ng fingers, as the schematic
+writes them (layout/fingers.py, 666 fingers into 125 devices), and both configurations
+simulate that netlist, build/extracted/bias_path.merged.spice, which signoff checks
+against the schematic. The same 4 us then took 75 s. Every wiring capacitor is kept.
+signoff/extra/bias_path_layout.toml exists only for the extraction step, because the
+two configurations can't be read while the netlist they name is missing.
 
-======  ==========  ===========  ======================  ========
-Net     to gnd      to vcc       to the other nets       total
-======  ==========  ===========  ======================  ========
-vref    17.8 fF     0.01 fF      27.2 fF                 45.0 fF
-vrep    11.4 fF     0.00 fF      7.4 fF                  18.8 fF
-======  ==========  ===========  ======================  ========
+Both planted faults are layout slips that LVS reports. In
+tests/faults/copy_pair_on_xmn2.patch the copy group's last drain pair lands on XMN2's
+drain, and LVS finds XMN1 at 10 um and XMN2 at 30 um of width against 20 um each. In
+tests/faults/comparator_pair_order.patch the comparator pair's order repeats every
+three drain pairs instead of four, which leaves XM1 at 60 um and XM2 at 100 um.
 
-The planted fault (tests/faults/copy_pair_on_xmn2.patch) puts the copy group's last
-drain pair on XMN2's drain, and LVS reports XMN1 at 10 um and XMN2 at 30 um of width
-against 20 um each.
+Kickback balance
+----------------
+
+The extraction gives the comparator inputs the wiring capacitance below (first cut).
+vref also carries the copy from XMNC2 in the copy row, so it is the longer net, but it
+also picks up more of the comparator's own internal nodes (int_p, int_n, tail and
+reset), whose swing at each decision is the kickback.
+
+======  ==========  ===========  =====================  ========
+Net     to gnd      to vcc       to the comparator      total
+======  ==========  ===========  =====================  ========
+vref    17.8 fF     0.01 fF      13.0 fF                45.0 fF
+vrep    11.4 fF     0.00 fF      4.9 fF                 18.8 fF
+======  ==========  ===========  =====================  ========
+
+In lna_core the two nets differ by 2.7 fF more. The route between the two cells is a
+matched pair, so it adds alike to both. Sizing XCdum for equal capacitance to ground
+would have grown it from 19 to about 37 fF, but the trip bench with the bias path
+extracted moved the other way: 0.09, 0.19, 0.29 and 0.40 % at tt with XCdum at 6,
+19, 37 and 54 fF on VREP, and -0.11 % with 19 fF on VREF. The coupling from the
+comparator's nodes outweighs the capacitance to ground, so XCdum is now 6 fF (2 um),
+where the trip bench reads 0.09, 0.25 and -0.06 % at tt, slow_cold and fast_hot against
+0.19, 0.25 and 0.04 % with the old 19 fF. These runs were made on the first cut's
+sizes, in scratch copies of the project (``signoff sim signoff/tonic_dband.toml trip``).
 
 A size changed in circuits/ reaches bias_path with the next ``make gds``. In a scratch
 copy, XRN at l = 20 um, XMN1 to XMN4 at 24 um by 4 um, the bit units and the fixed part
