@@ -138,7 +138,6 @@ a helper of six fingers all passed DRC and LVS with no change to the script. The
 script assumes square MIMs, at most 75 um a side (MIM.g), and sense caps of up to
 about 30 um a side. The helper is now twelve fingers of 10 um, and the floorplan
 takes up to fourteen. Sixteen fingers short x to vdd33 in the drawing.
-source riser.
 
 Layout of bias_path
 ===================
