@@ -376,8 +376,14 @@ sign-off log of the same run.
        larger base-line degeneration with the headroom found in the helper and the DAC
        at 3.0 V has not been tried.
      - breaks bias_mismatch
-     - Not yet built. The fourth attempt comes with the drawn bias path.
-     - Not yet run. bias_mismatch at tt and fast_hot in every CI run.
+     - Attempt 4: the helper at 120u/0.45u, the DAC's devices four times as wide and
+       BIAS_OK's limit lower, which leave 0.14 V at code 63 at slow_cold and 3.0 V,
+       spent on an R_B unit 14% longer. Two crossed corners (BIAS_OK at
+       rc_fast_dev_slow_hot, the mirror loop at fast_cold_high) stop it there. On the
+       schematic's fixed draws it took 0.6 to 0.8 points off mean + 3 sigma (design
+       notes, attempt 4).
+     - bias_mismatch at tt and fast_hot in every CI run, with both drawn blocks
+       extracted, and the 40-sample runs in ``doc/mismatch_results.rst``.
    * - 26
      - The 1 ms VDD33 ramp with the whole circuit had no result, and make lineq and make
        hv had not been run with the design of the time.
@@ -443,9 +449,14 @@ npn13G2 card before it was built.
      - After calibration the NMOS copy pair reaches every stage one for one and had no
        matching rule, and a draft redrew the sense caps that lna_core holds.
      - breaks bias_path's LVS; risks bias and bias_mismatch
-     - Not yet built. bias_path is listed in ``signoff/pending`` as a block not yet
-       drawn.
-     - Not yet run.
+     - bias_path is drawn by layout/bias_path.tcl: XMN1 to XMN4 in one common-centroid
+       group A B C D D C B A with dummies, the DAC's bit units spread in one array with
+       dummies at its ends, and the comparator pair in drain pairs A B B A with dummies.
+       The sense caps stay in lna_core, and XCdum was resized on the trip bench with
+       the bias path extracted (``doc/layout.rst``, "Kickback balance").
+     - ``signoff run signoff/bias_path.toml``: DRC, LVS, the row bias_path_cal at every
+       corner and two layout faults; every whole-circuit bench simulates both blocks
+       extracted.
    * - 33
      - In standby each HBT saturates, outside the card's fitted range, and the header
        recharge would draw about 100 mA from a rail shared with logic.
