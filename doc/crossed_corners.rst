@@ -277,6 +277,33 @@ Mirror phase margin, deg     57.3            50.3
 VB and helper gate, V        1.00, 1.82      0.98, 1.80
 ===========================  ==============  ==============
 
+Every crossing with the drawn bias path
+---------------------------------------
+
+With the bias path drawn and both blocks extracted, and with the larger R_B, the wider
+helper and the wider DAC of the fourth mismatch attempt, the mismatch bench (power-up
+and calibration without the tone) ran once at each of the eight crossings (``signoff
+sim signoff/extra/tonic_dband_extra.toml mismatch --corner ... --samples 0 --out
+build/runs/bp_crossed``, commit 36984a3 with XCdum at 6 fF). BIAS_OK rose and the
+search ended in 25 clocks everywhere, and no code came near either end:
+
+===========================  ======  ==============  ========
+Corner                       Code    Stage error, %  Power, mW
+===========================  ======  ==============  ========
+slow_cold_high               32      0.47            29.50
+fast_hot_low                 32      0.09            24.22
+rc_slow_dev_fast_cold        33      0.15            26.90
+rc_slow_dev_fast_hot         33      0.28            26.98
+rc_fast_dev_slow_cold        33      0.27            26.89
+rc_fast_dev_slow_hot         33      0.05            27.07
+rc_slow_dev_fast_cold_high   33      0.18            29.59
+fast_cold_high               32      0.16            29.59
+===========================  ======  ==============  ========
+
+The mirror loop at every corner and at codes 0, 32 and 63 is in the design notes
+("Stage current across mismatch", attempt 4). The sparam, ripple, trip and ratio
+benches were not run again at the crossings with the drawn bias path.
+
 What failed
 -----------
 
