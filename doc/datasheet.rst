@@ -425,3 +425,11 @@ models outside the drawn core. The picture is drawn from the built GDS by ``make
 doc/lna_core.png`` (see "Layout of lna_core").
 
 .. image:: lna_core.png
+
+bias_path (bias_dac, the comparator and the six level shifters) is drawn by a second
+Magic script. Its bounding box is 361.9 um by 314.9 um, 113,981 um2 (signoff figure
+``bias_path.area_um2``). The NMOS copy group XMN1 to XMN4 is one common-centroid
+group, the DAC's bit units are spread over one array, and the comparator's pair is
+interleaved, each with dummies at its ends (see "Layout of bias_path").
+
+.. image:: bias_path.png
