@@ -950,6 +950,17 @@ Stage current across mismatch (row bias_mismatch, at most 8% over 10 samples)
   Not yet tried: a lower current density in the stages and the replica (two Nx = 10
   devices a stage, which changes the RF design).
 
+  With the bias path drawn and both blocks extracted (the bias path's fingers merged,
+  XCdum at 6 fF), the same mismatch bench over 40 samples (``--corner tt --samples 40
+  --out build/runs/bp_mis40_tt`` and the same at fast_hot into ``bp_mis40_fh``, commit
+  36984a3) gives mean 3.38%, sigma 1.63% and mean + 3 sigma 8.26% at tt, worst 7.33%
+  (sample 36, code 22), and mean 3.91%, sigma 1.91% and 9.64% at fast_hot, worst 8.67%
+  (sample 36, code 19). Two of the 40 fast_hot samples miss 8% (samples 18 and 36) and
+  none at tt. The row's own 10 samples are met, with 6.27% at tt and 7.33% at
+  fast_hot, both in sample 4 (codes 21 and 18), which ``.ci/run`` reads again from the
+  start-up bench. So the row is met as specified, but at this spread one in twenty
+  samples at fast_hot would miss, and the design aim is not met.
+
 Stability at rc_slow_dev_fast_cold (project row crossed_stability, mu above 1)
   mu 0.423 and S11 -2.54 dB with the HBTs at bcs and rppd and cap_cmim at wcs at -20 C
   (sparam bench, extracted lna_core, after calibration, ``--out

@@ -135,6 +135,22 @@ The mean, deviation and worst are those of the worst stage's error over the samp
      - 13.79% (2)
      - 12.18%
      - 13 to 56
+   * - both blocks extracted, attempt 4, mismatch
+     - tt
+     - 40
+     - 3.38%
+     - 1.63%
+     - 7.33% (36)
+     - 8.26%
+     - 15 to 48
+   * - both blocks extracted, attempt 4, mismatch
+     - fast_hot
+     - 40
+     - 3.91%
+     - 1.91%
+     - 8.67% (36)
+     - 9.64%
+     - 15 to 49
 
 The first cut's codes are in 1% steps and the split design's in 0.5% steps, so their
 spreads are not comparable code for code. The split design also draws its random numbers
@@ -222,3 +238,15 @@ fast_hot. The same seeds draw other values there, because the extracted netlist 
 the devices in another order, and sample 2, whose replica is drawn about 2.8 sigma
 small, alone raises sigma by about a quarter. Without it mean + 3 sigma is 9.1% at tt
 and 10.6% at fast_hot, and the 39 other samples stay within 7.1% and 9.2%. Whether the layout's own wiring adds to the spread was not run apart.
+
+With the bias path drawn, the R_B unit 14% longer and the helper and the DAC widened
+(attempt 4 in the design notes), both blocks extracted and the bias path's parallel
+fingers merged, 40 samples of the mismatch bench (``build/runs/bp_mis40_tt`` and
+``bp_mis40_fh``, commit 36984a3) give the last two rows of the table. The codes at tt
+are 28 34 24 21 35 48 21 39 31 33 39 28 32 24 24 48 32 22 33 35 32 36 37 39 30 28 35 26
+27 26 38 22 35 26 20 22 30 24 15 25, and at fast_hot 27 33 24 18 35 48 19 40 30 33 40
+26 32 23 20 49 32 19 33 35 32 37 38 41 30 28 34 24 24 25 38 20 34 24 19 19 28 24 15 24.
+The first 10 samples, which are the row's, reach 6.27% at tt and 7.33% at fast_hot
+(sample 4 at both), so row bias_mismatch is met. Samples 18 and 36 miss 8% at
+fast_hot (8.10% and 8.67%), no sample misses at tt, and none raised CAL_FAIL or came
+near either end of the code range.
