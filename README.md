@@ -36,18 +36,20 @@ the replica's current are all ratios of IREF, and R_C and R_REF are the same rpp
 so process, supply and temperature cancel, and without mismatch the search ends at
 mid-scale (code 32, or one code off) at every corner. With mismatch it takes out Q_ref's
 own area draw, the DAC's and the copy's mirrors, R_C against R_REF and the comparator's
-offset; over the 10 samples of the mismatch rows the code ran from 31 to 54 at tt and 29
-to 56 at fast_hot (`.ci/run` at commit e2c88c6, lna_core extracted). It cannot see a stage's
+offset; over the 10 samples of the mismatch rows the code ran from 21 to 48 at tt and 18
+to 48 at fast_hot (`.ci/run` at commit 7494a83, both drawn blocks extracted). It cannot see a stage's
 area draw against the replica's, which is what the mismatch rows measure.
 
 ## Results
 
-Every analog figure below is taken after calibration on the whole circuit with lna_core
-extracted from its layout (capacitance only) and the other blocks as schematic, from
-`.ci/run` on a clean clone at commit e2c88c6 (`make test`, which runs `signoff run` on
-`signoff/tonic_dband.toml` and `signoff/core.toml`; their tables are
-`build/signoff/NAME/spec/table.md`, where the netlist column reads "schematic" because
-bias_dac, comparator and level_shifter are not drawn).
+Every analog figure below is taken after calibration on the whole circuit with both
+drawn blocks, lna_core and bias_path, extracted from their layouts (capacitance only),
+from `.ci/run` on a clean clone at commit 7494a83 (`make test`, which runs `signoff run`
+on `signoff/tonic_dband.toml`, `signoff/core.toml` and `signoff/bias_path.toml`; their
+tables are `build/signoff/NAME/spec/table.md`). The matching networks are lumped
+models, and the logic's buffers and cal_sar's simulation view are the kit's standard
+cells from their SPICE netlists, which have no layout here, so the table's netlist
+column reads "schematic" for the decks that hold them.
 The bench in the last column is `startup` (the whole circuit in transient with cal_sar
 in d_cosim, then a 140 GHz tone), `sparam` (its own calibration, then `.sp` and
 `.noise` with the found code), `core` (the drawn core with its networks and the DAC's
@@ -60,54 +62,55 @@ datasheet (`doc/datasheet.rst`) has the same rows with their plots.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| Gain at 140 GHz, transient (job) | >= 16 dB | 20.14 dB | 16.25 dB | 23.33 dB | startup |
-| S21, least from 130 to 150 GHz | >= 16 dB | 18.12 dB | **13.62 dB** | 22.03 dB | sparam |
-| S21 of the core alone with its networks (core_s21) | >= 16 dB | 18.08 dB | **13.62 dB** | 22.01 dB | core |
-| S11, greatest from 130 to 150 GHz | <= -7 dB | -16.9 dB | -19.2 dB | -12.1 dB | sparam |
+| Gain at 140 GHz, transient (job) | >= 16 dB | 20.10 dB | 16.23 dB | 23.32 dB | startup |
+| S21, least from 130 to 150 GHz | >= 16 dB | 18.08 dB | **13.60 dB** | 22.03 dB | sparam |
+| S21 of the core alone with its networks (core_s21) | >= 16 dB | 18.08 dB | **13.63 dB** | 22.00 dB | core |
+| Stage current error on the drawn bias path, lna_core as schematic (bias_path_cal) | <= 8 % | 0.29 % | 0.20 % | 0.03 % | bias_path |
+| S11, greatest from 130 to 150 GHz | <= -7 dB | -16.9 dB | -19.3 dB | -12.1 dB | sparam |
 | Noise figure at 140 GHz | <= 10 dB | 7.87 dB | 8.23 dB | 7.72 dB | sparam |
 | mu, least from 10 MHz to 300 GHz | > 1 | 1.0516 | 1.0472 | 1.0567 | sparam |
 | Interstage encirclements of 1 (11 planes) | 0 | 0 | 0 | 0 | sparam |
-| Stage current error | <= 8 % | 0.14 % | 0.11 % | 0.05 % | startup |
-| Stage current error, worst of 10 mismatch samples | <= 8 % | **12.13 %** (sample 2) | | **13.64 %** (sample 2) | startup |
-| Final code over the 10 samples | | 31 to 54 | | 29 to 56 | startup |
+| Stage current error | <= 8 % | 0.29 % | 0.20 % | 0.03 % | startup |
+| Stage current error, worst of 10 mismatch samples | <= 8 % | 6.27 % (sample 4) | | 7.33 % (sample 4) | startup |
+| Final code over the 10 samples | | 21 to 48 | | 18 to 48 | startup |
 | Calibration time | <= 40 clocks | 25 | 25 | 25 | startup |
-| Stage 1 current for 10 mV on VCC | <= 1 % | 0.102 % | 0.099 % | 0.102 % | ripple |
-| Stage 1 current for 10 mV on VDD33 | <= 1 % | 0.175 % | 0.167 % | 0.169 % | ripple |
-| Total power | <= 55 mW | 27.0 mW |  |  | startup |
-| Mirror loop phase margin | >= 45 deg | 86.1 deg | 89.0 deg | 77.9 deg | loop |
-| Comparator trip against balance | within 0.6 % | 0.100 % | 0.060 % | 0.051 % | trip |
-| Stage current over ten replicas, worst | within 1 % | 0.36 % | 0.48 % | 0.16 % | ratio |
+| Stage 1 current for 10 mV on VCC | <= 1 % | 0.101 % | 0.098 % | 0.101 % | ripple |
+| Stage 1 current for 10 mV on VDD33 | <= 1 % | 0.237 % | 0.225 % | 0.232 % | ripple |
+| Total power | <= 55 mW | 26.9 mW |  |  | startup |
+| Mirror loop phase margin | >= 45 deg | 88.3 deg | 92.9 deg | 78.5 deg | loop |
+| Comparator trip against balance | within 0.6 % | 0.089 % | 0.207 % | -0.050 % | trip |
+| Stage current over ten replicas, worst | within 1 % | 0.39 % | 0.50 % | 0.20 % | ratio |
 | Model S21 at 140 GHz against the transistors | <= 1 dB | 0.031 dB | 0.013 dB | 0.016 dB | model |
-| Input 1 dB compression, model (stretch) | >= -22 dBm | -19.30 dBm | -17.47 dBm | -18.16 dBm | model |
-| 3 dB bandwidth about the in-band peak, model (stretch) | >= 25 GHz | 35.91 GHz | 38.41 GHz | 32.28 GHz | model |
+| Input 1 dB compression, model (stretch) | >= -22 dBm | -19.24 dBm | -17.47 dBm | -18.15 dBm | model |
+| 3 dB bandwidth about the in-band peak, model (stretch) | >= 25 GHz | 35.89 GHz | 38.40 GHz | 32.27 GHz | model |
 | Failures of the logic's self-checking testbench | 0 | 0 | | | logic |
 | Unknown outputs after reset, Icarus | 0 | 0 | | | logic |
 | Routing and DRC violations of cal_sar after the stock flow | 0 | 0 | | | flow |
 | Worst setup slack, slow and fast Liberty, 5 % derate | >= 0 ns | 77.75 ns | | | flow |
 | Worst hold slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.108 ns | | | flow |
 
-That run measured every row, with 20 of 22 rows of the whole circuit met and all four
-planted faults caught, in 15 minutes on 8 cores (86 minutes of CPU). The open stubs
-at the collector shorts (see above) cost 0.07 dB of gain at 140 GHz and 0.25 dB at
-150 GHz at slow_cold, and about 0.25 dB of noise figure, against the networks before
-them.
+That run measured every row, with 21 of 22 rows of the whole circuit met, the bias
+path's row met and all five planted faults caught. It took 44 minutes on 8 cores
+(177 minutes of CPU) while a 40-sample mismatch run shared six of the cores for its
+first 34 minutes, so its time is not CI's own (see the closing figures in
+`doc/fresh_clone.rst`).
 
 Figures in bold miss their limit and stand in `signoff/pending` with their reason; the
 design notes (`doc/design_notes.rst`) record the attempts at each. S21 at slow_cold is
 out of reach at this current density with lines of Q 15 (four attempts). The mismatch
-row misses in sample 2 at each corner. An operating point of that sample on the first
-extracted core showed its replica, one Nx 1 device common to all four stages, drawn 28%
-small (design notes); on the schematic the same seeds drew other values and the row was
-met (6.30% and 6.88%, `doc/mismatch_results.rst`). The
+row is met over its 10 samples, but over 40 samples of the mismatch bench two of the
+40 at fast_hot miss 8% (8.10% and 8.67%) and mean + 3 sigma is 8.26% at tt and 9.64%
+at fast_hot (`doc/mismatch_results.rst`), so the row's margin rests on the draws. The
 crossed corners (`doc/crossed_corners.rst`) add two misses outside the locked
 corners, both from the slow HBTs' gain, also listed there; all eleven corners that we run
-are stable, with no port reflecting with gain from 10 MHz to 300 GHz.
+are stable, with no port reflecting with gain from 10 MHz to 300 GHz, and BIAS_OK rises
+and the search ends at all eight crossings with the drawn bias path.
 
 ## Still open at release
 
 Rows s21 and core_s21 carry `out_of_reach` in the locked limits, with their four
 recorded attempts, so a release run may stand with them. They are still measured and
-printed with their figure (13.62 dB at slow_cold today) and stay in `signoff/pending`,
+printed with their figure (13.60 and 13.63 dB at slow_cold today) and stay in `signoff/pending`,
 because the stages' current density, which the replica's one-tenth ratio fixes, and
 lines of Q 15 leave at most about 16.2 dB for four stages at 150 GHz at slow_cold.
 No other row may stand at a release. The bias path (bias_dac, the comparator and the
