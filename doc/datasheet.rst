@@ -67,11 +67,10 @@ else at bcs, 1.32 V and 3.6 V, 85 C).
 Results
 -------
 
-Every figure in this table comes from ``.ci/run`` on a clean clone at commit e2c88c6
-(``make test``, which runs ``signoff run`` on the whole circuit and on the drawn core),
-with lna_core extracted
-from its layout (capacitance only) and bias_dac, the comparator and the level shifters
-as schematic, after calibration. The bench named in the last column made the figure:
+Every figure in this table comes from ``.ci/run`` on a clean clone at commit 7494a83
+(``make test``, which runs ``signoff run`` on the whole circuit and on both drawn
+blocks), with lna_core and bias_path extracted from their layouts (capacitance only),
+after calibration. The bench named in the last column made the figure:
 ``startup`` (power-up with cal_sar in d_cosim, then a 140 GHz tone in transient),
 ``sparam`` (its own calibration, then ``.sp`` and ``.noise`` with the found code),
 ``core`` (the drawn core with its networks at the DAC's nominal current), ``ripple``,
@@ -93,30 +92,30 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - Bench
    * - Gain at 140 GHz, typical (job_typ)
      - >= 16 dB
-     - 20.14 dB
+     - 20.10 dB
      - 
      - 
      - extracted
      - startup
    * - Gain at 140 GHz (job)
      - >= 16 dB
-     - 20.14 dB
-     - 16.25 dB
-     - 23.33 dB
+     - 20.10 dB
+     - 16.23 dB
+     - 23.32 dB
      - extracted
      - startup
    * - S21, least from 130 to 150 GHz (s21)
      - >= 16 dB
-     - 18.12 dB
-     - **13.62 dB, misses**
+     - 18.08 dB
+     - **13.60 dB, misses**
      - 22.03 dB
      - extracted
      - sparam
    * - S21 of the core with its networks (core_s21)
      - >= 16 dB
      - 18.08 dB
-     - **13.62 dB, misses**
-     - 22.01 dB
+     - **13.63 dB, misses**
+     - 22.00 dB
      - extracted
      - core
    * - Noise figure at 140 GHz (nf)
@@ -129,7 +128,7 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
    * - S11, greatest from 130 to 150 GHz (s11)
      - <= -7 dB
      - -16.9 dB
-     - -19.2 dB
+     - -19.3 dB
      - -12.1 dB
      - extracted
      - sparam
@@ -142,16 +141,16 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - sparam
    * - Stage current error against 5 mA (bias)
      - <= 8 %
-     - 0.14 %
-     - 0.11 %
-     - 0.05 %
+     - 0.29 %
+     - 0.20 %
+     - 0.03 %
      - extracted
      - startup
    * - Stage current error, worst of 10 mismatch samples (bias_mismatch)
      - <= 8 %
-     - **12.13 %, misses** (sample 2)
+     - 6.27 % (sample 4)
      - not in the row
-     - **13.64 %, misses** (sample 2)
+     - 7.33 % (sample 4)
      - extracted
      - startup
    * - Calibration time from RST_N (cal_time)
@@ -163,30 +162,30 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - startup
    * - Stage 1 current for 10 mV on VCC, 1 to 200 MHz (ripple_1v2)
      - <= 1 %
-     - 0.102 %
-     - 0.099 %
-     - 0.102 %
+     - 0.101 %
+     - 0.098 %
+     - 0.101 %
      - extracted
      - ripple
    * - Stage 1 current for 10 mV on VDD33, 1 to 200 MHz (ripple_3v3)
      - <= 1 %
-     - 0.175 %
-     - 0.167 %
-     - 0.169 %
+     - 0.237 %
+     - 0.225 %
+     - 0.232 %
      - extracted
      - ripple
    * - Total power from both rails (power)
      - <= 55 mW
-     - 27.0 mW
+     - 26.9 mW
      - 
      - 
      - extracted
      - startup
    * - Mirror loop phase margin (mirror_pm)
      - >= 45 deg
-     - 86.1 deg
-     - 89.0 deg
-     - 77.9 deg
+     - 88.3 deg
+     - 92.9 deg
+     - 78.5 deg
      - extracted
      - loop
    * - Model S21 at 140 GHz against the transistors (model_agree)
@@ -198,16 +197,16 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - model
    * - Input 1 dB compression (p1db, stretch)
      - >= -22 dBm
-     - -19.30 dBm
+     - -19.24 dBm
      - -17.47 dBm
-     - -18.16 dBm
+     - -18.15 dBm
      - model
      - model
    * - 3 dB bandwidth about the in-band peak (bw, stretch)
      - >= 25 GHz
-     - 35.91 GHz
-     - 38.41 GHz
-     - 32.28 GHz
+     - 35.89 GHz
+     - 38.40 GHz
+     - 32.27 GHz
      - model
      - model
    * - Failures of the logic's self-checking bench (logic_bench)
@@ -249,32 +248,32 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
 
 job_typ and power hold at tt alone, bias_mismatch at tt and fast_hot, and the logic and
 flow rows are judged once, with the flow running its own slow and fast corners. The
-source column gives the netlist. Extracted means lna_core from its layout with the
-other blocks as schematic, RTL means cal_sar's SystemVerilog, layout means cal_sar
+source column gives the netlist. Extracted means lna_core and bias_path from their
+layouts, with the lumped networks and the kit's standard cells of the logic as SPICE, RTL means cal_sar's SystemVerilog, layout means cal_sar
 routed by the OpenROAD flow, and model means the Verilog-A model fitted at that corner.
 The flow's DRC count is the router's and the platform's KLayout deck's, without the
 deck's 15 density and coverage rules, which apply to a whole chip after fill (see the
 calibration logic's own document). LVS of the routed logic is not run, because the
 flow's ``make lvs`` fails as installed.
 
-Three rows miss. S21 at slow_cold is 2.4 dB short, in the whole circuit and in the core
+Two rows miss. S21 at slow_cold is 2.4 dB short, in the whole circuit and in the core
 alone: at this current density the HBT at wcs and -20 C has too little gain at 150 GHz
 for four stages with lines of Q 15, and four attempts are recorded in the design notes
-("Missed limits"). Both rows carry out_of_reach in the locked limits. The mismatch row
-misses in sample 2 at each corner, whose replica an operating point showed drawn 28 %
-small, which moves all four stages together (see "Mismatch" below). All three stand in
-the pending list, and the mismatch row, which has no out_of_reach, keeps a release from
-being cut.
+("Missed limits"). Both rows carry out_of_reach in the locked limits and stand in the
+pending list. The mismatch row is met over its 10 samples, with little margin at
+fast_hot (see "Mismatch" below).
 
-The drawn core also passes its own checks in the same run: DRC with 0 errors and LVS
-with a match. The project adds three rows of its own, judged in the same run:
+Both drawn blocks also pass their own checks in the same run: DRC with 0 errors and
+LVS with a match, and the bias path's own row bias_path_cal (0.29, 0.20 and 0.03 % at
+tt, slow_cold and fast_hot, lna_core as schematic). The project adds three rows of its
+own, judged in the same run:
 
 =============================================  =============  ========  =========  ========  ========
 Row                                            Limit          tt        slow_cold  fast_hot  Bench
 =============================================  =============  ========  =========  ========  ========
 Interstage encirclements of 1, 11 planes       0              0         0          0         sparam
-Comparator trip against balance                within 0.6 %   0.100 %   0.060 %    0.051 %   trip
-Stage current over ten replicas, worst         within 1 %     0.36 %    0.48 %     0.16 %    ratio
+Comparator trip against balance                within 0.6 %   0.089 %   0.207 %    -0.050 %  trip
+Stage current over ten replicas, worst         within 1 %     0.39 %    0.50 %     0.20 %    ratio
 =============================================  =============  ========  =========  ========  ========
 
 Outside the three locked corners the amplifier is stable at all eight crossed corners,
@@ -288,9 +287,12 @@ Plots
 
 Every plot below is drawn by ``make datasheet`` from fresh runs of the benches with
 lna_core extracted, one ``signoff sim`` run a corner and bench in its own folder
-under ``build/datasheet``. They are separate runs from the sign-off run, and in the
-last ``make datasheet`` the sparam bench printed the table's S21, S11, noise figure
-and mu at every corner to the digits given there. The S21,
+under ``build/datasheet``. They are separate runs from the sign-off run. The plots
+were last drawn at commit 1a66128, before the bias path was drawn, with bias_dac, the
+comparator and the level shifters as schematic and the shorter R_B, and they were not
+drawn again for the bias path. That ``make datasheet`` printed the S21, S11, noise
+figure and mu of the commit's own sign-off run to the digits then given, which lie
+within 0.03 dB and 0.1 dB of today's table. The S21,
 S11, S22 and mu plots come from the sparam bench (``sparam_wide.txt`` and
 ``sparam_band.txt``), the noise figure from the noise bench of the configuration
 outside CI, and the calibration from its caltrace bench.
@@ -341,7 +343,8 @@ CAL_FAIL with CAL_DONE.
 The plot shows the search at tt, from the caltrace bench, which powers up the whole
 circuit with the start-up bench's rails, reset and clock (without its tone) and
 writes out the nodes. Each decision is marked on VREP less VREF with its trial code
-(32, 48, 40, 36, 34 and 33), and the search ends at code 33. The stages settle with
+(32, 48, 40, 36, 34 and 33), and the search ends at code 33. This is the design of
+commit 1a66128; the drawn bias path with attempt 4's sizes ends at code 32 at tt. The stages settle with
 the base lines' 0.7 us time constant. The decisions are three clocks apart
 (caltrace run ``build/datasheet/caltrace_tt`` drawn by tools/datasheet.py, lna_core
 extracted), and CAL_DONE rises 25 clocks after RST_N.
@@ -385,33 +388,29 @@ The calibration takes out the mismatch of the reference HBT, the DAC and its cop
 mirrors, R_C against R_REF and the comparator's offset. It cannot see a stage's own
 emitter area against the replica's, and that is what is left in the stage currents.
 
-In ``.ci/run`` at commit e2c88c6 on the extracted core (10 samples with fixed seeds at
-tt and at fast_hot) the final code ran from 31 to 54 at tt and from 29 to 56 at
-fast_hot, and the worst stage was 12.13 % and 13.64 % off in sample 2. An operating point of that
-sample on the first extracted core, with one settle clock a bit, showed the replica
-drawn 0.716 of its area (2.8 sigma small) and all four stages 10 % to 13 % above ten
-times its current. The same seeds give other draws on the schematic, because the
-extracted netlist lists the devices in another order.
+In ``.ci/run`` at commit 7494a83, with both drawn blocks extracted (10 samples with
+fixed seeds at tt and at fast_hot), the final code ran from 21 to 48 at tt and from 18
+to 48 at fast_hot, and the worst stage was 6.27 % and 7.33 % off, both in sample 4.
 
-Longer runs on the schematic (``make corners``, "Mismatch runs") give these statistics
-of the worst stage's error:
+Forty samples of the mismatch bench on the same netlists (``signoff sim
+signoff/extra/tonic_dband_extra.toml mismatch --samples 40``, commit 36984a3, "Mismatch
+runs") give these statistics of the worst stage's error:
 
 ==========  =======  =====  =====  ============  ==============  ========
 Corner      Samples  Mean   Sigma  Worst         Mean + 3 sigma  Codes
 ==========  =======  =====  =====  ============  ==============  ========
-tt          40       3.45%  1.53%  6.30% (2)     8.03%           17 to 44
-fast_hot    40       4.03%  1.75%  6.88% (2)     9.26%           15 to 48
+tt          40       3.38%  1.63%  7.33% (36)    8.26%           15 to 48
+fast_hot    40       3.91%  1.91%  8.67% (36)    9.64%           15 to 49
 ==========  =======  =====  =====  ============  ==============  ========
 
-On the extracted core, 40 samples of the same bench (``make corners`` on a fresh clone
-at commit be2cc0a, ``--out build/signoff/mismatch40``) give mean 4.12% and sigma 2.24%
-at tt (mean + 3 sigma 10.83%, codes 15 to 54) and mean 4.60% and sigma 2.54% at
-fast_hot (12.22%, codes 14 to 56). One sample misses 8% at tt and three at fast_hot
-("Mismatch runs").
+Two of the 40 samples at fast_hot miss 8 %, so about one part in twenty would miss at
+this spread. The largest term is the replica's single Nx 1 emitter-area draw, common
+to all four stages; the base-line degeneration that the bias path's headroom allowed
+(an R_B unit 14 % longer) took only 0.6 to 0.8 points off mean + 3 sigma (design notes,
+"Missed limits").
 
 In these runs no sample came near either end of the code range, and none raised
-CAL_FAIL. On the extracted core sample 2 ended at code 56 at fast_hot, seven
-codes from the top of the range.
+CAL_FAIL.
 
 Layout
 ------
