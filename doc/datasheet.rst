@@ -288,11 +288,11 @@ Plots
 Every plot below is drawn by ``make datasheet`` from fresh runs of the benches with
 lna_core extracted, one ``signoff sim`` run a corner and bench in its own folder
 under ``build/datasheet``. They are separate runs from the sign-off run. The plots
-were last drawn at commit 1a66128, before the bias path was drawn, with bias_dac, the
+were last drawn with the design of commit e2c88c6, before the bias path was drawn, with bias_dac, the
 comparator and the level shifters as schematic and the shorter R_B, and they were not
 drawn again for the bias path. That ``make datasheet`` printed the S21, S11, noise
 figure and mu of the commit's own sign-off run to the digits then given, which lie
-within 0.03 dB and 0.1 dB of today's table. The S21,
+within 0.04 dB (S21, noise figure) and 0.1 dB (S11) of today's table. The S21,
 S11, S22 and mu plots come from the sparam bench (``sparam_wide.txt`` and
 ``sparam_band.txt``), the noise figure from the noise bench of the configuration
 outside CI, and the calibration from its caltrace bench.
@@ -344,7 +344,7 @@ The plot shows the search at tt, from the caltrace bench, which powers up the wh
 circuit with the start-up bench's rails, reset and clock (without its tone) and
 writes out the nodes. Each decision is marked on VREP less VREF with its trial code
 (32, 48, 40, 36, 34 and 33), and the search ends at code 33. This is the design of
-commit 1a66128; the drawn bias path with attempt 4's sizes ends at code 32 at tt. The stages settle with
+commit e2c88c6; the drawn bias path with attempt 4's sizes ends at code 32 at tt. The stages settle with
 the base lines' 0.7 us time constant. The decisions are three clocks apart
 (caltrace run ``build/datasheet/caltrace_tt`` drawn by tools/datasheet.py, lna_core
 extracted), and CAL_DONE rises 25 clocks after RST_N.
