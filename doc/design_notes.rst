@@ -632,6 +632,36 @@ Two Magic runs in one build folder
   both scripts write their generated cells there. bias_path is built in
   build/layout/bias_path, and only its GDS is written beside lna_core's.
 
+Extracted bias path eight times slower
+  The first whole-circuit runs on the extracted bias path did not finish in signoff's
+  10 minutes, where the schematic took 80 s. Magic extracts every gate finger as a
+  device of its own, 666 MOS against about 100 in the schematic, and 4 us of the
+  bias_path bench took 521 s against 64 s (``/tmp`` scratch copies of its run.sp, tt).
+  Fix: make merges the parallel fingers of the extraction into one device with ng
+  fingers (layout/fingers.py, 125 devices), keeps every wiring capacitor, and both
+  configurations simulate that netlist through their ``extracted`` key, which signoff
+  checks against the schematic. The same 4 us then took 75 s.
+
+Kickback balance moved the other way
+  Sized for equal capacitance to ground from the extracted nets, XCdum would have
+  grown from 19 to 37 fF, because VREF carries the copy's drain and the longer route.
+  On the trip bench with the bias path extracted that raised the trip error at tt from
+  0.19 to 0.29 %, and the error fell as XCdum shrank. VREF also picks up 13 fF of
+  coupling from the comparator's own switching nodes against 4.9 fF on VREP, and that
+  kick outweighs the capacitance to ground. Fix: XCdum at 6 fF (2 um), where the trip
+  reads 0.09, 0.25 and -0.06 % at the three corners (``doc/layout.rst``, "Kickback
+  balance").
+
+Comparator fault no longer reached the trip bench
+  The planted fault that left one side of the comparator's pair at its old size patched
+  circuits/comparator.sp, but the whole-circuit benches now simulate the drawn bias
+  path, and layout/sizes.py refuses a pair of unequal sizes, so the fault's build
+  failed instead of moving the trip. Fix: the pair fault is now a layout slip
+  (tests/faults/comparator_pair_order.patch, the drain-pair order repeating every three
+  in place of four), which LVS of signoff/bias_path.toml reports. A layout slip that
+  LVS sees can't be simulated, because signoff extracts only a layout that matches, so
+  row comparator_trip has no planted fault of its own now.
+
 Model
 -----
 
