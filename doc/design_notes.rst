@@ -636,7 +636,7 @@ Extracted bias path eight times slower
   The first whole-circuit runs on the extracted bias path did not finish in signoff's
   10 minutes, where the schematic took 80 s. Magic extracts every gate finger as a
   device of its own, 666 MOS against about 100 in the schematic, and 4 us of the
-  bias_path bench took 521 s against 64 s (``/tmp`` scratch copies of its run.sp, tt).
+  bias_path bench took 521 s against 64 s (scratch copies of its run.sp at tt).
   Fix: make merges the parallel fingers of the extraction into one device with ng
   fingers (layout/fingers.py, 125 devices), keeps every wiring capacitor, and both
   configurations simulate that netlist through their ``extracted`` key, which signoff
