@@ -92,8 +92,11 @@ datasheet (`doc/datasheet.rst`) has the same rows with their plots.
 That run measured every row, with 21 of 22 rows of the whole circuit met, the bias
 path's row met and all five planted faults caught. It took 44 minutes on 8 cores
 (177 minutes of CPU) while a 40-sample mismatch run shared six of the cores for its
-first 34 minutes, so its time is not CI's own (see the closing figures in
-`doc/fresh_clone.rst`).
+first 34 minutes. A second clean-clone run at commit 9ac2a4c, whose changes after
+7494a83 are the README's and the pending list's words only, had the machine to itself
+and took 33 min 56 s (187 minutes of CPU), 4 minutes over the 30-minute aim: the
+whole circuit's benches took 22.8 minutes, its two faults 5.8 minutes and the bias
+path's own configuration 4.4 minutes. On 2 cores that is about 95 minutes.
 
 Figures in bold miss their limit and stand in `signoff/pending` with their reason; the
 design notes (`doc/design_notes.rst`) record the attempts at each. S21 at slow_cold is
