@@ -93,7 +93,8 @@ That run measured every row, with 21 of 22 rows of the whole circuit met, the bi
 path's row met and all five planted faults caught. It took 44 minutes on 8 cores
 (177 minutes of CPU) while a 40-sample mismatch run shared six of the cores for its
 first 34 minutes. A second clean-clone run at commit 9ac2a4c, whose changes after
-7494a83 are the README's and the pending list's words only, had the machine to itself
+7494a83 are documents and the pending list's words only, had the machine to itself
+and gave the same figures
 and took 33 min 56 s (187 minutes of CPU), 4 minutes over the 30-minute aim: the
 whole circuit's benches took 22.8 minutes, its two faults 5.8 minutes and the bias
 path's own configuration 4.4 minutes. On 2 cores that is about 95 minutes.
