@@ -642,6 +642,17 @@ Extracted bias path eight times slower
   configurations simulate that netlist through their ``extracted`` key, which signoff
   checks against the schematic. The same 4 us then took 75 s.
 
+Start-up bench slower after attempt 4
+  CI on a clean clone took 33 min 56 s on 8 cores and 187 minutes of CPU, against 15
+  min 22 s and 86 minutes before the bias path was drawn. The start-up run at tt now
+  spends 252 s in ngspice with both blocks extracted and 205 s with the bias path as
+  schematic (the CI run's own run.sp at commit 9ac2a4c, run by hand on an idle
+  machine, the second with the bias_path subcircuit taken from circuits/), against 83
+  s before. So the merged extraction costs about a fifth more and the rest came with
+  the sizes of attempt 4 (the longer R_B, the 12-finger helper at 0.45 um, the wider
+  DAC and the larger zero caps). Which of them costs the steps was not traced, and
+  nothing was changed for it yet.
+
 Kickback balance moved the other way
   Sized for equal capacitance to ground from the extracted nets, XCdum would have
   grown from 19 to 37 fF, because VREF carries the copy's drain and the longer route.
