@@ -648,7 +648,7 @@ Start-up bench slower after attempt 4
   spends 252 s in ngspice with both blocks extracted and 205 s with the bias path as
   schematic (the CI run's own run.sp at commit 9ac2a4c, run by hand on an idle
   machine, the second with the bias_path subcircuit taken from circuits/), against 83
-  s before. So the merged extraction costs about a fifth more and the rest came with
+  s for a tt sample before ("Run time of the start-up bench"). So the merged extraction costs about a fifth more and the rest came with
   the sizes of attempt 4 (the longer R_B, the 12-finger helper at 0.45 um, the wider
   DAC and the larger zero caps). Which of them costs the steps was not traced, and
   nothing was changed for it yet.
