@@ -642,16 +642,26 @@ Extracted bias path eight times slower
   configurations simulate that netlist through their ``extracted`` key, which signoff
   checks against the schematic. The same 4 us then took 75 s.
 
-Start-up bench slower after attempt 4
+Start-up bench slower with the drawn bias path
   CI on a clean clone took 33 min 56 s on 8 cores and 187 minutes of CPU, against 15
-  min 22 s and 86 minutes before the bias path was drawn. The start-up run at tt now
-  spends 252 s in ngspice with both blocks extracted and 205 s with the bias path as
-  schematic (the CI run's own run.sp at commit 9ac2a4c, run by hand on an idle
-  machine, the second with the bias_path subcircuit taken from circuits/), against 83
-  s for a tt sample before ("Run time of the start-up bench"). So the merged extraction costs about a fifth more and the rest came with
-  the sizes of attempt 4 (the longer R_B, the 12-finger helper at 0.45 um, the wider
-  DAC and the larger zero caps). Which of them costs the steps was not traced, and
-  nothing was changed for it yet.
+  min 22 s and 86 minutes before the bias path was drawn. Each deck below is a run.sp
+  of the start-up bench at tt, run by hand on an otherwise idle machine:
+
+  ====================================================  ===============  ===========
+  Deck                                                  ngspice time     Timepoints
+  ====================================================  ===============  ===========
+  commit e2c88c6, bias path as schematic with wire      153 s
+  loads (a worktree of that commit)
+  before attempt 4, merged extracted bias path           220 s           17,835
+  (``build/runs/st_bp2``)
+  commit 9ac2a4c's CI run, merged extracted bias path   229 and 252 s    17,842
+  the same with the bias_path subcircuit from circuits/  205 s
+  ====================================================  ===============  ===========
+
+  Attempt 4's sizes add no time steps (17,835 against 17,842) and little time, and
+  the same deck varies by a tenth from run to run. The merged extraction costs about a
+  fifth over the schematic bias path. What makes the schematic variant slower than
+  commit e2c88c6 was not traced, and nothing was changed for it yet.
 
 Kickback balance moved the other way
   Sized for equal capacitance to ground from the extracted nets, XCdum would have
