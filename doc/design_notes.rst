@@ -652,10 +652,11 @@ Start-up bench slower with the drawn bias path
   ====================================================  ===============  ===========
   commit e2c88c6, bias path as schematic with wire      153 s
   loads (a worktree of that commit)
-  before attempt 4, merged extracted bias path           220 s           17,835
+  before attempt 4, merged extracted bias path          220 s            17,835
   (``build/runs/st_bp2``)
-  commit 9ac2a4c's CI run, merged extracted bias path   229 and 252 s    17,842
-  the same with the bias_path subcircuit from circuits/  205 s
+  commit 9ac2a4c's CI run, merged extracted bias        229 and 252 s    17,842
+  path
+  the same, the bias_path subcircuit from circuits/     205 s
   ====================================================  ===============  ===========
 
   Attempt 4's sizes add no time steps (17,835 against 17,842) and little time, and
