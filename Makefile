@@ -24,7 +24,7 @@ BIAS := signoff/bias_path.toml
 BIAS_GDS := build/layout/bias_path.gds
 BIAS_CIRCUITS := $(addprefix circuits/,bias_path.sp bias_dac.sp comparator.sp level_shifter.sp)
 BIAS_NETLIST := build/extracted/bias_path.merged.spice
-LAYOUT_TOOLS := layout/sizes.py layout/pcells.py layout/extblock.py
+LAYOUT_TOOLS := layout/draw.tcl layout/sizes.py layout/pcells.py layout/extblock.py
 
 # A recipe that fails half way, such as extblock.py on a fresh GDS, leaves no target
 # that looks up to date.
