@@ -9,8 +9,8 @@
 source sizes.tcl
 source pcells.tcl
 
-# drawing helpers, all in um
-proc on_grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+# drawing helpers, all in um; on_grid, square, stack and contact come from draw.tcl
+source [file join [file dirname [info script]] draw.tcl]
 
 # While a row is recorded, shapes and cells are kept in its list and drawn once the
 # row's height is known.
@@ -26,11 +26,6 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
 proc wire {level x1 y1 x2 y2 {width 0.3}} {
     set h [expr {$width / 2.0}]
     if {$y1 == $y2} {
@@ -40,29 +35,11 @@ proc wire {level x1 y1 x2 y2 {width 0.3}} {
     }
 }
 
-array set via_size {1 0.5 2 0.5 3 0.5 4 0.5 5 1.6 6 2.4}
-proc stack {x y lo hi} {
-    global via_size
-    for {set level $lo} {$level <= $hi} {incr level} {
-        set pad 0.8
-        if {$level > $lo} { set pad [expr {max($pad, $via_size([expr {$level - 1}]) + 0.3)}] }
-        if {$level < $hi} { set pad [expr {max($pad, $via_size($level) + 0.3)}] }
-        if {$level >= 6} { set pad [expr {max($pad, $via_size(5) + 1.0)}] }
-        square metal$level $x $y $pad
-    }
-    for {set level $lo} {$level < $hi} {incr level} {
-        square via$level $x $y $via_size($level)
-    }
-}
-
-# the same with 1 um vias, four cuts a level, where a rail or the DAC's output joins its trunk
+# stacked 1 um vias, four cuts a level, where a rail or the DAC's output joins its trunk
 proc stack_wide {x y lo hi} {
     for {set level $lo} {$level <= $hi} {incr level} { square metal$level $x $y 1.4 }
     for {set level $lo} {$level < $hi} {incr level} { square via$level $x $y 1.0 }
 }
-
-# one Via1 cut on a source or drain strip, whose own Metal1 is its enclosure
-proc contact {x y} { square via1 $x $y 0.2 }
 
 proc port_label {name level x1 y1 x2 y2} {
     rect metal$level $x1 $y1 $x2 $y2

@@ -9,18 +9,13 @@
 # the hv NMOS as {w per finger, l, nf}, and stage(1) to stage(4) for each stage's own parts.
 source sizes.tcl
 
-# drawing helpers, all in um
-proc on_grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+# drawing helpers, all in um; on_grid, square, stack and contact come from draw.tcl
+source [file join [file dirname [info script]] draw.tcl]
 
 proc rect {layer x1 y1 x2 y2} {
     box values [on_grid [expr {min($x1, $x2)}]] [on_grid [expr {min($y1, $y2)}]] \
         [on_grid [expr {max($x1, $x2)}]] [on_grid [expr {max($y1, $y2)}]]
     paint $layer
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
 # a wire on one metal between two points, horizontal or vertical
@@ -31,27 +26,6 @@ proc wire {level x1 y1 x2 y2 {width 0.5}} {
     } else {
         rect metal$level [expr {$x1 - $h}] [expr {min($y1, $y2) - $h}] [expr {$x1 + $h}] [expr {max($y1, $y2) + $h}]
     }
-}
-
-# stacked vias from metal lo to metal hi, with a landing pad on every level
-array set via_size {1 0.5 2 0.5 3 0.5 4 0.5 5 1.6 6 2.4}
-proc stack {x y lo hi} {
-    global via_size
-    for {set level $lo} {$level <= $hi} {incr level} {
-        set pad 0.8
-        if {$level > $lo} { set pad [expr {max($pad, $via_size([expr {$level - 1}]) + 0.3)}] }
-        if {$level < $hi} { set pad [expr {max($pad, $via_size($level) + 0.3)}] }
-        if {$level >= 6} { set pad [expr {max($pad, $via_size(5) + 1.0)}] }
-        square metal$level $x $y $pad
-    }
-    for {set level $lo} {$level < $hi} {incr level} {
-        square via$level $x $y $via_size($level)
-    }
-}
-
-# one Via1 cut on a source or drain strip, whose own Metal1 is its enclosure
-proc contact {x y} {
-    square via1 $x $y 0.2
 }
 
 proc port_label {name level x1 y1 x2 y2} {
