@@ -117,15 +117,27 @@ device: venv
 lineq: cosim venv gds
 	-$(SIM) sparam --corner $(subst $(space),$(comma),$(CORNERS)) --at line_q=1 --out build/lineq
 
-# signoff run on every configuration; the pending list and each bench's wall time are
-# printed whatever the verdict, and the verdict decides the exit status
+# signoff run on every configuration, all at once so that the short ones fill the cores
+# that the whole circuit's last runs leave idle; each run's output goes to
+# build/test/NAME.log and is printed after all have ended, with each bench's wall time.
+# The pending list is printed whatever the verdict; a run that ends non-zero or leaves
+# no status fails the target.
 test: cosim venv gds
 	python3 -m pytest -q
 	@echo "--- signoff/pending"; cat signoff/pending
+	rm -rf build/test; mkdir -p build/test
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "--- signoff run $$config started, output in build/test/$$name.log"; \
+		( signoff run $$config >build/test/$$name.log 2>&1; echo $$? >build/test/$$name.status ) & \
+	done; \
+	wait
 	status=0; \
 	for config in $(CONFIGS); do \
-		signoff run $$config || status=1; \
-		python3 tools/bench_times.py build/signoff/$$(basename $$config .toml)/spec || status=1; \
+		name=$$(basename $$config .toml); \
+		echo "--- signoff run $$config"; cat build/test/$$name.log; \
+		test "$$(cat build/test/$$name.status)" = 0 || status=1; \
+		python3 tools/bench_times.py build/signoff/$$name/spec || status=1; \
 	done; \
 	exit $$status
 

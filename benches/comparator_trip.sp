@@ -81,7 +81,11 @@ alterparam vb_step=$vb_found_step
 reset
 
 let t_stop = start + 2*levels*period + 50n
-tran 0.5n $&t_stop
+* largest step 5 ns: the comparator clock's edges are breakpoints, so the step still
+* shrinks where the comparator decides; a 2 ns edge of VB, a B source with no
+* breakpoints, may fall in one step, 100 ns before the decision that reads it;
+* linearize reads every 0.5 ns
+tran 0.5n $&t_stop 0 5n
 
 * decision and replica current of every trial, read just before the comparator
 * clock falls; the current is the drop across R_C

@@ -15,17 +15,21 @@ tonic_dband start-up: rails from zero, calibration, settled bias, then a 140 GHz
 * measurement times
 * The base lines settle with a 0.7 us time constant, so the stage currents are read
 * 6.5 us after the rails and reset are ready, over 4 us after the search ends. The
-* tone then runs for 0.5 ns: 0.36 ns for the matching networks to ring up and 20
-* periods (143 ps) to measure.
+* tone then runs for 0.15 ns for the matching networks to ring up and 10 periods
+* (71 ps) to measure. Against 0.36 ns and 20 periods this moved the gain at tt by
+* 0.0007 dB, and it spares a third of the run's time steps: each of the tone's PWL
+* breakpoints costs about four.
 .param t_meas={t_ready+6.5u}
 .param t_tone={t_meas+50n}
-.param t_end={t_tone+0.5n}
+.param t_end={t_tone+0.15n+10/140g}
 .param vin=6.32m
 
 * 140 GHz source, -40 dBm available, and 50 ohm load
 * The tone is one period of a sine in 32 points, repeated: each point is a time
-* step breakpoint, so the steps shrink to 0.22 ps in the tone's window and
-* nowhere else.
+* step breakpoint, so the steps shrink under 0.22 ps in the tone's window and
+* nowhere else. Its fundamental is 0.028 dB under the sine's. A B-source sine with
+* 1, 4 or 8 breakpoints a period took longer steps and read 0.06 to 0.07 dB under
+* one with 32, so the steps stay this short.
 .param tp={1/140g}
 Vrf rf_src 0 pwl({0*tp/32} {0.000000*vin} {1*tp/32} {0.195090*vin} {2*tp/32} {0.382683*vin} {3*tp/32} {0.555570*vin}
 + {4*tp/32} {0.707107*vin} {5*tp/32} {0.831470*vin} {6*tp/32} {0.923880*vin} {7*tp/32} {0.980785*vin}
@@ -78,8 +82,8 @@ Rload rfout 0 50
 .meas tran i_vdd33 avg i(Vvdd33) from={t_meas-1u} to={t_meas}
 .meas tran power_mw param='-1e3*(i_vcc*vdd+i_vdd33*vdd33)'
 
-* gain at 140 GHz, from the output's rms over the last 20 periods
-.meas tran vout_rms rms v(rfout) from={t_end-20/140g} to={t_end}
+* gain at 140 GHz, from the output's rms over the last 10 periods
+.meas tran vout_rms rms v(rfout) from={t_end-10/140g} to={t_end}
 .meas tran job_gain_db param='20*log10(sqrt(2)*vout_rms/(vin/2))'
 
 .end

@@ -16,7 +16,9 @@ CALIBRATION = """
 Rsrc rfin 0 50
 Rload rfout 0 50
 .save v(cal_done) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-.tran 1n {t_ready+4.6u}
+* largest step 10 ns, as in the start-up bench: the clock's and the rails' breakpoints
+* still set the step wherever anything moves
+.tran 1n {t_ready+4.6u} 0 10n
 .meas tran t_done when v(cal_done)={vdd/2} rise=1
 .meas tran cal_clocks param='ceil((t_done-t_release)/100n)'
 .meas tran done_level find v(cal_done) at={t_ready+4.5u}

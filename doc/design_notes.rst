@@ -661,8 +661,36 @@ Start-up bench slower with the drawn bias path
 
   Attempt 4's sizes add no time steps (17,835 against 17,842) and little time, and
   the same deck varies by a tenth from run to run. The merged extraction costs about a
-  fifth over the schematic bias path. What makes the schematic variant slower than
-  commit e2c88c6 was not traced, and nothing was changed for it yet.
+  fifth over the schematic bias path.
+
+  Cause, traced on the CI run's deck at tt (``build/runs/speed``, with
+  ``.option acct``): of 246 s, the device loads took 141 s, so the time goes with the
+  time steps, and 9,802 of the 16,049 accepted steps lay in the tone's 0.5 ns, where
+  each of the 32 PWL breakpoints a period cuts the step to a tenth of the gap and
+  costs about four steps. The extracted netlists made each step dearer, not more
+  numerous. The three command benches (sparam, ripple and model) each also run a
+  calibration transient of some 200 s whose largest step was the 1 ns of its
+  ``.tran`` line, and the trip bench ran its 13 us at 0.5 ns.
+
+  Fix, each run by hand at tt from the CI run's decks:
+
+  ====================================  ===============  ==========================
+  Change                                ngspice time     Figure
+  ====================================  ===============  ==========================
+  start-up tone: 0.15 ns of ring-up     246 to 164 s     job 20.0993 to 20.0986 dB,
+  and 10 periods, not 0.36 ns and 20                     ic_error_pct 0.291591 %
+                                                         unchanged
+  calibration transient: largest step   192 to 132 s     code 32 and 25 clocks,
+  10 ns, as in the start-up bench                        unchanged
+  trip bench: largest step 5 ns         169 to 79 s      trip 0.0891 to 0.0887 %
+  ====================================  ===============  ==========================
+
+  Tried and left: KLU (246 to 173 s with the same figures, but it stopped a mismatch
+  sample before, see "Run time of the start-up bench"); a B-source sine with 1, 4 or 8
+  breakpoints a period (116 to 127 s, but 0.06 to 0.07 dB under the same sine with
+  32, 20.1241 dB, which is the PWL's 20.0993 dB plus the 0.028 dB that a 32-point
+  PWL's fundamental lacks). make test also starts the three configurations at once,
+  so the short ones fill the cores that the whole circuit's last runs leave idle.
 
 Kickback balance moved the other way
   Sized for equal capacitance to ground from the extracted nets, XCdum would have
