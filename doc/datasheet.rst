@@ -67,7 +67,7 @@ else at bcs, 1.32 V and 3.6 V, 85 C).
 Results
 -------
 
-Every figure in this table comes from ``.ci/run`` on a clean clone at commit 7494a83
+Every figure in this table comes from ``.ci/run`` on a clean clone at commit 74d4332
 (``make test``, which runs ``signoff run`` on the whole circuit and on both drawn
 blocks), with lna_core and bias_path extracted from their layouts (capacitance only),
 after calibration. The bench named in the last column made the figure:
@@ -272,7 +272,7 @@ own, judged in the same run:
 Row                                            Limit          tt        slow_cold  fast_hot  Bench
 =============================================  =============  ========  =========  ========  ========
 Interstage encirclements of 1, 11 planes       0              0         0          0         sparam
-Comparator trip against balance                within 0.6 %   0.089 %   0.207 %    -0.050 %  trip
+Comparator trip against balance                within 0.6 %   0.089 %   0.207 %    -0.051 %  trip
 Stage current over ten replicas, worst         within 1 %     0.39 %    0.50 %     0.20 %    ratio
 =============================================  =============  ========  =========  ========  ========
 

@@ -692,6 +692,11 @@ Start-up bench slower with the drawn bias path
   PWL's fundamental lacks). make test also starts the three configurations at once,
   so the short ones fill the cores that the whole circuit's last runs leave idle.
 
+  Result: ``.ci/run`` on a clean clone at commit 74d4332 took 25 min 9 s and 140
+  minutes of CPU on an otherwise idle 8-core machine. Every row read as in the run at
+  commit 7494a83 to the digits of the README's table, except the trip at fast_hot
+  (-0.050 % before, -0.051 % now).
+
 Kickback balance moved the other way
   Sized for equal capacitance to ground from the extracted nets, XCdum would have
   grown from 19 to 37 fF, because VREF carries the copy's drain and the longer route.

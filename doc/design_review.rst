@@ -398,9 +398,11 @@ sign-off log of the same run.
      - The start-up bench's largest step is 10 ns, with the same figures and every
        sample kept. KLU halved it again but stopped one mismatch sample, so it was
        taken out (design notes, "Run time of the start-up bench"). With both drawn
-       blocks extracted CI is over the aim again: 33 min 56 s and 187 minutes of CPU
-       on a clean clone at commit 9ac2a4c (design notes, "Start-up bench slower with
-       the drawn bias path"), not yet mended.
+       blocks extracted CI went over the aim again (33 min 56 s and 187 minutes of
+       CPU at commit 9ac2a4c). A shorter tone window in the start-up bench, largest
+       steps in the calibration and trip transients and the configurations run at
+       once brought it to 25 min 9 s and 140 minutes of CPU at commit 74d4332
+       (design notes, "Start-up bench slower with the drawn bias path").
      - The wall times that make test prints.
    * - 28
      - The ratio bench's operating point converged only through ngspice's transient

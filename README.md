@@ -44,7 +44,7 @@ area draw against the replica's, which is what the mismatch rows measure.
 
 Every analog figure below is taken after calibration on the whole circuit with both
 drawn blocks, lna_core and bias_path, extracted from their layouts (capacitance only),
-from `.ci/run` on a clean clone at commit 7494a83 (`make test`, which runs `signoff run`
+from `.ci/run` on a clean clone at commit 74d4332 (`make test`, which runs `signoff run`
 on `signoff/tonic_dband.toml`, `signoff/core.toml` and `signoff/bias_path.toml`; their
 tables are `build/signoff/NAME/spec/table.md`). The matching networks are lumped
 models, and the logic's buffers and cal_sar's simulation view are the kit's standard
@@ -78,7 +78,7 @@ datasheet (`doc/datasheet.rst`) has the same rows with their plots.
 | Stage 1 current for 10 mV on VDD33 | <= 1 % | 0.237 % | 0.225 % | 0.232 % | ripple |
 | Total power | <= 55 mW | 26.9 mW |  |  | startup |
 | Mirror loop phase margin | >= 45 deg | 88.3 deg | 92.9 deg | 78.5 deg | loop |
-| Comparator trip against balance | within 0.6 % | 0.089 % | 0.207 % | -0.050 % | trip |
+| Comparator trip against balance | within 0.6 % | 0.089 % | 0.207 % | -0.051 % | trip |
 | Stage current over ten replicas, worst | within 1 % | 0.39 % | 0.50 % | 0.20 % | ratio |
 | Model S21 at 140 GHz against the transistors | <= 1 dB | 0.031 dB | 0.013 dB | 0.016 dB | model |
 | Input 1 dB compression, model (stretch) | >= -22 dBm | -19.24 dBm | -17.47 dBm | -18.15 dBm | model |
@@ -90,14 +90,13 @@ datasheet (`doc/datasheet.rst`) has the same rows with their plots.
 | Worst hold slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.108 ns | | | flow |
 
 That run measured every row, with 21 of 22 rows of the whole circuit met, the bias
-path's row met and all five planted faults caught. It took 44 minutes on 8 cores
-(177 minutes of CPU) while a 40-sample mismatch run shared six of the cores for its
-first 34 minutes. A second clean-clone run at commit 9ac2a4c, whose changes after
-7494a83 are documents and the pending list's words only, had the machine to itself
-and gave the same figures
-and took 33 min 56 s (187 minutes of CPU), 4 minutes over the 30-minute aim: the
-whole circuit's benches took 22.8 minutes, its two faults 5.8 minutes and the bias
-path's own configuration 4.4 minutes. On 2 cores that is about 95 minutes.
+path's row met and all five planted faults caught. It took 25 min 9 s on an otherwise
+idle machine with 8 cores and 140 minutes of CPU, so about 70 minutes on 2 cores. The
+whole circuit's benches took 18.8 minutes and its two faults 4.6 minutes, while the
+two drawn blocks' own configurations ran beside them. The start-up tone's shorter
+window and the largest steps of the calibration and trip transients took 47 minutes
+of CPU off the 187 of the run before (design notes, "Start-up bench slower with the
+drawn bias path").
 
 Figures in bold miss their limit and stand in `signoff/pending` with their reason; the
 design notes (`doc/design_notes.rst`) record the attempts at each. S21 at slow_cold is
