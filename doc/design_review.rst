@@ -90,8 +90,8 @@ yet" means what it says.
    * - 8
      - A global 0.2 ps step for the 140 GHz tone costs about 10^7 steps a run.
      - risks CI time
-     - The tone is a repeated PWL whose points are breakpoints only inside its 0.5 ns
-       window.
+     - The tone is a repeated PWL whose points are breakpoints only inside its
+       window, 0.15 ns of ring-up and 10 periods.
      - CI prints each bench's wall time; a start-up run takes about 3 minutes of one
        core at tt.
    * - 9
