@@ -663,16 +663,17 @@ Start-up bench slower with the drawn bias path
   the same deck varies by a tenth from run to run. The merged extraction costs about a
   fifth over the schematic bias path.
 
-  Cause, traced on the CI run's deck at tt (``build/runs/speed``, with
-  ``.option acct``): of 246 s, the device loads took 141 s, so the time goes with the
-  time steps, and 9,802 of the 16,049 accepted steps lay in the tone's 0.5 ns, where
+  Cause, traced on the CI run's deck at tt with both blocks extracted
+  (``build/runs/speed``, with ``.option acct``): of 246 s, the device loads took 141
+  s, so the time goes with the time steps, and 9,802 of the 16,049 accepted steps lay in the tone's 0.5 ns, where
   each of the 32 PWL breakpoints a period cuts the step to a tenth of the gap and
   costs about four steps. The extracted netlists made each step dearer, not more
   numerous. The three command benches (sparam, ripple and model) each also run a
   calibration transient of some 200 s whose largest step was the 1 ns of its
   ``.tran`` line, and the trip bench ran its 13 us at 0.5 ns.
 
-  Fix, each run by hand at tt from the CI run's decks:
+  Fix, each run by hand at tt from the decks of that CI run at commit 9ac2a4c, with
+  both drawn blocks extracted:
 
   ====================================  ===============  ==========================
   Change                                ngspice time     Figure
