@@ -784,87 +784,17 @@ Planted fault voided the start-up bench
 Missed limits
 -------------
 
-S21 at slow_cold (row s21, at least 16 dB from 130 to 150 GHz)
-  The HBT's own maximum available gain at 150 GHz is 5.2 dB at hbt_wcs, -20 C and VCE
-  0.81 V, against 7.1 dB at tt, and the Q = 15 lines cost about 5 dB across the five
-  networks.
-
-  Attempt 1: the five networks and the stages' damping parts were fitted together at
-  tt, slow_cold and fast_hot (design/rf_match.py) with the interstage test in the
-  loop. Least S21 at slow_cold is 14.93 dB at 150 GHz (sparam bench, slow_cold,
-  schematic, after calibration), with 19.26 dB at tt and 23.04 dB at fast_hot.
-  Relaxing the stability margin or allowing 20 ohm lines gained 0.02 dB in the design
-  model, and lossless lines would give 19.9 dB.
-
-  Not yet tried: a fifth stage (about +3.5 dB at slow_cold for 6 mW, estimated), a
-  smaller emitter at the same current (Nx = 5 or 6 gives 0.6 to 0.8 dB a stage at 150
-  GHz at wcs on the bare HBT, but breaks the replica's 1:10), and lines of higher Q.
-
-  Attempt 2: the stage device drawn as two separate Nx 5 halves (0.5 mA an emitter, as
-  in the replica), and the five networks refitted with every short cap, damping RC and
-  DC block free and with the gain-shape terms added (design/rf_match.py from attempt
-  1's values, ``--free-core --target 18 17.5 18`` with ``--shape`` 1, 3, 10 and 30 in
-  turn). Least S21 at slow_cold is 14.24 dB at 150 GHz (sparam bench, slow_cold,
-  schematic, after calibration), with 18.77 dB at tt and 23.19 dB at fast_hot. The
-  split alone cost 0.78 dB (14.15 dB with attempt 1's networks, same bench), and the
-  refit gave back 0.09 dB.
-
-  Attempt 3: a high-pass interstage. Every collector stub was held to 45 degrees or
-  less, so that it resonates the collector's capacitance instead of choking it as the
-  near quarter-wave stubs of attempts 1 and 2 do, and the three interstage caps were
-  held to 200 fF or less. Fitted from attempt 2's values, least S21 at slow_cold is
-  13.71 dB (sparam bench, slow_cold, schematic, after calibration), 0.53 dB below
-  attempt 2, and in the fit model the slow_cold gain peaked at 86 GHz. The short
-  stubs' match lost more than the quarter-wave chokes do, so attempt 2 stands.
-
-  The row is out of reach at 0.5 mA an emitter with lines of Q 15. The device bench
-  ("Stage device", At 5 mA) gives the split device 5.03 dB of MAG at 150 GHz at
-  slow_cold, so four stages with lossless networks would give 20.1 dB. A conjugate
-  match resonates each port's reactance with line inductance, which costs 10 log(1 +
-  Q/15) at that port, with a match Q of 1.46 at the base and 2.15 at the collector of
-  the bare device (1.54 and 2.42 with the 5 fF wire loads). That leaves at most 4.04
-  dB a stage, 16.2 dB for four, before the transformation to 50 ohm and between
-  stages, the wire loads and the bias lines take their share. The fit model, asked for
-  S21 at 150 GHz alone with no match or stability terms, reaches 14.69 dB from attempt
-  1's values.
-
-  With the networks refitted for another device (fit model, ``design/rf_match.py
-  --device NX``, the terms of attempt 2's first step), one Nx 8 a stage at 5 mA gives
-  16.21 dB at slow_cold, and one Nx 6 gives 17.31 dB, with 20.67 and 22.00 dB at tt and
-  25.08 and 26.06 dB at fast_hot. Drawn as two halves (two Nx 4 or two Nx 3) they lose
-  0.15 and 0.11 dB of MAG a stage (device bench, slow_cold), about 0.6 and 0.4 dB for
-  four stages, so of the two only Nx 6 in halves would clear 16 dB. The fit model
-  agrees with the sparam bench within 0.06 dB at slow_cold (14.30 and 14.24 dB for
-  attempt 2). Nx is set with the bias and the replica's ratio, and is not changed here.
-
-  Attempt 4: the networks refitted on the extracted core, whose wiring capacitance had
-  cost 2.4 to 2.7 dB. design/rf_match.py took every port's capacitance from the
-  extracted netlist, and the layout's collector and base leads were narrowed (see
-  "Extracted core 2.4 to 2.7 dB below the schematic"). Only the lines were refitted,
-  from attempt 2's values with ``--extracted --target 18 17.5 22 --shape 30``, 150
-  evaluations on the first layout, then 120 to 150 at a time on each later layout, 660
-  in all. Least S21 at slow_cold is 13.87 dB at 150 GHz (sparam bench, slow_cold,
-  extracted lna_core, after calibration), with 18.22 dB at tt and 22.48 dB at
-  fast_hot. In the fit model the first extracted layout took attempt 2 from 14.30 to
-  12.92 dB at slow_cold, and the refit with the narrow leads brings it back to 13.98
-  dB.
-
-  Further fits, all in the fit model, found nothing worth drawing. On the first
-  layout, freeing the short caps, the damping RC and the DC blocks as well gained 0.12
-  dB at slow_cold (13.67 against 13.55 dB). On the layout with 3 um collector leads,
-  another 150 evaluations of the lines gave 14.00 dB against 13.99 dB, and freeing the
-  short caps, the damping RC and the input DC block gave 14.02 dB but moved the
-  slow_cold peak to 79 GHz. Halving the interstage DC blocks, and with them the
-  capacitance of their bottom plates, gave 13.99 dB. Turning every DC block over, so
-  that its bottom plate (8 fF) faces the collector side, lost 0.02 dB without a refit.
-  None was taken, since none gave more than 0.03 dB on that layout and all but the
-  longer line fit would move the core's sizes and so the layout.
-
-S21 of the extracted core at slow_cold (row core_s21, at least 16 dB)
-  13.94 dB at slow_cold against 18.22 dB at tt and 22.47 dB at fast_hot, from the full
-  sign-off run of signoff/core.toml on the extracted core, with the networks of
-  attempt 4 above. Before that refit it read 12.27, 16.51 and 20.42 dB. The miss is the
-  one above, since the core bench runs the same chain at the nominal bias.
+S21 at slow_cold (rows s21 and core_s21, at least 16 dB from 130 to 150 GHz)
+  Both rows miss at slow_cold only, at 150 GHz, and core_s21 is the same chain at the
+  nominal bias. Each of the four attempts has a record of its own in ``doc/attempts/``:
+  the first fit of networks and damping together (14.93 dB, schematic), the split stage
+  device with a refit of every core part (14.24 dB, schematic), a high-pass interstage
+  (13.71 dB, schematic, not taken) and the refit on the extracted core (13.87 dB, then
+  13.60 dB with the open stubs that hold mu at every crossing). The fourth record holds
+  the analysis: the stage device gives 5.03 dB of MAG at 150 GHz at slow_cold, and lines
+  of Q 15 leave at most about 16.2 dB for four stages before the transformations, the
+  wiring and the bias lines, so the rows are out of reach at 0.5 mA an emitter. The
+  locked limits name the four records in the rows' out_of_reach lists.
 
 Stage current across mismatch (row bias_mismatch, at most 8% over 10 samples)
   Attempt 1: the plan's bias as built, with R_B sized for 237 mV of drop at fast_hot,
