@@ -19,8 +19,8 @@ def test_wall_time_spans_first_start_to_last_end(tmp_path):
     run(tmp_path / "startup" / "fast_hot", 1050, 1400)
     run(tmp_path / "loop" / "tt", 2000, 2010)
     found = bench_times(tmp_path)
-    assert found["startup"] == (2, 400, 350)
-    assert found["loop"] == (1, 10, 10)
+    assert found["startup"] == (2, 400, 350, 450)
+    assert found["loop"] == (1, 10, 10, 10)
 
 
 def test_longest_run_in_either_order(tmp_path):
@@ -31,6 +31,7 @@ def test_longest_run_in_either_order(tmp_path):
     found = bench_times(tmp_path)
     assert found["a"][2] == 300
     assert found["b"][2] == 300
+    assert found["a"][3] == found["b"][3] == 310
 
 
 def test_missing_folder_fails(tmp_path):
