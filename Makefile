@@ -174,9 +174,14 @@ $(BIAS_NETLIST): $(BIAS_GDS) layout/fingers.py
 layout: gds
 	status=0; for config in $(CORE) $(BIAS); do signoff run $$config --only drc,lvs || status=1; done; exit $$status
 
-# extracted lna_core (capacitance only) in build/extracted/; the bias path's comes with gds
-extract: gds
+# extracted lna_core (capacitance only) in build/extracted/, the bias path's coming with
+# gds, then the core bench at tt on it: S21, S11 and S22 in the band and their Touchstone
+# file in build/touchstone
+extract: venv gds
 	signoff extract $(CORE) lna_core
+	signoff sim $(CORE) core --corner tt --out build/extract
+	mkdir -p build/touchstone
+	cp build/extract/spec/core/tt/lna_core_extracted_tt.s2p build/touchstone/
 
 # the layout pictures in doc/, from a built layout
 doc/lna_core.png: $(CORE_GDS) layout/snapshot.py

@@ -1,4 +1,4 @@
-tonic_dband core: S21 of the drawn core with its five matching networks at the nominal bias
+tonic_dband core: S-parameters of the drawn core with its five matching networks at the nominal bias
 
 .include ../circuits/lines.sp
 .include ../circuits/networks.sp
@@ -34,6 +34,16 @@ sp lin 41 130g 150g
 let s21_db = db(S_2_1)
 let s21_min_db = vecmin(s21_db)
 print s21_min_db
+
+* S21 at 140 GHz (point 20) and the worst match in the band, then the sweeps that
+* dband.touchstone joins into the Touchstone file, because wrs2p fails in this ngspice
+let s21_140_db = s21_db[20]
+let s11_max_db = vecmax(db(S_1_1))
+let s22_max_db = vecmax(db(S_2_2))
+print s21_140_db s11_max_db s22_max_db
+wrdata core_band.txt S_1_1 S_2_1 S_1_2 S_2_2
+sp dec 100 10meg 300g
+wrdata core_wide.txt S_1_1 S_2_1 S_1_2 S_2_2
 .endc
 
 .end

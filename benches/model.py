@@ -214,6 +214,17 @@ def stage_law(k, point):
     return model.fit_law(drive, output)
 
 
+def bandwidth(network, what):
+    """3 dB span about the greatest S21 of a sweep. An edge past the sweep's end is
+    taken at the end, so the width printed is then a lower bound, and stderr says so."""
+    span = model.bandwidth_3db(network.f, 20 * np.log10(np.abs(network.s[:, 1, 0])))
+    for side, end in (("low", network.f[0]), ("high", network.f[-1])):
+        if span[f"{side}_open"]:
+            print(f"model: the {what}'s S21 stays within 3 dB of its peak to the sweep's end at "
+                  f"{end / 1e9:.1f} GHz, so its 3 dB bandwidth is a lower bound", file=sys.stderr)
+    return span
+
+
 def run_model(name, deck):
     """Run a deck of the model alone, without the kit."""
     where = spice.folder()
@@ -262,9 +273,13 @@ def main():
     touchstone.write_touchstone(filename=f"tonic_dband_{corner}", dir=str(where))
     s21_db = rf.s21_at_db(band, model.CENTRE)
     print(f"s21_140_db = {s21_db:.4f}")
-    span = model.span_3db(fine.f, 20 * np.log10(np.abs(fine.s[:, 1, 0])))
+    span = bandwidth(fine, "chain")
     print(f"chain_peak_ghz = {span['peak_hz'] / 1e9:.2f}")
-    print(f"chain_bw_ghz = {(span['high'] - span['low']) / 1e9:.3f}")
+    print(f"chain_peak_db = {span['peak_db']:.3f}")
+    print(f"chain_bw_low_ghz = {span['low'] / 1e9:.2f}")
+    print(f"chain_bw_high_ghz = {span['high'] / 1e9:.2f}")
+    print(f"chain_bw_ghz = {span['width'] / 1e9:.3f}")
+    print(f"ripple_db = {rf.s21_ripple_db(band, *model.BAND):.3f}")
 
     laws = []
     for k in STAGES:
@@ -295,17 +310,13 @@ def main():
     print(f"model_s11_max_db = {rf.s11_max_db(model_band, *model.BAND):.4f}")
     print(f"s21_error_db = {abs(model_db - s21_db):.4f}")
 
-    span = model.span_3db(model_fine.f, 20 * np.log10(np.abs(model_fine.s[:, 1, 0])))
+    span = bandwidth(model_fine, "model")
     print(f"model_peak_ghz = {span['peak_hz'] / 1e9:.2f}")
+    print(f"model_peak_db = {span['peak_db']:.3f}")
     print(f"bw_low_ghz = {span['low'] / 1e9:.2f}")
     print(f"bw_high_ghz = {span['high'] / 1e9:.2f}")
-    if span["holds_centre"]:
-        print(f"bw_3db_ghz = {(span['high'] - span['low']) / 1e9:.3f}")
-    else:
-        # a span that leaves out 140 GHz is no bandwidth of this amplifier
-        print(f"model: the 3 dB span about the in-band peak, {span['low'] / 1e9:.2f} to "
-              f"{span['high'] / 1e9:.2f} GHz, leaves out 140 GHz", file=sys.stderr)
-        print("bw_3db_ghz = 0")
+    print(f"bw_3db_ghz = {span['width'] / 1e9:.3f}")
+    print(f"model_ripple_db = {rf.s21_ripple_db(model_band, *model.BAND):.3f}")
 
     amplitudes = model.source_amplitude(SWEEP_DBM)
     pwl, windows = model.stepped_tone(amplitudes, model.CENTRE, SWEEP_PERIODS)

@@ -271,6 +271,19 @@ def model_card(fit, port_in, port_out, bases, laws, frequency=CENTRE):
 
 # figures
 
+def _edge(frequency, gain_db, peak, step, floor):
+    """The frequency where S21 first falls under FLOOR going from PEAK by STEP, and
+    whether the sweep ended first (the frequency is then the sweep's end)."""
+    k = peak
+    while 0 <= k + step < len(frequency) and gain_db[k + step] >= floor:
+        k += step
+    if not 0 <= k + step < len(frequency):
+        return float(frequency[k]), True
+    above, below = k, k + step
+    share = (gain_db[above] - floor) / (gain_db[above] - gain_db[below])
+    return float(frequency[above] + share * (frequency[below] - frequency[above])), False
+
+
 def span_3db(frequency, gain_db, band=BAND, centre=CENTRE):
     """The span about the greatest S21 inside BAND over which S21 stays within 3 dB
     of it, with its edges interpolated. Returns {low, high, peak_hz, peak_db,
@@ -281,21 +294,26 @@ def span_3db(frequency, gain_db, band=BAND, centre=CENTRE):
     if not np.any(inside):
         raise ValueError(f"no points from {band[0]:g} to {band[1]:g} Hz")
     peak = int(np.flatnonzero(inside)[np.argmax(gain_db[inside])])
-    floor = gain_db[peak] - 3
-
-    def edge(step):
-        k = peak
-        while 0 <= k + step < len(frequency) and gain_db[k + step] >= floor:
-            k += step
-        if not 0 <= k + step < len(frequency):
-            raise ValueError("S21 stays within 3 dB of its peak to the end of the sweep")
-        above, below = k, k + step
-        share = (gain_db[above] - floor) / (gain_db[above] - gain_db[below])
-        return float(frequency[above] + share * (frequency[below] - frequency[above]))
-
-    low, high = edge(-1), edge(1)
+    (low, low_open), (high, high_open) = (_edge(frequency, gain_db, peak, step, gain_db[peak] - 3) for step in (-1, 1))
+    if low_open or high_open:
+        raise ValueError("S21 stays within 3 dB of its peak to the end of the sweep")
     return {"low": low, "high": high, "peak_hz": float(frequency[peak]), "peak_db": float(gain_db[peak]),
             "holds_centre": bool(low <= centre <= high)}
+
+
+def bandwidth_3db(frequency, gain_db):
+    """The span about the greatest S21 of the whole sweep over which S21 stays within
+    3 dB of it, with its edges interpolated, wherever that peak lies. An edge that the
+    sweep does not reach is taken at the sweep's end and flagged, so the width is then
+    a lower bound. Returns {low, high, width, peak_hz, peak_db, low_open, high_open}."""
+    frequency = _rising("frequency", frequency)
+    gain_db = _finite("gain", gain_db, len(frequency)).astype(float)
+    if len(frequency) < 3:
+        raise ValueError("a bandwidth needs at least three points")
+    peak = int(np.argmax(gain_db))
+    (low, low_open), (high, high_open) = (_edge(frequency, gain_db, peak, step, gain_db[peak] - 3) for step in (-1, 1))
+    return {"low": low, "high": high, "width": high - low, "peak_hz": float(frequency[peak]),
+            "peak_db": float(gain_db[peak]), "low_open": low_open, "high_open": high_open}
 
 
 def compression_point(input_dbm, output_dbm):

@@ -87,6 +87,15 @@ def s21_min_db(network, f_low, f_high):
     return float(np.min(20 * np.log10(np.abs(network.s[inside, 1, 0]))))
 
 
+def s21_ripple_db(network, f_low, f_high):
+    """Greatest less least S21 from F_LOW to F_HIGH, in dB."""
+    inside = _band(network, f_low, f_high)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than 2 points from {f_low:g} to {f_high:g} Hz")
+    gain = 20 * np.log10(np.abs(network.s[inside, 1, 0]))
+    return float(np.max(gain) - np.min(gain))
+
+
 def s11_max_db(network, f_low, f_high):
     return reflection_max_db(network, 1, f_low, f_high)
 

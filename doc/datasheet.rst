@@ -202,12 +202,19 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - -18.15 dBm
      - model
      - model
-   * - 3 dB bandwidth about the in-band peak (bw, stretch)
+   * - 3 dB bandwidth about the amplifier's own peak (bw, stretch)
      - >= 25 GHz
-     - 35.89 GHz
-     - 38.40 GHz
-     - 32.27 GHz
+     - 32.22 GHz (peak at 123.3 GHz)
+     - next sign-off run
+     - next sign-off run
      - model
+     - model
+   * - Gain ripple from 130 to 150 GHz, greatest less least S21
+     - 
+     - 3.86 dB
+     - next sign-off run
+     - next sign-off run
+     - extracted
      - model
    * - Failures of the logic's self-checking bench (logic_bench)
      - 0
@@ -245,6 +252,18 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - layout
      - flow
 
+
+The bandwidth and ripple rows are the exception. The model bench now takes the 3 dB
+span about the greatest S21 of its whole sweep, wherever that peak lies, where it used to
+take the greatest S21 inside the band, and it prints the in-band ripple beside it. Their
+tt figures come from one run of the model bench (``signoff sim signoff/tonic_dband.toml
+model --corner tt --out build/runs/repairs/model_tt``), and slow_cold and fast_hot will
+come from the next sign-off run. At tt the gain peaks under the band, at 22.66 dB and
+123 GHz on the transistors (22.50 dB at 123.3 GHz in the model), and falls across the
+band from 21.94 dB at 130 GHz to 18.08 dB at 150 GHz. The 3 dB span runs from 111.6 to
+143.9 GHz in the model and from 112.2 to 143.1 GHz (30.84 GHz) on the transistors, so
+it stops short of 150 GHz. Taken about the greatest S21 inside the band, as before, the
+model's span read 35.89 GHz at tt in the sign-off run at commit 74d4332.
 
 job_typ and power hold at tt alone, bias_mismatch at tt and fast_hot, and the logic and
 flow rows are judged once, with the flow running its own slow and fast corners. The

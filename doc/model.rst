@@ -83,16 +83,56 @@ soft, p_soft, vsat, p (each stage)  that stage's law, fitted by its describing f
 ==================================  ==========================================================
 
 The model's S21 is therefore the fitted curve, and s21_error_db is the fit's error at
-140 GHz. The 3 dB bandwidth is the span about the greatest S21 inside 130 to 150 GHz
-over which S21 stays no more than 3 dB under it, with its edges interpolated on 0.1
-GHz steps of the model. A span that leaves out 140 GHz prints 0, with a line on stderr
-that gives the span. The input 1 dB compression point is the available input power at
-which the gain has fallen 1 dB under its value at -40 dBm.
+140 GHz. The 3 dB bandwidth (bw_3db_ghz) is the span about the greatest S21 of the
+model's whole sweep, 50 to 300 GHz on 0.1 GHz steps, over which S21 stays no more than
+3 dB under that peak, with its edges interpolated. The peak is taken wherever it lies,
+which today is under the band, and the bench prints where it sits (model_peak_ghz and
+model_peak_db) and the span's edges (bw_low_ghz and bw_high_ghz). Should S21 stay within
+3 dB of the peak up to an end of the sweep, that end is taken as the edge, so the
+printed width is then a lower bound, and the bench says so on stderr. The transistors'
+span is taken the same way from the chain's S21 on 0.5 GHz steps from 60 to 300 GHz
+(chain_bw_ghz, chain_peak_ghz). The in-band ripple is the greatest less the least S21
+from 130 to 150 GHz, on the chain's 0.5 GHz steps for the transistors (ripple_db) and on
+the model's 0.5 GHz steps (model_ripple_db). The input 1 dB compression point is the
+available input power at which the gain has fallen 1 dB under its value at -40 dBm.
 
 Results
 -------
 
-All figures come from ``signoff sim signoff/tonic_dband.toml model --corner CORNER
+The bandwidth and ripple of today's networks come first, from one run at tt
+(``signoff sim signoff/tonic_dband.toml model --corner tt --out
+build/runs/repairs/model_tt``, code 32). slow_cold and fast_hot will come from the next
+sign-off run.
+
+===========================================  =========  ==========================
+Figure at tt                                 Source     Value
+===========================================  =========  ==========================
+Peak S21 of the sweep                        extracted  22.66 dB at 123.0 GHz
+Peak S21 of the sweep                        model      22.50 dB at 123.3 GHz
+3 dB span                                    extracted  112.24 to 143.08 GHz
+3 dB span                                    model      111.63 to 143.85 GHz
+3 dB bandwidth (row bw)                      model      32.22 GHz
+3 dB bandwidth                               extracted  30.84 GHz
+S21 at 140 GHz                               extracted  20.24 dB
+S21 at 150 GHz                               extracted  18.08 dB
+In-band ripple, 130 to 150 GHz               extracted  3.86 dB
+In-band ripple, 130 to 150 GHz               model      3.93 dB
+Model against transistors at 140 GHz                    0.031 dB
+Input 1 dB compression                       model      -19.24 dBm
+===========================================  =========  ==========================
+
+The gain peaks 17 GHz under the band's centre and falls steadily across the band, so
+S21 is greatest at 130 GHz (21.94 dB) and least at 150 GHz, and the 3 dB span ends at
+143 GHz, short of the band's upper edge. The model's span is 1.4 GHz wider than the
+transistors' (0.6 GHz at the low edge and 0.8 GHz at the high one), and its peak is
+0.16 dB lower. The bandwidth meets the stretch figure of 25 GHz at tt.
+
+Until this run, the bench took the span about the greatest S21 inside the band, which
+is the band's lower edge at every corner. That read 35.89 GHz at tt in the model,
+against the 32.22 GHz of the span about the amplifier's own peak. Every bandwidth and
+peak in the table and paragraphs that follow was taken that way.
+
+The figures below come from ``signoff sim signoff/tonic_dband.toml model --corner CORNER
 --out build/runs/bw_model_CORNER``, one corner a run, with the lines refitted for
 bandwidth (design notes, "3 dB bandwidth at fast_hot"). "Extracted" marks a figure of
 the transistors, with lna_core extracted (capacitance only) and the bias blocks as
@@ -108,11 +148,11 @@ Model against transistors at 140 GHz (dB)    (limit 1)  0.048    0.030      0.03
 Fit error, rms over 100 to 220 GHz (dB)      model      0.176    0.094      0.287
 Peak S21 inside 130 to 150 GHz (GHz)         extracted  132.0    130.0      138.0
 Peak S21 inside 130 to 150 GHz (GHz)         model      132.0    130.0      137.3
-3 dB span (GHz)                              model      118.89   112.12     126.18
+3 dB span about the in-band peak (GHz)       model      118.89   112.12     126.18
                                                         to       to         to
                                                         147.98   144.94     152.86
-3 dB bandwidth (GHz)                         extracted  30.04    33.33      26.79
-3 dB bandwidth (GHz)                         model      29.09    32.82      26.68
+Same, its width (GHz)                        extracted  30.04    33.33      26.79
+Same, its width (GHz)                        model      29.09    32.82      26.68
 S11, greatest from 130 to 150 GHz (dB)       model      -11.88   -19.22     -6.98
 Input 1 dB compression (dBm)                 model      -19.47   -17.20     -18.91
 Stage 1 law, 1 dB base amplitude (mV)        model      203.2    147.6      265.5
@@ -123,20 +163,19 @@ Stage 4 law, 1 dB base amplitude (mV)        model      164.2    133.5      231.
 
 With the open stubs at the collector shorts and the networks refitted for every
 crossing, the model bench in ``.ci/run`` at commit e2c88c6 gave 0.031, 0.013 and 0.016
-dB against the transistors at tt, slow_cold and fast_hot, a 3 dB bandwidth of 35.91,
-38.41 and 32.28 GHz and an input 1 dB compression point of -19.30, -17.47 and -18.16
+dB against the transistors at tt, slow_cold and fast_hot, a 3 dB span about the in-band
+peak of 35.91, 38.41 and 32.28 GHz and an input 1 dB compression point of -19.30, -17.47 and -18.16
 dBm. The wider bandwidth comes from the gain peak, which now sits 4 to 10 GHz below the
 band (design notes, "Stability at rc_slow_dev_fast_cold"). The compression bench at tt
 gave -19.45 dBm on the transistors (``--out build/datasheet/compression_tt``). The
 table above is from the networks before the open stubs.
 
-The bandwidth meets the specification's stretch figure of 25 GHz at every corner. With
-the networks of the first release run it read 26.73, 30.40 and 24.10 GHz in the model and
-27.77, 30.96 and 24.58 GHz on the transistors, so it missed at fast_hot
-(``--out build/sim-model``, ``build/sim-model-sc`` and ``build/sim-model-fh``). The
-transistors' own span is taken from the chain's S21 on 0.5 GHz steps and printed as
-chain_bw_ghz. The model's spans are 0.1 to 1.0 GHz narrower than the transistors'. The
-stage laws' 1 dB points are those of the fitted laws, at the stage's own base.
+With the networks of the first release run the span about the in-band peak read
+26.73, 30.40 and 24.10 GHz in the model and 27.77, 30.96 and 24.58 GHz on the
+transistors (``--out build/sim-model``, ``build/sim-model-sc`` and
+``build/sim-model-fh``), with the model's spans 0.1 to 1.0 GHz narrower than the
+transistors'. The stage laws' 1 dB points are those of the fitted laws, at the stage's
+own base.
 
 The model's S11 is fitted on magnitude alone, and its greatest in the band reads 1.3
 to 2.0 dB above the transistors' (-13.91, -20.54 and -8.43 dB from the sparam bench,
@@ -175,9 +214,9 @@ neither run covers.
 Under the planted fault
 -----------------------
 
-The planted circuit fault (``tests/faults/line_length_decimal.patch``, the line from
-DC block C2 to stage 3's base at 50 degrees in place of 5.0) moves every figure of the
-model. The model bench ran once at tt on a copy of the project with the patch applied
+Of the two planted circuit faults, ``tests/faults/line_length_decimal.patch`` (the line
+from DC block C2 to stage 3's base at 50 degrees in place of 5.0) moves every figure of
+the model. The model bench ran once at tt on a copy of the project with the patch applied
 and the networks of the first release run, before the refit for bandwidth (``signoff sim
 signoff/tonic_dband.toml model --corner tt --out build/sim-model-fault`` in that copy,
 whose run folders were then kept in this project's ``build/``):
@@ -188,11 +227,11 @@ Figure at tt                                 Source     Clean    Under fault
 S21 at 140 GHz (dB)                          extracted  20.773   13.311
 S21 at 140 GHz (dB)                          model      20.719   13.224
 Model against transistors at 140 GHz (dB)               0.054    0.087
-3 dB span (GHz)                              model      120.19   96.84
+3 dB span about the in-band peak (GHz)       model      120.19   96.84
                                                         to       to
                                                         146.92   148.70
-3 dB bandwidth (GHz)                         extracted  27.77    66.71
-3 dB bandwidth (GHz)                         model      26.73    51.86
+Same, its width (GHz)                        extracted  27.77    66.71
+Same, its width (GHz)                        model      26.73    51.86
 Input 1 dB compression (dBm)                 model      -19.72   -14.81
 ===========================================  =========  =======  ============
 

@@ -202,6 +202,63 @@ def test_span_refuses_bad_input():
         model.span_3db(f[f < 120e9], gain[f < 120e9])
 
 
+# 3 dB bandwidth about the sweep's own peak
+
+def test_bandwidth_about_a_peak_under_the_band():
+    f, gain = load("model_peak_below_band.txt").T
+    span = model.bandwidth_3db(f, gain)
+    assert span["peak_hz"] == pytest.approx(123e9)
+    assert span["peak_db"] == pytest.approx(22.0)
+    assert (span["low"], span["high"]) == pytest.approx((113e9, 138e9), abs=1e6)
+    assert span["width"] == pytest.approx(25e9, abs=2e6)
+    assert not span["low_open"] and not span["high_open"]
+    # the in-band peak is the band's lower edge, about which the span would read wider
+    assert model.span_3db(f, gain)["peak_hz"] == pytest.approx(130e9)
+
+
+@pytest.mark.parametrize("name, low, high, peak", [
+    ("model_span_low_lobe.txt", 127e9, 139e9, 133e9),
+    ("model_span_high_lobe.txt", 141e9, 153e9, 147e9),
+    ("model_span_outer_lobe.txt", 77e9, 83e9, 80e9),
+])
+def test_bandwidth_takes_the_higher_lobe(name, low, high, peak):
+    f, gain = load(name).T
+    span = model.bandwidth_3db(f, gain)
+    assert span["peak_hz"] == pytest.approx(peak)
+    assert (span["low"], span["high"]) == pytest.approx((low, high), abs=1e6)
+
+
+def test_bandwidth_edges_are_interpolated():
+    f, gain = load("model_peak_below_band.txt").T
+    span = model.bandwidth_3db(f[1::2], gain[1::2])
+    assert (span["low"], span["high"]) == pytest.approx((113e9, 138e9), abs=1e6)
+
+
+def test_bandwidth_open_at_sweep_ends_is_a_flagged_lower_bound():
+    f, gain = load("model_span_open.txt").T
+    span = model.bandwidth_3db(f, gain)
+    assert span["low_open"] and span["high_open"]
+    assert (span["low"], span["high"]) == pytest.approx((60e9, 250e9))
+    f, gain = load("model_peak_below_band.txt").T
+    span = model.bandwidth_3db(f[f > 118e9], gain[f > 118e9])
+    assert span["low_open"] and not span["high_open"]
+    assert span["width"] == pytest.approx(138e9 - 119e9, abs=1e6)
+
+
+def test_bandwidth_refuses_bad_input():
+    f, gain = load("model_peak_below_band.txt").T
+    lost = gain.copy()
+    lost[50] = np.nan
+    with pytest.raises(ValueError):
+        model.bandwidth_3db(f, lost)
+    with pytest.raises(ValueError):
+        model.bandwidth_3db(f[::-1], gain)
+    with pytest.raises(ValueError):
+        model.bandwidth_3db(f, gain[:-1])
+    with pytest.raises(ValueError):
+        model.bandwidth_3db(f[:2], gain[:2])
+
+
 # 1 dB compression
 
 def test_compression_at_known_knee():

@@ -60,6 +60,27 @@ def test_reflection_gain_either_end(name):
         rf.reflection_max_db(network, 3, 10e6, 300e9)
 
 
+@pytest.mark.parametrize("name", ["rf_tilt_low.txt", "rf_tilt_high.txt"])
+def test_ripple_either_tilt(name):
+    # S21 of 5, 8 and 10 at 130, 140 and 150 GHz, in either order
+    network = rf.read_wrdata(CASES / name)
+    assert rf.s21_ripple_db(network, 130e9, 150e9) == pytest.approx(20 * np.log10(2.0))
+
+
+def test_ripple_of_part_of_the_band():
+    network = rf.read_wrdata(CASES / "rf_tilt_low.txt")
+    assert rf.s21_ripple_db(network, 140e9, 150e9) == pytest.approx(20 * np.log10(10 / 8))
+    assert rf.s21_ripple_db(rf.read_wrdata(CASES / "rf_attenuator_6db.txt"), 130e9, 150e9) == pytest.approx(0)
+
+
+def test_ripple_needs_two_points():
+    network = rf.read_wrdata(CASES / "rf_tilt_low.txt")
+    with pytest.raises(ValueError):
+        rf.s21_ripple_db(network, 135e9, 145e9)
+    with pytest.raises(ValueError):
+        rf.s21_ripple_db(network, 200e9, 250e9)
+
+
 def test_band_edges_are_inclusive():
     network = rf.read_wrdata(CASES / "rf_tilt_low.txt")
     assert rf.s21_min_db(network, 140e9, 150e9) == pytest.approx(20 * np.log10(8.0))

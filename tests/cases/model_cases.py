@@ -100,6 +100,11 @@ def spans():
     save("model_span_outer_lobe.txt", lobes, "in-band peak at 140 GHz, edges 128 and 152 GHz")
     # never 3 dB down on the high side before the sweep ends
     save("model_span_open.txt", 20 - 0.01 * np.abs(g - 140), "within 3 dB to both ends")
+    # the amplifier's own peak under the band, 22 dB at 123 GHz, falling 0.3 dB a GHz
+    # below it and 0.2 dB a GHz above: 3 dB span from 113 to 138 GHz, and in the band
+    # 20.6 dB at 130 GHz down to 16.6 dB at 150 GHz
+    save("model_peak_below_band.txt", 22 - np.where(g < 123, 0.3, 0.2) * np.abs(g - 123),
+         "peak 22 dB at 123 GHz, edges 113 and 138 GHz")
 
 
 def sweeps():
