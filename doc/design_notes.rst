@@ -781,6 +781,16 @@ Planted fault voided the start-up bench
   (``signoff run signoff/tonic_dband.toml --only faults``, ``build/faults``). The
   planted fault now lengthens one line of M2, which leaves every name in place.
 
+3 dB bandwidth taken about the in-band peak
+  The model bench took its 3 dB span about the greatest S21 inside 130 to 150 GHz.
+  Once the open stubs were in, the gain peaked under the band (123 GHz at tt), so that
+  "peak" was the band's lower edge and the span read 35.89 GHz at tt. The span is now
+  taken about the greatest S21 of the whole sweep, and the bench prints the peak, its
+  edges and the in-band ripple beside it: 32.22 GHz in the model and 30.84 GHz on the
+  transistors at tt, with 3.86 dB of ripple (model bench, extracted lna_core, ``--out
+  build/runs/repairs/model_tt``). An edge that the sweep does not reach is taken at the
+  sweep's end and reported, so the width is then a lower bound.
+
 Missed limits
 -------------
 
