@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Fit the matching networks M0 to M4 to the HBT's own S-parameters and write circuits/networks.sp."""
+"""Fit the matching networks M0 to M4 to the HBT's own S-parameters and write circuits/networks.sp,
+or with --pair one set a side for the differential amplifier, fitted on lna_pair's differential
+half circuit, into circuits/networks_diff.sp."""
 
 import argparse
 import json
@@ -21,6 +23,7 @@ sys.path.insert(0, str(ROOT))
 from dband import device, extracted, model, rf  # noqa: E402
 
 NETWORKS = ROOT / "circuits" / "networks.sp"
+PAIR_NETWORKS = ROOT / "circuits" / "networks_diff.sp"
 W0 = 2 * np.pi * 140e9
 LINE_Q = 15.0
 # loss model of lines.sp (line_q): 0 loss across each inductor, 1 in series with it
@@ -35,6 +38,11 @@ COLLECTOR_LINE_R = 49.0
 BASE_BIG_C = 14.0e-12
 COLLECTOR_BIG_C = 4.0e-12
 PORT_SHUNT_R = 2.0e3
+
+# lna_pair.sp: each side's base line is 2 R_B with one 7 pF plate behind its damping
+# rppd, and a 5 fF wire load on its short
+PAIR_BASE_BIG_C = 7.0e-12
+PAIR_BASE_WIRE = 5e-15
 
 # Corners: HBT and cap sections, temperature, the stages' VCE at 5 mA, and
 # the scale of cap_cmim and rppd values against typical. The device bench holds the
@@ -78,20 +86,20 @@ OPEN = []
 CAPS = ["C0", "C1", "C2", "C3", "C4"]
 BIAS = ["csb", "rdb", "csc", "rdc"]
 
-HBT_DECK = """* the stage device, npn13G2 Nx={units}, with its wire loads, fed through ideal chokes, at 5 mA
+HBT_DECK = """* the stage device, npn13G2 Nx={units}, with its wire loads, fed through ideal chokes, at {current_ma:g} mA
 .lib {pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib {cap}
 """ + device.CHOKED + """{wire_loads}
 {devices}
 .control
 dc Vb 0.6 1.1 0.001
-meas dc vbe find v(vbb) when i(Vc)=-5m
+meas dc vbe find v(vbb) when i(Vc)=-{current_ma:g}m
 alter Vb dc=$&vbe
 op
 print i(Vc)
 sp dec 40 10Meg 10G
-wrdata hbt_{name}_low.txt S_1_1 S_2_1 S_1_2 S_2_2
+wrdata {prefix}_{name}_low.txt S_1_1 S_2_1 S_1_2 S_2_2
 sp lin 581 10G 300G
-wrdata hbt_{name}_high.txt S_1_1 S_2_1 S_1_2 S_2_2
+wrdata {prefix}_{name}_high.txt S_1_1 S_2_1 S_1_2 S_2_2
 .endc
 .end
 """
@@ -124,22 +132,52 @@ def port_capacitance(path):
     return c
 
 
+# The pair's differential half circuit: one side's Nx 5 at 2.5 mA with its wire loads
+# and crossing wires as in lna_pair.sp. In differential mode the cross-coupled Cn reads
+# as -Cn across base and collector and 2Cn from each to ground.
+PAIR = False
+PAIR_DEVICE = (5,)
+PAIR_CURRENT = 2.5e-3
+CN_SIDE_UM = 1.58
+CN_WIRE = 0.5e-15
+PAIR_WIRE_LOADS = """Xwb b 0 cparasitic c=5f
+Xwc c 0 cparasitic c=5f
+Xwxb b 0 cparasitic c=2f
+Xwxc c 0 cparasitic c=2f
+Cneg c b {negative:.5g}
+Cnb b 0 {double:.5g}
+Cnc c 0 {double:.5g}"""
+
+
+def neutralisation(corner):
+    """Cn at a corner in F: cap_cmim's area part scales with the corner and its
+    sidewall does not, and the crossing wires' coupling scales like any wire."""
+    scale = CORNERS[corner]["cap_scale"]
+    return scale * 1.5e-15 * CN_SIDE_UM ** 2 + 40e-18 * 4 * CN_SIDE_UM + scale * CN_WIRE
+
+
 def characterise(folder, name):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     osdi = f"{pdk}/ihp-sg13g2/libs.tech/ngspice/osdi"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}/psp103.osdi\nosdi {osdi}/r3_cmc.osdi\n")
-    deck = folder / f"hbt_{name}.sp"
-    devices = "\n".join(f"XQ{k} c b 0 0 npn13G2 Nx={nx}" for k, nx in enumerate(DEVICE))
-    wire_loads = WIRE_LOADS if PORT_C is None else "* wire loads from the extracted core"
-    deck.write_text(HBT_DECK.format(pdk=pdk, name=name, devices=devices, units=" + ".join(map(str, DEVICE)),
-                                    wire_loads=wire_loads, **CORNERS[name]))
+    prefix, units, current = ("half", PAIR_DEVICE, PAIR_CURRENT) if PAIR else ("hbt", DEVICE, 5e-3)
+    deck = folder / f"{prefix}_{name}.sp"
+    devices = "\n".join(f"XQ{k} c b 0 0 npn13G2 Nx={nx}" for k, nx in enumerate(units))
+    if PAIR:
+        cn = neutralisation(name)
+        wire_loads = PAIR_WIRE_LOADS.format(negative=-cn, double=2 * cn)
+    else:
+        wire_loads = WIRE_LOADS if PORT_C is None else "* wire loads from the extracted core"
+    deck.write_text(HBT_DECK.format(pdk=pdk, name=name, devices=devices, units=" + ".join(map(str, units)),
+                                    wire_loads=wire_loads, prefix=prefix, current_ma=current * 1e3,
+                                    **CORNERS[name]))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    current = re.search(r"i\(vc\) = (\S+)", done.stdout)
-    if done.returncode or not current or abs(float(current.group(1)) + 5e-3) > 5e-6:
+    found = re.search(r"i\(vc\) = (\S+)", done.stdout)
+    if done.returncode or not found or abs(float(found.group(1)) + current) > current / 1000:
         raise RuntimeError(f"HBT characterisation at {name} failed:\n" + done.stdout[-2000:] + done.stderr[-2000:])
-    low = rf.read_wrdata(folder / f"hbt_{name}_low.txt")
-    high = rf.read_wrdata(folder / f"hbt_{name}_high.txt")
+    low = rf.read_wrdata(folder / f"{prefix}_{name}_low.txt")
+    high = rf.read_wrdata(folder / f"{prefix}_{name}_high.txt")
     return np.concatenate([low.f, high.f[1:]]), np.concatenate([low.s, high.s[1:]])
 
 
@@ -256,10 +294,16 @@ def elements(p, f, hbt, corner="tt"):
     out = [("rin", mm(shunt(np.full(n, 1 / shunt_r + 0j)), wiring(f, "rfin"))), ("C0", block(f, 0, p["C0"])),
            ("wq0", wiring(f, "q0")), ("l0", line(f, *p["l0"]))]
     for k in range(1, STAGES + 1):
-        base = bias_node(f, p[f"csb{k}"], p[f"rdb{k}"], BASE_BIG_C * c, BASE_LINE_R * r, w(f"bs{k}"),
-                         p.get(f"ob{k}"))
-        collector = bias_node(f, p[f"csc{k}"], p[f"rdc{k}"], COLLECTOR_BIG_C * c, COLLECTOR_LINE_R * r,
-                              w(f"cs{k}"), p.get(f"oc{k}"))
+        if PAIR:
+            # the collector stub ends in the centre tap, an ideal short for the differential mode
+            base = bias_node(f, p[f"csb{k}"], p[f"rdb{k}"], PAIR_BASE_BIG_C * c, 2 * BASE_LINE_R * r,
+                             PAIR_BASE_WIRE * c, p.get(f"ob{k}"))
+            collector = np.zeros(n, complex)
+        else:
+            base = bias_node(f, p[f"csb{k}"], p[f"rdb{k}"], BASE_BIG_C * c, BASE_LINE_R * r, w(f"bs{k}"),
+                             p.get(f"ob{k}"))
+            collector = bias_node(f, p[f"csc{k}"], p[f"rdc{k}"], COLLECTOR_BIG_C * c, COLLECTOR_LINE_R * r,
+                                  w(f"cs{k}"), p.get(f"oc{k}"))
         out.append((f"sb{k}", shunt(1 / input_impedance(line(f, *p[f"sb{k}"]), base))))
         out.append((f"wb{k}", wiring(f, f"b{k}")))
         out.append((f"q{k}", hbt))
@@ -341,6 +385,8 @@ def bounds():
     for k in range(1, STAGES + 1):
         for n, a, b in (("csb", np.log(50e-15), np.log(5e-12)), ("rdb", 2, 200),
                         ("csc", np.log(50e-15), np.log(5e-12)), ("rdc", 2, 200)):
+            if n not in BIAS:
+                continue
             names.append(f"{n}{k}")
             low.append(a)
             high.append(b)
@@ -414,6 +460,11 @@ JOB_WEIGHT = 40.0
 MU_CROSSED_WEIGHT = 60.0
 S11_CROSSED_DB = None
 
+# in-band ripple (greatest less least S21 from 130 to 150 GHz) at every locked corner,
+# its ceiling in dB and weight per dB over (None leaves the term out)
+RIPPLE_DB = None
+RIPPLE_WEIGHT = 2.0
+
 # 3 dB span about the in-band peak at every locked corner, as the model bench takes it,
 # in GHz, with its weight per GHz short (None leaves the term out)
 BANDWIDTH_GHZ = None
@@ -432,6 +483,14 @@ def bandwidth_shortfall(f, s21_db, floor_ghz):
     width, low, high = span_ghz(f, s21_db)
     centre = model.CENTRE / 1e9
     return max(floor_ghz - width, 0.0) + max(low - centre, centre - high, 0.0)
+
+
+def ripple_excess(s21_band_db, ceiling_db):
+    """dB by which the band's greatest less least S21 exceeds ceiling_db."""
+    s21_band_db = np.asarray(s21_band_db, float)
+    if s21_band_db.size < 2 or not np.all(np.isfinite(s21_band_db)):
+        raise ValueError("ripple needs at least two finite in-band points")
+    return max(float(s21_band_db.max() - s21_band_db.min()) - ceiling_db, 0.0)
 
 
 def shape_residuals(f_band, s21_band, f_wide, s21_wide):
@@ -471,6 +530,8 @@ def residuals(x, frozen, data, targets, shape=0.0):
                 r.append([JOB_WEIGHT * max(JOB_FLOOR_DB - s21[at], 0)])
         if shape and corner in LOCKED:
             r.append(shape * shape_residuals(f_band, s21, f_wide, 20 * np.log10(np.abs(s[:, 1, 0]))))
+        if RIPPLE_DB is not None and corner in LOCKED:
+            r.append([RIPPLE_WEIGHT * ripple_excess(s21, RIPPLE_DB)])
         if BANDWIDTH_GHZ is not None and corner in LOCKED:
             r.append([BANDWIDTH_WEIGHT * bandwidth_shortfall(f_wide, 20 * np.log10(np.abs(s[:, 1, 0])),
                                                              BANDWIDTH_GHZ)])
@@ -550,6 +611,114 @@ def write_networks(p, path=NETWORKS):
     path.write_text("\n".join(out))
 
 
+def write_pair_networks(p, command, path=PAIR_NETWORKS):
+    """networks_diff.sp: one subcircuit a network, placed once a side by rf_chain_diff.
+    Each collector stub ends in its pair's centre tap tk, and its first inductor, at
+    the collector, carries that side's current."""
+    def l(name, a, b, kind="line"):
+        return f"X{name} {a} {b} gnd {kind} z0={p[name][0]:.1f} deg={p[name][1]:.1f}"
+
+    def o(name, node):
+        return [f"X{name} {node} gnd open_end z0={p[name][0]:.1f} deg={p[name][1]:.1f}"] if name in p else []
+
+    out = [f"* generated by design/rf_match.py, do not edit by hand ({command})",
+           "* Matching networks M0 to M4 of one side of the differential RF chain, from the line models",
+           "* in lines.sp, fitted on lna_pair's differential half circuit. The values of the core that",
+           "* the fit assumed follow, in F and ohm, the same on both sides:"]
+    for n in CAPS + [f"{b}{k}" for k in range(1, STAGES + 1) for b in BIAS]:
+        out.append(f"* core {n} = {p[n]:.4g}")
+    out.append("* fitted on the schematic, with the wire loads of lna_pair.sp")
+    out += ["", ".subckt diff_match0 q0 b1 bs1 gnd", l("l0", "q0", "b1"), l("sb1", "b1", "bs1", "stub"),
+            *o("ob1", "bs1"), ".ends diff_match0"]
+    for k in range(1, STAGES):
+        out += ["", f".subckt diff_match{k} c{k} t{k} p{k} q{k} b{k + 1} bs{k + 1} gnd",
+                l(f"sc{k}", f"c{k}", f"t{k}", "stub"), l(f"lp{k}", f"c{k}", f"p{k}"),
+                l(f"lq{k}", f"q{k}", f"b{k + 1}"), l(f"sb{k + 1}", f"b{k + 1}", f"bs{k + 1}", "stub"),
+                *o(f"ob{k + 1}", f"bs{k + 1}"), f".ends diff_match{k}"]
+    out += ["", ".subckt diff_match4 c4 t4 p4 gnd", l("sc4", "c4", "t4", "stub"), l("lp4", "c4", "p4"),
+            ".ends diff_match4", ""]
+    path.write_text("\n".join(out))
+
+
+def pair_start(single):
+    """Start values for the pair from the single-ended networks: the same lines, base
+    parts and DC blocks, without the collector shorts, their damping and open stubs."""
+    return {n: v for n, v in single.items() if n[:3] not in ("csc", "rdc") and not n.startswith("oc")}
+
+
+# cap_cmim (1.5 fF/um2 and 0.04 fF/um of sidewall) and rppd (260 ohm/sq and 35 ohm um
+# at each head) at typical, for the instance sizes of lna_core_diff.sp; 0.5 um is the
+# kit's shortest rppd
+CMIM_AREA = 1.5e-15
+CMIM_EDGE = 40e-18
+RPPD_SHEET = 260.0
+RPPD_HEAD = 35.0
+RPPD_WIDTHS = (4.0, 5.0, 6.5, 7.5, 9.5, 10.0, 12.5, 15.0, 20.0)
+
+
+def cmim_side_um(c):
+    """Side in um of the square cap_cmim of capacitance c (F)."""
+    if not c > 0:
+        raise ValueError(f"no cap_cmim for {c} F")
+    return (-4 * CMIM_EDGE + np.sqrt((4 * CMIM_EDGE) ** 2 + 4 * CMIM_AREA * c)) / (2 * CMIM_AREA)
+
+
+def rppd_size_um(r, least_length=0.5):
+    """Width and length in um of an rppd of r ohm: the narrowest width of RPPD_WIDTHS
+    that leaves a length of at least least_length."""
+    for w in RPPD_WIDTHS:
+        length = (r - 2 * RPPD_HEAD / w) * (w + 0.006) / RPPD_SHEET
+        if length >= least_length:
+            return w, length
+    raise ValueError(f"no rppd of {r} ohm within the widths")
+
+
+def pair_sizes(p):
+    """Instance sizes of lna_core_diff.sp for the fitted core values."""
+    lines = []
+    for k in range(1, STAGES + 1):
+        w, length = rppd_size_um(p[f"rdb{k}"])
+        lines.append(f"XP{k} sb={cmim_side_um(p[f'csb{k}']):.2f}u rbw={w:g}u rbl={length:.2f}u")
+    lines += [f"XC{k}p/n w=l={cmim_side_um(p[f'C{k}']):.2f}u" for k in range(len(CAPS))]
+    return lines
+
+
+# four-port deck order, rfinp rfinn rfoutp rfoutn, which is scikit-rf's pairing for
+# se2gmm(p=2): ports 1 and 2 form the first mixed-mode port, 3 and 4 the second
+FOUR_PORT_ORDER = tuple(f"S_{i}_{j}" for i in range(1, 5) for j in range(1, 5))
+
+
+def mixed_mode(network):
+    """Mixed-mode parameters of a four-port in deck order, as (n, 4, 4) in the order
+    d1 d2 c1 c2 (100 ohm differential, 25 ohm common mode)."""
+    if network.nports != 4:
+        raise ValueError(f"{network.nports} ports, expected 4")
+    mixed = network.copy()
+    mixed.se2gmm(p=2)
+    return mixed.s
+
+
+def mode_figures(f, mixed):
+    """Sdd21, Sdd11, Sdd22 in the band, Scc21 and each mode's mu over the sweep."""
+    band = (f >= 130e9 * (1 - 1e-9)) & (f <= 150e9 * (1 + 1e-9))
+    if not np.any(band):
+        raise ValueError("no points from 130 to 150 GHz")
+    db = lambda x: 20 * np.log10(np.abs(x))  # noqa: E731
+    dd = mixed[:, 0:2, 0:2]
+    cc = mixed[:, 2:4, 2:4]
+    return {"sdd21_min_db": float(db(dd[band, 1, 0]).min()), "sdd21_max_db": float(db(dd[band, 1, 0]).max()),
+            "sdd11_max_db": float(db(dd[band, 0, 0]).max()), "sdd22_max_db": float(db(dd[band, 1, 1]).max()),
+            "scc21_max_db": float(db(cc[:, 1, 0]).max()), "scd21_max_db": float(db(mixed[band, 1, 2]).max()),
+            "mu_dd_min": float(rf.mu(dd).min()), "mu_cc_min": float(rf.mu(cc).min()),
+            "mu_cc_at_ghz": float(f[np.argmin(rf.mu(cc))] / 1e9)}
+
+
+def read_four_port(path):
+    """Mixed-mode figures of a four-port written by wrdata in FOUR_PORT_ORDER."""
+    network = rf.read_wrdata(path, nports=4, order=FOUR_PORT_ORDER)
+    return mode_figures(network.f, mixed_mode(network))
+
+
 def report(p, hbts):
     for corner, (f, s_hbt) in hbts.items():
         hbt = s_to_abcd(s_hbt)
@@ -565,7 +734,7 @@ def report(p, hbts):
         below = np.argmin(abs(f - BELOW_BAND))
         width, low, high = span_ghz(f, whole)
         mu = rf.mu(s)
-        print(f"{corner}: s21 {s21.min():.2f} to {s21.max():.2f} dB, peak {whole.max():.2f} dB at "
+        print(f"{corner}: s21 {s21.min():.2f} to {s21.max():.2f} dB (ripple {s21.max() - s21.min():.2f} dB), peak {whole.max():.2f} dB at "
               f"{f[np.argmax(whole)] / 1e9:.1f} GHz, {whole[below]:.2f} dB at 100 GHz, "
               f"3 dB span {width:.2f} GHz ({low:.2f} to {high:.2f}), "
               f"s11 {20 * np.log10(np.abs(s[band, 0, 0])).max():.1f} dB, "
@@ -622,13 +791,38 @@ def main():
     parser.add_argument("--s11-crossed", type=float, metavar="DB",
                         help="ceiling on S11 from 130 to 150 GHz at the stability-only corners")
     parser.add_argument("--slow-cold-weight", type=float, default=2.0, help="weight of S21 at slow_cold")
+    parser.add_argument("--pair", action="store_true",
+                        help="fit one set of networks a side on lna_pair's differential half circuit "
+                             "(circuits/networks_diff.sp)")
+    parser.add_argument("--ripple", type=float, metavar="DB",
+                        help="ceiling on the in-band ripple of S21 at every locked corner")
+    parser.add_argument("--ripple-weight", type=float, default=2.0, help="weight of the ripple per dB over")
+    parser.add_argument("--s11", type=float, metavar="DB", help="ceiling on S11 in the band at the locked corners")
+    parser.add_argument("--s22", type=float, metavar="DB", help="ceiling on S22 in the band")
+    parser.add_argument("--four-port", type=Path, metavar="FILE",
+                        help="print the mixed-mode figures of a four-port deck's wrdata file and stop")
     parser.add_argument("--write", action="store_true", help="write circuits/networks.sp")
     parser.add_argument("--save", type=Path, help="write the values as JSON")
     args = parser.parse_args()
 
     global LINE_MODEL, DEVICE, PEAK_MARGIN_DB, PORT_C, GAIN_WEIGHT, MU_CROSSED, CROSSED_WEIGHT
     global BANDWIDTH_GHZ, BANDWIDTH_WEIGHT, REFLECTION_DB, JOB_FLOOR_DB, MU_CROSSED_WEIGHT, GAIN_CORNER_WEIGHT
-    global OPEN, NAMES, LOW, HIGH, S11_CROSSED_DB
+    global OPEN, NAMES, LOW, HIGH, S11_CROSSED_DB, PAIR, BIAS, RIPPLE_DB, RIPPLE_WEIGHT, S22_LIMIT
+    if args.four_port:
+        for name, value in read_four_port(args.four_port).items():
+            print(f"{name} = {value:.4f}")
+        return
+    if args.pair:
+        if args.extracted or any(n.startswith("oc") for n in args.open_stubs):
+            parser.error("--pair takes no extracted core and no collector open stubs")
+        PAIR = True
+        BIAS = ["csb", "rdb"]
+    RIPPLE_DB = args.ripple
+    RIPPLE_WEIGHT = args.ripple_weight
+    if args.s11 is not None:
+        S11_LIMIT.update((corner, args.s11) for corner in LOCKED)
+    if args.s22 is not None:
+        S22_LIMIT = args.s22
     REFLECTION_DB = args.reflection
     S11_CROSSED_DB = args.s11_crossed
     MU_CROSSED_WEIGHT = args.mu_crossed_weight
@@ -648,6 +842,8 @@ def main():
     hbts = {corner: characterise(args.run.resolve(), corner) for corner in corners}
     if args.start:
         p = {k: tuple(v) if isinstance(v, list) else v for k, v in json.loads(args.start.read_text()).items()}
+    elif PAIR:
+        p = read_networks(PAIR_NETWORKS) if PAIR_NETWORKS.exists() else pair_start(read_networks())
     else:
         p = read_networks()
     for name in args.open_stubs:
@@ -666,7 +862,12 @@ def main():
     report(p, hbts)
     if args.save:
         args.save.write_text(json.dumps(p, indent=1))
-    if args.write:
+    if PAIR:
+        print("lna_core_diff.sp sizes: " + "; ".join(pair_sizes(p)))
+    if args.write and PAIR:
+        write_pair_networks(p, "python3 design/rf_match.py " + " ".join(sys.argv[1:]))
+        print(f"wrote {PAIR_NETWORKS.relative_to(ROOT)}")
+    elif args.write:
         write_networks(p)
         print(f"wrote {NETWORKS.relative_to(ROOT)}")
 
