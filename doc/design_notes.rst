@@ -791,6 +791,34 @@ Planted fault voided the start-up bench
   build/runs/repairs/model_tt``). An edge that the sweep does not reach is taken at the
   sweep's end and reported, so the width is then a lower bound.
 
+Differential version
+--------------------
+
+Common-mode gain with the tap's loads alone
+  With the first networks on the pair, R_C/10 and a 25 ohm and 2 pF series RC at each
+  collector centre tap left Scc21 at +9 to +10 dB near 110 GHz at tt, and R_C/10 alone
+  left +5 dB (four-port deck of the differential chain with the DAC's nominal current,
+  schematic). The collector stubs no longer short the common mode, which has Cbc + Cn
+  of feedback. The fix is a common node for each pair's two base-short caps, with its
+  own rppd to ground (390 ohm), which the differential mode does not see because the
+  node is a virtual ground for it. Scc21 is now -5.8 dB at tt.
+
+Common-mode gain at the fast, cold crossings
+  Scc21 still rises to +2.5 dB at 66 GHz with HBTs at bcs, rppd and cap_cmim at wcs,
+  -20 C and 1.32 V, and to +3.3 dB at 108 GHz with everything at bcs there, although
+  common-mode mu stays at 1.047 or more (four-port deck, schematic,
+  ``build/runs/pair/b_rc_slow_dev_fast_cold_high`` and ``b_fast_cold_high``). The base
+  node's rppd was scanned from 25 ohm to 100 kohm and the tap's series resistor from 10
+  to 108 ohm. A lower tap resistance raises the peak near 125 GHz, a higher one or a
+  lower base-node resistance raises it from 10 to 80 GHz, and an inductive short at
+  either node made it worse (up to +29 dB). 390 ohm and 20 ohm were the best pair.
+
+Operating point of the differential four-port
+  After the DC blocks and damping parts were resized the four-port deck's operating
+  point stopped at tt with "timestep too small" in pair 1's p device, although the DC
+  circuit had not changed. The options of the sparam bench's plane decks
+  (``reltol=1e-4 itl1=500 rshunt=1e12``) let it converge.
+
 Missed limits
 -------------
 
