@@ -46,6 +46,12 @@ $(VENV)/ready: requirements.txt
 typ: cosim venv gds
 	$(SIM) sparam --corner tt
 
+# the differential version at typical, after calibration: Sdd21, Sdd11, Sdd22, noise
+# figure, mu of both modes, Scc21 and power
+.PHONY: diff
+diff: cosim venv gds
+	signoff sim signoff/tonic_dband_diff.toml sparam_diff --corner tt
+
 # the same at every corner, then the start-up transient over the rows' 10 mismatch
 # samples, the mismatch bench over 40 samples at tt and fast_hot with the code
 # spread and the worst stage's statistics (recorded in doc/mismatch_results.rst),

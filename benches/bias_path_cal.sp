@@ -10,6 +10,7 @@ tonic_dband bias path: power-up and calibration on the drawn bias path, lna_core
 .include ../rtl/cal_logic.sp
 .include power_up.inc
 .include tonic_bench.inc
+.include logic_loads.inc
 
 .param vdd=1.2 vdd33=3.3
 

@@ -9,6 +9,7 @@ tonic_dband mismatch: the start-up bench's power-up, calibration and settled bia
 .include ../rtl/cal_logic.sp
 .include power_up.inc
 .include tonic_bench.inc
+.include logic_loads.inc
 
 .param vdd=1.2 vdd33=3.3
 

@@ -9,6 +9,7 @@ tonic_dband start-up: rails from zero, calibration, settled bias, then a 140 GHz
 .include ../rtl/cal_logic.sp
 .include power_up.inc
 .include tonic_bench.inc
+.include logic_loads.inc
 
 .param vdd=1.2 vdd33=3.3
 

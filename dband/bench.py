@@ -1,21 +1,38 @@
 """Deck pieces that the command benches share: the IP's hierarchy, its calibration
-run, and the analog top with the found code applied as static logic levels."""
+run, and the analog top with the found code applied as static logic levels, for the
+single-ended and the differential version."""
 
 import re
 
 from . import spice
 
-HIERARCHY = [
-    "circuits/lines.sp", "circuits/networks.sp", "circuits/rf_chain.sp",
-    "circuits/tonic_analog.sp", "circuits/tonic_dband.sp", "rtl/cal_logic.sp",
-]
 
-CALIBRATION = """
-.include "$ROOT/benches/power_up.inc"
-.include "$ROOT/benches/tonic_bench.inc"
-Rsrc rfin 0 50
-Rload rfout 0 50
-.save v(cal_done) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+class Version:
+    """One version of the IP as the command benches see it: its hierarchy, the
+    testbench that powers it up, its RF pins and terminations, and the subcircuit
+    names that the plane split rewrites."""
+
+    def __init__(self, hierarchy, testbench, pins, terminations, chain, core, analog, cut):
+        self.hierarchy = hierarchy
+        self.testbench = testbench
+        self.pins = pins
+        self.terminations = terminations
+        self.chain = chain
+        self.core = core
+        self.analog = analog
+        self.cut = cut
+
+    @property
+    def split_top(self):
+        return "tonic_split" + self.analog[len("tonic_analog"):]
+
+    @property
+    def calibration(self):
+        return (f'\n.include "$ROOT/benches/power_up.inc"\n.include "$ROOT/benches/{self.testbench}"\n'
+                '.include "$ROOT/benches/logic_loads.inc"\n' + self.terminations + CALIBRATION_RUN)
+
+
+CALIBRATION_RUN = """.save v(cal_done) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 * largest step 10 ns, as in the start-up bench: the clock's and the rails' breakpoints
 * still set the step wherever anything moves
 .tran 1n {t_ready+4.6u} 0 10n
@@ -25,8 +42,31 @@ Rload rfout 0 50
 .meas tran fail_level find v(cal_fail) at={t_ready+4.5u}
 """ + "".join(f".meas tran code_bit{k} find v(code{k}) at={{t_ready+4.5u}}\n" for k in range(6))
 
+SINGLE = Version(
+    hierarchy=["circuits/lines.sp", "circuits/networks.sp", "circuits/rf_chain.sp",
+               "circuits/tonic_analog.sp", "circuits/tonic_dband.sp", "rtl/cal_logic.sp"],
+    testbench="tonic_bench.inc",
+    pins="rfin rfout",
+    terminations="Rsrc rfin 0 50\nRload rfout 0 50\n",
+    chain="rf_chain", core="lna_core", analog="tonic_analog",
+    cut=(("left",), ("right",)))
+
+# A cut pair of the differential chain is four nodes, the networks' side p and n, then
+# the core's side p and n, in the port order of dband.mixed.PLANE_ORDER.
+DIFF = Version(
+    hierarchy=["circuits/lines.sp", "circuits/networks_diff.sp", "circuits/rf_chain_diff.sp",
+               "circuits/tonic_analog_diff.sp", "circuits/tonic_dband_diff.sp", "rtl/cal_logic.sp"],
+    testbench="tonic_bench_diff.inc",
+    pins="rfinp rfinn rfoutp rfoutn",
+    terminations="Rsrcp rfinp 0 50\nRsrcn rfinn 0 50\nRloadp rfoutp 0 50\nRloadn rfoutn 0 50\n",
+    chain="rf_chain_diff", core="lna_core_diff", analog="tonic_analog_diff",
+    cut=(("left_p", "left_n"), ("right_p", "right_n")))
+
+HIERARCHY = SINGLE.hierarchy
+CALIBRATION = SINGLE.calibration
+
 STATIC = """
-Xdut rfin rfout vcc vdd33 0 iref bias_ok cmp cmp_clk code0 code1 code2 code3 code4 code5 {nodes}
+Xdut {pins} vcc vdd33 0 iref bias_ok cmp cmp_clk code0 code1 code2 code3 code4 code5 {nodes}
 Vvcc vcc 0 {{vdd}}
 Vvdd33 vdd33 0 {{vdd33}}
 Iiref 0 iref 20u
@@ -41,10 +81,10 @@ def corner():
     return {"vdd": float(spice.setting("VDD")), "vdd33": float(spice.setting("VDD33"))}
 
 
-def calibrate():
+def calibrate(version=SINGLE):
     """Power up the whole IP with cal_sar in d_cosim and return the code it found."""
     levels = corner()
-    text = spice.run("calibration", CALIBRATION, HIERARCHY)
+    text = spice.run("calibration", version.calibration, version.hierarchy)
     found = spice.values(text)
     if found.get("done_level", 0) < levels["vdd"] / 2:
         raise spice.SimulationError("calibration: CAL_DONE never rose")
@@ -52,39 +92,57 @@ def calibrate():
     return code, found
 
 
-def static(code, top="tonic_analog"):
+def static(code, top=None, version=SINGLE):
     """The analog top with CODE held on its code pins, as the logic holds it after
-    calibration. TOP may be 'tonic_split', whose cut nodes follow the code pins."""
+    calibration. TOP may be the version's split top (tonic_split for the single-ended
+    one), whose cut nodes follow the code pins."""
     levels = corner()
-    nodes = "left right tonic_split" if top == "tonic_split" else top
-    lines = [STATIC.format(nodes=nodes, **levels)]
+    top = top or version.analog
+    nodes = " ".join(version.cut[0] + version.cut[1] + (top,)) if top == version.split_top else top
+    lines = [STATIC.format(pins=version.pins, nodes=nodes, **levels)]
     lines += [f"Vcode{k} code{k} 0 {levels['vdd'] if code >> k & 1 else 0}" for k in range(6)]
     return "\n".join(lines) + "\n"
 
 
-def split(plane):
-    """rf_chain and tonic_analog with the node PLANE cut into 'left' (the networks'
-    side) and 'right' (the core's side), as new subcircuits rf_chain_split and
-    tonic_split with those two nodes as their last ports."""
+def joined(text):
+    """A netlist's text with every continuation line joined to the line it continues."""
+    return re.sub(r"\n\+", "", text)
+
+
+def split(plane, version=SINGLE):
+    """The chain and analog top with the node PLANE (a name, or a tuple of names for a
+    pair) cut into the version's left nodes (the networks' side) and right nodes (the
+    core's side), as new subcircuits, the chain's name with _split and the version's
+    split top, with those nodes as their last ports."""
+    nodes = (plane,) if isinstance(plane, str) else tuple(plane)
+    lefts, rights = version.cut
+    if len(nodes) != len(lefts):
+        raise spice.SimulationError(f"a plane of {version.chain} is {len(lefts)} nodes, not {nodes}")
     root = spice.ROOT
-    chain = (root / "circuits/rf_chain.sp").read_text()
-    analog = (root / "circuits/tonic_analog.sp").read_text()
+    chain = joined((root / version.hierarchy[2]).read_text())
+    analog = (root / version.hierarchy[3]).read_text()
     lines, sides = [], []
     for line in chain.split("\n"):
         words = line.split()
-        if words and words[0].lower().startswith("x") and plane in words:
-            sides.append("right" if words[-1] == "lna_core" else "left")
-            line = " ".join(sides[-1] if word == plane else word for word in words)
+        if words and words[0].lower().startswith("x"):
+            names = rights if words[-1] == version.core else lefts
+            for k, node in enumerate(nodes):
+                if node in words:
+                    sides.append((k, names[k]))
+                    words = [names[k] if word == node else word for word in words]
+                    line = " ".join(words)
         lines.append(line)
-    if sorted(sides) != ["left", "right"]:
-        raise spice.SimulationError(f"the node {plane} is not on exactly one network and the core in rf_chain")
+    if sorted(sides) != sorted(list(enumerate(lefts)) + list(enumerate(rights))):
+        raise spice.SimulationError(f"the node {plane} is not on exactly one network and the core in {version.chain}")
+    cut = " ".join(lefts + rights)
+    name, top = version.chain, version.analog
     chain = "\n".join(lines)
-    chain = re.sub(r"(?m)^\.subckt rf_chain (.*)$", r".subckt rf_chain_split \1 left right", chain)
-    chain = re.sub(r"(?m)^\.ends rf_chain\b", ".ends rf_chain_split", chain)
-    analog = re.sub(r"(?m)^\.subckt tonic_analog (.*)$", r".subckt tonic_split \1", analog)
-    analog = re.sub(r"(?m)^(\+ code0 code1 code2 code3 code4 code5)$", r"\1 left right", analog)
-    analog = re.sub(r"(?m)^(Xchain .*) rf_chain$", r"\1 left right rf_chain_split", analog)
-    analog = re.sub(r"(?m)^\.ends tonic_analog\b", ".ends tonic_split", analog)
-    if "left right rf_chain_split" not in analog or ".subckt tonic_split" not in analog:
-        raise spice.SimulationError("tonic_analog no longer has the form that the plane split expects")
+    chain = re.sub(rf"(?m)^\.subckt {name} (.*)$", rf".subckt {name}_split \1 {cut}", chain)
+    chain = re.sub(rf"(?m)^\.ends {name}\b", f".ends {name}_split", chain)
+    analog = re.sub(rf"(?m)^\.subckt {top} (.*)$", rf".subckt {version.split_top} \1", analog)
+    analog = re.sub(r"(?m)^(\+ code0 code1 code2 code3 code4 code5)$", rf"\1 {cut}", analog)
+    analog = re.sub(rf"(?m)^(Xchain .*) {name}$", rf"\1 {cut} {name}_split", analog)
+    analog = re.sub(rf"(?m)^\.ends {top}\b", f".ends {version.split_top}", analog)
+    if f"{cut} {name}_split" not in analog or f".subckt {version.split_top}" not in analog:
+        raise spice.SimulationError(f"{top} no longer has the form that the plane split expects")
     return chain + "\n" + analog
