@@ -819,6 +819,38 @@ Operating point of the differential four-port
   circuit had not changed. The options of the sparam bench's plane decks
   (``reltol=1e-4 itl1=500 rshunt=1e12``) let it converge.
 
+Start-up bench of the differential version stopped at the tone
+  With lna_core_diff as its schematic the start-up run stopped with "timestep too
+  small" on the mirror's base line (node rb5 or rb6 of the replica string) as the tone
+  began, with 10 ns and 1 ns largest steps, gear integration, itl4=50, and even with the
+  tone at 0 V. With 5 ns steps it stopped earlier, at 4.45 us. The cause was not
+  isolated. The schematic's nodes carry no wiring capacitance, while the extracted
+  single-ended core, which runs the same tone, does. ``.options rshunt=1e12`` in
+  startup_diff.sp, as in the plane decks, lets it run through. ``cshunt=1e-17`` also
+  did, and the two read the stage error within 0.002% of each other (0.2898% and
+  0.2914% at tt).
+
+Interstage count of a cut pair closed at 10 MHz
+  Counted on det(I - loop) of a cut pair, the four base planes read one encirclement
+  each while neither mode had one. At 10 MHz both sides reflect almost everything, so
+  each mode's 1 - loop sat near 0.05 at nearly a right angle, and the straight closure
+  of the product crossed the negative real axis. The plane sweep now starts at 100 kHz
+  (where the 1 H bridge is still 628 kohm), and the margins are read from 10 MHz as in
+  the sparam bench. Every plane then read 0 at tt.
+
+Channel phase on a fixed turn
+  The first channel bench read each sample's phase on a turn centred on a fixed -140
+  degrees, the typical phase with the provisional networks. The fitted networks moved
+  the typical phase to about +5 degrees, and both samples read 15.3 degrees off. Each
+  sample is now read on the turn centred on the phase of the same corner without
+  mismatch at code 32, from a run of the sample's deck with the kit's mismatch library
+  sections swapped for their plain ones (about 4 s a sample).
+
+A numpy warning read as a figure
+  Sdd21 of the symmetric pair is exactly 0 at points below 100 MHz, and numpy's
+  divide warning reached signoff as a line "gain = 20 ...", which it read as a figure.
+  The division warning is silenced where the mode conversion ratio is formed.
+
 Missed limits
 -------------
 
