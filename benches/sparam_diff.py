@@ -98,6 +98,7 @@ def main():
     np.seterr(divide="ignore")
     print(f"sdd21_min_db = {rf.s21_min_db(band['dd'], *BAND):.4f}")
     print(f"sdd21_140_db = {rf.s21_min_db(band['dd'], 140e9, 140e9):.4f}")
+    print(f"sdd21_ripple_db = {rf.s21_ripple_db(band['dd'], *BAND):.4f}")
     print(f"sdd11_max_db = {rf.reflection_max_db(band['dd'], 1, *BAND):.4f}")
     print(f"sdd22_max_db = {rf.reflection_max_db(band['dd'], 2, *BAND):.4f}")
     peak_hz, peak_db = rf.s21_peak(wide["dd"], *WIDE)

@@ -5,8 +5,9 @@ The plan was read against the specification by reviewers who had no part in it, 
 working concrete cases through it. The table keeps every failing case they showed, the
 fix, and the test or run that covers it now. Cases 10 and 11 came from a second reading
 of the plan, cases 12 to 21 from the review of the first cut, cases 22 to 28 from
-the review of the corners and the drawn core, and cases 29 to 33 from the review of
-the plan's next part. The runs named for
+the review of the corners and the drawn core, cases 29 to 33 from the review of
+the plan's next part, cases 34 to 38 from the review of the differential version's
+plan, and cases 39 to 43 from the review of the landed stability and bias path work. The runs named for
 cases 1 to 11 were on the first cut's schematic unless they say otherwise; "not run
 yet" means what it says.
 
@@ -468,3 +469,98 @@ npn13G2 card before it was built.
      - risks the isolation row; wake budget misstated
      - Not yet built. The standby mode comes after the bias path.
      - Not yet run.
+   * - 34
+     - A short cap at each collector centre tap of a pair would short its common-mode
+       RC from a few hundred MHz up, so the common mode would see the differential
+       networks with Cbc + Cn of feedback and no loss in the band (k 0.93 at typ and
+       0.73 at bcs -20 C at 150 GHz with 8 fF).
+     - breaks common-mode mu and Scc21
+     - No short cap and no open stub at the tap. R_C/10 to VCC and a series RC to
+       ground load the common mode, and each pair's two base-short caps meet at a
+       common node with its own rppd to ground, which the differential mode does not
+       see (design notes, "Common-mode gain with the tap's loads alone").
+     - Rows diff_mu_cm and diff_cm_gain of ``signoff/tonic_dband_diff.toml`` at every
+       corner (sparam_diff). The fast, cold crossings were run on the four-port deck of
+       the chain only, where Scc21 reaches +2.5 and +3.3 dB with common-mode mu above
+       1.04 (design notes, "Common-mode gain at the fast, cold crossings").
+   * - 35
+     - Single-ended networks a side would mismatch a side's Nx = 5 device, which wants
+       about twice the impedance, and a half circuit with -Cn alone leaves out the 2Cn
+       from each node to ground.
+     - breaks Sdd21; costs match and noise margin
+     - The networks are fitted anew on lna_pair's differential half circuit, -Cn across
+       base and collector and 2Cn from each to ground, one set a side
+       (``design/rf_match.py --pair``, ``circuits/networks_diff.sp``).
+     - Rows diff_s21, diff_s11, diff_s22 and diff_nf at every corner (sparam_diff).
+   * - 36
+     - Near full neutralisation the gain moves about 1 dB/fF of Cbc, and Cbc follows the
+       10% area draw of each instance while Cn does not, so channel gain and mode
+       conversion would spread far past their budget.
+     - breaks channel match and mode conversion
+     - Cn is about half of Cbc (4.0 fF), where the gain moves 0.24 dB/fF, and the
+       channel rows are budgeted with the Cbc and density draws.
+     - Rows channel_gain, channel_phase, mode_conversion and diff_bias_mismatch on the
+       channel bench's 10 samples at tt, which also prints both modes' mu a sample.
+   * - 37
+     - With HBTs at bcs, caps at wcs and -20 C an 8 fF Cn plus its sidewall and wires
+       exceeds Cbc, and k falls to 0.74.
+     - breaks differential mu at the fast, cold crossings
+     - Cn of 1.58 um square, 4.0 fF, so that 1.1 Cn plus the crossing wires stays under
+       5.5 fF, Cbc of a side drawn three sigma small at bcs -20 C.
+     - Row diff_mu at every corner. At both fast, cold crossings the four-port deck of
+       the chain gives differential mu 1.016 and 1.017; the differential benches have
+       not been run at the crossings.
+   * - 38
+     - The differential benches at the single-ended configuration's CPU time would take
+       CI past 120 minutes on 2 cores and 30 minutes on 8.
+     - breaks the CI limits
+     - The differential configuration is held to about 70 CPU minutes on the slower of
+       the two machines measured, its wide sweeps are coarse outside the band, and the
+       Cn fault is aimed at a short bench of the chain at fixed bias.
+     - Each bench's summed run time, printed by ``make test``, and the README's table.
+   * - 39
+     - The model bench took its 3 dB bandwidth about the greatest S21 inside the band,
+       which is the band's lower edge while the gain peaks at 120 to 126 GHz, so it
+       read 35.9 GHz at tt.
+     - stretch row bw read high
+     - bw_3db_ghz is the span within 3 dB of the greatest S21 of the sweep, and the
+       in-band ripple and the peak are printed beside it.
+     - Stretch row bw at every corner (model bench) and the model's tests; 32.22 GHz in
+       the model and 3.86 dB of ripple at tt (design notes, "3 dB bandwidth taken about
+       the in-band peak").
+   * - 40
+     - The locked out_of_reach entries of rows s21 and core_s21 were sentences, which
+       signoff reads as paths, so a release run could not let the rows stand.
+     - blocks a release
+     - One record file an attempt, ``doc/attempts/s21_slow_cold_1.rst`` to ``_4.rst``,
+       the fourth with the analysis, named by the locked limits.
+     - ``signoff run --release`` on every configuration; its verdicts are in the
+       README.
+   * - 41
+     - One circuit fault stood in the whole circuit's configuration after the comparator
+       pair's fault moved to the bias path's layout, against two that the specification
+       asks for.
+     - a part of the specification unbuilt
+     - A second circuit fault, stage 4's base stub ending on stage 3's bias node in
+       rf_chain.sp (``tests/faults/stage4_stub_on_bs3.patch``), aimed at the ratio
+       bench.
+     - The faults check of ``signoff/tonic_dband.toml`` (row stage_ratio). On a patched
+       copy at tt the ratio bench read 43.9% against 0.39% unpatched.
+   * - 42
+     - ``make extract`` wrote the extracted netlist and printed nothing more, while the
+       specification's daily interface gives extracted S-parameters.
+     - an interface of the specification short
+     - ``make extract`` then runs the core bench at tt, prints least S21, S21 at 140 GHz,
+       S11 and S22 in the band and writes ``build/touchstone/lna_core_extracted_tt.s2p``.
+     - ``make extract`` on the tree: 18.08 dB, 20.24 dB, -16.92 dB and -13.65 dB.
+   * - 43
+     - The gain peaks 14 to 20 GHz under the band, so the in-band ripple is 3.0 to 3.9 dB
+       and the customary bandwidth suffers.
+     - loses flatness; no row broken
+     - The differential networks are fitted with the ripple as a term, aiming at 2 dB or
+       less at every corner without giving up least Sdd21. The single-ended networks
+       keep theirs, and the model bench prints it.
+     - The ripple printed by sparam_diff at every corner, and by the model bench for the
+       single-ended amplifier. In the fit model and the four-port deck the differential
+       ripple is 1.8 dB at tt and 1.4 dB at fast_hot, but 3.1 dB at slow_cold, so the
+       aim is not met there.
