@@ -851,6 +851,14 @@ A numpy warning read as a figure
   divide warning reached signoff as a line "gain = 20 ...", which it read as a figure.
   The division warning is silenced where the mode conversion ratio is formed.
 
+Chain bench defined the pair twice
+  The first chain_diff deck included circuits/lna_core_diff.sp. signoff supplies
+  lna_core_diff from its own netlist and drops the deck's copy, but kept the blocks that
+  the file includes, so lna_pair, replica and mirror were each defined twice, and
+  ngspice warned and ignored the second copy. Both copies came from the same tree, so
+  the figures did not move. The deck now leaves the core to signoff, as startup_diff and
+  loop_diff do.
+
 Missed limits
 -------------
 
