@@ -874,6 +874,32 @@ S21 at slow_cold (rows s21 and core_s21, at least 16 dB from 130 to 150 GHz)
   wiring and the bias lines, so the rows are out of reach at 0.5 mA an emitter. The
   locked limits name the four records in the rows' out_of_reach lists.
 
+Channel match over mismatch (rows channel_gain and channel_phase, sigma at most 0.5 dB and 5 degrees)
+  Attempt 1, the first cut: each side one npn13G2 Nx = 5 with 4 fF of Cn, the networks
+  fitted on the differential half circuit. Over the 10 samples at tt the sigma of Sdd21
+  at 140 GHz is 0.557 dB and that of its phase 8.97 degrees (channel bench, lna_core_diff
+  as schematic, bias_path extracted, ``signoff run signoff/tonic_dband_diff.toml
+  --release`` at commit d99f31b). Rows diff_bias_mismatch (worst 7.54%, sample 9) and
+  mode_conversion (least 26.4 dB, sample 1) are met in the same run.
+
+  ======  ====  ==============  ==========  ===========
+  Sample  Code  Worst pair (%)  Sdd21 (dB)  Phase (deg)
+  ======  ====  ==============  ==========  ===========
+  1       32    2.93            21.67       15.3
+  2       26    2.91            21.90       16.8
+  3       24    7.33            20.60       24.9
+  4       28    2.41            22.25       -5.4
+  5       35    4.20            22.55       5.8
+  6       32    5.12            21.57       7.3
+  7       48    5.27            22.49       0.3
+  8       33    2.83            21.89       9.1
+  9       39    7.54            22.00       2.6
+  10      30    3.97            21.72       2.3
+  ======  ====  ==============  ==========  ===========
+
+  The phase is read on the turn about 4.69 degrees, the phase at tt without mismatch.
+  The plan's budget of about 0.3 dB came from a side's current density and Cbc alone.
+
 Stage current across mismatch (row bias_mismatch, at most 8% over 10 samples)
   Attempt 1: the plan's bias as built, with R_B sized for 237 mV of drop at fast_hot,
   the threshold raised by half an LSB, the comparator's offset at about 1.7 mV and its
