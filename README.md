@@ -125,6 +125,109 @@ DAC at 3.0 V). Its design aim of mean + 3 sigma within 7% over 40 samples is not
 crossed corners outside the locked set that still miss (the slow HBTs' gain, hot and
 cold) are listed there too, under keys of the project's own.
 
+## Differential version
+
+tonic_dband_diff is the same amplifier for a phased-array receive channel, with 100 ohm
+differential ports. Each stage is a pair of npn13G2 Nx = 5, the two halves that a
+single-ended stage already has, one a side at 2.5 mA. Two cross-coupled cap_cmim Cn of
+4 fF, each from a collector to the opposite base, cancel about half of each side's
+base-collector capacitance in the differential mode, which raises a stage's available
+gain by 0.7 to 0.9 dB at the slow corners. A pair draws 5 mA, so the replica, the
+mirror, bias_path and cal_sar are the single-ended amplifier's, unchanged, and every
+emitter still runs at 0.5 mA.
+
+```
+               VCC --- R_C/10 ---+--- tap (series RC to ground, no short cap)
+                                 |
+                  collector stub p    collector stub n
+                        |                   |
+ RFINP -|C|- M0p - bp  Qp  cp --- M1p -|C|- ...  pairs 2 to 4 ... - M4p -|C|- RFOUTP
+                     \   /
+                      Cn         Cn from cp to bn and from cn to bp
+                     /   \
+ RFINN -|C|- M0n - bn  Qn  cn --- M1n -|C|- ...  pairs 2 to 4 ... - M4n -|C|- RFOUTN
+                  |                   |
+           base stub p, base stub n: each its own short cap, series RC and 2 R_B from VB;
+           the two short caps meet at a node with its own rppd to ground
+
+ VB, IREF, calibration: replica, mirror, bias_path and cal_sar of the single-ended amplifier
+```
+
+The collector stubs of a pair meet at a centre tap, a virtual ground in the
+differential mode, where the pair's 5 mA enters through one R_C/10, so the stages'
+VCE still tracks the replica's. The tap has no short cap, so R_C/10 and a series RC to
+ground load the common mode alone. The base stubs stay one a side, each with its own
+base resistor of 2 R_B, because bases joined at DC would split a pair's current by the
+two devices' area draws. Their two short caps meet at a node with a 390 ohm rppd to
+ground, which the differential mode does not see and which damps the common mode. The
+networks M0 to M4 are one set a side, fitted on the pair's differential half circuit
+(`design/rf_match.py --pair`, `circuits/networks_diff.sp`).
+
+### Results
+
+The figures come from `signoff run signoff/tonic_dband_diff.toml --release` on a clean
+clone at commit d99f31b, after calibration unless a row says otherwise, with lna_core_diff
+as its schematic (estimated wire loads; it is not drawn yet) and bias_path extracted from
+its layout. Row chain_s21 is from its bench run at each corner by hand (`signoff sim
+signoff/tonic_dband_diff.toml chain_diff`), on the same circuits. The benches are
+`startup_diff` (power-up, calibration with cal_sar in d_cosim, then 140 GHz from two 50
+ohm sources in antiphase), `sparam_diff` (calibration, then a four-port .sp converted to
+mixed mode, .noise from the 100 ohm differential source at 290 K, and the interstage
+test of every cut pair in both modes), `channel` (calibration and a .sp at 140 GHz in
+each of 10 mismatch samples, with a coarse wide sweep for both modes' mu), `ripple` and
+`loop` on the differential top, and `chain_diff` (the chain at the DAC's nominal current,
+no calibration).
+
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| Differential gain at 140 GHz, transient (diff_job_typ, diff_job) | >= 16 dB | 22.18 dB | 18.34 dB | 25.14 dB | startup_diff |
+| Pair current error (diff_bias) | <= 8 % | 0.29 % | 0.20 % | 0.03 % | startup_diff |
+| Calibration time (diff_cal_time) | <= 40 clocks | 25 | 25 | 25 | startup_diff |
+| Total power (diff_power) | <= 55 mW | 26.86 mW | | | startup_diff |
+| Sdd21, least from 130 to 150 GHz (diff_s21) | >= 16 dB | 20.66 dB | 16.22 dB | 24.05 dB | sparam_diff |
+| Noise figure at 140 GHz (diff_nf) | <= 10 dB | 6.96 dB | 7.27 dB | 6.87 dB | sparam_diff |
+| Sdd11, greatest in the band (diff_s11) | <= -7 dB | -14.5 dB | -15.4 dB | -9.5 dB | sparam_diff |
+| Sdd22, greatest in the band (diff_s22) | <= -7 dB | -9.8 dB | -11.2 dB | -8.8 dB | sparam_diff |
+| mu of the differential mode, 10 MHz to 300 GHz (diff_mu) | > 1 | 1.0168 | 1.0164 | 1.0172 | sparam_diff |
+| mu of the common mode (diff_mu_cm) | > 1 | 1.0516 | 1.0472 | 1.0568 | sparam_diff |
+| Scc21, greatest from 10 MHz to 300 GHz (diff_cm_gain) | <= 0 dB | -5.77 dB | -5.72 dB | -4.48 dB | sparam_diff |
+| Interstage encirclements, both modes, 11 cut pairs (diff_encirclements) | 0 | 0 | 0 | 0 | sparam_diff |
+| Pair current error, worst of 10 samples (diff_bias_mismatch) | <= 8 % | 7.54 % (sample 9) | | | channel |
+| Sigma of Sdd21 at 140 GHz over 10 samples (channel_gain) | <= 0.5 dB | **0.557 dB** | | | channel |
+| Sigma of its phase (channel_phase) | <= 5 deg | **8.97 deg** | | | channel |
+| Sdd21 over Scd21 at 140 GHz, least of 10 samples (mode_conversion) | >= 20 dB | 26.4 dB (sample 1) | | | channel |
+| Pair 1 current for 10 mV on VCC (diff_ripple_1v2) | <= 1 % | 0.078 % | 0.076 % | 0.078 % | ripple |
+| Pair 1 current for 10 mV on VDD33 (diff_ripple_3v3) | <= 1 % | 0.224 % | 0.213 % | 0.217 % | ripple |
+| Mirror loop phase margin (diff_mirror_pm) | >= 45 deg | 90.8 deg | 94.8 deg | 82.1 deg | loop |
+| Sdd21 of the chain at the nominal bias (chain_s21) | >= 16 dB | 20.65 dB | 16.26 dB | 24.02 dB | chain_diff |
+
+The comparator's trip and the stage-to-replica ratio are judged in the single-ended
+configuration (rows comparator_trip and stage_ratio of `signoff/tonic_dband.toml`),
+because the replica block and the bias path are the same cells. A planted circuit fault
+lands one Cn on its own side's base (`tests/faults/cn_on_own_base.patch`), which takes
+the chain's least Sdd21 at slow_cold from 16.26 to 12.12 dB, and row chain_s21 must see
+it.
+
+The two channel rows miss in the first cut and stand in `signoff/pending` (design
+notes, "Channel match over mismatch"). The least Sdd21 at slow_cold clears 16 dB by
+0.22 dB. In the same four-port deck of the chain, Scc21 rises above 0 dB at the two
+fast, cold crossings outside the locked corners (+2.5 dB and +3.3 dB, with
+common-mode mu above 1.04), and the in-band ripple is 3.1 dB at slow_cold against an aim
+of 2 dB (design notes, "Common-mode gain at the fast, cold crossings").
+
+Each bench's CPU time in that run (runs summed, each a single-threaded ngspice, on the
+machine whose last single-ended `.ci/run` took 140 CPU minutes):
+
+| Bench | Runs | CPU time |
+|---|---|---|
+| startup_diff | 3 | 425 s |
+| sparam_diff | 3 | 706 s |
+| channel | 10 | 1257 s |
+| ripple | 3 | 352 s |
+| loop | 3 | 43 s |
+| chain_diff and its fault | 3 and 3 | about 30 s |
+| whole configuration | | about 47 minutes |
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff
@@ -152,6 +255,7 @@ their figures (`doc/fresh_clone.rst`).
 | Target | What it does |
 |---|---|
 | `make typ` | sparam bench at tt: calibration, then S21, S11, noise figure, mu and power |
+| `make diff` | the differential version's sparam_diff bench at tt: calibration, then Sdd21, Sdd11, Sdd22, noise figure, mu of both modes, Scc21 and power |
 | `make corners` | sparam at every corner, the start-up transient over 10 mismatch samples at tt and fast_hot, the mismatch bench over 40 samples with its statistics, and the model bench at every corner with a Touchstone file of the calibrated amplifier for each (`build/touchstone/`) |
 | `make cal` | start-up transient at tt: final code, stage currents, gain at 140 GHz |
 | `make powerup CORNER=C` | start-up with VDD33 late, VCC late, IREF missing and reset in the search (`doc/power_up.rst`) |
@@ -166,7 +270,7 @@ their figures (`doc/fresh_clone.rst`).
 | `make test` | pytest and signoff run, then signoff/pending and each bench's wall time |
 | `make gds` | builds lna_core's GDS from `layout/lna_core.tcl` (`build/layout/lna_core.gds`) and bias_path's from `layout/bias_path.tcl` (`build/layout/bias_path.gds`), each when its script, the layout tools or its own circuits have changed, and the bias path's extracted netlist with its parallel MOS fingers merged (`build/extracted/bias_path.merged.spice`), which the benches simulate |
 | `make layout` | `make gds`, then DRC and LVS of lna_core and bias_path through signoff (`doc/layout.rst`) |
-| `make extract` | the extracted lna_core netlist, capacitance only (`build/extracted/lna_core.spice`); the bias path's comes with `make gds` |
+| `make extract` | the extracted lna_core netlist, capacitance only (`build/extracted/lna_core.spice`), then the core bench at tt on it, printing S21 (least in the band and at 140 GHz), S11 and S22 in the band and writing `build/touchstone/lna_core_extracted_tt.s2p`; the bias path's netlist comes with `make gds` |
 | `make datasheet` | fresh runs under `build/datasheet`, then the plots of `doc/datasheet.rst` (S-parameters, noise figure, mu, calibration, compression) |
 | `make model` | the model bench at tt: the Verilog-A model fitted to the calibrated circuit and simulated, printing S21 against the transistors, the 3 dB bandwidth and the input 1 dB compression point (`doc/model.rst`) |
 | `make compression` | the transistors' own input 1 dB compression point at 140 GHz and tt, outside CI (`doc/model.rst`) |
@@ -175,13 +279,13 @@ their figures (`doc/fresh_clone.rst`).
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block: lna_stage, replica, mirror, lna_core, lines, networks (generated by `design/rf_match.py`), rf_chain, bias_dac, comparator, level_shifter, bias_path (the last three as one drawn cell), tonic_analog and the top level tonic_dband |
+| `circuits/` | one SPICE subcircuit a block: lna_stage, replica, mirror, lna_core, lines, networks (generated by `design/rf_match.py`), rf_chain, bias_dac, comparator, level_shifter, bias_path (the last three as one drawn cell), tonic_analog and the top level tonic_dband; for the differential version lna_pair, lna_core_diff, networks_diff (generated by `design/rf_match.py --pair`), rf_chain_diff, tonic_analog_diff and tonic_dband_diff |
 | `rtl/` | cal_sar in SystemVerilog, its d_cosim wrapper, `cal_logic.sp` (its simulation view behind the kit's standard cells), the Verilator build, and in `tb/` its testbench, loop model and reset test |
 | `flow/cal_sar/` | cal_sar's configuration, constraints and run script for the stock OpenROAD flow |
 | `benches/` | ngspice decks and the command benches' drivers |
 | `dband/` | measurement code (S-parameters, mu, noise figure, interstage test, ripple, loop gain) |
 | `design/` | the network fit that writes `circuits/networks.sp` |
-| `signoff/` | the configurations of the whole circuit and of the two drawn blocks, the copies of the locked limits, the pending list, and in `extra/` the runs outside CI |
+| `signoff/` | the configurations of the whole circuit, of the differential version and of the two drawn blocks, the copies of the locked limits, the pending list, and in `extra/` the runs outside CI |
 | `model/` | the Verilog-A model of the amplifier, built by OpenVAF in the model bench's run folder |
 | `doc/` | the datasheet and its plots, design notes, the design review table, the model, the calibration logic, the power-up runs, the mismatch runs, the crossed corners, the stage device, the RF chain and the layout |
 | `layout/` | the Magic scripts of lna_core and bias_path, the size reader, the kit PCells they read, the EXTBlock fix, the finger merge of the extracted bias path and the pictures' generator |
