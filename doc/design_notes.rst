@@ -900,6 +900,45 @@ Channel match over mismatch (rows channel_gain and channel_phase, sigma at most 
   The phase is read on the turn about 4.69 degrees, the phase at tt without mismatch.
   The plan's budget of about 0.3 dB came from a side's current density and Cbc alone.
 
+  The cause is the stage devices' own area draws. The chain bench (no calibration, the
+  DAC's nominal current) follows the channel's samples closely (0.487 dB and 8.31
+  degrees over the same 10 samples), so each sample's drawn areas were read from its
+  run and replayed on the kit's plain models with only chosen areas put back
+  (``build/runs/channel/diag``, schematic). The kit's ``mm_ok=0`` on one device could
+  not be used for this, because it shifts the draws of every instance after it.
+
+  ======================================================  ==========  ===========
+  Replay over the same 10 samples, chain bench, tt        Gain sigma  Phase sigma
+  ======================================================  ==========  ===========
+  every draw                                              0.487 dB    8.31 deg
+  HBT areas only                                          0.492 dB    8.33 deg
+  stage HBT areas only                                    0.431 dB    8.37 deg
+  Qref's and the replica's areas only (calibration's)     0.295 dB    1.47 deg
+  stage HBT areas, each pair held at exactly 5 mA         0.377 dB    8.06 deg
+  ======================================================  ==========  ===========
+
+  The rppd, cap_cmim and MOS draws add nothing, and the bias draw, which calibration
+  removes, gives 1.5 degrees. At a fixed 5 mA each Nx = 5 side moves the phase by -3.3
+  to -4.6 degrees for 10% more area, every side in the same direction, about 11 degrees
+  of sigma over eight devices by a linear estimate. One side's Cbe is 30 fF at tt
+  against 6 fF of Cbc, so the base-side capacitance detuning each interstage match is
+  the likely path, more than Cbc against Cn, though that was not isolated.
+
+  Attempt 2: each side built from five separately drawn Nx = 1 devices, the replica's
+  own device, so that a side's area draw averages to 4.5%, with 2 fF of estimated bus
+  wiring on each base and collector and the networks unchanged. The channel bench over
+  the 10 samples reads 0.278 dB and 4.75 degrees, both met, with the worst pair at
+  6.71% and mode conversion at least 26.0 dB (``build/runs/channel/five``, schematic).
+  The chain's least Sdd21 at slow_cold falls from 16.26 to 14.66 dB, 1.06 dB from the
+  devices' own parasitics and 0.54 dB from the bus wiring, so diff_s21 would miss.
+  Scaling every line length by 0.92 to 0.97 recovered at most 0.22 dB (14.88 dB).
+  Not taken.
+
+  Attempt 3: two Nx = 2 and one Nx = 1 a side (6% of area sigma), with 1 fF bus loads.
+  Chain bench over the 10 samples: 0.232 dB and 5.98 degrees, and least Sdd21 at
+  slow_cold 15.58 dB (``build/runs/channel/three``, schematic). The phase still misses
+  and the gain at slow_cold too. Not taken.
+
 Stage current across mismatch (row bias_mismatch, at most 8% over 10 samples)
   Attempt 1: the plan's bias as built, with R_B sized for 237 mV of drop at fast_hot,
   the threshold raised by half an LSB, the comparator's offset at about 1.7 mV and its
