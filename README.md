@@ -82,7 +82,9 @@ datasheet (`doc/datasheet.rst`) has the same rows with their plots.
 | Stage current over ten replicas, worst | within 1 % | 0.39 % | 0.50 % | 0.20 % | ratio |
 | Model S21 at 140 GHz against the transistors | <= 1 dB | 0.031 dB | 0.013 dB | 0.016 dB | model |
 | Input 1 dB compression, model (stretch) | >= -22 dBm | -19.24 dBm | -17.47 dBm | -18.15 dBm | model |
-| 3 dB bandwidth about the in-band peak, model (stretch) | >= 25 GHz | 35.89 GHz | 38.40 GHz | 32.27 GHz | model |
+| 3 dB bandwidth about the greatest S21 of the sweep, model (stretch, release run) | >= 25 GHz | 32.22 GHz | 32.94 GHz | 30.47 GHz | model |
+| Where the gain peaks, transistors (release run) | | 123.0 GHz | 120.0 GHz | 126.5 GHz | model |
+| In-band ripple, greatest less least S21 from 130 to 150 GHz, transistors (release run) | | 3.86 dB | 4.76 dB | 3.14 dB | model |
 | Failures of the logic's self-checking testbench | 0 | 0 | | | logic |
 | Unknown outputs after reset, Icarus | 0 | 0 | | | logic |
 | Routing and DRC violations of cal_sar after the stock flow | 0 | 0 | | | flow |
@@ -98,6 +100,13 @@ window and the largest steps of the calibration and trip transients took 47 minu
 of CPU off the 187 of the run before (design notes, "Start-up bench slower with the
 drawn bias path").
 
+The bandwidth, peak and ripple rows marked "release run" come from `signoff run
+signoff/tonic_dband.toml --release` on a clean clone at commit 2cf27c0, which takes the
+3 dB span about the gain's own peak, wherever it lies. The span about the greatest S21
+inside the band, which the rows gave before, read 35.89 GHz at tt because the gain
+peaks under the band. Every other row of that run gave the figures above to the table's
+digits.
+
 Figures in bold miss their limit and stand in `signoff/pending` with their reason; the
 design notes (`doc/design_notes.rst`) record the attempts at each. S21 at slow_cold is
 out of reach at this current density with lines of Q 15 (four attempts). The mismatch
@@ -111,8 +120,22 @@ and the search ends at all eight crossings with the drawn bias path.
 
 ## Still open at release
 
+`signoff run CONFIG --release` was run once on each configuration, each on a clean
+clone with ../shared beside it:
+
+| Configuration | Commit | Verdict | Why |
+|---|---|---|---|
+| `signoff/tonic_dband.toml` | 2cf27c0 | SIGNOFF OPEN, exit 0 | row s21 misses at slow_cold and stands as out of reach; faults 3 of 3 caught |
+| `signoff/core.toml` | 2cf27c0 | SIGNOFF OPEN, exit 0 | row core_s21 misses at slow_cold and stands as out of reach |
+| `signoff/bias_path.toml` | 2cf27c0 | SIGNOFF PASS | |
+| `signoff/tonic_dband_diff.toml` | d99f31b | SIGNOFF FAIL, exit 1 | rows channel_gain and channel_phase miss, and a release lets no open row stand that is not out of reach |
+
+Neither OPEN is a sign-off, since only SIGNOFF PASS is one. The single-ended amplifier
+stays open while rows s21 and core_s21 miss, and the differential version fails its
+release while the channel rows miss.
+
 Rows s21 and core_s21 carry `out_of_reach` in the locked limits, with their four
-recorded attempts, so a release run may stand with them. They are still measured and
+recorded attempts (`doc/attempts/`), so a release run lets them stand. They are still measured and
 printed with their figure (13.60 and 13.63 dB at slow_cold today) and stay in `signoff/pending`,
 because the stages' current density, which the replica's one-tenth ratio fixes, and
 lines of Q 15 leave at most about 16.2 dB for four stages at 150 GHz at slow_cold.
