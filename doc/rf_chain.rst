@@ -239,3 +239,36 @@ S11, greatest from 130 to 150 GHz (dB)       -16.87    -16.61    -19.21     -19.
 
 The held-Q lines leave mu where the pad shunts set it at 10 MHz, every plane without an
 encirclement and no port with reflection gain, and raise S21 by about 0.3 dB.
+
+Differential networks
+---------------------
+
+The differential amplifier has one set of networks a side, ``diff_match0`` to
+``diff_match4`` in ``circuits/networks_diff.sp``, which ``rf_chain_diff`` places twice
+(``Xm0p`` to ``Xm4p`` and ``Xm0n`` to ``Xm4n``). Each collector stub ends in its pair's
+centre tap, a virtual ground for the differential mode, so it needs no short cap.
+
+``design/rf_match.py --pair`` fits them on lna_pair's differential half circuit: one
+npn13G2 Nx = 5 at 2.5 mA with its wire loads, -Cn across base and collector, 2Cn from
+each to ground, the collector stub shorted at its end, and each base line with its own
+short cap, series RC and 2 R_B, with 50 ohm a side as the reference. It uses the same
+cascade and loop terms as the single-ended fit at tt, slow_cold and fast_hot, and
+``--crossed`` adds the fast, cold crossings to the mu and loop terms. ``--ripple`` holds
+the in-band ripple, and ``--s11`` and ``--s22`` set the match limits. The fit prints the
+core's sizes for ``lna_core_diff.sp``, which are copied in by hand.
+
+The common mode is not in the half circuit, so after a refit Scc21 and the common
+mode's mu must be checked on the four-port at tt and at the fast, cold crossings. The
+base shorts' common rppd and the tap's series RC are sized for the common mode. The
+networks in the tree came from three steps (20, 150 and 100 evaluations), the last of
+them:
+
+.. code-block:: sh
+
+   python3 design/rf_match.py --pair --run build/fit_pair --free-core --evaluations 100 \
+       --target 21 19 23.5 --ripple 2 --ripple-weight 4 --s11 -10 --s22 -10 --shape 5 \
+       --crossed rc_slow_dev_fast_cold_high fast_cold_high --write
+
+The fit model and a four-port deck of the chain at the DAC's nominal current agree
+within 0.1 dB on least Sdd21 (20.71 and 20.65 dB at tt, 16.24 and 16.26 dB at
+slow_cold, 23.98 and 24.02 dB at fast_hot, schematic, ``build/runs/pair/b_CORNER``).
