@@ -110,6 +110,14 @@ crossed: cosim venv gds
 	-signoff sim $(EXTRA) sparam startup ripple loop trip ratio \
 		--corner $(CROSSED_CORNERS) --samples 0 -j $(JOBS) --out build/crossed 2>&1 | tee build/crossed.log
 
+# the differential version's four-port and chain benches at the same crossed corners,
+# outside CI, with the results kept in doc/crossed_corners.rst
+DIFF_EXTRA := signoff/extra/tonic_dband_diff_extra.toml
+.PHONY: crossed-diff
+crossed-diff: cosim venv gds
+	-signoff sim $(DIFF_EXTRA) sparam_diff chain_diff \
+		--corner $(CROSSED_CORNERS) --samples 0 -j $(JOBS) --out build/crossed_diff 2>&1 | tee build/crossed_diff.log
+
 # largest terminal voltages of the hv MOS at fast_hot, recorded in the design notes
 hv: cosim venv gds
 	signoff sim $(EXTRA) hv --corner fast_hot --out build/hv

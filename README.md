@@ -284,6 +284,7 @@ their figures (`doc/fresh_clone.rst`).
 | `make powerup CORNER=C` | start-up with VDD33 late, VCC late, IREF missing and reset in the search (`doc/power_up.rst`) |
 | `make powerup-ramp CORNER=C` | start-up with VDD33 and IREF ramped over 1 ms, over two hours of one core |
 | `make crossed` | each block's shortest bench at eight crossed corners (`doc/crossed_corners.rst`) |
+| `make crossed-diff` | the differential version's sparam_diff and chain_diff benches at the same eight crossed corners (`doc/crossed_corners.rst`) |
 | `make hv` | largest terminal voltages of every hv MOS at fast_hot, codes 0, 32 and 63 |
 | `make device` | the stage device alone against current density: fT, fmax, MAG, NFmin, beta (`doc/device.rst`) |
 | `make lineq` | sparam at every corner with the lines' Q held at 15 or above up to 300 GHz (`doc/rf_chain.rst`) |
