@@ -13,27 +13,28 @@
 + b3p b3n bs3p bs3n c3p c3n t3 p3p p3n q3p q3n
 + b4p b4n bs4p bs4n c4p c4n t4 p4p p4n
 
-* pairs: the base shorts and damping are sized with each pair's networks. The common
-* mode sets the base shorts' common rppd (390 ohm) and the tap's series RC (20 ohm and
-* 2 pF). At hbt bcs, cap and res wcs, -20 C and 1.32 V, a lower tap resistance raises
-* Scc21 near 125 GHz, and a higher one or a lower common rppd raises it from 10 to
-* 80 GHz.
-XP1 b1p b1n c1p c1n bs1p bs1n t1 vb vcc gnd lna_pair sb=43.87u rbw=4u rbl=1.12u rmw=4u rml=5.8u rtw=10u rtl=0.5u st=36.5u
-XP2 b2p b2n c2p c2n bs2p bs2n t2 vb vcc gnd lna_pair sb=10.96u rbw=6.5u rbl=0.73u rmw=4u rml=5.8u rtw=10u rtl=0.5u st=36.5u
-XP3 b3p b3n c3p c3n bs3p bs3n t3 vb vcc gnd lna_pair sb=17.42u rbw=15u rbl=0.60u rmw=4u rml=5.8u rtw=10u rtl=0.5u st=36.5u
-XP4 b4p b4n c4p c4n bs4p bs4n t4 vb vcc gnd lna_pair sb=14.78u rbw=6.5u rbl=0.62u rmw=4u rml=5.8u rtw=10u rtl=0.5u st=36.5u
+* pairs: the base shorts and damping are sized with each pair's networks, which are
+* fitted on the common-mode half circuit as well (rf_match.py --pair --common). The
+* common rppd of the base shorts (2 k) and the tap's series RC (18 ohm and 0.95 pF)
+* were then set on the four-port deck at the fast, cold crossings, where Scc21 peaks
+* near 50 and 125 GHz. A lower tap resistance raises the 125 GHz peak, and a higher one
+* or a smaller tap cap raises the common mode from 5 to 50 GHz.
+XP1 b1p b1n c1p c1n bs1p bs1n t1 vb vcc gnd lna_pair sb=57.37u rbw=5u rbl=0.66u rmw=4u rml=30.55u rtw=12.5u rtl=0.60u st=25.11u
+XP2 b2p b2n c2p c2n bs2p bs2n t2 vb vcc gnd lna_pair sb=10.39u rbw=4u rbl=1.13u rmw=4u rml=30.55u rtw=12.5u rtl=0.60u st=25.11u
+XP3 b3p b3n c3p c3n bs3p bs3n t3 vb vcc gnd lna_pair sb=18.43u rbw=15u rbl=0.56u rmw=4u rml=30.55u rtw=12.5u rtl=0.60u st=25.11u
+XP4 b4p b4n c4p c4n bs4p bs4n t4 vb vcc gnd lna_pair sb=17.03u rbw=9.5u rbl=0.67u rmw=4u rml=30.55u rtw=12.5u rtl=0.60u st=25.11u
 
 * DC blocks. The input pair is part of M0's match, the others only block DC.
-XC0p rfinp q0p cap_cmim w=12.30u l=12.30u
-XC0n rfinn q0n cap_cmim w=12.30u l=12.30u
-XC1p p1p q1p cap_cmim w=21.20u l=21.20u
-XC1n p1n q1n cap_cmim w=21.20u l=21.20u
-XC2p p2p q2p cap_cmim w=25.74u l=25.74u
-XC2n p2n q2n cap_cmim w=25.74u l=25.74u
-XC3p p3p q3p cap_cmim w=25.64u l=25.64u
-XC3n p3n q3n cap_cmim w=25.64u l=25.64u
-XC4p p4p rfoutp cap_cmim w=22.77u l=22.77u
-XC4n p4n rfoutn cap_cmim w=22.77u l=22.77u
+XC0p rfinp q0p cap_cmim w=12.44u l=12.44u
+XC0n rfinn q0n cap_cmim w=12.44u l=12.44u
+XC1p p1p q1p cap_cmim w=22.26u l=22.26u
+XC1n p1n q1n cap_cmim w=22.26u l=22.26u
+XC2p p2p q2p cap_cmim w=25.68u l=25.68u
+XC2n p2n q2n cap_cmim w=25.68u l=25.68u
+XC3p p3p q3p cap_cmim w=25.73u l=25.73u
+XC3n p3n q3n cap_cmim w=25.73u l=25.73u
+XC4p p4p rfoutp cap_cmim w=24.23u l=24.23u
+XC4n p4n rfoutn cap_cmim w=24.23u l=24.23u
 
 * pad shunts, 2k a side as in lna_core, so mu stays above 1 at 10 MHz
 XRinp rfinp gnd gnd rppd w=1u l=7.47u

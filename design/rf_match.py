@@ -44,6 +44,15 @@ PORT_SHUNT_R = 2.0e3
 PAIR_BASE_BIG_C = 7.0e-12
 PAIR_BASE_WIRE = 5e-15
 
+# lna_pair.sp's common-mode loads: R_C/10 (rppd 20 x 3.5 um) from the centre tap to
+# the decoupled VCC, the tap's series RC, and the base shorts' common rppd, each node
+# with a 5 fF wire load. A side's common-mode half circuit sees every one of them
+# doubled, because both sides' currents flow in it.
+PAIR_TAP_FEED_R = 48.99
+PAIR_TAP_WIRE = 5e-15
+PAIR_COMMON_WIRE = 5e-15
+COMMON_PARTS = ["rbm", "rtap", "ctap"]
+
 # Corners: HBT and cap sections, temperature, the stages' VCE at 5 mA, and
 # the scale of cap_cmim and rppd values against typical. The device bench holds the
 # HBT section, temperature and VCE of every corner that it also runs.
@@ -148,6 +157,17 @@ Cneg c b {negative:.5g}
 Cnb b 0 {double:.5g}
 Cnc c 0 {double:.5g}"""
 
+# In common mode the opposite base moves with a side's own, so Cn reads as +Cn across
+# base and collector, with nothing to ground.
+PAIR_COMMON_WIRE_LOADS = """Xwb b 0 cparasitic c=5f
+Xwc c 0 cparasitic c=5f
+Xwxb b 0 cparasitic c=2f
+Xwxc c 0 cparasitic c=2f
+Cpos c b {positive:.5g}"""
+
+# common-mode term of the pair fit: off unless asked for
+COMMON = False
+
 
 def neutralisation(corner):
     """Cn at a corner in F: cap_cmim's area part scales with the corner and its
@@ -156,15 +176,19 @@ def neutralisation(corner):
     return scale * 1.5e-15 * CN_SIDE_UM ** 2 + 40e-18 * 4 * CN_SIDE_UM + scale * CN_WIRE
 
 
-def characterise(folder, name):
+def characterise(folder, name, common=False):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     osdi = f"{pdk}/ihp-sg13g2/libs.tech/ngspice/osdi"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}/psp103.osdi\nosdi {osdi}/r3_cmc.osdi\n")
     prefix, units, current = ("half", PAIR_DEVICE, PAIR_CURRENT) if PAIR else ("hbt", DEVICE, 5e-3)
+    if common:
+        prefix = "common"
     deck = folder / f"{prefix}_{name}.sp"
     devices = "\n".join(f"XQ{k} c b 0 0 npn13G2 Nx={nx}" for k, nx in enumerate(units))
-    if PAIR:
+    if common:
+        wire_loads = PAIR_COMMON_WIRE_LOADS.format(positive=neutralisation(name))
+    elif PAIR:
         cn = neutralisation(name)
         wire_loads = PAIR_WIRE_LOADS.format(negative=-cn, double=2 * cn)
     else:
@@ -265,8 +289,8 @@ def open_stub(f, z0, deg):
     return m[:, 1, 0] / m[:, 0, 0]
 
 
-def bias_node(f, short_c, damping_r, big_c, feed_r, wiring_c=0.0, stub=None):
-    y = 1 / cap(f, short_c) + 1 / (damping_r + cap(f, big_c)) + 1 / feed_r + 2j * np.pi * f * wiring_c
+def bias_node(f, short_c, damping_r, big_c, feed_r, wiring_c=0.0, stub=None, short_end=0.0):
+    y = 1 / (cap(f, short_c) + short_end) + 1 / (damping_r + cap(f, big_c)) + 1 / feed_r + 2j * np.pi * f * wiring_c
     if stub is not None:
         y = y + open_stub(f, *stub)
     return 1 / y
@@ -284,9 +308,27 @@ def block(f, k, c):
     return series(1 / (1 / cap(f, c) + 2j * np.pi * f * extra))
 
 
-def elements(p, f, hbt, corner="tt"):
+def common_base_end(f, p, corner):
+    """What a side's base short cap ends in for the common mode: the common rppd of
+    the pair's base shorts and its wire load, doubled."""
+    c, r = CORNERS[corner]["cap_scale"], CORNERS[corner]["res_scale"]
+    return 2 / (1 / (p["rbm"] * r) + 2j * np.pi * f * PAIR_COMMON_WIRE * c)
+
+
+def common_tap(f, p, corner):
+    """What a side's collector stub ends in for the common mode: R_C/10 to the
+    decoupled VCC, the series RC and the wire load of the centre tap, doubled."""
+    c, r = CORNERS[corner]["cap_scale"], CORNERS[corner]["res_scale"]
+    y = (1 / (PAIR_TAP_FEED_R * r) + 1 / (p["rtap"] * r + cap(f, p["ctap"] * c))
+         + 2j * np.pi * f * PAIR_TAP_WIRE * c)
+    return 2 / y
+
+
+def elements(p, f, hbt, corner="tt", common=False):
     n = len(f)
     c, r = CORNERS[corner]["cap_scale"], CORNERS[corner]["res_scale"]
+    if common:
+        base_end, tap = common_base_end(f, p, corner), common_tap(f, p, corner)
     p = {k: v * c if (k in CAPS or k[:3] in ("csb", "csc")) else v * r if k[:3] in ("rdb", "rdc") else v
          for k, v in p.items()}
     shunt_r = PORT_SHUNT_R * r
@@ -294,7 +336,11 @@ def elements(p, f, hbt, corner="tt"):
     out = [("rin", mm(shunt(np.full(n, 1 / shunt_r + 0j)), wiring(f, "rfin"))), ("C0", block(f, 0, p["C0"])),
            ("wq0", wiring(f, "q0")), ("l0", line(f, *p["l0"]))]
     for k in range(1, STAGES + 1):
-        if PAIR:
+        if common:
+            base = bias_node(f, p[f"csb{k}"], p[f"rdb{k}"], PAIR_BASE_BIG_C * c, 2 * BASE_LINE_R * r,
+                             PAIR_BASE_WIRE * c, p.get(f"ob{k}"), base_end)
+            collector = tap
+        elif PAIR:
             # the collector stub ends in the centre tap, an ideal short for the differential mode
             base = bias_node(f, p[f"csb{k}"], p[f"rdb{k}"], PAIR_BASE_BIG_C * c, 2 * BASE_LINE_R * r,
                              PAIR_BASE_WIRE * c, p.get(f"ob{k}"))
@@ -319,10 +365,12 @@ def elements(p, f, hbt, corner="tt"):
     return out
 
 
-def chain(p, f, hbt, corner="tt", cuts=False):
+def chain(p, f, hbt, corner="tt", cuts=False, common=False):
     """S-parameters of the chain and, with cuts, the loop product at every
-    boundary between two elements (50 ohm reference, both ports in 50 ohm)."""
-    parts = elements(p, f, hbt, corner)
+    boundary between two elements (50 ohm reference, both ports in 50 ohm). With
+    common, the pair's common-mode half circuit, whose 50 ohm ports are the
+    mixed-mode 25 ohm common-mode ports."""
+    parts = elements(p, f, hbt, corner, common)
     unit = np.tile(np.eye(2, dtype=complex), (len(f), 1, 1))
     prefix = [unit]
     for _, m in parts:
@@ -390,6 +438,11 @@ def bounds():
             names.append(f"{n}{k}")
             low.append(a)
             high.append(b)
+    # 10 ohm is the least rppd_size_um can draw at 0.5 um long
+    if COMMON:
+        names += COMMON_PARTS
+        low += [20, 10, np.log(0.2e-12)]
+        high += [2000, 200, np.log(5e-12)]
     return names, np.array(low, float), np.array(high, float)
 
 
@@ -402,9 +455,9 @@ def unpack(x):
     for n in LINES + OPEN:
         p[n] = (float(d[n + ".z0"]), float(d[n + ".deg"]))
     for n in NAMES:
-        if n in CAPS or n[:3] in ("csb", "csc"):
+        if n in CAPS or n[:3] in ("csb", "csc") or n == "ctap":
             p[n] = float(np.exp(d[n]))
-        elif n[:3] in ("rdb", "rdc"):
+        elif n[:3] in ("rdb", "rdc") or n in ("rbm", "rtap"):
             p[n] = float(d[n])
     return p
 
@@ -416,7 +469,7 @@ def pack(p):
             x.append(p[n[:-3]][0])
         elif n.endswith(".deg"):
             x.append(p[n[:-4]][1])
-        elif n in CAPS or n[:3] in ("csb", "csc"):
+        elif n in CAPS or n[:3] in ("csb", "csc") or n == "ctap":
             x.append(np.log(p[n]))
         else:
             x.append(p[n])
@@ -470,6 +523,12 @@ RIPPLE_WEIGHT = 2.0
 BANDWIDTH_GHZ = None
 BANDWIDTH_WEIGHT = 1.0
 
+# common mode of the pair at every fitted corner: a ceiling on Scc21 from 10 MHz to
+# 300 GHz in dB with its weight per dB over, and a floor on its mu
+COMMON_GAIN_DB = 0.0
+COMMON_GAIN_WEIGHT = 10.0
+COMMON_MU = 1.015
+
 
 def span_ghz(f, s21_db):
     """Width of the 3 dB span about the in-band peak, and its edges, in GHz."""
@@ -500,11 +559,19 @@ def shape_residuals(f_band, s21_band, f_wide, s21_wide):
                            [max(s21_wide[below] - s21_band.min() + BELOW_MARGIN_DB, 0)]])
 
 
+def common_residuals(p, f, hbt, corner):
+    s = chain(p, f, hbt, corner, common=True)
+    gain = 20 * np.log10(np.abs(s[:, 1, 0]))
+    return [COMMON_GAIN_WEIGHT * np.maximum(gain - COMMON_GAIN_DB, 0), 60.0 * np.maximum(COMMON_MU - rf.mu(s), 0)]
+
+
 def residuals(x, frozen, data, targets, shape=0.0):
     p = unpack(x)
     p.update(frozen)
     r = []
-    for corner, (f_band, hbt_band, f_wide, hbt_wide) in data.items():
+    for corner, (f_band, hbt_band, f_wide, hbt_wide, common_wide) in data.items():
+        if common_wide is not None:
+            r += common_residuals(p, f_wide, common_wide, corner)
         s, loops = chain(p, f_wide, hbt_wide, corner, cuts=True)
         floor = MU_CROSSED if corner in STABILITY_ONLY else 1.015
         weight = MU_CROSSED_WEIGHT if corner in STABILITY_ONLY else 60.0
@@ -545,12 +612,13 @@ def residuals(x, frozen, data, targets, shape=0.0):
 
 def fit(p, hbts, targets, evaluations, free_core, shape=0.0, held=()):
     data = {}
-    for corner, (f, s_hbt) in hbts.items():
+    for corner, (f, s_hbt, *common) in hbts.items():
         hbt = s_to_abcd(s_hbt)
         band = np.where((f >= 129.9e9) & (f <= 150.1e9))[0][::2]
         wide = np.unique(np.concatenate([np.where(f < 10e9)[0][::6], np.where(f >= 10e9)[0][::4]]))
-        data[corner] = (f[band], hbt[band], f[wide], hbt[wide])
-    core = [n for n in NAMES if n in CAPS or n[:3] in BIAS]
+        common_wide = s_to_abcd(common[0])[wide] if common else None
+        data[corner] = (f[band], hbt[band], f[wide], hbt[wide], common_wide)
+    core = [n for n in NAMES if n in CAPS or n[:3] in BIAS or n in COMMON_PARTS]
     fixed = set(held) | (set() if free_core else set(core))
     free = np.array([n not in fixed for n in NAMES])
     frozen = {n: v for n, v in p.items() if n in fixed}
@@ -625,7 +693,7 @@ def write_pair_networks(p, command, path=PAIR_NETWORKS):
            "* Matching networks M0 to M4 of one side of the differential RF chain, from the line models",
            "* in lines.sp, fitted on lna_pair's differential half circuit. The values of the core that",
            "* the fit assumed follow, in F and ohm, the same on both sides:"]
-    for n in CAPS + [f"{b}{k}" for k in range(1, STAGES + 1) for b in BIAS]:
+    for n in CAPS + [f"{b}{k}" for k in range(1, STAGES + 1) for b in BIAS] + [n for n in COMMON_PARTS if n in p]:
         out.append(f"* core {n} = {p[n]:.4g}")
     out.append("* fitted on the schematic, with the wire loads of lna_pair.sp")
     out += ["", ".subckt diff_match0 q0 b1 bs1 gnd", l("l0", "q0", "b1"), l("sb1", "b1", "bs1", "stub"),
@@ -638,6 +706,12 @@ def write_pair_networks(p, command, path=PAIR_NETWORKS):
     out += ["", ".subckt diff_match4 c4 t4 p4 gnd", l("sc4", "c4", "t4", "stub"), l("lp4", "c4", "p4"),
             ".ends diff_match4", ""]
     path.write_text("\n".join(out))
+
+
+def common_start():
+    """The common-mode parts of lna_core_diff.sp before they were fitted: 394 ohm
+    (rppd 4 x 5.8 um), 20 ohm (rppd 10 x 0.5 um) and 2.0 pF (cap_cmim 36.5 um)."""
+    return {"rbm": rppd_value(4.0, 5.8), "rtap": rppd_value(10.0, 0.5), "ctap": cmim_value(36.5)}
 
 
 def pair_start(single):
@@ -654,6 +728,16 @@ CMIM_EDGE = 40e-18
 RPPD_SHEET = 260.0
 RPPD_HEAD = 35.0
 RPPD_WIDTHS = (4.0, 5.0, 6.5, 7.5, 9.5, 10.0, 12.5, 15.0, 20.0)
+
+
+def cmim_value(side_um):
+    """Capacitance in F of a square cap_cmim of side side_um at typical."""
+    return CMIM_AREA * side_um ** 2 + 4 * CMIM_EDGE * side_um
+
+
+def rppd_value(w_um, length_um):
+    """Resistance in ohm of an rppd of width w_um and length length_um at typical."""
+    return RPPD_SHEET * length_um / (w_um + 0.006) + 2 * RPPD_HEAD / w_um
 
 
 def cmim_side_um(c):
@@ -679,6 +763,10 @@ def pair_sizes(p):
     for k in range(1, STAGES + 1):
         w, length = rppd_size_um(p[f"rdb{k}"])
         lines.append(f"XP{k} sb={cmim_side_um(p[f'csb{k}']):.2f}u rbw={w:g}u rbl={length:.2f}u")
+    if all(n in p for n in COMMON_PARTS):
+        mw, ml = rppd_size_um(p["rbm"])
+        tw, tl = rppd_size_um(p["rtap"])
+        lines.append(f"XP1 to XP4 rmw={mw:g}u rml={ml:.2f}u rtw={tw:g}u rtl={tl:.2f}u st={cmim_side_um(p['ctap']):.2f}u")
     lines += [f"XC{k}p/n w=l={cmim_side_um(p[f'C{k}']):.2f}u" for k in range(len(CAPS))]
     return lines
 
@@ -720,7 +808,13 @@ def read_four_port(path):
 
 
 def report(p, hbts):
-    for corner, (f, s_hbt) in hbts.items():
+    for corner, (f, s_hbt, *common) in hbts.items():
+        if common:
+            s = chain(p, f, s_to_abcd(common[0]), corner, common=True)
+            gain = 20 * np.log10(np.abs(s[:, 1, 0]))
+            mu = rf.mu(s)
+            print(f"{corner}: common mode Scc21 at most {gain.max():.2f} dB at {f[np.argmax(gain)] / 1e9:.1f} GHz, "
+                  f"mu {mu.min():.3f} at {f[np.argmin(mu)] / 1e9:.2f} GHz")
         hbt = s_to_abcd(s_hbt)
         s, loops = chain(p, f, hbt, corner, cuts=True)
         band = (f >= 130e9) & (f <= 150e9)
@@ -794,6 +888,13 @@ def main():
     parser.add_argument("--pair", action="store_true",
                         help="fit one set of networks a side on lna_pair's differential half circuit "
                              "(circuits/networks_diff.sp)")
+    parser.add_argument("--common", action="store_true",
+                        help="with --pair, fit the common-mode half circuit too (Scc21 and its mu at every "
+                             "fitted corner) with the pair's common-mode parts")
+    parser.add_argument("--common-gain", type=float, default=0.0, metavar="DB",
+                        help="ceiling on Scc21 from 10 MHz to 300 GHz")
+    parser.add_argument("--common-weight", type=float, default=10.0, help="weight of Scc21 per dB over")
+    parser.add_argument("--common-mu", type=float, default=1.015, help="floor on the common mode's mu")
     parser.add_argument("--ripple", type=float, metavar="DB",
                         help="ceiling on the in-band ripple of S21 at every locked corner")
     parser.add_argument("--ripple-weight", type=float, default=2.0, help="weight of the ripple per dB over")
@@ -808,6 +909,7 @@ def main():
     global LINE_MODEL, DEVICE, PEAK_MARGIN_DB, PORT_C, GAIN_WEIGHT, MU_CROSSED, CROSSED_WEIGHT
     global BANDWIDTH_GHZ, BANDWIDTH_WEIGHT, REFLECTION_DB, JOB_FLOOR_DB, MU_CROSSED_WEIGHT, GAIN_CORNER_WEIGHT
     global OPEN, NAMES, LOW, HIGH, S11_CROSSED_DB, PAIR, BIAS, RIPPLE_DB, RIPPLE_WEIGHT, S22_LIMIT
+    global COMMON, COMMON_GAIN_DB, COMMON_GAIN_WEIGHT, COMMON_MU
     if args.four_port:
         for name, value in read_four_port(args.four_port).items():
             print(f"{name} = {value:.4f}")
@@ -817,6 +919,12 @@ def main():
             parser.error("--pair takes no extracted core and no collector open stubs")
         PAIR = True
         BIAS = ["csb", "rdb"]
+    elif args.common:
+        parser.error("--common needs --pair")
+    COMMON = args.common
+    COMMON_GAIN_DB = args.common_gain
+    COMMON_GAIN_WEIGHT = args.common_weight
+    COMMON_MU = args.common_mu
     RIPPLE_DB = args.ripple
     RIPPLE_WEIGHT = args.ripple_weight
     if args.s11 is not None:
@@ -840,12 +948,21 @@ def main():
     DEVICE = tuple(args.device)
     corners = LOCKED + args.crossed + args.crossed_gain
     hbts = {corner: characterise(args.run.resolve(), corner) for corner in corners}
+    if COMMON:
+        for corner in corners:
+            f, s = hbts[corner]
+            f_common, s_common = characterise(args.run.resolve(), corner, common=True)
+            if not np.array_equal(f, f_common):
+                raise RuntimeError(f"common-mode characterisation at {corner} has another sweep")
+            hbts[corner] = (f, s, s_common)
     if args.start:
         p = {k: tuple(v) if isinstance(v, list) else v for k, v in json.loads(args.start.read_text()).items()}
     elif PAIR:
         p = read_networks(PAIR_NETWORKS) if PAIR_NETWORKS.exists() else pair_start(read_networks())
     else:
         p = read_networks()
+    if COMMON:
+        p = {**common_start(), **p}
     for name in args.open_stubs:
         if name not in p:
             p[name] = (40.0, 90.0)

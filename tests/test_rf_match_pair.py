@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -180,3 +181,110 @@ def test_four_port_file_refused_when_missing_or_garbled(tmp_path):
     garbled.write_text("1e11 0.1 0.2 1e11 0.3\n")
     with pytest.raises(ValueError):
         rf_match.read_four_port(garbled)
+
+
+# common mode
+
+@pytest.fixture
+def common(pair, monkeypatch):
+    monkeypatch.setattr(rf_match, "COMMON", True)
+
+
+def common_values():
+    return {**pair_values(), **rf_match.common_start()}
+
+
+def test_common_start_known_answers():
+    p = rf_match.common_start()
+    assert p["rbm"] == pytest.approx(393.9, abs=0.1)
+    assert p["rtap"] == pytest.approx(19.99, abs=0.01)
+    assert p["ctap"] == pytest.approx(2.004e-12, rel=1e-3)
+    assert rf_match.rppd_size_um(p["rtap"]) == pytest.approx((10.0, 0.5), abs=0.005)
+    assert rf_match.cmim_side_um(p["ctap"]) == pytest.approx(36.5, abs=0.005)
+
+
+def test_common_half_circuit_has_positive_cn():
+    text = rf_match.PAIR_COMMON_WIRE_LOADS.format(positive=4e-15)
+    assert "Cpos c b 4e-15" in text
+    assert "Cnb" not in text and "Cnc" not in text
+
+
+def test_common_tap_is_doubled():
+    # R_C/10 in parallel with an equal series R and a shorting cap, seen by one side
+    # of two: 2 (49 || 49) = 49 ohm, and the rppd corners scale both
+    p = {"rtap": rf_match.PAIR_TAP_FEED_R, "ctap": 1.0}
+    f = np.array([1e6])
+    assert rf_match.common_tap(f, p, "tt")[0].real == pytest.approx(48.99, rel=1e-3)
+    assert rf_match.common_tap(f, p, "slow_cold")[0].real == pytest.approx(48.99 * 286 / 260, rel=1e-3)
+    # a series cap that opens leaves 2 R_C/10
+    p["ctap"] = 1e-18
+    assert rf_match.common_tap(f, p, "tt")[0].real == pytest.approx(97.98, rel=1e-3)
+
+
+def test_common_base_end_is_doubled():
+    f = np.array([1e6])
+    assert rf_match.common_base_end(f, {"rbm": 400.0}, "tt")[0].real == pytest.approx(800.0, rel=1e-3)
+    assert rf_match.common_base_end(f, {"rbm": 400.0}, "fast_hot")[0].real == pytest.approx(720.0, rel=1e-3)
+
+
+def test_common_collector_stub_ends_in_the_tap(common, monkeypatch):
+    # a 50 ohm stub that ends in 50 ohm reads 50 ohm at any length, against the short
+    # of the differential mode
+    monkeypatch.setattr(rf_match, "common_tap", lambda f, p, corner: np.full(len(f), 50.0 + 0j))
+    p = common_values()
+    p["sc1"] = (50.0, 90.0)
+    f = np.array([70e9])
+    hbt = np.tile(np.eye(2, dtype=complex), (1, 1, 1))
+    y = dict(rf_match.elements(p, f, hbt, common=True))["sc1"][:, 1, 0]
+    assert y[0] == pytest.approx(1 / 50, rel=0.1)
+    y = dict(rf_match.elements(p, f, hbt))["sc1"][:, 1, 0]
+    assert y[0].imag == pytest.approx(-1 / 50, rel=0.05)
+
+
+def test_common_base_short_ends_in_the_common_rppd(common, monkeypatch):
+    calls = []
+    monkeypatch.setattr(rf_match, "bias_node", lambda *a: calls.append(a) or np.ones(len(a[0]), complex))
+    f = np.array([1e6])
+    p = common_values()
+    rf_match.elements(p, f, np.tile(np.eye(2, dtype=complex), (1, 1, 1)), common=True)
+    assert len(calls) == rf_match.STAGES
+    assert calls[0][-1][0].real == pytest.approx(2 * p["rbm"], rel=1e-3)
+
+
+@pytest.mark.parametrize("gains", [[2.0, 0.5], [0.5, 2.0]])
+def test_common_residuals_take_scc21_over_the_ceiling(monkeypatch, gains):
+    s = np.zeros((2, 2, 2), complex)
+    s[:, 1, 0] = gains
+    s[:, 0, 1] = 0.01
+    monkeypatch.setattr(rf_match, "chain", lambda *a, **k: s)
+    monkeypatch.setattr(rf_match, "COMMON_GAIN_DB", 0.0)
+    monkeypatch.setattr(rf_match, "COMMON_GAIN_WEIGHT", 10.0)
+    gain, mu = rf_match.common_residuals({}, np.array([1e9, 2e9]), None, "tt")
+    assert sorted(gain) == pytest.approx([0.0, 10 * 20 * np.log10(2.0)])
+    assert not np.any(mu)
+
+
+def test_common_residuals_take_mu_under_the_floor(monkeypatch):
+    # every S 0.5, so the determinant is 0 and mu = 0.75 / (0.5 + 0.25)
+    s = np.full((1, 2, 2), 0.5, complex)
+    monkeypatch.setattr(rf_match, "chain", lambda *a, **k: s)
+    monkeypatch.setattr(rf_match, "COMMON_MU", 2.0)
+    gain, mu = rf_match.common_residuals({}, np.array([1e9]), None, "tt")
+    assert mu[0] == pytest.approx(60.0 * (2.0 - 1.0))
+
+
+def test_common_needs_the_pair(tmp_path):
+    done = subprocess.run([sys.executable, str(Path(rf_match.__file__)), "--common", "--run", str(tmp_path)],
+                          capture_output=True, text=True)
+    assert done.returncode == 2 and "--common needs --pair" in done.stderr
+
+
+def test_pair_networks_keep_common_parts(tmp_path, monkeypatch):
+    monkeypatch.setattr(rf_match, "BIAS", ["csb", "rdb"])
+    p = common_values()
+    p["rbm"] = 250.0
+    path = tmp_path / "networks_diff.sp"
+    rf_match.write_pair_networks(p, "python3 design/rf_match.py --pair --common", path)
+    back = rf_match.read_networks(path)
+    assert back["rbm"] == pytest.approx(250.0) and back["ctap"] == pytest.approx(p["ctap"], rel=1e-3)
+    assert "rmw=4u rml=3.58u" in "; ".join(rf_match.pair_sizes(p))
