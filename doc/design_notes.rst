@@ -804,14 +804,45 @@ Common-mode gain with the tap's loads alone
   node is a virtual ground for it. Scc21 is now -5.8 dB at tt.
 
 Common-mode gain at the fast, cold crossings
-  Scc21 still rises to +2.5 dB at 66 GHz with HBTs at bcs, rppd and cap_cmim at wcs,
-  -20 C and 1.32 V, and to +3.3 dB at 108 GHz with everything at bcs there, although
-  common-mode mu stays at 1.047 or more (four-port deck, schematic,
-  ``build/runs/pair/b_rc_slow_dev_fast_cold_high`` and ``b_fast_cold_high``). The base
-  node's rppd was scanned from 25 ohm to 100 kohm and the tap's series resistor from 10
-  to 108 ohm. A lower tap resistance raises the peak near 125 GHz, a higher one or a
-  lower base-node resistance raises it from 10 to 80 GHz, and an inductive short at
-  either node made it worse (up to +29 dB). 390 ohm and 20 ohm were the best pair.
+  With the first fitted networks Scc21 still rose to +2.5 dB at 66 GHz with HBTs at
+  bcs, rppd and cap_cmim at wcs, -20 C and 1.32 V, and to +3.3 dB at 108 GHz with
+  everything at bcs there, although the common mode's mu stayed at 1.047 or more
+  (four-port deck of the chain at the DAC's nominal current, schematic,
+  ``build/runs/pair/b_rc_slow_dev_fast_cold_high`` and ``b_fast_cold_high``). The
+  networks had been fitted on the differential half circuit alone, while the common
+  mode sees +Cn across each device and both sides' currents in the tap and in the base
+  shorts' common rppd.
+
+  The common-mode parts alone could not fix it. With those networks held, no base-node
+  rppd from 50 ohm to 100 kohm, tap resistance from 10 to 100 ohm or tap cap from 0.3
+  to 5 pF brought the fit model's Scc21 under +4 dB at the crossings, because both
+  loads sit at the far end of stubs 20 to 60 degrees long. Caps from both collectors or
+  both bases to a common rppd needed 20 to 40 fF a side to pull Scc21 down by 3 to 5 dB,
+  which costs about 10 dB of differential gain before any refit, so they were dropped.
+
+  The fix is a common-mode half circuit in the fit (``design/rf_match.py --pair
+  --common``): each device with +Cn across base and collector, each collector stub
+  ending in twice the tap's impedance and each base short in twice the base node's
+  rppd, with Scc21 and the common mode's mu at every fitted corner, fitted together with
+  the networks. The fit model reads Scc21 about 2 dB high against the deck between 40
+  and 140 GHz (the tap's impedance agrees within 3%, and the gap was not found), so its
+  ceiling is +1 dB and every candidate was checked on the deck. Once the band's peaks
+  were damped a plateau near 0 dB from 5 to 60 GHz remained, which a small tap cap had
+  caused. A deck scan on fixed networks set the base node's rppd at 2 kohm and the
+  tap's RC at 18 ohm and 0.95 pF, and the lines were then refitted with those held. In
+  the deck Scc21 is -1.19 and -2.10 dB at the two crossings, and least Sdd21 at
+  slow_cold is 16.27 dB against 16.26 before (``build/runs/pair2/tree``). The chain
+  bench at all eight crossings gives Scc21 of -1.20 dB or less (``build/runs/lead/
+  chain_crossed``).
+
+In-band ripple of the differential gain at slow_cold
+  The aim is 2 dB or less at every corner without giving up least Sdd21. At slow_cold
+  the device's own tilt across the band sets most of it. In the fit model a ripple
+  ceiling of 2 dB reached 2.60 dB and lost 0.05 dB of least Sdd21 (deck 16.22 dB,
+  ``build/runs/pair2/fit_l``), 1.8 dB cost 0.4 dB (deck 15.86 dB, ``fit_a``), and fits
+  without a ripple term put the peak at 120 to 125 GHz with 4.2 to 4.8 dB of ripple.
+  The networks in the tree take a 2.6 dB ceiling and read 3.01 dB at slow_cold, 1.74 dB
+  at tt and 0.76 dB at fast_hot (deck), so the aim is met at tt and fast_hot only.
 
 Operating point of the differential four-port
   After the DC blocks and damping parts were resized the four-port deck's operating

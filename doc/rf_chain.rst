@@ -257,18 +257,25 @@ cascade and loop terms as the single-ended fit at tt, slow_cold and fast_hot, an
 the in-band ripple, and ``--s11`` and ``--s22`` set the match limits. The fit prints the
 core's sizes for ``lna_core_diff.sp``, which are copied in by hand.
 
-The common mode is not in the half circuit, so after a refit Scc21 and the common
-mode's mu must be checked on the four-port at tt and at the fast, cold crossings. The
-base shorts' common rppd and the tap's series RC are sized for the common mode. The
-networks in the tree came from three steps (20, 150 and 100 evaluations), the last of
-them:
+The common mode has a half circuit of its own in the fit (``--common``): each device
+with +Cn across base and collector, each collector stub ending in twice the tap's
+impedance (R_C/10 to the decoupled VCC beside the tap's series RC) and each base short
+in twice the base node's rppd, with Scc21 and the common mode's mu at every fitted
+corner. The base node's rppd and the tap's RC (``rbm``, ``rtap`` and ``ctap``) are held,
+because they were set on the four-port deck at the fast, cold crossings, where the fit
+model reads Scc21 about 2 dB high; ``--common-gain`` is therefore +1 dB. The networks in
+the tree came from the first fit's 270 evaluations and then the common-mode fits, the
+last of them:
 
 .. code-block:: sh
 
-   python3 design/rf_match.py --pair --run build/fit_pair --free-core --evaluations 100 \
-       --target 21 19 23.5 --ripple 2 --ripple-weight 4 --s11 -10 --s22 -10 --shape 5 \
-       --crossed rc_slow_dev_fast_cold_high fast_cold_high --write
+   python3 design/rf_match.py --pair --common --run build/fit_pair \
+       --crossed rc_slow_dev_fast_cold_high fast_cold_high --free-core --hold rbm rtap ctap \
+       --evaluations 100 --target 21 17.5 24.5 --s11 -9 --s22 -9 --common-gain 1.0 \
+       --slow-cold-weight 8 --ripple 2.6 --ripple-weight 10 --write
 
-The fit model and a four-port deck of the chain at the DAC's nominal current agree
-within 0.1 dB on least Sdd21 (20.71 and 20.65 dB at tt, 16.24 and 16.26 dB at
-slow_cold, 23.98 and 24.02 dB at fast_hot, schematic, ``build/runs/pair/b_CORNER``).
+After a refit, copy the sizes line that it prints into ``lna_core_diff.sp`` and run the
+four-port at tt, slow_cold, fast_hot and both fast, cold crossings. The fit model and a
+four-port deck of the chain at the DAC's nominal current agree within 0.1 dB on least
+Sdd21 (20.73 and 20.68 dB at tt, 16.25 and 16.27 dB at slow_cold, 24.56 and 24.58 dB at
+fast_hot, schematic, ``build/runs/pair2/tree``).
