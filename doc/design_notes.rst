@@ -832,8 +832,8 @@ Common-mode gain at the fast, cold crossings
   tap's RC at 18 ohm and 0.95 pF, and the lines were then refitted with those held. In
   the deck Scc21 is -1.19 and -2.10 dB at the two crossings, and least Sdd21 at
   slow_cold is 16.27 dB against 16.26 before (``build/runs/pair2/tree``). The chain
-  bench at all eight crossings gives Scc21 of -1.20 dB or less (``build/runs/lead/
-  chain_crossed``).
+  bench at all eight crossings gives Scc21 of -1.20 dB or less
+  (``build/runs/lead/chain_crossed``).
 
 In-band ripple of the differential gain at slow_cold
   The aim is 2 dB or less at every corner without giving up least Sdd21. At slow_cold
