@@ -970,6 +970,27 @@ Channel match over mismatch (rows channel_gain and channel_phase, sigma at most 
   slow_cold 15.58 dB (``build/runs/channel/three``, schematic). The phase still misses
   and the gain at slow_cold too. Not taken.
 
+  Attempt 4: the five Nx = 1 side of attempt 2, with its 2 fF bus loads, characterised
+  in the fit's half circuit, and the networks, DC blocks and base-line parts refitted
+  for it from the first cut's values (``design/rf_match.py --pair`` with the side's
+  device and bus load, in a scratch copy). With the first cut's fit terms the fit model
+  gives 15.00 dB of least Sdd21 at slow_cold, and pushing slow_cold alone 15.21 dB.
+  Other starting points, looser match limits and dropping the shape and ripple terms
+  gave 15.18 to 15.24 dB, and leaving out the bus wiring 15.48 dB. The chain bench
+  reads 15.10 and 15.30 dB at slow_cold for the two fits, with 19.83 and 19.98 dB at tt
+  and 23.86 and 24.33 dB at fast_hot, and the fit pushed hardest at slow_cold lets
+  Sdd22 at fast_hot rise to -6.4 dB (``build/runs/channel4``, schematic). Over the 10
+  samples at tt the chain bench reads 0.30 to 0.31 dB and 5.2 to 5.4 degrees. The
+  channel bench was not run, since the gain at slow_cold missed. Not taken.
+
+  The limit is the device. At slow_cold and 150 GHz the five-device side with its bus
+  has 5.59 dB of MAG against 5.89 dB for one Nx = 5, about 1.2 dB over four stages, and
+  the networks lose about 7 dB in either case. A side's area draw must average over
+  about five instances for the phase row, and at 0.5 mA an emitter that costs the
+  least Sdd21 at slow_cold that row diff_s21 needs. The two rows cannot both be met
+  with this device density and lines of Q 15, so diff_s21 is kept and the channel rows
+  stand in ``signoff/pending``.
+
 Stage current across mismatch (row bias_mismatch, at most 8% over 10 samples)
   Attempt 1: the plan's bias as built, with R_B sized for 237 mV of drop at fast_hot,
   the threshold raised by half an LSB, the comparator's offset at about 1.7 mV and its
