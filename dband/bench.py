@@ -12,8 +12,9 @@ class Version:
     testbench that powers it up, its RF pins and terminations, and the subcircuit
     names that the plane split rewrites."""
 
-    def __init__(self, hierarchy, testbench, pins, terminations, chain, core, analog, cut):
+    def __init__(self, hierarchy, testbench, pins, terminations, chain, core, analog, cut, options=""):
         self.hierarchy = hierarchy
+        self.options = options
         self.testbench = testbench
         self.pins = pins
         self.terminations = terminations
@@ -29,7 +30,7 @@ class Version:
     @property
     def calibration(self):
         return (f'\n.include "$ROOT/benches/power_up.inc"\n.include "$ROOT/benches/{self.testbench}"\n'
-                '.include "$ROOT/benches/logic_loads.inc"\n' + self.terminations + CALIBRATION_RUN)
+                '.include "$ROOT/benches/logic_loads.inc"\n' + self.options + self.terminations + CALIBRATION_RUN)
 
 
 CALIBRATION_RUN = """.save v(cal_done) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
@@ -60,7 +61,11 @@ DIFF = Version(
     pins="rfinp rfinn rfoutp rfoutn",
     terminations="Rsrcp rfinp 0 50\nRsrcn rfinn 0 50\nRloadp rfoutp 0 50\nRloadn rfoutn 0 50\n",
     chain="rf_chain_diff", core="lna_core_diff", analog="tonic_analog_diff",
-    cut=(("left_p", "left_n"), ("right_p", "right_n")))
+    cut=(("left_p", "left_n"), ("right_p", "right_n")),
+    # The schematic core's nodes carry no wiring capacitance, and with slow HBTs at -20 C
+    # the power-up stopped on a pair's device with "timestep too small" as the rails
+    # rose. 1 Tohm from every node to ground lets it through, as in startup_diff.sp.
+    options=".options rshunt=1e12\n")
 
 HIERARCHY = SINGLE.hierarchy
 CALIBRATION = SINGLE.calibration

@@ -336,3 +336,40 @@ Four things failed at the crossed corners. The first and the last are mended.
 
 The second and third stand in signoff/pending under the keys crossed_gain_hot and
 crossed_gain_cold.
+
+Differential version
+--------------------
+
+``make crossed-diff`` runs the differential version's sparam_diff and chain_diff benches
+at the same eight corners through ``signoff/extra/tonic_dband_diff_extra.toml``, with
+lna_core_diff as its schematic and bias_path extracted, after calibration. The table is
+from ``make crossed-diff JOBS=3`` (``build/crossed_diff``) with the networks refitted for
+the common mode, except rc_fast_dev_slow_cold. Its calibration stopped there in the rail
+ramp with "timestep too small" on pair 1's p device, and it was run again alone once the
+differential calibration had ``rshunt=1e12`` (``build/runs/lead/crossed_rfsc``). Figures
+that miss a limit of the differential rows are in bold.
+
+===========================  =========  =======  ========  =====  =====  =======  ======  ======  =====
+Corner                       Sdd21      Sdd21 at Ripple    Sdd11  Sdd22  Scc21    mu dd   mu cc   NF
+                             least, dB  140 GHz  in band,  dB     dB     greatest                 dB
+                                        dB       dB                      dB
+===========================  =========  =======  ========  =====  =====  =======  ======  ======  =====
+slow_cold_high               17.19      19.20    2.57      -14.4  -9.3   -8.33    1.0160  1.0472  7.35
+fast_hot_low                 24.07      24.83    0.79      -9.3   -8.3   -9.83    1.0167  1.0568  6.99
+rc_slow_dev_fast_cold        34.23      36.01    1.79      -8.9   -7.8   -1.05    1.0160  1.0472  4.97
+rc_slow_dev_fast_hot         25.32      26.56    1.24      -9.7   -7.4   -9.41    1.0160  1.0465  6.81
+rc_fast_dev_slow_cold        16.05      17.76    2.15      -13.7  -9.9   -12.29   1.0168  1.0576  7.57
+rc_fast_dev_slow_hot         **7.71**   8.92     1.42      -12.2  -8.8   -19.30   1.0167  1.0568  **10.59**
+rc_slow_dev_fast_cold_high   34.59      36.21    1.62      -8.7   -7.6   -1.08    1.0160  1.0472  4.97
+fast_cold_high               33.80      34.76    1.02      -8.1   -8.3   -2.08    1.0167  1.0576  5.11
+===========================  =========  =======  ========  =====  =====  =======  ======  ======  =====
+
+Every corner is stable in both modes, with no interstage encirclement in either mode
+at any of the eleven cut pairs and no mixed-mode port reflecting with gain from 10 MHz
+to 300 GHz. Scc21 stays under 0 dB at the fast, cold crossings, where the first
+networks had +2.5 and +3.3 dB. The slow HBTs at 85 C with fast passives miss gain and
+noise figure, as in the single-ended amplifier (crossed_gain_hot), because a side's
+device there has too little gain at 150 GHz. That miss stands in ``signoff/pending``
+under a key of the project's own. The chain bench at the DAC's nominal current gives
+the same picture (``build/runs/lead/chain_crossed``): least Sdd21 7.67 dB at
+rc_fast_dev_slow_hot and 16.01 dB at rc_fast_dev_slow_cold.
