@@ -991,6 +991,13 @@ Channel match over mismatch (rows channel_gain and channel_phase, sigma at most 
   with this device density and lines of Q 15, so diff_s21 is kept and the channel rows
   stand in ``signoff/pending``.
 
+  The networks refitted with the common mode in the fit (design notes, "Common-mode
+  gain at the fast, cold crossings") changed the channel's spread without being aimed
+  at it. Over the same 10 samples the gain's sigma is 0.460 dB, so row channel_gain is
+  met, and the phase's is 8.98 degrees, from 17.1 to 47.0 degrees about a reference of
+  27.2 degrees (channel bench, ``signoff run signoff/tonic_dband_diff.toml`` at commit
+  83f7c50, ``--out build/runs/lead/diff_full``). Row channel_phase stays open.
+
 Stage current across mismatch (row bias_mismatch, at most 8% over 10 samples)
   Attempt 1: the plan's bias as built, with R_B sized for 237 mV of drop at fast_hot,
   the threshold raised by half an LSB, the comparator's offset at about 1.7 mV and its
