@@ -480,9 +480,10 @@ npn13G2 card before it was built.
        common node with its own rppd to ground, which the differential mode does not
        see (design notes, "Common-mode gain with the tap's loads alone").
      - Rows diff_mu_cm and diff_cm_gain of ``signoff/tonic_dband_diff.toml`` at every
-       corner (sparam_diff). The fast, cold crossings were run on the four-port deck of
-       the chain only, where Scc21 reaches +2.5 and +3.3 dB with common-mode mu above
-       1.04 (design notes, "Common-mode gain at the fast, cold crossings").
+       corner (sparam_diff), and ``make crossed-diff`` at the eight crossings, where
+       Scc21 is -1.05 dB or less after the common mode was added to the fit (it had
+       reached +2.5 and +3.3 dB at the fast, cold crossings; design notes,
+       "Common-mode gain at the fast, cold crossings").
    * - 35
      - Single-ended networks a side would mismatch a side's Nx = 5 device, which wants
        about twice the impedance, and a half circuit with -Cn alone leaves out the 2Cn
@@ -501,15 +502,18 @@ npn13G2 card before it was built.
        channel rows are budgeted with the Cbc and density draws.
      - Rows channel_gain, channel_phase, mode_conversion and diff_bias_mismatch on the
        channel bench's 10 samples at tt, which also prints both modes' mu a sample.
+       channel_gain is met (0.460 dB) and channel_phase is not (8.98 degrees): the stage
+       devices' own area draws move the phase through more than Cbc, which the budget
+       left out (design notes, "Channel match over mismatch").
    * - 37
      - With HBTs at bcs, caps at wcs and -20 C an 8 fF Cn plus its sidewall and wires
        exceeds Cbc, and k falls to 0.74.
      - breaks differential mu at the fast, cold crossings
      - Cn of 1.58 um square, 4.0 fF, so that 1.1 Cn plus the crossing wires stays under
        5.5 fF, Cbc of a side drawn three sigma small at bcs -20 C.
-     - Row diff_mu at every corner. At both fast, cold crossings the four-port deck of
-       the chain gives differential mu 1.016 and 1.017; the differential benches have
-       not been run at the crossings.
+     - Row diff_mu at every corner, and row crossed_diff_stability of ``make
+       crossed-diff`` at both fast, cold crossings: differential mu 1.0160 and 1.0167
+       after calibration (``doc/crossed_corners.rst``).
    * - 38
      - The differential benches at the single-ended configuration's CPU time would take
        CI past 120 minutes on 2 cores and 30 minutes on 8.
@@ -561,6 +565,7 @@ npn13G2 card before it was built.
        less at every corner without giving up least Sdd21. The single-ended networks
        keep theirs, and the model bench prints it.
      - The ripple printed by sparam_diff at every corner, and by the model bench for the
-       single-ended amplifier. In the fit model and the four-port deck the differential
-       ripple is 1.8 dB at tt and 1.4 dB at fast_hot, but 3.1 dB at slow_cold, so the
-       aim is not met there.
+       single-ended amplifier (3.86, 4.76 and 3.14 dB). The differential ripple is 1.74
+       dB at tt and 0.75 dB at fast_hot but 3.00 dB at slow_cold, where a lower ceiling
+       costs least Sdd21, so the aim is not met there (design notes, "In-band ripple of
+       the differential gain at slow_cold").

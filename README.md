@@ -93,12 +93,17 @@ datasheet (`doc/datasheet.rst`) has the same rows with their plots.
 
 That run measured every row, with 21 of 22 rows of the whole circuit met, the bias
 path's row met and all five planted faults caught. It took 25 min 9 s on an otherwise
-idle machine with 8 cores and 140 minutes of CPU, so about 70 minutes on 2 cores. The
-whole circuit's benches took 18.8 minutes and its two faults 4.6 minutes, while the
-two drawn blocks' own configurations ran beside them. The start-up tone's shorter
-window and the largest steps of the calibration and trip transients took 47 minutes
-of CPU off the 187 of the run before (design notes, "Start-up bench slower with the
-drawn bias path").
+idle machine with 8 cores and 140 minutes of CPU, so about 70 minutes on 2 cores.
+
+The later `.ci/run` on a clean clone at commit 5e3447f, with the differential version's
+configuration beside the others, gave the same figures for every row of the three
+single-ended configurations, caught all seven planted faults (the second circuit fault,
+stage 4's base stub on stage 3's bias node, and the differential Cn fault among them)
+and exited 0. It took 33 min 42 s on the same kind of idle 8-core machine and 198
+minutes of CPU (196 user, 2 sys), so about 100 minutes on 2 cores, which is over the 30
+minutes aimed at on 8 cores. The whole circuit's configuration sets the length: its
+benches took 25.8 minutes and its three faults 6.3 minutes while the differential
+configuration ran beside it at the same priority.
 
 The bandwidth, peak and ripple rows marked "release run" come from `signoff run
 signoff/tonic_dband.toml --release` on a clean clone at commit 2cf27c0, which takes the
@@ -128,7 +133,7 @@ clone with ../shared beside it:
 | `signoff/tonic_dband.toml` | 2cf27c0 | SIGNOFF OPEN, exit 0 | row s21 misses at slow_cold and stands as out of reach; faults 3 of 3 caught |
 | `signoff/core.toml` | 2cf27c0 | SIGNOFF OPEN, exit 0 | row core_s21 misses at slow_cold and stands as out of reach |
 | `signoff/bias_path.toml` | 2cf27c0 | SIGNOFF PASS | |
-| `signoff/tonic_dband_diff.toml` | d99f31b | SIGNOFF FAIL, exit 1 | rows channel_gain and channel_phase miss, and a release lets no open row stand that is not out of reach |
+| `signoff/tonic_dband_diff.toml` | d99f31b | SIGNOFF FAIL, exit 1 | rows channel_gain and channel_phase missed there, and a release lets no open row stand that is not out of reach; since the common-mode refit channel_gain is met and channel_phase still misses, so a release would still fail |
 
 Neither OPEN is a sign-off, since only SIGNOFF PASS is one. The single-ended amplifier
 stays open while rows s21 and core_s21 miss, and the differential version fails its
@@ -188,68 +193,77 @@ networks M0 to M4 are one set a side, fitted on the pair's differential half cir
 
 ### Results
 
-The figures come from `signoff run signoff/tonic_dband_diff.toml --release` on a clean
-clone at commit d99f31b, after calibration unless a row says otherwise, with lna_core_diff
-as its schematic (estimated wire loads; it is not drawn yet) and bias_path extracted from
-its layout. Row chain_s21 is from its bench run at each corner by hand (`signoff sim
-signoff/tonic_dband_diff.toml chain_diff`), on the same circuits. The benches are
-`startup_diff` (power-up, calibration with cal_sar in d_cosim, then 140 GHz from two 50
-ohm sources in antiphase), `sparam_diff` (calibration, then a four-port .sp converted to
-mixed mode, .noise from the 100 ohm differential source at 290 K, and the interstage
-test of every cut pair in both modes), `channel` (calibration and a .sp at 140 GHz in
-each of 10 mismatch samples, with a coarse wide sweep for both modes' mu), `ripple` and
-`loop` on the differential top, and `chain_diff` (the chain at the DAC's nominal current,
-no calibration).
+The figures come from `.ci/run` on a clean clone at commit 5e3447f (`make test`, whose
+`signoff run signoff/tonic_dband_diff.toml` table is
+`build/signoff/tonic_dband_diff/spec/table.md`), after calibration unless a row says
+otherwise, with lna_core_diff as its schematic (estimated wire loads; it is not drawn
+yet) and bias_path extracted from its layout. The benches are `startup_diff` (power-up,
+calibration with cal_sar in d_cosim, then 140 GHz from two 50 ohm sources in
+antiphase), `sparam_diff` (calibration, then a four-port .sp converted to mixed mode,
+.noise from the 100 ohm differential source at 290 K, and the interstage test of every
+cut pair in both modes), `channel` (calibration and a .sp at 140 GHz in each of 10
+mismatch samples, with a coarse wide sweep for both modes' mu), `ripple` and `loop` on
+the differential top, and `chain_diff` (the chain at the DAC's nominal current, no
+calibration).
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Differential gain at 140 GHz, transient (diff_job_typ, diff_job) | >= 16 dB | 22.18 dB | 18.34 dB | 25.14 dB | startup_diff |
+| Differential gain at 140 GHz, transient (diff_job_typ, diff_job) | >= 16 dB | 22.09 dB | 18.24 dB | 25.10 dB | startup_diff |
 | Pair current error (diff_bias) | <= 8 % | 0.29 % | 0.20 % | 0.03 % | startup_diff |
 | Calibration time (diff_cal_time) | <= 40 clocks | 25 | 25 | 25 | startup_diff |
 | Total power (diff_power) | <= 55 mW | 26.86 mW | | | startup_diff |
-| Sdd21, least from 130 to 150 GHz (diff_s21) | >= 16 dB | 20.66 dB | 16.22 dB | 24.05 dB | sparam_diff |
-| Noise figure at 140 GHz (diff_nf) | <= 10 dB | 6.96 dB | 7.27 dB | 6.87 dB | sparam_diff |
-| Sdd11, greatest in the band (diff_s11) | <= -7 dB | -14.5 dB | -15.4 dB | -9.5 dB | sparam_diff |
-| Sdd22, greatest in the band (diff_s22) | <= -7 dB | -9.8 dB | -11.2 dB | -8.8 dB | sparam_diff |
-| mu of the differential mode, 10 MHz to 300 GHz (diff_mu) | > 1 | 1.0168 | 1.0164 | 1.0172 | sparam_diff |
+| Sdd21, least from 130 to 150 GHz (diff_s21) | >= 16 dB | 20.68 dB | 16.23 dB | 24.61 dB | sparam_diff |
+| Sdd21 at 140 GHz | | 22.26 dB | 18.41 dB | 25.26 dB | sparam_diff |
+| In-band ripple of Sdd21 (aim 2 dB) | | 1.74 dB | **3.00 dB** | 0.75 dB | sparam_diff |
+| Noise figure at 140 GHz (diff_nf) | <= 10 dB | 7.08 dB | 7.40 dB | 6.98 dB | sparam_diff |
+| Sdd11, greatest in the band (diff_s11) | <= -7 dB | -12.5 dB | -15.3 dB | -8.9 dB | sparam_diff |
+| Sdd22, greatest in the band (diff_s22) | <= -7 dB | -8.7 dB | -9.8 dB | -8.0 dB | sparam_diff |
+| mu of the differential mode, 10 MHz to 300 GHz (diff_mu) | > 1 | 1.0163 | 1.0160 | 1.0167 | sparam_diff |
 | mu of the common mode (diff_mu_cm) | > 1 | 1.0516 | 1.0472 | 1.0568 | sparam_diff |
-| Scc21, greatest from 10 MHz to 300 GHz (diff_cm_gain) | <= 0 dB | -5.77 dB | -5.72 dB | -4.48 dB | sparam_diff |
+| Scc21, greatest from 10 MHz to 300 GHz (diff_cm_gain) | <= 0 dB | -10.27 dB | -8.23 dB | -9.50 dB | sparam_diff |
 | Interstage encirclements, both modes, 11 cut pairs (diff_encirclements) | 0 | 0 | 0 | 0 | sparam_diff |
 | Pair current error, worst of 10 samples (diff_bias_mismatch) | <= 8 % | 7.54 % (sample 9) | | | channel |
-| Sigma of Sdd21 at 140 GHz over 10 samples (channel_gain) | <= 0.5 dB | **0.557 dB** | | | channel |
-| Sigma of its phase (channel_phase) | <= 5 deg | **8.97 deg** | | | channel |
-| Sdd21 over Scd21 at 140 GHz, least of 10 samples (mode_conversion) | >= 20 dB | 26.4 dB (sample 1) | | | channel |
-| Pair 1 current for 10 mV on VCC (diff_ripple_1v2) | <= 1 % | 0.078 % | 0.076 % | 0.078 % | ripple |
-| Pair 1 current for 10 mV on VDD33 (diff_ripple_3v3) | <= 1 % | 0.224 % | 0.213 % | 0.217 % | ripple |
-| Mirror loop phase margin (diff_mirror_pm) | >= 45 deg | 90.8 deg | 94.8 deg | 82.1 deg | loop |
-| Sdd21 of the chain at the nominal bias (chain_s21) | >= 16 dB | 20.65 dB | 16.26 dB | 24.02 dB | chain_diff |
+| Sigma of Sdd21 at 140 GHz over 10 samples (channel_gain) | <= 0.5 dB | 0.460 dB | | | channel |
+| Sigma of its phase (channel_phase) | <= 5 deg | **8.98 deg** | | | channel |
+| Sdd21 over Scd21 at 140 GHz, least of 10 samples (mode_conversion) | >= 20 dB | 26.1 dB (sample 1) | | | channel |
+| Pair 1 current for 10 mV on VCC (diff_ripple_1v2) | <= 1 % | 0.078 % | 0.073 % | 0.078 % | ripple |
+| Pair 1 current for 10 mV on VDD33 (diff_ripple_3v3) | <= 1 % | 0.204 % | 0.194 % | 0.196 % | ripple |
+| Mirror loop phase margin (diff_mirror_pm) | >= 45 deg | 90.8 deg | 94.8 deg | 82.2 deg | loop |
+| Sdd21 of the chain at the nominal bias (chain_s21) | >= 16 dB | 20.68 dB | 16.27 dB | 24.58 dB | chain_diff |
 
 The comparator's trip and the stage-to-replica ratio are judged in the single-ended
 configuration (rows comparator_trip and stage_ratio of `signoff/tonic_dband.toml`),
 because the replica block and the bias path are the same cells. A planted circuit fault
 lands one Cn on its own side's base (`tests/faults/cn_on_own_base.patch`), which takes
-the chain's least Sdd21 at slow_cold from 16.26 to 12.12 dB, and row chain_s21 must see
+the chain's least Sdd21 at slow_cold from 16.27 to 12.19 dB, and row chain_s21 catches
 it.
 
-The two channel rows miss in the first cut and stand in `signoff/pending` (design
-notes, "Channel match over mismatch"). The least Sdd21 at slow_cold clears 16 dB by
-0.22 dB. In the same four-port deck of the chain, Scc21 rises above 0 dB at the two
-fast, cold crossings outside the locked corners (+2.5 dB and +3.3 dB, with
-common-mode mu above 1.04), and the in-band ripple is 3.1 dB at slow_cold against an aim
-of 2 dB (design notes, "Common-mode gain at the fast, cold crossings").
+Row channel_phase misses and stands in `signoff/pending`. The stage devices' own 10%
+area draws move the channel's phase, 3.3 to 4.6 degrees for 10% of a side's area, and
+calibration cannot see them. Sides of five separately drawn Nx = 1 devices meet the row
+but cost 1.6 dB of Sdd21 at slow_cold, and a refit for them reaches 15.3 dB, so row
+diff_s21 is kept (design notes, "Channel match over mismatch", attempts 1 to 4). The
+least Sdd21 at slow_cold clears 16 dB by 0.23 dB, and the in-band ripple there is 3.0
+dB against the aim of 2 dB (design notes, "In-band ripple of the differential gain at
+slow_cold"). At the eight crossed corners of `make crossed-diff` both modes are stable
+and Scc21 stays under 0 dB, while the slow HBTs at 85 C give 7.7 dB of Sdd21, as in the
+single-ended amplifier (`doc/crossed_corners.rst`).
 
-Each bench's CPU time in that run (runs summed, each a single-threaded ngspice, on the
-machine whose last single-ended `.ci/run` took 140 CPU minutes):
+Each bench's CPU time, from the runs' summed time in a run of the configuration alone
+on an otherwise idle 8-core machine (`signoff run signoff/tonic_dband_diff.toml -j 6`
+at commit 83f7c50), whose whole run took 39.9 CPU minutes by `time`. This is the
+machine whose single-ended `.ci/run` took 140 CPU minutes at commit 74d4332.
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| startup_diff | 3 | 425 s |
-| sparam_diff | 3 | 706 s |
-| channel | 10 | 1257 s |
-| ripple | 3 | 352 s |
-| loop | 3 | 43 s |
-| chain_diff and its fault | 3 and 3 | about 30 s |
-| whole configuration | | about 47 minutes |
+| startup_diff | 3 | 382 s |
+| sparam_diff | 3 | 564 s |
+| channel | 10 | 1072 s |
+| ripple | 3 | 317 s |
+| loop | 3 | 24 s |
+| chain_diff | 3 | 9 s |
+| fault cn_on_own_base | 3 | 7 s wall |
+| whole configuration | | 39.9 minutes |
 
 ## Sign-off
 
