@@ -131,12 +131,11 @@ device: venv
 lineq: cosim venv gds
 	-$(SIM) sparam --corner $(subst $(space),$(comma),$(CORNERS)) --at line_q=1 --out build/lineq
 
-# signoff run on every configuration, all at once so that the others fill the cores
-# that the whole circuit's runs leave idle. The whole circuit's configuration is the
-# longest and sets CI's length, so the others run at a lower priority and take only
-# what it leaves. Each run's output goes to build/test/NAME.log and is printed after all
-# have ended, with each bench's wall and CPU time. The pending list is printed whatever
-# the verdict; a run that ends non-zero or leaves no status fails the target.
+# signoff run on every configuration, all at once so that the short ones fill the cores
+# that the whole circuit's last runs leave idle; each run's output goes to
+# build/test/NAME.log and is printed after all have ended, with each bench's wall time.
+# The pending list is printed whatever the verdict; a run that ends non-zero or leaves
+# no status fails the target.
 test: cosim venv gds
 	python3 -m pytest -q
 	@echo "--- signoff/pending"; cat signoff/pending
@@ -144,8 +143,7 @@ test: cosim venv gds
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		echo "--- signoff run $$config started, output in build/test/$$name.log"; \
-		priority=10; test $$config = $(CONFIG) && priority=0; \
-		( nice -n $$priority signoff run $$config >build/test/$$name.log 2>&1; echo $$? >build/test/$$name.status ) & \
+		( signoff run $$config >build/test/$$name.log 2>&1; echo $$? >build/test/$$name.status ) & \
 	done; \
 	wait
 	status=0; \

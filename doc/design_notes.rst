@@ -426,6 +426,18 @@ Network fit on several cores
   where it must rise by 10%). We use no such alteration; mismatch runs draw the area as
   the kit's mismatch library does.
 
+Configurations at a lower priority timed out in CI
+  With the differential configuration beside the others, a clean clone's ``.ci/run``
+  took 33 min 42 s at commit 5e3447f, over the 30 minutes aimed at, because the whole
+  circuit's configuration shared the cores with it at the same priority. Running every
+  configuration but the whole circuit's under ``nice -n 10`` (commit 2769a02) brought the
+  whole circuit's benches from 25.8 to 22.9 minutes, but the starved runs then outlived
+  signoff's time-outs, which are wall time (sparam_diff and startup_diff at tt after 20
+  minutes, two channel samples after 15 and the bias path's bench after 10), and CI
+  failed after 31 min 55 s. The priority change was taken out again, so every
+  configuration starts at once at the same priority as before, and CI's time stays
+  over its aim (README, "Results").
+
 Logic through d_cosim
   vlnggen names its library after a ``.v`` argument, so with ``.sv`` sources it wrote a
   hidden ``.so``; the make rule builds in a scratch folder and moves the library out.

@@ -103,7 +103,10 @@ and exited 0. It took 33 min 42 s on the same kind of idle 8-core machine and 19
 minutes of CPU (196 user, 2 sys), so about 100 minutes on 2 cores, which is over the 30
 minutes aimed at on 8 cores. The whole circuit's configuration sets the length: its
 benches took 25.8 minutes and its three faults 6.3 minutes while the differential
-configuration ran beside it at the same priority.
+configuration ran beside it at the same priority. Running the other configurations at
+a lower priority shortened the whole circuit's benches but let the starved runs outlive
+signoff's wall-time limits, so that was taken out again (design notes, "Configurations
+at a lower priority timed out in CI").
 
 The bandwidth, peak and ripple rows marked "release run" come from `signoff run
 signoff/tonic_dband.toml --release` on a clean clone at commit 2cf27c0, which takes the
