@@ -156,6 +156,12 @@ DAC at 3.0 V). Its design aim of mean + 3 sigma within 7% over 40 samples is not
 crossed corners outside the locked set that still miss (the slow HBTs' gain, hot and
 cold) are listed there too, under keys of the project's own.
 
+In the differential version row channel_phase misses (8.98 degrees of sigma against 5)
+after four recorded attempts, and stands in `signoff/pending` with them. It is a row of
+the project's own configuration with no out_of_reach list, so it blocks that
+configuration's release. The slow HBTs at 85 C with fast passives miss the differential
+gain and noise figure too (crossed_diff_gain_hot).
+
 ## Differential version
 
 tonic_dband_diff is the same amplifier for a phased-array receive channel, with 100 ohm
