@@ -205,15 +205,15 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
    * - 3 dB bandwidth about the amplifier's own peak (bw, stretch)
      - >= 25 GHz
      - 32.22 GHz (peak at 123.3 GHz)
-     - next sign-off run
-     - next sign-off run
+     - 32.94 GHz (peak at 120.2 GHz)
+     - 30.47 GHz (peak at 126.9 GHz)
      - model
      - model
    * - Gain ripple from 130 to 150 GHz, greatest less least S21
      - 
      - 3.86 dB
-     - next sign-off run
-     - next sign-off run
+     - 4.76 dB
+     - 3.14 dB
      - extracted
      - model
    * - Failures of the logic's self-checking bench (logic_bench)
@@ -256,9 +256,10 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
 The bandwidth and ripple rows are the exception. The model bench now takes the 3 dB
 span about the greatest S21 of its whole sweep, wherever that peak lies, where it used to
 take the greatest S21 inside the band, and it prints the in-band ripple beside it. Their
-tt figures come from one run of the model bench (``signoff sim signoff/tonic_dband.toml
-model --corner tt --out build/runs/repairs/model_tt``), and slow_cold and fast_hot will
-come from the next sign-off run. At tt the gain peaks under the band, at 22.66 dB and
+figures come from ``.ci/run`` on a clean clone at commit 5e3447f, whose other rows gave
+the figures of this table again, and the tt figures first came from one run of the model
+bench (``signoff sim signoff/tonic_dband.toml model --corner tt --out
+build/runs/repairs/model_tt``). At tt the gain peaks under the band, at 22.66 dB and
 123 GHz on the transistors (22.50 dB at 123.3 GHz in the model), and falls across the
 band from 21.94 dB at 130 GHz to 18.08 dB at 150 GHz. The 3 dB span runs from 111.6 to
 143.9 GHz in the model and from 112.2 to 143.1 GHz (30.84 GHz) on the transistors, so
