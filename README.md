@@ -106,7 +106,9 @@ benches took 25.8 minutes and its three faults 6.3 minutes while the differentia
 configuration ran beside it at the same priority. Running the other configurations at
 a lower priority shortened the whole circuit's benches but let the starved runs outlive
 signoff's wall-time limits, so that was taken out again (design notes, "Configurations
-at a lower priority timed out in CI").
+at a lower priority timed out in CI"). The last `.ci/run`, on a clean clone at commit
+9e597fd, which differs from 5e3447f only in documents, exited 0 with the same figures
+and faults in 36 min 3 s and 203 minutes of CPU (202 user, 2 sys).
 
 The bandwidth, peak and ripple rows marked "release run" come from `signoff run
 signoff/tonic_dband.toml --release` on a clean clone at commit 2cf27c0, which takes the
