@@ -502,9 +502,10 @@ npn13G2 card before it was built.
        channel rows are budgeted with the Cbc and density draws.
      - Rows channel_gain, channel_phase, mode_conversion and diff_bias_mismatch on the
        channel bench's 10 samples at tt, which also prints both modes' mu a sample.
-       channel_gain is met (0.460 dB) and channel_phase is not (8.98 degrees): the stage
-       devices' own area draws move the phase through more than Cbc, which the budget
-       left out (design notes, "Channel match over mismatch").
+       channel_gain is met (0.460 dB) and channel_phase is not (8.98 degrees) in
+       ``.ci/run`` at commit 9e597fd (lna_core_diff as schematic, bias_path extracted):
+       the stage devices' own area draws move the phase through more than Cbc, which the
+       budget left out (design notes, "Channel match over mismatch").
    * - 37
      - With HBTs at bcs, caps at wcs and -20 C an 8 fF Cn plus its sidewall and wires
        exceeds Cbc, and k falls to 0.74.
@@ -513,7 +514,8 @@ npn13G2 card before it was built.
        5.5 fF, Cbc of a side drawn three sigma small at bcs -20 C.
      - Row diff_mu at every corner, and row crossed_diff_stability of ``make
        crossed-diff`` at both fast, cold crossings: differential mu 1.0160 and 1.0167
-       after calibration (``doc/crossed_corners.rst``).
+       after calibration, lna_core_diff as schematic (``build/crossed_diff``,
+       ``doc/crossed_corners.rst``).
    * - 38
      - The differential benches at the single-ended configuration's CPU time would take
        CI past 120 minutes on 2 cores and 30 minutes on 8.
@@ -549,14 +551,16 @@ npn13G2 card before it was built.
        rf_chain.sp (``tests/faults/stage4_stub_on_bs3.patch``), aimed at the ratio
        bench.
      - The faults check of ``signoff/tonic_dband.toml`` (row stage_ratio). On a patched
-       copy at tt the ratio bench read 43.9% against 0.39% unpatched.
+       copy at tt the ratio bench read 43.9% against 0.39% unpatched (lna_core
+       extracted), and ``.ci/run`` at commit 9e597fd caught it.
    * - 42
      - ``make extract`` wrote the extracted netlist and printed nothing more, while the
        specification's daily interface gives extracted S-parameters.
      - an interface of the specification short
      - ``make extract`` then runs the core bench at tt, prints least S21, S21 at 140 GHz,
        S11 and S22 in the band and writes ``build/touchstone/lna_core_extracted_tt.s2p``.
-     - ``make extract`` on the tree: 18.08 dB, 20.24 dB, -16.92 dB and -13.65 dB.
+     - ``make extract`` on the tree (core bench, tt, extracted lna_core): 18.08 dB,
+       20.24 dB, -16.92 dB and -13.65 dB.
    * - 43
      - The gain peaks 14 to 20 GHz under the band, so the in-band ripple is 3.0 to 3.9 dB
        and the customary bandwidth suffers.
@@ -565,7 +569,8 @@ npn13G2 card before it was built.
        less at every corner without giving up least Sdd21. The single-ended networks
        keep theirs, and the model bench prints it.
      - The ripple printed by sparam_diff at every corner, and by the model bench for the
-       single-ended amplifier (3.86, 4.76 and 3.14 dB). The differential ripple is 1.74
-       dB at tt and 0.75 dB at fast_hot but 3.00 dB at slow_cold, where a lower ceiling
-       costs least Sdd21, so the aim is not met there (design notes, "In-band ripple of
+       single-ended amplifier (3.86, 4.76 and 3.14 dB, extracted). The differential
+       ripple is 1.74 dB at tt and 0.75 dB at fast_hot but 3.00 dB at slow_cold
+       (sparam_diff, lna_core_diff as schematic, ``.ci/run`` at 9e597fd), where a lower
+       ceiling costs least Sdd21, so the aim is not met there (design notes, "In-band ripple of
        the differential gain at slow_cold").
