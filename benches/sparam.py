@@ -46,14 +46,8 @@ print inoise_spectrum
 """
 
 # An ideal bias tee at the cut: 1 H carries the DC across it, and 1 F couples each
-# side to its own port, so the operating point is the whole circuit's. The tighter
-# reltol and longer first iteration let the operating point converge at plane c3 at
-# rc_slow_dev_fast_hot, where the mirror's reference HBT stalled it, and 1 Tohm from
-# every node to ground does the same at plane b2 at slow_cold; it moves no plane's
-# reflections by more than 1e-5. A plane whose operating point still fails is run once
-# more with twice the first iterations and gmin at 1e-11, which plane p2 at
-# slow_cold_high needed.
-PLANE_OPTIONS = ("reltol=1e-4 itl1=500 rshunt=1e12", "reltol=1e-4 itl1=1000 rshunt=1e12 gmin=1e-11")
+# side to its own port, so the operating point is the whole circuit's. The deck's
+# options are bench.PLANE_OPTIONS.
 PLANE = PORTS + """
 .options {options}
 Lbridge left right 1
@@ -97,16 +91,8 @@ def main():
 
     results = {}
     for plane in PLANES:
-        for attempt, options in enumerate(PLANE_OPTIONS):
-            deck = (bench.split(plane) + bench.static(code, top="tonic_split")
-                    + PLANE.format(name=plane, options=options))
-            try:
-                spice.run(f"plane_{plane}", deck, bench.HIERARCHY)
-                break
-            except spice.SimulationError as error:
-                if attempt == len(PLANE_OPTIONS) - 1:
-                    raise
-                print(f"plane {plane}: {error}; run again with {PLANE_OPTIONS[attempt + 1]}", file=sys.stderr)
+        top = bench.split(plane) + bench.static(code, top="tonic_split")
+        bench.run_plane(plane, lambda options: top + PLANE.format(name=plane, options=options), bench.HIERARCHY)
         gamma_left, gamma_right = rf.read_reflections(where / f"plane_{plane}.txt")
         results[plane] = rf.interstage(gamma_left, gamma_right)
     worst = rf.worst_plane(results)

@@ -59,7 +59,6 @@ print inoise_spectrum
 # 1 H still reads 628 kohm, and the margins are read from 10 MHz up as in the sparam
 # bench. The sweep is coarse below 100 GHz, where the loops turn slowly, and the count
 # fails where a step turns 1 - loop by more than a quarter turn.
-PLANE_OPTIONS = ("reltol=1e-4 itl1=500 rshunt=1e12", "reltol=1e-4 itl1=1000 rshunt=1e12 gmin=1e-11")
 PLANE = bench.DIFF.terminations + """
 .options {options}
 Lbridgep left_p right_p 1
@@ -122,16 +121,9 @@ def main():
     results = {}
     for plane in PLANES:
         name = plane[0][:-1]
-        for attempt, options in enumerate(PLANE_OPTIONS):
-            deck = (bench.split(plane, bench.DIFF) + bench.static(code, top=bench.DIFF.split_top, version=bench.DIFF)
-                    + PLANE.format(name=name, options=options, vectors=" ".join(mixed.PLANE_ORDER)))
-            try:
-                spice.run(f"plane_{name}", deck, bench.DIFF.hierarchy)
-                break
-            except spice.SimulationError as error:
-                if attempt == len(PLANE_OPTIONS) - 1:
-                    raise
-                print(f"plane {name}: {error}; run again with {PLANE_OPTIONS[attempt + 1]}", file=sys.stderr)
+        top = bench.split(plane, bench.DIFF) + bench.static(code, top=bench.DIFF.split_top, version=bench.DIFF)
+        bench.run_plane(name, lambda options: top + PLANE.format(
+            name=name, options=options, vectors=" ".join(mixed.PLANE_ORDER)), bench.DIFF.hierarchy)
         frequency, left, right = mixed.read_plane(where / f"plane_{name}_low.txt", where / f"plane_{name}_high.txt")
         results[name] = mixed.interstage(left, right, frequency, WIDE)
     print(f"interstage_planes = {len(results)}")

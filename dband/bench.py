@@ -3,6 +3,7 @@ run, and the analog top with the found code applied as static logic levels, for 
 single-ended and the differential version."""
 
 import re
+import sys
 
 from . import spice
 
@@ -151,3 +152,24 @@ def split(plane, version=SINGLE):
     if f"{cut} {name}_split" not in analog or f".subckt {version.split_top}" not in analog:
         raise spice.SimulationError(f"{top} no longer has the form that the plane split expects")
     return chain + "\n" + analog
+
+
+# The options of an interstage plane's deck. The tighter reltol and longer first
+# iteration let the operating point converge at plane c3 at rc_slow_dev_fast_hot, where
+# the mirror's reference HBT stalled it, and 1 Tohm from every node to ground does the
+# same at plane b2 at slow_cold; it moves no plane's reflections by more than 1e-5. A
+# plane whose operating point still fails is run once more with twice the first
+# iterations and gmin at 1e-11, which plane p2 at slow_cold_high needed.
+PLANE_OPTIONS = ("reltol=1e-4 itl1=500 rshunt=1e12", "reltol=1e-4 itl1=1000 rshunt=1e12 gmin=1e-11")
+
+
+def run_plane(name, deck, hierarchy):
+    """Run the deck that DECK(options) gives as run plane_NAME with the first of
+    PLANE_OPTIONS, and once more with the second if that simulation fails."""
+    for attempt, options in enumerate(PLANE_OPTIONS):
+        try:
+            return spice.run(f"plane_{name}", deck(options), hierarchy)
+        except spice.SimulationError as error:
+            if attempt == len(PLANE_OPTIONS) - 1:
+                raise
+            print(f"plane {name}: {error}; run again with {PLANE_OPTIONS[attempt + 1]}", file=sys.stderr)
