@@ -108,7 +108,10 @@ a lower priority shortened the whole circuit's benches but let the starved runs 
 signoff's wall-time limits, so that was taken out again (design notes, "Configurations
 at a lower priority timed out in CI"). The last `.ci/run`, on a clean clone at commit
 9e597fd, which differs from 5e3447f only in documents, exited 0 with the same figures
-and faults in 36 min 3 s and 203 minutes of CPU (202 user, 2 sys).
+and faults in 36 min 3 s and 203 minutes of CPU (202 user, 2 sys). The run at commit
+7bd9a73, after the two sparam benches' plane loops were joined into one helper, exited
+0 with the same differential figures in 31 min 17 s and 177 minutes of CPU (176 user,
+1 sys), still over the 30-minute aim.
 
 The bandwidth, peak and ripple rows marked "release run" come from `signoff run
 signoff/tonic_dband.toml --release` on a clean clone at commit 2cf27c0, which takes the
