@@ -37,6 +37,9 @@ CROSSED = {
     "rc_fast_dev_slow_hot": dict(hbt="hbt_wcs", temp=85, vce=0.975),
     "rc_slow_dev_fast_cold_high": dict(hbt="hbt_bcs", temp=-20, vce=1.05),
     "fast_cold_high": dict(hbt="hbt_bcs", temp=-20, vce=1.10),
+    "typ_hot": dict(hbt="hbt_typ", temp=85, vce=0.953),
+    "typ_hot_low": dict(hbt="hbt_typ", temp=85, vce=0.832),
+    "typ_hot_high": dict(hbt="hbt_typ", temp=85, vce=1.073),
 }
 
 # emitter units of each separately drawn device in parallel
