@@ -3,9 +3,10 @@ Crossed corners
 
 The locked corners cross slow process with cold and low rails, and fast process with hot
 and high rails. The specification's ranges also allow the other crossings, so each
-block's shortest bench is run once at eight more corners, outside CI. ``make crossed``
-runs them through ``signoff/extra/tonic_dband_extra.toml``, which adds these corners to
-the whole-circuit configuration:
+block's shortest bench is run once at eight more corners, outside CI, and the sparam
+bench at three more with typical process at 85 C ("Typical process at 85 C" below).
+``make crossed`` runs them through ``signoff/extra/tonic_dband_extra.toml``, which adds
+these corners to the whole-circuit configuration:
 
 ===========================  =======  ===========  =====  ======  ======  =====  ======
 Corner                       MOS      HBT          res    cap     Temp    VCC    VDD33
@@ -18,6 +19,9 @@ rc_fast_dev_slow_cold        ss       wcs          bcs    bcs     -20 C   1.2   
 rc_fast_dev_slow_hot         ss       wcs          bcs    bcs     85 C    1.2    3.3
 rc_slow_dev_fast_cold_high   ff       bcs          wcs    wcs     -20 C   1.32   3.6
 fast_cold_high               ff       bcs          bcs    bcs     -20 C   1.32   3.6
+typ_hot                      tt       typ          typ    typ     85 C    1.2    3.3
+typ_hot_low                  tt       typ          typ    typ     85 C    1.08   3.0
+typ_hot_high                 tt       typ          typ    typ     85 C    1.32   3.6
 ===========================  =======  ===========  =====  ======  ======  =====  ======
 
 The signal and bias path tables are from one run of ``make crossed JOBS=3`` (``signoff sim
@@ -304,10 +308,42 @@ The mirror loop at every corner and at codes 0, 32 and 63 is in the design notes
 ("Stage current across mismatch", attempt 4). The sparam, ripple, trip and ratio
 benches were not run again at the crossings with the drawn bias path.
 
+Typical process at 85 C
+-----------------------
+
+The gain at 150 GHz falls with temperature at a fixed current density, and the locked
+corners never run typical devices hot, so the sparam bench runs at typical process at
+85 C on each rail setting, with project row crossed_gain_typ_hot (least S21 at least
+16 dB) at all three. One run a corner, both drawn blocks extracted, after calibration
+(``signoff sim signoff/extra/tonic_dband_extra.toml sparam --corner C --samples 0
+--out build/runs/th_C``):
+
+===========================  ===========  ===========  ============
+Figure (limit)               typ_hot      typ_hot_low  typ_hot_high
+===========================  ===========  ===========  ============
+Code, CAL_DONE in clocks     32, 25       32, 25       32, 25
+S21 least, dB (>= 16)        **14.06**    **13.56**    **14.44**
+S21 at 140 GHz, dB           16.07        15.67        16.37
+S21 peak, dB at GHz          18.07 at     17.82 at     18.25 at
+                             123.0        123.0        123.0
+S11 greatest, dB (<= -7)     -18.68       -19.32       -18.14
+NF at 140 GHz, dB (<= 10)    8.97         9.00         8.95
+mu least (> 1)               1.0511       1.0511       1.0511
+Interstage encirclements     0            0            0
+Power, mW                    26.91        24.29        29.56
+Stage VCE, V                 0.953        0.832        1.073
+===========================  ===========  ===========  ============
+
+The least S21 sits at 150 GHz at each. The typical HBT at 85 C has 5.40 dB of MAG at
+150 GHz (6.81 dB at 27 C), so four stages behind lines of Q 15 give at most 16.61 dB
+there, and 16.09 dB with the rails low ("Stage device", At the crossed corners). The
+networks lose 2.5 dB more, as at slow_cold, and four attempts in the design notes
+("Missed limits") win at most 0.19 dB.
+
 What failed
 -----------
 
-Four things failed at the crossed corners. The first and the last are mended.
+Five things failed at the crossed corners. The first and the fourth are mended.
 
 - **Stability with fast HBTs and slow passives.** With the HBTs at bcs and the rppd and
   cap_cmim at wcs, the lobe near 80 GHz that the gain shaping left (see "RF chain",
@@ -333,9 +369,11 @@ Four things failed at the crossed corners. The first and the last are mended.
   degrees at this corner (``build/runs/settle_loop_rc_slow_dev_fast_cold``, extracted
   lna_core) and at least 77.9 degrees at the locked corners (design notes, "Missed
   limits", attempt 4).
+- **Gain with typical devices at 85 C.** 14.06 dB, and 13.56 dB with both rails low,
+  for the same cause as row s21 at slow_cold (table above).
 
-The second and third stand in signoff/pending under the keys crossed_gain_hot and
-crossed_gain_cold.
+The second, third and fifth stand in signoff/pending under the keys crossed_gain_hot,
+crossed_gain_cold and tonic_dband_extra:spec:crossed_gain_typ_hot.
 
 Differential version
 --------------------

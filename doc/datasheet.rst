@@ -4,7 +4,8 @@ tonic-dband datasheet
 tonic-dband is a low-noise amplifier for the receive path of a 130 to 150 GHz
 wireless-backhaul chip in IHP SG13G2. At typical it gives at least 18.1 dB of gain
 across the band with a noise figure of 7.9 dB at 140 GHz, from 27 mW. At slow_cold the
-gain falls to 13.6 dB at 150 GHz, short of the specification's 16 dB (see "Results").
+gain falls to 13.6 dB at 150 GHz, and with typical devices at 85 C to 14.1 dB (13.6 dB
+with both rails low), short of the specification's 16 dB in both cases (see "Results").
 
 Four common-emitter npn13G2 stages carry the signal, each at 5 mA. They are matched
 with series lines and shorted shunt stubs, and the stubs also carry each stage's bias.
@@ -282,6 +283,17 @@ for four stages with lines of Q 15, and four attempts are recorded in the design
 ("Missed limits"). Both rows carry out_of_reach in the locked limits and stand in the
 pending list. The mismatch row is met over its 10 samples, with little margin at
 fast_hot (see "Mismatch" below).
+
+S21 also misses at typical process at 85 C, a crossing that the locked corners leave
+out. The least S21 in the band is 14.06 dB at 1.2 V and 3.3 V, 13.56 dB with both rails
+low and 14.44 dB with both high, each at 150 GHz (sparam bench of
+``signoff/extra/tonic_dband_extra.toml``, which ``make crossed`` runs, one run a rail
+setting, both drawn blocks extracted, after calibration), while S21 at 140 GHz is 15.67
+to 16.37 dB, the noise figure 9.0 dB and S11 -18 dB or better. The typical HBT at 85 C has 5.40 dB
+of MAG at 150 GHz against 6.81 dB at 27 C, which leaves four stages behind lines of Q
+15 the same bound as at slow_cold, so this miss is out of reach at this current density
+too. Four attempts are recorded in the design notes ("Missed limits"), and the miss
+stands in the pending list.
 
 Both drawn blocks also pass their own checks in the same run: DRC with 0 errors and
 LVS with a match, and the bias path's own row bias_path_cal (0.29, 0.20 and 0.03 % at

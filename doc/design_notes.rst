@@ -1499,6 +1499,77 @@ S21 at slow_cold_high and rc_fast_dev_slow_cold (project row crossed_gain_cold, 
   is 0.10 dB of the 1.3 and 1.7 dB missing on the bench, and attempt 3 would move the
   core's parts and so the layout, so none was taken.
 
+S21 at typical process at 85 C (project row crossed_gain_typ_hot, at least 16 dB)
+  With typical devices and passives at 85 C the least S21 from 130 to 150 GHz is 14.06
+  dB at 1.2 V and 3.3 V, 13.56 dB with both rails low (1.08 V, 3.0 V) and 14.44 dB with
+  both high (1.32 V, 3.6 V), each at 150 GHz (sparam bench, both drawn blocks
+  extracted, after calibration at code 32, ``signoff sim
+  signoff/extra/tonic_dband_extra.toml sparam --corner C --samples 0 --out
+  build/runs/th_C``). S21 at 140 GHz is 16.07, 15.67 and 16.37 dB, the gain peaks at
+  123 GHz, the noise figure is 8.95 to 9.00 dB, S11 -18.1 to -19.3 dB and mu 1.051, so
+  only the gain misses. The stages' VCE there is 0.953, 0.832 and 1.073 V (operating
+  point of each run's deck, collectors c1 to c4).
+
+  The device bench (``python3 -m dband.device --run build/runs/device_crossed
+  --crossed``) gives the two Nx = 5 halves at 5 mA and 85 C 217 GHz of fT and 5.40 dB of
+  MAG at 150 GHz at 0.953 V, against 247 GHz and 6.81 dB at 27 C. Resonating both ports
+  with Q 15 lines leaves 4.15 dB a stage, 16.61 dB for four stages, and 16.09 and 17.00
+  dB at the low and high rails, against 16.17 dB at slow_cold. The bench sits 2.5 dB
+  under that bound at each rail setting, as slow_cold does (16.17 against 13.60 dB), so
+  the row would need networks that lose at most 0.6 dB at the nominal rails and 0.1 dB
+  at the low rails, where the fitted ones lose 2.5 dB. We take
+  it to be out of reach at 0.5 mA an emitter with lines of Q 15, for the cause of row
+  s21 at slow_cold.
+
+  Attempts 1 to 3 are fits in the fit model from the landed networks, with the terms
+  of the last fit (attempt 7 of "Stability at rc_slow_dev_fast_cold": ``--extracted
+  build/extracted/lna_core.spice --target 18.1 13.9 20.0 --shape 0.5 --reflection -0.3
+  --job-floor 16.42 --slow-cold-weight 4 --crossed rc_slow_dev_fast_cold
+  rc_slow_dev_fast_hot rc_slow_dev_fast_cold_high fast_cold_high --mu-crossed 1.05
+  --mu-crossed-weight 30 --s11-crossed -8``) and the three corners as gain targets
+  (``--crossed-gain typ_hot typ_hot_low typ_hot_high --crossed-target 16``), written to
+  no netlist. The landed networks give 14.13, 13.61 and 14.52 dB there in the fit model
+  (``--run build/fit_th``, ``base.txt``).
+
+  Attempt 1: the lines alone, 60 evaluations (``a1.txt``). 14.22, 13.66 and 14.64 dB,
+  with slow_cold down from 13.67 to 13.48 dB and mu at rc_slow_dev_fast_cold_high down
+  from 1.037 to 1.027, where the bench reads about 0.035 under the fit model.
+
+  Attempt 2: the short caps and damping RC free as well, the DC blocks held
+  (``--free-core --hold C0 C1 C2 C3 C4``, 60 evaluations, ``a2.txt``). 14.23, 13.67 and
+  14.65 dB, with the same losses at slow_cold and at the crossing.
+
+  Attempt 3: the most the networks can give at the low rails, with typ_hot_low as the
+  only gain target (``--target 0 0 0 --crossed-gain typ_hot_low --crossed-target 17``,
+  no shape or job-floor terms, core free as in attempt 2, 80 evaluations, ``a3.txt``).
+  13.65 dB with the crossings' stability terms kept. Without those terms and the
+  reflection ceiling, with the gain there weighted 10 (``a3b.txt``), 13.80 dB, while
+  slow_cold falls to 13.27 dB and the gain peaks at 70 to 120 GHz.
+
+  Attempt 4: the device's own lever, a higher VCE. With the stages at the whole 1.08 V
+  rail at typ_hot_low, as if the collector feed (R_C/10, 245 mV at 5 mA) dropped
+  nothing, the landed networks give 14.54 dB and attempt 1's fit 14.65 dB (fit model,
+  a scratch wrapper that sets that corner's VCE, ``--run build/fit_vce``). The feed
+  sets the stages' VCE against the replica's and damps the collector lines, so it
+  cannot go, and even without it the low rails leave 1.35 dB missing.
+
+  ===============  ========  ===========  ============  =========  =========  ==============
+  Fit model (dB)   typ_hot   typ_hot_low  typ_hot_high  tt        slow_cold  mu at rc_slow
+                                                                             dev_fast_cold
+                                                                             _high
+  ===============  ========  ===========  ============  =========  =========  ==============
+  landed           14.13     13.61        14.52         18.18     13.67      1.037
+  1                14.22     13.66        14.64         18.28     13.48      1.027
+  2                14.23     13.67        14.65         18.30     13.50      1.027
+  3                          13.65                      18.24     13.44      1.020
+  3, no crossings            13.80                      18.29     13.27
+  4                14.21     14.65        14.63         18.28     13.47      1.030
+  ===============  ========  ===========  ============  =========  =========  ==============
+
+  No fit had an interstage cut encircle 1. The most any attempt won is 0.19 dB of the
+  2.4 dB missing at the low rails, each lost slow_cold and the crossing's mu, and none
+  was taken. The row stands in ``signoff/pending`` with the bench's figures.
+
 3 dB bandwidth at fast_hot (stretch row bw, at least 25 GHz)
   Met at every corner since attempt 2. Before it the first release run gave 26.73, 30.40
   and 24.10 GHz in the model and 27.77, 30.96 and 24.58 GHz on the transistors at tt,

@@ -7,9 +7,9 @@ fix, and the test or run that covers it now. Cases 10 and 11 came from a second 
 of the plan, cases 12 to 21 from the review of the first cut, cases 22 to 28 from
 the review of the corners and the drawn core, cases 29 to 33 from the review of
 the plan's next part, cases 34 to 38 from the review of the differential version's
-plan, and cases 39 to 43 from the review of the landed stability and bias path work. The runs named for
-cases 1 to 11 were on the first cut's schematic unless they say otherwise; "not run
-yet" means what it says.
+plan, cases 39 to 43 from the review of the landed stability and bias path work, and
+case 44 from a later reading of the corners. The runs named for cases 1 to 11 were on
+the first cut's schematic unless they say otherwise; "not run yet" means what it says.
 
 .. list-table::
    :header-rows: 1
@@ -574,3 +574,9 @@ npn13G2 card before it was built.
        (sparam_diff, lna_core_diff as schematic, ``.ci/run`` at 9e597fd), where a lower
        ceiling costs least Sdd21, so the aim is not met there (design notes, "In-band ripple of
        the differential gain at slow_cold").
+   * - 44
+     - No bench ran typical devices at 85 C, where S21 misses (14.06 dB, 13.56 dB on
+       low rails).
+     - breaks s21 off the locked corners
+     - Out of reach with four recorded attempts (design notes).
+     - Row crossed_gain_typ_hot in ``make crossed``, listed pending.

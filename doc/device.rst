@@ -161,12 +161,12 @@ notes ("Missed limits") give the S21 that Nx 8 and Nx 6 would reach.
 At the crossed corners
 ----------------------
 
-The crossed corners with slow HBTs ("Crossed corners") hold the stage at other
-VCEs. Each is read from an operating point of the deck of one sparam run after
-calibration, with lna_core extracted (collectors c1 to c4, ``--out
-build/runs/xg_CORNER``). ``python3 -m dband.device --run build/device --crossed``
-runs the two Nx 5 halves at 5 mA there, and leaves the locked corners' run above as
-it is:
+The crossed corners with slow HBTs, and typical process at 85 C ("Crossed corners"),
+hold the stage at other VCEs. Each is read from an operating point of the deck of one
+sparam run after calibration, with lna_core extracted (collectors c1 to c4, ``--out
+build/runs/xg_CORNER`` and ``build/runs/th_CORNER``). ``python3 -m dband.device --run
+build/device --crossed`` runs the two Nx 5 halves at 5 mA there, and leaves the locked
+corners' run above as it is:
 
 =====================  =====  ======  ========  ============  =============  ====  ======  =========
 Corner                 VCE V  fT GHz  fmax GHz  MAG 150 GHz   NFmin 140 GHz  K     Q base  Q coll.
@@ -175,13 +175,18 @@ Corner                 VCE V  fT GHz  fmax GHz  MAG 150 GHz   NFmin 140 GHz  K  
 slow_cold_high         1.052  237     325       5.31          3.67           1.16  1.57    2.32
 rc_fast_dev_slow_cold  0.978  236     323       5.23          3.66           1.16  1.54    2.27
 rc_fast_dev_slow_hot   0.975  186     261       3.29          4.07           1.37  1.00    1.71
+typ_hot                0.953  217     322       5.40          3.44           1.13  1.83    2.80
+typ_hot_low            0.832  215     315       5.20          3.44           1.14  1.73    2.64
+typ_hot_high           1.073  218     327       5.55          3.43           1.11  1.92    2.95
 =====================  =====  ======  ========  ============  =============  ====  ======  =========
 
 K is read at 150 GHz, and the Q columns are those of the simultaneous conjugate
 match there. Resonating both ports with Q 15 leaves 4.25, 4.20 and 2.54 dB a stage,
 so four stages give at most 17.00, 16.78 and 10.17 dB at 150 GHz, against 16.17 dB
 at slow_cold. Read at 140 GHz from the same run's S-parameters, MAG is 6.15, 6.06
-and 3.95 dB.
+and 3.95 dB. At typical process at 85 C the same bound is 4.15, 4.02 and 4.25 dB a
+stage, 16.61, 16.09 and 17.00 dB for four on nominal, low and high rails (``--run
+build/runs/device_crossed``), against 19.08 dB for the typical device at 27 C.
 
 For the device alone the two cold corners differ from slow_cold only in VCE (1.052
 and 0.978 V against 0.81 V), which gives 0.2 to 0.3 dB more MAG a stage. With the

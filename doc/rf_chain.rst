@@ -19,7 +19,8 @@ first. The crossed corners with fast HBTs and slow passives (rc_slow_dev_fast_co
 rc_slow_dev_fast_hot, "Crossed corners") are added to the mu and loop terms with
 ``--crossed``, where they have no gain or match terms of their own. The crossed
 corners with slow HBTs (slow_cold_high, rc_fast_dev_slow_cold and
-rc_fast_dev_slow_hot) can be given a gain target of their own with ``--crossed-gain``
+rc_fast_dev_slow_hot) and typical process at 85 C (typ_hot, typ_hot_low and
+typ_hot_high) can be given a gain target of their own with ``--crossed-gain``
 and ``--crossed-target``, with the match limit of slow_cold, and the report then also
 gives M0's available gain at 140 GHz there. Without these options the fit takes the
 three locked corners alone. The lna_core parts (short caps, damping rppd, DC blocks) are sized by hand from

@@ -122,12 +122,16 @@ digits.
 
 Figures in bold miss their limit and stand in `signoff/pending` with their reason; the
 design notes (`doc/design_notes.rst`) record the attempts at each. S21 at slow_cold is
-out of reach at this current density with lines of Q 15 (four attempts). The mismatch
+out of reach at this current density with lines of Q 15 (four attempts), and so is S21
+at typical process at 85 C, which misses with 14.06 dB at 1.2 V and 3.3 V, 13.56 dB with
+both rails low and 14.44 dB with both high (sparam bench of
+`signoff/extra/tonic_dband_extra.toml`, both drawn blocks extracted, after calibration,
+`make crossed`; four attempts). The mismatch
 row is met over its 10 samples, but over 40 samples of the mismatch bench two of the
 40 at fast_hot miss 8% (8.10% and 8.67%) and mean + 3 sigma is 8.26% at tt and 9.64%
 at fast_hot (`doc/mismatch_results.rst`), so the row's margin rests on the draws. The
-crossed corners (`doc/crossed_corners.rst`) add two misses outside the locked
-corners, both from the slow HBTs' gain, also listed there; all eleven corners that we run
+crossed corners (`doc/crossed_corners.rst`) add three misses outside the locked
+corners, two from the slow HBTs' gain and that one, also listed there; all fourteen corners that we run
 are stable, with no port reflecting with gain from 10 MHz to 300 GHz, and BIAS_OK rises
 and the search ends at all eight crossings with the drawn bias path.
 
@@ -159,7 +163,9 @@ fourth attempt (more base-line degeneration with the room found in the helper an
 DAC at 3.0 V). Its design aim of mean + 3 sigma within 7% over 40 samples is not met
 (`doc/mismatch_results.rst`). The
 crossed corners outside the locked set that still miss (the slow HBTs' gain, hot and
-cold) are listed there too, under keys of the project's own.
+cold) are listed there too, under keys of the project's own, and so is S21 at typical
+process at 85 C, a row of `signoff/extra/tonic_dband_extra.toml` that is out of reach
+for the cause of row s21.
 
 In the differential version row channel_phase misses (8.98 degrees of sigma against 5)
 after four recorded attempts, and stands in `signoff/pending` with them. It is a row of
