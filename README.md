@@ -111,7 +111,10 @@ at a lower priority timed out in CI"). The last `.ci/run`, on a clean clone at c
 and faults in 36 min 3 s and 203 minutes of CPU (202 user, 2 sys). The run at commit
 7bd9a73, after the two sparam benches' plane loops were joined into one helper, exited
 0 with the same differential figures in 31 min 17 s and 177 minutes of CPU (176 user,
-1 sys), still over the 30-minute aim.
+1 sys), still over the 30-minute aim. The run at commit 7ae8306, which adds the rows at
+typical process at 85 C to the configuration outside CI and changes nothing that CI
+runs, exited 0 with the same figures and faults in 15 min 34 s and 89 minutes of CPU
+(88 user, 1 sys) on an otherwise idle 8-core machine.
 
 The bandwidth, peak and ripple rows marked "release run" come from `signoff run
 signoff/tonic_dband.toml --release` on a clean clone at commit 2cf27c0, which takes the
