@@ -72,10 +72,11 @@ CORNERS = {
     "rc_slow_dev_fast_cold_high": dict(device.CROSSED["rc_slow_dev_fast_cold_high"], cap="cap_wcs", cap_scale=1.1,
                                        res_scale=286 / 260),
     "fast_cold_high": dict(device.CROSSED["fast_cold_high"], cap="cap_bcs", cap_scale=0.9, res_scale=234 / 260),
-    "typ_hot": dict(device.CROSSED["typ_hot"], cap="cap_typ", cap_scale=1.0, res_scale=1.0),
-    "typ_hot_low": dict(device.CROSSED["typ_hot_low"], cap="cap_typ", cap_scale=1.0, res_scale=1.0),
-    "typ_hot_high": dict(device.CROSSED["typ_hot_high"], cap="cap_typ", cap_scale=1.0, res_scale=1.0),
 }
+
+# typical process at 85 C on nominal, low and high rails
+TYP_HOT = ("typ_hot", "typ_hot_low", "typ_hot_high")
+CORNERS.update((name, dict(device.CROSSED[name], cap="cap_typ", cap_scale=1.0, res_scale=1.0)) for name in TYP_HOT)
 
 # Fast HBTs with slow passives only enter the mu and loop terms. Their gain and match
 # have no target of their own, but the bias lines' resonances move against the device
@@ -86,8 +87,7 @@ LOCKED = ["tt", "slow_cold", "fast_hot"]
 # Slow HBTs at the crossed corners, and typical ones at 85 C, take a gain target only
 # when asked (--crossed-gain), with a match limit like slow_cold's and the same mu floor
 # as the locked corners.
-GAIN_CROSSED = ("slow_cold_high", "rc_fast_dev_slow_cold", "rc_fast_dev_slow_hot", "typ_hot", "typ_hot_low",
-                "typ_hot_high")
+GAIN_CROSSED = ("slow_cold_high", "rc_fast_dev_slow_cold", "rc_fast_dev_slow_hot") + TYP_HOT
 
 LINES = ([f"sb{k}" for k in range(1, 5)] + [f"sc{k}" for k in range(1, 5)]
          + ["l0", "lp1", "lq1", "lp2", "lq2", "lp3", "lq3", "lp4"])
@@ -486,9 +486,8 @@ def pack(p):
 # slow_cold sets the gain, because its HBTs give 2 dB less per stage at 150 GHz.
 # The targets are floors: the fit pushes the band's worst point up at each corner.
 GAIN_CORNER = "slow_cold"
-S11_LIMIT = {"tt": -11.0, "slow_cold": -9.0, "fast_hot": -9.0,
-             "slow_cold_high": -9.0, "rc_fast_dev_slow_cold": -9.0, "rc_fast_dev_slow_hot": -9.0,
-             "typ_hot": -9.0, "typ_hot_low": -9.0, "typ_hot_high": -9.0}
+S11_LIMIT = {"tt": -11.0, "slow_cold": -9.0, "fast_hot": -9.0}
+S11_LIMIT.update((corner, S11_LIMIT["slow_cold"]) for corner in GAIN_CROSSED)
 S22_LIMIT = -6.0
 
 # weight of the band gain at tt and fast_hot against slow_cold's 2, and the mu floor
