@@ -104,15 +104,19 @@ powerup-ramp: cosim venv gds
 		--out build/powerup/$(CORNER).vdd33_ramp
 
 # each block's shortest bench at the crossed corners of $(EXTRA), then the sparam bench
-# at typical process at 85 C on each rail setting, outside CI, with the results kept in
-# doc/crossed_corners.rst
+# at typical process at 85 C on each rail setting, and the start-up and loop benches at
+# the slow process at 85 C on nominal and low rails, outside CI, with the results kept
+# in doc/crossed_corners.rst
 CROSSED_CORNERS := slow_cold_high,fast_hot_low,rc_slow_dev_fast_cold,rc_slow_dev_fast_hot,rc_fast_dev_slow_cold,rc_fast_dev_slow_hot,rc_slow_dev_fast_cold_high,fast_cold_high
 TYP_HOT_CORNERS := typ_hot,typ_hot_low,typ_hot_high
+SLOW_HOT_CORNERS := slow_hot,slow_hot_low
 crossed: cosim venv gds
 	-signoff sim $(EXTRA) sparam startup ripple loop trip ratio \
 		--corner $(CROSSED_CORNERS) --samples 0 -j $(JOBS) --out build/crossed 2>&1 | tee build/crossed.log
 	-signoff sim $(EXTRA) sparam --corner $(TYP_HOT_CORNERS) --samples 0 -j $(JOBS) \
 		--out build/crossed_typ_hot 2>&1 | tee build/crossed_typ_hot.log
+	-signoff sim $(EXTRA) startup loop --corner $(SLOW_HOT_CORNERS) --samples 0 -j $(JOBS) \
+		--out build/crossed_slow_hot 2>&1 | tee build/crossed_slow_hot.log
 
 # the differential version's four-port and chain benches at the same crossed corners,
 # outside CI, with the results kept in doc/crossed_corners.rst
