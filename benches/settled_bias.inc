@@ -1,7 +1,7 @@
 * power-up, calibration and the settled stage currents, without the 140 GHz tone
 
 * measurement time, as in the start-up bench
-* The base lines settle with a 0.7 us time constant, so the stage currents are read
+* The base lines settle with a 0.6 us time constant, so the stage currents are read
 * 6.5 us after the rails and reset are ready, over 4 us after the search ends.
 .param t_meas={t_ready+6.5u}
 

@@ -14,7 +14,7 @@ tonic_dband start-up: rails from zero, calibration, settled bias, then a 140 GHz
 .param vdd=1.2 vdd33=3.3
 
 * measurement times
-* The base lines settle with a 0.7 us time constant, so the stage currents are read
+* The base lines settle with a 0.6 us time constant, so the stage currents are read
 * 6.5 us after the rails and reset are ready, over 4 us after the search ends. The
 * tone then runs for 0.15 ns for the matching networks to ring up and 10 periods
 * (71 ps) to measure. Against 0.36 ns and 20 periods this moved the gain at tt by

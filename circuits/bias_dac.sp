@@ -120,7 +120,7 @@ XI5P bias_ok ok_b vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.6
 * With fast HBTs the loop crosses over near 10 MHz, past the phase that the 10 R_B
 * line leaves, and that line's delay grows with the square of the R_B unit's length.
 * This RC adds 16.4 pF at low frequency and lets it go near 10 MHz, which holds
-* fast_cold_high and rc_slow_dev_fast_cold above 45 degrees with the 55.7k unit.
+* fast_cold_high and rc_slow_dev_fast_cold above 45 degrees with the 44.2k unit.
 XRzero idac x_zero gnd rppd w=1u l=3.6u b=0 ; about 1 kohm, zero near 10 MHz
 XCzero1 x_zero gnd cap_cmim w=74u l=74u ; 8.2 pF, one plate under 5625 um2 (MIM.g)
 XCzero2 x_zero gnd cap_cmim w=74u l=74u ; 8.2 pF

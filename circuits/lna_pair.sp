@@ -32,20 +32,20 @@ Xwxbp bp gnd cparasitic c=2f
 Xwxn cn bp cparasitic c=0.5f
 
 * base line, side p
-* Two R_B units in series (111 k) carry half of a stage's base current, so the drop
+* Two R_B units in series (88 k) carry half of a stage's base current, so the drop
 * is the single-ended stage's. The two sides are never joined at DC, because joined
 * bases would split the pair's current by the two devices' area draws.
-XRbp1 vb rbp gnd rppd w=0.5u l=11.5u b=8
-XRbp2 rbp bsp gnd rppd w=0.5u l=11.5u b=8
+XRbp1 vb rbp gnd rppd w=0.5u l=9u b=8
+XRbp2 rbp bsp gnd rppd w=0.5u l=9u b=8
 XCsbp bsp bm cap_cmim w={sb} l={sb}
-* 7 pF with 2 R_B keeps the base line's pole at 0.20 MHz, as in lna_stage
+* 7 pF with 2 R_B keeps the base line's pole at 0.26 MHz, as in lna_stage
 XRdbp bsp nrbp gnd rppd w={rbw} l={rbl}
 XCdbp nrbp gnd cap_cmim w=68.3u l=68.3u
 Xwsbp bsp gnd cparasitic c=5f
 
 * base line, side n
-XRbn1 vb rbn gnd rppd w=0.5u l=11.5u b=8
-XRbn2 rbn bsn gnd rppd w=0.5u l=11.5u b=8
+XRbn1 vb rbn gnd rppd w=0.5u l=9u b=8
+XRbn2 rbn bsn gnd rppd w=0.5u l=9u b=8
 XCsbn bsn bm cap_cmim w={sb} l={sb}
 XRdbn bsn nrbn gnd rppd w={rbw} l={rbl}
 XCdbn nrbn gnd cap_cmim w=68.3u l=68.3u

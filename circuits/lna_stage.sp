@@ -10,15 +10,16 @@ XQa c b gnd gnd npn13G2 Nx=5
 XQb c b gnd gnd npn13G2 Nx=5
 
 * base line
-* R_B is the same 55.7k unit that the replica uses ten of in series. It drops
-* 269 mV at fast_hot, 385 mV at tt and 494 mV at slow_cold. A longer unit would
-* take BIAS_OK low at code 63 with slow HBTs at 85 C, and it costs the mirror loop
-* phase with fast HBTs (see bias_dac.sp).
-XRb vb bs gnd rppd w=0.5u l=11.5u b=8
+* R_B is the same 44.2k unit that the replica uses ten of in series. It drops
+* 215 mV at fast_hot, 306 mV at tt and 391 mV at slow_cold, and 0.86 V at the slow
+* process at 85 C. A longer unit would leave the DAC under BIAS_OK's limit at code 63
+* there with VDD33 at 3.0 V, and it costs the mirror loop phase with fast HBTs (see
+* bias_dac.sp).
+XRb vb bs gnd rppd w=0.5u l=9u b=8
 * short of the base stub, sized with the stub
 XCsb bs gnd cap_cmim w={sb} l={sb}
 * series RC: damps the stub below the band, and its 14 pF with R_B puts the
-* base line's pole at 0.20 MHz (0.25 MHz at fast_hot)
+* base line's pole at 0.26 MHz (0.32 MHz at fast_hot)
 XRdb bs nrb gnd rppd w={rbw} l={rbl}
 XCdb1 nrb gnd cap_cmim w=68.3u l=68.3u
 XCdb2 nrb gnd cap_cmim w=68.3u l=68.3u

@@ -3,8 +3,10 @@ Crossed corners
 
 The locked corners cross slow process with cold and low rails, and fast process with hot
 and high rails. The specification's ranges also allow the other crossings, so each
-block's shortest bench is run once at eight more corners, outside CI, and the sparam
-bench at three more with typical process at 85 C ("Typical process at 85 C" below).
+block's shortest bench is run once at eight more corners, outside CI, the sparam
+bench at three more with typical process at 85 C ("Typical process at 85 C" below),
+and the start-up and loop benches at two with the slow process at 85 C ("Every crossing
+with the drawn bias path").
 ``make crossed`` runs them through ``signoff/extra/tonic_dband_extra.toml``, which adds
 these corners to the whole-circuit configuration:
 
@@ -22,6 +24,8 @@ fast_cold_high               ff       bcs          bcs    bcs     -20 C   1.32  
 typ_hot                      tt       typ          typ    typ     85 C    1.2    3.3
 typ_hot_low                  tt       typ          typ    typ     85 C    1.08   3.0
 typ_hot_high                 tt       typ          typ    typ     85 C    1.32   3.6
+slow_hot                     ss       wcs          wcs    wcs     85 C    1.2    3.3
+slow_hot_low                 ss       wcs          wcs    wcs     85 C    1.08   3.0
 ===========================  =======  ===========  =====  ======  ======  =====  ======
 
 The signal and bias path tables are from one run of ``make crossed JOBS=3`` (``signoff sim
@@ -284,29 +288,41 @@ VB and helper gate, V        1.00, 1.82      0.98, 1.80
 Every crossing with the drawn bias path
 ---------------------------------------
 
-With the bias path drawn and both blocks extracted, and with the larger R_B, the wider
-helper and the wider DAC of the fourth mismatch attempt, the mismatch bench (power-up
-and calibration without the tone) ran once at each of the eight crossings (``signoff
-sim signoff/extra/tonic_dband_extra.toml mismatch --corner ... --samples 0 --out
-build/runs/bp_crossed``, commit 36984a3 with XCdum at 6 fF). BIAS_OK rose and the
-search ended in 25 clocks everywhere, and no code came near either end:
+With both blocks extracted, the helper's body on VB and the 44.2 k R_B unit, the
+mismatch bench (power-up and calibration without the tone) ran once at each locked
+corner's process (its MOS, HBT and passive corners together) at -20 C and at 85 C, with
+VCC at 1.08 and 1.32 V and VDD33 at 3.0 and 3.6 V, 24 runs (``signoff sim
+signoff/extra/tonic_dband_extra.toml mismatch --corner tt,slow_cold,fast_hot --samples
+0 --at vdd=1.08,1.32 --at vdd33=3.0,3.6 --at temp=-20,85 --out build/runs/m_grid``),
+and once at each of the eleven crossed corners above (``--out build/runs/m_crossed``).
+BIAS_OK rose and the search ended in 25 clocks in every run:
 
-===========================  ======  ==============  ========
-Corner                       Code    Stage error, %  Power, mW
-===========================  ======  ==============  ========
-slow_cold_high               32      0.47            29.50
-fast_hot_low                 32      0.09            24.22
-rc_slow_dev_fast_cold        33      0.15            26.90
-rc_slow_dev_fast_hot         33      0.28            26.98
-rc_fast_dev_slow_cold        33      0.27            26.89
-rc_fast_dev_slow_hot         33      0.05            27.07
-rc_slow_dev_fast_cold_high   33      0.18            29.59
-fast_cold_high               32      0.16            29.59
-===========================  ======  ==============  ========
+=========================================  ========  ==============  =============
+Crossings                                  Codes     Stage error, %  Power, mW
+=========================================  ========  ==============  =============
+typical, 24 rail and temperature ends      32, 33    0.01 to 0.38    24.27 to 29.55
+slow, the same                             32, 33    0.02 to 0.44    24.26 to 29.65
+fast, the same                             32, 33    0.03 to 0.53    24.23 to 29.67
+slow_cold_high                             33        0.28            29.55
+fast_hot_low                               32        0.05            24.23
+rc_slow_dev_fast_cold                      33        0.41            26.97
+rc_slow_dev_fast_hot                       32        0.09            26.88
+rc_fast_dev_slow_cold                      34        0.05            26.96
+rc_fast_dev_slow_hot                       33        0.09            27.06
+rc_slow_dev_fast_cold_high                 32        0.02            29.54
+fast_cold_high                             32        0.47            29.67
+typ_hot, typ_hot_low, typ_hot_high         32        0.12 to 0.38    24.27 to 29.55
+=========================================  ========  ==============  =============
 
-The mirror loop at every corner and at codes 0, 32 and 63 is in the design notes
-("Stage current across mismatch", attempt 4). The sparam, ripple, trip and ratio
-benches were not run again at the crossings with the drawn bias path.
+The first three rows are eight runs each. The hardest of them for the bias is the slow
+process at 85 C with VDD33 at 3.0 V, where VB is highest. Its start-up bench rows
+cal_time_slow_hot and bias_slow_hot (which ``make crossed`` runs; here ``signoff sim
+signoff/extra/tonic_dband_extra.toml startup --corner slow_hot,slow_hot_low --samples 0
+--out build/runs/m2_su``) read 25 clocks and 0.22% at
+1.2 V and 3.3 V (slow_hot) and 25 clocks and 0.04% at 1.08 V and 3.0 V
+(slow_hot_low), and the DAC keeps 0.47 V of room at code 63 there against BIAS_OK's
+0.43 V (design notes, "Calibration never ran at the slow process at 85 C"). The
+sparam, ripple, trip and ratio benches were not run again at the crossings.
 
 Typical process at 85 C
 -----------------------

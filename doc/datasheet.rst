@@ -314,6 +314,12 @@ misses gain at three of them (slow HBTs with fast passives when hot or cold, and
 slow_cold with the rails high), and noise figure with slow HBTs when hot. Those runs and
 their figures are in "Crossed corners".
 
+Without mismatch the calibration ends in 25 clocks at code 32 to 34, with every stage
+within 0.53 % of 5 mA, at typical, slow and fast process at -20 C and 85 C with VCC at
+1.08 or 1.32 V and VDD33 at 3.0 or 3.6 V, and at the crossed corners (mismatch bench,
+both drawn blocks extracted, one run each; "Crossed corners", section "Every crossing
+with the drawn bias path").
+
 Plots
 -----
 
@@ -376,8 +382,8 @@ The plot shows the search at tt, from the caltrace bench, which powers up the wh
 circuit with the start-up bench's rails, reset and clock (without its tone) and
 writes out the nodes. Each decision is marked on VREP less VREF with its trial code
 (32, 48, 40, 36, 34 and 33), and the search ends at code 33. This is the design of
-commit e2c88c6; the drawn bias path with attempt 4's sizes ends at code 32 at tt. The stages settle with
-the base lines' 0.7 us time constant. The decisions are three clocks apart
+commit e2c88c6; today's design also ends at code 33 at tt. The stages settle with
+the base lines' 0.7 us time constant (0.6 us in today's design). The decisions are three clocks apart
 (caltrace run ``build/datasheet/caltrace_tt`` drawn by tools/datasheet.py, lna_core
 extracted), and CAL_DONE rises 25 clocks after RST_N.
 
@@ -420,26 +426,32 @@ The calibration takes out the mismatch of the reference HBT, the DAC and its cop
 mirrors, R_C against R_REF and the comparator's offset. It cannot see a stage's own
 emitter area against the replica's, and that is what is left in the stage currents.
 
-In ``.ci/run`` at commit 7494a83, with both drawn blocks extracted (10 samples with
-fixed seeds at tt and at fast_hot), the final code ran from 21 to 48 at tt and from 18
-to 48 at fast_hot, and the worst stage was 6.27 % and 7.33 % off, both in sample 4.
+With both drawn blocks extracted (start-up bench, 10 samples with fixed seeds at tt
+and at fast_hot, ``signoff sim signoff/tonic_dband.toml startup --corner tt,fast_hot
+--samples 10 --out build/runs/m_su10``), the final code ran from 21 to 48 at tt and
+from 17 to 48 at fast_hot, and the worst stage was 5.97 % and 7.31 % off, both in
+sample 4.
 
 Forty samples of the mismatch bench on the same netlists (``signoff sim
-signoff/extra/tonic_dband_extra.toml mismatch --samples 40``, commit 36984a3, "Mismatch
-runs") give these statistics of the worst stage's error:
+signoff/extra/tonic_dband_extra.toml mismatch --samples 40 --out build/runs/m_mis40``,
+"Mismatch runs"), and ten at the slow process at 85 C, give these statistics of the
+worst stage's error:
 
-==========  =======  =====  =====  ============  ==============  ========
-Corner      Samples  Mean   Sigma  Worst         Mean + 3 sigma  Codes
-==========  =======  =====  =====  ============  ==============  ========
-tt          40       3.38%  1.63%  7.33% (36)    8.26%           15 to 48
-fast_hot    40       3.91%  1.91%  8.67% (36)    9.64%           15 to 49
-==========  =======  =====  =====  ============  ==============  ========
+============  =======  =====  =====  ============  ==============  ========
+Corner        Samples  Mean   Sigma  Worst         Mean + 3 sigma  Codes
+============  =======  =====  =====  ============  ==============  ========
+tt            40       3.73%  1.71%  7.70% (36)    8.87%           17 to 48
+fast_hot      40       4.34%  2.03%  9.31% (36)    10.42%          14 to 51
+slow_hot      10       3.35%  0.97%  4.37% (9)     6.26%           24 to 48
+slow_hot_low  10       3.34%  0.87%  4.44% (6)     5.97%           24 to 48
+============  =======  =====  =====  ============  ==============  ========
 
-Two of the 40 samples at fast_hot miss 8 %, so about one part in twenty would miss at
-this spread. The largest term is the replica's single Nx 1 emitter-area draw, common
-to all four stages; the base-line degeneration that the bias path's headroom allowed
-(an R_B unit 14 % longer) took only 0.6 to 0.8 points off mean + 3 sigma (design notes,
-"Missed limits").
+Three of the 40 samples at fast_hot miss 8 %, so about one part in thirteen would miss
+at this spread. The largest term is the replica's single Nx 1 emitter-area draw, common
+to all four stages, which the base-line drop degenerates only weakly (design notes,
+"Missed limits"). The R_B unit was shortened from 55.7 to 44.2 kohm so that the
+calibration runs at the slow process at 85 C on 3.0 V, and that raised mean + 3 sigma
+by 0.6 points at tt and 0.8 at fast_hot.
 
 In these runs no sample came near either end of the code range, and none raised
 CAL_FAIL.

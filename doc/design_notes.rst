@@ -232,8 +232,10 @@ Headroom at 3.0 V
   ``build/runs/base_loop_sc_c0``, ``_c32`` and ``_c63``. Before the change the limit at
   slow_cold was 0.46 V and not the typical 0.42 V, so BIAS_OK had only 37 mV to spare
   at code 63. The longer R_B unit of attempt 4 under "Stage current across mismatch"
-  took part of the room, and slow_cold no longer sets its length. Two crossed corners
-  do (``signoff/extra/tonic_dband_extra.toml``):
+  took part of the room, and slow_cold no longer set its length. Two crossed corners
+  were taken to set it (``signoff/extra/tonic_dband_extra.toml``), but neither was the
+  worst case, which is the slow process with its own passives at 85 C (see
+  "Calibration never ran at the slow process at 85 C"):
 
   - rc_fast_dev_slow_hot (slow HBTs at 85 C, VDD33 3.3 V), where beta is lowest and VB
     reaches 1.86 V at code 63. BIAS_OK has 87 mV to spare there
@@ -243,6 +245,77 @@ Headroom at 3.0 V
     code 63 would have started it again.
   - fast_cold_high, where the mirror loop's phase margin falls as R_B grows (see
     "Mirror loop at rc_slow_dev_fast_cold").
+
+Calibration never ran at the slow process at 85 C
+  With the slow process's own passives at 85 C BIAS_OK stayed low and CAL_DONE never
+  rose, on 1.2 V and 3.3 V (slow_hot) and on 1.08 V and 3.0 V (slow_hot_low), so the
+  stages stayed at the reset code untrimmed (start-up bench, both drawn blocks
+  extracted, ``build/runs/i26_base_slow_hot`` and ``_low``). There beta is lowest and
+  the 55.7 k base lines dropped about 1.1 V, so VB sat at 1.90 V at code 32 and 2.08 V
+  at code 63. The helper's body was on ground, and with its source that high its VGS
+  rose to 1.02 V, so the idac node sat at 2.91 V and 3.13 V, 0.39 V and 0.17 V under
+  VDD33 at 3.3 V (loop bench, ``build/runs/i26_loop_c32`` and ``_c63``), below
+  BIAS_OK's limit of 0.41 V. At 3.0 V the mirror loop's gain at 1 kHz was 0.76 at code
+  32 and 0.15 at code 63, so the DAC was out of compliance, not only flagged. Our
+  benches had run the slow process hot only with bcs passives and 3.3 V
+  (rc_fast_dev_slow_hot), where VB is 0.3 V lower, and the R_B unit had been lengthened
+  at that crossing.
+
+  Fix, in two steps judged on the loop bench at slow_hot_low, where BIAS_OK's limit is
+  0.408 V (0.428 V while low):
+
+  - The helper sits in an isolated p-well with its body on VB (circuits/mirror.sp and
+    doc/layout.rst). Its VGS falls to 0.70 V. On its own (schematic, scratch copy,
+    ``build/runs/e1_c32``, ``_c48`` and ``_c63``) that left 0.418, 0.305 and 0.205 V
+    of room at codes 32, 48 and 63, still short above mid-scale.
+  - The R_B unit goes from l 11.5 um to l 9 um (55.7 to 44.2 k at tt) in the stages,
+    the replica, Qref and XRcb, and in the differential pair's 2 R_B. On the schematic
+    this gave 0.475 V at code 63, and l 8.5 um gave 0.530 V, but with 202 mV of drop at
+    fast_hot, on the plan's floor of 200 mV, so l 9 um was taken (215 mV at fast_hot).
+    XMcb went from 8u to 1.5u, which puts Qref's collector at 0.78 to 1.01 V against the
+    stages' 0.81 to 1.10 V, and XRr6 and XRs6 went from 92 to 85 ohm for the smaller
+    stage-to-replica shortfall (0.34, 0.46 and 0.13% at tt, slow_cold and fast_hot from
+    the ratio bench, ``build/runs/m_ratio``, against 0.39, 0.50 and 0.20% before).
+
+  The loop bench at slow_hot_low with both blocks extracted (``build/runs/m_loop_c0``,
+  ``m_loop`` and ``m_loop_c63``):
+
+  ==============================  =======  =======  =======
+  Figure                          code 0   code 32  code 63
+  ==============================  =======  =======  =======
+  VB                              1.506 V  1.670 V  1.836 V
+  helper gate (idac node)         2.175 V  2.353 V  2.530 V
+  VDD33 less the idac node        0.825 V  0.647 V  0.470 V
+  spare above 0.428 V             0.397 V  0.219 V  0.042 V
+  phase margin                    97.1     100.6    104.0
+  ==============================  =======  =======  =======
+
+  At code 63 the room is 0.78 V at slow_hot and 0.97 V at rc_fast_dev_slow_hot. The
+  least phase margin of the mirror loop is now 49.97 degrees at fast_cold_high at code
+  0 (51.4 at code 32, 53.2 at code 63), and 76.2 to 96.2 degrees at the locked corners
+  over codes 0, 32 and 63. The shorter unit drops 215 mV at fast_hot, 306 mV at tt, 391
+  mV at slow_cold and 0.86 V at slow_hot_low (code 32, operating points of the loop
+  decks).
+
+  The start-up bench then ends the search in 25 clocks at code 32 at slow_hot (0.22%)
+  and slow_hot_low (0.04%), and at code 33, 32 and 32 at tt, slow_cold and fast_hot
+  (0.09, 0.07 and 0.16%, ``build/runs/m2_su``). The mismatch bench without mismatch ran
+  at tt, slow_cold and fast_hot (their process, HBT and passive corners) at -20 C and
+  85 C with VCC at 1.08 and 1.32 V and VDD33 at 3.0 and 3.6 V, 24 runs
+  (``--at vdd=1.08,1.32 --at vdd33=3.0,3.6 --at temp=-20,85 --out build/runs/m_grid``),
+  and at the eleven crossed corners of ``make crossed`` (``build/runs/m_crossed``).
+  BIAS_OK rose and the search ended in 25 clocks in every run, at codes 32 to 34, with
+  every stage within 0.53% (``doc/crossed_corners.rst``).
+
+  What it does to mismatch: the shorter unit degenerates the emitter-area draws less.
+  The row's own 10 samples of the start-up bench (``build/runs/m_su10``) read 5.97% at
+  tt and 7.31% at fast_hot (sample 4 at both, 6.27% and 7.33% before), so row
+  bias_mismatch is still met. Over 40 samples of the mismatch bench
+  (``build/runs/m_mis40``) mean + 3 sigma of the worst stage rises from 8.26 to 8.87% at
+  tt and from 9.64 to 10.42% at fast_hot, and three samples at fast_hot miss 8% in
+  place of two (``doc/mismatch_results.rst``). Ten samples at slow_hot and slow_hot_low
+  calibrate in 25 clocks with codes 24 to 48, worst 4.37 and 4.44%
+  (``build/runs/m_mis10_sh``).
 
 Device voltages at 3.6 V
   The hv bench runs the analog top at fast_hot (VDD33 3.6 V, VCC 1.32 V) at codes 0,

@@ -580,3 +580,9 @@ npn13G2 card before it was built.
      - breaks s21 off the locked corners
      - Out of reach with four recorded attempts (design notes).
      - Row crossed_gain_typ_hot in ``make crossed``, listed pending.
+   * - 45
+     - Slow process at 85 C: VB at 1.9 V and the helper's body effect left the DAC
+       under BIAS_OK's limit, so no search ran.
+     - breaks cal_time
+     - Helper body on VB, isolated p-well; R_B 44.2 k.
+     - Rows cal_time_slow_hot, bias_slow_hot.

@@ -59,6 +59,12 @@ bottom on TopMetal2 buses to the bias parts.
 The hv NMOS are Magic's sg13_hv_nmos with a guard ring and their gates joined by a
 contacted bar at each end. Their source and drain strips are drawn bare and strapped
 here on Metal2, drains 1 um above the middle of the strips and sources 1 um below.
+The helper sits in an isolated p-well, so that its body can follow its source on VB:
+nBuLay (Magic's dnwell) under the device and an n-well ring 2.2 um wide, 2.4 um clear
+of the guard ring, with an n tap along its middle on VDD33 through the drain strap.
+Its guard ring taps the isolated well and is led on Metal3 to the source's drop to VB.
+Magic extracts the isolated well as a net of its own, so LVS sees the helper's body on
+VB; without the nBuLay the same guard ring joins the substrate.
 
 Matching
 --------
@@ -136,8 +142,8 @@ A size changed in circuits/ reaches the layout with the next ``make gds``. In a 
 copy, R_B at l = 12 um, XC1 at 32 um, stage 2's Csb at 40 um, both Cdb at 74 um and
 a helper of six fingers all passed DRC and LVS with no change to the script. The
 script assumes square MIMs, at most 75 um a side (MIM.g), and sense caps of up to
-about 30 um a side. The helper is now twelve fingers of 10 um, and the floorplan
-takes up to fourteen. Sixteen fingers short x to vdd33 in the drawing.
+about 30 um a side. The helper is twelve fingers of 10 um, and with its isolated well
+a helper of fourteen and of sixteen fingers passed DRC and LVS in a scratch copy.
 
 Layout of bias_path
 ===================

@@ -151,6 +151,38 @@ The mean, deviation and worst are those of the worst stage's error over the samp
      - 8.67% (36)
      - 9.64%
      - 15 to 49
+   * - both blocks extracted, helper body on VB, 44.2 k R_B, mismatch
+     - tt
+     - 40
+     - 3.73%
+     - 1.71%
+     - 7.70% (36)
+     - 8.87%
+     - 17 to 48
+   * - both blocks extracted, helper body on VB, 44.2 k R_B, mismatch
+     - fast_hot
+     - 40
+     - 4.34%
+     - 2.03%
+     - 9.31% (36)
+     - 10.42%
+     - 14 to 51
+   * - both blocks extracted, helper body on VB, 44.2 k R_B, mismatch
+     - slow_hot
+     - 10
+     - 3.35%
+     - 0.97%
+     - 4.37% (9)
+     - 6.26%
+     - 24 to 48
+   * - both blocks extracted, helper body on VB, 44.2 k R_B, mismatch
+     - slow_hot_low
+     - 10
+     - 3.34%
+     - 0.87%
+     - 4.44% (6)
+     - 5.97%
+     - 24 to 48
 
 The first cut's codes are in 1% steps and the split design's in 0.5% steps, so their
 spreads are not comparable code for code. The split design also draws its random numbers
@@ -250,3 +282,22 @@ The first 10 samples, which are the row's, reach 6.27% at tt and 7.33% at fast_h
 (sample 4 at both), so row bias_mismatch is met. Samples 18 and 36 miss 8% at
 fast_hot (8.10% and 8.67%), no sample misses at tt, and none raised CAL_FAIL or came
 near either end of the code range.
+
+With the helper's body on VB and the R_B unit at 44.2 k (design notes, "Calibration
+never ran at the slow process at 85 C"), the same 40 samples (``signoff sim
+signoff/extra/tonic_dband_extra.toml mismatch --corner tt,fast_hot --samples 40 -j 4
+--out build/runs/m_mis40``) give the last rows of the table but two. Every sample's
+code lies within two of the earlier run's, so the samples draw the same values and the
+rows compare sample for sample. The codes at tt are 28 34 25 21 35
+48 21 39 31 32 39 26 31 25 24 48 32 20 33 35 31 38 38 40 31 28 36 23 25 24 35 20 35 26
+19 22 30 24 17 26, and at fast_hot 25 33 24 17 35 48 18 40 29 32 39 24 30 24 21 51 32
+17 33 35 30 38 39 42 30 28 35 21 21 23 36 19 34 24 16 18 28 22 14 25. The shorter unit
+degenerates the area draws less, and mean + 3 sigma rises by 0.6 points at tt and 0.8
+at fast_hot. Three samples at fast_hot miss 8% (samples 18, 29 and 36, with 8.97%,
+8.19% and 9.31%), none at tt. The row's own 10 samples, from the start-up bench
+(``--out build/runs/m_su10``), reach 5.97% at tt (sample 4, code 21) and 7.31% at
+fast_hot (sample 4, code 17), so row bias_mismatch is still met. The last two rows are
+10 samples at the slow process with its own passives at 85 C, on nominal and on low
+rails (``--corner slow_hot,slow_hot_low --samples 10 --out build/runs/m_mis10_sh``),
+where BIAS_OK rose and the search ended in 25 clocks in every sample. No sample raised
+CAL_FAIL or came near either end of the code range.

@@ -519,8 +519,8 @@ stack $x_vcc_plates $y_vcc_bus 5 7
 set y_mos -25
 set x_mos [expr {$x_vcc_plates + 20}]
 put Mcas $cell_mcas $x_mos $y_mos
-put Mhlp $cell_mhlp [expr {$x_mos + 16}] $y_mos
-put Mcb $cell_mcb [expr {$x_mos + 28}] $y_mos
+put Mhlp $cell_mhlp [expr {$x_mos + 21}] $y_mos
+put Mcb $cell_mcb [expr {$x_mos + 36}] $y_mos
 # source and drain straps on Metal2: even strips above the middle, odd strips below
 proc straps {name fingers y_even y_odd} {
     set first [x [at $name D0]]
@@ -547,7 +547,41 @@ foreach name {Mcas Mhlp Mcb} {
     set y_out [expr {[y $p] - 1.2}]
     rect metal1 [expr {[x $p] - 0.4}] [expr {[y $p] + 0.05}] [expr {[x $p] + 0.4}] [expr {$y_out - 0.4}]
     stack [x $p] $y_out 1 3
-    wire 3 [x $p] $y_out [x $p] $y_ground 0.5
+    if {$name ne "Mhlp"} { wire 3 [x $p] $y_out [x $p] $y_ground 0.5 }
+}
+
+# The helper's guard ring taps an isolated p-well, so its body can sit on VB: nBuLay
+# under the device and an n-well ring on VDD33 around it, 2.4 um clear of the guard.
+set hlp_left [expr {[lindex $origin(Mhlp) 0] + [lindex $bbox($cell_mhlp) 0]}]
+set hlp_right [expr {[lindex $origin(Mhlp) 0] + [lindex $bbox($cell_mhlp) 2]}]
+set hlp_bottom [expr {$y_mos + [lindex $bbox($cell_mhlp) 1]}]
+set hlp_top [expr {$y_mos + [lindex $bbox($cell_mhlp) 3]}]
+set ring_gap 2.4
+set ring_width 2.2
+set xi1 [expr {$hlp_left - $ring_gap}]
+set yi1 [expr {$hlp_bottom - $ring_gap}]
+set xi2 [expr {$hlp_right + $ring_gap}]
+set yi2 [expr {$hlp_top + $ring_gap}]
+set xo1 [expr {$xi1 - $ring_width}]
+set yo1 [expr {$yi1 - $ring_width}]
+set xo2 [expr {$xi2 + $ring_width}]
+set yo2 [expr {$yi2 + $ring_width}]
+rect nwell $xo1 $yo1 $xi1 $yo2
+rect nwell $xi2 $yo1 $xo2 $yo2
+rect nwell $xo1 $yo1 $xo2 $yi1
+rect nwell $xo1 $yi2 $xo2 $yo2
+rect dnwell [expr {$xo1 + 0.3}] [expr {$yo1 + 0.3}] [expr {$xo2 - 0.3}] [expr {$yo2 - 0.3}]
+# n tap along the middle of the ring, contacted all round
+set m [expr {$ring_width / 2.0}]
+set xt1 [expr {$xo1 + $m}]
+set yt1 [expr {$yo1 + $m}]
+set xt2 [expr {$xo2 - $m}]
+set yt2 [expr {$yo2 - $m}]
+foreach {type half_width} {hvnsubdiff 0.4 metal1 0.4 hvnsubdiffcont 0.17} {
+    rect $type [expr {$xt1 - $half_width}] [expr {$yt1 - $half_width}] [expr {$xt1 + $half_width}] [expr {$yt2 + $half_width}]
+    rect $type [expr {$xt2 - $half_width}] [expr {$yt1 - $half_width}] [expr {$xt2 + $half_width}] [expr {$yt2 + $half_width}]
+    rect $type [expr {$xt1 - $half_width}] [expr {$yt1 - $half_width}] [expr {$xt2 + $half_width}] [expr {$yt1 + $half_width}]
+    rect $type [expr {$xt1 - $half_width}] [expr {$yt2 - $half_width}] [expr {$xt2 + $half_width}] [expr {$yt2 + $half_width}]
 }
 
 # cascode: drain x, gate isrc, source cref from Qref's collector on metal4
@@ -584,7 +618,8 @@ stack [x $s] [expr {$y_mos - 6}] 2 7
 wire 7 [x $s] [expr {$y_mos - 6}] [x $s] -31 2.5
 set p [at Rcb R1]
 stack [x $p] [y $p] 2 7
-wire 7 [x $p] [y $p] [x $p] -31 2.5
+# as wide as the via stack's pad, which otherwise leaves a notch under the -31 run
+wire 7 [x $p] [y $p] [x $p] -31 2.7
 wire 7 [x $p] -31 [x $s] -31 2.5
 
 # helper: drain vdd33, gate x, source vb down to the vb bus on TopMetal1
@@ -596,6 +631,14 @@ wire 2 [expr {$first + $step}] $y_source $x_vb_drop $y_source 0.3
 stack $x_vb_drop $y_source 2 6
 wire 6 $x_vb_drop $y_source $x_vb_drop $y_vb_bus 2.0
 stack $x_vb_drop $y_vb_bus 6 7
+
+# the isolated well's guard to the source, and its n-well ring to the drain strap
+set p [at Mhlp B]
+set y_out [expr {[y $p] - 1.2}]
+wire 3 [x $p] $y_out $x_vb_drop $y_out 0.5
+wire 3 $x_vb_drop $y_out $x_vb_drop $y_source 0.5
+wire 2 $xt1 $y_drain $first $y_drain 0.3
+rect via1 [expr {$xt1 - 0.1}] [expr {$y_drain - 0.1}] [expr {$xt1 + 0.1}] [expr {$y_drain + 0.1}]
 set g [at Mhlp G]
 set x_node [expr {$x_mos + 9}]
 wire 2 [x [at Mcas D0]] $y_drain $x_node $y_drain 0.3

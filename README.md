@@ -130,13 +130,19 @@ at typical process at 85 C, which misses with 14.06 dB at 1.2 V and 3.3 V, 13.56
 both rails low and 14.44 dB with both high (sparam bench of
 `signoff/extra/tonic_dband_extra.toml`, both drawn blocks extracted, after calibration,
 `make crossed`; four attempts). The mismatch
-row is met over its 10 samples, but over 40 samples of the mismatch bench two of the
-40 at fast_hot miss 8% (8.10% and 8.67%) and mean + 3 sigma is 8.26% at tt and 9.64%
-at fast_hot (`doc/mismatch_results.rst`), so the row's margin rests on the draws. The
+row is met over its 10 samples, but over 40 samples of the mismatch bench three of the
+40 at fast_hot miss 8% (8.19%, 8.97% and 9.31%) and mean + 3 sigma is 8.87% at tt and
+10.42% at fast_hot (`doc/mismatch_results.rst`), so the row's margin rests on the draws. The
 crossed corners (`doc/crossed_corners.rst`) add three misses outside the locked
 corners, two from the slow HBTs' gain and that one, also listed there; all fourteen corners that we run
-are stable, with no port reflecting with gain from 10 MHz to 300 GHz, and BIAS_OK rises
-and the search ends at all eight crossings with the drawn bias path.
+are stable, with no port reflecting with gain from 10 MHz to 300 GHz. BIAS_OK rises
+and the search ends in 25 clocks, with every stage within 0.53%, at each of these
+crossings, run once each with both drawn blocks extracted and no mismatch: typical,
+slow and fast process (each with its own HBT and passive corners) at -20 C and at 85 C
+with VCC at 1.08 or 1.32 V and VDD33 at 3.0 or 3.6 V (24 runs), the eight crossed
+corners of the table there, typical process at 85 C on nominal, low and high rails,
+and slow process at 85 C on nominal rails (mismatch and start-up benches,
+`doc/crossed_corners.rst`, "Every crossing with the drawn bias path").
 
 ## Still open at release
 
@@ -161,9 +167,7 @@ because the stages' current density, which the replica's one-tenth ratio fixes, 
 lines of Q 15 leave at most about 16.2 dB for four stages at 150 GHz at slow_cold.
 No other row may stand at a release. The bias path (bias_dac, the comparator and the
 level shifters) is drawn and signed off on its own (`signoff/bias_path.toml`), and row
-bias_mismatch is met over its 10 samples with both drawn blocks extracted, after its
-fourth attempt (more base-line degeneration with the room found in the helper and the
-DAC at 3.0 V). Its design aim of mean + 3 sigma within 7% over 40 samples is not met
+bias_mismatch is met over its 10 samples with both drawn blocks extracted. Its design aim of mean + 3 sigma within 7% over 40 samples is not met
 (`doc/mismatch_results.rst`). The
 crossed corners outside the locked set that still miss (the slow HBTs' gain, hot and
 cold) are listed there too, under keys of the project's own, and so is S21 at typical
