@@ -18,9 +18,9 @@ XRb10 rb9 bref gnd rppd w=0.5u l=9u b=8
 * cascode keeps Qref near the stages' VCE while x sits above 2 V
 XMcas x isrc cref gnd sg13_hv_nmos w=50u l=0.5u ng=10 as=12.6p ad=10.2p ps=62.4u pd=52u
 
-* cascode gate: 20 uA through a diode over the R_B unit (44.2k). The narrow diode's
-* VGS sits about 80 mV above the cascode's, so Qref's collector follows the stages' VCE
-* (0.78 to 1.01 V against 0.81 to 1.10 V).
+* cascode gate: 20 uA through a diode over the R_B unit (44.2k). The diode runs near
+* the cascode's current density, so the two VGS cancel and Qref's collector sits at
+* the unit's drop, 0.78 to 1.01 V against the stages' 0.81 to 1.10 V.
 XMcb isrc isrc rcb gnd sg13_hv_nmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XRcb rcb gnd gnd rppd w=0.5u l=9u b=8
 

@@ -320,8 +320,8 @@ cal_time_slow_hot and bias_slow_hot (which ``make crossed`` runs; here ``signoff
 signoff/extra/tonic_dband_extra.toml startup --corner slow_hot,slow_hot_low --samples 0
 --out build/runs/m2_su``) read 25 clocks and 0.22% at
 1.2 V and 3.3 V (slow_hot) and 25 clocks and 0.04% at 1.08 V and 3.0 V
-(slow_hot_low), and the DAC keeps 0.47 V of room at code 63 there against BIAS_OK's
-0.43 V (design notes, "Calibration never ran at the slow process at 85 C"). The
+(slow_hot_low), and the DAC keeps 0.47 V of room at code 63 there against BIAS_OK's limit
+of 0.41 V (design notes, "Calibration never ran at the slow process at 85 C"). The
 sparam, ripple, trip and ratio benches were not run again at the crossings.
 
 Typical process at 85 C

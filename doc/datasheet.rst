@@ -68,7 +68,7 @@ else at bcs, 1.32 V and 3.6 V, 85 C).
 Results
 -------
 
-Every figure in this table comes from ``.ci/run`` on a clean clone at commit 74d4332
+Every figure in this table comes from ``.ci/run`` on a clean clone at commit 95f1457
 (``make test``, which runs ``signoff run`` on the whole circuit and on both drawn
 blocks), with lna_core and bias_path extracted from their layouts (capacitance only),
 after calibration. The bench named in the last column made the figure:
@@ -93,43 +93,43 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - Bench
    * - Gain at 140 GHz, typical (job_typ)
      - >= 16 dB
-     - 20.10 dB
+     - 20.14 dB
      - 
      - 
      - extracted
      - startup
    * - Gain at 140 GHz (job)
      - >= 16 dB
-     - 20.10 dB
-     - 16.23 dB
-     - 23.32 dB
+     - 20.14 dB
+     - 16.24 dB
+     - 23.34 dB
      - extracted
      - startup
    * - S21, least from 130 to 150 GHz (s21)
      - >= 16 dB
-     - 18.08 dB
-     - **13.60 dB, misses**
-     - 22.03 dB
+     - 18.12 dB
+     - **13.61 dB, misses**
+     - 22.04 dB
      - extracted
      - sparam
    * - S21 of the core with its networks (core_s21)
      - >= 16 dB
-     - 18.08 dB
-     - **13.63 dB, misses**
-     - 22.00 dB
+     - 18.07 dB
+     - **13.61 dB, misses**
+     - 22.02 dB
      - extracted
      - core
    * - Noise figure at 140 GHz (nf)
      - <= 10 dB
      - 7.87 dB
      - 8.23 dB
-     - 7.72 dB
+     - 7.71 dB
      - extracted
      - sparam
    * - S11, greatest from 130 to 150 GHz (s11)
      - <= -7 dB
      - -16.9 dB
-     - -19.3 dB
+     - -19.2 dB
      - -12.1 dB
      - extracted
      - sparam
@@ -142,16 +142,16 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - sparam
    * - Stage current error against 5 mA (bias)
      - <= 8 %
-     - 0.29 %
-     - 0.20 %
-     - 0.03 %
+     - 0.09 %
+     - 0.07 %
+     - 0.16 %
      - extracted
      - startup
    * - Stage current error, worst of 10 mismatch samples (bias_mismatch)
      - <= 8 %
-     - 6.27 % (sample 4)
+     - 5.97 % (sample 4)
      - not in the row
-     - 7.33 % (sample 4)
+     - 7.31 % (sample 4)
      - extracted
      - startup
    * - Calibration time from RST_N (cal_time)
@@ -164,29 +164,29 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
    * - Stage 1 current for 10 mV on VCC, 1 to 200 MHz (ripple_1v2)
      - <= 1 %
      - 0.101 %
-     - 0.098 %
-     - 0.101 %
+     - 0.099 %
+     - 0.102 %
      - extracted
      - ripple
    * - Stage 1 current for 10 mV on VDD33, 1 to 200 MHz (ripple_3v3)
      - <= 1 %
-     - 0.237 %
-     - 0.225 %
-     - 0.232 %
+     - 0.249 %
+     - 0.241 %
+     - 0.238 %
      - extracted
      - ripple
    * - Total power from both rails (power)
      - <= 55 mW
-     - 26.9 mW
+     - 27.0 mW
      - 
      - 
      - extracted
      - startup
    * - Mirror loop phase margin (mirror_pm)
      - >= 45 deg
-     - 88.3 deg
-     - 92.9 deg
-     - 78.5 deg
+     - 87.5 deg
+     - 92.7 deg
+     - 78.4 deg
      - extracted
      - loop
    * - Model S21 at 140 GHz against the transistors (model_agree)
@@ -198,9 +198,9 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - model
    * - Input 1 dB compression (p1db, stretch)
      - >= -22 dBm
-     - -19.24 dBm
+     - -19.29 dBm
      - -17.47 dBm
-     - -18.15 dBm
+     - -18.19 dBm
      - model
      - model
    * - 3 dB bandwidth about the amplifier's own peak (bw, stretch)
@@ -296,7 +296,7 @@ too. Four attempts are recorded in the design notes ("Missed limits"), and the m
 stands in the pending list.
 
 Both drawn blocks also pass their own checks in the same run: DRC with 0 errors and
-LVS with a match, and the bias path's own row bias_path_cal (0.29, 0.20 and 0.03 % at
+LVS with a match, and the bias path's own row bias_path_cal (0.09, 0.07 and 0.16 % at
 tt, slow_cold and fast_hot, lna_core as schematic). The project adds three rows of its
 own, judged in the same run:
 
@@ -304,8 +304,8 @@ own, judged in the same run:
 Row                                            Limit          tt        slow_cold  fast_hot  Bench
 =============================================  =============  ========  =========  ========  ========
 Interstage encirclements of 1, 11 planes       0              0         0          0         sparam
-Comparator trip against balance                within 0.6 %   0.089 %   0.207 %    -0.051 %  trip
-Stage current over ten replicas, worst         within 1 %     0.39 %    0.50 %     0.20 %    ratio
+Comparator trip against balance                within 0.6 %   0.092 %   0.169 %    -0.051 %  trip
+Stage current over ten replicas, worst         within 1 %     0.34 %    0.46 %     0.13 %    ratio
 =============================================  =============  ========  =========  ========  ========
 
 Outside the three locked corners the amplifier is stable at all eight crossed corners,
@@ -389,7 +389,8 @@ extracted), and CAL_DONE rises 25 clocks after RST_N.
 
 .. image:: calibration.png
 
-Without mismatch the search ends at mid-scale at every corner (code 32 or 33), because
+Without mismatch the search ends at mid-scale at every corner (code 32 or 33 at the
+locked corners, 32 to 34 at the crossings), because
 process, supply and temperature cancel in the ratio of the stage current to IREF. The
 DAC spans -16.1 % to +15.4 % of the stage current in steps of 0.5 %.
 

@@ -262,7 +262,8 @@ Calibration never ran at the slow process at 85 C
   at that crossing.
 
   Fix, in two steps judged on the loop bench at slow_hot_low, where BIAS_OK's limit is
-  0.408 V (0.428 V while low):
+  0.408 V (operating point of the schematic's loop deck at code 63), with about 20 mV
+  more while BIAS_OK is low:
 
   - The helper sits in an isolated p-well with its body on VB (circuits/mirror.sp and
     doc/layout.rst). Its VGS falls to 0.70 V. On its own (schematic, scratch copy,
@@ -286,7 +287,7 @@ Calibration never ran at the slow process at 85 C
   VB                              1.506 V  1.670 V  1.836 V
   helper gate (idac node)         2.175 V  2.353 V  2.530 V
   VDD33 less the idac node        0.825 V  0.647 V  0.470 V
-  spare above 0.428 V             0.397 V  0.219 V  0.042 V
+  spare above 0.408 V             0.417 V  0.239 V  0.062 V
   phase margin                    97.1     100.6    104.0
   ==============================  =======  =======  =======
 

@@ -104,7 +104,8 @@ Results
 
 From the full sign-off run ``signoff run signoff/core.toml`` on this layout, whose table
 is build/signoff/core/spec/table.md. core_s21 is simulated on the extracted core
-(capacitance only, 1,399 fF of wiring capacitance in all, signoff figure
+(capacitance only, 1,399 fF of wiring capacitance in all then and 1,369 fF at commit
+95f1457, signoff figure
 lna_core.wiring_fF) with the networks fitted on that extraction. The schematic row
 comes from ``signoff sim signoff/core.toml core --schematic`` at each corner with the
 same networks, which now expect the layout's port capacitance and so read low on the
@@ -241,7 +242,7 @@ The bounding box is 361.9 um by 314.9 um, 113,981 um2 (signoff figure
 bias_path.area_um2), of which the two zero caps take 11,000 um2. The DAC's units are
 20 um by 1 um and their cascodes 60 um by 0.5 um, four times the first cut's widths,
 which leaves the DAC room at 3.0 V (design notes, "Headroom at 3.0 V"). From
-``signoff run signoff/bias_path.toml`` on a fresh ``make gds`` (commit 36984a3):
+``signoff run signoff/bias_path.toml`` in ``.ci/run`` on a clean clone at commit 95f1457:
 
 =================================  ===========================  ======
 Check                              Result                       Status
@@ -249,7 +250,7 @@ Check                              Result                       Status
 DRC                                0 errors                     pass
 LVS                                match                        pass
 pex (bias_path.wiring_fF)          5,889 fF                     pass
-bias_path_cal (tt, sc, fh)         worst 0.29 %                 pass
+bias_path_cal (tt, sc, fh)         worst 0.16 %                 pass
 Planted faults (two)               both caught by LVS           pass
 =================================  ===========================  ======
 
