@@ -558,30 +558,28 @@ set hlp_bottom [expr {$y_mos + [lindex $bbox($cell_mhlp) 1]}]
 set hlp_top [expr {$y_mos + [lindex $bbox($cell_mhlp) 3]}]
 set ring_gap 2.4
 set ring_width 2.2
-set xi1 [expr {$hlp_left - $ring_gap}]
-set yi1 [expr {$hlp_bottom - $ring_gap}]
-set xi2 [expr {$hlp_right + $ring_gap}]
-set yi2 [expr {$hlp_top + $ring_gap}]
-set xo1 [expr {$xi1 - $ring_width}]
-set yo1 [expr {$yi1 - $ring_width}]
-set xo2 [expr {$xi2 + $ring_width}]
-set yo2 [expr {$yi2 + $ring_width}]
-rect nwell $xo1 $yo1 $xi1 $yo2
-rect nwell $xi2 $yo1 $xo2 $yo2
-rect nwell $xo1 $yo1 $xo2 $yi1
-rect nwell $xo1 $yi2 $xo2 $yo2
-rect dnwell [expr {$xo1 + 0.3}] [expr {$yo1 + 0.3}] [expr {$xo2 - 0.3}] [expr {$yo2 - 0.3}]
-# n tap along the middle of the ring, contacted all round
+set xo1 [expr {$hlp_left - $ring_gap - $ring_width}]
+set yo1 [expr {$hlp_bottom - $ring_gap - $ring_width}]
+set xo2 [expr {$hlp_right + $ring_gap + $ring_width}]
+set yo2 [expr {$hlp_top + $ring_gap + $ring_width}]
+# a rectangular frame of one layer, whose strips are width wide and centred on the box
+proc frame {layer x1 y1 x2 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x1 + $h}] [expr {$y2 + $h}]
+    rect $layer [expr {$x2 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
+    rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}]
+    rect $layer [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
+}
 set m [expr {$ring_width / 2.0}]
 set xt1 [expr {$xo1 + $m}]
 set yt1 [expr {$yo1 + $m}]
 set xt2 [expr {$xo2 - $m}]
 set yt2 [expr {$yo2 - $m}]
-foreach {type half_width} {hvnsubdiff 0.4 metal1 0.4 hvnsubdiffcont 0.17} {
-    rect $type [expr {$xt1 - $half_width}] [expr {$yt1 - $half_width}] [expr {$xt1 + $half_width}] [expr {$yt2 + $half_width}]
-    rect $type [expr {$xt2 - $half_width}] [expr {$yt1 - $half_width}] [expr {$xt2 + $half_width}] [expr {$yt2 + $half_width}]
-    rect $type [expr {$xt1 - $half_width}] [expr {$yt1 - $half_width}] [expr {$xt2 + $half_width}] [expr {$yt1 + $half_width}]
-    rect $type [expr {$xt1 - $half_width}] [expr {$yt2 - $half_width}] [expr {$xt2 + $half_width}] [expr {$yt2 + $half_width}]
+frame nwell $xt1 $yt1 $xt2 $yt2 $ring_width
+rect dnwell [expr {$xo1 + 0.3}] [expr {$yo1 + 0.3}] [expr {$xo2 - 0.3}] [expr {$yo2 - 0.3}]
+# n tap along the middle of the ring, contacted all round
+foreach {type width} {hvnsubdiff 0.8 metal1 0.8 hvnsubdiffcont 0.34} {
+    frame $type $xt1 $yt1 $xt2 $yt2 $width
 }
 
 # cascode: drain x, gate isrc, source cref from Qref's collector on metal4
