@@ -372,7 +372,11 @@ Five things failed at the crossed corners. The first and the fourth are mended.
   falls to 7.14 dB (9.26 dB at 140 GHz) and the noise figure rises to 10.45 dB with
   today's networks. The stage device gives 3.29 dB of MAG at 150 GHz there, so
   four stages behind lines of Q 15 give at most 10.2 dB ("Stage device", At the
-  crossed corners). At -20 C the same devices give 14.13 dB, and the locked
+  crossed corners). The miss holds at the slow process corner at 85 C itself, with its
+  own passives: the start-up bench's gain at 140 GHz is 9.16 dB at 1.2 V and 3.3 V and
+  8.64 dB at 1.08 V and 3.0 V (run ``build/runs/m2_su`` of "Every crossing with the
+  drawn bias path", both drawn blocks extracted, after calibration), and the MAG bound
+  leaves no room on high rails either. At -20 C the same devices give 14.13 dB, and the locked
   slow_cold corner 13.62 dB (design notes, "Missed limits").
 - **Gain at slow_cold with the rails high.** 14.54 dB, 0.92 dB above the locked
   slow_cold corner, for the same cause as row s21 there.

@@ -6,6 +6,8 @@ wireless-backhaul chip in IHP SG13G2. At typical it gives at least 18.1 dB of ga
 across the band with a noise figure of 7.9 dB at 140 GHz, from 27 mW. At slow_cold the
 gain falls to 13.6 dB at 150 GHz, and with typical devices at 85 C to 14.1 dB (13.6 dB
 with both rails low), short of the specification's 16 dB in both cases (see "Results").
+With the slow process at 85 C the gain at 140 GHz is 9.2 dB (8.6 dB with both rails
+low) and the noise figure misses 10 dB, a miss listed as out of reach.
 
 Four common-emitter npn13G2 stages carry the signal, each at 5 mA. They are matched
 with series lines and shorted shunt stubs, and the stubs also carry each stage's bias.
@@ -311,8 +313,13 @@ Stage current over ten replicas, worst         within 1 %     0.34 %    0.46 %  
 Outside the three locked corners the amplifier is stable at all eight crossed corners,
 with mu at least 1.0025 and no port reflecting with gain from 10 MHz to 300 GHz. It
 misses gain at three of them (slow HBTs with fast passives when hot or cold, and
-slow_cold with the rails high), and noise figure with slow HBTs when hot. Those runs and
-their figures are in "Crossed corners".
+slow_cold with the rails high), and noise figure with slow HBTs when hot. The slow HBTs
+at 85 C miss S21 and noise figure whatever the passives and rails, at the slow process
+corner itself too: there the start-up bench's gain at 140 GHz is 9.16 dB at 1.2 V and
+3.3 V and 8.64 dB at 1.08 V and 3.0 V (both drawn blocks extracted, after calibration),
+against S21 of 7.14 dB and noise figure of 10.45 dB with fast passives. The device's
+MAG there bounds four stages behind lines of Q 15 at 10.2 dB, so the miss is listed as
+out of reach. Those runs and their figures are in "Crossed corners".
 
 Without mismatch the calibration ends in 25 clocks at code 32 to 34, with every stage
 within 0.53 % of 5 mA, at typical, slow and fast process at -20 C and 85 C with VCC at

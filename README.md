@@ -138,7 +138,12 @@ row is met over its 10 samples, but over 40 samples of the mismatch bench three 
 40 at fast_hot miss 8% (8.19%, 8.97% and 9.31%) and mean + 3 sigma is 8.87% at tt and
 10.42% at fast_hot (`doc/mismatch_results.rst`), so the row's margin rests on the draws. The
 crossed corners (`doc/crossed_corners.rst`) add three misses outside the locked
-corners, two from the slow HBTs' gain and that one, also listed there; all fourteen corners that we run
+corners, two from the slow HBTs' gain and that one, also listed there. The slow HBTs at
+85 C miss S21 and noise figure whatever the passives and rails, at the slow process
+corner itself too: there the start-up bench's gain at 140 GHz is 9.16 dB at 1.2 V and
+3.3 V and 8.64 dB at 1.08 V and 3.0 V (both drawn blocks extracted, after calibration),
+and with fast passives S21 is 7.14 dB and the noise figure 10.45 dB; the device's MAG
+there bounds four stages at 10.2 dB, so that miss is out of reach. All fourteen corners that we run
 are stable, with no port reflecting with gain from 10 MHz to 300 GHz. BIAS_OK rises
 and the search ends in 25 clocks, with every stage within 0.53%, at each of these
 crossings, run once each with both drawn blocks extracted and no mismatch: typical,
@@ -173,10 +178,11 @@ No other row may stand at a release. The bias path (bias_dac, the comparator and
 level shifters) is drawn and signed off on its own (`signoff/bias_path.toml`), and row
 bias_mismatch is met over its 10 samples with both drawn blocks extracted. Its design aim of mean + 3 sigma within 7% over 40 samples is not met
 (`doc/mismatch_results.rst`). The
-crossed corners outside the locked set that still miss (the slow HBTs' gain, hot and
-cold) are listed there too, under keys of the project's own, and so is S21 at typical
-process at 85 C, a row of `signoff/extra/tonic_dband_extra.toml` that is out of reach
-for the cause of row s21.
+slow HBTs' misses, hot and cold, are listed there too, under keys of the project's own,
+and so is S21 at typical process at 85 C, a row of `signoff/extra/tonic_dband_extra.toml`
+that is out of reach for the cause of row s21. The hot miss stands because it is out of
+reach by the device's MAG (three recorded attempts), and it occurs at the slow process
+corner at 85 C itself.
 
 In the differential version row channel_phase misses (8.98 degrees of sigma against 5)
 after four recorded attempts, and stands in `signoff/pending` with them. It is a row of
