@@ -30,7 +30,7 @@ LAYOUT_TOOLS := layout/draw.tcl layout/sizes.py layout/pcells.py layout/extblock
 # that looks up to date.
 .DELETE_ON_ERROR:
 
-.PHONY: all venv typ corners cal powerup powerup-ramp crossed hv device lineq test gds layout extract model compression datasheet clean
+.PHONY: all venv typ corners cal powerup powerup-order powerup-ramp crossed hv device lineq test gds layout extract model compression datasheet clean
 
 all: cosim venv
 
@@ -97,6 +97,13 @@ powerup: cosim venv gds
 		$(SIM) startup --corner $(CORNER) --samples 0 --at $$case \
 			--out build/powerup/$(CORNER).$${case%%=*}; \
 	done
+
+# the power-order bench: VDD33 and IREF late, IREF late, and all rails ramped together
+# over 100 us, each against the normal power-up of the same run, at the locked corners,
+# judged by the order rows of $(EXTRA); the ramps take about 25 minutes of a core each
+powerup-order: cosim venv gds
+	-signoff sim $(EXTRA) order --corner tt,slow_cold,fast_hot --samples 0 -j $(JOBS) \
+		--out build/powerup_order 2>&1 | tee build/powerup_order.log
 
 # VDD33 ramped over 1 ms with the whole circuit, which takes over two hours of one core
 powerup-ramp: cosim venv gds

@@ -116,7 +116,7 @@ let bias_ok_iref_ua = bias_ok_iref*1e6
 print bias_ok_iref_ua
 
 * slow VDD33 ramp with idac held at 2.45 V
-* The error is read from four clocks after the rise, where the search can start, to the
+* The error is read from the first trial, 1.9 us after the rise (cal_sar's wait), to the
 * end of the search. At the edge itself the comparator kicks idac through the gate of XMA.
 alter iref dc=20u
 tran 1u 1.3m 0 1u
@@ -125,8 +125,8 @@ meas tran t_ok when v(bias_ok)=$&vcc_half rise=1
 meas tran bias_ok_rise_vdd33 find v(vdd33) at=$&t_ok
 meas tran idac_final find idac_t at=1.29m
 let err_t = (idac_t/idac_final - 1)*100
-let t_start = t_ok + 400n
-let t_end = t_ok + 2.6u
+let t_start = t_ok + 1.9u
+let t_end = t_ok + 3.6u
 meas tran idac_error_at_rise_pct find err_t at=$&t_start
 meas tran idac_error_search_max_pct max err_t from=$&t_start to=$&t_end
 meas tran idac_error_search_min_pct min err_t from=$&t_start to=$&t_end

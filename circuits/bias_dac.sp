@@ -100,6 +100,26 @@ XMN7 headroom_ok n_gate gnd gnd sg13_hv_nmos w=5u l=5u ng=1 as=1.7p ad=1.7p ps=1
 XRD vcc iref_low gnd rppd w=0.5u l=22.3u b=5 ; about 70 kohm
 XMN8 iref_low n_gate gnd gnd sg13_hv_nmos w=20u l=5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; 1:1
 
+* DAC live detect
+* The 20 uA reference alone charges the DAC's pmos gates (about 20 pF), so after IREF
+* comes up the DAC carries no current for up to 0.7 us at slow_cold, while the
+* headroom sense already reads its idle output as room. One DAC unit with its cascode
+* against half a unit from the nmos copies raises dac_live once a unit carries half
+* its 2.5 uA, and only then does the mirror start to lift VB.
+XMPL p_live_mid p_gate vdd33 vdd33 sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; one DAC unit
+XMPCL dac_live p_casc p_live_mid vdd33 sg13_hv_pmos w=60u l=0.5u ng=1 as=20.4p ad=20.4p ps=120.7u pd=120.7u ; its cascode
+XMN9 dac_live n_gate gnd gnd sg13_hv_nmos w=1.25u l=5u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u ; 1.25 uA, half a unit
+
+* VCC detect
+* The level shifters' hv pull-downs take their gate from VCC. Near 0.95 V at slow_cold
+* they sink no more than twice the latch PMOS's current, and below it a code takes
+* longer than a bit's three clocks to reach the DAC. XMVS, an hv nmos with its gate on
+* VCC, must sink the 5 uA of XMPV for vcc_low to fall, which it does above 0.97 V at
+* slow_cold, 0.98 V at the slow process at 85 C, 0.92 V at tt and 0.87 V at fast_hot
+* (DC sweeps of the pair with an ideal 5 uA), against the 1.08 V least VCC.
+XMPV vcc_low p_gate vdd33 vdd33 sg13_hv_pmos w=40u l=1u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; two DAC units, 5 uA
+XMVS vcc_low vcc gnd gnd sg13_hv_nmos w=1u l=1.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; its length sets the threshold, 22 mV a 0.1 um
+
 * output logic on VCC
 XI1N headroom_bad headroom_ok gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inverter
 XI1P headroom_bad headroom_ok vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; inverter, hv pmos is weak at 1.08 V
@@ -111,8 +131,16 @@ XNORNA ok headroom_bad gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p p
 XNORNB ok iref_bad gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nor2
 XNORPA nor_mid headroom_bad vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; nor2, series pull-up
 XNORPB ok iref_bad nor_mid vcc sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; nor2, series pull-up
-XI4N ok_b ok gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inverter
-XI4P ok_b ok vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; inverter, hv pmos is weak at 1.08 V
+XI6N dac_dead dac_live gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inverter
+XI6P dac_dead dac_live vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; inverter, hv pmos is weak at 1.08 V
+XNOR2NA live_ok dac_dead gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nor2
+XNOR2NB live_ok vcc_low gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nor2
+XNOR2PA nor2_mid dac_dead vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; nor2, series pull-up
+XNOR2PB live_ok vcc_low nor2_mid vcc sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; nor2, series pull-up
+XI4NA ok_b ok nand_mid gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; nand2, series pull-down
+XI4NB nand_mid live_ok gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; nand2, series pull-down
+XI4PA ok_b ok vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; nand2
+XI4PB ok_b live_ok vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; nand2
 XI5N bias_ok ok_b gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; inverter
 XI5P bias_ok ok_b vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; inverter, hv pmos is weak at 1.08 V
 

@@ -60,7 +60,7 @@ At rc_slow_dev_fast_cold the sparam bench stopped its interstage count, because 
 loop turned too fast between its frequency points to count encirclements, and it
 printed no count. The calibration ended in 19 clocks at code 32 or 33 at every crossed
 corner, and the stages sat within 0.38% of 5 mA. That run had one settle clock a bit,
-and cal_sar now takes 25 clocks.
+and cal_sar now takes 35 clocks.
 
 Bias path
 ---------
@@ -288,38 +288,41 @@ VB and helper gate, V        1.00, 1.82      0.98, 1.80
 Every crossing with the drawn bias path
 ---------------------------------------
 
-With both blocks extracted, the helper's body on VB and the 44.2 k R_B unit, the
-mismatch bench (power-up and calibration without the tone) ran once at each locked
-corner's process (its MOS, HBT and passive corners together) at -20 C and at 85 C, with
-VCC at 1.08 and 1.32 V and VDD33 at 3.0 and 3.6 V, 24 runs (``signoff sim
+With both blocks extracted, the helper's body on VB, the 44.2 k R_B unit, the DAC-live
+and VCC detectors in BIAS_OK and cal_sar's fourteen-clock wait, the mismatch bench
+(power-up and calibration without the tone) ran once at each locked corner's process
+(its MOS, HBT and passive corners together) at -20 C and at 85 C, with VCC at 1.08 and
+1.32 V and VDD33 at 3.0 and 3.6 V, 24 runs (``signoff sim
 signoff/extra/tonic_dband_extra.toml mismatch --corner tt,slow_cold,fast_hot --samples
 0 --at vdd=1.08,1.32 --at vdd33=3.0,3.6 --at temp=-20,85 --out build/runs/m_grid``),
-and once at each of the eleven crossed corners above (``--out build/runs/m_crossed``).
-BIAS_OK rose and the search ended in 25 clocks in every run:
+and once at each of the eleven crossed corners above and at the slow process at 85 C
+on nominal and low rails (``--out build/runs/m_crossed``). BIAS_OK rose and the search
+ended in 35 clocks in every run:
 
 =========================================  ========  ==============  =============
 Crossings                                  Codes     Stage error, %  Power, mW
 =========================================  ========  ==============  =============
-typical, 24 rail and temperature ends      32, 33    0.01 to 0.38    24.27 to 29.55
-slow, the same                             32, 33    0.02 to 0.44    24.26 to 29.65
-fast, the same                             32, 33    0.03 to 0.53    24.23 to 29.67
-slow_cold_high                             33        0.28            29.55
-fast_hot_low                               32        0.05            24.23
-rc_slow_dev_fast_cold                      33        0.41            26.97
-rc_slow_dev_fast_hot                       32        0.09            26.88
-rc_fast_dev_slow_cold                      34        0.05            26.96
-rc_fast_dev_slow_hot                       33        0.09            27.06
-rc_slow_dev_fast_cold_high                 32        0.02            29.54
-fast_cold_high                             32        0.47            29.67
-typ_hot, typ_hot_low, typ_hot_high         32        0.12 to 0.38    24.27 to 29.55
+typical, 24 rail and temperature ends      32 to 34  0.02 to 0.56    24.19 to 29.57
+slow, the same                             32, 33    0.02 to 0.77    24.27 to 29.67
+fast, the same                             32        0.03 to 0.47    24.23 to 29.69
+slow_cold_high                             32        0.77            29.44
+fast_hot_low                               32        0.05            24.24
+rc_slow_dev_fast_cold                      32        0.09            26.86
+rc_slow_dev_fast_hot                       32        0.09            26.90
+rc_fast_dev_slow_cold                      34        0.05            26.98
+rc_fast_dev_slow_hot                       32        0.58            26.96
+rc_slow_dev_fast_cold_high                 32        0.03            29.57
+fast_cold_high                             32        0.47            29.69
+typ_hot, typ_hot_low, typ_hot_high         32        0.12 to 0.38    24.29 to 29.57
+slow_hot, slow_hot_low                     32        0.04 to 0.22    24.42 to 27.04
 =========================================  ========  ==============  =============
 
 The first three rows are eight runs each. The hardest of them for the bias is the slow
 process at 85 C with VDD33 at 3.0 V, where VB is highest. Its start-up bench rows
 cal_time_slow_hot and bias_slow_hot (which ``make crossed`` runs; here ``signoff sim
 signoff/extra/tonic_dband_extra.toml startup --corner slow_hot,slow_hot_low --samples 0
---out build/runs/m2_su``) read 25 clocks and 0.22% at
-1.2 V and 3.3 V (slow_hot) and 25 clocks and 0.04% at 1.08 V and 3.0 V
+--out build/runs/m3_su``) read 35 clocks and 0.22% at
+1.2 V and 3.3 V (slow_hot) and 35 clocks and 0.04% at 1.08 V and 3.0 V
 (slow_hot_low), and the DAC keeps 0.47 V of room at code 63 there against BIAS_OK's limit
 of 0.41 V (design notes, "Calibration never ran at the slow process at 85 C"). The
 sparam, ripple, trip and ratio benches were not run again at the crossings.
@@ -374,7 +377,7 @@ Five things failed at the crossed corners. The first and the fourth are mended.
   four stages behind lines of Q 15 give at most 10.2 dB ("Stage device", At the
   crossed corners). The miss holds at the slow process corner at 85 C itself, with its
   own passives: the start-up bench's gain at 140 GHz is 9.16 dB at 1.2 V and 3.3 V and
-  8.64 dB at 1.08 V and 3.0 V (run ``build/runs/m2_su`` of "Every crossing with the
+  8.64 dB at 1.08 V and 3.0 V (run ``build/runs/m3_su`` of "Every crossing with the
   drawn bias path", both drawn blocks extracted, after calibration), and the MAG bound
   leaves no room on high rails either. At -20 C the same devices give 14.13 dB, and the locked
   slow_cold corner 13.62 dB (design notes, "Missed limits").

@@ -321,11 +321,11 @@ against S21 of 7.14 dB and noise figure of 10.45 dB with fast passives. The devi
 MAG there bounds four stages behind lines of Q 15 at 10.2 dB, so the miss is listed as
 out of reach. Those runs and their figures are in "Crossed corners".
 
-Without mismatch the calibration ends in 25 clocks at code 32 to 34, with every stage
-within 0.53 % of 5 mA, at typical, slow and fast process at -20 C and 85 C with VCC at
-1.08 or 1.32 V and VDD33 at 3.0 or 3.6 V, and at the crossed corners (mismatch bench,
-both drawn blocks extracted, one run each; "Crossed corners", section "Every crossing
-with the drawn bias path").
+Without mismatch the calibration ends in 35 clocks at code 32 to 34, with every stage
+within 0.78 % of 5 mA, at typical, slow and fast process at -20 C and 85 C with VCC at
+1.08 or 1.32 V and VDD33 at 3.0 or 3.6 V, at the crossed corners and at the slow
+process at 85 C (mismatch bench, both drawn blocks extracted, one run each; "Crossed
+corners", section "Every crossing with the drawn bias path").
 
 Plots
 -----
@@ -375,29 +375,35 @@ Calibration
 -----------
 
 After RST_N is released the logic synchronises reset and BIAS_OK over two clocks,
-waits until BIAS_OK has been high for four clocks, and then decides one bit every three
-clocks from the MSB. It sets the trial code, gives the DAC, the mirror and the replica
-two clocks to settle, and clocks the comparator in the third, keeping the bit when VREP
-is above VREF (the replica draws too little). CAL_DONE is asserted 25 clocks after the
-release of RST_N at tt, slow_cold and fast_hot (start-up bench, ``--out
-build/runs/settle_C``), and the code is then held until the next reset. BIAS_OK tells
-the logic that IREF flows and that the DAC's output is in regulation. Should it fall,
-the search starts over from mid-scale. A search that ends at code 0 or 63 raises
-CAL_FAIL with CAL_DONE.
+waits until BIAS_OK has been high for fourteen clocks, and then decides one bit every
+three clocks from the MSB. It sets the trial code, gives the DAC, the mirror and the
+replica two clocks to settle, and clocks the comparator in the third, keeping the bit
+when VREP is above VREF (the replica draws too little). CAL_DONE is asserted 35 clocks
+after the release of RST_N at every corner and crossing that was run (mismatch bench,
+``build/runs/m_grid`` and ``build/runs/m_crossed``, "Crossed corners"), and the code is
+then held until the next reset. BIAS_OK tells the logic that IREF flows, that the DAC
+carries current with its output in regulation, and that VCC is high enough for the
+level shifters to pass a code within a clock (above 0.92 V at tt, 0.97 V at slow_cold
+and 0.87 V at fast_hot). The fourteen clocks cover the mirror, VB and the replica,
+which settle within an LSB about 2 us after the DAC first carries current. Should
+BIAS_OK fall, the search starts over from mid-scale. A search that ends at code 0 or 63
+raises CAL_FAIL with CAL_DONE.
 
 The plot shows the search at tt, from the caltrace bench, which powers up the whole
 circuit with the start-up bench's rails, reset and clock (without its tone) and
 writes out the nodes. Each decision is marked on VREP less VREF with its trial code
 (32, 48, 40, 36, 34 and 33), and the search ends at code 33. This is the design of
-commit e2c88c6; today's design also ends at code 33 at tt. The stages settle with
-the base lines' 0.7 us time constant (0.6 us in today's design). The decisions are three clocks apart
-(caltrace run ``build/datasheet/caltrace_tt`` drawn by tools/datasheet.py, lna_core
-extracted), and CAL_DONE rises 25 clocks after RST_N.
+commit e2c88c6, with the four-clock wait, in which CAL_DONE rose 25 clocks after RST_N;
+today's design waits fourteen clocks, ends at code 32 at tt and raises CAL_DONE after
+35 (power-order bench, normal order, ``build/runs/o3``). The stages settle with the base
+lines' 0.7 us time constant (0.6 us in today's design). The decisions are three clocks
+apart (caltrace run ``build/datasheet/caltrace_tt`` drawn by tools/datasheet.py,
+lna_core extracted).
 
 .. image:: calibration.png
 
-Without mismatch the search ends at mid-scale at every corner (code 32 or 33 at the
-locked corners, 32 to 34 at the crossings), because
+Without mismatch the search ends at mid-scale at every corner (code 32 at the locked
+corners, 32 to 34 at the crossings), because
 process, supply and temperature cancel in the ratio of the stage current to IREF. The
 DAC spans -16.1 % to +15.4 % of the stage current in steps of 0.5 %.
 
@@ -405,27 +411,38 @@ Power-up
 ~~~~~~~~
 
 In the benches VCC and VDD33 ramp together over 1 us, IREF follows VDD33, and RST_N is
-released 2.03 us after VCC starts. The other orders were run with lna_core extracted
-and today's design (``signoff sim ... startup --at NAME=VALUE --out
-build/powerup2/C.NAME``, see "Power-up runs"):
+released 2.03 us after VCC starts. The other orders were run with both drawn blocks
+extracted and today's design, the first three on the power-order bench, which powers
+up in the case's order and then in the normal order in the same run, and the rest on
+the start-up bench (see "Power-up runs" for the commands and run folders):
 
 ======================================  =============================================
 Case                                    Result at tt, slow_cold and fast_hot
 ======================================  =============================================
-VDD33 5 us late                         the search waits for BIAS_OK, and CAL_DONE
-                                        rises after 60 or 61 clocks at code 31 to
-                                        33, with the stages within 0.44 %
-VCC 5 us late                           25 clocks at code 32 or 33, the stages within
-                                        0.14 %
+VDD33 and IREF 5 us late                the search waits for BIAS_OK, and CAL_DONE
+                                        rises after 77 to 80 clocks at code 32, the
+                                        normal power-up's, with the stages within
+                                        0.41 %
+IREF alone 8 us late                    CAL_DONE after 107 to 110 clocks at code 32,
+                                        the stages within 0.41 %
+VCC, VDD33 and IREF ramped together     BIAS_OK waits for VCC to pass 0.87 to 0.97 V,
+over 100 us, RST_N released at 2.03 us  and CAL_DONE rises after 629 to 922 clocks at
+                                        code 32, the stages within 0.41 %
+VCC 5 us late                           35 clocks at code 32, the stages within
+                                        0.41 %
 IREF missing                            BIAS_OK stays low, the search never starts
-                                        and the stages carry 0.2 nA at most
-RST_N low for 100 ns in the search      the search restarts and ends 35 clocks after
-                                        the first release, at code 32 or 33
+                                        and the stages carry 5.1 nA at most
+RST_N low for 100 ns in the search      the search restarts and ends 63 clocks after
+                                        the first release, 36 after the second, at
+                                        code 32
 ======================================  =============================================
 
-CAL_FAIL stayed low in every case that ran. With VDD33 and IREF ramped over 1 ms at tt
-the search starts once VDD33 has reached about 2.3 V and ends at code 33 with the
-stages 0.14 % off, as in the normal power-up ("Power-up runs").
+CAL_FAIL stayed low in every case that ran. The normal order ends at code 32 at all
+three corners, 35 clocks after RST_N, with the stages within 0.41 %. With VDD33 and
+IREF ramped over 1 ms at tt, on the design of commit c629fd2 with cal_sar's earlier
+four-clock wait, the search started once VDD33 had reached about 2.3 V and ended at
+code 33 with the stages 0.14 % off, as the normal power-up did then ("Power-up runs");
+that case has not been run on today's design.
 
 Mismatch
 ~~~~~~~~

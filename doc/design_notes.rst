@@ -318,6 +318,55 @@ Calibration never ran at the slow process at 85 C
   calibrate in 25 clocks with codes 24 to 48, worst 4.37 and 4.44%
   (``build/runs/m_mis10_sh``).
 
+Calibration ended 16 codes high when VDD33 and IREF came up after reset
+  With VDD33 and IREF ramped in from 5 us, after RST_N's release at 2.03 us, the search
+  at slow_cold ended at code 48 with every stage 7.99% high, and with IREF alone ramped
+  in from 8 us the same (power-order bench, both drawn blocks extracted, design of commit
+  b672eff, ``build/runs/o0``; tt and fast_hot ended at codes 33 and 32 there, 0.09 and
+  0.16%). A hand run of a copy of that run's deck with the nodes written out shows the
+  cause. BIAS_OK rose at
+  5.57 us, halfway up IREF's ramp, once the IREF detector tripped and the headroom sense
+  saw room, but the DAC still carried no current: its pmos gates (about 20 pF) are
+  charged by the 20 uA reference alone, and the idac node sat at 0.2 V until 6.25 us.
+  The headroom sense reads an idle output as room. The mirror then lifted VB from 0 to
+  1.33 V by 7.0 us, and the replica settled within an LSB only by about 8.2 us. The
+  MSB was decided at 6.45 us and bit 4 at 6.75 us with VB still at 1.28 V, so code 48
+  was kept (VREP less VREF +9.3 mV against -21.6 mV settled).
+
+  Fix, in two parts. BIAS_OK now also waits for the DAC: one DAC unit with its cascode
+  against half a unit from the nmos copies raises dac_live once a unit carries half its
+  current (circuits/bias_dac.sp, "DAC live detect"). And cal_sar waits fourteen clocks
+  of BIAS_OK in place of four, so the first trial comes 1.9 us after BIAS_OK rises,
+  which covers the mirror's rise and the replica's settling; the normal power-up then
+  ends 35 clocks after reset in place of 25, against the specification's 40. With both,
+  the two late cases end at the normal power-up's code at all three corners: codes 32,
+  32 and 32 at tt, slow_cold and fast_hot with the stages 0.41, 0.07 and 0.16% off
+  (``build/runs/o3``). The normal power-up moved with the longer wait: at tt it now
+  ends at code 32 with the stages 0.41% off, where it ended at code 33 and 0.14% with
+  four clocks, and over the 24-run grid and the crossings of "Crossed corners" the
+  stages end within 0.78% in place of 0.53% (``build/runs/m_grid`` and ``m_crossed``).
+  We did not trace which decision moved at tt.
+
+Calibration ended 16 codes high when the rails ramped together over 100 us
+  With VCC, VDD33 and IREF ramped from 0 together over 100 us and RST_N released at 2.03
+  us, the search ended at code 48 with every stage 7.99% high at slow_cold, and at code
+  63 with 14.96% at tt (fast_hot: code 32, 0.16%; power-order bench, both drawn blocks
+  extracted, design of commit b672eff, ``build/runs/o0``). BIAS_OK watched VDD33 and
+  IREF but not VCC, and at slow_cold it rose at 72.6 us with VDD33 at 2.18 V and VCC at
+  0.78 V. The level shifters' hv pull-downs take their gates from VCC, and at 0.8 V
+  they barely outpull the latch PMOS: a hand run of the same case with the nodes
+  written out shows bit 4's code reaching the DAC 0.28 us after the logic set it, so
+  the trial at code 48 was judged at code 32's current (VREP less VREF +0.46 mV, and
+  -11.4 mV three clocks later). Fix: BIAS_OK also needs vcc_low to have fallen, which
+  an hv nmos with its gate on VCC pulls down against two DAC units of current once VCC
+  is above 0.97 V at slow_cold, 0.98 V at the slow process at 85 C, 0.92 V at tt and
+  0.87 V at fast_hot (DC sweeps of the pair with an ideal 5 uA; circuits/bias_dac.sp,
+  "VCC detect"), below the least VCC of 1.08 V. At 0.97 V at slow_cold a pull-down
+  still sinks about twice a latch PMOS's current.
+  With the detector the three ramps end at the normal power-up's code, 32 at tt,
+  slow_cold and fast_hot, with the stages 0.41, 0.07 and 0.16% off, CAL_DONE rising
+  767, 922 and 629 clocks after reset's release (``build/runs/r2`` and ``r1``).
+
 Device voltages at 3.6 V
   The hv bench runs the analog top at fast_hot (VDD33 3.6 V, VCC 1.32 V) at codes 0,
   32 and 63 and lists the largest VGS, VGD, VDS, VDB and VSB of every sg13_hv device
@@ -783,6 +832,19 @@ Start-up bench slower with the drawn bias path
   minutes of CPU on an otherwise idle 8-core machine. Every row read as in the run at
   commit 7494a83 to the digits of the README's table, except the trip at fast_hot
   (-0.050 % before, -0.051 % now).
+
+Comparator trip moved when the detectors were drawn
+  Drawing the DAC-live and VCC detectors moved the trip bench's error from 0.092, 0.169
+  and -0.051% at tt, slow_cold and fast_hot to -1.12 and -0.41% and out of the sweep at
+  fast_hot (``build/runs/trip1``). The new pull-ups in the VCC row stood before the
+  comparator's latch and pushed it along, and the new nets took Metal5 trunks ahead of
+  the comparator's. With the pull-ups moved to the row's end and the detectors' trunks
+  placed after all others the error was still -0.31, -0.12 and -0.60%
+  (``build/runs/trip2``): XMVS's gate on VCC ran a Metal4 track from the supply trunks
+  across the comparator's row, and it loaded int_p with 4 fF more than int_n (extracted
+  netlists, old and new). With XMVS in the hv NMOS row every comparator node's
+  capacitance is the same as before to 0.01 fF, and the trip reads 0.092, 0.169 and
+  -0.051% again (``build/runs/trip3``).
 
 Kickback balance moved the other way
   Sized for equal capacitance to ground from the extracted nets, XCdum would have

@@ -586,3 +586,9 @@ npn13G2 card before it was built.
      - breaks cal_time
      - Helper body on VB, isolated p-well; R_B 44.2 k.
      - Rows cal_time_slow_hot, bias_slow_hot.
+   * - 46
+     - Late VDD33 or IREF, or rails ramped over 100 us: BIAS_OK rose before the DAC
+       carried current, or with VCC too low for the shifters.
+     - breaks bias
+     - DAC-live and VCC detectors in BIAS_OK; cal_sar waits fourteen clocks.
+     - Rows order_code_*, order_bias_*.

@@ -174,13 +174,18 @@ Floorplan
 
 The devices stand in six rows, each over a 1 um Metal1 rail of its body net that the
 guard rings touch. From the bottom they are a vcc row (the five resistors, the hv
-pull-ups of the BIAS_OK logic, the comparator's PMOS and the shifters' input PMOS), a
-gnd row (the comparator's pair and NMOS, the shifters' input NMOS, then the hv BIAS_OK
-logic and the pull-downs), a gnd row with the copy group, its cascodes and the BIAS_OK
-detectors, and three vdd33 rows: the bit array with the bit cascodes and the
-references, the fixed part as four devices of 42 fingers, and the fixed part's
-cascodes with the switches, the dumps and the sense loads. The level shifter latches
-are shared among the three vdd33 rows.
+pull-ups of the BIAS_OK logic, the comparator's PMOS, the shifters' input PMOS, and
+last the pull-ups of the DAC-live and VCC detectors' logic), a gnd row (the
+comparator's pair and NMOS, the shifters' input NMOS, then the hv BIAS_OK logic and the
+pull-downs), a gnd row with the copy group, its cascodes and the BIAS_OK detectors'
+sinks, and three vdd33 rows: the bit array with the bit cascodes and the references,
+the fixed part as four devices of 42 fingers, and the fixed part's cascodes with the
+switches, the dumps, the sense loads and the DAC-live and VCC detectors' sources. The
+level shifter latches are shared among the three vdd33 rows. The detectors' devices
+stand where they move none of the comparator's, their nets take their trunks after
+all others, and the VCC detector's sink, whose gate is on VCC, stands in the copy
+group's row, so that no VCC track crosses the comparator (design notes, "Comparator
+trip moved when the detectors were drawn").
 
 Every device has its own guard ring, and a PMOS its own NWell. As in lna_core the
 source and drain strips are drawn bare and strapped on Metal2, drains to a column left
@@ -258,7 +263,7 @@ Magic extracts every gate finger as a device of its own, some 670 MOS against ab
 100 in the schematic, and a start-up transient on that netlist ran eight times longer
 than on the schematic (4 us of it took 521 s against 64 s). make therefore merges the
 parallel fingers of the extraction into one device with ng fingers, as the schematic
-writes them (layout/fingers.py, 666 fingers into 125 devices), and both configurations
+writes them (layout/fingers.py, 680 fingers into 138 devices), and both configurations
 simulate that netlist, build/extracted/bias_path.merged.spice, which signoff checks
 against the schematic. The same 4 us then took 75 s. Every wiring capacitor is kept.
 signoff/extra/bias_path_layout.toml exists only for the extraction step, because the

@@ -10,8 +10,11 @@ Sequence
 --------
 
 RST_N is asserted asynchronously and released through a two-flop synchroniser, and
-BIAS_OK passes through its own two flops. Once BIAS_OK has been seen high for four
-clocks the search starts from mid-scale (code 32). Each bit takes three clocks, MSB
+BIAS_OK passes through its own two flops. Once BIAS_OK has been seen high for
+fourteen clocks the search starts from mid-scale (code 32). BIAS_OK rises once the DAC
+carries current and VCC is high enough for the level shifters, and the mirror, VB and
+the replica then take about 2 us to settle within an LSB at slow_cold, so the first
+trial comes 1.9 us after BIAS_OK rises. Each bit takes three clocks, MSB
 first: two in which the DAC, the mirror and the replica settle on the trial code, and
 one with CMP_CLK high, at whose end the comparator's held decision is sampled. The bit
 is kept when cmp is high, which means that the replica still draws less than the
@@ -20,14 +23,14 @@ After bit 0 the code is held with CAL_DONE high and CMP_CLK stays low. CAL_FAIL 
 with CAL_DONE when the search ends at code 0 or 63, which the DAC can't correct.
 
 Whenever BIAS_OK falls, the search drops back to code 32 with CAL_DONE and CAL_FAIL
-low, and starts over, four-clock wait included, once BIAS_OK has been high again.
+low, and starts over, fourteen-clock wait included, once BIAS_OK has been high again.
 Reset does the same at once.
 
 For example, with the threshold between codes 45 and 46 the trials are 32 (kept),
 48 (dropped), 40 (kept), 44 (kept), 46 (dropped) and 45 (kept), and the search ends at
-45. From the release of RST_N with BIAS_OK already high, CAL_DONE rises on the 25th
-clock: two for the synchroniser, five for the wait and eighteen for the six bits. The
-specification allows 40.
+45. From the release of RST_N with BIAS_OK already high, CAL_DONE rises on the 35th
+clock: two for the synchroniser, fifteen for the wait and eighteen for the six bits.
+The specification allows 40.
 
 Each bit first had a single settle clock, 19 clocks in all. The series RC on the
 mirror's node x lowers the loop's crossover at tt, and with one settle clock VB had
@@ -99,8 +102,9 @@ within 150 ns of a code change.
    * - BIAS_OK falls after 1, 3, 5 and 6 trials, and after CAL_DONE, with the target
        moved while it is low
      - back to code 32 with CAL_DONE, CAL_FAIL and CMP_CLK low within 3 clocks; no
-       comparator clock while low, nor for BIAS_OK pulses of 1, 2 and 3 clocks; the
-       first trial at least four clocks after BIAS_OK rises; the new target's code
+       comparator clock while low, nor for BIAS_OK pulses of 1, 2, 3 and 13 clocks;
+       the first trial at least fourteen clocks after BIAS_OK rises; the new target's
+       code
    * - RST_N asserted after 2, 4 and 5 trials and after CAL_DONE, at 0, 30, 50 and
        77 ns after the rising edge in that order
      - the reset state at once, then the new target's code within 40 clocks
@@ -127,9 +131,9 @@ for the two clocks after its release in which the synchroniser still holds the s
 Results
 -------
 
-From ``make logic`` (``signoff sim signoff/tonic_dband.toml logic``, run folder
-``build/signoff/tonic_dband.sim.logic``, Icarus 13.0, RTL simulation), with three
-clocks a bit:
+From ``signoff sim signoff/tonic_dband.toml logic --out build/runs/logic1`` (what
+``make logic`` runs, Icarus 13.0, RTL simulation), with three clocks a bit and the
+fourteen-clock wait:
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +146,7 @@ clocks a bit:
      - 0 in 76 searches
      - logic_bench, at most 0
    * - cal_clocks, longest calibration time
-     - 25 clocks
+     - 35 clocks
      - checked in the bench against 40
    * - reset_unknown_outputs
      - 0 in 158 samples
@@ -202,8 +206,9 @@ GatPoly fill, and the stock flow places none, so each density rule marks the blo
 once. These markers are printed apart as ``klayout_density_markers`` and are left out
 of the count.
 
-From ``make flow`` (``signoff sim signoff/tonic_dband.toml flow``, run folder
-``build/signoff/tonic_dband.sim.flow``, routed and extracted, with three clocks a bit):
+From ``signoff sim signoff/tonic_dband.toml flow --out build/runs/flow1`` (what ``make
+flow`` runs, routed and extracted, with three clocks a bit and the fourteen-clock
+wait):
 
 .. list-table::
    :header-rows: 1
@@ -214,11 +219,11 @@ From ``make flow`` (``signoff sim signoff/tonic_dband.toml flow``, run folder
      - fast
      - Worst
    * - Setup slack
-     - 77.750 ns
-     - 78.916 ns
-     - 77.750 ns
+     - 78.169 ns
+     - 79.088 ns
+     - 78.169 ns
    * - Hold slack
-     - 0.604 ns
+     - 0.606 ns
      - 0.108 ns
      - 0.108 ns
    * - Router violations
@@ -240,16 +245,16 @@ From ``make flow`` (``signoff sim signoff/tonic_dband.toml flow``, run folder
    * - Cells, filler left out
      -
      -
-     - 227
+     - 228
    * - Cell area
      -
      -
-     - 3373 um2
+     - 3426 um2
 
-Synthesis gives 161 cells (24 flip-flops) and 2560 um2. The flow adds buffers on every
-port, a clock tree of 5 buffers, and 46 hold buffers after the tree. The die is 127.38
-um square, most of it the power ring's margin. The worst hold path is reset_sync[0] to
-reset_sync[1] at the fast corner, where the 0.25 ns uncertainty also counts.
+Synthesis gives 153 cells (25 flip-flops) and 2415 um2. The flow adds buffers on every
+port, a clock tree of 5 buffers, and 52 hold buffers after the tree. The die is 124.72
+um square, most of it the power ring's margin. The worst hold path is bias_sync[0] to
+bias_sync[1] at the fast corner, where the 0.25 ns uncertainty also counts.
 
 LVS is not run. As installed, the flow's ``make lvs`` does no comparison: the
 platform's configuration leaves ``KLAYOUT_LVS_FILE`` unset, so it writes "LVS not

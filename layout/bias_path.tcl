@@ -365,7 +365,7 @@ mos XI2P sg13_hv_pmos $mos(dac.xi2p) iref_low_b iref_low vcc
 mos XI3P sg13_hv_pmos $mos(dac.xi3p) iref_bad iref_low_b vcc
 mos XNORPA sg13_hv_pmos $mos(dac.xnorpa) nor_mid headroom_bad vcc
 mos XNORPB sg13_hv_pmos $mos(dac.xnorpb) ok iref_bad nor_mid
-mos XI4P sg13_hv_pmos $mos(dac.xi4p) ok_b ok vcc
+mos XI4PA sg13_hv_pmos $mos(dac.xi4pa) ok_b ok vcc
 mos XI5P sg13_hv_pmos $mos(dac.xi5p) bias_ok ok_b vcc
 
 # comparator latch, resets and gates, and the shifters' input inverters
@@ -384,6 +384,13 @@ mos XPBB sg13_lv_pmos $mos(cmp.xpbb) cmp_b cmp qb_mid
 for {set k 0} {$k < 6} {incr k} {
     mos XINVP$k sg13_lv_pmos $mos(ls.xinvp) inb$k code$k vcc
 }
+
+# the pull-ups of the DAC-live and VCC detectors' logic, after the comparator's devices
+# so that those stand where they stood before the detectors were added
+mos XI4PB sg13_hv_pmos $mos(dac.xi4pb) ok_b live_ok vcc
+mos XI6P sg13_hv_pmos $mos(dac.xi6p) dac_dead dac_live vcc
+mos XNOR2PA sg13_hv_pmos $mos(dac.xnor2pa) nor2_mid dac_dead vcc
+mos XNOR2PB sg13_hv_pmos $mos(dac.xnor2pb) live_ok vcc_low nor2_mid
 end_row
 
 # --- gnd row: the comparator's pair, latch and gates, the shifters' input inverters,
@@ -469,7 +476,11 @@ mos XI2N sg13_hv_nmos $mos(dac.xi2n) iref_low_b iref_low gnd
 mos XI3N sg13_hv_nmos $mos(dac.xi3n) iref_bad iref_low_b gnd
 mos XNORNA sg13_hv_nmos $mos(dac.xnorna) ok headroom_bad gnd
 mos XNORNB sg13_hv_nmos $mos(dac.xnornb) ok iref_bad gnd
-mos XI4N sg13_hv_nmos $mos(dac.xi4n) ok_b ok gnd
+mos XI6N sg13_hv_nmos $mos(dac.xi6n) dac_dead dac_live gnd
+mos XNOR2NA sg13_hv_nmos $mos(dac.xnor2na) live_ok dac_dead gnd
+mos XNOR2NB sg13_hv_nmos $mos(dac.xnor2nb) live_ok vcc_low gnd
+mos XI4NA sg13_hv_nmos $mos(dac.xi4na) ok_b ok nand_mid
+mos XI4NB sg13_hv_nmos $mos(dac.xi4nb) nand_mid live_ok gnd
 mos XI5N sg13_hv_nmos $mos(dac.xi5n) bias_ok ok_b gnd
 for {set k 0} {$k < 6} {incr k} {
     mos XPDN$k sg13_hv_nmos $mos(ls.xpdn) dn$k code$k gnd
@@ -477,7 +488,7 @@ for {set k 0} {$k < 6} {incr k} {
 }
 end_row
 
-# --- hv NMOS: the copy group, its cascodes and the BIAS_OK detectors
+# --- hv NMOS: the copy group, its cascodes and the BIAS_OK detectors' sinks
 # XMN1 to XMN4 (A to D) are drawn as drain pairs of copy_unit in the order
 # A B C D D C B A, so all four share one centroid and XMN1 sits beside XMN2 twice,
 # with a dummy finger at each end.
@@ -506,6 +517,11 @@ mos XMN5 sg13_hv_nmos $mos(dac.xmn5) sense_tail n_gate gnd
 mos XMA sg13_hv_nmos $mos(dac.xma) sense_load x sense_tail
 mos XMB sg13_hv_nmos $mos(dac.xmb) sense_out limit sense_tail
 mos XMN7 sg13_hv_nmos $mos(dac.xmn7) headroom_ok n_gate gnd
+mos XMN9 sg13_hv_nmos $mos(dac.xmn9) dac_live n_gate gnd
+# XMVS takes its gate from VCC, whose Metal4 track runs the channel from the supply
+# trunks at the left to the device. In the comparator's row it ran over the pair and
+# loaded int_p with 4 fF more than int_n, which moved the trip by 0.4%.
+mos XMVS sg13_hv_nmos $mos(dac.xmvs) vcc_low vcc gnd
 end_row
 
 # level shifter latches, two in each vdd33 row
@@ -576,7 +592,7 @@ for {set k 0} {$k < $parts} {incr k} {
     mos XMPCF$k sg13_hv_pmos $fixed_cascode x p_casc p_fixed_mid
 }
 
-# switches, dumps and the headroom sense loads
+# switches, dumps, the headroom sense loads, and the DAC-live and VCC detectors' sources
 for {set k 0} {$k < 6} {incr k} {
     mos XMPS$k sg13_hv_pmos $mos(dac.xmps$k) x dn$k bit$k
     mos XMPD$k sg13_hv_pmos $mos(dac.xmpd$k) gnd d$k bit$k
@@ -584,6 +600,9 @@ for {set k 0} {$k < 6} {incr k} {
 mos XMLA sg13_hv_pmos $mos(dac.xmla) sense_load sense_load vdd33
 mos XMLB sg13_hv_pmos $mos(dac.xmlb) sense_out sense_load vdd33
 mos XMG sg13_hv_pmos $mos(dac.xmg) headroom_ok sense_out vdd33
+mos XMPL sg13_hv_pmos $mos(dac.xmpl) p_live_mid p_gate vdd33
+mos XMPCL sg13_hv_pmos $mos(dac.xmpcl) dac_live p_casc p_live_mid
+mos XMPV sg13_hv_pmos $mos(dac.xmpv) vcc_low p_gate vdd33
 latches 4 5
 end_row
 # --- trunks
@@ -600,7 +619,17 @@ foreach data $rows {
     }
     lappend rows_seen 1
 }
+# The detectors' nets take their trunks after all others, so that adding them moved no
+# other trunk: the comparator's balance rests on the wiring beside VREF and VREP.
+set late_nets {dac_dead dac_live live_ok vcc_low}
+set trunk_order {}
 foreach net [lsort [array names tap_x]] {
+    if {[lsearch -exact $late_nets $net] < 0} { lappend trunk_order $net }
+}
+foreach net $late_nets {
+    if {[info exists tap_x($net)]} { lappend trunk_order $net }
+}
+foreach net $trunk_order {
     set count [llength [array names in_row $net,*]]
     if {$count < 2 && [lsearch -exact $ports $net] < 0} { continue }
     set xs [lsort -real $tap_x($net)]

@@ -1,6 +1,6 @@
 // Sets the bias DAC code once after reset by a successive-approximation search
 // against the replica comparator. The search starts when reset is released and
-// BIAS_OK has been high for four clocks, and spends three clocks a bit from the
+// BIAS_OK has been high for fourteen clocks, and spends three clocks a bit from the
 // MSB: two to settle on the trial code and one with the comparator clocked, the
 // bit being kept when cmp is high. It then holds the code with CAL_DONE high,
 // raises CAL_FAIL at either end of the range, and starts over from mid-scale
@@ -18,7 +18,11 @@ module cal_sar (
 );
 
   localparam logic [5:0] CODE_RESET = 6'b100000;
-  localparam logic [2:0] BIAS_WAIT = 3'd4;
+  // BIAS_OK rises once the DAC carries current, and the mirror, VB and the replica
+  // then take about 2 us to settle within an LSB at slow_cold, so the first trial
+  // comes 1.9 us after BIAS_OK: two synchroniser clocks, this wait, one clock to set
+  // the trial code and two to settle on it.
+  localparam logic [3:0] BIAS_WAIT = 4'd14;
   localparam logic [1:0] SETTLE_CLOCKS = 2'd2;
 
   typedef enum logic [1:0] {
@@ -50,7 +54,7 @@ module cal_sar (
 
   // Search
   state_t     state;
-  logic [2:0] bias_count;
+  logic [3:0] bias_count;
   logic [1:0] settle_count;
   logic [2:0] bit_index;
   logic [5:0] code_kept;
@@ -89,7 +93,7 @@ module cal_sar (
             bit_index <= 3'd5;
             code      <= CODE_RESET;
           end else begin
-            bias_count <= bias_count + 3'd1;
+            bias_count <= bias_count + 4'd1;
           end
 
         SETTLE:

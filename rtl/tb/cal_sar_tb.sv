@@ -12,6 +12,8 @@ module cal_sar_tb;
   localparam int CAL_CLOCKS_LIMIT = 40;
   localparam int SEARCH_TIMEOUT = 200;
   localparam logic [5:0] CODE_RESET = 6'd32;
+  // clocks that BIAS_OK must stay high before the search may start
+  localparam int BIAS_WAIT = 14;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'bx;
@@ -219,8 +221,8 @@ module cal_sar_tb;
     earlier = trials;
     repeat (8) @(negedge clk);
 
-    // BIAS_OK high for under four clocks must not start a search
-    for (int width = 1; width <= 3; width++) begin
+    // BIAS_OK high for under BIAS_WAIT clocks must not start a search
+    for (int width = 1; width < BIAS_WAIT; width += (width < 3 ? 1 : BIAS_WAIT - 4)) begin
       bias_ok = 1'b1;
       repeat (width) @(negedge clk);
       bias_ok = 1'b0;
@@ -234,8 +236,8 @@ module cal_sar_tb;
     rose = $realtime;
     trials = 0;
     wait_trials(1);
-    if (trials > 0 && trial_rose - rose < 4 * PERIOD)
-      fail($sformatf("%s: first trial %0.1f ns after BIAS_OK rose, under four clocks", name, trial_rose - rose));
+    if (trials > 0 && trial_rose - rose < BIAS_WAIT * PERIOD)
+      fail($sformatf("%s: first trial %0.1f ns after BIAS_OK rose, under %0d clocks", name, trial_rose - rose, BIAS_WAIT));
     wait_done(rose, clocks);
     check_result(name, second, clocks, 1'b0);
   endtask

@@ -145,12 +145,12 @@ corner itself too: there the start-up bench's gain at 140 GHz is 9.16 dB at 1.2 
 and with fast passives S21 is 7.14 dB and the noise figure 10.45 dB; the device's MAG
 there bounds four stages at 10.2 dB, so that miss is out of reach. All fourteen corners that we run
 are stable, with no port reflecting with gain from 10 MHz to 300 GHz. BIAS_OK rises
-and the search ends in 25 clocks, with every stage within 0.53%, at each of these
+and the search ends in 35 clocks, with every stage within 0.78%, at each of these
 crossings, run once each with both drawn blocks extracted and no mismatch: typical,
 slow and fast process (each with its own HBT and passive corners) at -20 C and at 85 C
 with VCC at 1.08 or 1.32 V and VDD33 at 3.0 or 3.6 V (24 runs), the eight crossed
 corners of the table there, typical process at 85 C on nominal, low and high rails,
-and slow process at 85 C on nominal rails (mismatch and start-up benches,
+and slow process at 85 C on nominal and low rails (mismatch bench,
 `doc/crossed_corners.rst`, "Every crossing with the drawn bias path").
 
 ## Still open at release
