@@ -68,8 +68,8 @@ corners: cosim venv gds
 	-$(SIM) sparam --corner $(subst $(space),$(comma),$(CORNERS)) --out build/corners
 	-$(SIM) startup --corner tt,fast_hot --samples 10 -j $(JOBS) --out build/signoff/startup10
 	for corner in tt fast_hot; do python3 -m dband.mismatch build/signoff/startup10/spec/startup/$${corner}_sample_*/run.log || exit 1; done
-	-signoff sim $(EXTRA) mismatch --corner tt,fast_hot --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out $(MISMATCH_OUT)
-	for corner in tt fast_hot; do python3 -m dband.mismatch $(MISMATCH_OUT)/spec/mismatch/$${corner}_sample_*/run.log || exit 1; done
+	-signoff sim $(EXTRA) mismatch --corner tt,slow_cold,fast_hot --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out $(MISMATCH_OUT)
+	for corner in tt slow_cold fast_hot; do python3 -m dband.mismatch $(MISMATCH_OUT)/spec/mismatch/$${corner}_sample_*/run.log || exit 1; done
 	$(SIM) model --corner $(subst $(space),$(comma),$(CORNERS)) --out build/model
 	mkdir -p build/touchstone
 	for corner in $(CORNERS); do cp build/model/spec/model/$$corner/tonic_dband_$$corner.s2p build/touchstone/ || exit 1; done

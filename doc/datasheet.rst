@@ -283,8 +283,11 @@ Two rows miss. S21 at slow_cold is 2.4 dB short, in the whole circuit and in the
 alone: at this current density the HBT at wcs and -20 C has too little gain at 150 GHz
 for four stages with lines of Q 15, and four attempts are recorded in the design notes
 ("Missed limits"). Both rows carry out_of_reach in the locked limits and stand in the
-pending list. The mismatch row is met over its 10 samples, with little margin at
-fast_hot (see "Mismatch" below).
+pending list. Row bias_mismatch, the worst of 10 samples, is met, but the stage current
+misses 8 % across mismatch: over 40 samples each stage's |mean| + 3 sigma reaches 9.74 %
+at fast_hot and 8.28 % at tt (7.66 % at slow_cold), and two samples of 40 at fast_hot
+miss 8 %. That miss stands in the pending list (rows stage1_mismatch to
+stage4_mismatch, see "Mismatch" below).
 
 S21 also misses at typical process at 85 C, a crossing that the locked corners leave
 out. The least S21 in the band is 14.06 dB at 1.2 V and 3.3 V, 13.56 dB with both rails
@@ -451,32 +454,43 @@ The calibration takes out the mismatch of the reference HBT, the DAC and its cop
 mirrors, R_C against R_REF and the comparator's offset. It cannot see a stage's own
 emitter area against the replica's, and that is what is left in the stage currents.
 
-With both drawn blocks extracted (start-up bench, 10 samples with fixed seeds at tt
-and at fast_hot, ``signoff sim signoff/tonic_dband.toml startup --corner tt,fast_hot
---samples 10 --out build/runs/m_su10``), the final code ran from 21 to 48 at tt and
-from 17 to 48 at fast_hot, and the worst stage was 5.97 % and 7.31 % off, both in
-sample 4.
+The specification's "across mismatch" holds at three sigma, and the stage current
+misses it. Over 40 samples of the mismatch bench with both drawn blocks extracted and
+fixed seeds (``signoff sim signoff/extra/tonic_dband_extra.toml mismatch --corner
+tt,slow_cold,fast_hot --samples 40 --out build/runs/m_mis40b``, "Mismatch runs"), each
+stage's error against 5 mA has a mean within 0.34 % of zero and these |mean| + 3 sigma
+(rows stage1_mismatch to stage4_mismatch, limit 8 %):
 
-Forty samples of the mismatch bench on the same netlists (``signoff sim
-signoff/extra/tonic_dband_extra.toml mismatch --samples 40 --out build/runs/m_mis40``,
-"Mismatch runs"), and ten at the slow process at 85 C, give these statistics of the
-worst stage's error:
+============  ==========  ==========  ==========  ==========
+Corner        Stage 1     Stage 2     Stage 3     Stage 4
+============  ==========  ==========  ==========  ==========
+tt            7.83 %      7.87 %      **8.28 %**  **8.24 %**
+slow_cold     7.12 %      7.05 %      7.66 %      7.57 %
+fast_hot      **9.06 %**  **9.32 %**  **9.63 %**  **9.74 %**
+============  ==========  ==========  ==========  ==========
+
+The worst stage's error over the same samples, and over ten at the slow process at 85 C
+on the earlier design (before the DAC-live and VCC detectors and the fourteen-clock
+wait, ``--out build/runs/m_mis10_sh``):
 
 ============  =======  =====  =====  ============  ==============  ========
 Corner        Samples  Mean   Sigma  Worst         Mean + 3 sigma  Codes
 ============  =======  =====  =====  ============  ==============  ========
-tt            40       3.73%  1.71%  7.70% (36)    8.87%           17 to 48
-fast_hot      40       4.34%  2.03%  9.31% (36)    10.42%          14 to 51
+tt            40       3.48%  1.71%  7.13% (36)    8.62%           18 to 44
+slow_cold     40       3.20%  1.52%  6.66% (36)    7.76%           18 to 43
+fast_hot      40       4.06%  1.98%  8.77% (36)    9.98%           15 to 46
 slow_hot      10       3.35%  0.97%  4.37% (9)     6.26%           24 to 48
 slow_hot_low  10       3.34%  0.87%  4.44% (6)     5.97%           24 to 48
 ============  =======  =====  =====  ============  ==============  ========
 
-Three of the 40 samples at fast_hot miss 8 %, so about one part in thirteen would miss
-at this spread. The largest term is the replica's single Nx 1 emitter-area draw, common
-to all four stages, which the base-line drop degenerates only weakly (design notes,
-"Missed limits"). The R_B unit was shortened from 55.7 to 44.2 kohm so that the
-calibration runs at the slow process at 85 C on 3.0 V, and that raised mean + 3 sigma
-by 0.6 points at tt and 0.8 at fast_hot.
+Two of the 40 samples at fast_hot miss 8 % (8.58 % and 8.77 %), so about one part in
+twenty would miss at this spread. Row bias_mismatch takes the worst of 10 samples at tt
+and fast_hot from the start-up bench and is met, but ten draws do not measure the
+spread. The largest term is the replica's single Nx 1 emitter-area draw, common to all
+four stages, which the calibration cannot see and the base-line drop degenerates only
+weakly (design notes, "Missed limits"). The one recorded attempt that meets the spread
+builds the replica from four devices, which takes it off one tenth of a stage's
+current, so the miss stands in the pending list.
 
 In these runs no sample came near either end of the code range, and none raised
 CAL_FAIL.

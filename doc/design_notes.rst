@@ -1327,6 +1327,25 @@ Stage current across mismatch (row bias_mismatch, at most 8% over 10 samples)
   start-up bench. So the row is met as specified, but at this spread one in twenty
   samples at fast_hot would miss, and the design aim is not met.
 
+  The specification's "across mismatch" holds at three sigma, and each stage's own
+  spread is what it limits, so the rows stage1_mismatch to stage4_mismatch of
+  ``signoff/extra/tonic_dband_extra.toml`` take |mean| + 3 sigma of each stage's signed
+  error over 40 samples of the mismatch bench at tt, slow_cold and fast_hot (``make
+  corners``). With the DAC-live and VCC detectors and the fourteen-clock wait (``signoff
+  sim signoff/extra/tonic_dband_extra.toml mismatch --corner tt,slow_cold,fast_hot
+  --samples 40 --out build/runs/m_mis40b``, both drawn blocks extracted) they read 7.83,
+  7.87, 8.28 and 8.24% at tt, 7.12, 7.05, 7.66 and 7.57% at slow_cold, and 9.06, 9.32,
+  9.63 and 9.74% at fast_hot for stages 1 to 4, so the stage current misses 8% across
+  mismatch at tt and fast_hot. Each stage's mean lies within 0.34% of zero, and its
+  sigma is 2.6 to 2.7% at tt and 3.0 to 3.2% at fast_hot. The worst stage's mean + 3
+  sigma is 8.62%, 7.76% and 9.98%, and two samples of 40 at fast_hot miss 8% (samples
+  18 and 36, 8.58% and 8.77%). The bias path has more devices now, each taking a draw
+  of the seed, so these samples draw other values than the runs above and do not
+  compare sample for sample (sample 1 at tt ends at code 32, against 28 before). No
+  attempt beyond the four above was made: the one that meets the
+  spread takes the replica off one tenth of a stage's current, which the specification
+  names, and the miss stands in ``signoff/pending``.
+
 Stability at rc_slow_dev_fast_cold (project row crossed_stability, mu above 1)
   mu 0.423 and S11 -2.54 dB with the HBTs at bcs and rppd and cap_cmim at wcs at -20 C
   (sparam bench, extracted lna_core, after calibration, ``--out

@@ -8,7 +8,8 @@ of the plan, cases 12 to 21 from the review of the first cut, cases 22 to 28 fro
 the review of the corners and the drawn core, cases 29 to 33 from the review of
 the plan's next part, cases 34 to 38 from the review of the differential version's
 plan, cases 39 to 43 from the review of the landed stability and bias path work, and
-case 44 from a later reading of the corners. The runs named for cases 1 to 11 were on
+cases 44 to 47 from later readings of the corners, the power-up orders and the mismatch
+runs. The runs named for cases 1 to 11 were on
 the first cut's schematic unless they say otherwise; "not run yet" means what it says.
 
 .. list-table::
@@ -592,3 +593,9 @@ npn13G2 card before it was built.
      - breaks bias
      - DAC-live and VCC detectors in BIAS_OK; cal_sar waits fourteen clocks.
      - Rows order_code_*, order_bias_*.
+   * - 47
+     - Row bias_mismatch takes the worst of 10 draws; over 40 samples each stage's
+       \|mean\| + 3 sigma reaches 9.74 % at fast_hot.
+     - breaks bias across mismatch
+     - None that keeps the replica at one tenth; listed pending.
+     - Rows stage1_mismatch to stage4_mismatch, make corners.

@@ -183,6 +183,30 @@ The mean, deviation and worst are those of the worst stage's error over the samp
      - 4.44% (6)
      - 5.97%
      - 24 to 48
+   * - both blocks extracted, DAC-live and VCC detectors, fourteen-clock wait, mismatch
+     - tt
+     - 40
+     - 3.48%
+     - 1.71%
+     - 7.13% (36)
+     - 8.62%
+     - 18 to 44
+   * - both blocks extracted, DAC-live and VCC detectors, fourteen-clock wait, mismatch
+     - slow_cold
+     - 40
+     - 3.20%
+     - 1.52%
+     - 6.66% (36)
+     - 7.76%
+     - 18 to 43
+   * - both blocks extracted, DAC-live and VCC detectors, fourteen-clock wait, mismatch
+     - fast_hot
+     - 40
+     - 4.06%
+     - 1.98%
+     - 8.77% (36)
+     - 9.98%
+     - 15 to 46
 
 The first cut's codes are in 1% steps and the split design's in 0.5% steps, so their
 spreads are not comparable code for code. The split design also draws its random numbers
@@ -301,3 +325,45 @@ fast_hot (sample 4, code 17), so row bias_mismatch is still met. The last two ro
 rails (``--corner slow_hot,slow_hot_low --samples 10 --out build/runs/m_mis10_sh``),
 where BIAS_OK rose and the search ended in 25 clocks in every sample. No sample raised
 CAL_FAIL or came near either end of the code range.
+
+Each stage across mismatch
+--------------------------
+
+The specification asks for each stage's current within 8% of 5 mA across mismatch,
+which holds at three sigma, so the rows stage1_mismatch to stage4_mismatch of
+``signoff/extra/tonic_dband_extra.toml`` take |mean| + 3 sigma of each stage's signed
+error over 40 samples at tt, slow_cold and fast_hot. The last three rows of the table
+are that run, on today's design with the DAC-live and VCC detectors in BIAS_OK and
+cal_sar's fourteen-clock wait (``signoff sim signoff/extra/tonic_dband_extra.toml
+mismatch --corner tt,slow_cold,fast_hot --samples 40 -j 5 --out build/runs/m_mis40b``,
+both drawn blocks extracted). Each stage's own figures:
+
+==========  ======  ======  ======  =================
+Corner      Stage   Mean    Sigma   |Mean| + 3 sigma
+==========  ======  ======  ======  =================
+tt          1       -0.13%  2.57%   7.83%
+tt          2       -0.05%  2.61%   7.87%
+tt          3       -0.28%  2.67%   **8.28%**
+tt          4       -0.06%  2.73%   **8.24%**
+slow_cold   1       -0.11%  2.34%   7.12%
+slow_cold   2       -0.05%  2.33%   7.05%
+slow_cold   3       -0.26%  2.47%   7.66%
+slow_cold   4       -0.05%  2.51%   7.57%
+fast_hot    1       -0.17%  2.96%   **9.06%**
+fast_hot    2       -0.06%  3.09%   **9.32%**
+fast_hot    3       -0.34%  3.10%   **9.63%**
+fast_hot    4       -0.08%  3.22%   **9.74%**
+==========  ======  ======  ======  =================
+
+So the stage current misses 8% across mismatch at tt and at fast_hot, and the miss
+stands in ``signoff/pending``. Two samples of 40 at fast_hot miss 8% outright (samples
+18 and 36, 8.58% and 8.77%), none at tt or slow_cold. The first 10 samples, the seeds
+of row bias_mismatch, reach 4.82% at tt (sample 9) and 5.47% at fast_hot (sample 9).
+The bias path has more devices than in the runs above, each taking a draw of the seed,
+so these samples draw other values and do not compare with them sample for sample.
+Every sample ended its search in 35 clocks and none raised CAL_FAIL. The codes at tt
+are 32 36 26 26 34 44 24 34 30 35 36 28 28 28 26 43 34 24 31 36 28 40 44 44 34 34 38 28
+23 24 32 23 30 24 22 22 34 24 18 30, at slow_cold 32 35 26 26 32 42 26 34 30 34 36 28 28
+28 24 40 32 24 30 35 28 39 43 42 32 34 36 28 24 24 32 22 30 24 22 22 34 24 18 30, and at
+fast_hot 30 35 23 24 34 46 20 34 28 34 36 24 28 26 24 46 32 20 30 35 27 40 44 44 31 34 38
+27 20 22 30 20 30 22 18 18 32 22 15 28.

@@ -34,7 +34,7 @@ cap_cmim DC block; every interstage network has one, so each base has its own bi
 The calibration corrects mismatch and nothing else. IDAC, the 20 uA reference copy and
 the replica's current are all ratios of IREF, and R_C and R_REF are the same rppd unit,
 so process, supply and temperature cancel, and without mismatch the search ends at
-mid-scale, at code 32 or 33 at the locked corners and 32 to 34 at every crossing run.
+mid-scale, at code 32 at the locked corners and 32 to 34 at every crossing run.
 With mismatch it takes out Q_ref's
 own area draw, the DAC's and the copy's mirrors, R_C against R_REF and the comparator's
 offset; over the 10 samples of the mismatch rows the code ran from 21 to 48 at tt and 17
@@ -50,7 +50,10 @@ on `signoff/tonic_dband.toml`, `signoff/core.toml` and `signoff/bias_path.toml`;
 tables are `build/signoff/NAME/spec/table.md`). The matching networks are lumped
 models, and the logic's buffers and cal_sar's simulation view are the kit's standard
 cells from their SPICE netlists, which have no layout here, so the table's netlist
-column reads "schematic" for the decks that hold them.
+column reads "schematic" for the decks that hold them. The row of each stage's current
+over 40 samples is the one figure not from `.ci/run`: it comes from the mismatch bench
+of `signoff/extra/tonic_dband_extra.toml` (`make corners`, run `build/runs/m_mis40b`) on
+the same netlists.
 The bench in the last column is `startup` (the whole circuit in transient with cal_sar
 in d_cosim, then a 140 GHz tone), `sparam` (its own calibration, then `.sp` and
 `.noise` with the found code), `core` (the drawn core with its networks and the DAC's
@@ -73,6 +76,7 @@ datasheet (`doc/datasheet.rst`) has the same rows with their plots.
 | Interstage encirclements of 1 (11 planes) | 0 | 0 | 0 | 0 | sparam |
 | Stage current error | <= 8 % | 0.09 % | 0.07 % | 0.16 % | startup |
 | Stage current error, worst of 10 mismatch samples | <= 8 % | 5.97 % (sample 4) | | 7.31 % (sample 4) | startup |
+| Each stage's current error, \|mean\| + 3 sigma over 40 samples (stage*_mismatch) | <= 8 % | **8.28 %** (stage 3) | 7.66 % (stage 3) | **9.74 %** (stage 4) | mismatch |
 | Final code over the 10 samples | | 21 to 48 | | 17 to 48 | startup |
 | Calibration time | <= 40 clocks | 25 | 25 | 25 | startup |
 | Stage 1 current for 10 mV on VCC | <= 1 % | 0.101 % | 0.099 % | 0.102 % | ripple |
@@ -133,10 +137,13 @@ out of reach at this current density with lines of Q 15 (four attempts), and so 
 at typical process at 85 C, which misses with 14.06 dB at 1.2 V and 3.3 V, 13.56 dB with
 both rails low and 14.44 dB with both high (sparam bench of
 `signoff/extra/tonic_dband_extra.toml`, both drawn blocks extracted, after calibration,
-`make crossed`; four attempts). The mismatch
-row is met over its 10 samples, but over 40 samples of the mismatch bench three of the
-40 at fast_hot miss 8% (8.19%, 8.97% and 9.31%) and mean + 3 sigma is 8.87% at tt and
-10.42% at fast_hot (`doc/mismatch_results.rst`), so the row's margin rests on the draws. The
+`make crossed`; four attempts). Row
+bias_mismatch, the worst of 10 samples, is met, but the stage current misses 8% across
+mismatch: over 40 samples of the mismatch bench each stage's |mean| + 3 sigma reaches
+9.74% at fast_hot and 8.28% at tt (7.66% at slow_cold), the worst stage's mean + 3 sigma
+9.98% and 8.62%, and two samples of 40 at fast_hot miss 8% (8.58% and 8.77%; rows
+stage1_mismatch to stage4_mismatch, `doc/mismatch_results.rst`, listed in
+`signoff/pending`). The
 crossed corners (`doc/crossed_corners.rst`) add three misses outside the locked
 corners, two from the slow HBTs' gain and that one, also listed there. The slow HBTs at
 85 C miss S21 and noise figure whatever the passives and rails, at the slow process
@@ -176,8 +183,12 @@ because the stages' current density, which the replica's one-tenth ratio fixes, 
 lines of Q 15 leave at most about 16.2 dB for four stages at 150 GHz at slow_cold.
 No other row may stand at a release. The bias path (bias_dac, the comparator and the
 level shifters) is drawn and signed off on its own (`signoff/bias_path.toml`), and row
-bias_mismatch is met over its 10 samples with both drawn blocks extracted. Its design aim of mean + 3 sigma within 7% over 40 samples is not met
-(`doc/mismatch_results.rst`). The
+bias_mismatch is met over its 10 samples with both drawn blocks extracted, but the stage
+current misses 8% across mismatch: each stage's |mean| + 3 sigma over 40 samples reaches
+9.74% at fast_hot (`doc/mismatch_results.rst`). The replica's single Nx 1 emitter-area
+draw, common to the four stages, sets it, and the one recorded attempt that meets the
+spread (four replica devices) takes the replica off one tenth of a stage's current,
+which the specification names, so the miss stands in `signoff/pending`. The
 slow HBTs' misses, hot and cold, are listed there too, under keys of the project's own,
 and so is S21 at typical process at 85 C, a row of `signoff/extra/tonic_dband_extra.toml`
 that is out of reach for the cause of row s21. The hot miss stands because it is out of
@@ -330,7 +341,7 @@ their figures (`doc/fresh_clone.rst`).
 |---|---|
 | `make typ` | sparam bench at tt: calibration, then S21, S11, noise figure, mu and power |
 | `make diff` | the differential version's sparam_diff bench at tt: calibration, then Sdd21, Sdd11, Sdd22, noise figure, mu of both modes, Scc21 and power |
-| `make corners` | sparam at every corner, the start-up transient over 10 mismatch samples at tt and fast_hot, the mismatch bench over 40 samples with its statistics, and the model bench at every corner with a Touchstone file of the calibrated amplifier for each (`build/touchstone/`) |
+| `make corners` | sparam at every corner, the start-up transient over 10 mismatch samples at tt and fast_hot, the mismatch bench over 40 samples at tt, slow_cold and fast_hot with its statistics and the per-stage rows stage1_mismatch to stage4_mismatch, and the model bench at every corner with a Touchstone file of the calibrated amplifier for each (`build/touchstone/`) |
 | `make cal` | start-up transient at tt: final code, stage currents, gain at 140 GHz |
 | `make powerup CORNER=C` | start-up with VDD33 late, VCC late, IREF missing and reset in the search (`doc/power_up.rst`) |
 | `make powerup-ramp CORNER=C` | start-up with VDD33 and IREF ramped over 1 ms, over two hours of one core |
