@@ -70,7 +70,7 @@ else at bcs, 1.32 V and 3.6 V, 85 C).
 Results
 -------
 
-Every figure in this table comes from ``.ci/run`` on a clean clone at commit 95f1457
+Every figure in this table comes from ``.ci/run`` on a clean clone at commit a89378c
 (``make test``, which runs ``signoff run`` on the whole circuit and on both drawn
 blocks), with lna_core and bias_path extracted from their layouts (capacitance only),
 after calibration. The bench named in the last column made the figure:
@@ -95,21 +95,21 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - Bench
    * - Gain at 140 GHz, typical (job_typ)
      - >= 16 dB
-     - 20.14 dB
+     - 20.09 dB
      - 
      - 
      - extracted
      - startup
    * - Gain at 140 GHz (job)
      - >= 16 dB
-     - 20.14 dB
+     - 20.09 dB
      - 16.24 dB
      - 23.34 dB
      - extracted
      - startup
    * - S21, least from 130 to 150 GHz (s21)
      - >= 16 dB
-     - 18.12 dB
+     - 18.07 dB
      - **13.61 dB, misses**
      - 22.04 dB
      - extracted
@@ -123,7 +123,7 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - core
    * - Noise figure at 140 GHz (nf)
      - <= 10 dB
-     - 7.87 dB
+     - 7.88 dB
      - 8.23 dB
      - 7.71 dB
      - extracted
@@ -144,42 +144,42 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - sparam
    * - Stage current error against 5 mA (bias)
      - <= 8 %
-     - 0.09 %
+     - 0.41 %
      - 0.07 %
      - 0.16 %
      - extracted
      - startup
    * - Stage current error, worst of 10 mismatch samples (bias_mismatch)
      - <= 8 %
-     - 5.97 % (sample 4)
+     - 4.82 % (sample 9)
      - not in the row
-     - 7.31 % (sample 4)
+     - 5.47 % (sample 9)
      - extracted
      - startup
    * - Calibration time from RST_N (cal_time)
      - <= 40 clocks
-     - 25
-     - 25
-     - 25
+     - 35
+     - 35
+     - 35
      - extracted
      - startup
    * - Stage 1 current for 10 mV on VCC, 1 to 200 MHz (ripple_1v2)
      - <= 1 %
-     - 0.101 %
+     - 0.102 %
      - 0.099 %
      - 0.102 %
      - extracted
      - ripple
    * - Stage 1 current for 10 mV on VDD33, 1 to 200 MHz (ripple_3v3)
      - <= 1 %
-     - 0.249 %
-     - 0.241 %
-     - 0.238 %
+     - 0.254 %
+     - 0.246 %
+     - 0.243 %
      - extracted
      - ripple
    * - Total power from both rails (power)
      - <= 55 mW
-     - 27.0 mW
+     - 26.9 mW
      - 
      - 
      - extracted
@@ -187,7 +187,7 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
    * - Mirror loop phase margin (mirror_pm)
      - >= 45 deg
      - 87.5 deg
-     - 92.7 deg
+     - 92.6 deg
      - 78.4 deg
      - extracted
      - loop
@@ -200,7 +200,7 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - model
    * - Input 1 dB compression (p1db, stretch)
      - >= -22 dBm
-     - -19.29 dBm
+     - -19.22 dBm
      - -17.47 dBm
      - -18.19 dBm
      - model
@@ -242,7 +242,7 @@ stage's large-signal law, then the Verilog-A model fitted to them and simulated;
      - flow
    * - Worst setup slack, slow and fast, 5 % derate (slack_setup)
      - >= 0 ns
-     - 77.750 ns
+     - 78.169 ns
      - 
      - 
      - layout
@@ -301,7 +301,7 @@ too. Four attempts are recorded in the design notes ("Missed limits"), and the m
 stands in the pending list.
 
 Both drawn blocks also pass their own checks in the same run: DRC with 0 errors and
-LVS with a match, and the bias path's own row bias_path_cal (0.09, 0.07 and 0.16 % at
+LVS with a match, and the bias path's own row bias_path_cal (0.41, 0.07 and 0.16 % at
 tt, slow_cold and fast_hot, lna_core as schematic). The project adds three rows of its
 own, judged in the same run:
 
@@ -340,7 +340,9 @@ were last drawn with the design of commit e2c88c6, before the bias path was draw
 comparator and the level shifters as schematic and the shorter R_B, and they were not
 drawn again for the bias path. That ``make datasheet`` printed the S21, S11, noise
 figure and mu of the commit's own sign-off run to the digits then given, which lie
-within 0.04 dB (S21, noise figure) and 0.1 dB (S11) of today's table. The S21,
+within 0.04 dB (S21, noise figure) and 0.1 dB (S11) of the table of the run at commit
+95f1457, from which today's table differs by at most 0.05 dB in S21 and 0.01 dB in
+noise figure. The S21,
 S11, S22 and mu plots come from the sparam bench (``sparam_wide.txt`` and
 ``sparam_band.txt``), the noise figure from the noise bench of the configuration
 outside CI, and the calibration from its caltrace bench.
@@ -509,7 +511,7 @@ doc/lna_core.png`` (see "Layout of lna_core").
 .. image:: lna_core.png
 
 bias_path (bias_dac, the comparator and the six level shifters) is drawn by a second
-Magic script. Its bounding box is 361.9 um by 314.9 um, 113,981 um2 (signoff figure
+Magic script. Its bounding box is 373.4 um by 322.6 um, 120,459 um2 (signoff figure
 ``bias_path.area_um2``). The NMOS copy group XMN1 to XMN4 is one common-centroid
 group, the DAC's bit units are spread over one array, and the comparator's pair is
 interleaved, each with dummies at its ends (see "Layout of bias_path").

@@ -243,19 +243,19 @@ gnd, vdd33, vcc                                               2 um trunks at the
 Area and results
 ----------------
 
-The bounding box is 361.9 um by 314.9 um, 113,981 um2 (signoff figure
+The bounding box is 373.4 um by 322.6 um, 120,459 um2 (signoff figure
 bias_path.area_um2), of which the two zero caps take 11,000 um2. The DAC's units are
 20 um by 1 um and their cascodes 60 um by 0.5 um, four times the first cut's widths,
 which leaves the DAC room at 3.0 V (design notes, "Headroom at 3.0 V"). From
-``signoff run signoff/bias_path.toml`` in ``.ci/run`` on a clean clone at commit 95f1457:
+``signoff run signoff/bias_path.toml`` in ``.ci/run`` on a clean clone at commit a89378c:
 
 =================================  ===========================  ======
 Check                              Result                       Status
 =================================  ===========================  ======
 DRC                                0 errors                     pass
 LVS                                match                        pass
-pex (bias_path.wiring_fF)          5,889 fF                     pass
-bias_path_cal (tt, sc, fh)         worst 0.16 %                 pass
+pex (bias_path.wiring_fF)          6,173 fF                     pass
+bias_path_cal (tt, sc, fh)         worst 0.41 %                 pass
 Planted faults (two)               both caught by LVS           pass
 =================================  ===========================  ======
 

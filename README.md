@@ -37,15 +37,15 @@ so process, supply and temperature cancel, and without mismatch the search ends 
 mid-scale, at code 32 at the locked corners and 32 to 34 at every crossing run.
 With mismatch it takes out Q_ref's
 own area draw, the DAC's and the copy's mirrors, R_C against R_REF and the comparator's
-offset; over the 10 samples of the mismatch rows the code ran from 21 to 48 at tt and 17
-to 48 at fast_hot (`.ci/run` at commit 95f1457, both drawn blocks extracted). It cannot see a stage's
+offset; over the 10 samples of the mismatch rows the code ran from 24 to 44 at tt and 20
+to 46 at fast_hot (`.ci/run` at commit a89378c, both drawn blocks extracted). It cannot see a stage's
 area draw against the replica's, which is what the mismatch rows measure.
 
 ## Results
 
 Every analog figure below is taken after calibration on the whole circuit with both
 drawn blocks, lna_core and bias_path, extracted from their layouts (capacitance only),
-from `.ci/run` on a clean clone at commit 95f1457 (`make test`, which runs `signoff run`
+from `.ci/run` on a clean clone at commit a89378c (`make test`, which runs `signoff run`
 on `signoff/tonic_dband.toml`, `signoff/core.toml` and `signoff/bias_path.toml`; their
 tables are `build/signoff/NAME/spec/table.md`). The matching networks are lumped
 models, and the logic's buffers and cal_sar's simulation view are the kit's standard
@@ -66,39 +66,39 @@ datasheet (`doc/datasheet.rst`) has the same rows with their plots.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| Gain at 140 GHz, transient (job) | >= 16 dB | 20.14 dB | 16.24 dB | 23.34 dB | startup |
-| S21, least from 130 to 150 GHz | >= 16 dB | 18.12 dB | **13.61 dB** | 22.04 dB | sparam |
+| Gain at 140 GHz, transient (job) | >= 16 dB | 20.09 dB | 16.24 dB | 23.34 dB | startup |
+| S21, least from 130 to 150 GHz | >= 16 dB | 18.07 dB | **13.61 dB** | 22.04 dB | sparam |
 | S21 of the core alone with its networks (core_s21) | >= 16 dB | 18.07 dB | **13.61 dB** | 22.02 dB | core |
-| Stage current error on the drawn bias path, lna_core as schematic (bias_path_cal) | <= 8 % | 0.09 % | 0.07 % | 0.16 % | bias_path |
+| Stage current error on the drawn bias path, lna_core as schematic (bias_path_cal) | <= 8 % | 0.41 % | 0.07 % | 0.16 % | bias_path |
 | S11, greatest from 130 to 150 GHz | <= -7 dB | -16.9 dB | -19.2 dB | -12.1 dB | sparam |
-| Noise figure at 140 GHz | <= 10 dB | 7.87 dB | 8.23 dB | 7.71 dB | sparam |
+| Noise figure at 140 GHz | <= 10 dB | 7.88 dB | 8.23 dB | 7.71 dB | sparam |
 | mu, least from 10 MHz to 300 GHz | > 1 | 1.0516 | 1.0472 | 1.0567 | sparam |
 | Interstage encirclements of 1 (11 planes) | 0 | 0 | 0 | 0 | sparam |
-| Stage current error | <= 8 % | 0.09 % | 0.07 % | 0.16 % | startup |
-| Stage current error, worst of 10 mismatch samples | <= 8 % | 5.97 % (sample 4) | | 7.31 % (sample 4) | startup |
+| Stage current error | <= 8 % | 0.41 % | 0.07 % | 0.16 % | startup |
+| Stage current error, worst of 10 mismatch samples | <= 8 % | 4.82 % (sample 9) | | 5.47 % (sample 9) | startup |
 | Each stage's current error, \|mean\| + 3 sigma over 40 samples (stage*_mismatch) | <= 8 % | **8.28 %** (stage 3) | 7.66 % (stage 3) | **9.74 %** (stage 4) | mismatch |
-| Final code over the 10 samples | | 21 to 48 | | 17 to 48 | startup |
-| Calibration time | <= 40 clocks | 25 | 25 | 25 | startup |
-| Stage 1 current for 10 mV on VCC | <= 1 % | 0.101 % | 0.099 % | 0.102 % | ripple |
-| Stage 1 current for 10 mV on VDD33 | <= 1 % | 0.249 % | 0.241 % | 0.238 % | ripple |
-| Total power | <= 55 mW | 27.0 mW |  |  | startup |
-| Mirror loop phase margin | >= 45 deg | 87.5 deg | 92.7 deg | 78.4 deg | loop |
+| Final code over the 10 samples | | 24 to 44 | | 20 to 46 | startup |
+| Calibration time | <= 40 clocks | 35 | 35 | 35 | startup |
+| Stage 1 current for 10 mV on VCC | <= 1 % | 0.102 % | 0.099 % | 0.102 % | ripple |
+| Stage 1 current for 10 mV on VDD33 | <= 1 % | 0.254 % | 0.246 % | 0.243 % | ripple |
+| Total power | <= 55 mW | 26.9 mW |  |  | startup |
+| Mirror loop phase margin | >= 45 deg | 87.5 deg | 92.6 deg | 78.4 deg | loop |
 | Comparator trip against balance | within 0.6 % | 0.092 % | 0.169 % | -0.051 % | trip |
 | Stage current over ten replicas, worst | within 1 % | 0.34 % | 0.46 % | 0.13 % | ratio |
 | Model S21 at 140 GHz against the transistors | <= 1 dB | 0.031 dB | 0.013 dB | 0.016 dB | model |
-| Input 1 dB compression, model (stretch) | >= -22 dBm | -19.29 dBm | -17.47 dBm | -18.19 dBm | model |
+| Input 1 dB compression, model (stretch) | >= -22 dBm | -19.22 dBm | -17.47 dBm | -18.19 dBm | model |
 | 3 dB bandwidth about the greatest S21 of the sweep, model (stretch, release run) | >= 25 GHz | 32.22 GHz | 32.94 GHz | 30.47 GHz | model |
 | Where the gain peaks, transistors (release run) | | 123.0 GHz | 120.0 GHz | 126.5 GHz | model |
 | In-band ripple, greatest less least S21 from 130 to 150 GHz, transistors (release run) | | 3.86 dB | 4.76 dB | 3.14 dB | model |
 | Failures of the logic's self-checking testbench | 0 | 0 | | | logic |
 | Unknown outputs after reset, Icarus | 0 | 0 | | | logic |
 | Routing and DRC violations of cal_sar after the stock flow | 0 | 0 | | | flow |
-| Worst setup slack, slow and fast Liberty, 5 % derate | >= 0 ns | 77.75 ns | | | flow |
+| Worst setup slack, slow and fast Liberty, 5 % derate | >= 0 ns | 78.17 ns | | | flow |
 | Worst hold slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.108 ns | | | flow |
 
 That run measured every row, with 21 of 22 rows of the whole circuit met, the bias
-path's row met and all seven planted faults caught, and exited 0. It took 15 min 22 s
-on an otherwise idle machine with 8 cores and 87 minutes of CPU (86 user, 1 sys), so
+path's row met and all seven planted faults caught, and exited 0. It took 14 min 35 s
+on an otherwise idle machine with 8 cores and 85 minutes of CPU (84 user, 1 sys), so
 about 45 minutes on 2 cores. Earlier runs of the same kind took longer on other
 machines of the same kind: the `.ci/run` at commit 74d4332 took 25 min 9 s and 140
 minutes of CPU.
@@ -195,7 +195,7 @@ that is out of reach for the cause of row s21. The hot miss stands because it is
 reach by the device's MAG (three recorded attempts), and it occurs at the slow process
 corner at 85 C itself.
 
-In the differential version row channel_phase misses (8.98 degrees of sigma against 5)
+In the differential version row channel_phase misses (8.83 degrees of sigma against 5)
 after four recorded attempts, and stands in `signoff/pending` with them. It is a row of
 the project's own configuration with no out_of_reach list, so it blocks that
 configuration's release. The slow HBTs at 85 C with fast passives miss the differential
@@ -241,7 +241,7 @@ networks M0 to M4 are one set a side, fitted on the pair's differential half cir
 
 ### Results
 
-The figures come from `.ci/run` on a clean clone at commit 95f1457 (`make test`, whose
+The figures come from `.ci/run` on a clean clone at commit a89378c (`make test`, whose
 `signoff run signoff/tonic_dband_diff.toml` table is
 `build/signoff/tonic_dband_diff/spec/table.md`), after calibration unless a row says
 otherwise, with lna_core_diff as its schematic (estimated wire loads; it is not drawn
@@ -256,27 +256,27 @@ calibration).
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Differential gain at 140 GHz, transient (diff_job_typ, diff_job) | >= 16 dB | 22.14 dB | 18.26 dB | 25.12 dB | startup_diff |
-| Pair current error (diff_bias) | <= 8 % | 0.09 % | 0.07 % | 0.16 % | startup_diff |
-| Calibration time (diff_cal_time) | <= 40 clocks | 25 | 25 | 25 | startup_diff |
-| Total power (diff_power) | <= 55 mW | 26.95 mW | | | startup_diff |
-| Sdd21, least from 130 to 150 GHz (diff_s21) | >= 16 dB | 20.71 dB | 16.24 dB | 24.64 dB | sparam_diff |
-| Sdd21 at 140 GHz | | 22.30 dB | 18.42 dB | 25.28 dB | sparam_diff |
-| In-band ripple of Sdd21 (aim 2 dB) | | 1.75 dB | **3.00 dB** | 0.75 dB | sparam_diff |
+| Differential gain at 140 GHz, transient (diff_job_typ, diff_job) | >= 16 dB | 22.08 dB | 18.26 dB | 25.12 dB | startup_diff |
+| Pair current error (diff_bias) | <= 8 % | 0.41 % | 0.07 % | 0.16 % | startup_diff |
+| Calibration time (diff_cal_time) | <= 40 clocks | 35 | 35 | 35 | startup_diff |
+| Total power (diff_power) | <= 55 mW | 26.85 mW | | | startup_diff |
+| Sdd21, least from 130 to 150 GHz (diff_s21) | >= 16 dB | 20.67 dB | 16.24 dB | 24.64 dB | sparam_diff |
+| Sdd21 at 140 GHz | | 22.25 dB | 18.42 dB | 25.28 dB | sparam_diff |
+| In-band ripple of Sdd21 (aim 2 dB) | | 1.73 dB | **3.00 dB** | 0.75 dB | sparam_diff |
 | Noise figure at 140 GHz (diff_nf) | <= 10 dB | 7.08 dB | 7.40 dB | 6.98 dB | sparam_diff |
-| Sdd11, greatest in the band (diff_s11) | <= -7 dB | -12.6 dB | -15.3 dB | -8.9 dB | sparam_diff |
+| Sdd11, greatest in the band (diff_s11) | <= -7 dB | -12.5 dB | -15.3 dB | -8.9 dB | sparam_diff |
 | Sdd22, greatest in the band (diff_s22) | <= -7 dB | -8.7 dB | -9.8 dB | -8.0 dB | sparam_diff |
 | mu of the differential mode, 10 MHz to 300 GHz (diff_mu) | > 1 | 1.0163 | 1.0160 | 1.0167 | sparam_diff |
 | mu of the common mode (diff_mu_cm) | > 1 | 1.0516 | 1.0472 | 1.0568 | sparam_diff |
-| Scc21, greatest from 10 MHz to 300 GHz (diff_cm_gain) | <= 0 dB | -10.03 dB | -8.19 dB | -9.45 dB | sparam_diff |
+| Scc21, greatest from 10 MHz to 300 GHz (diff_cm_gain) | <= 0 dB | -10.12 dB | -8.19 dB | -9.45 dB | sparam_diff |
 | Interstage encirclements, both modes, 11 cut pairs (diff_encirclements) | 0 | 0 | 0 | 0 | sparam_diff |
-| Pair current error, worst of 10 samples (diff_bias_mismatch) | <= 8 % | 7.65 % (sample 3) | | | channel |
-| Sigma of Sdd21 at 140 GHz over 10 samples (channel_gain) | <= 0.5 dB | 0.467 dB | | | channel |
-| Sigma of its phase (channel_phase) | <= 5 deg | **8.98 deg** | | | channel |
+| Pair current error, worst of 10 samples (diff_bias_mismatch) | <= 8 % | 7.55 % (sample 3) | | | channel |
+| Sigma of Sdd21 at 140 GHz over 10 samples (channel_gain) | <= 0.5 dB | 0.448 dB | | | channel |
+| Sigma of its phase (channel_phase) | <= 5 deg | **8.83 deg** | | | channel |
 | Sdd21 over Scd21 at 140 GHz, least of 10 samples (mode_conversion) | >= 20 dB | 26.1 dB (sample 1) | | | channel |
-| Pair 1 current for 10 mV on VCC (diff_ripple_1v2) | <= 1 % | 0.077 % | 0.073 % | 0.077 % | ripple |
-| Pair 1 current for 10 mV on VDD33 (diff_ripple_3v3) | <= 1 % | 0.213 % | 0.207 % | 0.202 % | ripple |
-| Mirror loop phase margin (diff_mirror_pm) | >= 45 deg | 90.6 deg | 94.9 deg | 82.8 deg | loop |
+| Pair 1 current for 10 mV on VCC (diff_ripple_1v2) | <= 1 % | 0.078 % | 0.073 % | 0.077 % | ripple |
+| Pair 1 current for 10 mV on VDD33 (diff_ripple_3v3) | <= 1 % | 0.218 % | 0.212 % | 0.207 % | ripple |
+| Mirror loop phase margin (diff_mirror_pm) | >= 45 deg | 90.5 deg | 94.9 deg | 82.7 deg | loop |
 | Sdd21 of the chain at the nominal bias (chain_s21) | >= 16 dB | 20.67 dB | 16.24 dB | 24.60 dB | chain_diff |
 
 The comparator's trip and the stage-to-replica ratio are judged in the single-ended
