@@ -44,12 +44,12 @@ Rload rfout 0 50
 .meas tran ic3 param='-stub3'
 .meas tran stub4 find i(l.xdut.xanalog.xchain.xm4.xsc4.xl.l1) at={t_meas}
 .meas tran ic4 param='-stub4'
-.meas tran ic_error_pct param='20e3*max(max(abs(ic1-5m), abs(ic2-5m)), max(abs(ic3-5m), abs(ic4-5m)))'
-* each stage's own signed error, for its mean and sigma across mismatch
+* each stage's own signed error, for its mean and sigma across mismatch, and the worst
 .meas tran ic1_error_pct param='20e3*(ic1-5m)'
 .meas tran ic2_error_pct param='20e3*(ic2-5m)'
 .meas tran ic3_error_pct param='20e3*(ic3-5m)'
 .meas tran ic4_error_pct param='20e3*(ic4-5m)'
+.meas tran ic_error_pct param='max(max(abs(ic1_error_pct), abs(ic2_error_pct)), max(abs(ic3_error_pct), abs(ic4_error_pct)))'
 .meas tran i_vcc avg i(Vvcc) from={t_meas-1u} to={t_meas}
 .meas tran i_vdd33 avg i(Vvdd33) from={t_meas-1u} to={t_meas}
 .meas tran power_mw param='-1e3*(i_vcc*vdd+i_vdd33*vdd33)'

@@ -207,6 +207,7 @@ module cal_sar_tb;
   // BIAS_OK falls after AFTER trials (after CAL_DONE for 7) and the target moves meanwhile
   task automatic bias_drop(input int first, input int second, input int after);
     string name = $sformatf("BIAS_OK low after %0d trials", after);
+    int short_widths[4] = '{1, 2, 3, BIAS_WAIT - 1};
     int earlier, clocks;
     realtime rose;
     start_search(first);
@@ -222,12 +223,12 @@ module cal_sar_tb;
     repeat (8) @(negedge clk);
 
     // BIAS_OK high for under BIAS_WAIT clocks must not start a search
-    for (int width = 1; width < BIAS_WAIT; width += (width < 3 ? 1 : BIAS_WAIT - 4)) begin
+    foreach (short_widths[k]) begin
       bias_ok = 1'b1;
-      repeat (width) @(negedge clk);
+      repeat (short_widths[k]) @(negedge clk);
       bias_ok = 1'b0;
       repeat (6) @(negedge clk);
-      check_abandoned($sformatf("%s, then high for %0d clocks", name, width));
+      check_abandoned($sformatf("%s, then high for %0d clocks", name, short_widths[k]));
     end
     if (trials != earlier)
       fail($sformatf("%s: %0d comparator clocks while BIAS_OK was low", name, trials - earlier));
