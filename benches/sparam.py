@@ -33,11 +33,15 @@ wrdata sparam_wide.txt S_1_1 S_2_1 S_1_2 S_2_2
 # The source resistor sits at 290 K whatever the corner, so that noise figure keeps
 # its standard definition, and the load is noiseless because its noise is not the
 # amplifier's. dtemp sets it, because ngspice 45 puts a resistor given temp=16.85
-# at 317 K whatever the circuit's temperature.
+# at 317 K whatever the circuit's temperature. The deck runs with ngspice's default
+# options, and with each of bench.PLANE_OPTIONS in turn where its operating point fails,
+# as it did at typ_hot_high; at typ_hot, where both converge, the plane options move the
+# noise by 3e-6 of itself.
 NOISE = """
 Vsrc src 0 dc 0 ac 1
 Rsrc src rfin 50 dtemp={dtemp}
 Rload rfout 0 50 noisy=0
+{options}
 .control
 op
 noise v(rfout) Vsrc lin 1 140g 140g
@@ -85,7 +89,9 @@ def main():
     print(f"s22_wide_max_db = {max(rf.reflection_max_db(wide, 2, *WIDE), rf.reflection_max_db(band, 2, *BAND)):.4f}")
 
     dtemp = 16.85 - float(spice.setting("TEMP"))
-    text = spice.run("noise", bench.static(code) + NOISE.format(dtemp=f"{dtemp:.4f}"), bench.HIERARCHY)
+    text = bench.run_options("noise", lambda options: bench.static(code) + NOISE.format(
+        dtemp=f"{dtemp:.4f}", options=f".options {options}" if options else ""), bench.HIERARCHY,
+        ("",) + bench.PLANE_OPTIONS)
     noise = spice.values(text)["inoise_spectrum"]
     print(f"nf_140_db = {float(rf.noise_figure_db(noise, 50.0)):.4f}")
 

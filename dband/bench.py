@@ -163,13 +163,19 @@ def split(plane, version=SINGLE):
 PLANE_OPTIONS = ("reltol=1e-4 itl1=500 rshunt=1e12", "reltol=1e-4 itl1=1000 rshunt=1e12 gmin=1e-11")
 
 
+def run_options(name, deck, hierarchy, choices):
+    """Run the deck that DECK(options) gives as run NAME with each of CHOICES in turn
+    until one simulates; the last choice's failure is raised."""
+    for attempt, options in enumerate(choices):
+        try:
+            return spice.run(name, deck(options), hierarchy)
+        except spice.SimulationError as error:
+            if attempt == len(choices) - 1:
+                raise
+            print(f"{name}: {error}; run again with {choices[attempt + 1]}", file=sys.stderr)
+
+
 def run_plane(name, deck, hierarchy):
     """Run the deck that DECK(options) gives as run plane_NAME with the first of
     PLANE_OPTIONS, and once more with the second if that simulation fails."""
-    for attempt, options in enumerate(PLANE_OPTIONS):
-        try:
-            return spice.run(f"plane_{name}", deck(options), hierarchy)
-        except spice.SimulationError as error:
-            if attempt == len(PLANE_OPTIONS) - 1:
-                raise
-            print(f"plane {name}: {error}; run again with {PLANE_OPTIONS[attempt + 1]}", file=sys.stderr)
+    return run_options(f"plane_{name}", deck, hierarchy, PLANE_OPTIONS)

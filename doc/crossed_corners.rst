@@ -325,7 +325,42 @@ signoff/extra/tonic_dband_extra.toml startup --corner slow_hot,slow_hot_low --sa
 1.2 V and 3.3 V (slow_hot) and 35 clocks and 0.04% at 1.08 V and 3.0 V
 (slow_hot_low), and the DAC keeps 0.47 V of room at code 63 there against BIAS_OK's limit
 of 0.41 V (design notes, "Calibration never ran at the slow process at 85 C"). The
-sparam, ripple, trip and ratio benches were not run again at the crossings.
+ripple, trip and ratio benches were not run again at the crossings.
+
+The sparam bench was run again at the thirteen crossings with the same design, both
+drawn blocks extracted, after calibration (``signoff sim
+signoff/extra/tonic_dband_extra.toml sparam --corner ... --samples 0 -j 8 --out
+build/runs/x_sparam2``; slow_hot_low in ``build/runs/x_sparam``, and typ_hot_high in
+``build/runs/x_sparam3`` once its noise deck had its convergence options, design notes,
+"Operating point of the noise deck at typ_hot_high"). Figures that miss a limit of the
+specification are in bold:
+
+==========================  ====  =========  =======  ========  =======  =======  =======  =========
+Corner                      Code  S21 least  S21 at   S11 in    S11,     S22,     mu       NF at
+                                  (>= 16)    140 GHz  band      sweep    sweep    least    140 GHz
+==========================  ====  =========  =======  ========  =======  =======  =======  =========
+slow_cold_high              32    **14.50**  17.08    -19.78    -0.32    -0.40    1.0472   8.19
+fast_hot_low                32    21.39      22.91    -12.26    -0.39    -0.48    1.0567   7.73
+rc_slow_dev_fast_cold       32    30.81      31.81    -7.45     -0.32    -0.40    1.0230   6.08
+rc_slow_dev_fast_hot        32    21.96      23.41    -13.54    -0.32    -0.39    1.0465   7.83
+rc_fast_dev_slow_cold       34    **14.16**  16.70    -18.84    -0.39    -0.49    1.0575   8.09
+rc_fast_dev_slow_hot        32    **7.11**   9.21     -16.65    -0.39    -0.48    1.0567   **10.46**
+rc_slow_dev_fast_cold_high  32    31.07      32.00    -7.54     -0.32    -0.40    1.0048   6.08
+fast_cold_high              32    30.72      31.75    -7.21     -0.39    -0.49    1.0575   5.96
+typ_hot                     32    **14.05**  16.06    -18.67    -0.35    -0.43    1.0511   8.97
+typ_hot_low                 32    **13.55**  15.66    -19.30    -0.35    -0.43    1.0511   9.01
+typ_hot_high                32    **14.44**  16.37    -18.14    -0.35    -0.43    1.0511   8.95
+slow_hot                    32    **7.07**   9.29     -14.98    -0.32    -0.39    1.0465   **10.55**
+slow_hot_low                32    **6.47**   8.77     -14.99    -0.32    -0.39    1.0465   **10.62**
+==========================  ====  =========  =======  ========  =======  =======  =======  =========
+
+Every verdict is that of the earlier runs on this page (``build/runs/damp_sparam`` in
+"Every crossing with the open stubs", ``build/runs/th_C`` in "Typical process at 85 C").
+No port reflects with gain, mu is above 1 (least 1.0048 at rc_slow_dev_fast_cold_high),
+and no interstage plane encircles 1 (least margin 0.088). The least S21 moved by -0.06
+to +0.03 dB against those runs.
+The slow process at 85 C misses S21 and noise figure on both rail settings, as the
+slow HBTs at 85 C do with fast passives.
 
 Typical process at 85 C
 -----------------------

@@ -538,6 +538,18 @@ Operating point of plane p2 at slow_cold_high
   the first of these, and a second failure still stops the bench. Planes that
   converge at the first try are run exactly as before.
 
+Operating point of the noise deck at typ_hot_high
+  With the DAC-live and VCC detectors in BIAS_OK the sparam bench stopped at
+  typ_hot_high in its noise deck: gmin and source stepping failed and the transient
+  operating point ended in "timestep too small" on the mirror's reference HBT, while
+  the S-parameter deck of the same code converged. Run by hand, the deck converged with
+  either set of the plane decks' options. The noise deck now runs with ngspice's
+  default options first, and with each plane set in turn where its operating point
+  fails; at typ_hot, where all three converge, they give the same noise within 3e-6 of
+  itself. typ_hot_high then reads NF 8.95 dB and S21 14.44 dB at code 32 (``signoff
+  sim signoff/extra/tonic_dband_extra.toml sparam --corner typ_hot_high --samples 0
+  --out build/runs/x_sparam3``, both drawn blocks extracted).
+
 Network fit on several cores
   scipy's least-squares step ran each fit on two cores through the BLAS threads, on a
   machine whose cores are shared with the simulations. design/rf_match.py now sets

@@ -50,3 +50,34 @@ def test_split_cuts_one_network_from_the_core():
 def test_split_of_an_unknown_node_fails():
     with pytest.raises(spice.SimulationError):
         bench.split("nowhere")
+
+
+def fake_run(fails):
+    """spice.run that fails for each options text in FAILS and otherwise returns the deck."""
+    seen = []
+
+    def run(name, deck, hierarchy):
+        seen.append(deck)
+        if deck in fails:
+            raise spice.SimulationError(f"{name}: ngspice: Error")
+        return deck
+    return run, seen
+
+
+def test_options_run_again_only_after_a_failure(monkeypatch):
+    run, seen = fake_run({"deck "})
+    monkeypatch.setattr(spice, "run", run)
+    assert bench.run_options("noise", lambda options: f"deck {options}", None, ("", "a", "b")) == "deck a"
+    assert seen == ["deck ", "deck a"]
+    run, seen = fake_run(set())
+    monkeypatch.setattr(spice, "run", run)
+    assert bench.run_options("noise", lambda options: f"deck {options}", None, ("", "a", "b")) == "deck "
+    assert seen == ["deck "]
+
+
+def test_options_all_failing_fail(monkeypatch):
+    run, seen = fake_run({"deck ", "deck a", "deck b"})
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        bench.run_options("noise", lambda options: f"deck {options}", None, ("", "a", "b"))
+    assert seen == ["deck ", "deck a", "deck b"]
